@@ -1,0 +1,62 @@
+# alder-tap tone detector: top-level flow. `make help` lists the targets.
+#   make        characterise the detector at the default corner (tt) and print the datasheet table
+#   make test   the tests CI runs (.ci/run): model, device benches at tt and two extremes, checker, faults
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+export PDK_ROOT PDK
+SHARED     ?= $(abspath ../shared)
+export SHARED
+PY         := build/venv/bin/python
+JOBS       ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
+CORNERS    ?= tt
+EXTREMES   := tt,ss_hot,ff_cold
+RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
+# blocks whose benches run in `make` and `make test` (each has its own Makefile with sim/check/ci)
+BLOCKS     := $(patsubst blocks/%/Makefile,%,$(wildcard blocks/*/Makefile))
+
+.PHONY: all help datasheet readme venv kit coefficients model devices blocks check test clean
+
+all: datasheet
+
+help: ## list the targets
+	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
+
+kit: ## fail clearly when the process kit is missing
+	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/ngspice" || { echo "error: the IHP SG13G2 kit is not at PDK_ROOT=$(PDK_ROOT)/$(PDK); set PDK_ROOT" >&2; exit 1; }
+	@test -d "$(SHARED)/reference" || { echo "error: ../shared/reference (the brief and the paper) is missing; set SHARED" >&2; exit 1; }
+
+venv: build/venv/.ok ## Python venv for the analysis scripts (numpy, scipy, sympy, matplotlib)
+build/venv/.ok:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q numpy scipy sympy matplotlib
+	touch $@
+
+coefficients: kit venv ## programmed words, responses, plots: build/report/{coefficients,response}.tsv
+	$(PY) model/coefficients.py
+
+model: coefficients ## proofs and the finite-gain behavioural model (gain need)
+	$(PY) model/zero_module.py
+	$(PY) model/finite_gain.py
+
+devices: kit ## device benches (gm/ID, intrinsic gain, Vth, Cgg) at $(CORNERS)
+	$(RUN_BENCH) -block devices -corners $(CORNERS) blocks/devices/tb/tb_device_gmid.spice
+
+blocks: kit venv ## each block's schematic benches at $(CORNERS)
+	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b sim CORNERS=$(CORNERS) JOBS=$(JOBS) || exit 1; done
+
+check: venv ## hold every figure against spec/spec.tsv: build/report/spec.tsv
+	$(PY) tools/check_spec.py
+
+datasheet: model devices blocks ## the main job: characterise at tt and print the datasheet table
+	-@$(PY) tools/check_spec.py > build/report/check.log
+	$(PY) tools/datasheet.py --corner tt
+
+readme: ## write the datasheet table of the last run into README.md
+	$(PY) tools/datasheet.py --corner tt --readme README.md > /dev/null
+
+test: kit venv ## the tests CI runs; ends with 'N passed, M failed'
+	tclsh tests/run.tcl
+
+clean: ## remove build/
+	rm -rf build

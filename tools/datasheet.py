@@ -1,0 +1,78 @@
+"""Datasheet table from the checker's report (build/report/spec.tsv): one line per block, parameter and view, with
+the value at the chosen corner, the worst value over the corners measured, the limit, the brief's figure and the
+verdict over all corners.
+
+  python tools/datasheet.py [--report build/report/spec.tsv] [--corner tt] [--block B] [--readme FILE]
+
+Prints a Markdown table and writes build/report/datasheet.md; with --readme, replaces the text between the
+lines '<!-- datasheet -->' and '<!-- /datasheet -->' of FILE with it.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+
+def worst(vals, limit):
+    nums = []
+    for v in vals:
+        try:
+            nums.append(float(v))
+        except ValueError:
+            pass
+    if not nums:
+        return ""
+    if limit.startswith(">="):
+        return f"{min(nums):.4g}"
+    if limit.startswith("<="):
+        return f"{max(nums):.4g}"
+    return f"{min(nums):.4g}..{max(nums):.4g}" if len(nums) > 1 else f"{nums[0]:.4g}"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--report", default="build/report/spec.tsv")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--block", action="append")
+    ap.add_argument("--readme")
+    args = ap.parse_args()
+    lines = Path(args.report).read_text().splitlines()
+    hdr = lines[0].split("\t")
+    rows = [dict(zip(hdr, l.split("\t"))) for l in lines[1:]]
+    groups = {}
+    for r in rows:
+        if args.block and r["block"] not in args.block:
+            continue
+        groups.setdefault((r["block"], r["parameter"], r["view"]), []).append(r)
+    out = [f"| block | parameter | view | {args.corner} | worst | unit | limit | brief | corners | verdict |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for (b, p, v), rs in groups.items():
+        at = next((r["measured"] for r in rs if r["corner"] == args.corner), "")
+        if not at and len(rs) == 1:
+            at = rs[0]["measured"]
+        verdicts = {r["verdict"] for r in rs}
+        verdict = ("FAIL" if any(x.startswith("FAIL") for x in verdicts) else
+                   "pending" if "pending" in verdicts else "PASS")
+        lim = rs[0]["limit"]
+        try:
+            at = f"{float(at):.4g}"
+        except ValueError:
+            pass
+        out.append(f"| {b} | {p} | {v} | {at} | {worst([r['measured'] for r in rs], lim)} | {rs[0]['unit']} | "
+                   f"{lim} | {rs[0]['brief']} | {','.join(r['corner'] for r in rs)} | {verdict} |")
+    text = "\n".join(out) + "\n"
+    Path("build/report").mkdir(parents=True, exist_ok=True)
+    Path("build/report/datasheet.md").write_text(text)
+    print(text, end="")
+    if args.readme:
+        p = Path(args.readme)
+        s = p.read_text()
+        a, b = "<!-- datasheet -->", "<!-- /datasheet -->"
+        if a not in s or b not in s:
+            print(f"datasheet: {p} has no {a} ... {b} markers", file=sys.stderr)
+            return 2
+        p.write_text(s[: s.index(a) + len(a)] + "\n" + text + s[s.index(b):])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

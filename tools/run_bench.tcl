@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# Runs ngspice benches over corners, in parallel processes, and collects the figures they print.
+#
+#   tclsh tools/run_bench.tcl -block B -view schematic|pex -dut NETLIST -corners tt,ss_hot,ff_cold \
+#         -jobs N -out build/figures BENCH.spice ...
+#
+# A bench is an ngspice deck with a .control section. Before it runs, these tokens are replaced:
+#   @MOS@ @CAP@ @TEMP@ @VDD@   the corner (tools/corners.tcl)      @CORNER@  the corner's name
+#   @DUT@   the netlist under test (schematic or extracted)         @TBDIR@   the bench's own folder
+#   @NMC@   Monte Carlo runs (env MC_RUNS, 20 by default)           @SEED@    fixed seed (env MC_SEED, 12345)
+#   @RUNDIR@ the run folder
+# The bench prints one line per figure:  FIG <parameter> <value>
+# Output: <out>/<block>/<view>/<bench>/<corner>/{run.spice,log}, and <out>/<block>/<view>/figures.tsv with
+# columns block bench corner view parameter value. A run that dies prints nothing: the checker then fails
+# its rows as missing; this driver only reports it.
+set here [file dirname [file normalize [info script]]]
+source [file join $here corners.tcl]
+
+set opt(-block) ""; set opt(-view) schematic; set opt(-dut) ""; set opt(-corners) tt
+set opt(-jobs) 2; set opt(-out) build/figures
+set benches {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {[info exists opt($a)]} { set opt($a) [lindex $argv [incr i]] } else { lappend benches $a }
+}
+if {$opt(-block) eq "" || ![llength $benches]} {
+    puts stderr "usage: run_bench.tcl -block B \[-view V\] \[-dut NETLIST\] \[-corners c1,c2\] \[-jobs N\] \[-out DIR\] BENCH..."
+    exit 2
+}
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
+    puts stderr "run_bench: PDK_ROOT must point at a tree holding ihp-sg13g2"; exit 2
+}
+set env(PDK) ihp-sg13g2
+set nmc  [expr {[info exists env(MC_RUNS)] ? $env(MC_RUNS) : 20}]
+set seed [expr {[info exists env(MC_SEED)] ? $env(MC_SEED) : 12345}]
+set spiceinit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+set dut [expr {$opt(-dut) eq "" ? "" : [file normalize $opt(-dut)]}]
+set viewdir [file normalize [file join $opt(-out) $opt(-block) $opt(-view)]]
+
+# queue of jobs: {bench corner rundir}
+set queue {}
+foreach b $benches {
+    set bname [file rootname [file tail $b]]
+    set fh [open $b]; set text [read $fh]; close $fh
+    foreach c [split $opt(-corners) ,] {
+        if {![dict exists $CORNERS $c]} { puts stderr "run_bench: unknown corner $c"; exit 2 }
+        set cd [dict get $CORNERS $c]
+        set rundir [file join $viewdir $bname $c]
+        file delete -force $rundir; file mkdir $rundir
+        set map [list @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @TEMP@ [dict get $cd temp] \
+                     @VDD@ [dict get $cd vdd] @CORNER@ $c @DUT@ $dut @TBDIR@ [file dirname [file normalize $b]] \
+                     @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
+        set fo [open [file join $rundir run.spice] w]; puts -nonewline $fo [string map $map $text]; close $fo
+        file copy -force $spiceinit [file join $rundir .spiceinit]
+        lappend queue [list $bname $c $rundir]
+    }
+}
+
+set running 0; set results {}
+proc launch {} {
+    global queue running opt
+    while {$running < $opt(-jobs) && [llength $queue]} {
+        set job [lindex $queue 0]; set queue [lrange $queue 1 end]
+        lassign $job bname c rundir
+        set ch [open "|sh -c {cd '$rundir' && ngspice -b run.spice > log 2>&1; echo rc=\$?}" r]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list finished $ch $job]
+        incr running
+    }
+}
+proc finished {ch job} {
+    global running results done
+    set out [read $ch]
+    if {![eof $ch]} { append ::partial($ch) $out; return }
+    catch {close $ch}
+    lassign $job bname c rundir
+    set rc [expr {[regexp {rc=(\d+)} [append ::partial($ch) $out] -> r] ? $r : -1}]
+    set n 0
+    set fh [open [file join $rundir log]]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^FIG\s+(\S+)\s+(\S+)} $line -> p v]} { lappend results [list $bname $c $p $v]; incr n }
+    }
+    close $fh
+    puts [format "  %-22s %-9s rc=%-3s %3d figures" $bname $c $rc $n]
+    if {$rc != 0 || $n == 0} { puts "  ** $bname at $c: see [file join $rundir log]" }
+    incr running -1
+    launch
+    if {$running == 0 && ![llength $::queue]} { set done 1 }
+}
+puts "run_bench: $opt(-block) ($opt(-view)), [llength $queue] runs, $opt(-jobs) at a time"
+launch
+if {$running} { vwait done }
+
+set fo [open [file join $viewdir figures.tsv] w]
+puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
+foreach r [lsort $results] {
+    lassign $r bname c p v
+    puts $fo "$opt(-block)\t$bname\t$c\t$opt(-view)\t$p\t$v"
+}
+close $fo
+puts "run_bench: [llength $results] figures -> [file join $viewdir figures.tsv]"

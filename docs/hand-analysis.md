@@ -1,0 +1,187 @@
+# Hand analysis (milestone 1)
+
+Every number here is produced by a command in the repository; the command is given beside it. The paper is quoted
+by line (`sed -n 'N,+K p' ../shared/reference/monteiro-petraglia-leme_sc-iir-charge-programmed.txt`), never
+retyped. The specification table `spec/spec.tsv` points to the sections below in its `reason` column.
+
+Symbols: `C_u` unit capacitor (100 fF, section 7), `A` OTA DC gain, `Cp` parasitic capacitance at the OTA input,
+`fs` sample rate, `T_ck = 1/f_ck`, phases `phi1..phi3` of `7 T_ck` each (`f_ck = 21 fs`).
+
+## 1. The zero module: circuit and charge equations
+
+The paper's figure 2 is not in the text copy (only its transfer function, lines 70-74, and the remark that the
+unit z^0 and z^-2 terms are structural, lines 84-86). Our zero module is our own three-phase network around ONE
+fully differential OTA, built so that the z^0 and z^-2 terms pass through the same capacitor in the same transfer:
+
+| phase | OTA feedback | what happens |
+|---|---|---|
+| phi1 | hold cap `CH_a` (holds x(n-2)) | the OTA *reads* `CH_a` (output = its voltage, whatever its value). `C0` samples x(n) on one plate and the crossed OTA output on the other: it holds x(n) + x(n-2). A third hold cap samples x(n). |
+| phi2 | hold cap `CH_b` (holds x(n-1)) | the OTA reads x(n-1); the charge-programmed `C4` converts it (SOC at phi1, six S/T pulses, section 2) and `C5` samples it; `C1` is reset. |
+| phi3 | `C1` | `C0`, `C4` (straight) and `C5` (crossed) dump their charge into `C1`: y(n) is valid for the next module. |
+
+Three hold capacitors rotate (sample, hold, read). The input is valid in phi1 because each module's phases are
+shifted by one phase from the previous module's (its phi3 output is the next module's phi1 input), a pure delay of
+a third of a sample per module, which does not change the magnitude response.
+
+Charge conservation at the OTA input node (single-ended equivalent, a crossed differential connection is a sign
+change; `vo = -A vg`; the node keeps its charge on `Cp` from phase to phase) is written and solved phase by phase
+in `model/zero_module.py`. Its exact result (`build/venv/bin/python model/zero_module.py`):
+
+```
+d y(n)/d x(n)   = A C0 / (A C1 + C0 + C1 + C4 + C5 + Cp)
+d y(n)/d x(n-1) = A CHb (A (C4 - C5) + Cp) / ((A CHb + CHb + Cp)(A C1 + C0 + C1 + C4 + C5 + Cp))
+d y(n)/d x(n-2) = A CHa (A^2 C0 CHb + A C0 CHb + A C0 Cp + A (C4 - C5) Cp + Cp^2) / ((A CHa + CHa + Cp)(A CHb + CHb + Cp)(A C1 + ...))
+d y(n)/d y(n-1) = Cp (same numerator) / (same denominator)        (memory through Cp, vanishes with A)
+```
+
+With an ideal OTA (`A -> oo`) the script prints `z^0: C0/C1`, `z^-1: (C4 - C5)/C1`, `z^-2: C0/C1`, so
+
+    H(z) = (C0/C1) (1 + a z^-1 + z^-2),   a = (C4 - C5)/C0.
+
+## 2. The coefficient mapping (8-bit word = 2-bit bank + 6-bit quasi-passive DAC)
+
+The DAC (paper lines 112-160, eq. 3) leaves `K V_e` on `C_b` with `K = sum 2^i b_i / 2^N`; the 2-bit fixed part of
+C4 is summed at the transfer (lines 160-168). With `C_a = C_b = C_u`, a bank of 0..3 unit capacitors, `C5 = 2 C_u`
+and `C0 = C_u`:
+
+    C4 = C_u (bank2 + dac6/64),   a = (C4 - C5)/C0 = code/64 - 2,   code = 64 bank2 + dac6 = 0..255
+
+so `a` covers [-2, 1.984] in 1/64 steps: 1/256 of its full scale of 4. The pole module (paper lines 76-98) realises
+`1 / (1 + a_p beta z^-1 + beta z^-2)` with `beta = C0p/C1p`, `C0p` charge-programmed like C4 (`C1p = 4 C_u`):
+`beta = code/256` in [0, 0.996] and `a_p = code/64 - 2` as in the zero module. The circuit of the pole module is the
+subject of its own issue; here its model is this mapping plus one hold-capacitor read per delayed term (section 5).
+
+`make coefficients` (model/coefficients.py, model/coeffmap.py) reads Table 1 from the paper copy, programs each
+designed coefficient to the nearest code, and writes `build/report/coefficients.tsv`:
+
+| section | term | designed | programmed | paper | code | dac6 | bank2 |
+|---|---|---|---|---|---|---|---|
+| z1 | a | 1.8832 | 1.8906 | 1.8906 | 249 | 57 | 3 |
+| z2 | a | 1.1063 | 1.1094 | 1.1094 | 199 | 7 | 3 |
+| z3 | a | 0.1877 | 0.1875 | 0.1875 | 140 | 12 | 2 |
+| z4 | a | -0.3147 | -0.3125 | -0.3125 | 108 | 44 | 1 |
+| p1 | a_p | -1.3018 | -1.2969 | | 45 | 45 | 0 |
+| p1 | beta | 0.8084 | 0.8086 | 0.8086 | 207 | 15 | 3 |
+| p1 | a_p*beta | -1.0524 | -1.0486 | -1.0487 | - | - | - |
+
+All four zero words and beta reproduce the paper to 4 decimals. The pole's z^-1 term: the circuit realises the
+product of the two words exactly, -1.296875 x 0.80859375 = -1.048645; the paper's -1.0487 is a_p times beta
+*after* rounding beta to 0.8086 (-1.296875 x 0.8086 = -1.048653). `tests/test_coefficients.py` checks both facts.
+The only word pairs whose exact product rounds to -1.0487 have beta = 0.5547 or 0.9453 (an exhaustive search over
+the 65536 pairs), far from the designed 0.8084: the paper's figure is a rounding, not another mapping.
+A coefficient outside [-2, 1.984] (a, a_p) or [0, 1) (beta), or a malformed word, stops the script with an error
+naming it before anything is written (tests/cases/designed_out_of_range.txt, designed_unstable_beta.txt,
+words_malformed.txt).
+
+## 3. The response of the designed and programmed filters
+
+Band edges, normalised to fs/2: passband 0..0.30 (the paper's "frequencia de corte normalizada: 0,3", line 183),
+stopband 0.45..1 (the edge at which the paper's designed coefficients give its 51.7 dB). `build/report/response.tsv`:
+
+| filter | ripple dB | paper | stopband dB | paper |
+|---|---|---|---|---|
+| designed | 1.001 | 1.0 | 51.74 | 51.7 |
+| programmed (8-bit words) | 0.987 | 1.0 | 51.55 | 51.7 |
+
+The 8-bit words cost 0.19 dB of stopband: the paper's own programmed column does not reach its 51.7 dB. This is the
+engineering reason for the one revision of the stopband limits (spec rows `coeff_model/stopband_prog` 51.5 dB,
+`detector/stopband_db` 51.0 dB with mismatch, section 7). Plots: `docs/plots/magnitude.png`, `docs/plots/pole_zero.png`.
+
+## 4. Notches on the unit circle whatever the capacitor ratios
+
+*Symbolic.* From section 1, with an ideal OTA the z^0 and z^-2 coefficients are both `C0/C1`: the same capacitor,
+charged once to x(n) + x(n-2) and emptied once. `model/zero_module.py` checks that their difference simplifies to
+0 for symbolic `C0, C1, C4, C5, CHa, CHb, Cp`, that `a` depends on `C4, C5, C0` only, and that for |a| < 2
+(`a = -2 cos th`, th real) `z = exp(+-i th)` are the two roots of `z^2 + a z + 1` with `|z| = 1`. It prints
+`RESULT: palindromic for any capacitor values`. Its planted fault (`--fault`: x(n-2) through its own capacitor C0b,
+the natural "two-capacitor" design) prints `z^0 - z^-2 = (C0 - C0b)/C1` and fails: the check can fail.
+
+*Numerical.* `model/finite_gain.py` part 1 draws every capacitor and Cp with a 3 % sigma (2000 draws, ideal OTA):
+max ||z| - 1| = 6.7e-16, the notch angle differs from the one `a = (C4 - C5)/C0` predicts by at most 6.6e-15 rad,
+and the depth at that angle is 254 dB, the double-precision floor: unbounded. Capacitor errors move a notch along
+the circle, through `a` alone (spec rows `coeff_model/cap_err_radius`, `cap_err_notch_depth`).
+
+## 5. The OTA gain need for this process
+
+*By hand.* A hold capacitor read through the OTA (feedback factor `CH/(CH + Cp)`) gives
+`vo = x / (1 + (1 + Cp/CH)/A)`: a read gain `g = 1 - e`, `e = (1 + Cp/CH)/A`. The transfer in phi3 scales every term
+alike (a gain error only). The x(n-1) term passes one read and the x(n-2) term one read, x(n) none, so to first
+order
+
+    H(z) ~ 1 + a g z^-1 + g z^-2.
+
+- The zeros' product is g: radius `sqrt(g) ~ 1 - e/2`, off the circle by e/2.
+- Notch depth: at the ideal notch, `H = 1 - g + g (1 + a e^-jth + e^-2jth) = e`, against `2 + a` at DC:
+  depth `(2 + a)/e`.
+- Notch position: `cos th' = -(a/2) sqrt(g)`, so `d th / th = a e / (4 th sin th)`. It is largest for the
+  highest notch (z1: a = 1.89, th = 2.81 rad, sin th = 0.33): `0.51 e`.
+- The pole module reads y(n-1) and y(n-2) the same way: `beta -> g beta`, a pole radius smaller by e/2, which lowers
+  the passband peak and moves the ripple.
+
+The input parasitic of SG13G2: the HV nmos gate capacitance is 3.3 fF/um^2 at tt (`cgg_n_l100`, device bench,
+section 6); an input device of 20 um^2 plus switch junctions and wiring gives `Cp ~ 80 fF`, so with `CH = C_u = 100 fF`,
+`1 + Cp/CH = 1.8`. A notch position budget of 0.1 % (a quarter of the mismatch share, section 7) asks
+`0.51 e < 1e-3`, `e < 1.95e-3`: `A > 1.8/1.95e-3 = 920`, **59 dB** by hand.
+
+*Behavioural model.* `model/finite_gain.py` part 2 builds every zero module from the exact equations of section 1
+(nothing linearised) and the pole module with one read per delayed term, and sweeps A. The budget (`BUDGET` in the
+script): ripple within 0.05 dB and stopband within 0.1 dB of the ideal programmed filter, notch depth >= 60 dB,
+notch position error <= 0.1 %. The notch position binds; the model gives the gain need **64 dB** (the pole's slope
+near the lowest notches adds to the hand figure), against the paper's 74 dB (line 202) for its 0.8 um process and
+structure. At the spec limit of 80 dB: ripple 0.982 dB, stopband 51.55 dB, notch depth 103 dB, notch position
+error 0.013 % (spec rows `coeff_model/*_finite_a`). `build/report/gain_need.tsv` holds the sweep.
+
+The OTA limit (`ota_fd/dc_gain_db` >= 80 dB) is the need plus 6 dB for the gain lost at the edges of the output
+swing (the swing row allows 6 dB) and 10 dB for PEX, Cp up to 200 fF, and corners. The brief's 74 dB is printed
+beside it. The planted fault for this chain: a C4 unit capacitor 2 % large (`--fault-c4 0.02`) moves the notches by
+3 % and fails `notch_pos_finite_a` (tests/run.tcl `fault_c4_unit_moves_notch`).
+
+## 6. Device data (ngspice, `blocks/devices/tb/tb_device_gmid.spice`)
+
+Run by `make devices CORNERS=tt,ss_hot,ff_cold` and in `make test`; corners in `tools/corners.tcl`
+(ss_hot = mos_ss, 125 C, 2.97 V; ff_cold = mos_ff, -40 C, 3.63 V). W = 10 um, |VDS| = 1 V, gm/ID = 15 /V:
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| gm/gds nmos L = 0.45 / 1 / 2 um | 45 / 121 / 243 | 46 / 137 / 301 | 44 / 113 / 217 | V/V |
+| gm/gds pmos L = 0.4 / 1 / 2 um | 149 / 981 / 2414 | 150 / 987 / 2413 | 149 / 975 / 2389 | V/V |
+| ID/W at gm/ID = 15, nmos L = 1 / 2 um | 483 / 209 | 208 / 89 | 737 / 318 | nA/um |
+| ID/W at gm/ID = 15, pmos L = 1 / 2 um | 134 / 64 | 42 / 19 | 236 / 115 | nA/um |
+| Vth (100 nA W/L) nmos / pmos, L = 1 um | 0.60 / 0.68 | 0.54 / 0.60 | 0.61 / 0.69 | V |
+| peak gm/ID nmos L = 1 um | 29.0 | 20.6 | 38.6 | /V |
+| Cgg nmos / pmos, L = 1 um, saturation | 3.32 / 3.07 | 3.19 / 3.06 | 3.56 / 3.23 | fF/um^2 |
+
+Consequences for the OTA (its own issue decides the topology):
+- One cascoded branch gives roughly `(gm ro)^2`-scale output resistance; with the nmos at L = 1 um (gm/gds ~ 115
+  worst) and the pmos at L = 1 um (~ 980), a folded cascode reaches `gm (ro_n gm ro || ro_p gm ro)` well over
+  80 dB; a plain two-device stack at L = 0.45 um (45) would not. Spec rows `devices/av_*` hold these assumptions at
+  every corner: if a kit update or a corner breaks them, the gain design must be revisited.
+- gm/ID = 15 is reachable at every corner (peak 20.6 at ss_hot): the bias is moderate inversion everywhere.
+- Four stacked devices at Vth <= 0.7 V plus 2 Vpp differential swing fit 3.3 V at 2.97 V only with overdrives of
+  ~0.1 V (gm/ID ~ 15): rows `devices/vth_*` bound Vth.
+
+## 7. System choices and budgets
+
+- **Supply 3.3 V**, HV devices only (brief). Low corner 2.97 V is in every extreme corner.
+- **Sample rate fs = 16 kS/s**: a wake-up tone detector works in the voice band; the passband edge 0.30 fs/2 is
+  2.4 kHz and the stopband edge 0.45 fs/2 is 3.6 kHz. **f_ck = 21 fs = 336 kHz**, `T_ck = 2.98 us`, a phase
+  20.8 us (paper: `f_ck = n_f (N + 1) f_s`, lines 141-150).
+- **Unit capacitor C_u = 100 fF** (cap_cmim, 1.5 fF/um^2: about 8 x 8 um). kT/C: sqrt(kT/C_u) = 203 uV per sample;
+  against a 0.5 V signal that is 67 dB, enough for a threshold detector after the few sampling events per module.
+  Mismatch: sigma(C_u) = 1 %/sqrt(64 um^2) = 0.125 %; C4 (3.9 units), C5 (2) and C0 (1, weighted by a) give
+  sigma(a) ~ 0.004 and sigma(beta)/beta ~ 0.001. `model/finite_gain.py` part 3 (300 draws) spreads the ripple to
+  1.087 dB (99th percentile) and the stopband to 51.07 dB (1st percentile): the detector limits 1.1 dB and 51.0 dB.
+  A smaller C_u raises both noise and mismatch; a larger one the OTA load and current (GBW ~ gm/C_L).
+- **OTA**: the read phase must settle to 0.1 % in one T_ck (the DAC samples from the second clock of the phase):
+  6.9 time constants in 2.98 us, tau < 0.43 us; with feedback factor ~0.5 and C_L ~ 0.5 pF, GBW > 0.75 MHz: limit
+  1 MHz, `gm > 2 pi GBW C_L = 3.1 uS`, about 0.2 uA per input device at gm/ID = 15. A folded cascode (as the paper's,
+  line 203) or a telescopic stage with switched-capacitor CMFB (the clocked use gives the CMFB a phase to refresh);
+  the ota_fd issue decides and records why.
+- **Comparator**: a dynamic latched comparator (StrongARM or double tail) draws no static current, so at fs it costs
+  C V^2 fs: < 1 pJ per decision, 16 nW. Its offset adds to the threshold: 3 sigma = 6 mV is 1.2 % of the 0.5 V
+  output (limit sigma 2 mV; aim 1 mV). Noise below the OTA's kT/C output noise: 0.5 mV rms.
+- **Power budget** (`detector/idd_total` 9.1 uA = 30 uW, the brief's "microwatt range"): 5 OTAs x 1.5 uA = 7.5 uA,
+  comparator 0.1 uA, sequencer and switch drivers 1.5 uA (about 1.2 pF of gates and flops switched at 336 kHz:
+  C V^2 f = 4.4 uW = 1.3 uA). Goal: 10 uW (3 uA) with 0.4 uA OTAs.
+- **Area** (`detector/area_mm2` 0.5 mm^2): per zero module about 28 unit capacitors (differential) = 2800 um^2 with
+  spacing, 5 modules 0.014 mm^2, 5 OTAs at most 0.1 mm^2, switches, DAC, comparator and sequencer the rest.

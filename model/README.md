@@ -1,0 +1,12 @@
+# model/: system and behavioural models (never signed off)
+
+Python models that state and check the hand analysis (`docs/hand-analysis.md`). Nothing here is a circuit: the
+signed-off blocks are the transistor-level netlists under `blocks/`.
+
+- `coeffmap.py`: the circuit's coefficient mapping (8-bit word = 2-bit bank + 6-bit DAC), Table 1 reader, errors.
+- `coefficients.py`: `make coefficients`: programmed words, response of designed and programmed filters, plots.
+- `zero_module.py`: the zero module's charge equations solved with sympy; proves the z^0 and z^-2 terms equal for
+  any capacitor values (`--fault` plants a two-capacitor design that must fail).
+- `finite_gain.py`: behavioural finite-gain model built from those equations: capacitor-error proof, gain need,
+  mismatch spread, figures at the OTA gain limit (`--fault-c4` plants a mis-sized C4 unit).
+- `figures.py`: shared paths, band edges, response helpers, the figure-file writer the checker reads.
