@@ -30,7 +30,7 @@ def main():
     try:
         table1 = None
         if args.words:
-            rows = cm.program_words(cm.read_designed_words(args.words))
+            rows = cm.program_words(cm.read_lines(args.words, "word"))
         else:
             if args.designed:
                 designed = cm.read_designed(args.designed)

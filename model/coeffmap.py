@@ -73,8 +73,8 @@ def read_table1(paper):
     return rows
 
 
-def read_designed(path):
-    """A designed-coefficient file (tests/cases): lines 'section term value' with terms a (zero), a_p, beta."""
+def read_lines(path, what):
+    """A coefficient file (tests/cases): lines 'section term <what>', '#' comments. Returns [(sec, term, text)]."""
     out = []
     for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#")[0].strip()
@@ -82,12 +82,19 @@ def read_designed(path):
             continue
         f = line.split()
         if len(f) != 3:
-            raise CoefficientError(f"{path}:{n}: need 'section term value', got {line!r}")
+            raise CoefficientError(f"{path}:{n}: need 'section term {what}', got {line!r}")
+        out.append((f[0], f[1], f[2]))
+    return out
+
+
+def read_designed(path):
+    """Designed coefficients: lines 'section term value' with terms a (zero), a_p, beta."""
+    out = []
+    for sec, term, text in read_lines(path, "value"):
         try:
-            v = float(f[2])
+            out.append((sec, term, float(text)))
         except ValueError:
-            raise CoefficientError(f"{path}:{n}: {f[0]} {f[1]}: malformed value {f[2]!r}") from None
-        out.append((f[0], f[1], v))
+            raise CoefficientError(f"{path}: {sec} {term}: malformed value {text!r}") from None
     return out
 
 
@@ -135,16 +142,3 @@ def polynomials(rows):
     beta = next(r[3] for r in rows if r[1] == "beta")
     return zeros, (ap * beta, beta)
 
-
-def read_designed_words(path):
-    """A word file (tests/cases): lines 'section term word'."""
-    out = []
-    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#")[0].strip()
-        if not line:
-            continue
-        f = line.split()
-        if len(f) != 3:
-            raise CoefficientError(f"{path}:{n}: need 'section term word', got {line!r}")
-        out.append((f[0], f[1], f[2]))
-    return out
