@@ -15,7 +15,7 @@ RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
 # blocks whose benches run in `make` and `make test` (each has its own Makefile with sim/check/ci)
 BLOCKS     := $(patsubst blocks/%/Makefile,%,$(wildcard blocks/*/Makefile))
 
-.PHONY: all help datasheet readme venv kit coefficients model devices blocks check test clean
+.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check test clean
 
 all: datasheet
 
@@ -41,6 +41,16 @@ model: coefficients ## proofs and the finite-gain behavioural model (gain need)
 
 devices: kit ## device benches (gm/ID, intrinsic gain, Vth, Cgg) at $(CORNERS)
 	$(RUN_BENCH) -block devices -corners $(CORNERS) blocks/devices/tb/tb_device_gmid.spice
+
+seq-check: ## sequencer stand-alone check in Icarus (counts, non-overlap, bit order)
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_seq.vvp rtl/seq.v rtl/tb/tb_seq.v
+	vvp -n build/rtl/tb_seq.vvp +words=tests/cases/seq_words.txt
+
+seq-so: build/rtl/seq.so ## the sequencer for ngspice (d_cosim + Verilator): build/rtl/seq.so
+build/rtl/seq.so: rtl/seq.v
+	mkdir -p build/rtl && cp rtl/seq.v build/rtl/ && cd build/rtl && ngspice vlnggen seq.v > vlnggen.log 2>&1
+	test -f $@
 
 blocks: kit venv ## each block's schematic benches at $(CORNERS)
 	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b sim CORNERS=$(CORNERS) JOBS=$(JOBS) || exit 1; done

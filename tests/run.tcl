@@ -127,6 +127,52 @@ test spec_table_well_formed {
     expect {[regexp {check_spec: 0 PASS, 0 FAIL, (\d+) pending} $out -> n] && $n > 150} $out
 }
 
+# ---------------------------------------------------------------- sequencer (rtl/seq.v)
+proc seq_icarus {src words} {
+    file mkdir build/rtl
+    lassign [run iverilog -g2012 -o build/rtl/tb_seq_t.vvp $src rtl/tb/tb_seq.v] rc out
+    if {$rc} { return [list $rc $out] }
+    return [run vvp -n build/rtl/tb_seq_t.vvp +words=$words]
+}
+test seq_icarus_words {
+    lassign [seq_icarus rtl/seq.v tests/cases/seq_words.txt] rc out
+    expect {$rc == 0 && [regexp {seq: 12 words checked, 0 errors} $out]} $out
+}
+test seq_icarus_word_too_big {
+    lassign [seq_icarus rtl/seq.v tests/cases/seq_word_too_big.txt] rc out
+    expect {$rc != 0 && [regexp {word 300 does not fit in 8 bits} $out]} "exit $rc: $out"
+}
+# planted faults: copies of the sequencer with the bits MSB first, and with the phase non-overlap removed
+# (overlap: phi2 held to the falling edge inside phi3, and phi3 raised on the rising edge)
+foreach {fault map pattern} {
+    msb_first {{bit_s <= word[slot];} {bit_s <= word[3'd5 - slot];}} {bit order}
+    overlap   {{(ph == 2'd2) && (ph_n == 2'd2)} {(ph == 2'd2) || (ph_n == 2'd2)}
+               {(ph == 2'd3) && (ph_n == 2'd3)} {(ph == 2'd3)}} {phases overlap}
+} {
+    test seq_fault_$fault [list apply {{fault map pattern} {
+        set fh [open rtl/seq.v]; set src [read $fh]; close $fh
+        foreach {from to} $map {
+            expect {[string first $from $src] >= 0} "fault anchor not found in rtl/seq.v: $from"
+        }
+        file mkdir build/faults/seq
+        set fh [open build/faults/seq/seq_$fault.v w]; puts $fh [string map $map $src]; close $fh
+        lassign [seq_icarus build/faults/seq/seq_$fault.v tests/cases/seq_words.txt] rc out
+        expect {[regexp {seq: \d+ words checked, [1-9]\d* errors} $out] && [string first $pattern $out] >= 0} \
+            "fault $fault not caught: $out"
+    }} $fault $map $pattern]
+}
+test seq_in_ngspice_dcosim {
+    lassign [run make -s build/rtl/seq.so] rc out
+    expect {$rc == 0} $out
+    set fh [open rtl/tb/tb_seq_ngspice.spice]; set deck [read $fh]; close $fh
+    set fh [open build/rtl/tb_seq_ngspice.spice w]
+    puts $fh [string map [list @SO@ [file normalize build/rtl/seq.so]] $deck]; close $fh
+    lassign [run sh -c "cd build/rtl && ngspice -b tb_seq_ngspice.spice"] rc out
+    foreach {p lo hi} {sample_us 62.49 62.51 tck_us 2.975 2.977 n_sb 3.95 4.05 n_sbn 1.95 2.05 n_t 5.95 6.05 gap_ns 1400 1600} {
+        expect {[regexp "FIG $p (\\S+)" $out -> v] && $v >= $lo && $v <= $hi} "$p not in $lo..$hi: $out"
+    }
+}
+
 # ---------------------------------------------------------------- blocks: each block's own CI target
 foreach mk [lsort [glob -nocomplain blocks/*/Makefile]] {
     set b [file tail [file dirname $mk]]
