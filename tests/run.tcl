@@ -174,8 +174,8 @@ test seq_in_ngspice_dcosim {
 }
 
 # ---------------------------------------------------------------- blocks: each block's own CI target
-foreach mk [lsort [glob -nocomplain blocks/*/Makefile]] {
-    set b [file tail [file dirname $mk]]
+# the blocks listed in the top Makefile's BLOCKS
+foreach b [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}] {
     test block_$b [list apply {{b} {
         global JOBS
         lassign [run make -C blocks/$b ci JOBS=$JOBS] rc out

@@ -10,8 +10,8 @@
 #   @NMC@   Monte Carlo runs (env MC_RUNS, 20 by default)           @SEED@    fixed seed (env MC_SEED, 12345)
 #   @RUNDIR@ the run folder
 # The bench prints one line per figure:  FIG <parameter> <value>
-# Output: <out>/<block>/<view>/<bench>/<corner>/{run.spice,log}, and <out>/<block>/<view>/figures.tsv with
-# columns block bench corner view parameter value. A run that dies prints nothing: the checker then fails
+# Output: <out>/<block>/<view>/<bench>/<corner>/{run.spice,log}, and <out>/<block>/<view>/<bench>/figures.tsv
+# with columns block bench corner view parameter value (one file per bench: rerunning one bench keeps the others). A run that dies prints nothing: the checker then fails
 # its rows as missing; this driver only reports it.
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
@@ -91,11 +91,16 @@ puts "run_bench: $opt(-block) ($opt(-view)), [llength $queue] runs, $opt(-jobs) 
 launch
 if {$running} { vwait done }
 
-set fo [open [file join $viewdir figures.tsv] w]
-puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
-foreach r [lsort $results] {
-    lassign $r bname c p v
-    puts $fo "$opt(-block)\t$bname\t$c\t$opt(-view)\t$p\t$v"
+foreach b $benches {
+    set bname [file rootname [file tail $b]]
+    set fo [open [file join $viewdir $bname figures.tsv] w]
+    puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
+    foreach r [lsort $results] {
+        lassign $r rb c p v
+        if {$rb eq $bname} { puts $fo "$opt(-block)\t$bname\t$c\t$opt(-view)\t$p\t$v" }
+    }
+    close $fo
 }
-close $fo
-puts "run_bench: [llength $results] figures -> [file join $viewdir figures.tsv]"
+# the older single file per view would hide reruns: remove it
+file delete [file join $viewdir figures.tsv]
+puts "run_bench: [llength $results] figures -> [file join $viewdir <bench> figures.tsv]"
