@@ -1,0 +1,89 @@
+# ota_fd: fully differential folded-cascode OTA (IHP SG13G2, 3.3 V devices). Run `make help`.
+ROOT    := ../..
+BUILD   := $(ROOT)/build/ota_fd
+FIGS    := $(ROOT)/build/figures
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CORNERS := tt,ss_hot,ff_cold,sf,fs
+JOBS    ?= 2
+NETLIST := $(BUILD)/ota_fd.spice
+BENCHES := tb/tb_ol_ac.spice tb/tb_swing.spice tb/tb_cmfb.spice tb/tb_settle.spice tb/tb_noise.spice tb/tb_idd.spice
+
+.PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots clean
+
+help: ## list the targets
+	@grep -E '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+
+schematic: ## regenerate ota_fd.sch / ota_fd.sym from the device table ota_fd_devices.tcl
+	tclsh gen_sch.tcl
+
+netlist: schematic ## netlist the xschem schematic into build/ota_fd/ota_fd.spice (X-lines; lvs variant ota_fd_lvs.spice)
+	mkdir -p $(BUILD)
+	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . --tcl 'set top_is_subckt 1' $(CURDIR)/ota_fd.sch
+	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . -N ota_fd_lvs.spice --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CURDIR)/ota_fd.sch
+	@test -s $(NETLIST)
+
+sim: netlist ## all corner benches, schematic view -> build/figures/ota_fd/schematic/figures.tsv
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut build/ota_fd/ota_fd.spice \
+	  -corners $(CORNERS) -jobs $(JOBS) -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES))
+
+sim_mc: netlist ## offset Monte Carlo at mc_tt (MC_RUNS=20 by default, 200 for full) -> build/figures/mc/...
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut build/ota_fd/ota_fd.spice \
+	  -corners mc_tt -jobs 1 -out build/figures/mc blocks/ota_fd/tb/tb_offset.spice
+
+check: ## hold the figures against spec/spec.tsv (ota_fd rows) -> build/report/spec.tsv
+	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/figures \
+	  --out build/report/spec.tsv --block ota_fd
+
+ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, spec check, DRC last (about 10 min on 2 cores)
+	$(MAKE) -k sim sim_mc layout lvs pex faults check drc
+
+full: ## ci with the 200-run Monte Carlo
+	$(MAKE) sim
+	MC_RUNS=200 $(MAKE) sim_mc
+	$(MAKE) layout lvs pex faults check drc
+
+SIGNOFF := $(ROOT)/tools/signoff
+REPDIR  := $(ROOT)/build/report/signoff
+LAYDIR  := $(BUILD)/layout
+PINS    := vdd vss inp inn outp outn vcm ibias pd
+
+layout: ## Magic layout from layout/ota_fd.tcl -> build/ota_fd/layout/ota_fd.{mag,gds}
+	rm -rf $(LAYDIR); mkdir -p $(LAYDIR)
+	cd $(LAYDIR) && OTA_FD_DIR=$(CURDIR) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/ota_fd.tcl > magic.log 2>&1
+	@test -s $(LAYDIR)/ota_fd.gds && grep "bbox" $(LAYDIR)/magic.log
+
+drc: ## KLayout full-deck DRC (--no_density) -> build/report/signoff/ota_fd.tsv (row drc_klayout)
+	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.drc.tsv
+	-sh $(SIGNOFF)/blk_drc.sh ota_fd $(LAYDIR)/ota_fd.gds $(BUILD)/drc $(REPDIR)/ota_fd.drc.tsv
+	@$(MAKE) --no-print-directory report
+	@grep -q "drc_klayout	0	PASS" $(REPDIR)/ota_fd.drc.tsv
+
+lvs: ## netgen (fails on Property errors too) + KLayout deep LVS -> build/report/signoff/ota_fd.tsv
+	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.lvs.tsv
+	-sh $(SIGNOFF)/blk_lvs.sh ota_fd $(LAYDIR) $(LAYDIR)/ota_fd.gds $(NETLIST) $(BUILD)/ota_fd_lvs.spice $(BUILD)/lvs $(REPDIR)/ota_fd.lvs.tsv
+	@$(MAKE) --no-print-directory report
+	@! grep -q "FAIL" $(REPDIR)/ota_fd.lvs.tsv
+
+report:
+	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REPDIR)/ota_fd.drc.tsv $(REPDIR)/ota_fd.lvs.tsv 2>/dev/null || true; } > $(REPDIR)/ota_fd.tsv
+	@cat $(REPDIR)/ota_fd.tsv
+
+pex: ## Magic C and R+C extraction (wrapped to the schematic pin order), benches rerun as view pex (C netlist; R+C netlist written too), area figure
+	sh $(SIGNOFF)/blk_pex.sh ota_fd $(LAYDIR) $(BUILD)/pex "$(PINS)"
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view pex -dut build/ota_fd/pex/ota_fd_pex_c.spice \
+	  -corners $(CORNERS) -jobs $(JOBS) -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES))
+	mkdir -p $(FIGS)/ota_fd_area
+	printf "block\tbench\tcorner\tview\tparameter\tvalue\nota_fd\tlayout_bbox\ttt\tpex\tarea_um2\t%s\n" \
+	  "$$(cat $(LAYDIR)/area.txt)" > $(FIGS)/ota_fd_area/figures.tsv
+
+faults: netlist ## planted faults (pair mis-sized, short, open, metal3 spacing) -> build/report/faults/ota_fd.tsv
+	sh ./faults.sh
+
+plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots/ota_fd_figures.png
+	cd $(ROOT) && build/venv/bin/python blocks/ota_fd/plot_figs.py
+
+clean: ## remove this block's build outputs
+	rm -rf $(BUILD) $(FIGS)/ota_fd $(FIGS)/mc/ota_fd $(FIGS)/ota_fd_area

@@ -1,0 +1,51 @@
+#!/bin/sh
+# Planted faults for ota_fd; each must be caught. Rows "fault block caught_by verdict" -> $ROOT/build/report/faults/ota_fd.tsv
+#   spec  : input pair mis-sized (M1/M2 W 16u -> 1.6u) -> schematic benches at tt + mc_tt, checker must FAIL a measured row
+#   short : metal4 bridge vbpc-outn in the layout          -> LVS (netgen and KLayout) must fail
+#   open  : via3 of MB1's ibias drain stub removed         -> LVS must fail
+#   spacing: metal3 sliver 0.1 um from an outp stub        -> KLayout DRC must report M3.b (absent in the clean layout)
+set -u
+ROOT=$(cd "$(dirname "$0")/../.." && pwd); BLK=$ROOT/blocks/ota_fd; B=$ROOT/build/ota_fd/faults
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2; K=$PDK_ROOT/ihp-sg13g2
+REP=$ROOT/build/report/faults/ota_fd.tsv
+mkdir -p "$B" "$(dirname "$REP")"; printf "fault\tblock\tcaught_by\tverdict\n" > "$REP"
+row() { printf "%s\tota_fd\t%s\t%s\n" "$1" "$2" "$3" >> "$REP"; echo "fault $1: $2 $3"; }
+
+# --- spec fault -------------------------------------------------------------------------------------------
+d=$B/spec; rm -rf "$d"; mkdir -p "$d"
+sed -e 's/^  {M1   n fa    inp   tail vss  16   1   4}/  {M1   n fa    inp   tail vss  1.6  1   4}/' \
+    -e 's/^  {M2   n fb    inn   tail vss  16   1   4}/  {M2   n fb    inn   tail vss  1.6  1   4}/' \
+    "$BLK/ota_fd_devices.tcl" > "$d/ota_fd_devices.tcl"
+grep -q "M1   n fa    inp   tail vss  1.6" "$d/ota_fd_devices.tcl" || { row pair_missized none ERROR; exit 1; }
+tclsh "$BLK/gen_sch.tcl" "$d/ota_fd_devices.tcl" "$d"
+( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
+cd "$ROOT"
+tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners tt -jobs 2 -out "$d/figures" \
+    $(ls blocks/ota_fd/tb/tb_*.spice | grep -v tb_offset) > "$d/bench.log" 2>&1
+tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners mc_tt -jobs 1 -out "$d/figures/mc" \
+    blocks/ota_fd/tb/tb_offset.spice >> "$d/bench.log" 2>&1
+build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures "$d/figures" --out "$d/spec.tsv" --block ota_fd > "$d/check.log" 2>&1
+# caught only if a row that WAS measured fails (a missing row does not count)
+caught=$(awk -F'\t' '$NF=="FAIL" && $5!="" {print $2"@"$3}' "$d/spec.tsv" | sort -u | tr '\n' ' ')
+if [ -n "$caught" ]; then row pair_missized "spec:$caught" PASS; else row pair_missized none FAIL; fi
+
+# --- layout faults ----------------------------------------------------------------------------------------
+for f in short open spacing; do
+    d=$B/$f; rm -rf "$d"; mkdir -p "$d"
+    ( cd "$d" && OTA_FD_DIR=$BLK OTA_FD_FAULT=$f magic -dnull -noconsole -rcfile $K/libs.tech/magic/ihp-sg13g2.magicrc \
+        "$BLK/layout/ota_fd.tcl" > magic.log 2>&1 )
+    if [ $f = spacing ]; then
+        sh "$ROOT/tools/signoff/blk_drc.sh" ota_fd "$d/ota_fd.gds" "$d/drc" "$d/signoff.tsv" > /dev/null 2>&1
+        n=$(grep -c "<category>'M3.b'</category>" "$d"/drc/*_full.lyrdb 2>/dev/null)
+        if [ "${n:-0}" -gt 0 ]; then row metal3_spacing "drc:M3.b($n)" PASS; else row metal3_spacing none FAIL; fi
+    else
+        if sh "$ROOT/tools/signoff/blk_lvs.sh" ota_fd "$d" "$d/ota_fd.gds" "$ROOT/build/ota_fd/ota_fd.spice" \
+              "$ROOT/build/ota_fd/ota_fd_lvs.spice" "$d/lvs" "$d/signoff.tsv" > /dev/null 2>&1; then
+            row net_$f none FAIL
+        else
+            by=$(awk -F'\t' '$4=="FAIL"{print $2}' "$d/signoff.tsv" | tr '\n' ',' | sed 's/,$//')
+            row net_$f "$by" PASS
+        fi
+    fi
+done
+! grep -q "	FAIL$" "$REP"

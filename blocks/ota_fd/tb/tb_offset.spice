@@ -1,0 +1,38 @@
+* ota_fd input offset over fixed-seed mismatch Monte Carlo (corner mc_tt): offset_sigma_mv.
+* Differential DC feedback of gain -1: outp - outn = Vos (to 1/A).
+.lib cornerMOShv.lib @MOS@
+.lib cornerCAP.lib @CAP@
+.temp @TEMP@
+.include @DUT@
+vdd vdd 0 @VDD@
+ib vdd ibias 50n
+vpd pd 0 0
+xdut vdd 0 inp inn outp outn vcm ibias pd ota_fd
+vcm vcm 0 1.65
+* differential DC feedback through 1e10 ohm (input common mode held at 1.65 V), AC input through 1 F
+bfp ep 0 v=1.65+0.5*(v(outn)-v(outp))
+bfn en 0 v=1.65+0.5*(v(outp)-v(outn))
+rfp ep inp 1e10
+rfn en inn 1e10
+cinp inp sp 1
+cinn inn sn 1
+vsp sp 0 dc 1.65
+vsn sn 0 dc 1.65
+.control
+let nmc = @NMC@
+let vos = vector(nmc)
+setseed @SEED@
+let k = 0
+while k < nmc
+  reset
+  op
+  let vos[k] = (v(outp)-v(outn))*1e3
+  destroy op1
+  let k = k + 1
+end
+let mu = mean(vos)
+let sd = sqrt(mean((vos-mu)^2))
+echo "INFO offset_mean_mv $&mu"
+echo "FIG offset_sigma_mv $&sd"
+.endc
+.end
