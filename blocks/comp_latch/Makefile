@@ -1,0 +1,91 @@
+# comp_latch: dynamic-bias double-tail latched comparator. All outputs under $(ROOT)/build/.
+#   make help
+SHELL  := /bin/bash
+ROOT   := ../..
+B      := $(abspath $(ROOT)/build)
+CELL   := comp_latch
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+K      := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+SIG    := $(abspath $(ROOT)/tools/signoff)
+NET    := $(B)/$(CELL)/netlist
+LAY    := $(B)/$(CELL)/layout
+FIGS   := $(B)/figures
+JOBS   ?= 2
+MC_RUNS ?= 20
+export MC_RUNS
+TB     := $(abspath tb)
+RUN    := tclsh $(abspath $(ROOT)/tools/run_bench.tcl) -block $(CELL) -jobs $(JOBS) -out $(FIGS)
+CORN   := tt,ss_hot,ff_cold
+SCH_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(TB)/tb_noise_est.spice \
+             $(TB)/tb_scurve.spice $(TB)/tb_hysteresis.spice
+PEX_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice
+PY     := $(B)/venv/bin/python
+MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
+
+.PHONY: help netlist sim layout drc lvs report pex faults check plots ci full clean
+help: ## this list
+	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
+
+netlist: ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + netgen) and comp_latch_lvs.spice (M/C lines, KLayout)
+	mkdir -p $(NET)
+	cd schematic && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET) --tcl 'set top_is_subckt 1' $(CELL).sch
+	mkdir -p $(NET)/lvs && cd schematic && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET)/lvs \
+	    --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CELL).sch
+	cp $(NET)/lvs/$(CELL).spice $(NET)/$(CELL)_lvs.spice
+
+sim: netlist ## schematic benches at tt,ss_hot,ff_cold + offset MC at mc_tt ($(MC_RUNS) runs)
+	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners $(CORN) $(SCH_BENCH)
+	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners mc_tt $(TB)/tb_offset.spice
+
+layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
+	rm -rf $(LAY) && mkdir -p $(LAY) && cd $(LAY) && $(MAGIC) $(abspath layout/$(CELL).tcl) > magic.log 2>&1
+	@grep "^LAYOUT" $(LAY)/magic.log
+
+REP := $(B)/report/signoff/$(CELL)
+drc: layout ## KLayout full deck (no density) -> build/report/signoff/comp_latch.tsv
+	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
+	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
+	@$(MAKE) --no-print-directory report
+	@grep -q "drc_klayout	0	PASS" $(REP).drc.tsv
+
+lvs: layout netlist ## netgen (fails on property errors) and KLayout deep LVS
+	mkdir -p $(dir $(REP)); rm -f $(REP).lvs.tsv
+	-sh $(SIG)/blk_lvs.sh $(CELL) $(LAY) $(LAY)/$(CELL).gds $(NET)/$(CELL).spice $(NET)/$(CELL)_lvs.spice $(B)/$(CELL)/lvs $(REP).lvs.tsv
+	@$(MAKE) --no-print-directory report
+	@! grep -q FAIL $(REP).lvs.tsv
+
+report:
+	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REP).drc.tsv $(REP).lvs.tsv 2>/dev/null || true; } > $(REP).tsv
+	@cat $(REP).tsv
+
+pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches on the C netlist (view pex), area
+	sh $(SIG)/blk_pex.sh $(CELL) $(LAY) $(B)/$(CELL)/pex "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
+	$(RUN) -view pex -dut $(B)/$(CELL)/pex/$(CELL)_pex_c.spice -corners $(CORN) $(PEX_BENCH)
+	$(RUN) -view pex -dut $(B)/$(CELL)/pex/$(CELL)_pex_c.spice -corners mc_tt $(TB)/tb_offset.spice
+	mkdir -p $(FIGS)/$(CELL)/pex/layout
+	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
+	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv
+
+faults: netlist ## planted faults -> build/report/faults/comp_latch.tsv
+	bash scripts/faults.sh
+
+check: ## the project checker over every figure
+	cd $(ROOT) && $(PY) tools/check_spec.py --spec spec/spec.tsv --figures build/figures --out build/report/spec.tsv
+
+plots: ## offset histogram and S-curve PNGs for the README (docs/)
+	$(PY) scripts/plots.py $(FIGS)/$(CELL) docs
+
+ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults
+	$(MAKE) sim MC_RUNS=20
+	-$(MAKE) drc
+	-$(MAKE) lvs
+	-$(MAKE) pex MC_RUNS=20
+	-$(MAKE) faults
+
+full: ## 200-run MC and everything else
+	$(MAKE) ci MC_RUNS=200
+
+clean: ## remove this block's build outputs
+	rm -rf $(B)/$(CELL) $(FIGS)/$(CELL)

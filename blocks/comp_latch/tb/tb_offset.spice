@@ -1,0 +1,54 @@
+* comp_latch input offset by fixed-seed mismatch Monte Carlo (corner mc_tt), @NMC@ runs.
+* Per run: binary search (12 steps, +-20 mV, 10 uV resolution) of the differential input at which the decision
+* flips; each step is one clean clock cycle from the reset state. Ideal inputs at vcm = 1.65 V.
+* Prints RUN lines (for the histogram) and FIG offset_mean_mv, offset_sigma_mv.
+.lib cornerMOShv.lib @MOS@
+.lib cornerCAP.lib @CAP@
+.include @DUT@
+.temp @TEMP@
+.param vdd=@VDD@
+vdd vdd 0 {vdd}
+vp inp 0 1.65
+vn inn 0 1.65
+vck clk 0 pulse(0 {vdd} 0.1u 1n 1n 2u 10u)
+vpd pd 0 0
+X1 vdd 0 inp inn clk pd q qb comp_latch
+* the output SR latch starts in a defined state (an operating point may otherwise sit at its metastable point)
+.nodeset v(q)=0 v(qb)={vdd}
+* gear integration: the trapezoidal rule rings on the supply current of this switching circuit
+.option method=gear
+.control
+setseed @SEED@
+let n = @NMC@
+let offs = vector(n)
+let i = 0
+while i < n
+  reset
+  let lo = -20m
+  let hi = 20m
+  repeat 12
+    let mid = (lo+hi)/2
+    let vpv = 1.65 + mid/2
+    let vnv = 1.65 - mid/2
+    alter vp dc = $&vpv
+    alter vn dc = $&vnv
+    tran 1n 0.6u
+    meas tran qv find v(q) at=0.55u
+    if qv > 1.65
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+  end
+  let offs[i] = (lo+hi)/2*1000
+  let ov = offs[i]
+  echo "RUN $&i $&ov"
+  let i = i + 1
+end
+let mu = mean(offs)
+let sd = sqrt(mean((offs-mu)^2)*n/(n-1))
+echo "FIG offset_mean_mv $&mu"
+echo "FIG offset_sigma_mv $&sd"
+.endc
+.end
