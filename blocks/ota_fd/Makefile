@@ -16,7 +16,7 @@ help: ## list the targets
 	@grep -E '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
 schematic: ## regenerate ota_fd.sch / ota_fd.sym from the device table ota_fd_devices.tcl
-	tclsh gen_sch.tcl
+	tclsh $(ROOT)/tools/gen_sch.tcl ota_fd ota_fd_devices.tcl .
 
 netlist: schematic ## netlist the xschem schematic into build/ota_fd/ota_fd.spice (X-lines; lvs variant ota_fd_lvs.spice)
 	mkdir -p $(BUILD)

@@ -17,7 +17,7 @@ sed -e 's/^  {M1   n fa    inp   tail vss  16   1   4}/  {M1   n fa    inp   tai
     -e 's/^  {M2   n fb    inn   tail vss  16   1   4}/  {M2   n fb    inn   tail vss  1.6  1   4}/' \
     "$BLK/ota_fd_devices.tcl" > "$d/ota_fd_devices.tcl"
 grep -q "M1   n fa    inp   tail vss  1.6" "$d/ota_fd_devices.tcl" || { row pair_missized none ERROR; exit 1; }
-tclsh "$BLK/gen_sch.tcl" "$d/ota_fd_devices.tcl" "$d"
+tclsh "$ROOT/tools/gen_sch.tcl" ota_fd "$d/ota_fd_devices.tcl" "$d"
 ( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
 cd "$ROOT"
 tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners tt -jobs 2 -out "$d/figures" \

@@ -37,7 +37,7 @@ $(SEQSO): $(ROOT)/rtl/seq.v
 	@test -s $@
 
 schematic: ## regenerate qpdac.sch/.sym from qpdac_devices.tcl and the benches tb/*.spice from tb/gen_tb.tcl
-	tclsh gen_sch.tcl
+	tclsh $(ROOT)/tools/gen_sch.tcl qpdac qpdac_devices.tcl .
 	tclsh tb/gen_tb.tcl
 
 netlist: ## netlist qpdac.sch: build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spice (M/C lines), qpdac_ref.spice

@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Writes qpdac.sch (devices on a grid, nets by labels) and qpdac.sym from qpdac_devices.tcl.
-#   tclsh gen_sch.tcl [table.tcl] [outdir]
-set here [file dirname [file normalize [info script]]]
-set table [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$here/qpdac_devices.tcl"}]
-set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : $here}]
+# Writes CELL.sch (devices on a grid, every device pin tied to its net by a label) and CELL.sym from a device
+# table (a Tcl file setting PINS and DEVICES: {name n|p d g s b w l ng} or {name c plus minus w l}).
+#   tclsh tools/gen_sch.tcl CELL TABLE.tcl OUTDIR
+if {[llength $argv] != 3} { puts stderr "usage: gen_sch.tcl CELL TABLE.tcl OUTDIR"; exit 2 }
+lassign $argv cell table outdir
 source $table
 set hdr "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-set fo [open $outdir/qpdac.sch w]
+set fo [open $outdir/$cell.sch w]
 puts -nonewline $fo $hdr
 set i 0; set k 0
 foreach p $PINS {
@@ -37,7 +37,7 @@ foreach d $DEVICES {
     incr i
 }
 close $fo
-set fo [open $outdir/qpdac.sym w]
+set fo [open $outdir/$cell.sym w]
 puts $fo "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}"
 set n [llength $PINS]
 puts $fo "B 4 -100 -[expr {$n*10+10}] 100 [expr {$n*10+10}] {}"

@@ -13,6 +13,19 @@ figure beside each. `pending` = the block is not built yet. Worst = over every c
 <!-- datasheet -->
 | block | parameter | view | tt | worst | unit | limit | brief | corners | verdict |
 |---|---|---|---|---|---|---|---|---|---|
+| detector | idd_total | schematic |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | pending |
+| detector | idd_total | pex |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | pending |
+| detector | fs | schematic |  |  | kHz | 16 | - | tt | pending |
+| detector | f_ck | schematic |  |  | kHz | 336 | 21 fs | tt | pending |
+| detector | ripple_db | schematic |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | pending |
+| detector | ripple_db | pex |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | pending |
+| detector | stopband_db | schematic |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | pending |
+| detector | stopband_db | pex |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | pending |
+| detector | notch_depth_db | schematic |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | pending |
+| detector | notch_depth_db | pex |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | pending |
+| detector | notch_pos_err | schematic |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | pending |
+| detector | notch_pos_err | pex |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | pending |
+| detector | area_mm2 | pex |  |  | mm2 | <= 0.5 | area | tt | pending |
 | coeff_model | ripple_prog | model | 0.9869 | 0.9869 | dB | <= 1 | 1.0 | tt | PASS |
 | coeff_model | stopband_prog | model | 51.55 | 51.55 | dB | >= 51.5 | 51.7 | tt | PASS |
 | coeff_model | word_err_max | model | 0.4752 | 0.4752 | LSB | <= 0.5 | - | tt | PASS |
@@ -23,12 +36,59 @@ figure beside each. `pending` = the block is not built yet. Worst = over every c
 | coeff_model | notch_depth_finite_a | model | 103.3 | 103.3 | dB | >= 60 | - | tt | PASS |
 | coeff_model | notch_pos_finite_a | model | 0.013 | 0.013 | % | <= 0.1 | - | tt | PASS |
 | coeff_model | stopband_finite_a | model | 51.55 | 51.55 | dB | >= 51.45 | 51.7 | tt | PASS |
-| devices | av_n_l100 | schematic | 121.2 | 113.2 | V/V | >= 80 | - | tt,ss_hot,ff_cold | PASS |
-| devices | av_p_l100 | schematic | 981.3 | 975.2 | V/V | >= 80 | - | tt,ss_hot,ff_cold | PASS |
-| devices | av_n_l200 | schematic | 243.4 | 217.5 | V/V | >= 150 | - | tt,ss_hot,ff_cold | PASS |
-| devices | gmidmax_n_l100 | schematic | 28.99 | 20.62 | 1/V | >= 18 | - | tt,ss_hot,ff_cold | PASS |
-| devices | vth_n_l100 | schematic | 0.6007 | 0.5437..0.6077 | V | 0.35..0.85 | - | tt,ss_hot,ff_cold | PASS |
-| devices | vth_p_l100 | schematic | 0.6757 | 0.5991..0.6923 | V | 0.35..0.95 | - | tt,ss_hot,ff_cold | PASS |
+| devices | av_n_l100 | schematic | 121.2 | 121.2 | V/V | >= 80 | - | tt,ss_hot,ff_cold | FAIL |
+| devices | av_p_l100 | schematic | 981.3 | 981.3 | V/V | >= 80 | - | tt,ss_hot,ff_cold | FAIL |
+| devices | av_n_l200 | schematic | 243.4 | 243.4 | V/V | >= 150 | - | tt,ss_hot,ff_cold | FAIL |
+| devices | gmidmax_n_l100 | schematic | 28.99 | 28.99 | 1/V | >= 18 | - | tt,ss_hot,ff_cold | FAIL |
+| devices | vth_n_l100 | schematic | 0.6007 | 0.6007 | V | 0.35..0.85 | - | tt,ss_hot,ff_cold | FAIL |
+| devices | vth_p_l100 | schematic | 0.6757 | 0.6757 | V | 0.35..0.95 | - | tt,ss_hot,ff_cold | FAIL |
+| ota_fd | dc_gain_db | schematic |  |  | dB | >= 80 | 74 | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | dc_gain_db | pex |  |  | dB | >= 80 | 74 | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | gbw_mhz | schematic |  |  | MHz | >= 1 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | gbw_mhz | pex |  |  | MHz | >= 1 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | pm_deg | schematic |  |  | deg | >= 60 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | pm_deg | pex |  |  | deg | >= 60 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | settle_err_1ck | schematic |  |  | % | <= 0.1 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | settle_err_1ck | pex |  |  | % | <= 0.1 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | settle_err_phase | schematic |  |  | % | <= 0.01 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | settle_err_phase | pex |  |  | % | <= 0.01 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | swing_vpp | schematic |  |  | V | >= 2 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | swing_vpp | pex |  |  | V | >= 2 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | vocm_err_mv | schematic |  |  | mV | -30..30 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | vocm_err_mv | pex |  |  | mV | -30..30 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | cmfb_pm_deg | schematic |  |  | deg | >= 45 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | noise_uvrms | schematic |  |  | uV | <= 150 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | noise_uvrms | pex |  |  | uV | <= 150 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | idd_ua | schematic |  |  | uA | <= 1.5 | microwatt range | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | idd_ua | pex |  |  | uA | <= 1.5 | microwatt range | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | offset_sigma_mv | schematic |  |  | mV | <= 5 | - | mc_tt | pending |
+| ota_fd | area_um2 | pex |  |  | um2 | <= 20000 | area | tt | pending |
+| comp_latch | offset_mean_mv | schematic |  |  | mV | -1..1 | - | mc_tt | pending |
+| comp_latch | offset_mean_mv | pex |  |  | mV | -1..1 | - | mc_tt | pending |
+| comp_latch | offset_sigma_mv | schematic |  |  | mV | <= 2 | offset | mc_tt | pending |
+| comp_latch | offset_sigma_mv | pex |  |  | mV | <= 2 | offset | mc_tt | pending |
+| comp_latch | noise_rms_mv | schematic |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
+| comp_latch | noise_rms_mv | pex |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
+| comp_latch | noise_est_mv | schematic |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
+| comp_latch | kickback_mv | schematic |  |  | mV | <= 1 | kickback | tt,ss_hot,ff_cold | pending |
+| comp_latch | kickback_mv | pex |  |  | mV | <= 1 | kickback | tt,ss_hot,ff_cold | pending |
+| comp_latch | tdec_1mv_ns | schematic |  |  | ns | <= 200 | - | tt,ss_hot,ff_cold | pending |
+| comp_latch | tdec_1mv_ns | pex |  |  | ns | <= 200 | - | tt,ss_hot,ff_cold | pending |
+| comp_latch | energy_pj | schematic |  |  | pJ | <= 1 | - | tt,ss_hot,ff_cold | pending |
+| comp_latch | energy_pj | pex |  |  | pJ | <= 1 | - | tt,ss_hot,ff_cold | pending |
+| comp_latch | idd_ua | schematic |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | pending |
+| comp_latch | idd_ua | pex |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | pending |
+| comp_latch | hysteresis_mv | schematic |  |  | mV | <= 0.2 | - | tt,ss_hot,ff_cold | pending |
+| comp_latch | area_um2 | pex |  |  | um2 | <= 3000 | area | tt | pending |
+| qpdac | inl_lsb | schematic |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | inl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | dnl_lsb | schematic |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | dnl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | gain_err_pct | schematic |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | gain_err_pct | pex |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | offset_lsb | schematic |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | offset_lsb | pex |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | cb_parasitic_err | pex |  |  | LSB | <= 1 | - | tt | pending |
 <!-- /datasheet -->
 
 ## Set-up: two commands on a fresh machine

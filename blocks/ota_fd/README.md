@@ -44,7 +44,7 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
 
 ## Files
 - `ota_fd_devices.tcl` — the device table (name type d g s b W L ng): single source of the schematic.
-- `gen_sch.tcl` — writes `ota_fd.sch` (devices on a grid, nets by labels) and `ota_fd.sym`; the benches' netlist is
+- `tools/gen_sch.tcl` (shared with qpdac) — writes `ota_fd.sch` (devices on a grid, nets by labels) and `ota_fd.sym`; the benches' netlist is
   netlisted from `ota_fd.sch` by xschem (`make netlist`). Pins vdd vss inp inn outp outn vcm ibias pd;
   outp - outn = +A (inp - inn). No clocks.
 - `layout/ota_fd.tcl` — Magic layout: kit gencells with guard rings in 6 rows (rails tie each row's rings to the
