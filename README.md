@@ -91,6 +91,17 @@ figure beside each. `pending` = the block is not built yet. Worst = over every c
 | qpdac | cb_parasitic_err | pex |  |  | LSB | <= 1 | - | tt | pending |
 <!-- /datasheet -->
 
+## Block status
+
+| block | state | in CI (`BLOCKS` in the Makefile) |
+|---|---|---|
+| model, devices, sequencer (`rtl/`) | done: proof, gain need, device data, sequencer in Icarus and in ngspice (d_cosim) | yes |
+| `ota_fd` | schematic meets every row; LVS clean; DRC and one PEX settling row open (blocks/ota_fd/README.md) | not yet |
+| `comp_latch` | schematic benches run; energy and hysteresis rows fail; layout not clean (blocks/comp_latch/README.md) | not yet |
+| `qpdac` | DRC/LVS clean; offset, INL and DNL rows fail (blocks/qpdac/README.md) | not yet |
+
+A block joins CI when its `make -C blocks/<cell> ci` meets all its rows; until then its rows show as pending.
+
 ## Set-up: two commands on a fresh machine
 
     make          # main job: characterise at the default corner (tt), print the datasheet table
