@@ -133,22 +133,22 @@ C {lab_pin.sym} 740 450 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 700 480 0 0 {name=l102 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 740 510 0 0 {name=l103 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 740 480 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=M9 l=8u w=1.04u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=M9 l=8u w=1.38u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 0 {name=l105 sig_type=std_logic lab=na}
 C {lab_pin.sym} 940 480 0 0 {name=l106 sig_type=std_logic lab=cmy}
 C {lab_pin.sym} 980 510 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 480 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=M10 l=8u w=1.04u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=M10 l=8u w=1.38u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l109 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1180 480 0 0 {name=l110 sig_type=std_logic lab=cmy}
 C {lab_pin.sym} 1220 510 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 480 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 480 0 0 {name=MTA l=8u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 480 0 0 {name=MTA l=8u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 450 0 0 {name=l113 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1420 480 0 0 {name=l114 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1460 510 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 480 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 480 0 0 {name=MTB l=8u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 480 0 0 {name=MTB l=8u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 0 {name=l117 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1660 480 0 0 {name=l118 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 510 0 0 {name=l119 sig_type=std_logic lab=vss}
@@ -203,122 +203,122 @@ C {lab_pin.sym} 1700 690 0 0 {name=l157 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1660 720 0 0 {name=l158 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1700 750 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 720 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 720 0 0 {name=CAP1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 720 0 0 {name=CAP1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 690 0 0 {name=l161 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1900 720 0 0 {name=l162 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1940 750 0 0 {name=l163 sig_type=std_logic lab=cap1}
 C {lab_pin.sym} 1940 720 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 720 0 0 {name=CAP2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 720 0 0 {name=CAP2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 690 0 0 {name=l165 sig_type=std_logic lab=cap1}
 C {lab_pin.sym} 2140 720 0 0 {name=l166 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2180 750 0 0 {name=l167 sig_type=std_logic lab=cap2}
 C {lab_pin.sym} 2180 720 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=CAP3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=CAP3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l169 sig_type=std_logic lab=cap2}
 C {lab_pin.sym} -20 960 0 0 {name=l170 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 990 0 0 {name=l171 sig_type=std_logic lab=cap3}
 C {lab_pin.sym} 20 960 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 960 0 0 {name=CAP4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 960 0 0 {name=CAP4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 930 0 0 {name=l173 sig_type=std_logic lab=cap3}
 C {lab_pin.sym} 220 960 0 0 {name=l174 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 260 990 0 0 {name=l175 sig_type=std_logic lab=cap4}
 C {lab_pin.sym} 260 960 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=CAP5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=CAP5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 930 0 0 {name=l177 sig_type=std_logic lab=cap4}
 C {lab_pin.sym} 460 960 0 0 {name=l178 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 990 0 0 {name=l179 sig_type=std_logic lab=cap5}
 C {lab_pin.sym} 500 960 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 960 0 0 {name=CAP6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 960 0 0 {name=CAP6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 930 0 0 {name=l181 sig_type=std_logic lab=cap5}
 C {lab_pin.sym} 700 960 0 0 {name=l182 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 740 990 0 0 {name=l183 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 740 960 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 960 0 0 {name=CAR1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 960 0 0 {name=CAR1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 930 0 0 {name=l185 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 940 960 0 0 {name=l186 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 980 990 0 0 {name=l187 sig_type=std_logic lab=car1}
 C {lab_pin.sym} 980 960 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=CAR2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=CAR2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l189 sig_type=std_logic lab=car1}
 C {lab_pin.sym} 1180 960 0 0 {name=l190 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 990 0 0 {name=l191 sig_type=std_logic lab=car2}
 C {lab_pin.sym} 1220 960 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 960 0 0 {name=CAR3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 960 0 0 {name=CAR3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 930 0 0 {name=l193 sig_type=std_logic lab=car2}
 C {lab_pin.sym} 1420 960 0 0 {name=l194 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1460 990 0 0 {name=l195 sig_type=std_logic lab=car3}
 C {lab_pin.sym} 1460 960 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 960 0 0 {name=CAR4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 960 0 0 {name=CAR4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 0 {name=l197 sig_type=std_logic lab=car3}
 C {lab_pin.sym} 1660 960 0 0 {name=l198 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1700 990 0 0 {name=l199 sig_type=std_logic lab=car4}
 C {lab_pin.sym} 1700 960 0 0 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 960 0 0 {name=CAR5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 960 0 0 {name=CAR5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 930 0 0 {name=l201 sig_type=std_logic lab=car4}
 C {lab_pin.sym} 1900 960 0 0 {name=l202 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1940 990 0 0 {name=l203 sig_type=std_logic lab=car5}
 C {lab_pin.sym} 1940 960 0 0 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 960 0 0 {name=CAR6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 960 0 0 {name=CAR6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 930 0 0 {name=l205 sig_type=std_logic lab=car5}
 C {lab_pin.sym} 2140 960 0 0 {name=l206 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2180 990 0 0 {name=l207 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2180 960 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=CBN1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=CBN1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l209 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1200 0 0 {name=l210 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1230 0 0 {name=l211 sig_type=std_logic lab=cbn1}
 C {lab_pin.sym} 20 1200 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1200 0 0 {name=CBN2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1200 0 0 {name=CBN2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1170 0 0 {name=l213 sig_type=std_logic lab=cbn1}
 C {lab_pin.sym} 220 1200 0 0 {name=l214 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 260 1230 0 0 {name=l215 sig_type=std_logic lab=cbn2}
 C {lab_pin.sym} 260 1200 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=CBN3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=CBN3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l217 sig_type=std_logic lab=cbn2}
 C {lab_pin.sym} 460 1200 0 0 {name=l218 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 1230 0 0 {name=l219 sig_type=std_logic lab=cbn3}
 C {lab_pin.sym} 500 1200 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=CBN4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=CBN4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 0 {name=l221 sig_type=std_logic lab=cbn3}
 C {lab_pin.sym} 700 1200 0 0 {name=l222 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 740 1230 0 0 {name=l223 sig_type=std_logic lab=cbn4}
 C {lab_pin.sym} 740 1200 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=CBN5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=CBN5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 0 {name=l225 sig_type=std_logic lab=cbn4}
 C {lab_pin.sym} 940 1200 0 0 {name=l226 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 1230 0 0 {name=l227 sig_type=std_logic lab=cbn5}
 C {lab_pin.sym} 980 1200 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=CBN6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=CBN6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l229 sig_type=std_logic lab=cbn5}
 C {lab_pin.sym} 1180 1200 0 0 {name=l230 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 1230 0 0 {name=l231 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1220 1200 0 0 {name=l232 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=CBR1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=CBR1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 0 {name=l233 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1420 1200 0 0 {name=l234 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1460 1230 0 0 {name=l235 sig_type=std_logic lab=cbr1}
 C {lab_pin.sym} 1460 1200 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=CBR2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=CBR2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1170 0 0 {name=l237 sig_type=std_logic lab=cbr1}
 C {lab_pin.sym} 1660 1200 0 0 {name=l238 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1700 1230 0 0 {name=l239 sig_type=std_logic lab=cbr2}
 C {lab_pin.sym} 1700 1200 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1200 0 0 {name=CBR3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1200 0 0 {name=CBR3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1170 0 0 {name=l241 sig_type=std_logic lab=cbr2}
 C {lab_pin.sym} 1900 1200 0 0 {name=l242 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1940 1230 0 0 {name=l243 sig_type=std_logic lab=cbr3}
 C {lab_pin.sym} 1940 1200 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1200 0 0 {name=CBR4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1200 0 0 {name=CBR4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 1170 0 0 {name=l245 sig_type=std_logic lab=cbr3}
 C {lab_pin.sym} 2140 1200 0 0 {name=l246 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2180 1230 0 0 {name=l247 sig_type=std_logic lab=cbr4}
 C {lab_pin.sym} 2180 1200 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=CBR5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=CBR5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l249 sig_type=std_logic lab=cbr4}
 C {lab_pin.sym} -20 1440 0 0 {name=l250 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 1470 0 0 {name=l251 sig_type=std_logic lab=cbr5}
 C {lab_pin.sym} 20 1440 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1440 0 0 {name=CBR6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1440 0 0 {name=CBR6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1410 0 0 {name=l253 sig_type=std_logic lab=cbr5}
 C {lab_pin.sym} 220 1440 0 0 {name=l254 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 260 1470 0 0 {name=l255 sig_type=std_logic lab=sb}

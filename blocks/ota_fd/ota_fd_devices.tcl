@@ -28,10 +28,10 @@ set DEVICES {
   {M6   p outp  vbpc  fb   vdd  4    1   2}
   {M7   n outn  vbnc  na   vss  4    1   2}
   {M8   n outp  vbnc  nb   vss  4    1   2}
-  {M9   n na    cmy   vss  vss  1.04 8   2}
-  {M10  n nb    cmy   vss  vss  1.04 8   2}
-  {MTA  n sa    ibias vss  vss  1.0  8   1}
-  {MTB  n sb    ibias vss  vss  1.0  8   1}
+  {M9   n na    cmy   vss  vss  1.38 8   2}
+  {M10  n nb    cmy   vss  vss  1.38 8   2}
+  {MTA  n sa    ibias vss  vss  0.75 8   1}
+  {MTB  n sb    ibias vss  vss  0.75 8   1}
   {MX   p x     x     vdd  vdd  0.5  8   1}
   {MXM  p cmy   x     vdd  vdd  0.5  8   1}
   {MXR  p xr    xr    vdd  vdd  0.5  8   1}
@@ -45,12 +45,11 @@ set DEVICES {
 }
 # CMFB pair devices: each a stack of NSTK nmos W=0.15 L=10 (gate, drain at top, source at bottom)
 set NSTK 6
-set STKW 0.5
 foreach {pfx g d s} {CAP outp x sa  CAR vcm xr sa  CBN outn x sb  CBR vcm xr sb} {
     set top $d
     for {set i 1} {$i <= $NSTK} {incr i} {
         set bot [expr {$i == $NSTK ? $s : "[string tolower $pfx]$i"}]
-        lappend DEVICES [list ${pfx}$i n $top $g $bot vss $STKW 10 1]
+        lappend DEVICES [list ${pfx}$i n $top $g $bot vss 0.15 10 1]
         set top $bot
     }
 }
