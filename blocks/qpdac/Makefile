@@ -20,7 +20,6 @@ CI_MC_RUNS ?= 5
 PINS    := vdd vss vin vcm vout soc conv eoc sb sbn t c0 c1
 RUN_BENCH := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs $(JOBS)
 NETLIST := $(BUILD)/qpdac.spice
-SEQSO   := $(BUILD)/rtl/seq.so
 PEXC    := $(BUILD)/pex/qpdac_pex_c.spice
 
 .PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs pex sim_pex faults check ci full \
@@ -29,12 +28,8 @@ PEXC    := $(BUILD)/pex/qpdac_pex_c.spice
 help: ## list the targets
 	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
 
-seq: $(SEQSO) ## build the sequencer rtl/seq.v into build/qpdac/rtl/seq.so (Verilator via vlnggen, ~15 s)
-$(SEQSO): $(ROOT)/rtl/seq.v
-	mkdir -p $(BUILD)/rtl
-	cp $< $(BUILD)/rtl/seq.v
-	cd $(BUILD)/rtl && ngspice vlnggen seq.v > vlnggen.log 2>&1
-	@test -s $@
+seq: ## the sequencer rtl/seq.v as build/rtl/seq.so (the top Makefile's seq-so rule)
+	$(MAKE) -C $(ROOT) seq-so
 
 schematic: ## regenerate qpdac.sch/.sym from qpdac_devices.tcl and the benches tb/*.spice from tb/gen_tb.tcl
 	tclsh $(ROOT)/tools/gen_sch.tcl qpdac qpdac_devices.tcl .

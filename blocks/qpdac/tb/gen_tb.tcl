@@ -7,7 +7,7 @@
 #                        `make netlist`) side by side on one stimulus; cb_parasitic_err = max |INL_pex - INL_sch|
 # One code per sample (62.5 us): the word bits are pwl sources changed in the middle of phi1 (SOC) of each
 # sample; sample 0 carries the first code (the SOC phase after reset is complete). The sequencer is rtl/seq.v through d_cosim (seq.so built by `make seq` in
-# build/qpdac/rtl, found from @TBDIR@). The charge into the virtual ground is the integral of the current of a
+# build/rtl, found from @TBDIR@). The charge into the virtual ground is the integral of the current of a
 # 0 V source from vout to vcm over each EOC phase (from 0.5 us before EOC rises to 1 us after it falls, so the
 # turn-off injection is counted).
 #   tclsh gen_tb.tcl            (writes into this folder)
@@ -34,7 +34,7 @@ vrst rst 0 pwl(0 @VDD@ 5u @VDD@ 5.01u 0)
 aadc \[ck rst w7 w6 w5 w4 w3 w2 w1 w0\] \[dck drst d7 d6 d5 d4 d3 d2 d1 d0\] adcb
 .model adcb adc_bridge(in_low=1.0 in_high=2.3)
 aseq \[dck drst d7 d6 d5 d4 d3 d2 d1 d0\] \[dp1 dp2 dp3 dsoc deoc dsb dsbn dt dc0 dc1\] NULL seqm
-.model seqm d_cosim simulation=\"@TBDIR@/../../../build/qpdac/rtl/seq.so\"
+.model seqm d_cosim simulation=\"@TBDIR@/../../../build/rtl/seq.so\"
 adac \[dp1 dp2 dp3 dsoc deoc dsb dsbn dt dc0 dc1\] \[p1 p2 p3 soc eoc sb sbn t c0 c1\] dacb
 .model dacb dac_bridge(out_low=0 out_high=@VDD@ t_rise=5n t_fall=5n)
 * reference: 4 unit capacitors (cap_cmim 8 x 8 um, as C4's units) charged from vcm to vcm + ve: 4 C_u V_e

@@ -52,7 +52,7 @@ Paper: section 3, eq. 1-4 (`sed -n 112,150p ../../../shared/reference/monteiro-p
 ### Measurement and INL definition
 
 The benches drive the cell from the project sequencer `rtl/seq.v` (d_cosim + Verilator, `make seq` builds
-`build/qpdac/rtl/seq.so`; the benches find it at `@TBDIR@/../../../build/qpdac/rtl/seq.so`). One code per sample
+`build/rtl/seq.so`; the benches find it at `@TBDIR@/../../../build/rtl/seq.so`). One code per sample
 (62.5 us), the word bits are pwl sources that change in the middle of phi1; sample 0 is a warm-up. The charge is
 the integral of the current of a 0 V source from `vout` to `vcm` over each EOC phase (0.5 us before EOC rises to
 1 us after it falls, turn-off injection included). Simulator settings that matter (measured): `method=gear` (with
@@ -106,7 +106,7 @@ nodes dominate; not optimised).
 
 | target | what |
 |---|---|
-| `seq` | sequencer rtl/seq.v -> build/qpdac/rtl/seq.so |
+| `seq` | sequencer rtl/seq.v -> build/rtl/seq.so |
 | `schematic` | qpdac.sch/.sym and tb/*.spice from the device table and tb/gen_tb.tcl |
 | `netlist` | xschem -> build/qpdac/qpdac.spice, qpdac_lvs.spice, qpdac_ref.spice |
 | `sim` | CI code subset, tt/ss_hot/ff_cold, schematic |
