@@ -17,7 +17,7 @@ RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
 BLOCKS     ?=
 export BLOCKS
 
-.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check test clean
+.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check signoff faults test clean
 
 all: datasheet
 
@@ -44,10 +44,12 @@ model: coefficients ## proofs and the finite-gain behavioural model (gain need)
 devices: kit ## device benches (gm/ID, intrinsic gain, Vth, Cgg) at $(CORNERS)
 	$(RUN_BENCH) -block devices -corners $(CORNERS) blocks/devices/tb/tb_device_gmid.spice
 
-seq-check: ## sequencer stand-alone check in Icarus (counts, non-overlap, bit order)
+SEQ_SRC    ?= rtl/seq.v
+SEQ_WORDS  ?= tests/cases/seq_words.txt
+seq-check: ## sequencer stand-alone check in Icarus (counts, non-overlap, bit order); SEQ_SRC=, SEQ_WORDS= for faults
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_seq.vvp rtl/seq.v rtl/tb/tb_seq.v
-	vvp -n build/rtl/tb_seq.vvp +words=tests/cases/seq_words.txt
+	iverilog -g2012 -o build/rtl/tb_seq.vvp $(SEQ_SRC) rtl/tb/tb_seq.v
+	vvp -n build/rtl/tb_seq.vvp +words=$(SEQ_WORDS)
 
 seq-so: build/rtl/seq.so ## the sequencer for ngspice (d_cosim + Verilator): build/rtl/seq.so
 build/rtl/seq.so: rtl/seq.v
@@ -66,6 +68,22 @@ datasheet: model devices blocks ## the main job: characterise at tt and print th
 
 readme: ## write the datasheet table of the last run into README.md
 	$(PY) tools/datasheet.py --corner tt --readme README.md > /dev/null
+
+# every block with a layout: its sign-off and its planted faults, gathered into one table each
+LAID       := $(patsubst blocks/%/layout/,%,$(dir $(wildcard blocks/*/layout/*.tcl)))
+signoff: kit venv seq-so ## DRC + LVS (netgen, KLayout) of every laid-out block: build/report/signoff.tsv
+	@for b in $(LAID); do $(MAKE) -k -C blocks/$$b layout drc lvs JOBS=$(JOBS); done; true
+	@{ printf "block\tcheck\terrors\tverdict\n"; for b in $(LAID); do f=build/report/signoff/$$b.tsv; \
+	   if [ -f $$f ]; then grep -v '^block	' $$f; else printf "%s\tall\t-\tMISSING\n" $$b; fi; done; } > build/report/signoff.tsv
+	@column -t -s '	' build/report/signoff.tsv
+	@! grep -qE '	(FAIL|MISSING)$$' build/report/signoff.tsv
+
+faults: kit venv seq-so ## the planted faults of every laid-out block: build/report/faults.tsv (each must be caught)
+	@for b in $(LAID); do $(MAKE) -C blocks/$$b faults JOBS=$(JOBS); done; true
+	@{ printf "fault\tblock\tcaught_by\tverdict\n"; for b in $(LAID); do f=build/report/faults/$$b.tsv; \
+	   if [ -f $$f ]; then grep -v '^fault	' $$f; else printf "all\t%s\t-\tMISSING\n" $$b; fi; done; } > build/report/faults.tsv
+	@column -t -s '	' build/report/faults.tsv
+	@! grep -qE '	(FAIL|ERROR|MISSING)$$' build/report/faults.tsv
 
 test: kit venv ## the tests CI runs; ends with 'N passed, M failed'
 	tclsh tests/run.tcl

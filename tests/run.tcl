@@ -128,12 +128,7 @@ test spec_table_well_formed {
 }
 
 # ---------------------------------------------------------------- sequencer (rtl/seq.v)
-proc seq_icarus {src words} {
-    file mkdir build/rtl
-    lassign [run iverilog -g2012 -o build/rtl/tb_seq_t.vvp $src rtl/tb/tb_seq.v] rc out
-    if {$rc} { return [list $rc $out] }
-    return [run vvp -n build/rtl/tb_seq_t.vvp +words=$words]
-}
+proc seq_icarus {src words} { return [run make -s seq-check SEQ_SRC=$src SEQ_WORDS=$words] }
 test seq_icarus_words {
     lassign [seq_icarus rtl/seq.v tests/cases/seq_words.txt] rc out
     expect {$rc == 0 && [regexp {seq: 12 words checked, 0 errors} $out]} $out
