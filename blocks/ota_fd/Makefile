@@ -10,7 +10,7 @@ JOBS    ?= 2
 NETLIST := $(BUILD)/ota_fd.spice
 BENCHES := tb/tb_ol_ac.spice tb/tb_swing.spice tb/tb_cmfb.spice tb/tb_settle.spice tb/tb_noise.spice tb/tb_idd.spice
 
-.PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots clean
+.PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots png clean
 
 help: ## list the targets
 	@grep -E '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -84,6 +84,10 @@ faults: netlist ## planted faults (pair mis-sized, short, open, metal3 spacing) 
 
 plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots/ota_fd_figures.png
 	cd $(ROOT) && build/venv/bin/python blocks/ota_fd/plot_figs.py
+
+png: ## small layout picture (KLayout, after make layout) -> docs/ota_fd_layout.png (README)
+	mkdir -p docs
+	klayout -zz -rd gds=$(LAYDIR)/ota_fd.gds -rd png=$(CURDIR)/docs/ota_fd_layout.png -r layout/layout_png.py
 
 clean: ## remove this block's build outputs
 	rm -rf $(BUILD) $(FIGS)/ota_fd $(FIGS)/mc/ota_fd $(FIGS)/ota_fd_area

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Planted faults for ota_fd; each must be caught. Rows "fault block caught_by verdict" -> $ROOT/build/report/faults/ota_fd.tsv
-#   spec  : input pair mis-sized (M1/M2 W 16u -> 1.6u) -> schematic benches at tt + mc_tt, checker must FAIL a measured row
+#   spec  : input pair mis-sized (M1/M2 W/L 8u/1u -> 0.8u/10u, 100x smaller W/L: the pair leaves weak inversion,
+#           gm and GBW fall by ~3x) -> schematic benches at tt + mc_tt, checker must FAIL a measured row
 #   short : metal4 bridge vbpc-outn in the layout          -> LVS (netgen and KLayout) must fail
 #   open  : via3 of MB1's ibias drain stub removed         -> LVS must fail
 #   spacing: metal3 sliver 0.1 um from an outp stub        -> KLayout DRC must report M3.b (absent in the clean layout)
@@ -13,10 +14,10 @@ row() { printf "%s\tota_fd\t%s\t%s\n" "$1" "$2" "$3" >> "$REP"; echo "fault $1: 
 
 # --- spec fault -------------------------------------------------------------------------------------------
 d=$B/spec; rm -rf "$d"; mkdir -p "$d"
-sed -e 's/^  {M1   n fa    inp   tail vss  16   1   4}/  {M1   n fa    inp   tail vss  1.6  1   4}/' \
-    -e 's/^  {M2   n fb    inn   tail vss  16   1   4}/  {M2   n fb    inn   tail vss  1.6  1   4}/' \
+sed -e 's/^  {M1   n fa    inp   tail vss  8    1   4}/  {M1   n fa    inp   tail vss  0.8  10  4}/' \
+    -e 's/^  {M2   n fb    inn   tail vss  8    1   4}/  {M2   n fb    inn   tail vss  0.8  10  4}/' \
     "$BLK/ota_fd_devices.tcl" > "$d/ota_fd_devices.tcl"
-grep -q "M1   n fa    inp   tail vss  1.6" "$d/ota_fd_devices.tcl" || { row pair_missized none ERROR; exit 1; }
+grep -q "M1   n fa    inp   tail vss  0.8  10" "$d/ota_fd_devices.tcl" || { row pair_missized none ERROR; exit 1; }
 tclsh "$ROOT/tools/gen_sch.tcl" ota_fd "$d/ota_fd_devices.tcl" "$d"
 ( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
 cd "$ROOT"

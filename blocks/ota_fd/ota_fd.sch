@@ -93,12 +93,12 @@ C {lab_pin.sym} 1220 210 0 0 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 240 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 270 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=M1 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l73 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1420 240 0 0 {name=l74 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1460 270 0 0 {name=l75 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 240 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 240 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 240 0 0 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 0 {name=l77 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1660 240 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1700 270 0 0 {name=l79 sig_type=std_logic lab=tail}

@@ -1,6 +1,6 @@
 # Device table of ota_fd: the single source for the schematic generator (gen_sch.tcl).
 # Each row: name type drain gate source bulk w(total, um) l(um) ng
-# Folded cascode, nmos input; continuous CMFB with two long (stacked) nmos pairs for a wide linear range;
+# Folded cascode, nmos input (W 8u: half the gate capacitance of 16u, for the feedback factor); continuous CMFB with two long (stacked) nmos pairs for a wide linear range;
 # bias from one reference current (50 nA into pin ibias); power-down pin pd.
 set PINS {vdd vss inp inn outp outn vcm ibias pd}
 set DEVICES {
@@ -20,8 +20,8 @@ set DEVICES {
   {MB7D n mb7c  vbnc  mb7d vss  0.5  10  1}
   {MB7E n mb7d  vbnc  vss  vss  0.5  10  1}
   {M0   n tail  ibias vss  vss  5    8   10}
-  {M1   n fa    inp   tail vss  16   1   4}
-  {M2   n fb    inn   tail vss  16   1   4}
+  {M1   n fa    inp   tail vss  8    1   4}
+  {M2   n fb    inn   tail vss  8    1   4}
   {M3   p fa    vbp   vdd  vdd  4.5  8   9}
   {M4   p fb    vbp   vdd  vdd  4.5  8   9}
   {M5   p outn  vbpc  fa   vdd  4    1   2}

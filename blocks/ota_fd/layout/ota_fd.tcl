@@ -6,7 +6,7 @@
 # metal1 rail to the vss/vdd spine); every finger's source/drain column and gate contact gets a via2 and a metal3
 # stub up to the routing channel above its row; metal4 tracks (one per net of the row) run along the channel;
 # nets used in more than one row, and the pins, have a metal5 spine at the left edge. Pins are labelled on the
-# spines. Matched devices share one multi-finger cell: input pair ABBAABBA, fold sources M3/M4 ABBA.., M9/M10 ABBA.
+# spines. Matched devices share one multi-finger cell: input pair AABBBBAA (tail columns outside, drains fa fb fb fa: both sides see the same surroundings), fold sources M3/M4 ABBA.., M9/M10 ABBA.
 set bdir $env(OTA_FD_DIR)
 set fault [expr {[info exists env(OTA_FD_FAULT)] ? $env(OTA_FD_FAULT) : "none"}]
 source $bdir/ota_fd_devices.tcl
@@ -38,13 +38,13 @@ set ROWS [list \
   [list n [single MB1] [single MB2] [single MB4] [single MTA] [single MTB] [single MC6] \
           [list M9M10 n [fmt [expr {[lindex $DEV(M9) 4]/2.0}]] 8 4 {na vss nb vss na} {cmy cmy cmy cmy}] \
           [single MN1] [single MN2] [single MI2]] \
-  [list n [list M0A n 0.5 8 5 {tail vss tail vss tail vss} {ibias ibias ibias ibias ibias}] \
-          [list M0B n 0.5 8 5 {vss tail vss tail vss tail} {ibias ibias ibias ibias ibias}] [single M7] [single M8] [stack MB7S {MB7 MB7B MB7C MB7D MB7E}]] \
-  [list n [list M1M2 n 4 1 8 {fa tail fb tail fa tail fb tail fa} {inp inn inn inp inp inn inn inp}] \
-          [stack CAPS [stk CAP]] [stack CARS [stk CAR]]] \
-  [list n [stack CBNS [stk CBN]] [stack CBRS [stk CBR]]] \
+  [list n [single M7] [single M8] [list M0A n 0.5 8 5 {tail vss tail vss tail vss} {ibias ibias ibias ibias ibias}] \
+          [list M0B n 0.5 8 5 {vss tail vss tail vss tail} {ibias ibias ibias ibias ibias}] [stack MB7S {MB7 MB7B MB7C MB7D MB7E}]] \
+  [list n [stack CAPS [stk CAP]] [stack CARS [stk CAR]]] \
+  [list n [list M1M2 n [fmt [expr {[lindex $DEV(M1) 4]/4.0}]] 1 8 {tail fa tail fb tail fb tail fa tail} {inp inp inn inn inn inn inp inp}] \
+          [stack CBNS [stk CBN]] [stack CBRS [stk CBR]]] \
   [list p [list M3M4 p [fmt [expr {double($w3)/$n3}]] $l3 [expr {2*$n3}] $c34 [lrepeat [expr {2*$n3}] vbp]]] \
-  [list p [single MB3] [stack MB5S {MB5 MB5B MB5C MB5D MB5E}] [single MB6] [single M5] [single M6] [single MX] \
+  [list p [single M5] [single M6] [single MB3] [stack MB5S {MB5 MB5B MB5C MB5D MB5E}] [single MB6] [single MX] \
           [single MXM] [single MXR] [single MP1] [single MP2] [single MI1]] \
 ]
 
@@ -56,11 +56,27 @@ proc via {layer x y {h 0.1}} { P $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+
 load ota_fd -silent
 drc off
 snap internal
-set PITCH_T 0.8 ;# metal4 track pitch
-set PITCH_S 1.0 ;# metal5 spine pitch
+set PITCH_T 0.6 ;# metal4 track pitch
+set PITCH_S 0.8 ;# metal5 spine pitch
 
 # nets per row;
 # spines for nets of several rows and for the pins
+# the high-impedance signal nodes (fold nodes, cascode sources, tail) get an empty track / spine slot on each side:
+# measured on the extracted netlist with them packed at 0.6 um pitch: fb-vbp 23.7 fF against fa-vbp 2.2 fF and
+# na-cmy 21.9 fF against nb-cmy 0.3 fF, asymmetric couplings that turn the common-mode excursion of a charge
+# transfer into a slow differential settling tail
+set SENS {fa fb na nb tail}
+proc padsens {ns} {
+    set out {}
+    foreach n $ns {
+        if {$n in $::SENS} {
+            if {[llength $out] && [lindex $out end] ne "-"} { lappend out - }
+            lappend out $n -
+        } elseif {$n eq "-" && [lindex $out end] eq "-"} {
+        } else { lappend out $n }
+    }
+    return $out
+}
 set rowNets {}
 set TERMS [dict create]
 foreach row $ROWS { foreach c [lrange $row 1 end] { foreach n [concat [lindex $c 5] [lindex $c 6]] { dict incr TERMS $n } } }
@@ -75,17 +91,27 @@ foreach row $ROWS {
     # so that they do not couple into the high-impedance bias nets (measured: 10-20 fF per pair, 0.2 % settling)
     if {"outp" in $ns || "outn" in $ns} {
         set rest {}; foreach n $ns { if {$n ni {vdd vss outp outn}} { lappend rest $n } }
-        set ns [concat $rest {vdd outp vss outn}]
+        # ("-" = an empty track: 1.4 um from the outputs to the shields instead of 0.6 um roughly halves their
+        #  routing capacitance, measured 117 fF -> see README)
+        set ns [concat $rest {vss - outp - - outn - vdd}]
     }
+    # the inputs likewise: first in the channel, split by the vss track and one empty track from the rest
+    # (measured with inp next to the fb track: 17 fF inp-fb against 4 fF inn-fb, 0.2 % settling error at tt)
+    if {"inp" in $ns} {
+        set rest {}; foreach n $ns { if {$n ni {vss inp inn}} { lappend rest $n } }
+        set ns [concat [padsens $rest] {vss - inp - - inn - vdd}]
+    }
+    if {"inp" ni $ns} { set ns [padsens $ns] }
     lappend rowNets $ns
 }
 # spine order: the outputs at the right, between the vdd and vss spines, away from inputs and bias lines
-set spineNets {inp inn vcm pd ibias}
+set spineNets {- inp - - inn - - vcm pd ibias}
 foreach ns $rowNets { foreach n $ns {
     set cnt 0; foreach ms $rowNets { if {$n in $ms} { incr cnt } }
     if {$cnt > 1 && $n ni $spineNets && $n ni {vdd vss outp outn}} { lappend spineNets $n }
 } }
-lappend spineNets vdd outp vss outn
+set spineNets [padsens $spineNets]
+lappend spineNets vss - outp - - outn - vdd
 set i 0
 foreach n $spineNets { set SPX($n) [expr {0.5 + $i*$PITCH_S}]; incr i }
 set x0 [expr {0.5 + $i*$PITCH_S + 2.0}]
@@ -100,11 +126,15 @@ foreach row $ROWS {
     foreach c [lrange $row 1 end] {
         lassign $c inst t wf l nf cols gates
         B $x $y $x $y
-        magic::gencell sg13g2::sg13_hv_[expr {$t eq "n" ? "nmos" : "pmos"}] $inst w $wf l $l nf $nf guard 1
+        # narrow fingers (W < 0.5 um): gate contact over the middle third of the gate only, so that its metal1
+        # pad keeps the M1.b space to the source/drain pads (the full-length pad is what fails DRC at W = 0.15 um)
+        set pc [expr {$wf < 0.5 ? 34 : 100}]
+        magic::gencell sg13g2::sg13_hv_[expr {$t eq "n" ? "nmos" : "pmos"}] $inst w $wf l $l nf $nf guard 1 polycov $pc full_metal [expr {$wf < 0.5 ? 0 : 1}] viagate $pc
         set def [instance list celldef $inst]
         lassign [cellname property $def FIXED_BBOX] fx1 fy1 fx2 fy2
         set ox [expr {$x - $fx1}]; set oy [expr {$y - $fy1}]
         lappend placed [list $r $inst $def $ox $oy $cols $gates]
+        set WF($inst) $wf
         set x [expr {$x + $fx2 - $fx1 + ($rt eq "n" ? 1.6 : 3.5)}]
         if {$fy2 - $fy1 > $hmax} { set hmax [expr {$fy2 - $fy1}] }
     }
@@ -135,6 +165,7 @@ set fh [open stubs.txt w]
 foreach p $placed {
     lassign $p r inst def ox oy cols gates
     lassign [terms $def] xc0 pitch gy
+    set wf $WF($inst)
     set i 0
     foreach n $cols {
         set xs [expr {$ox + $xc0 + $i*$pitch}]; set ys $oy
@@ -146,6 +177,14 @@ foreach p $placed {
         # and widened over the gate poly where the gate pads leave room
         set yw [expr {$gy - 0.145 - 0.215}]
         if {$yw >= 0.08} { P metal2 [expr {$xs-0.3}] [expr {$ys-$yw}] [expr {$xs+0.3}] [expr {$ys+$yw}] }
+        # narrow fingers: metal1 and metal2 of the column widened along the gate to the minimum areas (the gate
+        # pads sit in the middle of the gate, away from the columns)
+        if {$wf < 0.5} {
+            # (inwards only at the end columns: the guard ring is close outside)
+            set xl [expr {$i == 0 ? $xs : $xs-0.6}]; set xr [expr {$i == [llength $cols]-1 ? $xs : $xs+0.6}]
+            P metal1 [expr {$xl-0.15}] [expr {$ys-0.105}] [expr {$xr+0.15}] [expr {$ys+0.105}]
+            P metal2 [expr {$xl-0.1}] [expr {$ys-0.1}] [expr {$xr+0.1}] [expr {$ys+0.1}]
+        }
         via via2 $xs $ys
         P metal3 [expr {$xs-0.1}] [expr {$ys-0.15}] [expr {$xs+0.1}] [expr {$TRK($r,$n)+0.15}]
         via via3 $xs $TRK($r,$n)
@@ -170,6 +209,7 @@ foreach p $placed {
 close $fh
 for {set r 0} {$r < [llength $ROWS]} {incr r} {
     foreach n [lindex $rowNets $r] {
+        if {$n eq "-"} continue
         if {![info exists STUB($r,$n)]} { set STUB($r,$n) [list [expr {$x0}] $ROWX1($r)] }
         set xs [lsort -real $STUB($r,$n)]
         set xa [lindex $xs 0]; set xb [lindex $xs end]
@@ -189,6 +229,7 @@ for {set r 0} {$r < [llength $ROWS]} {incr r} {
     lappend SPY($rn) $ry
 }
 foreach n $spineNets {
+    if {$n eq "-"} continue
     if {![info exists SPY($n)]} { puts "ota_fd.tcl: net $n has no connection"; continue }
     set ys [lsort -real $SPY($n)]
     set ya [expr {[lindex $ys 0]-0.3}]; set yb [expr {$ytop + 0.5}]

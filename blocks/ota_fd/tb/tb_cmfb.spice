@@ -29,6 +29,9 @@ xcsn fxn 0 cap_cmim w=8.165u l=8.165u
 rdxp fxp 0 1e12
 rdxn fxn 0 1e12
 .control
+* one OpenMP thread: ngspice defaults to 2, and under `taskset -c 0,1` with 2 parallel runs the second thread of
+* each spins against the other run (measured: tb_swing tt > 3 min instead of 16 s)
+set num_threads=1
 op
 let vocm = ((v(outp)+v(outn))/2 - 1.65)*1e3
 echo "FIG vocm_err_mv $&vocm"

@@ -19,6 +19,9 @@ cinn inn sn 1
 vsp sp 0 dc 1.65
 vsn sn 0 dc 1.65
 .control
+* one OpenMP thread: ngspice defaults to 2, and under `taskset -c 0,1` with 2 parallel runs the second thread of
+* each spins against the other run (measured: tb_swing tt > 3 min instead of 16 s)
+set num_threads=1
 op
 let idd = -i(vdd)*1e6
 echo "FIG idd_ua $&idd"

@@ -28,6 +28,9 @@ xcsn fxn 0 cap_cmim w=8.165u l=8.165u
 rdxp fxp 0 1e12
 rdxn fxn 0 1e12
 .control
+* one OpenMP thread: ngspice defaults to 2, and under `taskset -c 0,1` with 2 parallel runs the second thread of
+* each spins against the other run (measured: tb_swing tt > 3 min instead of 16 s)
+set num_threads=1
 noise v(outp,outn) vsp dec 20 1 1meg
 setplot noise2
 let vn = inoise_total*1e6

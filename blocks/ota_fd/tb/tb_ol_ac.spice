@@ -30,6 +30,9 @@ xcsp fxp 0 cap_cmim w=8.165u l=8.165u
 xcfn outn fxn cap_cmim w=8.165u l=8.165u
 xcsn fxn 0 cap_cmim w=8.165u l=8.165u
 .control
+* one OpenMP thread: ngspice defaults to 2, and under `taskset -c 0,1` with 2 parallel runs the second thread of
+* each spins against the other run (measured: tb_swing tt > 3 min instead of 16 s)
+set num_threads=1
 op
 let idd = -i(vdd)*1e6
 let vocm = ((v(outp)+v(outn))/2 - 1.65)*1e3

@@ -31,6 +31,9 @@ xsp2 xp rstb outn vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
 vsp sp 0 pulse(1.65 2.15 5u 10n 10n 1 2)
 vsn sn 0 pulse(1.65 1.15 5u 10n 10n 1 2)
 .control
+* one OpenMP thread: ngspice defaults to 2, and under `taskset -c 0,1` with 2 parallel runs the second thread of
+* each spins against the other run (measured: tb_swing tt > 3 min instead of 16 s)
+set num_threads=1
 tran 5n 46.7u 0 20n
 let vo = v(outp)-v(outn)
 meas tran v0 find vo at=4.99u

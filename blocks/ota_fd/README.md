@@ -1,38 +1,84 @@
 # ota_fd — fully differential OTA for the zero and pole modules
 
-Status (measured, see "Results"): schematic view meets every ota_fd row at every corner; layout is LVS-clean
-(netgen and KLayout deep); PEX view (Magic C extraction) meets every row except `settle_err_1ck` at ss_hot;
-**KLayout DRC is not clean: 83 violations, all inside the four CMFB stack cells (kit generator cells with
-W = 0.15 um fingers)**; all four planted faults are caught. `make ci` therefore fails (drc and one pex row).
+Datasheet (measured by `make -C blocks/ota_fd ci JOBS=2`, build/report/spec.tsv; values per corner in the order of
+the corners column; pex = benches rerun on the Magic C extraction of the layout):
+
+| parameter | unit | limit | corners | schematic | pex | rows passing |
+|---|---|---|---|---|---|---|
+| dc_gain_db | dB | >= 80 | tt / ss_hot / ff_cold / sf / fs | 94 / 92.8 / 94.4 / 94 / 94 | 94 / 92.7 / 94.4 / 94 / 94 | 10/10 |
+| gbw_mhz | MHz | >= 1 | tt / ss_hot / ff_cold / sf / fs | 2 / 1.36 / 2.87 / 1.98 / 2.01 | 1.75 / 1.2 / 2.48 / 1.74 / 1.76 | 10/10 |
+| pm_deg | deg | >= 60 | tt / ss_hot / ff_cold / sf / fs | 88.3 / 88.5 / 88 / 88.3 / 88.3 | 84.7 / 85.3 / 83.9 / 84.7 / 84.6 | 10/10 |
+| settle_err_1ck | % | <= 0.1 | tt / ss_hot / ff_cold | 0.00061 / 0.0272 / 0.00056 | 0.00125 / 0.0826 / 0.0022 | 6/6 |
+| settle_err_phase | % | <= 0.01 | tt / ss_hot / ff_cold | 0.00011 / 4e-05 / 5e-05 | 2e-05 / 5e-05 / 3e-05 | 6/6 |
+| swing_vpp | V | >= 2 | tt / ss_hot / ff_cold | 3.2 / 2.2 / 3 | 3.2 / 2.2 / 3 | 6/6 |
+| vocm_err_mv | mV | -30..30 | tt / ss_hot / ff_cold / sf / fs | 0.413 / 17.9 / -8.74 / 3.17 / -2.43 | 0.397 / 18.3 / -8.75 / 3.15 / -2.45 | 10/10 |
+| cmfb_pm_deg | deg | >= 45 | tt / ss_hot / ff_cold | 81.4 / 82.8 / 79.4 | (schematic row only) | 3/3 |
+| noise_uvrms | uV | <= 150 | tt / ss_hot / ff_cold | 91.4 / 124 / 69.4 | 91.1 / 123 / 69.2 | 6/6 |
+| idd_ua | uA | <= 1.5 | tt / ss_hot / ff_cold / sf / fs | 1.37 / 1.35 / 1.39 / 1.37 / 1.37 | 1.37 / 1.35 / 1.39 / 1.37 / 1.37 | 10/10 |
+| offset_sigma_mv | mV | <= 5 | mc_tt | 2.74 | - | 1/1 |
+| area_um2 | um2 | <= 20000 | tt | - | 19401 | 1/1 |
+
+Sign-off (build/report/signoff/ota_fd.tsv): drc_klayout 0 PASS, lvs_netgen 0 PASS, lvs_klayout 0 PASS.
+Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and settle_err_1ck at tt
+(0.55 MHz, 260 uV, 1.9 %); net_short and net_open by lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b.
+`make ci` exits 0: 79 rows PASS, 0 FAIL. Wall time from `make clean`, `taskset -c 0,1 make -C blocks/ota_fd ci JOBS=2`:
+5 min 6 s (05:18 UTC) and 9 min 24 s (05:08 UTC, while other helpers' simulations were also pinned to cores 0-1).
+
+![ota_fd layout](docs/ota_fd_layout.png)
+
+Layout 188.3 x 103.7 um (`make png`): six rows of kit gencells; metal5 spines at the left, metal4 tracks in the
+channels above the rows.
 
 ## Topology and why
 Folded cascode, nmos input pair, pmos fold sources, pmos/nmos cascodes, single stage (output-loaded, no Miller cap).
 - Telescopic rejected by hand: with the input CM at 1.65 V its output range is about 1.3-2.8 V per side, about
   1.4 Vpp differential around a 1.65 V output CM; swing_vpp needs 2.0 Vpp. The folded cascode reaches ~0.45 V to
   VDD-0.45 V per side (swing_vpp 2.2-3.6 V measured).
-- No gain boosting: two cascodes give 93-96 dB (spec 80).
-- Single stage: the 0.5 pF load compensates; PM 79-89 deg.
-- Currents (tt, idd ~1.37 uA including the 50 nA reference): tail 0.5 uA (0.25 uA per input device, weak inversion,
+- No gain boosting: two cascodes give 92.7-94.4 dB (spec 80).
+- Single stage: the 0.5 pF load compensates; PM 84-89 deg.
+- Currents (tt, idd 1.37 uA including the 50 nA reference): tail 0.5 uA (0.25 uA per input device, weak inversion,
   gm/ID ~24 at tt, ~18 at 125 C), fold sources 0.45 uA each (0.2 uA per output branch), CMFB 0.225 uA, bias 0.2 uA.
   GBW = gm1/(2 pi C_L): 1.0 MHz on ~0.55 pF at ss_hot needs ~3.5 uS, hence 0.25 uA per side; slewing of the read step
   (0.2 uA per side into ~0.6 pF) is what sets the tail, not the GBW. The 0.6 uA goal is NOT reached.
+- Input pair W/L = 8/1 per side (4 fingers of 2 um; was 16/1): still weak inversion (GBW 1.36 vs 1.40 MHz at ss_hot,
+  schematic), half the gate capacitance on the summing nodes, so the feedback factor of the charge transfer rises
+  (C_h / (C_h + C_s + C_in)). Measured on the extracted netlist at ss_hot: settle_err_1ck 0.112 % with 16 um, 0.079 %
+  with 8 um, 0.075 % with 6 um; 8 um kept (offset sigma 2.74 mV vs 2.01 mV, noise 123.7 vs 116.4 uV at ss_hot).
 
-## CMFB: continuous, wide range
+## CMFB: continuous, wide range (kept; why not switched-capacitor)
 Two nmos differential pairs compare outp and outn with vcm. The outp/outn devices' drains are summed into a pmos diode
 (x) and mirrored 1:1 into the nmos diode cmy that drives the bottom current sources M9/M10 (the whole output-branch
 current is CMFB-controlled); the vcm devices drain into a matching pmos diode (xr) so both sides see the same VDS.
 Each pair device is a series stack of 6 nmos W=0.15u L=10u (W/L = 1/400): the pairs stay linear over about +-0.7 V
-per side. Measured lesson (kept in the history of this README): ordinary weak-inversion pairs (linear only +-0.1 V)
-saturate at a large differential swing, the CM loop loses its gain, the output CM walks away and both swing_vpp
-(1.2 V) and read settling at ss_hot (1.3 %) failed.
-Why continuous and not switched-capacitor: every AC/DC bench then has a defined operating point (an SC CMFB's
-control node floats in .op/.ac, and no PSS/PAC exists in ngspice), it needs no extra clocks in the 3-phase use, and
-its 0.225 uA fitted the budget. Its price, found at layout time: the W = 0.15 um stacks are below what the kit's
-generator draws DRC-clean (M1.b, M1.d, M2.d inside the generated cell), and wider stacks would load the outputs
-with ~0.5 pF of gate. **The fix is an SC CMFB** (cap_cmim + W >= 0.5 um switches, zero static current, which also
-frees current toward the 0.6 uA goal); it needs the AC/DC benches rebuilt around a settled transient.
-Loop: CM DC loop gain ~36 dB, CM UGF 0.09-0.18 MHz, cmfb_pm_deg 79-83 deg (schematic). The bottom-source mirror ratio
-(M9/M10 W=1.38u vs MC6 0.5u) is trimmed for vocm_err -9..+18 mV over the 5 corners.
+per side. Lesson from the first session: ordinary weak-inversion pairs (linear only +-0.1 V) saturate at a large
+differential swing, the CM loop loses its gain, the output CM walks away and both swing_vpp (1.2 V) and read settling
+at ss_hot (1.3 %) failed.
+
+Why it stays continuous: the two open items that pointed at it were layout problems, measured this session.
+- DRC: the 83 markers were the generator's gate-contact metal1/via1 running the whole 10 um gate length 0.1 um from
+  the 0.15 um source/drain pads (M1.b), plus the short column pads (M1.d, M2.d). The layout now generates cells with
+  fingers below 0.5 um with the gate contact over the middle third only (`polycov 34 viagate 34 full_metal 0`) and
+  lengthens the column metal1/metal2 inwards along the gate: KLayout DRC 0, LVS unchanged.
+- PEX settling at ss_hot (0.23 %): after the slewing the extracted netlist showed a slow differential tail that
+  follows the output common mode back (CM dips 20-40 mV during the 1 V step, recovers with the CM loop, 2-3 us). The
+  schematic has the same CM excursion and no tail: the CM excursion only turns into a differential error through
+  asymmetric couplings. Bisection on the extracted netlist (ss_hot, coupling caps deleted per net): only couplings
+  0.131 %, only grounded caps 0.057 %, none 0.040 %; deleting the couplings of inn alone gave 0.022-0.031 % (inn-fb
+  1.8-2.3 fF vs inp-fa 1.4-1.9, inn-vcm 3.6 fF vs inp-vcm 0.07, inp-fb 17 fF in one placement). Found and removed:
+  fb-vbp 23.7 fF vs fa-vbp 2.2 fF, na-cmy 21.9 fF vs nb-cmy 0.3 fF, inp next to the fb track, outp 64 fF vs outn
+  53 fF. The layout fixes are listed under Files; with them and the smaller input pair the PEX errors are 0.0013 /
+  0.083 / 0.0022 % (tt / ss_hot / ff_cold).
+- So the brief's fast-CM-loop fix was not needed for the rows. An SC CMFB (cap_cmim + transistor switches clocked
+  from phi1..phi3) is still the better circuit for the 0.6 uA goal (it removes the 0.225 uA of the pairs and
+  mirrors); it was not built here because every DC/AC bench (op, ac, noise, swing, Monte Carlo) then needs a
+  settled clocked transient instead of an operating point. Tried and dropped this session (measured on the extracted
+  netlist): CMFB acting on the fold sources M3/M4 (CM gain x2.25, one pole less, -75 nA): cmfb PM 31 deg, vocm_err
+  +32..+43 mV; fold sources x10 (symmetric slewing): vocm_err spread to -34..+49 mV and ff_cold settling 0.11-0.27 %;
+  cmy mirror at W = 0.25 um (half current): vocm_err -139 mV at ff_cold; 7-device stacks with x1.25 tails: the pairs
+  saturate at ff_cold (CM falls 110 mV under a 1 V differential output).
+Loop (schematic): cmfb_pm_deg 79-83 deg. The first session measured CM DC loop gain ~36 dB and CM UGF 0.09-0.18 MHz
+(circuit unchanged since). The bottom-source mirror ratio (M9/M10 W=1.38u vs MC6 0.5u) is trimmed for vocm_err
+-9..+18 mV over the 5 corners.
 
 ## Bias and power-down
 One reference current, 50 nA sourced INTO pin `ibias` (nmos diode MB1, V(ibias) ~0.7 V). nmos mirrors: tail (x10),
@@ -46,18 +92,25 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
 - `ota_fd_devices.tcl` — the device table (name type d g s b W L ng): single source of the schematic.
 - `tools/gen_sch.tcl` (shared with qpdac) — writes `ota_fd.sch` (devices on a grid, nets by labels) and `ota_fd.sym`; the benches' netlist is
   netlisted from `ota_fd.sch` by xschem (`make netlist`). Pins vdd vss inp inn outp outn vcm ibias pd;
-  outp - outn = +A (inp - inn). No clocks.
+  outp - outn = +A (inp - inn). No clocks (continuous CMFB).
 - `layout/ota_fd.tcl` — Magic layout: kit gencells with guard rings in 6 rows (rails tie each row's rings to the
   vss/vdd spine); a small router in the script: via2 + metal3 stub per finger terminal up to a metal4 track per net in
-  the channel above the row, metal5 spines at the left for nets of several rows and for the pins (labelled on the
-  spines). Channel track order puts outp/outn last, shielded by the vdd and vss tracks, and their spines at the right
-  between the vdd and vss spines (measured before: 10-20 fF from the outputs to bias nets, 0.13-0.21 % settling
-  error; after: < 1.5 fF). Matched devices share one multi-finger cell: input pair ABBAABBA (common centroid, shared tail), fold
-  sources M3/M4 ABBA.. (18 fingers), M9/M10 ABBA. Dummies: NOT drawn (the ABBA cells' end fingers are active).
-  OTA_FD_FAULT=short|open|spacing builds the planted-fault variants.
+  the channel above the row (pitch 0.6 um), metal5 spines at the left (pitch 0.8 um) for nets of several rows and for
+  the pins (labelled on the spines). Track and spine order (an empty slot is written `-`), all measured on the C
+  extraction:
+  - outputs last in their channels, `vss - outp - - outn - vdd`, spines the same way: outp/outn 57-59 fF each,
+    symmetric within 2 fF (were 124 fF with the shields at 0.6 um, and 64/53 fF with an asymmetric order);
+  - inputs last in the input-pair row, `vss - inp - - inn - vdd`, spines `- inp - - inn - - vcm`;
+  - fa fb na nb tail (the high-impedance signal nodes) get an empty slot on both sides in every channel and spine list
+    (fb-vbp 23.7 -> < 1 fF, na-cmy 21.9 -> < 1 fF; fa/fb 85 -> 30-35 fF);
+  - rows: 0 bias nmos + M9/M10 (ABBA), 1 M7 M8 first then tail M0 and the vbnc stack, 2 CMFB stacks outp/vcm, 3 input
+    pair first then CMFB stacks outn/vcm, 4 M3/M4 (ABBA.., 18 fingers), 5 M5 M6 first then pmos bias.
+  Matched devices share one multi-finger cell: input pair AABBBBAA (tail columns outside, drain columns fa fb fb fa, so
+  both halves see the same neighbours; common centroid), fold sources M3/M4 ABBA.., M9/M10 ABBA. Dummies: NOT drawn.
+  Fingers under 0.5 um (the CMFB stacks): gate contact over the middle third, column pads lengthened inwards (DRC).
+  OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `layout/layout_png.py`: KLayout picture only.
 - `tb/*.spice` — benches (below). `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
-- Flow scripts I had to write (tools/signoff/ was empty): `tools/signoff/blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`,
-  `blk_pex.sh` (prefix blk_ so they do not clash with the shared flow being written; replace them when it lands).
+- Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged this session).
 
 ## Benches (tb/, ngspice; each prints FIG lines; INFO lines are extra information)
 | bench | figures | configuration |
@@ -70,36 +123,31 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
 | tb_idd | idd_ua | .op, reference current included |
 | tb_offset | offset_sigma_mv | mc_tt: setseed once, reset before every run, @NMC@ runs |
 
-Settling step: 1.0 V differential (half the 2 Vpp range). Measured with a 1.25 V step (schematic, ss_hot):
-settle_err_1ck = 0.12 %, i.e. the 1 T_ck row fails for steps above ~1.1 V — slewing at 0.2 uA per side.
+Settling step: 1.0 V differential (half the 2 Vpp range). First session, 16 um pair (schematic, ss_hot): a 1.25 V
+step gave settle_err_1ck = 0.12 %, i.e. the 1 T_ck row fails for steps above ~1.1 V (slewing at 0.2 uA per side).
+Every bench sets `set num_threads=1` first: ngspice starts 2 OpenMP threads by default, and with two runs pinned to
+cores 0-1 (`taskset -c 0,1`, JOBS=2) the threads spin against each other (measured: tb_swing at tt took > 3 min,
+16 s with one thread).
 
 ## Makefile targets (`make help`)
-netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, ci, full, clean. `ci` runs
-sim sim_mc layout lvs pex faults check drc (DRC last, so that everything else is produced even though DRC fails).
+netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, png, ci, full, clean. `ci` runs
+sim sim_mc layout lvs pex faults check drc (make -k: every job runs; the exit status fails on any row, DRC or LVS).
 
-## Results (`make ci`, 3 min 50 s on this machine; schematic / pex(C) per corner tt ss_hot ff_cold sf fs)
-- dc_gain_db 94.2 93.0 94.7 94.3 94.2 / 94.3 92.8 94.7 94.3 94.2 (>= 80)
-- gbw_mhz 2.06 1.40 2.95 2.05 2.07 / 1.66 1.15 2.34 1.66 1.67 (>= 1.0)
-- pm_deg 87.7 88.0 87.2 87.7 87.6 / 80.7 81.7 79.5 80.7 80.6 (>= 60)
-- settle_err_1ck % 0.0009 0.031 0.0006 / 0.043 **0.230** 0.026 (<= 0.1); settle_err_phase % <= 0.00065 everywhere
-- swing_vpp 3.2 2.2 3.0 / 3.2 2.2 3.0 (>= 2.0; 3.2 = end of the +-1.6 V sweep)
-- vocm_err_mv 0.2 17.6 -8.9 2.9 -2.6 / 0.2 18.1 -8.9 2.9 -2.7 (+-30); cmfb_pm_deg 81.4 82.8 79.4 (>= 45)
-- noise_uvrms 85.6 116.4 64.8 / 85.8 116.7 64.9 (<= 150); idd_ua 1.37 1.35 1.39 1.37 1.37 (<= 1.5)
-- offset_sigma_mv 2.01 (20 runs, mc_tt; <= 5); area_um2 18644 (layout bbox; <= 20000)
-- signoff: drc_klayout 83 FAIL, lvs_netgen 0 PASS, lvs_klayout 0 PASS; faults: all 4 caught.
+## Results
+See the datasheet at the top (`make ci` of 05:08-05:17 UTC, 16 Dec 2026). Offset: 20 runs at mc_tt (`make full` runs
+200; not rerun this session). Planted spec fault: M1/M2 W/L 8u/1u -> 0.8u/10u (100x smaller W/L, the pair leaves
+weak inversion): at tt gbw_mhz 0.545 (>= 1), settle_err_1ck 1.92 % (<= 0.1), noise_uvrms 260 (<= 150), so it no
+longer rests on the offset row alone (offset sigma 4.17 mV, still under 5).
 
 ## Open issues
-1. DRC: 83 violations inside the W = 0.15 um CMFB stack cells (generator cells; M1.b 48, M1.d 7, plus M2.d 28 on their
-   columns, where no metal2 can be added without hitting the gate pads). Fix: SC CMFB (see above). Everything else in
-   the layout is DRC-clean (the generator's short metal2 pads are lengthened/widened in the top cell).
-2. PEX settle_err_1ck at ss_hot ~0.23 % (limit 0.1 %; schematic 0.02-0.03 %): after the slewing a slow tail with
-   a time constant of ~2-3 us remains (measured waveform: 0.9970 at 1 T_ck, 0.9992 at 5 us, final 0.9996).
-   Experiments on the extracted netlist (build/ota_fd/exp): without coupling capacitors 0.18 %, without junction
-   areas 0.19 %, output capacitance made symmetric (138/136 fF) 0.27 %, +0.1 uA in the output branches 0.26 %: none
-   is the cause alone; the routing capacitance on the fold/cascode nodes (50-65 fF each) and the outputs
-   (~100-135 fF) is the next suspect. ff_cold and tt pass after the output shielding (0.02-0.05 %).
+1. idd 1.35-1.39 uA: inside 1.5 uA, far from the 0.6 uA goal. The CMFB (0.225 uA) is the first thing to remove: SC
+   CMFB, with the benches rebuilt around settled clocked transients.
+2. PEX ss_hot settle_err_1ck 0.083 % against 0.1 %: 17 % margin, and it moved between 0.044 and 0.22 % with layout
+   details during this session (couplings of a few fF on the input and fold nodes). Any layout change must be
+   rechecked on the extraction; deleting the coupling caps per net from the extracted netlist and rerunning tb_settle
+   at ss_hot is how the causes were found.
 3. The R+C extraction is written (build/ota_fd/pex/ota_fd_pex_rc.spice) but the benches on it are too slow for CI
-   (tb_swing 2.5-7 min per corner); the pex view uses the C extraction. Resistances here carry < 1.5 uA.
+   (first session: tb_swing 2.5-7 min per corner); the pex view uses the C extraction. Resistances carry < 1.5 uA.
 4. No dummy fingers; guard ring per cell only (rings of a row tied by the rail).
-5. idd 1.35-1.39 uA: inside 1.5 uA, far from 0.6 uA.
-6. The spec fault (pair 10x narrower) is caught only by offset_sigma_mv (5.98 mV vs 5 mV over 20 runs): a small margin.
+5. The output CM still dips 20-40 mV during a 1 V transfer (CM loop 0.1-0.2 MHz); harmless in the rows now, but it is
+   what an asymmetric layout converts into differential error.
