@@ -51,7 +51,10 @@ foreach b $benches {
                      @VDD@ [dict get $cd vdd] @CORNER@ $c @DUT@ $dut @TBDIR@ [file dirname [file normalize $b]] \
                      @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
         set fo [open [file join $rundir run.spice] w]; puts -nonewline $fo [string map $map $text]; close $fo
+        # the kit's .spiceinit, plus one thread per ngspice: parallelism comes from -jobs, and two OpenMP threads
+        # per job spin against each other on a 2-core CI machine (ngspice here ignores OMP_NUM_THREADS)
         file copy -force $spiceinit [file join $rundir .spiceinit]
+        set fo [open [file join $rundir .spiceinit] a]; puts $fo "set num_threads=1"; close $fo
         lappend queue [list $bname $c $rundir]
     }
 }
