@@ -15,6 +15,9 @@ FIGS   := $(B)/figures
 JOBS   ?= 2
 MC_RUNS ?= 20
 export MC_RUNS
+# one OpenMP thread per ngspice: benches run as parallel processes (JOBS); several threads per process on a
+# 2-core CI machine (or under taskset) spin against each other and run 10x slower (measured)
+export OMP_NUM_THREADS := 1
 TB     := $(abspath tb)
 RUN    := tclsh $(abspath $(ROOT)/tools/run_bench.tcl) -block $(CELL) -jobs $(JOBS) -out $(FIGS)
 CORN   := tt,ss_hot,ff_cold
@@ -24,16 +27,20 @@ PEX_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(
 PY     := $(B)/venv/bin/python
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
-.PHONY: help netlist sim layout drc lvs report pex faults check plots ci full clean
+.PHONY: help schematic netlist sim layout drc lvs report pex faults check verify plots ci full clean
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
-netlist: ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + netgen) and comp_latch_lvs.spice (M/C lines, KLayout)
-	mkdir -p $(NET)
-	cd schematic && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET) --tcl 'set top_is_subckt 1' $(CELL).sch
-	mkdir -p $(NET)/lvs && cd schematic && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET)/lvs \
-	    --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CELL).sch
+schematic: ## regenerate comp_latch.sch / comp_latch.sym from the device table comp_latch_devices.tcl (tools/gen_sch.tcl)
+	tclsh $(ROOT)/tools/gen_sch.tcl $(CELL) $(CELL)_devices.tcl .
+
+netlist: schematic ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + netgen) and comp_latch_lvs.spice (M/C lines, KLayout)
+	mkdir -p $(NET)/lvs
+	cd $(NET) && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET) --tcl 'set top_is_subckt 1' $(CURDIR)/$(CELL).sch > xschem.log 2>&1
+	cd $(NET) && xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc -o $(NET)/lvs \
+	    --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CURDIR)/$(CELL).sch >> xschem.log 2>&1
 	cp $(NET)/lvs/$(CELL).spice $(NET)/$(CELL)_lvs.spice
+	@grep -c '^X' $(NET)/$(CELL).spice
 
 sim: netlist ## schematic benches at tt,ss_hot,ff_cold + offset MC at mc_tt ($(MC_RUNS) runs)
 	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners $(CORN) $(SCH_BENCH)
@@ -74,18 +81,26 @@ faults: netlist ## planted faults -> build/report/faults/comp_latch.tsv
 check: ## the project checker over every figure
 	cd $(ROOT) && $(PY) tools/check_spec.py --spec spec/spec.tsv --figures build/figures --out build/report/spec.tsv
 
+verify: ## exit 0 only if every comp_latch row passes (schematic and pex), DRC/LVS pass and every planted fault is caught
+	cd $(ROOT) && $(PY) tools/check_spec.py --spec spec/spec.tsv --figures build/figures --block $(CELL) \
+	    --out build/report/spec_$(CELL).tsv > /dev/null; true
+	@awk -F'\t' 'NR>1 && $$1=="$(CELL)" {n++; if ($$9!="PASS") {bad++; print "NOT PASS: " $$0}} END {print n " rows, " bad+0 " not passing"; exit (bad>0 || n==0)}' $(B)/report/spec_$(CELL).tsv
+	@awk -F'\t' 'NR>1 {n++; if ($$4!="PASS") {bad++; print "SIGNOFF: " $$0}} END {print n " sign-off checks, " bad+0 " failing"; exit (bad>0 || n!=3)}' $(REP).tsv
+	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n " planted faults, " bad+0 " missed"; exit (bad>0 || n!=4)}' $(B)/report/faults/$(CELL).tsv
+
 plots: ## offset histogram and S-curve PNGs for the README (docs/)
 	$(PY) scripts/plots.py $(FIGS)/$(CELL) docs
 
-ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults
+ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults; fails unless everything passes
 	$(MAKE) sim MC_RUNS=20
 	-$(MAKE) drc
 	-$(MAKE) lvs
 	-$(MAKE) pex MC_RUNS=20
 	-$(MAKE) faults
+	$(MAKE) verify
 
 full: ## 200-run MC and everything else
 	$(MAKE) ci MC_RUNS=200
 
 clean: ## remove this block's build outputs
-	rm -rf $(B)/$(CELL) $(FIGS)/$(CELL)
+	rm -rf $(B)/$(CELL) $(FIGS)/$(CELL) $(REP).tsv $(REP).drc.tsv $(REP).lvs.tsv $(B)/report/faults/$(CELL).tsv

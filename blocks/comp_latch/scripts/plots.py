@@ -18,7 +18,7 @@ def lines(path, tag):
                 rows.append(l.split()[1:])
     return rows
 
-runs = lines(os.path.join(fig_dir, "schematic_mc", "tb_offset", "mc_tt", "log"), "RUN")
+runs = lines(os.path.join(fig_dir, "schematic", "tb_offset", "mc_tt", "log"), "RUN")
 if runs:
     v = np.array([float(r[1]) for r in runs])
     plt.figure(figsize=(3.2, 2.4), dpi=100)
@@ -44,8 +44,7 @@ for r in csv.reader((l for l in open(os.path.join(os.path.dirname(os.path.abspat
         spec[r[1]] = r
 vals = {}
 for v in ("schematic", "pex"):
-    p = os.path.join(fig_dir, v, "figures.tsv")
-    if os.path.exists(p):
+    for p in sorted(glob.glob(os.path.join(fig_dir, v, "*", "figures.tsv"))):
         for r in csv.DictReader(open(p), delimiter="\t"):
             vals[(r["parameter"], r["corner"], v)] = r["value"]
 print("| parameter | unit | min | max | corner | schematic | pex |")

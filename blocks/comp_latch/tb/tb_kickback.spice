@@ -2,7 +2,8 @@
 * and loaded by the pole-module capacitor (cap_cmim 18.3 x 18.3 um = 0.5 pF); vcm = 1.65 V, vid = +-1 mV.
 * kickback_mv = peak |vd(t) - vd(before the clock)| of the differential filter output over the decision and the
 * reset edge (the decision-dependent disturbance the fully differential filter sees); the larger of vid = +1 and
-* -1 mV. INFO: common-mode peak (rejected by the filter's CMFB) and the differential residue at the next sample.
+* -1 mV. INFO: common-mode peak (rejected by the filter's CMFB), the per-side peak dip of inp and of inn alone
+* (what a single-ended source would see), and the differential residue at the next sample.
 .lib cornerMOShv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .include @DUT@
@@ -28,6 +29,8 @@ X1 vdd 0 inp inn clk pd q qb comp_latch
 let kmax = 0
 let cmax = 0
 let rmax = 0
+let pmax = 0
+let nmax = 0
 let s = 1
 repeat 2
   let vpv = 1.65 + s*0.5m
@@ -44,6 +47,18 @@ repeat 2
   meas tran kd max dd from=1u to=12u
   meas tran kc max dc from=1u to=12u
   meas tran kr find dd at=12u
+  meas tran vp0 find v(inp) at=0.99u
+  meas tran vn0 find v(inn) at=0.99u
+  let dp = abs(v(inp) - vp0)
+  let dn = abs(v(inn) - vn0)
+  meas tran kp max dp from=1u to=12u
+  meas tran kn max dn from=1u to=12u
+  if kp*1000 > pmax
+    let pmax = kp*1000
+  end
+  if kn*1000 > nmax
+    let nmax = kn*1000
+  end
   if kd*1000 > kmax
     let kmax = kd*1000
   end
@@ -57,6 +72,8 @@ repeat 2
   let s = -1
 end
 echo "INFO kickback_cm_mv $&cmax"
+echo "INFO kickback_side_inp_mv $&pmax"
+echo "INFO kickback_side_inn_mv $&nmax"
 echo "INFO kickback_residue_8us_mv $&rmax"
 echo "FIG kickback_mv $&kmax"
 .endc

@@ -40,11 +40,13 @@ let half = @VDD@/2
 let tint = 0
 let vsx = 0
 let vdd_ = 0
-tran 0.1n 0.6u 0 0.2n
+* the second clock cycle is measured: the first one starts from the DC operating point, whose floating tail
+* node sx is not the state the comparator sees in operation (at ff_cold stage 2 does not fire in that cycle)
+tran 0.1n 1.6u 0 0.2n
 let osum = v(x1.op) + v(x1.on)
-meas tran tf when osum=$&half rise=1
-let tint = tf - 0.1005u
-let tm = 0.1005u + tint/2
+meas tran tf when osum=$&half rise=1 from=1.1u
+let tint = tf - 1.1005u
+let tm = 1.1005u + tint/2
 meas tran sxm find v(x1.sx) at=$&tm
 meas tran dnm find v(x1.dn) at=$&tm
 meas tran dpm find v(x1.dp) at=$&tm

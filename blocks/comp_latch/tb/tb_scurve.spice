@@ -39,11 +39,12 @@ let half = @VDD@/2
 let ncyc = @NMC@
 * values crossing plots are kept in shell variables (set): vectors live in the plot that was current
 * --- 1. integration time and stage-1 operating point (vid = 20 mV)
-tran 0.1n 0.4u 0 0.2n
+* (second clock cycle, as in tb_noise_est: the first starts from the DC operating point)
+tran 0.1n 1.0u 0 0.2n
 let osum = v(x1.op) + v(x1.on)
-meas tran tf when osum=$&half rise=1
-let tint = tf - 0.1008u
-let tm = 0.1008u + tint/2
+meas tran tf when osum=$&half rise=1 from=0.7u
+let tint = tf - 0.7008u
+let tm = 0.7008u + tint/2
 meas tran sxm find v(x1.sx) at=$&tm
 meas tran dnm find v(x1.dn) at=$&tm
 meas tran dpm find v(x1.dp) at=$&tm
