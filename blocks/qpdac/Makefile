@@ -16,14 +16,18 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := $(ABSROOT)/tools/signoff
 CORNERS ?= tt,ss_hot,ff_cold
 JOBS    ?= 2
-CI_MC_RUNS ?= 5
-PINS    := vdd vss vin vcm vout soc conv eoc sb sbn t c0 c1
+CI_MC_RUNS ?= 2
+PINS    := vdd vss vinp vinn vcm voutp voutn soc conv eoc sb sbn t c0 c1
 RUN_BENCH := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs $(JOBS)
 NETLIST := $(BUILD)/qpdac.spice
 PEXC    := $(BUILD)/pex/qpdac_pex_c.spice
+# what the benches include as @DUT@: the cell netlist plus qpdac_cu, the unit the charge reference is made of
+# (schematic: the kit cap_cmim 8 x 8 um; pex: the unit drawn by layout/qpdac.tcl from qpdac_unit.tcl, extracted)
+DUTSCH  := $(BUILD)/qpdac_dut.spice
+DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
 
 .PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs pex sim_pex faults check ci full \
-        signoff plots clean
+        signoff plots clean sweep cbpar mc-run fault-sch fault-lay fault-other
 
 help: ## list the targets
 	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -35,22 +39,52 @@ schematic: ## regenerate qpdac.sch/.sym from qpdac_devices.tcl and the benches t
 	tclsh $(ROOT)/tools/gen_sch.tcl qpdac qpdac_devices.tcl .
 	tclsh tb/gen_tb.tcl
 
-netlist: ## netlist qpdac.sch: build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spice (M/C lines), qpdac_ref.spice
+netlist: ## netlist qpdac.sch: build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spice (M/C lines), qpdac_dut.spice (+ reference unit)
 	mkdir -p $(BUILD)
 	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . --tcl 'set top_is_subckt 1' $(CURDIR)/qpdac.sch > xschem.log 2>&1
 	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . -N qpdac_lvs.spice \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CURDIR)/qpdac.sch >> xschem.log 2>&1
-	sed -e 's/^\.subckt qpdac /.subckt qpdac_ref /' -e 's/^\.ends/.ends/' $(NETLIST) > $(BUILD)/qpdac_ref.spice
+	printf '.include $(NETLIST)\n.subckt qpdac_cu t b vcm\nxc t b cap_cmim w=8u l=8u\n.ends\n' > $(DUTSCH)
 	@test -s $(NETLIST)
 
-sim: netlist seq ## CI code subset (8 codes) at tt,ss_hot,ff_cold, schematic -> build/figures/qpdac/schematic
-	$(RUN_BENCH) -view schematic -dut $(NETLIST) -corners $(CORNERS) -out build/figures blocks/qpdac/tb/tb_codes.spice
+# Bench runs are make targets (one corner each, run_bench -jobs 1) so that `make -j$(JOBS)` keeps both cores busy
+# across views, Monte Carlo and the fault benches; each writes under build/figures/qpdac/runs/<run>/ (the checker
+# reads every figures.tsv below build/figures).
+RUNS    := $(FIGS)/qpdac/runs
+comma   := ,
+MCOUT   ?= $(FIGS)/mc
+SCH_RUNS := $(addprefix sch-,$(subst $(comma), ,$(CORNERS)))
+PEX_RUNS := $(addprefix pex-,$(subst $(comma), ,$(CORNERS)))
+ONE     := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs 1
 
-sim_full: netlist seq ## all 256 codes at tt,ss_hot,ff_cold, schematic (about 35 min per corner)
-	$(RUN_BENCH) -view schematic -dut $(NETLIST) -corners $(CORNERS) -out build/figures blocks/qpdac/tb/tb_codes_full.spice
+sch-%: ## (internal) CI code subset, schematic, one corner
+	$(ONE) -view schematic -dut $(DUTSCH) -corners $* -out $(RUNS)/sch-$* blocks/qpdac/tb/tb_codes.spice
+pex-%: ## (internal) CI code subset, extracted (Magic C), one corner
+	$(ONE) -view pex -dut $(DUTPEX) -corners $* -out $(RUNS)/pex-$* blocks/qpdac/tb/tb_codes.spice
+mc-run: ## (internal) Monte Carlo at mc_tt (MC_RUNS runs)
+	$(ONE) -view schematic -dut $(DUTSCH) -corners mc_tt -out $(MCOUT) blocks/qpdac/tb/tb_mc.spice
+fault-sch fault-lay fault-other: ## (internal) one group of planted faults (faults.sh)
+	sh faults.sh $(ABSROOT) $(subst fault-,,$@)
+
+sim: netlist seq ## CI code subset at $(CORNERS), schematic
+	$(MAKE) -j$(JOBS) $(SCH_RUNS)
+
+sim_full: netlist seq ## all 256 codes at tt,ss_hot,ff_cold, schematic and pex -> build/full/figures (not read by `check`)
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view schematic -dut $(DUTSCH) -corners $(CORNERS) -jobs $(JOBS) \
+	  -out build/full/figures blocks/qpdac/tb/tb_codes_full.spice
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view pex -dut $(DUTPEX) -corners $(CORNERS) -jobs $(JOBS) \
+	  -out build/full/figures blocks/qpdac/tb/tb_codes_full.spice
+	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/full/figures \
+	  --out build/report/qpdac_full_spec.tsv --block qpdac || true
+
+sweep: netlist seq ## every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view schematic -dut $(DUTSCH) -corners tt -jobs 1 \
+	  -out build/full/figures blocks/qpdac/tb/tb_codes_dac.spice & \
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view pex -dut $(DUTPEX) -corners tt -jobs 1 \
+	  -out build/full/figures blocks/qpdac/tb/tb_codes_dac.spice; wait
 
 sim_mc: netlist seq ## fixed-seed cap + device mismatch MC at mc_tt (MC_RUNS, CI uses $(CI_MC_RUNS)) -> build/figures/mc
-	$(RUN_BENCH) -view schematic -dut $(NETLIST) -corners mc_tt -out build/figures/mc blocks/qpdac/tb/tb_mc.spice
+	$(MAKE) mc-run
 
 layout: ## Magic layout from layout/qpdac.tcl -> build/qpdac/layout/qpdac.{mag,gds}
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
@@ -69,14 +103,23 @@ lvs: netlist ## netgen (fails on Property errors) + KLayout deep LVS against the
 
 pex: ## Magic C and R+C extraction -> build/qpdac/pex/qpdac_pex_{c,rc}.spice (wrapped in schematic pin order)
 	sh $(SIGNOFF)/blk_pex.sh qpdac $(BUILD)/layout $(BUILD)/pex "$(PINS)"
+	rm -rf $(BUILD)/cu && mkdir -p $(BUILD)/cu/layout
+	cd $(BUILD)/cu/layout && QPDAC_TABLE=$(CURDIR)/qpdac_unit.tcl QPDAC_CELL=qpdac_cu $(MAGIC) $(CURDIR)/layout/qpdac.tcl > magic.log 2>&1
+	sh $(SIGNOFF)/blk_pex.sh qpdac_cu $(BUILD)/cu/layout $(BUILD)/cu/pex "t b vcm"
+	# the unit cell has no substrate tie: its extracted substrate node is ground
+	{ echo ".include $(PEXC)"; sed -e 's/ sub / 0 /g' -e 's/ sub$$/ 0/' $(BUILD)/cu/pex/qpdac_cu_pex_c.spice; } > $(DUTPEX)
 
-sim_pex: netlist seq ## code subset + C_b parasitic bench at tt on the extracted (C) netlist -> view pex
-	$(RUN_BENCH) -view pex -dut $(PEXC) -corners $(CORNERS) -out build/figures blocks/qpdac/tb/tb_codes.spice
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view pex -dut $(PEXC) -corners tt -jobs 1 \
-	  -out build/figures blocks/qpdac/tb/tb_cbpar.spice
+sim_pex: netlist seq ## CI code subset on the extracted (C) netlist at $(CORNERS) + cb_parasitic_err (tt)
+	$(MAKE) -j$(JOBS) $(PEX_RUNS)
+	$(MAKE) cbpar
+
+cbpar: ## cb_parasitic_err = max |INL_pex - INL_sch| (tt, CI codes) from the two tt logs -> runs/cbpar
+	cd $(ROOT) && build/venv/bin/python blocks/qpdac/cbpar.py $(RUNS)/sch-tt/qpdac/schematic/tb_codes/tt/log \
+	  $(RUNS)/pex-tt/qpdac/pex/tb_codes/tt/log $(RUNS)/cbpar/qpdac/pex/tb_cbpar/figures.tsv
 
 faults: netlist seq ## planted faults (cap mis-size in schematic and layout, short, open, spacing) -> build/report/faults/qpdac.tsv
-	sh faults.sh $(ABSROOT)
+	$(MAKE) -j$(JOBS) fault-lay fault-sch fault-other
+	sh faults.sh $(ABSROOT) report
 
 check: ## hold the figures against spec/spec.tsv (qpdac rows) -> build/report/spec.tsv
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/figures \
@@ -85,23 +128,21 @@ check: ## hold the figures against spec/spec.tsv (qpdac rows) -> build/report/sp
 plots: ## charge/INL/DNL plots from the bench logs -> blocks/qpdac/plots/*.png (README)
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/plots.py
 
-ci: ## what CI runs: schematic subset, short MC, layout, DRC, LVS, PEX, pex subset, faults, check
-	$(MAKE) sim
-	MC_RUNS=$(CI_MC_RUNS) $(MAKE) sim_mc
+ci: ## what CI runs: layout, DRC, LVS, PEX; then (2 at a time) code subset sch+pex at 3 corners, short MC, faults; check
+	$(MAKE) netlist seq
 	$(MAKE) layout drc lvs pex
-	$(MAKE) sim_pex
-	$(MAKE) faults
+	MC_RUNS=$(CI_MC_RUNS) $(MAKE) -j$(JOBS) $(PEX_RUNS) $(SCH_RUNS) fault-lay mc-run fault-sch fault-other
+	$(MAKE) cbpar
+	sh faults.sh $(ABSROOT) report
 	$(MAKE) check
 
-full: ## all 256 codes at every corner, 200 MC runs, the pex view at every corner, faults, check
+full: ## the CI set, then every DAC step (sweep), all 256 codes sch+pex at every corner and 200 MC runs (build/full)
+	$(MAKE) ci
+	$(MAKE) sweep
 	$(MAKE) sim_full
-	MC_RUNS=200 $(MAKE) sim_mc
-	$(MAKE) layout drc lvs pex
-	$(MAKE) sim_pex
-	$(MAKE) faults
-	$(MAKE) check
+	MC_RUNS=200 $(MAKE) mc-run MCOUT=$(ABSROOT)/build/full/figures/mc
 
 signoff: layout drc lvs pex sim_pex ## layout + DRC + LVS + PEX + pex benches
 
 clean: ## remove this block's build outputs
-	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv
+	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv $(ABSROOT)/build/full/figures/qpdac

@@ -5,7 +5,7 @@
 # name, default qpdac), QPDAC_FAULT (none | short | open | spacing: planted layout faults for `make faults`).
 #
 # Floor plan (y grows upwards):
-#   cap region   3 x 3 array of unit cap_cmim (C_a, C_b, bank 1 + 2 units, 4 dummies), metal3 tracks below the plates
+#   cap region   3 x 6 array of unit cap_cmim (per half: C_a, C_b, bank 1 + 2 units, 4 dummies), metal3 tracks below
 #   channel GP   metal3 tracks for the pmos gates
 #   row P        pmos, each in its own guard ring, one continuous nwell
 #   channel SDP  metal3 tracks for pmos source/drain/bulk
@@ -38,7 +38,9 @@ proc V {layer x y {s 0.2}} { R $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$
 
 set TW 0.2      ;# metal2/metal3 wire width
 # the switched-capacitor nodes get 2 um from their neighbours on tracks and trunks (coupling, esp. C_a to C_b)
-set SENSITIVE {na nb mb nk0 nk1 mk0 mk1 vout}
+set SENSITIVE {}
+foreach h {p n} { foreach x {na nb mb nk0 nk1 mk0 mk1 vout} { lappend SENSITIVE $x$h } }
+if {[info exists EXTRA_SENSITIVE]} { lappend SENSITIVE {*}$EXTRA_SENSITIVE }
 set SP 2.0
 # positions of a list of tracks: pitch TP, or SP next to a sensitive net; returns {offsets total}
 proc spread {nets} {
@@ -112,6 +114,30 @@ proc chnets {devs which} {
 }
 set CH(GN)  [chnets $nmos g];  set CH(SDN) [chnets $nmos sd]
 set CH(SDP) [chnets $pmos sd]; set CH(GP)  [chnets $pmos g]
+# Track order. The nodes on the top-plate side of the capacitors (na, nb, nk: they swing with the input) and those
+# on the output side (mb, mk, vout: held at vcm, they carry the transferred charge) are kept apart: any capacitance
+# between the two groups adds to (or steals from) a bit's charge, and on a 1-unit bit 0.25 fF is already 0.25 %
+# (measured with mixed order: nk0 to mk0 0.55 fF of wiring, nk1 to mk1 0.31 fF per unit: DNL 0.55 LSB at 127/128,
+# pex, ss_hot). SDN tracks count upwards from the nmos row and SDP tracks upwards towards the pmos row: the top-plate
+# group sits next to the rows (short source/drain verticals: the two verticals of the T switch, na and nb, side by
+# side, gave 3.2 fF between na and nb when they ran across the channel), the output group at the far side of the
+# channel, every other net between them.
+set TOPSIDE {}; set OUTSIDE {}
+# (nk0 first: na and nb then have a shielded neighbour track on both sides, as the others do; with na first it had a
+# shield on one side only and nb 4 fF more than na)
+foreach h {p n} { foreach x {nk0 na nb nk1} { lappend TOPSIDE $x$h }; foreach x {mb mk0 mk1 vout} { lappend OUTSIDE $x$h } }
+if {[info exists EXTRA_SENSITIVE]} { lappend TOPSIDE [lindex $EXTRA_SENSITIVE 0]; lappend OUTSIDE [lindex $EXTRA_SENSITIVE 1] }
+proc grouped {nets} {
+    # {top-side group} {others} {output-side group}, each in the order of TOPSIDE / the list / OUTSIDE
+    global TOPSIDE OUTSIDE
+    set t {}; set o {}; set r {}
+    foreach n $TOPSIDE { if {[lsearch $nets $n] >= 0} { lappend t $n } }
+    foreach n $OUTSIDE { if {[lsearch $nets $n] >= 0} { lappend o $n } }
+    foreach n $nets { if {[lsearch $TOPSIDE $n] < 0 && [lsearch $OUTSIDE $n] < 0} { lappend r $n } }
+    return [list $t $r $o]
+}
+lassign [grouped $CH(SDN)] t r o; set CH(SDN) [concat $t $r $o]
+lassign [grouped $CH(SDP)] t r o; set CH(SDP) [concat $o $r [lreverse $t]]
 
 # y plan
 set y 0.0
@@ -130,6 +156,8 @@ foreach d $DEVICES {
     if {[lindex $d 1] eq "c"} { lappend allnets [lindex $d 2] [lindex $d 3] } else { lappend allnets {*}[lrange $d 2 5] }
 }
 set allnets [lsort -unique [concat $PINS $allnets]]
+# trunks left to right: output-side group, the others, top-plate group
+lassign [grouped $allnets] t r o; set allnets [concat $o $r $t]
 lassign [spread $allnets] toff tlen
 foreach n $allnets o $toff { set xtrunk($n) [expr {0.5 + $o}] }
 set x0 [expr {0.5 + $tlen + 1.5}]
@@ -143,7 +171,7 @@ foreach n $allnets { set xtrunk($n) [expr {$xtrunk($n) - $x0}] }
 set xrp [place_row $pmos p $yP -1]
 
 # continuous nwell over the pmos row
-R nwell -0.6 [expr {$yP - $hP - 0.75}] [expr {$xrp - $GAP + 0.6}] [expr {$yP + $hP + 0.75}]
+if {[llength $pmos]} { R nwell -0.6 [expr {$yP - $hP - 0.75}] [expr {$xrp - $GAP + 0.6}] [expr {$yP + $hP + 0.75}] }
 
 # track y of a net in a channel: GN/GP tracks counted away from the row; SDN/SDP from the row towards the middle
 foreach ch {GN SDN SDP GP} {
@@ -169,6 +197,24 @@ foreach t $terms {
     if {![info exists XMAX($ch,$n)] || $x > $XMAX($ch,$n)} { set XMAX($ch,$n) $x }
 }
 # ---------------------------------------------------------------- channel tracks and trunks
+# C_a and C_b top plates (na, nb) of a half: their tracks run to the same length in every channel (and in the cap
+# region below), so the wiring capacitance of the two nodes matches (the sharing ratio C_a : C_b, cb_parasitic_err)
+set PAIRS {{nap nbp} {nan nbn}}
+proc equalise {arr pairs chans} {
+    upvar $arr X
+    foreach pr $pairs {
+        lassign $pr a b
+        foreach ch $chans {
+            if {$ch eq "-"} { set ka $a; set kb $b } else { set ka "$ch,$a"; set kb "$ch,$b" }
+            if {[info exists X($ka)] && [info exists X($kb)]} {
+                set m $X($ka)
+                if {$X($kb) > $m} { set m $X($kb) }
+                set X($ka) $m; set X($kb) $m
+            }
+        }
+    }
+}
+equalise XMAX $PAIRS {GN SDN SDP GP}
 foreach ch {GN SDN SDP GP} {
     foreach n $CH($ch) {
         set yt $TY($ch,$n)
@@ -180,17 +226,25 @@ foreach ch {GN SDN SDP GP} {
 }
 
 # ---------------------------------------------------------------- capacitor array
-# 3 x 3 units; positions (col,row) from the table order: centre column holds C_a / C_b, the bank and dummies around
+# 3 rows x 6 columns: the p half's 3 x 3 block on the left, the n half's block mirrored on the right (symmetric about
+# the centre line): middle row C_a C_b C_k0 | C_k0 C_b C_a, the 2-unit bank bit above and below C_k0, dummies above
+# and below C_a and C_b. The plate drops of an upper unit run down beside the unit below, so C_a and C_b get the same
+# neighbours (dummies on vcm): with the bank bit 1 above C_b, nb had 7 fF more than na (pex, C_pb - C_pa)
 set CP 16.0                   ;# array pitch
 set xc0 4.0                   ;# lower-left unit centre offset (x, from the row start)
-set order {CD1 CK1A CD2 CA CB CK0 CD3 CK1B CD4}
+set order {CD1p CD2p CK1Ap CK1An CD2n CD1n CAp CBp CK0p CK0n CBn CAn CD3p CD4p CK1Bp CK1Bn CD4n CD3n}
+# another table (the unit reference cell qpdac_cu): its caps in table order
+if {[llength $caps] != 18} { set order {}; foreach d $caps { lappend order [lindex $d 0] } }
 set capnets {}
 foreach d $caps { lappend capnets [lindex $d 2] [lindex $d 3] }
 set capTrackLen [expr {[lindex [spread [lsort -unique $capnets]] 1] + 2*$SP}]
 set k 0
 foreach nm $order {
-    set col [expr {$k % 3}]; set row [expr {$k / 3}]
-    set cx($nm) [expr {$xc0 + 5.5 + $col*$CP}]
+    set col [expr {$k % 6}]; set row [expr {$k / 6}]
+    # the two halves' blocks are 8 um further apart than the columns inside a block: the plate drops of the units
+    # next to the centre line (bank bit 1 of both halves) run down side by side; at the plain pitch nk1p coupled
+    # 1.4 fF into mk1n (pex: bank bit 1 0.3 % small, DNL 0.56 LSB at 127/128, tt)
+    set cx($nm) [expr {$xc0 + 5.5 + $col*$CP + ($col >= 3 ? 8.0 : 0.0)}]
     set cy($nm) [expr {$yCap + $capTrackLen + 6.0 + $row*$CP}]
     set crow($nm) $row
     incr k
@@ -206,6 +260,10 @@ proc captrack {n} {
     }
     return $CTY($n)
 }
+# cap-region tracks bottom-up: top-plate group, vcm, output-side group
+set cn [lsort -unique $capnets]
+lassign [grouped $cn] t r o
+foreach n [concat $t $r $o] { captrack $n }
 foreach d $caps {
     lassign $d nm t plus minus w l
     set x $cx($nm); set yy $cy($nm); set row $crow($nm)
@@ -241,11 +299,67 @@ foreach d $caps {
         if {![info exists CXMAX($n)] || $xv > $CXMAX($n)} { set CXMAX($n) $xv }
     }
 }
+equalise CXMAX $PAIRS {-}
 foreach n [array names CTY] {
     set yt $CTY($n); set xt $xtrunk($n)
     R metal3 [expr {$xt - 0.2}] [expr {$yt - $TW/2}] [expr {$CXMAX($n) + 0.2}] [expr {$yt + $TW/2}]
     V via2 $xt $yt
     lappend TRK($n) $yt
+}
+# ---------------------------------------------------------------- vcm shields
+# Between two neighbouring tracks (metal3) or trunks (metal2) of which one is a switched-capacitor node (SENSITIVE,
+# 2 um apart), a vcm wire runs in the middle: the coupling between the nodes of the two halves and between C_a and
+# C_b (measured in the pex view before the shields: 3-6 fF per pair) goes to vcm, a static node, instead.
+proc shield_tracks {lst xr} {
+    # lst: {net y} pairs of one channel; xr: net -> right end of its track
+    global SENSITIVE xtrunk TRK TW
+    upvar $xr XR
+    set lst [lsort -real -index 1 $lst]
+    for {set i 1} {$i < [llength $lst]} {incr i} {
+        lassign [lindex $lst [expr {$i-1}]] a ya; lassign [lindex $lst $i] b yb
+        if {$a eq "vcm" || $b eq "vcm"} continue
+        if {[lsearch $SENSITIVE $a] < 0 && [lsearch $SENSITIVE $b] < 0} continue
+        if {$yb - $ya < 1.5} continue
+        set ys [expr {($ya + $yb)/2.0}]
+        set xe [expr {max($XR($a), $XR($b)) + 0.2}]
+        set xs [expr {$xtrunk(vcm) - 0.2}]
+        R metal3 $xs [expr {$ys - $TW/2}] $xe [expr {$ys + $TW/2}]
+        V via2 $xtrunk(vcm) $ys
+        lappend TRK(vcm) $ys
+    }
+}
+if {[info exists xtrunk(vcm)]} {
+foreach ch {GN SDN SDP GP} {
+    set lst {}
+    foreach n $CH($ch) { lappend lst [list $n $TY($ch,$n)]; set XR($n) $XMAX($ch,$n) }
+    shield_tracks $lst XR
+}
+set lst {}
+foreach n [array names CTY] { lappend lst [list $n $CTY($n)] }
+shield_tracks $lst CXMAX
+# trunk shields: metal2 verticals between sensitive neighbours, tied together and to the vcm trunk by a metal3 strap
+# at y = -0.5 (below every track)
+set tl {}
+foreach n $allnets { if {[info exists TRK($n)]} { lappend tl [list $n $xtrunk($n)] } }
+set tl [lsort -real -index 1 $tl]
+set shx {}
+for {set i 1} {$i < [llength $tl]} {incr i} {
+    lassign [lindex $tl [expr {$i-1}]] a xa; lassign [lindex $tl $i] b xb
+    if {$a eq "vcm" || $b eq "vcm"} continue
+    if {[lsearch $SENSITIVE $a] < 0 && [lsearch $SENSITIVE $b] < 0} continue
+    if {$xb - $xa < 1.5} continue
+    set xs [expr {($xa + $xb)/2.0}]
+    set ytop [lindex [lsort -real [concat $TRK($a) $TRK($b)]] end]
+    R metal2 [expr {$xs - $TW/2}] -0.65 [expr {$xs + $TW/2}] [expr {$ytop + 0.15}]
+    V via2 $xs -0.5
+    lappend shx $xs
+}
+if {[llength $shx]} {
+    set xl [lindex [lsort -real [concat $shx $xtrunk(vcm)]] 0]
+    set xh [lindex [lsort -real [concat $shx $xtrunk(vcm)]] end]
+    R metal3 [expr {$xl - 0.2}] -0.6 [expr {$xh + 0.2}] -0.4
+    V via2 $xtrunk(vcm) -0.5
+}
 }
 # trunks: metal2 from the lowest to the highest track of the net (pins: down to y = -1)
 foreach n $allnets {
@@ -270,13 +384,13 @@ foreach p $PINS {
 # ---------------------------------------------------------------- planted faults (make faults)
 switch $fault {
     short {
-        # metal2 bridge between the vin and vcm trunks (adjacent in the trunk list or not: a strap across)
-        set a $xtrunk(vin); set b $xtrunk(vcm)
+        # metal2 bridge between the vinp and vcm trunks (adjacent in the trunk list or not: a strap across)
+        set a $xtrunk(vinp); set b $xtrunk(vcm)
         R metal2 [expr {min($a,$b)}] -0.8 [expr {max($a,$b)}] -0.6
     }
     open {
-        # cut the vout trunk between its pin and its first track
-        set xt $xtrunk(vout)
+        # cut the voutp trunk between its pin and its first track
+        set xt $xtrunk(voutp)
         box values [fmt [expr {$xt - 0.2}]] -0.5 [fmt [expr {$xt + 0.2}]] 0.2
         erase metal2
     }

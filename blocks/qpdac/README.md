@@ -1,164 +1,233 @@
-# qpdac -- charge-programmed C4 (6-bit quasi-passive algorithmic DAC + 2-bit bank)
+# qpdac -- charge-programmed C4 (6-bit quasi-passive algorithmic DAC + 2-bit bank), fully differential
 
-IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). Status: **schematic, benches, layout, DRC,
-LVS, PEX and planted faults run end to end; the cell does NOT yet meet its offset and DNL rows (and INL at some
-corners)** -- the measured figures and the cause are below. Numbers here are copied from the runs named beside them
-(`build/figures/qpdac/*/figures.tsv`, `build/report/spec.tsv`); see "Measured" for the date of the run.
+IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: fully differential cell, DRC 0,
+LVS clean (netgen and KLayout); every row passes in both views except `dnl_lsb` at ss_hot in the pex view, 0.500041
+against <= 0.5 (the 127/128 step); the `ci` target therefore exits 1. `ci` takes 17 min 42 s wall / 34 min 24 s CPU
+(JOBS=2, unpinned on the shared machine), not the ~12 min asked.** Numbers below are copied from one `make ci` run
+(2026-12-16 05:20-05:38 UTC): `build/report/spec.tsv`, `build/report/signoff/qpdac.tsv`, `build/report/faults/qpdac.tsv`.
+In that run the layout cap fault mis-sized the unit of the p half only and was NOT caught by the coefficient check
+(INL 0.47, gain +0.35 %); faults.sh now mis-sizes the unit in both halves (as a wrong table entry would) and
+`make fault-lay` + `sh faults.sh $PWD report` were rerun at 05:38-05:40 (row below). The schematic fault ran with the
+both-halves version already.
+
+## Datasheet (measured; CI code subset, see "Code subset")
+
+| parameter | unit | limit | corner | schematic | pex (Magic C) |
+|---|---|---|---|---|---|
+| inl_lsb | LSB | <= 0.5 | tt | 0.134543 | 0.164669 |
+| inl_lsb | LSB | <= 0.5 | ss_hot | 0.157139 | 0.307232 |
+| inl_lsb | LSB | <= 0.5 | ff_cold | 0.168439 | 0.290984 |
+| dnl_lsb | LSB | <= 0.5 | tt | 0.169324 | 0.173026 |
+| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.234891 | 0.500041 **FAIL** |
+| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.202232 | 0.461103 |
+| gain_err_pct | % | -0.39..0.39 | tt | 0.0158862 | -0.026584 |
+| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.123209 | 0.0983554 |
+| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0558058 | -0.148029 |
+| offset_lsb | LSB | -0.5..0.5 | tt | 6.57915e-05 | 0.0520422 |
+| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.0928848 |
+| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.0330691 |
+| cb_parasitic_err | LSB | <= 1 | tt | - | 0.187267 |
+
+`dnl_lsb` pex ss_hot: the step 127 -> 128 is 0.50 of the average step (Q(127) 127.49, Q(128) 127.99 LSB): the
+6-bit DAC at full scale is 0.37 LSB above the bank line there (INL +0.31 at 63) and bank bit 1 is 0.12 LSB below two
+bank-0 units. Planted faults (all caught) and sign-off:
+
+| check | result |
+|---|---|
+| KLayout full deck, --no_density (`tools/signoff/blk_drc.sh`) | 0 errors |
+| netgen LVS with properties (fails on "Property errors") | match (146 MOS + 18 cap_cmim) |
+| KLayout LVS deep | match |
+| Magic PEX C / R+C (`tools/signoff/blk_pex.sh`) | build/qpdac/pex/qpdac_pex_{c,rc}.spice; the C netlist is the pex view |
+
+| planted fault | caught by |
+|---|---|
+| cap_unit_sch: bank unit CK1A (both halves) 3 % large in a copy of the netlist, `tb_fault` (codes 0 128 255, tt) | spec: inl_lsb 0.94 (tt), gain_err_pct |
+| cap_unit_lay: the same unit 3 % large in a copy of the layout script | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.94, gain_err_pct 0.72 % (pex) |
+| short_lay: metal2 strap vinp-vcm | netgen + KLayout LVS |
+| open_lay: voutp trunk cut | netgen + KLayout LVS |
+| spacing_lay: metal2 stub 0.1 um from the vdd trunk | KLayout DRC |
+
+(One unit of one half alone moves the differential charge by half as much: a 3 % unit in the p half only gave INL
+0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
+
+Monte Carlo (CI: 2 runs, seed 12345, mc_tt = mos_tt_mismatch + cap_typ_mismatch, codes 0 63 64 255, schematic):
+worst INL 0.072, DNL 0.076 LSB, gain +0.026 %, offset -0.017 LSB (`build/figures/mc/qpdac/schematic/tb_mc`). The
+200-run MC is in `make full`; it was not run in this session (4 codes x 200 runs ~ 3.3 CPU-hours).
+
+![CI subset](plots/tb_codes.png)
+
+## Code subset (CI) and why it is enough
+
+CI codes: 0 1 31 32 63 64 127 128 191 192 255 (tb/gen_tb.tcl `CI_CODES`). In this architecture the charge of a code
+is the sum of two independent parts, `Q = Q_dac(dac6) + Q_bank(bank2)`: the DAC (C_b bottom plate) and each bank bit
+(its own bottom plate) reach the virtual ground through separate switches, and the algorithmic conversion restarts
+from a discharged C_b every sample. Superposition holds to the measured precision (pex tt: Q(191) - Q(128) = 62.98,
+Q(63) - Q(0) = 63.00 LSB; Q(192) - Q(128) = 64.00 vs Q(64) - Q(0) = 64.13). So:
+
+- the DAC's own nonlinearity is the sharing-ratio error (r = C_a'/(C_a'+C_b') != 1/2: C_pb - C_pa, na-nb coupling)
+  and signal-dependent injection; in an algorithmic (LSB-first) conversion the bit weights are r(1-r)^(5-i), so the
+  error of the MSB weight against the sum of the others is largest: the DAC's DNL peaks at the 5-bit carry 31/32,
+  and its INL is largest at 31/32 and at full scale 63 (the weights' error accumulates monotonically with the
+  number of bits set; `pexcap.py` evaluates it over all 256 codes: worst step into code 32 or its copies 96, 160, 224);
+- the DAC full scale against the bank (injection makes the DAC gain differ from the bottom-plate-sampled bank;
+  measured as the INL at 63) and bank unit mismatch show at the bank carries 63/64, 127/128, 191/192;
+- INL is endpoint: 0 and 255 are in the set; 0/1 is the DAC LSB step.
+Every other code's INL is the sum of a DAC term (bounded by its values at 31, 32, 63) and a bank term (bounded by
+64, 128, 192), so the subset holds the extremes. The copies 95/96, 159/160, 223/224 of 31/32 are the same charge
+difference by superposition. What the subset cannot see: a local defect at a single DAC code (e.g. one bit's switch
+broken) -- the planted faults and the sweep below cover that.
+
+Sweep of every DAC step (tb_codes_dac: codes 0..64, 127, 128, 191, 192, 255 = 70 codes, tt, schematic; the
+schematic half of `make sweep`, run as `tclsh tools/run_bench.tcl -block qpdac -view schematic -dut
+build/qpdac/qpdac_dut.spice -corners tt -jobs 1 -out build/full/figures blocks/qpdac/tb/tb_codes_dac.spice`, 20 min):
+**INL 0.1346 LSB at code 31, DNL 0.1695 LSB at the step 31 -> 32**, gain +0.016 %, offset 0.0001 LSB. The CI subset
+at the same corner and view gave INL 0.1345 and DNL 0.1693: the extremes over every DAC step are at the codes the
+subset holds (the other steps are within +-0.08 LSB; INL inside the DAC range follows the LSB-first sawtooth with its
+largest excursion just below the 5-bit carry). Pex half (same deck on build/qpdac/pex/qpdac_pex_dut.spice, 34 min):
+**INL 0.1646 LSB at 127, DNL 0.1728 LSB at 127 -> 128**, next largest steps 63 -> 64 (0.134) and 31 -> 32 (0.116),
+every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 0.1647, DNL 0.1730.
+
+![every DAC step, tt](plots/tb_codes_dac.png)
+
+## C_b parasitic error: hand estimate against the extracted layout
+
+`build/venv/bin/python blocks/qpdac/pexcap.py build/qpdac/pex/qpdac_pex_c.spice` sums every extracted C element on
+the top plates of C_a and C_b (to ground, static nodes and coupling): p half C_pa 48.8, C_pb 50.3 fF (+1.5 fF);
+n half C_pa 73.0, C_pb 74.5 fF (+1.6 fF). With r = (C_u + C_pa)/(2 C_u + C_pa + C_pb) and the LSB-first weights over
+all 256 codes (endpoint, mean of the two halves) the hand estimate is **INL 0.15 LSB, DNL 0.28 LSB** (worst at the
+5-bit carries). Measured (`cbpar.py`: max over the CI codes of |INL_pex - INL_sch|, tt): **cb_parasitic_err 0.19 LSB**
+(largest at 127: +0.19; at 31: +0.08, 63: +0.07). The measured difference is smaller than the hand DNL figure because
+the hand estimate ignores the na-nb coupling (0.7 / 1.5 fF), which acts the other way (it raises the weight of the
+newest bit, C_pb > C_pa lowers it), and the largest measured difference is not at a DAC carry but at 127, i.e. a bank
+term (bit 1 against bit 0 + DAC), which the hand model of the C_b path does not contain.
+
+## CI cost
+
+`time make -C blocks/qpdac ci JOBS=2` from `make clean` (05:20-05:38 UTC; cores 0,1 were shared by two other helpers'
+pinned runs, so this run was unpinned): **real 17 min 42 s, user 34 min 24 s** -- over the ~12 min asked. Per run
+(ngspice, one process each, ~100 % of a core): schematic 11 codes ~3 min, pex 11 codes ~6 min (the extracted
+netlist has 2500 coupling capacitors: about 2 x the time per code), MC 2 runs x 4 codes ~2 min, two fault benches
+(3 codes) ~1.5 min each; layout, DRC, LVS, PEX and the three layout faults ~1.5 min. `make -j2` schedules the six
+corner runs, MC and the fault groups as one queue (pex first). Already done for cost: C x V charge reading (reltol
+3e-3 instead of 1e-4, 2.5 x fewer points), one OpenMP thread, cb_parasitic_err from the two tt runs instead of a
+two-netlist bench, 3-code fault bench. What would bring it to ~12 min (not done, each needs a decision): drop
+codes 1, 191, 192 from the pex view only (the superposition argument above), or run pex at the extreme corners on
+0 31 32 63 64 127 128 255.
 
 ## What the cell does
 
 `C4 = C_u (bank2 + dac6/64)`, `code = 64 bank2 + dac6` (docs/hand-analysis.md section 2), `C_u` = one cap_cmim
-8 x 8 um (97.3 fF measured at tt with 0.5 V across it: bench `INFO qref_fC` / 4). One **single-ended half** referred
-to `vcm` = 1.65 V; pins (schematic order) `vdd vss vin vcm vout soc conv eoc sb sbn t c0 c1`.
+8 x 8 um (97.3 fF at tt: bench `INFO qref_fC` / 4 / 0.5 V). **Fully differential**: two mirrored halves (p, n), each
+the quasi-passive algorithmic DAC (C_a, C_b) plus the 2-bit bank (1 + 2 units), referred to `vcm` = 1.65 V; the p half
+samples `vinp`, the n half `vinn`; the output charge is taken differentially (`voutp` - `voutn`, two virtual grounds of
+the filter's OTA). Both halves' switches are driven by ONE set of gate drivers, so channel charge and clock
+feedthrough that do not depend on the signal are common mode and cancel. Pins (schematic order):
+`vdd vss vinp vinn vcm voutp voutn soc conv eoc sb sbn t c0 c1`.
 
-| phase (zero module) | sequencer pin | what the cell does |
+| phase (zero module) | sequencer pin | what each half does |
 |---|---|---|
-| phi1 | `soc` | C_b top plate (nb) to vcm: C_b discharged (its bottom plate mb is on vcm) |
-| phi2 | `conv` + `sb`/`sbn`/`t` | period 0 settles; 6 x (S then T): S.b charges C_a (na) to `vin`, S.b' to vcm; T shares C_a with C_b. Bank top plates (nk0, nk1) sample `vin` |
-| phi3 | `eoc` + `c0`/`c1` | top plates nb, nk0, nk1 to vcm; bottom plates mb (always) and mk0/mk1 (if `ctrl` set) into the virtual ground `vout` |
+| phi1 | `soc` | C_b top plate (nb) to vcm: C_b discharged (bottom plate mb on vcm) |
+| phi2 | `conv` + `sb`/`sbn`/`t` | period 0 settles; 6 x (S then T): S.b charges C_a (na) to vin, S.b' to vcm; T shares C_a with C_b. Bank top plates (nk0, nk1) sample vin, bottom plates on vcm |
+| phi3 | `eoc` + `c0`/`c1` | top plates nb, nk0, nk1 to vcm; bottom plates mb (always) and mk0/mk1 into the virtual ground if `ctrl` set, **on vcm if not** |
 
 Paper: section 3, eq. 1-4 (`sed -n 112,150p ../../../shared/reference/monteiro-petraglia-leme_sc-iir-charge-programmed.txt`).
 
-### Design decisions
+### Design decisions (each with the measurement that decided it)
 
-- **Single-ended half.** The filter is fully differential and the second half is the same cell mirrored; one half
-  halves the transistor-level simulation cost of every bench (the all-code bench is already ~9 s of CPU per code).
-  Cost of the choice: charge injection and clock feedthrough that are common to both halves (and would cancel in the
-  differential output) are measured here in full -- this is the main reason the offset row fails (below).
-- **Bottom-plate transfer.** In EOC the top plates (nb, nk) go to vcm and the *bottom* plates (mb, mk) into the
-  virtual ground; the transferred charge is `-C (V_top - vcm)` (an inverting transfer; in the differential filter the
-  sign is restored by crossing the output wires, which is free). Consequence: the parasitic capacitance of nb and of
-  the bank top plates dumps into vcm, not into the OTA; what remains is the sharing-ratio error of the algorithmic
-  DAC (C_a + C_pa against C_b + C_pb, paper lines 218-222), which the `cb_parasitic_err` row measures.
-- **Bottom-plate sampling of the bank.** The bank bottom plates (mk, g_bv = soc OR conv) open with the end of
-  `conv`; the top plates (nk, g_cv = conv OR delayed conv) open one delay later, so the top switch's injection lands
-  on a floating capacitor and does not change its charge. Measured at tt (4-code debug deck): gain error went from
-  +0.18 % to +0.03 %.
-- **Switches**: transmission gates, nmos W/L = 0.5/0.5 um, pmos 0.7/0.5 um (the kit generator with guard ring and
-  both gate contacts is DRC-clean from W = 0.5 um only: W = 0.3/0.15 um cells fail M1.b/M1.d inside the generated
-  cell). On-resistance x C_u is a few ns against 1.49 us pulses: the size is set by charge injection, not speed.
-  Balanced node loading: na and nb each carry exactly three transmission gates (na: S.b, S.b', T; nb: T, SOC,
-  EOC-to-vcm), so the device junction capacitances do not unbalance the C_a : C_b ratio.
-- **Non-overlap**: each of S.b, S.b', T drives its switch through `g = x AND delayed(x)` (two long inverters
-  W/L = 0.5/10 um + NAND + inverter, all drawn here): the rising edge is delayed, the falling edge is not, so S (falls
-  at the clock edge) and T (rises at the same edge) are separated by one delay. Measured gap between the S gate
-  falling and the T gate rising (50 % points, tt, W/L = 0.3/10 delay devices): 15.7 ns; with the 0.5/10 devices now
-  used it is shorter (not re-measured in this run -- to do).
-- **Dummy switches** (half-size, swapped gates) on mb/mk were tried and made offset and DNL worse at W = 0.5 um
-  (full-size dummies are the smallest the generator allows: over-compensation). They are in the table (`DUMMY 0`).
-- **Unit capacitor** cap_cmim 8 x 8 um, 3 x 3 array: C_a and C_b side by side in the middle row, the 2-unit bank
-  bit symmetric about the centre (top/bottom middle), 1-unit bank bit and four dummies (both plates on vcm) around.
+- **Fully differential, shared drivers** (was: single-ended half). The single-ended half could not reach +-0.5 LSB of
+  offset with the kit generator's minimum W = 0.5 um (offset -0.67 LSB, see the history below). Differential: the
+  schematic offset is 0 to the printed precision (the halves are identical), the pex offset is the layout asymmetry
+  of the two halves (table).
+- **Unselected bank bits keep their bottom plate on vcm in EOC** (`g_kv = soc OR conv OR (eoc AND NOT ctrl)`, new
+  devices XU/OKV/IKV). Before, an unselected bit's bottom plate floated while its top plate went from vin to vcm, so it
+  swung by the input step and coupled it into the output wiring: pex offset +3.5 LSB at tt, gone with the change.
+- **Transmission gates n 0.5/0.5, p 0.5/0.5 um** (p was 0.7): signal-dependent injection onto C_a makes the 6-bit
+  DAC larger than the bank (bank is bottom-plate sampled), which is the INL at 63 and the DNL at 63/64, 127/128;
+  measured (schematic, tt, codes 0 63 64 255): p 0.7 -> 0.5 um: INL 0.28 -> 0.21, DNL 0.35 -> 0.27 LSB.
+- **Slow turn-off of S.b / S.b'**: their final gate drivers are L = 6 um (`LGS`): with a slow edge most of the
+  channel charge leaves through the low-impedance side (vin / vcm) instead of onto C_a. Same 4-code bench at tt:
+  L = 0.5 / 3 / 6 / 8 um -> INL 0.21 / 0.15 / 0.05 / 0.12 LSB, DNL 0.27 / 0.19 / 0.08 / 0.17; L = 6 at ss_hot
+  0.16 / 0.20, ff_cold 0.13 / 0.18. The T switch keeps the fast driver (both its sides are capacitors). The S
+  fall and the T rise are separated by the non-overlap delay (two W/L = 0.5/10 um inverters per driver).
+- **Bottom-plate transfer and bottom-plate sampling of the bank** as before: the top plates go to vcm in EOC, the
+  bottom plates into the virtual ground, so top-plate parasitics dump into vcm; the bank bottom plates open one
+  delay before the top plates at the end of conversion.
+- **Measurement** (benches, not the cell): each output is the virtual ground of a bench-only ideal integrator
+  (VCVS gain 1e6, C_f = 100 fF, reset in phi1), the charge of one EOC is C_f times the change of its output. The
+  integral of a 0 V source's current (the old bench) moved with reltol by more than a code (gain error +0.05 / -0.10
+  / +0.30 % at reltol 1e-4 / 3e-4 / 1e-3, tt); the C x V reading moved < 0.01 LSB between reltol 1e-4 and 1e-3 and
+  < 0.015 LSB at 3e-3, so the benches run at reltol 3e-3 (gear, chgtol 1e-16, rshunt 1e15 as before): 2.5 x
+  fewer time points. ngspice runs with `set num_threads=1`: with the default 2 OpenMP threads the second thread
+  spins on a core (user time = 2 x wall) for no gain.
 
-### Measurement and INL definition
+### Layout (layout/qpdac.tcl, generated from the device table qpdac_devices.tcl)
 
-The benches drive the cell from the project sequencer `rtl/seq.v` (d_cosim + Verilator, `make seq` builds
-`build/rtl/seq.so`; the benches find it at `@TBDIR@/../../../build/rtl/seq.so`). One code per sample
-(62.5 us), the word bits are pwl sources that change in the middle of phi1; sample 0 is a warm-up. The charge is
-the integral of the current of a 0 V source from `vout` to `vcm` over each EOC phase (0.5 us before EOC rises to
-1 us after it falls, turn-off injection included). Simulator settings that matter (measured): `method=gear` (with
-trapezoidal integration the source current rings after every switch edge and the integral moves by ~25 % of a
-code), `reltol=1e-4 chgtol=1e-16` (the default chgtol of 10 fC is 13 LSB), `rshunt=1e15` (1e12 leaks 0.13 fC per
-EOC through the measurement node).
+nmos row + pmos row (kit generators with guard rings, DRC-clean from W = 0.5 um), metal3 tracks in four channels,
+one metal2 trunk per net, and a 3 x 6 cap_cmim array (p block | n block, mirrored): middle row C_a C_b C_k0 | C_k0
+C_b C_a, bank bit 1 above and below C_k0, dummies (both plates on vcm) above and below C_a and C_b. Size (Magic
+bounding box) 360 x 230 um = 0.083 mm^2. What the extraction showed and what was changed for it (all measured with
+`pexcap.py` / the Magic .ext of the cell):
 
-- LSB = `4 C_u V_e / 256` with `C_u` measured in the same run (four bench-only cap_cmim 8 x 8 um charged from vcm to
-  vcm + V_e; V_e = 0.5 V), so a corner that moves C_u globally does not appear as gain error (the coefficient is a
-  ratio of the cell's units to C0 = C_u).
-- `offset_lsb` = Q(code 0) / LSB.
-- `gain_err_pct` = 100 ((Q(255) - Q(0)) / (255/256 * 4 C_u V_e) - 1).
-- `inl_lsb` = **endpoint** INL (line through codes 0 and 255), max |.| over the measured codes, in steps of the
-  actual average step.
-- `dnl_lsb` = max |step / average step - 1| over the measured adjacent pairs.
-- `cb_parasitic_err` (pex view, tt; bench `tb_cbpar.spice`): the extracted netlist and the schematic netlist driven
-  side by side by one sequencer; max over 8 codes (0 16 31 32 48 63 64 255) of |INL_pex - INL_sch| in LSB.
+| finding (pex) | change |
+|---|---|
+| na-nb 3.2 fF, along the side-by-side source/drain verticals of the T switch | top-plate nodes take the tracks next to the device rows (short verticals): 0.7 fF (p), 1.5 fF (n) |
+| bank nk0-mk0 0.55 fF of wiring for 1 unit vs 0.31 fF/unit for bit 1 (DNL 0.55 at 127/128, ss_hot) | top-plate group (na nb nk) and output group (mb mk vout) at the two ends of every channel and of the trunk row, the rest between: 0.24 fF/unit both bits |
+| nb 4-7 fF more than na (one-sided shield of the first track; bank bit above C_b) | nk0 first in the top group; dummies above/below C_a and C_b; na and nb each the drain of two switches: C_pb - C_pa = +1.5 fF (p), +1.6 fF (n) |
+| nk1p 1.4 fF into mk1n (the two halves' bank columns side by side at the centre line) | 8 um more between the two blocks: 0.10 fF |
+| switched-capacitor tracks and trunks 2 um apart | a vcm shield wire in the middle of every such gap (metal3 in the channels and cap region, metal2 between trunks) |
 
-Code sets: CI `tb_codes.spice` 8 codes (0, 63, 64, 127, 128, 191, 192, 255: DNL on the three major transitions,
-INL over the eight; 505 us of transient) -- cut from 18 codes because one code costs 1-2 CPU-minutes on a loaded
-machine; `make full` `tb_codes_full.spice` all 256.
-MC `tb_mc.spice` (corner mc_tt: `mos_tt_mismatch` + `cap_typ_mismatch`, `setseed @SEED@` once, `reset` before
-every run) 6 codes (0 63 64 127 128 255). `tb_cbpar.spice`: 6 codes (0 16 32 48 63 255), where the sharing-ratio
-error of the 6-bit part shows.
+## Measurement and INL definition
 
-## Hand estimate of the C_b parasitic error
+The benches drive the cell from the project sequencer `rtl/seq.v` (d_cosim + Verilator, top-level `make seq-so`
+builds `build/rtl/seq.so`). One code per sample (62.5 us), the word bits change in the middle of phi1; the charge is
+read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection included).
 
-With C_a' = C_u + C_pa and C_b' = C_u + C_pb the sharing ratio is r = C_a'/(C_a' + C_b') and
-`V_nb = V_e sum_i b_i r (1-r)^(5-i)`; only the difference C_pb - C_pa matters (equal parasitics keep r = 1/2).
-Evaluated over all 256 codes (endpoint INL, same definitions as the benches; the two lines of Python are in the
-report command history): 1 fF of imbalance gives INL 0.16 LSB, DNL 0.30 LSB; 5 fF gives INL 0.78, DNL 1.44 LSB.
-Extracted (Magic C, `build/venv/bin/python blocks/qpdac/pexcap.py build/qpdac/pex/qpdac_pex_c.spice`): total
-wiring + coupling capacitance on na (C_a top) 40.0 fF, on nb (C_b top) 45.0 fF: imbalance 5 fF, so the hand
-estimate is **INL ~0.8 LSB** from the C_b path. The largest terms are the metal2 trunks and metal3 tracks (to
-substrate ~16-20 fF each) and na-nb coupling (5 fF). Measured: see the table (`cb_parasitic_err`).
-
-## Layout
-
-`layout/qpdac.tcl` (Magic Tcl, kit generators `sg13g2::sg13_hv_nmos/pmos` with guard rings and `sg13g2::cap_cmim`)
-builds the cell from the same device table as the schematic (`qpdac_devices.tcl`): an nmos row and a pmos row (one
-continuous nwell), each device in its own guard ring; every terminal leaves on a metal2 vertical to its net's metal3
-track in a channel (gates outwards, source/drain/bulk towards the middle); one metal2 trunk per net left of the rows
-joins the channels and the capacitor region; pins are labelled on the trunks (the cell's own metal2). Switches are
-placed first in each row next to the trunks (short signal tracks); the capacitor nodes get 2 um to their neighbours.
-The 3 x 3 cap array sits above the rows; bottom plates leave on a metal5 tab (via4 >= 0.81 um from the MIM), top
-plates on a TopMetal1 strap to a TopVia1 on a metal5 island, both stacked down to metal3 and dropped on metal2.
-Size (Magic bounding box): 258 x 174 um = 0.045 mm^2 (routing channels and the 2 um spacing of the capacitor
-nodes dominate; not optimised).
+- LSB = 2 x 4 C_u V_e / 256 (differential, V_e = 0.5 V per half: vinp = vcm + 0.5, vinn = vcm - 0.5) with C_u measured
+  in the same run from four reference units `qpdac_cu` stepped by V_e into a third integrator. `qpdac_cu` is the
+  kit cap_cmim 8 x 8 um in the schematic view and, in the pex view, **one unit drawn by the same layout script**
+  (`qpdac_unit.tcl`: tab, strap, drops, tracks with their vcm shield) and extracted the same way, so the top-to-bottom
+  parasitic every drawn unit carries (Magic: 0.76 fF on a bare kit cell, ~1.0 fF with the routing) is in the reference
+  as it would be in C0 of the filter. The gain row is therefore the ratio of C4 to a drawn unit.
+- `offset_lsb` = Q(0)/LSB; `gain_err_pct` = 100 ((Q(255) - Q(0)) / (255/256 x 2 x 4 C_u V_e) - 1);
+  `inl_lsb` = endpoint INL (line through codes 0 and 255, in steps of the actual average step), max |.| over the
+  measured codes; `dnl_lsb` = max |step/average step - 1| over the measured adjacent pairs.
+- `cb_parasitic_err` (pex, tt; `cbpar.py`): the schematic and pex tt runs of `tb_codes` use one stimulus and the same
+  codes; max over the CI codes of |INL_pex - INL_sch| (LSB). (The old bench ran both netlists in one deck: twice
+  the cost for the same number.)
 
 ## Makefile targets (`make help`)
 
 | target | what |
 |---|---|
-| `seq` | sequencer rtl/seq.v -> build/rtl/seq.so |
-| `schematic` | qpdac.sch/.sym and tb/*.spice from the device table and tb/gen_tb.tcl |
-| `netlist` | xschem -> build/qpdac/qpdac.spice, qpdac_lvs.spice, qpdac_ref.spice |
-| `sim` | CI code subset, tt/ss_hot/ff_cold, schematic |
-| `sim_full` | all 256 codes, tt/ss_hot/ff_cold |
-| `sim_mc` | Monte Carlo at mc_tt (MC_RUNS; CI uses CI_MC_RUNS = 5) -> build/figures/mc |
-| `layout`, `drc`, `lvs`, `pex` | Magic layout, KLayout DRC, netgen + KLayout LVS, Magic C and R+C (tools/signoff/blk_*) |
-| `sim_pex` | code subset on the extracted netlist (tt/ss_hot/ff_cold) + `tb_cbpar` at tt |
-| `faults` | planted faults -> build/report/faults/qpdac.tsv |
-| `check` | tools/check_spec.py --block qpdac |
-| `plots` | plots/tb_codes*.png from the logs |
-| `ci`, `full`, `signoff` | the sequences |
+| `seq` | sequencer rtl/seq.v -> build/rtl/seq.so (top-level `make seq-so`) |
+| `schematic` | qpdac.sch/.sym from qpdac_devices.tcl, tb/*.spice from tb/gen_tb.tcl |
+| `netlist` | xschem -> build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spice (M/C lines), qpdac_dut.spice (+ reference unit) |
+| `layout`, `drc`, `lvs`, `pex` | Magic layout, KLayout DRC, netgen + KLayout LVS, Magic C and R+C; `pex` also draws and extracts the reference unit `qpdac_cu` (qpdac_unit.tcl) -> build/qpdac/pex/qpdac_pex_dut.spice |
+| `sim`, `sim_pex` | CI code subset at tt/ss_hot/ff_cold, schematic / pex (+ `cbpar`) |
+| `sim_mc` | Monte Carlo at mc_tt (MC_RUNS; CI uses CI_MC_RUNS = 2) |
+| `faults` | planted faults (faults.sh sch / lay / other / report) -> build/report/faults/qpdac.tsv |
+| `check` | tools/check_spec.py --block qpdac -> build/report/spec.tsv |
+| `ci` | layout, DRC, LVS, PEX; then one `make -j$(JOBS)` queue: pex and schematic subset at 3 corners, MC, fault groups; cbpar, fault report, check |
+| `sweep` | every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures |
+| `full` | `ci`, `sweep`, all 256 codes schematic + pex at 3 corners (build/full/figures, checked into build/report/qpdac_full_spec.tsv), 200 MC runs |
+| `plots` | plots/tb_codes.png (CI subset), plots/tb_codes_dac.png / tb_codes_full.png when those logs exist |
 
-## Measured (2026-12-16, this session)
+## Open
 
-**Sign-off** (`make layout drc lvs pex`, rows in build/report/signoff/qpdac.tsv):
+- `dnl_lsb` pex ss_hot 0.500041 (limit 0.5): the 127/128 step. The DAC's gain against the bank moves with the corner
+  (INL at 63, pex: ss_hot +0.31, tt +0.02, ff_cold -0.17 LSB): the share of the S switch's channel charge that lands on
+  C_a depends on the edge rate and the overdrive. A longer S driver helps one end and hurts the other (L = 7.5 um,
+  pex ss_hot, codes 0 63 64 127 128 255: DNL 0.472, INL 0.29; not adopted: the ff_cold side is already at 0.46 the
+  other way). The next step is to make C_a bottom-plate sampled as the bank is (a C_a bottom switch that opens before
+  S.b / S.b', closed again for T), so that the S injection cannot change C_a's charge at all.
+- CI wall time 17.7 min (see "CI cost").
+- `make full` (all 256 codes x 3 corners x 2 views, 200 MC runs) was not run (about 256 x 6 code-runs at 15-30 CPU-s
+  each plus 3.3 CPU-hours of MC); the sweep of every DAC step was run at tt in both views (above), not at ss_hot / ff_cold.
+- plots/tb_codes_full.png does not exist (no full run); plots/tb_codes_dac.png is the tt sweep (both views).
 
-| check | result |
-|---|---|
-| KLayout full deck, --no_density (`tools/signoff/blk_drc.sh`) | 0 errors |
-| netgen LVS with properties (fails on "Property errors") | Circuits match uniquely, 113 devices, 56 nets, pins match |
-| KLayout LVS deep | match |
-| Magic PEX C / R+C (`tools/signoff/blk_pex.sh`) | build/qpdac/pex/qpdac_pex_{c,rc}.spice, wrapped in schematic pin order |
+## History (the single-ended half, previous session, for reference)
 
-**Coefficient figures, schematic, tt, 4 codes (0, 63, 64, 255; the deck of tb/gen_tb.tcl with those codes and a
-warm-up sample; `ngspice -b dbg.spice` in build/qpdac/try/U2)** -- the final device table:
-
-| inl_lsb | dnl_lsb (63/64) | gain_err_pct | offset_lsb | Q(63), Q(64), Q(255) in LSB |
-|---|---|---|---|---|
-| 0.55 | 0.79 | +0.03 | -0.67 | 62.91, 63.12, 254.41 |
-
-Limits: inl/dnl <= 0.5, gain +-0.39 %, offset +-0.5: **offset, DNL and INL fail at tt**. Removing the code-0 charge
-the DAC part is high (Q(63) - Q(0) = 63.57 LSB, +0.57) and a bank unit low (Q(64) - Q(0) = 63.78, -0.22): the DNL
-at 63/64 is the sum. Sizing sweep at tt (same deck; offset / DNL 63-64 / INL / gain %):
-
-| switches n / p W (um), L 0.5 | dummies | bank bottom-plate first | offset | DNL | INL | gain |
-|---|---|---|---|---|---|---|
-| 0.3 / 0.4 (not DRC-clean with the kit generator) | no | no | -0.40 | 0.34 | 0.24 | +0.03 |
-| 0.3 / 0.4 (idem) | half size | no | -0.31 | 0.24 | 0.19 | +0.13 |
-| 0.5 / 0.7 | no | no | -0.66 | 0.62 | 0.45 | +0.18 |
-| 0.5 / 0.7 | 0.5 / 0.5 | no | -1.14 | 1.06 | 0.68 | -0.12 |
-| 0.5 / 0.7 (final) | no | yes | -0.67 | 0.79 | 0.55 | +0.03 |
-| 0.5 / 1.0 | no | yes | -0.57 | 1.01 | 0.70 | +0.06 |
-
-The code-independent charge (offset) scales with the switch channel charge (W L): it is the injection of the bottom
-plate switches at the end of the conversion phase and of the EOC switches, common to both halves of the
-differential filter. With the kit generator's minimum W of 0.5 um the single-ended cell does not reach +-0.5 LSB.
-
-**CI benches (`make sim`, `make sim_pex`, `make sim_mc`, `make faults`)**: see build/figures/qpdac/*/figures.tsv and
-build/report/spec.tsv -- not complete at the time of writing (one 8-code run costs ~50 min of wall time on the loaded
-shared machine); the results table is to be filled by the next run of `make ci`.
-
-**Planted faults** (layout ones verified by hand with the same commands as faults.sh): the bank unit 3 % large in
-a copy of the layout script fails netgen and KLayout LVS; the metal2 short (vin-vcm trunks) and the cut vout trunk fail
-both LVS; the metal2 stub 0.1 um from the vdd trunk fails KLayout DRC (1 error). The schematic fault (bank unit 3 %
-large in a copy of the netlist, tb_codes at tt) is in flight in `make faults`.
+Single-ended half with TG n 0.5/0.5, p 0.7/0.5 um, current-integral bench at reltol 1e-4, tt, codes 0 63 64 255:
+INL 0.55, DNL 0.79 (63/64), gain +0.03 %, offset -0.67 LSB. With the new C x V bench the same cell read offset -0.62
+LSB (2 codes, tt). The differential cell with the old switch sizes and no other change read (schematic, tt, codes 0
+63 64 255): INL 0.28, DNL 0.36, gain +0.20 %, offset 0.
