@@ -81,9 +81,9 @@ signoff: kit venv seq-so ## DRC + LVS (netgen, KLayout) of every laid-out block:
 faults: kit venv seq-so ## the planted faults of every laid-out block: build/report/faults.tsv (each must be caught)
 	@for b in $(LAID); do $(MAKE) -C blocks/$$b faults JOBS=$(JOBS); done; true
 	@{ printf "fault\tblock\tcaught_by\tverdict\n"; for b in $(LAID); do f=build/report/faults/$$b.tsv; \
-	   if [ -f $$f ]; then grep -v '^fault	' $$f; else printf "all\t%s\t-\tMISSING\n" $$b; fi; done; } > build/report/faults.tsv
+	   if [ -f $$f ]; then grep -v '^fault	' $$f; else printf "all\t%s\t-\tmissing\n" $$b; fi; done; } > build/report/faults.tsv
 	@column -t -s '	' build/report/faults.tsv
-	@! grep -qE '	(FAIL|ERROR|MISSING)$$' build/report/faults.tsv
+	@awk -F'\t' 'NR>1 && $$4!="caught" {bad++} END {exit bad>0}' build/report/faults.tsv
 
 test: kit venv ## the tests CI runs; ends with 'N passed, M failed'
 	tclsh tests/run.tcl

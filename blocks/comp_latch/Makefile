@@ -55,7 +55,7 @@ drc: layout ## KLayout full deck (no density) -> build/report/signoff/comp_latch
 	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
 	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
 	@$(MAKE) --no-print-directory report
-	@grep -q "drc_klayout	0	PASS" $(REP).drc.tsv
+	@grep -q "drc	0	PASS" $(REP).drc.tsv
 
 lvs: layout netlist ## netgen (fails on property errors) and KLayout deep LVS
 	mkdir -p $(dir $(REP)); rm -f $(REP).lvs.tsv

@@ -55,11 +55,11 @@ layout: ## Magic layout from layout/ota_fd.tcl -> build/ota_fd/layout/ota_fd.{ma
 	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/ota_fd.tcl > magic.log 2>&1
 	@test -s $(LAYDIR)/ota_fd.gds && grep "bbox" $(LAYDIR)/magic.log
 
-drc: ## KLayout full-deck DRC (--no_density) -> build/report/signoff/ota_fd.tsv (row drc_klayout)
+drc: ## KLayout full-deck DRC (--no_density) -> build/report/signoff/ota_fd.tsv (row drc)
 	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.drc.tsv
 	-sh $(SIGNOFF)/blk_drc.sh ota_fd $(LAYDIR)/ota_fd.gds $(BUILD)/drc $(REPDIR)/ota_fd.drc.tsv
 	@$(MAKE) --no-print-directory report
-	@grep -q "drc_klayout	0	PASS" $(REPDIR)/ota_fd.drc.tsv
+	@grep -q "drc	0	PASS" $(REPDIR)/ota_fd.drc.tsv
 
 lvs: ## netgen (fails on Property errors too) + KLayout deep LVS -> build/report/signoff/ota_fd.tsv
 	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.lvs.tsv

@@ -17,7 +17,7 @@ d=$B/spec; rm -rf "$d"; mkdir -p "$d"
 sed -e 's/^  {M1   n fa    inp   tail vss  8    1   4}/  {M1   n fa    inp   tail vss  0.8  10  4}/' \
     -e 's/^  {M2   n fb    inn   tail vss  8    1   4}/  {M2   n fb    inn   tail vss  0.8  10  4}/' \
     "$BLK/ota_fd_devices.tcl" > "$d/ota_fd_devices.tcl"
-grep -q "M1   n fa    inp   tail vss  0.8  10" "$d/ota_fd_devices.tcl" || { row pair_missized none ERROR; exit 1; }
+grep -q "M1   n fa    inp   tail vss  0.8  10" "$d/ota_fd_devices.tcl" || { row pair_missized none missed; exit 1; }
 tclsh "$ROOT/tools/gen_sch.tcl" ota_fd "$d/ota_fd_devices.tcl" "$d"
 ( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
 cd "$ROOT"
@@ -28,7 +28,7 @@ tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -
 build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures "$d/figures" --out "$d/spec.tsv" --block ota_fd > "$d/check.log" 2>&1
 # caught only if a row that WAS measured fails (a missing row does not count)
 caught=$(awk -F'\t' '$NF=="FAIL" && $5!="" {print $2"@"$3}' "$d/spec.tsv" | sort -u | tr '\n' ' ')
-if [ -n "$caught" ]; then row pair_missized "spec:$caught" PASS; else row pair_missized none FAIL; fi
+if [ -n "$caught" ]; then row pair_missized "spec:$caught" caught; else row pair_missized none missed; fi
 
 # --- layout faults ----------------------------------------------------------------------------------------
 for f in short open spacing; do
@@ -38,15 +38,15 @@ for f in short open spacing; do
     if [ $f = spacing ]; then
         sh "$ROOT/tools/signoff/blk_drc.sh" ota_fd "$d/ota_fd.gds" "$d/drc" "$d/signoff.tsv" > /dev/null 2>&1
         n=$(grep -c "<category>'M3.b'</category>" "$d"/drc/*_full.lyrdb 2>/dev/null)
-        if [ "${n:-0}" -gt 0 ]; then row metal3_spacing "drc:M3.b($n)" PASS; else row metal3_spacing none FAIL; fi
+        if [ "${n:-0}" -gt 0 ]; then row metal3_spacing "drc:M3.b($n)" caught; else row metal3_spacing none missed; fi
     else
         if sh "$ROOT/tools/signoff/blk_lvs.sh" ota_fd "$d" "$d/ota_fd.gds" "$ROOT/build/ota_fd/ota_fd.spice" \
               "$ROOT/build/ota_fd/ota_fd_lvs.spice" "$d/lvs" "$d/signoff.tsv" > /dev/null 2>&1; then
-            row net_$f none FAIL
+            row net_$f none missed
         else
             by=$(awk -F'\t' '$4=="FAIL"{print $2}' "$d/signoff.tsv" | tr '\n' ',' | sed 's/,$//')
-            row net_$f "$by" PASS
+            row net_$f "$by" caught
         fi
     fi
 done
-! grep -q "	FAIL$" "$REP"
+! grep -q "	missed$" "$REP"

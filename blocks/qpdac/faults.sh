@@ -2,7 +2,7 @@
 # Planted faults of qpdac: each must be caught by the check named beside it.
 #   sh faults.sh ROOT STEP     (called by the Makefile; ROOT = absolute repository root)
 # STEP = sch | lay | other  run one group (make runs them in parallel with the benches); report: write the table
-# ROOT/build/report/faults/qpdac.tsv (fault block caught_by verdict, CAUGHT | MISSED) from the groups' rows and exit 0
+# ROOT/build/report/faults/qpdac.tsv (fault block caught_by verdict, caught | missed) from the groups' rows and exit 0
 # only if every fault was caught.
 #   cap_unit_sch   schematic netlist COPY with the bank unit CK1A 3 % large in area in both halves (a mis-sized unit
 #                  of the device table; one half alone moves the differential charge by half as much)
@@ -48,19 +48,19 @@ sch)
     # 1. schematic: the bank unit CK1A (both halves) 3 % large (w = l = 8 * sqrt(1.03) = 8.119 um)
     d=$B/cap_unit_sch; rm -rf "$d"; mkdir -p "$d"
     sed -e 's/^\(XCK1A[pn] .* cap_cmim\) w=8.0e-6 l=8.0e-6/\1 w=8.119e-6 l=8.119e-6/' "$ROOT/build/qpdac/qpdac.spice" > "$d/qpdac.spice"
-    if cmp -s "$ROOT/build/qpdac/qpdac.spice" "$d/qpdac.spice"; then echo "faults: the cap edit did not apply"; row cap_unit_sch edit MISSED; exit 1; fi
+    if cmp -s "$ROOT/build/qpdac/qpdac.spice" "$d/qpdac.spice"; then echo "faults: the cap edit did not apply"; row cap_unit_sch edit missed; exit 1; fi
     printf '.include %s\n.subckt qpdac_cu t b vcm\nxc t b cap_cmim w=8u l=8u\n.ends\n' "$d/qpdac.spice" > "$d/dut.spice"
     coef_run "$d" schematic "$d/dut.spice"
     hit=$(coef_fail "$d/spec.tsv" schematic)
-    if [ -n "$hit" ]; then row cap_unit_sch "spec:$hit" CAUGHT; else row cap_unit_sch spec MISSED; fi
+    if [ -n "$hit" ]; then row cap_unit_sch "spec:$hit" caught; else row cap_unit_sch spec missed; fi
     ;;
 lay)
     # 2. layout: the same unit 3 % large in a copy of the layout script (sourcing the real device table)
     mkdir -p "$B"
     sed -e 's/^\(    lassign \$d nm t plus minus w l\)$/\1\n    if {[string match CK1A? $nm]} { set w [expr {$w*sqrt(1.03)}]; set l $w }/' \
         -e "s#\"\$here/../qpdac_devices.tcl\"#\"$HERE/qpdac_devices.tcl\"#" "$HERE/layout/qpdac.tcl" > "$B/qpdac_capfault.tcl"
-    grep -q 'sqrt(1.03)' "$B/qpdac_capfault.tcl" || { echo "faults: the layout cap edit did not apply"; row cap_unit_lay edit MISSED; exit 1; }
-    lay cap_unit_lay "$B/qpdac_capfault.tcl" none || { row cap_unit_lay layout MISSED; exit 1; }
+    grep -q 'sqrt(1.03)' "$B/qpdac_capfault.tcl" || { echo "faults: the layout cap edit did not apply"; row cap_unit_lay edit missed; exit 1; }
+    lay cap_unit_lay "$B/qpdac_capfault.tcl" none || { row cap_unit_lay layout missed; exit 1; }
     d=$B/cap_unit_lay
     by=$(lvs cap_unit_lay)
     sh "$ROOT/tools/signoff/blk_pex.sh" qpdac "$d/layout" "$d/pex" "$PINS" > "$d/pex.log" 2>&1
@@ -68,31 +68,31 @@ lay)
     { echo ".include $d/pex/qpdac_pex_c.spice"; grep -v '^\.include' "$ROOT/build/qpdac/pex/qpdac_pex_dut.spice"; } > "$d/dut.spice"
     coef_run "$d" pex "$d/dut.spice"
     hit=$(coef_fail "$d/spec.tsv" pex)
-    if [ -n "$by" ] && [ -n "$hit" ]; then row cap_unit_lay "$by,spec(pex):$hit" CAUGHT
-    else row cap_unit_lay "lvs:[$by] spec(pex):[$hit]" MISSED; fi
+    if [ -n "$by" ] && [ -n "$hit" ]; then row cap_unit_lay "$by,spec(pex):$hit" caught
+    else row cap_unit_lay "lvs:[$by] spec(pex):[$hit]" missed; fi
     ;;
 other)
     for f in short open; do
         if lay ${f}_lay "$HERE/layout/qpdac.tcl" $f; then
             by=$(lvs ${f}_lay)
-            if [ -n "$by" ]; then row ${f}_lay "$by" CAUGHT; else row ${f}_lay lvs MISSED; fi
-        else row ${f}_lay layout MISSED; fi
+            if [ -n "$by" ]; then row ${f}_lay "$by" caught; else row ${f}_lay lvs missed; fi
+        else row ${f}_lay layout missed; fi
     done
     if lay spacing_lay "$HERE/layout/qpdac.tcl" spacing; then
         d=$B/spacing_lay
         if sh "$ROOT/tools/signoff/blk_drc.sh" qpdac "$d/layout/qpdac.gds" "$d/drc" "$d/drc.tsv" > "$d/drc.log" 2>&1; then
-            row spacing_lay drc_klayout MISSED
-        else row spacing_lay drc_klayout CAUGHT; fi
-    else row spacing_lay layout MISSED; fi
+            row spacing_lay drc missed
+        else row spacing_lay drc caught; fi
+    else row spacing_lay layout missed; fi
     ;;
 report)
     mkdir -p "$(dirname "$REP")"
     printf "fault\tblock\tcaught_by\tverdict\n" > "$REP"
     for f in cap_unit_sch cap_unit_lay short_lay open_lay spacing_lay; do
-        if [ -s "$B/rows/$f" ]; then cat "$B/rows/$f" >> "$REP"; else printf "%s\tqpdac\t-\tMISSED\n" $f >> "$REP"; fi
+        if [ -s "$B/rows/$f" ]; then cat "$B/rows/$f" >> "$REP"; else printf "%s\tqpdac\t-\tmissed\n" $f >> "$REP"; fi
     done
     cat "$REP"
-    n=$(grep -c CAUGHT "$REP")
+    n=$(grep -c "	caught$" "$REP")
     echo "faults: $n of 5 caught -> $REP"
     [ "$n" = 5 ]
     ;;

@@ -3,7 +3,7 @@
 #   blk_drc.sh CELL GDS RUNDIR REPORT_TSV [check-name]
 # Written for ota_fd while the shared sign-off flow was not there yet; prefix blk_ to avoid name clashes.
 set -u
-cell=$1; gds=$2; run=$3; rep=$4; name=${5:-drc_klayout}
+cell=$1; gds=$2; run=$3; rep=$4; name=${5:-drc}
 K=${PDK_ROOT:?}/ihp-sg13g2
 abs() { mkdir -p "$(dirname "$1")"; echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
 gds=$(abs "$gds"); run=$(abs "$run"); rep=$(abs "$rep")

@@ -30,7 +30,7 @@ for fl in short open spacing; do
     ( cd $d && FAULT=$fl magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
         $ROOT/blocks/$CELL/layout/$CELL.tcl > magic.log 2>&1 )
     if [ $fl = spacing ]; then
-        sh $SIG/blk_drc.sh $CELL $d/$CELL.gds $d/drc $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=drc_klayout
+        sh $SIG/blk_drc.sh $CELL $d/$CELL.gds $d/drc $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=drc
     else
         sh $SIG/blk_lvs.sh $CELL $d $d/$CELL.gds $B/$CELL/netlist/$CELL.spice $B/$CELL/netlist/${CELL}_lvs.spice \
             $d/lvs $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=lvs_netgen

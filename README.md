@@ -96,9 +96,12 @@ figure beside each. `pending` = the block is not built yet. Worst = over every c
 | block | state | in CI (`BLOCKS` in the Makefile) |
 |---|---|---|
 | model, devices, sequencer (`rtl/`) | done: proof, gain need, device data, sequencer in Icarus and in ngspice (d_cosim) | yes |
-| `ota_fd` | schematic meets every row; LVS clean; DRC and one PEX settling row open (blocks/ota_fd/README.md) | not yet |
-| `comp_latch` | schematic benches run; energy and hysteresis rows fail; layout not clean (blocks/comp_latch/README.md) | not yet |
-| `qpdac` | DRC/LVS clean; offset, INL and DNL rows fail (blocks/qpdac/README.md) | not yet |
+| `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
+| `comp_latch` | energy fixed; layout DRC 0, LVS clean, 4 faults caught; hysteresis (stage-2 stall), noise at tt/ff_cold, every pex row and area fail (blocks/comp_latch/README.md) | not yet |
+| `qpdac` | fully differential; 24 of 25 rows pass, pex DNL at ss_hot 0.500041 LSB (limit 0.5) fails; DRC 0, LVS clean, 5 faults caught; `ci` 18 min (blocks/qpdac/README.md) | not yet |
+
+Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
+(build/report/faults.tsv, every row must read `caught`).
 
 A block joins CI when its `make -C blocks/<cell> ci` meets all its rows; until then its rows show as pending.
 

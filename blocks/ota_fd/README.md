@@ -18,7 +18,7 @@ the corners column; pex = benches rerun on the Magic C extraction of the layout)
 | offset_sigma_mv | mV | <= 5 | mc_tt | 2.74 | - | 1/1 |
 | area_um2 | um2 | <= 20000 | tt | - | 19401 | 1/1 |
 
-Sign-off (build/report/signoff/ota_fd.tsv): drc_klayout 0 PASS, lvs_netgen 0 PASS, lvs_klayout 0 PASS.
+Sign-off (build/report/signoff/ota_fd.tsv): drc 0 PASS, lvs_netgen 0 PASS, lvs_klayout 0 PASS.
 Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and settle_err_1ck at tt
 (0.55 MHz, 260 uV, 1.9 %); net_short and net_open by lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b.
 `make ci` exits 0: 79 rows PASS, 0 FAIL. Wall time from `make clean`, `taskset -c 0,1 make -C blocks/ota_fd ci JOBS=2`:
