@@ -49,9 +49,15 @@ def main():
         at = next((r["measured"] for r in rs if r["corner"] == args.corner), "")
         if not at and len(rs) == 1:
             at = rs[0]["measured"]
-        verdicts = {r["verdict"] for r in rs}
-        verdict = ("FAIL" if any(x.startswith("FAIL") for x in verdicts) else
+        # a corner this run did not reach (the main job runs tt only) is shown as not run, not as a failure;
+        # the checker itself (CI) still fails a missing figure; a row with no corner measured reads "not run".
+        ran = [r for r in rs if r["verdict"] != "FAIL (missing)"]
+        notrun = [r["corner"] for r in rs if r not in ran]
+        verdicts = {r["verdict"] for r in ran}
+        verdict = ("not run" if not ran else "FAIL" if any(x.startswith("FAIL") for x in verdicts) else
                    "pending" if "pending" in verdicts else "PASS")
+        if notrun and ran:
+            verdict += f" (not run: {','.join(notrun)})"
         lim = rs[0]["limit"]
         try:
             at = f"{float(at):.4g}"
