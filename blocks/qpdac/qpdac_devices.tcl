@@ -14,6 +14,7 @@ set NDLY 2                                               ;# delay inverters per 
 # the kit generator (guard ring, both gate contacts) is DRC-clean from W = 0.5 um: no device is narrower
 set WSN 0.5; set LSN 0.5;  set WSP 0.5; set LSP 0.5      ;# switch transmission gates (equal n and p: measured at tt, p 0.7 -> 0.5 um: INL 0.28 -> 0.21, DNL 0.35 -> 0.27 LSB)
 set WGN 0.5; set LGN 0.5;  set WGP 1.0; set LGP 0.5      ;# switch gate drivers (edge rate)
+set LSD 2.0                                              ;# S falling-edge delay inverters
 set LGS 6.0                                              ;# S.b / S.b' gate drivers: slow turn-off (below)
 set CU 8.0                                               ;# unit cap_cmim side: 8 x 8 um ~ 102 fF
 
@@ -52,13 +53,28 @@ foreach x {sb sbn t} {
         inv D${x}$i $prev d${i}_$x $WDN $LDN $WDP $LDP
         set prev d${i}_$x
     }
-    nand2 A$x $x $prev gb_$x
+    # S.b / S.b': the turn-off edge is delayed by two short inverters (L = LSD), so that C_a's bottom-plate switch
+    # (SWAV, fast, below) is open before S starts to open: bottom-plate sampling of C_a
+    if {$x ne "t"} {
+        inv E${x}1 $x e1_$x $WN $LSD $WP $LSD
+        inv E${x}2 e1_$x e2_$x $WN $LSD $WP $LSD
+        nand2 A$x e2_$x $prev gb_$x
+    } else {
+        nand2 A$x $x $prev gb_$x
+    }
     # S.b / S.b' drivers are long (L = LGS): a slow turn-off edge lets most of the switch's channel charge flow back to
     # the low-impedance side (vin / vcm) instead of onto C_a (measured, schematic, 4 codes: L 0.5 / 3 / 6 / 8 um ->
     # INL 0.21 / 0.15 / 0.05 / 0.12 LSB at tt; L = 6: ss_hot 0.16, ff_cold 0.13 LSB). T keeps the fast driver (it
     # connects two capacitors: no low-impedance side).
     if {$x eq "t"} { inv B$x gb_$x g_$x $WGN $LGN $WGP $LGP } else { inv B$x gb_$x g_$x $WGN $LGS $WGP $LGS }
 }
+# C_a bottom plate (ma) on vcm while sb, sbn or delayed t (d2_t, the non-overlap delay) is high: it opens at the end of
+# every S before the (delayed, slow) S switch opens, so S's channel charge cannot change C_a's charge; closed again
+# when T has closed (the na-nb island charge does not depend on when ma returns to vcm) and stays closed while T opens
+lappend DEVICES [list OAVNA n gb_av sb vss vss $WN $LN 1] [list OAVNB n gb_av sbn vss vss $WN $LN 1] \
+    [list OAVNC n gb_av d${NDLY}_t vss vss $WN $LN 1] [list OAVPA p oav_x sb vdd vdd $WP $LP 1] \
+    [list OAVPB p oav_y sbn oav_x vdd $WP $LP 1] [list OAVPC p gb_av d${NDLY}_t oav_y vdd $WP $LP 1]
+inv IAV gb_av g_av $WGN $LGN $WGP $LGP
 # SOC / EOC buffers
 foreach x {soc eoc} {
     inv I${x}1 $x gb_$x $WGN $LGN $WGP $LGP
@@ -98,6 +114,7 @@ foreach h {p n} {
     tg SWSE$h  na$h   vin$h  g_sb  gb_sb     ;# S.b   : C_a to the input
     tg SWSZ$h  vcm    na$h   g_sbn gb_sbn    ;# S.b'  : C_a discharged
     tg SWT$h   na$h   nb$h   g_t   gb_t      ;# T     : C_a shares with C_b
+    tg SWAV$h  ma$h   vcm    g_av  gb_av     ;# C_a bottom plate on vcm (opens before S: bottom-plate sampling)
     tg SWSOC$h nb$h   vcm    g_soc gb_soc    ;# SOC   : C_b discharged (its bottom plate is on vcm)
     tg SWEZ$h  nb$h   vcm    g_eoc gb_eoc    ;# EOC   : C_b top plate to vcm ...
     tg SWEO$h  mb$h   vout$h g_eoc gb_eoc    ;#         ... its bottom plate into the virtual ground
@@ -113,7 +130,7 @@ foreach h {p n} {
 }
 # unit capacitors (plus = top plate = switched signal node, minus = bottom plate), per half
 foreach h {p n} {
-    lappend DEVICES [list CA$h c na$h vcm $CU $CU] [list CB$h c nb$h mb$h $CU $CU] [list CK0$h c nk0$h mk0$h $CU $CU] \
+    lappend DEVICES [list CA$h c na$h ma$h $CU $CU] [list CB$h c nb$h mb$h $CU $CU] [list CK0$h c nk0$h mk0$h $CU $CU] \
         [list CK1A$h c nk1$h mk1$h $CU $CU] [list CK1B$h c nk1$h mk1$h $CU $CU]
     # dummies of the half's 3 x 3 array (both plates on vcm)
     foreach d {1 2 3 4} { lappend DEVICES [list CD$d$h c vcm vcm $CU $CU] }

@@ -33,7 +33,7 @@ route_begin $cell
 set TW 0.2      ;# metal2/metal3 wire width
 # the switched-capacitor nodes get 2 um from their neighbours on tracks and trunks (coupling, esp. C_a to C_b)
 set SENSITIVE {}
-foreach h {p n} { foreach x {na nb mb nk0 nk1 mk0 mk1 vout} { lappend SENSITIVE $x$h } }
+foreach h {p n} { foreach x {na ma nb mb nk0 nk1 mk0 mk1 vout} { lappend SENSITIVE $x$h } }
 if {[info exists EXTRA_SENSITIVE]} { lappend SENSITIVE {*}$EXTRA_SENSITIVE }
 set SP 2.0
 set TP 0.5      ;# track pitch

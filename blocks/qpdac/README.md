@@ -1,32 +1,24 @@
 # qpdac -- charge-programmed C4 (6-bit quasi-passive algorithmic DAC + 2-bit bank), fully differential
 
-IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: fully differential cell, DRC 0,
-LVS clean (netgen and KLayout); every row passes in both views except `dnl_lsb` at ss_hot in the pex view, 0.500041
-against <= 0.5 (the 127/128 step); the `ci` target therefore exits 1. `ci` takes 17 min 42 s wall / 34 min 24 s CPU
-(JOBS=2, unpinned on the shared machine), not the ~12 min asked.** Numbers below are copied from one `make ci` run
-(2026-12-16 05:20-05:38 UTC): `build/report/spec.tsv`, `build/report/signoff/qpdac.tsv`, `build/report/faults/qpdac.tsv`.
-In that run the layout cap fault mis-sized the unit of the p half only and was NOT caught by the coefficient check
-(INL 0.47, gain +0.35 %); faults.sh now mis-sizes the unit in both halves (as a wrong table entry would) and
-`make fault-lay` + `sh faults.sh $PWD report` were rerun at 05:38-05:40 (row below). The schematic fault ran with the
-both-halves version already.
+IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: `make ci JOBS=2` (2026-12-16 06:37-07:02 UTC, after adding bottom-plate sampling of C_a) exit 0: all 25 rows PASS in both views (dnl_lsb pex ss_hot 0.337, was 0.500041), DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; wall 25 min 9 s / user 49 min 23 s (unpinned, shared machine). The 'CI cost', MC and sweep figures further down are from the earlier cell and were not rerun.**
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
 | parameter | unit | limit | corner | schematic | pex (Magic C) |
 |---|---|---|---|---|---|
-| inl_lsb | LSB | <= 0.5 | tt | 0.134543 | 0.164669 |
-| inl_lsb | LSB | <= 0.5 | ss_hot | 0.157139 | 0.307232 |
-| inl_lsb | LSB | <= 0.5 | ff_cold | 0.168439 | 0.290984 |
-| dnl_lsb | LSB | <= 0.5 | tt | 0.169324 | 0.173026 |
-| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.234891 | 0.500041 **FAIL** |
-| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.202232 | 0.461103 |
-| gain_err_pct | % | -0.39..0.39 | tt | 0.0158862 | -0.026584 |
-| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.123209 | 0.0983554 |
-| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0558058 | -0.148029 |
-| offset_lsb | LSB | -0.5..0.5 | tt | 6.57915e-05 | 0.0520422 |
-| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.0928848 |
-| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.0330691 |
-| cb_parasitic_err | LSB | <= 1 | tt | - | 0.187267 |
+| inl_lsb | LSB | <= 0.5 | tt | 0.0789963 | 0.171086 |
+| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0170889 | 0.190332 |
+| inl_lsb | LSB | <= 0.5 | ff_cold | 0.121522 | 0.290149 |
+| dnl_lsb | LSB | <= 0.5 | tt | 0.116794 | 0.211257 |
+| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0290187 | 0.336963 |
+| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.163665 | 0.451826 |
+| gain_err_pct | % | -0.39..0.39 | tt | 0.0015411 | -0.0503107 |
+| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.0350178 | 0.0300636 |
+| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.049948 | -0.136623 |
+| offset_lsb | LSB | -0.5..0.5 | tt | -6.57915e-05 | 0.126621 |
+| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.161629 |
+| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.108594 |
+| cb_parasitic_err | LSB | <= 1 | tt | - | 0.173545 |
 
 `dnl_lsb` pex ss_hot: the step 127 -> 128 is 0.50 of the average step (Q(127) 127.49, Q(128) 127.99 LSB): the
 6-bit DAC at full scale is 0.37 LSB above the bank line there (INL +0.31 at 63) and bank bit 1 is 0.12 LSB below two
@@ -211,6 +203,15 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 | `sweep` | every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures |
 | `full` | `ci`, `sweep`, all 256 codes schematic + pex at 3 corners (build/full/figures, checked into build/report/qpdac_full_spec.tsv), 200 MC runs |
 | `plots` | plots/tb_codes.png (CI subset), plots/tb_codes_dac.png / tb_codes_full.png when those logs exist |
+
+## C_a bottom-plate sampling (2026-12-16, 06:20-07:00 UTC)
+
+New switch SWAV (per half) from C_a's bottom plate `ma` to vcm, gate g_av = sb OR sbn OR d2_t (NOR3 OAV* + IAV):
+it opens when S ends (fast path) and S's turn-off is delayed by two inverters (ESB*/ESBN*, L = LSD = 2 um), so S
+opens into a C_a whose bottom plate floats; ma returns to vcm one non-overlap delay after T closes and stays there
+while T opens. Measured (pex, codes 0 63 64 127 128 255, build/qpdac/quick): with g_av = sb OR sbn OR t (t rises at
+the edge where sb falls: no real gap) ss_hot DNL 0.245 but ff_cold 0.524 (63/64) -- not kept; with d2_t: ss_hot 0.337,
+ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS match after the change.
 
 ## Open
 
