@@ -14,7 +14,7 @@ EXTREMES   := tt,ss_hot,ff_cold
 RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
 # blocks whose benches run in `make` and `make test` (each has its own Makefile with sim/check/ci). A block joins
 # this list when its `ci` target meets its rows; until then it stays out and its rows show as pending.
-BLOCKS     ?= ota_fd
+BLOCKS     ?= ota_fd qpdac
 export BLOCKS
 
 .PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check signoff faults test clean

@@ -27,7 +27,7 @@ DUTSCH  := $(BUILD)/qpdac_dut.spice
 DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
 
 .PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs pex sim_pex faults check ci full \
-        signoff plots clean sweep cbpar mc-run fault-sch fault-lay fault-other
+        signoff plots clean sweep full_check cbpar mc-run fault-sch fault-lay fault-other
 
 help: ## list the targets
 	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -57,10 +57,12 @@ SCH_RUNS := $(addprefix sch-,$(subst $(comma), ,$(CORNERS)))
 PEX_RUNS := $(addprefix pex-,$(subst $(comma), ,$(CORNERS)))
 ONE     := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs 1
 
+# the code subset of a corner: tb_codes (8 codes) at tt, tb_codes_ext (6 codes) elsewhere (tb/gen_tb.tcl)
+TBC      = $(if $(filter tt,$(1)),tb_codes,tb_codes_ext)
 sch-%: ## (internal) CI code subset, schematic, one corner
-	$(ONE) -view schematic -dut $(DUTSCH) -corners $* -out $(RUNS)/sch-$* blocks/qpdac/tb/tb_codes.spice
+	$(ONE) -view schematic -dut $(DUTSCH) -corners $* -out $(RUNS)/sch-$* blocks/qpdac/tb/$(call TBC,$*).spice
 pex-%: ## (internal) CI code subset, extracted (Magic C), one corner
-	$(ONE) -view pex -dut $(DUTPEX) -corners $* -out $(RUNS)/pex-$* blocks/qpdac/tb/tb_codes.spice
+	$(ONE) -view pex -dut $(DUTPEX) -corners $* -out $(RUNS)/pex-$* blocks/qpdac/tb/$(call TBC,$*).spice
 mc-run: ## (internal) Monte Carlo at mc_tt (MC_RUNS runs)
 	$(ONE) -view schematic -dut $(DUTSCH) -corners mc_tt -out $(MCOUT) blocks/qpdac/tb/tb_mc.spice
 fault-sch fault-lay fault-other: ## (internal) one group of planted faults (faults.sh)
@@ -69,13 +71,20 @@ fault-sch fault-lay fault-other: ## (internal) one group of planted faults (faul
 sim: netlist seq ## CI code subset at $(CORNERS), schematic
 	$(MAKE) -j$(JOBS) $(SCH_RUNS)
 
-sim_full: netlist seq ## all 256 codes at tt,ss_hot,ff_cold, schematic and pex -> build/full/figures (not read by `check`)
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view schematic -dut $(DUTSCH) -corners $(CORNERS) -jobs $(JOBS) \
-	  -out build/full/figures blocks/qpdac/tb/tb_codes_full.spice
+NCHUNK  ?= 8
+FULLTB  := $(ABSROOT)/build/full/tb
+sim_full: netlist seq ## all 256 codes at $(CORNERS), schematic and pex, in NCHUNK decks each (JOBS at a time) -> build/full/figures (not read by `check`)
+	rm -rf $(FULLTB) && tclsh tb/gen_tb.tcl -chunks $(NCHUNK) $(FULLTB)
 	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view pex -dut $(DUTPEX) -corners $(CORNERS) -jobs $(JOBS) \
-	  -out build/full/figures blocks/qpdac/tb/tb_codes_full.spice
-	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/full/figures \
-	  --out build/report/qpdac_full_spec.tsv --block qpdac || true
+	  -out build/full/figures $(FULLTB)/tb_full_*.spice
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view schematic -dut $(DUTSCH) -corners $(CORNERS) -jobs $(JOBS) \
+	  -out build/full/figures $(FULLTB)/tb_full_*.spice
+	$(MAKE) full_check
+
+full_check: ## merge the sim_full decks (full.py) and hold the 256-code figures against spec/spec.tsv -> build/report/qpdac_full_spec.tsv
+	cd $(ROOT) && build/venv/bin/python blocks/qpdac/full.py build/full/figures
+	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/full/figures/qpdac \
+	  --out build/report/qpdac_full_spec.tsv --block qpdac
 
 sweep: netlist seq ## every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures
 	cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -view schematic -dut $(DUTSCH) -corners tt -jobs 1 \
@@ -129,6 +138,7 @@ plots: ## charge/INL/DNL plots from the bench logs -> blocks/qpdac/plots/*.png (
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/plots.py
 
 ci: ## what CI runs: layout, DRC, LVS, PEX; then (2 at a time) code subset sch+pex at 3 corners, short MC, faults; check
+	rm -rf $(RUNS) $(MCOUT)/qpdac
 	$(MAKE) netlist seq
 	$(MAKE) layout drc lvs pex
 	MC_RUNS=$(CI_MC_RUNS) $(MAKE) -j$(JOBS) $(PEX_RUNS) $(SCH_RUNS) fault-lay mc-run fault-sch fault-other

@@ -1,6 +1,6 @@
 """qpdac plots from the bench logs (INFO code lines): transfer error and endpoint INL / DNL vs code, per corner and view.
    build/venv/bin/python blocks/qpdac/plots.py      (from the repository root) -> blocks/qpdac/plots/*.png
-Reads the CI subset logs (build/figures/qpdac/runs/*/qpdac/<view>/tb_codes/<corner>/log) and the full sweep logs
+Reads the CI subset logs (build/figures/qpdac/runs/*/qpdac/<view>/tb_codes{,_ext}/<corner>/log) and the full sweep logs
 (build/full/figures/qpdac/<view>/tb_codes_full/<corner>/log), whichever exist."""
 import re
 from pathlib import Path
@@ -23,7 +23,7 @@ def read(log):
 
 
 sets = {
-    "tb_codes": sorted(Path("build/figures/qpdac/runs").glob("*/qpdac/*/tb_codes/*/log")),
+    "tb_codes": sorted(Path("build/figures/qpdac/runs").glob("*/qpdac/*/tb_codes*/*/log")),
     "tb_codes_dac": sorted(Path("build/full/figures/qpdac").glob("*/tb_codes_dac/*/log")),
     "tb_codes_full": sorted(Path("build/full/figures/qpdac").glob("*/tb_codes_full/*/log")),
 }

@@ -1,0 +1,76 @@
+"""qpdac full sweep: merges the charges of the chunk decks (tb/gen_tb.tcl -chunks) into one 256-code transfer per
+view and corner, and computes its figures over all 256 codes (INL endpoint, DNL every step, gain, offset; cb_parasitic_err =
+max |INL_pex - INL_sch| at tt when both views ran).
+  build/venv/bin/python blocks/qpdac/full.py [FIGDIR]      (from the repository root; FIGDIR = build/full/figures)
+Reads  FIGDIR/qpdac/<view>/tb_full_<k>/<corner>/log   (INFO code ... lines and INFO qref_fC)
+Writes FIGDIR/qpdac/<view>/tb_codes_full/<corner>/log (the merged INFO lines: plots.py reads them) and
+       FIGDIR/qpdac/<view>/tb_codes_full/figures.tsv  (run_bench format; check_spec.py reads it).
+A corner whose decks do not cover all 256 codes, or whose decks disagree on a code they share (0, 255 and each
+deck's first code) by more than 0.01 LSB, gets no figures: the checker then fails its rows as missing."""
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+figdir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/full/figures") / "qpdac"
+LINE = re.compile(r"INFO code (\S+) q_lsb (\S+) inl (\S+) qp_lsb (\S+) qn_lsb (\S+)")
+QREF = re.compile(r"INFO qref_fC (\S+)")
+
+runs = defaultdict(list)  # (view, corner) -> logs
+for log in sorted(figdir.glob("*/tb_full_*/*/log")):
+    runs[(log.parts[-4], log.parts[-2])].append(log)
+
+rows = defaultdict(list)  # view -> figure rows
+inls = {}  # (view, corner) -> INL over 256 codes
+bad = 0
+for (view, corner), logs in sorted(runs.items()):
+    q, qp, qn, qref, clash = {}, {}, {}, [], []
+    for log in logs:
+        text = log.read_text()
+        qref += [float(v) for v in QREF.findall(text)]
+        for m in LINE.finditer(text):
+            c = int(float(m.group(1)))
+            v = float(m.group(2))
+            if c in q and abs(q[c] - v) > 0.01:
+                clash.append((c, q[c], v))
+            q[c], qp[c], qn[c] = v, float(m.group(4)), float(m.group(5))
+    missing = [c for c in range(256) if c not in q]
+    if missing or clash or not qref:
+        print(f"full: {view} {corner}: {len(logs)} decks, {len(missing)} codes missing, clashes {clash[:3]}: no figures")
+        if not clash and 0 in q and 255 in q:  # what the decks that ran cover (endpoint line through 0 and 255)
+            st = (q[255] - q[0]) / 255
+            cs = sorted(q)
+            il = max(abs((q[c] - q[0] - c * st) / st) for c in cs)
+            dl = max([abs((q[c] - q[c - 1]) / st - 1) for c in cs if c - 1 in q] or [0])
+            print(f"full: {view} {corner}: partial, {len(cs)} codes: INL {il:.4f}, DNL {dl:.4f} LSB (not a figure)")
+        bad += 1
+        continue
+    step = (q[255] - q[0]) / 255
+    inl = [(q[c] - q[0] - c * step) / step for c in range(256)]
+    dnl = [(q[c] - q[c - 1]) / step - 1 for c in range(1, 256)]
+    # q is in LSB = 2 qref / 256 (qref = 4 C_u ve): the ideal full-scale step is 255 LSB
+    fig = {"inl_lsb": max(map(abs, inl)), "dnl_lsb": max(map(abs, dnl)),
+           "gain_err_pct": 100 * ((q[255] - q[0]) / 255 - 1), "offset_lsb": q[0]}
+    inls[(view, corner)] = inl
+    ci = max(range(256), key=lambda c: abs(inl[c]))
+    cd = max(range(1, 256), key=lambda c: abs(dnl[c - 1]))
+    print(f"full: {view:9s} {corner:8s} INL {fig['inl_lsb']:.4f} at {ci}, DNL {fig['dnl_lsb']:.4f} at {cd-1}->{cd}, "
+          f"gain {fig['gain_err_pct']:+.4f} %, offset {fig['offset_lsb']:+.4f} LSB")
+    out = figdir / view / "tb_codes_full" / corner
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "log").write_text("".join(
+        f"INFO code {c} q_lsb {q[c]:.6f} inl {inl[c]:.6f} qp_lsb {qp[c]:.6f} qn_lsb {qn[c]:.6f}\n" for c in range(256))
+        + f"INFO qref_fC {qref[0]:.6g}\n" + "".join(f"FIG {k} {v:.6g}\n" for k, v in fig.items()))
+    rows[view] += [f"qpdac\ttb_codes_full\t{corner}\t{view}\t{k}\t{v:.6g}" for k, v in fig.items()]
+
+# cb_parasitic_err over all 256 codes: max |INL_pex - INL_sch| at tt (same decks, so the difference is the layout)
+if ("pex", "tt") in inls and ("schematic", "tt") in inls:
+    d = [p - s for p, s in zip(inls[("pex", "tt")], inls[("schematic", "tt")])]
+    c = max(range(256), key=lambda k: abs(d[k]))
+    print(f"full: cb_parasitic_err {abs(d[c]):.4f} LSB at code {c} (INL pex - schematic, tt, 256 codes)")
+    rows["pex"].append(f"qpdac\ttb_codes_full\ttt\tpex\tcb_parasitic_err\t{abs(d[c]):.6g}")
+
+for view, r in rows.items():
+    (figdir / view / "tb_codes_full" / "figures.tsv").write_text(
+        "block\tbench\tcorner\tview\tparameter\tvalue\n" + "\n".join(r) + "\n")
+sys.exit(1 if bad or not rows else 0)
