@@ -3,47 +3,48 @@
 # Dynamic-bias double-tail latched comparator (README.md, "Circuit").
 set PINS {vdd vss inp inn clk pd q qb}
 set DEVICES {
-  {MI1P p clkn clk  vdd  vdd 0.5   0.5  1}
-  {MI1N n clkn clk  vss  vss 0.5  0.5  1}
-  {MG1P p g1   pd   vdd  vdd 1    0.5  1}
-  {MG2P p clki clkn g1   vdd 1    0.5  1}
-  {MG1N n clki pd   vss  vss 0.5  0.5  1}
-  {MG2N n clki clkn vss  vss 0.5  0.5  1}
-  {MI2P p clkb clki vdd  vdd 0.5   0.5  1}
-  {MI2N n clkb clki vss  vss 0.5  0.5  1}
+  {MP0P p pdb  pd   vdd  vdd 0.5  0.5  1}
+  {MP0N n pdb  pd   vss  vss 0.5  0.5  1}
+  {MG1P p clkb clk  vdd  vdd 0.5  0.5  1}
+  {MG2P p clkb pdb  vdd  vdd 0.5  0.5  1}
+  {MG1N n clkb clk  g1   vss 0.5  0.5  1}
+  {MG2N n g1   pdb  vss  vss 0.5  0.5  1}
+  {MI2P p clki clkb vdd  vdd 0.5  0.5  1}
+  {MI2N n clki clkb vss  vss 0.5  0.5  1}
   {M1A  n dn   inp  sx   vss 10   4    1}
   {M1B  n dn   inp  sx   vss 10   4    1}
   {M2A  n dp   inn  sx   vss 10   4    1}
   {M2B  n dp   inn  sx   vss 10   4    1}
   {M3   p dn   clki vdd  vdd 0.5   0.5  1}
   {M4   p dp   clki vdd  vdd 0.5   0.5  1}
-  {MT   n sx   clki tl   vss 0.5  4    1}
-  {MTR  n tl   clkb vss  vss 1    0.5  1}
+  {MT   n sx   clki tl   vss 0.5  2    1}
+  {MTR  n tl   clkb vss  vss 0.5  0.5  1}
   {CT   c tl   vss  6    6}
-  {M5   p xp   dn   vdd  vdd 4    1    1}
-  {M6   p xn   dp   vdd  vdd 4    1    1}
-  {M7   p op   on   xp   vdd 1    0.5  1}
-  {M8   p on   op   xn   vdd 1    0.5  1}
-  {M9   n op   on   vss  vss 1    0.5  1}
-  {M10  n on   op   vss  vss 1    0.5  1}
-  {MR1  n op   clkb vss  vss 0.5  0.5  1}
-  {MR2  n on   clkb vss  vss 0.5  0.5  1}
-  {MR3  n xp   clkb vss  vss 0.5  0.5  1}
-  {MR4  n xn   clkb vss  vss 0.5  0.5  1}
-  {MB1P p opb  clki vdd  vdd 0.5  0.5  1}
-  {MB1K p opb  onb  vdd  vdd 0.5  0.5  1}
-  {MB1N n opb  op   e1   vss 0.5  0.5  1}
-  {MB1F n e1   clki vss  vss 0.5  0.5  1}
-  {MB2P p onb  clki vdd  vdd 0.5  0.5  1}
-  {MB2K p onb  opb  vdd  vdd 0.5  0.5  1}
-  {MB2N n onb  on   e2   vss 0.5  0.5  1}
-  {MB2F n e2   clki vss  vss 0.5  0.5  1}
-  {MS1P p q    opb  vdd  vdd 0.5  0.5  1}
-  {MS2P p q    qb   vdd  vdd 0.5  0.5  1}
-  {MS1N n q    opb  s1   vss 0.5  0.5  1}
-  {MS2N n s1   qb   vss  vss 0.5  0.5  1}
-  {MS3P p qb   onb  vdd  vdd 0.5  0.5  1}
-  {MS4P p qb   q    vdd  vdd 0.5  0.5  1}
-  {MS3N n qb   onb  s2   vss 0.5  0.5  1}
-  {MS4N n s2   q    vss  vss 0.5  0.5  1}
+  {MT2  n t2   tl   vss  vss 0.5  4  1}
+  {MA1  n t2   go   vss  vss 0.5  0.5  1}
+  {MA2  p go   opb  vdd  vdd 0.5  0.5  1}
+  {MA3  p go   onb  vdd  vdd 0.5  0.5  1}
+  {MA4  n go   clkb vss  vss 0.5  0.5  1}
+  {M5   n xp   dp   t2   vss 2    0.5  1}
+  {M6   n xn   dn   t2   vss 2    0.5  1}
+  {M7 n opb onb xp vss 0.5  0.5 1}
+  {M8 n onb opb xn vss 0.5  0.5 1}
+  {M9 p opb onb vdd vdd 0.5  0.5 1}
+  {M10 p onb opb vdd vdd 0.5  0.5 1}
+  {MR1  p opb  clki vdd  vdd 0.5  0.5  1}
+  {MR2  p onb  clki vdd  vdd 0.5  0.5  1}
+  {MR3  p xp   clki vdd  vdd 0.5  0.5  1}
+  {MR4  p xn   clki vdd  vdd 0.5  0.5  1}
+  {MBP1 p sp   opb  vdd  vdd 0.5  0.5  1}
+  {MBN1 n sp   opb  vss  vss 0.5  0.5  1}
+  {MBP2 p sn   onb  vdd  vdd 0.5  0.5  1}
+  {MBN2 n sn   onb  vss  vss 0.5  0.5  1}
+  {MS1P p a1   sn   vdd  vdd 0.5  0.5  1}
+  {MS2P p q    qb   a1   vdd 0.5  0.5  1}
+  {MS1N n q    sn   vss  vss 0.5  0.5  1}
+  {MS2N n q    qb   vss  vss 0.5  0.5  1}
+  {MS3P p a2   sp   vdd  vdd 0.5  0.5  1}
+  {MS4P p qb   q    a2   vdd 0.5  0.5  1}
+  {MS3N n qb   sp   vss  vss 0.5  0.5  1}
+  {MS4N n qb   q    vss  vss 0.5  0.5  1}
 }

@@ -43,8 +43,8 @@ set TP 0.5      ;# track pitch
 set GAP 1.0     ;# space between guard rings
 
 # ---------------------------------------------------------------- devices (symmetric order, left to right)
-set ORDER_N {MS1N MS2N MB1F MB1N MI1N MG1N MR3 MR1 M9 MT M1A M2A M2B M1B MTR M10 MR2 MR4 MG2N MI2N MB2N MB2F MS4N MS3N}
-set ORDER_P {MS1P MS2P MB1K MB1P MI1P MG1P M3 M5 M7 M8 M6 M4 MG2P MI2P MB2P MB2K MS4P MS3P}
+set ORDER_N {MS1N MS2N MBN1 MP0N MG1N M7 M5 MT2 MT M1A M2A M2B M1B MTR MA1 M6 M8 MG2N MI2N MA4 MBN2 MS4N MS3N}
+set ORDER_P {MS1P MS2P MBP1 MP0P MG1P MR3 MR1 M9 M3 MA2 MA3 M4 M10 MR2 MR4 MG2P MI2P MBP2 MS4P MS3P}
 set nmos {}; set pmos {}; set caps {}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 foreach nm $ORDER_N { lappend nmos $DEV($nm) }

@@ -14,8 +14,8 @@ bn inn 0 v = 1.65 - (time < 30u ? v(vpr) : v(vt))/2
 vck clk 0 pulse(0 {vdd} 1u 1n 1n 2.98u 62.5u)
 vpd pd 0 0
 X1 vdd 0 inp inn clk pd q qb comp_latch
-.nodeset v(q)=0 v(qb)={vdd}
-.option method=gear
+.ic v(q)=0 v(qb)={vdd}
+.option method=gear reltol=1e-5 vntol=1e-8
 .control
 let half = @VDD@/2
 let thr = vector(2)

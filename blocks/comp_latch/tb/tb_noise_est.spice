@@ -1,6 +1,6 @@
 * comp_latch input-referred noise estimate of the pre-amplifying stage from .noise (schematic view).
-* 1. transient of the comparator at vid = 20 mV: the integration time T_int (clock 50 % to the first stage-2
-*    output crossing VDD/2) and the stage-1 operating point at T_int/2 (tail node sx, drains dn/dp);
+* 1. transient of the comparator at vid = 20 mV: the integration time T_int (clock 50 % to the stage-2 accelerator node go
+*    crossing VDD/2, the end of the stage-1 integration) and the stage-1 operating point at T_int/2 (tail sx, drains dn/dp);
 * 2. a static copy of the input pair (same devices: 2 x W=10u L=4u per side) biased at that point, its
 *    drain-current noise read through noiseless current probes: input-referred density S_in(f) (.noise);
 * 3. the integrating pre-amplifier weights S_in by |sinc(pi f T_int)|^2:
@@ -16,7 +16,7 @@ vn inn 0 1.64
 vck clk 0 pulse(0 {vdd} 0.1u 1n 1n 0.4u 1u)
 vpd pd 0 0
 X1 vdd 0 inp inn clk pd q qb comp_latch
-.nodeset v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd}
 * static copy of the input pair
 vg0 g0 0 1.65
 vin gin g0 dc 0 ac 1
@@ -34,7 +34,7 @@ XB2 nd2 g0 ns 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * biased by ideal sources alone stalls the transient when a trnoise source is present)
 hout1 out mid vdp 1e6
 hout2 mid 0 vdn -1e6
-.option method=gear
+.option method=gear reltol=1e-5 vntol=1e-8
 .control
 let half = @VDD@/2
 let tint = 0
@@ -43,7 +43,7 @@ let vdd_ = 0
 * the second clock cycle is measured: the first one starts from the DC operating point, whose floating tail
 * node sx is not the state the comparator sees in operation (at ff_cold stage 2 does not fire in that cycle)
 tran 0.1n 1.6u 0 0.2n
-let osum = v(x1.op) + v(x1.on)
+let osum = v(x1.go)
 meas tran tf when osum=$&half rise=1 from=1.1u
 let tint = tf - 1.1005u
 let tm = 1.1005u + tint/2

@@ -16,9 +16,9 @@ vck clk 0 pulse(0 {vdd} 1u 1n 1n 2.98u 62.5u)
 vpd pd 0 0
 X1 vdd 0 inp inn clk pd q qb comp_latch
 * the output SR latch starts in a defined state (an operating point may otherwise sit at its metastable point)
-.nodeset v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd}
 * gear integration: the trapezoidal rule rings on the supply current of this switching circuit
-.option method=gear
+.option method=gear reltol=1e-5 vntol=1e-8
 .control
 let ileak = 0
 let qs = 0

@@ -18,7 +18,7 @@ vn inn 0 1.64
 vck clk 0 pulse(0 {vdd} 0.1003u 1n 1n 0.25u 0.6u)
 vpd pd 0 0
 X1 vdd 0 inp inn clk pd q qb comp_latch
-.nodeset v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd}
 vg0 g0 0 1.65
 vin gin g0 dc 0 ac 1
 vs nsx 0 1.0
@@ -33,7 +33,7 @@ XB1 nd2 g0 ns 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 XB2 nd2 g0 ns 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 hout1 out mid vdp 1e6
 hout2 mid 0 vdn -1e6
-.option method=gear
+.option method=gear reltol=1e-5 vntol=1e-8
 .control
 let half = @VDD@/2
 let ncyc = @NMC@
@@ -41,7 +41,7 @@ let ncyc = @NMC@
 * --- 1. integration time and stage-1 operating point (vid = 20 mV)
 * (second clock cycle, as in tb_noise_est: the first starts from the DC operating point)
 tran 0.1n 1.0u 0 0.2n
-let osum = v(x1.op) + v(x1.on)
+let osum = v(x1.go)
 meas tran tf when osum=$&half rise=1 from=0.7u
 let tint = tf - 0.7008u
 let tm = 0.7008u + tint/2
