@@ -25,6 +25,8 @@ SCH_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(
              $(TB)/tb_scurve.spice $(TB)/tb_hysteresis.spice
 PEX_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice
 PY     := $(B)/venv/bin/python
+PEXD   := $(B)/$(CELL)/pex
+PEXN   := $(PEXD)/$(CELL)_pex_c_named.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
 .PHONY: help schematic netlist sim layout drc lvs report pex faults check verify plots ci full clean
@@ -69,8 +71,13 @@ report:
 
 pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches on the C netlist (view pex), area
 	sh $(SIG)/blk_pex.sh $(CELL) $(LAY) $(B)/$(CELL)/pex "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
-	$(RUN) -view pex -dut $(B)/$(CELL)/pex/$(CELL)_pex_c.spice -corners $(CORN) $(PEX_BENCH)
-	$(RUN) -view pex -dut $(B)/$(CELL)/pex/$(CELL)_pex_c.spice -corners mc_tt $(TB)/tb_offset.spice
+	@# the C netlist without the wrapper (extracted ports already in schematic order): the internal nets keep their
+	@# layout labels at x1.<net> (sx, dn, dp, go, ...), which tb_scurve probes as in the schematic view
+	test "$$(grep -i '^.subckt $(CELL)_x ' $(PEXD)/$(CELL)_pex_c.spice | cut -d' ' -f3-)" = \
+	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
+	sed -e 's/^\.subckt $(CELL)_x /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(PEXD)/$(CELL)_pex_c.spice > $(PEXN)
+	$(RUN) -view pex -dut $(PEXN) -corners $(CORN) $(PEX_BENCH)
+	$(RUN) -view pex -dut $(PEXN) -corners mc_tt $(TB)/tb_offset.spice
 	mkdir -p $(FIGS)/$(CELL)/pex/layout
 	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
 	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv

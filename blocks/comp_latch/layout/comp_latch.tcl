@@ -116,6 +116,14 @@ foreach d $caps {
 route_channels
 route_trunks
 route_pins
+# internal nets named by a label on their trunk (no port): the extracted netlists keep these names, so the pex
+# benches probe x1.sx, x1.dn, x1.dp, x1.go like the schematic ones
+foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
+    if {![info exists TRK($n)]} { puts "LAYOUT ERROR: no trunk for internal net $n"; continue }
+    set ya [lindex [lsort -real $TRK($n)] 0]
+    box values [fmt [expr {$xtrunk($n) - 0.1}]] [fmt [expr {$ya - 0.1}]] [fmt [expr {$xtrunk($n) + 0.1}]] [fmt [expr {$ya + 0.1}]]
+    label $n FreeSans 0.2 0 0 0 c metal2
+}
 
 # ---------------------------------------------------------------- planted faults (make faults)
 # short: metal2 bridge between the inp and inn trunks (LVS: inp shorted to inn); open: the q trunk cut between its

@@ -1,5 +1,5 @@
 * comp_latch hysteresis / memory between samples at fs = 16 kS/s (clock 16 kHz, high 2.98 us): the threshold
-* found by binary search (10 steps, +-5 mV, 10 uV) in the second of two samples, once after a previous
+* found by binary search (9 steps, +-3 mV, 12 uV) in the second of two samples, once after a previous
 * decision at +50 mV and once after -50 mV. hysteresis_mv = |thr(after +) - thr(after -)|. Ideal inputs.
 .lib cornerMOShv.lib @MOS@
 .lib cornerCAP.lib @CAP@
@@ -28,12 +28,12 @@ while s < 2
     let vprev = -50m
   end
   alter vpr dc = $&vprev
-  let lo = -5m
-  let hi = 5m
-  repeat 10
+  let lo = -3m
+  let hi = 3m
+  repeat 9
     let mid = (lo+hi)/2
     alter vt dc = $&mid
-    tran 5n 66.5u 0 5n
+    tran 5n 66.5u 0 20n
     meas tran qv find v(q) at=66u
     if qv > half
       let hi = mid

@@ -32,8 +32,7 @@ XB1 nd2 g0 ns 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 XB2 nd2 g0 ns 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * differential drain current -> voltage (1 V per uA); 1 Ohm in series with the bias sources (a static copy
 * biased by ideal sources alone stalls the transient when a trnoise source is present)
-hout1 out mid vdp 1e6
-hout2 mid 0 vdn -1e6
+hout out 0 poly(2) vdp vdn 0 1e6 -1e6
 .option method=gear reltol=1e-5 vntol=1e-8
 .control
 let half = @VDD@/2

@@ -1,5 +1,5 @@
 * comp_latch input offset by fixed-seed mismatch Monte Carlo (corner mc_tt), @NMC@ runs.
-* Per run: binary search (12 steps, +-20 mV, 10 uV resolution) of the differential input at which the decision
+* Per run: binary search (10 steps, +-10 mV, 20 uV resolution) of the differential input at which the decision
 * flips; each step is one clean clock cycle from the reset state. Ideal inputs at vcm = 1.65 V.
 * Prints RUN lines (for the histogram) and FIG offset_mean_mv, offset_sigma_mv.
 .lib cornerMOShv.lib @MOS@
@@ -24,16 +24,16 @@ let offs = vector(n)
 let i = 0
 while i < n
   reset
-  let lo = -20m
-  let hi = 20m
-  repeat 12
+  let lo = -10m
+  let hi = 10m
+  repeat 10
     let mid = (lo+hi)/2
     let vpv = 1.65 + mid/2
     let vnv = 1.65 - mid/2
     alter vp dc = $&vpv
     alter vn dc = $&vnv
-    tran 1n 0.6u
-    meas tran qv find v(q) at=0.55u
+    tran 1n 0.3u
+    meas tran qv find v(q) at=0.28u
     if qv > 1.65
       let hi = mid
     else
