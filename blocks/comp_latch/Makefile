@@ -45,8 +45,10 @@ netlist: schematic ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + n
 	@grep -c '^X' $(NET)/$(CELL).spice
 
 sim: netlist ## schematic benches at tt,ss_hot,ff_cold + offset MC at mc_tt ($(MC_RUNS) runs)
-	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners $(CORN) $(SCH_BENCH)
-	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners mc_tt $(TB)/tb_offset.spice
+	@# the offset MC (one long ngspice process) runs beside the corner benches: no idle core at the end
+	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners mc_tt $(TB)/tb_offset.spice > $(B)/$(CELL)/offset_schematic.log & p=$$!; \
+	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners $(CORN) $(SCH_BENCH); s=$$?; \
+	wait $$p; cat $(B)/$(CELL)/offset_schematic.log; exit $$s
 
 layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
 	rm -rf $(LAY) && mkdir -p $(LAY) && cd $(LAY) && $(MAGIC) $(abspath layout/$(CELL).tcl) > magic.log 2>&1
@@ -76,8 +78,9 @@ pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches
 	test "$$(grep -i '^.subckt $(CELL)_x ' $(PEXD)/$(CELL)_pex_c.spice | cut -d' ' -f3-)" = \
 	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
 	sed -e 's/^\.subckt $(CELL)_x /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(PEXD)/$(CELL)_pex_c.spice > $(PEXN)
-	$(RUN) -view pex -dut $(PEXN) -corners $(CORN) $(PEX_BENCH)
-	$(RUN) -view pex -dut $(PEXN) -corners mc_tt $(TB)/tb_offset.spice
+	$(RUN) -view pex -dut $(PEXN) -corners mc_tt $(TB)/tb_offset.spice > $(PEXD)/offset_pex.log & p=$$!; \
+	$(RUN) -view pex -dut $(PEXN) -corners $(CORN) $(PEX_BENCH); s=$$?; \
+	wait $$p; cat $(PEXD)/offset_pex.log; exit $$s
 	mkdir -p $(FIGS)/$(CELL)/pex/layout
 	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
 	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv

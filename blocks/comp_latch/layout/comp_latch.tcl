@@ -113,6 +113,17 @@ foreach d $caps {
     }
 }
 # ---------------------------------------------------------------- channel tracks, trunks, pins
+# the two nets of each differential pair get tracks of the same length in every channel (the longer of the two):
+# the trunks sit left of the mirror-symmetric rows, so the right-hand net of a pair would otherwise have the longer
+# track (more capacitance and coupling: pex offset, kickback)
+foreach {a b} {inp inn dn dp xp xn opb onb sp sn q qb} {
+    foreach ch {GN SDN SDP GP} {
+        if {[info exists XMAX($ch,$a)] && [info exists XMAX($ch,$b)]} {
+            set m [expr {max($XMAX($ch,$a), $XMAX($ch,$b))}]
+            set XMAX($ch,$a) $m; set XMAX($ch,$b) $m
+        }
+    }
+}
 route_channels
 route_trunks
 route_pins

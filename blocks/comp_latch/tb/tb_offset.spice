@@ -46,9 +46,23 @@ while i < n
   echo "RUN $&i $&ov"
   let i = i + 1
 end
+* a run whose threshold sits at the edge of the search range is not measured: no figure then (a row at the edge
+* would read mean = 10 mV, sigma = 0 and pass the sigma limit)
+let nsat = 0
+let i = 0
+while i < n
+  if abs(offs[i]) > 9.9
+    let nsat = nsat + 1
+  end
+  let i = i + 1
+end
 let mu = mean(offs)
 let sd = sqrt(mean((offs-mu)^2)*n/(n-1))
-echo "FIG offset_mean_mv $&mu"
-echo "FIG offset_sigma_mv $&sd"
+if nsat = 0
+  echo "FIG offset_mean_mv $&mu"
+  echo "FIG offset_sigma_mv $&sd"
+else
+  echo "INFO offset_runs_at_search_edge $&nsat"
+end
 .endc
 .end
