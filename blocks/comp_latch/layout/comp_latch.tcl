@@ -43,8 +43,8 @@ set TP 0.5      ;# track pitch
 set GAP 1.0     ;# space between guard rings
 
 # ---------------------------------------------------------------- devices (symmetric order, left to right)
-set ORDER_N {MS1N MS2N MB1F MB1N MI1N MG1N MR3 MR1 M9 MT M1A M2A M2B M1B MTR M10 MR2 MR4 MG2N MI2N MB2N MB2F MS4N MS3N}
-set ORDER_P {MS1P MS2P MB1K MB1P MI1P MG1P M3 M5 M7 M8 M6 M4 MG2P MI2P MB2P MB2K MS4P MS3P}
+set ORDER_N {MS1N MS2N MBN1 MP0N MG1N M7 M5 MT2 MT M1A M2A M2B M1B MTR MA1 M6 M8 MG2N MI2N MA4 MBN2 MS4N MS3N}
+set ORDER_P {MS1P MS2P MBP1 MP0P MG1P MR3 MR1 M9 M3 MA2 MA3 M4 M10 MR2 MR4 MG2P MI2P MBP2 MS4P MS3P}
 set nmos {}; set pmos {}; set caps {}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 foreach nm $ORDER_N { lappend nmos $DEV($nm) }
@@ -113,9 +113,28 @@ foreach d $caps {
     }
 }
 # ---------------------------------------------------------------- channel tracks, trunks, pins
+# the two nets of each differential pair get tracks of the same length in every channel (the longer of the two):
+# the trunks sit left of the mirror-symmetric rows, so the right-hand net of a pair would otherwise have the longer
+# track (more capacitance and coupling: pex offset, kickback)
+foreach {a b} {inp inn dn dp xp xn opb onb sp sn q qb} {
+    foreach ch {GN SDN SDP GP} {
+        if {[info exists XMAX($ch,$a)] && [info exists XMAX($ch,$b)]} {
+            set m [expr {max($XMAX($ch,$a), $XMAX($ch,$b))}]
+            set XMAX($ch,$a) $m; set XMAX($ch,$b) $m
+        }
+    }
+}
 route_channels
 route_trunks
 route_pins
+# internal nets named by a label on their trunk (no port): the extracted netlists keep these names, so the pex
+# benches probe x1.sx, x1.dn, x1.dp, x1.go like the schematic ones
+foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
+    if {![info exists TRK($n)]} { puts "LAYOUT ERROR: no trunk for internal net $n"; continue }
+    set ya [lindex [lsort -real $TRK($n)] 0]
+    box values [fmt [expr {$xtrunk($n) - 0.1}]] [fmt [expr {$ya - 0.1}]] [fmt [expr {$xtrunk($n) + 0.1}]] [fmt [expr {$ya + 0.1}]]
+    label $n FreeSans 0.2 0 0 0 c metal2
+}
 
 # ---------------------------------------------------------------- planted faults (make faults)
 # short: metal2 bridge between the inp and inn trunks (LVS: inp shorted to inn); open: the q trunk cut between its
