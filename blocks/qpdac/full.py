@@ -6,13 +6,16 @@ Reads  FIGDIR/qpdac/<view>/tb_full_<k>/<corner>/log   (INFO code ... lines and I
 Writes FIGDIR/qpdac/<view>/tb_codes_full/<corner>/log (the merged INFO lines: plots.py reads them) and
        FIGDIR/qpdac/<view>/tb_codes_full/figures.tsv  (run_bench format; check_spec.py reads it).
 A corner whose decks do not cover all 256 codes, or whose decks disagree on a code they share (0, 255 and each
-deck's first code) by more than 0.01 LSB, gets no figures: the checker then fails its rows as missing."""
+deck's first code) by more than TOL = 0.05 LSB, gets no figures: the checker then fails its rows as missing."""
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 figdir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/full/figures") / "qpdac"
+# the same code measured in two decks (another position in the run, another time-step history) reads within 0.015
+# LSB at reltol 1e-2 (measured, schematic and pex tt); a larger difference means the decks do not simulate one cell
+TOL = 0.05
 LINE = re.compile(r"INFO code (\S+) q_lsb (\S+) inl (\S+) qp_lsb (\S+) qn_lsb (\S+)")
 QREF = re.compile(r"INFO qref_fC (\S+)")
 
@@ -24,15 +27,18 @@ rows = defaultdict(list)  # view -> figure rows
 inls = {}  # (view, corner) -> INL over 256 codes
 bad = 0
 for (view, corner), logs in sorted(runs.items()):
-    q, qp, qn, qref, clash = {}, {}, {}, [], []
+    q, qp, qn, qref, clash, spread = {}, {}, {}, [], [], 0.0
     for log in logs:
         text = log.read_text()
         qref += [float(v) for v in QREF.findall(text)]
         for m in LINE.finditer(text):
             c = int(float(m.group(1)))
             v = float(m.group(2))
-            if c in q and abs(q[c] - v) > 0.01:
-                clash.append((c, q[c], v))
+            if c in q:  # a code held by two decks (0, 255, each deck's first code): the bench's repeatability
+                spread = max(spread, abs(q[c] - v))
+                if abs(q[c] - v) > TOL:
+                    clash.append((c, q[c], v))
+                continue
             q[c], qp[c], qn[c] = v, float(m.group(4)), float(m.group(5))
     missing = [c for c in range(256) if c not in q]
     if missing or clash or not qref:
@@ -55,7 +61,7 @@ for (view, corner), logs in sorted(runs.items()):
     ci = max(range(256), key=lambda c: abs(inl[c]))
     cd = max(range(1, 256), key=lambda c: abs(dnl[c - 1]))
     print(f"full: {view:9s} {corner:8s} INL {fig['inl_lsb']:.4f} at {ci}, DNL {fig['dnl_lsb']:.4f} at {cd-1}->{cd}, "
-          f"gain {fig['gain_err_pct']:+.4f} %, offset {fig['offset_lsb']:+.4f} LSB")
+          f"gain {fig['gain_err_pct']:+.4f} %, offset {fig['offset_lsb']:+.4f} LSB; repeat spread {spread:.4f} LSB")
     out = figdir / view / "tb_codes_full" / corner
     out.mkdir(parents=True, exist_ok=True)
     (out / "log").write_text("".join(

@@ -1,28 +1,39 @@
 # qpdac -- charge-programmed C4 (6-bit quasi-passive algorithmic DAC + 2-bit bank), fully differential
 
-IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: `make ci JOBS=2` (2026-12-16 06:37-07:02 UTC, after adding bottom-plate sampling of C_a) exit 0: all 25 rows PASS in both views (dnl_lsb pex ss_hot 0.337, was 0.500041), DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; wall 25 min 9 s / user 49 min 23 s (unpinned, shared machine). The 'CI cost', MC and sweep figures further down are from the earlier cell and were not rerun.**
+IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: in CI (`BLOCKS` in the top
+Makefile). `taskset -c 0,1 make ci JOBS=2` (2026-12-16 08:30-09:15 UTC) exit 0: all 25 rows PASS in both views,
+DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; user time 27.0 min (wall 44.6 min on a machine with
+8-12 other ngspice processes; on two free cores about 14 min of simulation plus ~3 min of layout, DRC, LVS and
+PEX).** The 256-code sweep (`make full`) ran at tt in both views: section "All 256 codes".
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
+`make ci`: 8 codes at tt, 6 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`), reltol 1e-2.
+
 | parameter | unit | limit | corner | schematic | pex (Magic C) |
 |---|---|---|---|---|---|
-| inl_lsb | LSB | <= 0.5 | tt | 0.0789963 | 0.171086 |
-| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0170889 | 0.190332 |
-| inl_lsb | LSB | <= 0.5 | ff_cold | 0.121522 | 0.290149 |
-| dnl_lsb | LSB | <= 0.5 | tt | 0.116794 | 0.211257 |
-| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0290187 | 0.336963 |
-| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.163665 | 0.451826 |
-| gain_err_pct | % | -0.39..0.39 | tt | 0.0015411 | -0.0503107 |
-| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.0350178 | 0.0300636 |
-| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.049948 | -0.136623 |
-| offset_lsb | LSB | -0.5..0.5 | tt | -6.57915e-05 | 0.126621 |
-| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.161629 |
-| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.108594 |
-| cb_parasitic_err | LSB | <= 1 | tt | - | 0.173545 |
+| inl_lsb | LSB | <= 0.5 | tt | 0.0817837 | 0.170532 |
+| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0216924 | 0.189973 |
+| inl_lsb | LSB | <= 0.5 | ff_cold | 0.135007 | 0.28989 |
+| dnl_lsb | LSB | <= 0.5 | tt | 0.124431 | 0.208172 |
+| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0425765 | 0.337396 |
+| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.177031 | 0.446767 |
+| gain_err_pct | % | -0.39..0.39 | tt | 0.00100445 | -0.0484333 |
+| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.0317057 | 0.0301543 |
+| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0497727 | -0.136782 |
+| offset_lsb | LSB | -0.5..0.5 | tt | 0 | 0.128575 |
+| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.163764 |
+| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.110688 |
+| cb_parasitic_err | LSB | <= 1 | tt | - | 0.172247 |
 
-`dnl_lsb` pex ss_hot: the step 127 -> 128 is 0.50 of the average step (Q(127) 127.49, Q(128) 127.99 LSB): the
-6-bit DAC at full scale is 0.37 LSB above the bank line there (INL +0.31 at 63) and bank bit 1 is 0.12 LSB below two
-bank-0 units. Planted faults (all caught) and sign-off:
+The same cell with the previous bench settings (11 codes at every corner, reltol 1e-3, `make ci` of 07:35-08:29
+UTC, user time 91.8 min) gave the same verdicts; worst pex DNL 0.451826 (ff_cold), 0.337004 (ss_hot). Per code, the
+charges of the two runs differ by at most 0.005 LSB (schematic tt), 0.007 (pex tt), 0.0054 (pex ss_hot).
+
+`dnl_lsb` pex ff_cold 0.447 is the step 63 -> 64 (DAC full scale to bank bit 0: INL -0.157 -> +0.290), ss_hot 0.337
+the step 127 -> 128 (INL +0.190 -> -0.147): the 6-bit DAC's gain against the bottom-plate-sampled bank moves with
+the corner (see "Open"). Planted faults (all
+caught) and sign-off:
 
 | check | result |
 |---|---|
@@ -33,8 +44,8 @@ bank-0 units. Planted faults (all caught) and sign-off:
 
 | planted fault | caught by |
 |---|---|
-| cap_unit_sch: bank unit CK1A (both halves) 3 % large in a copy of the netlist, `tb_fault` (codes 0 128 255, tt) | spec: inl_lsb 0.94 (tt), gain_err_pct |
-| cap_unit_lay: the same unit 3 % large in a copy of the layout script | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.94, gain_err_pct 0.72 % (pex) |
+| cap_unit_sch: bank unit CK1A (both halves) 3 % large in a copy of the netlist, `tb_fault` (codes 0 128 255, tt) | spec: inl_lsb 0.98 at 128, gain_err_pct +0.75 % |
+| cap_unit_lay: the same unit 3 % large in a copy of the layout script | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.97 at 128, gain_err_pct +0.70 % (pex) |
 | short_lay: metal2 strap vinp-vcm | netgen + KLayout LVS |
 | open_lay: voutp trunk cut | netgen + KLayout LVS |
 | spacing_lay: metal2 stub 0.1 um from the vdd trunk | KLayout DRC |
@@ -42,15 +53,22 @@ bank-0 units. Planted faults (all caught) and sign-off:
 (One unit of one half alone moves the differential charge by half as much: a 3 % unit in the p half only gave INL
 0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
 
-Monte Carlo (CI: 2 runs, seed 12345, mc_tt = mos_tt_mismatch + cap_typ_mismatch, codes 0 63 64 255, schematic):
-worst INL 0.072, DNL 0.076 LSB, gain +0.026 %, offset -0.017 LSB (`build/figures/mc/qpdac/schematic/tb_mc`). The
-200-run MC is in `make full`; it was not run in this session (4 codes x 200 runs ~ 3.3 CPU-hours).
+Monte Carlo (CI: 2 runs, seed 12345, mc_tt = mos_tt_mismatch + cap_typ_mismatch, codes 0 63 64 255, schematic,
+`make ci` above): run 0 INL 0.0858, DNL 0.1649, gain -0.075 %, offset 0.0087 LSB; run 1 INL 0.0780, DNL 0.1186,
+gain +0.026 %, offset 0.0086 LSB (`build/figures/mc/qpdac/schematic/tb_mc/mc_tt/log`; at reltol 1e-3 the same runs
+read DNL 0.1686 / 0.1037). A 200-run MC (`make full`) was not run: 4 codes x 200 runs at ~25-45 s per code is 6-10
+CPU-hours here.
 
 ![CI subset](plots/tb_codes.png)
 
 ## Code subset (CI) and why it is enough
 
-CI codes: 0 1 31 32 63 64 127 128 191 192 255 (tb/gen_tb.tcl `CI_CODES`). In this architecture the charge of a code
+CI codes: 0 31 32 63 64 127 128 255 at tt, 0 63 64 127 128 255 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`,
+`EXT_CODES`; until this session 0 1 31 32 63 64 127 128 191 192 255 everywhere, 3.4 x the CPU time). Dropped: 1 (the
+DAC LSB step: DNL below 0.03 LSB in every run of it), 191/192 (63/64 with bank bit 1 set: the same step by the
+superposition below), and 31/32 at the extremes (below the bank carries at every corner in the 11-code runs: pex
+ss_hot DNL 31->32 0.06 against 0.34 at 127->128). The 256-code sweep (next section but one) checks the choice at tt.
+In this architecture the charge of a code
 is the sum of two independent parts, `Q = Q_dac(dac6) + Q_bank(bank2)`: the DAC (C_b bottom plate) and each bank bit
 (its own bottom plate) reach the virtual ground through separate switches, and the algorithmic conversion restarts
 from a discharged C_b every sample. Superposition holds to the measured precision (pex tt: Q(191) - Q(128) = 62.98,
@@ -69,7 +87,8 @@ Every other code's INL is the sum of a DAC term (bounded by its values at 31, 32
 difference by superposition. What the subset cannot see: a local defect at a single DAC code (e.g. one bit's switch
 broken) -- the planted faults and the sweep below cover that.
 
-Sweep of every DAC step (tb_codes_dac: codes 0..64, 127, 128, 191, 192, 255 = 70 codes, tt, schematic; the
+Sweep of every DAC step, **on the cell before C_a bottom-plate sampling** (not rerun; the 256-code sweep below is
+on the present cell) (tb_codes_dac: codes 0..64, 127, 128, 191, 192, 255 = 70 codes, tt, schematic; the
 schematic half of `make sweep`, run as `tclsh tools/run_bench.tcl -block qpdac -view schematic -dut
 build/qpdac/qpdac_dut.spice -corners tt -jobs 1 -out build/full/figures blocks/qpdac/tb/tb_codes_dac.spice`, 20 min):
 **INL 0.1346 LSB at code 31, DNL 0.1695 LSB at the step 31 -> 32**, gain +0.016 %, offset 0.0001 LSB. The CI subset
@@ -80,6 +99,30 @@ largest excursion just below the 5-bit carry). Pex half (same deck on build/qpda
 every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 0.1647, DNL 0.1730.
 
 ![every DAC step, tt](plots/tb_codes_dac.png)
+
+## All 256 codes (`make full` -> `sim_full`, tt, both views)
+
+`make sim_full` writes the 256 codes as NCHUNK = 8 decks (`tclsh tb/gen_tb.tcl -chunks 8 DIR`: each deck holds codes
+0 and 255, the code before its range and its range of 32) and runs them JOBS at a time; `full.py` merges the charges
+into one 256-code transfer per view and corner (`build/full/figures/qpdac/<view>/tb_codes_full/`) and computes INL
+(endpoint), DNL (every step), gain, offset and cb_parasitic_err over all 256 codes; `full_check` holds them against
+the table (`build/report/qpdac_full_spec.tsv`). Run this session at tt only (the decks by hand, as `sim_full` runs
+them, on 4-6 cores; pex codes 0-127 at reltol 1e-3, the rest at 1e-2), then
+`build/venv/bin/python blocks/qpdac/full.py build/full/figures`:
+
+| view (tt) | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb | CI subset (8 codes): inl / dnl |
+|---|---|---|---|---|---|
+| schematic | 0.0823 at 63 | 0.1221 at 63 -> 64 | +0.0055 | 0.0000 | 0.0818 / 0.1244 |
+| pex | 0.1859 at 96 | 0.2144 at 63 -> 64 | -0.0516 | +0.1266 | 0.1705 / 0.2082 |
+
+cb_parasitic_err over 256 codes (max |INL_pex - INL_sch|): **0.195 LSB at code 112** (CI subset: 0.172). A code
+held by two decks read within 0.015 LSB (schematic) and 0.013 LSB (pex): the bench's repeatability at reltol 1e-2.
+The worst DNL step over all 256 codes is in the CI subset in both views; the worst pex INL (code 96, the copy of 32
+with bank bit 0 set) is 0.015 LSB above the subset's worst. ss_hot and ff_cold were not run at 256 codes: at the
+speeds measured here (25-45 s per code schematic, 60-130 s pex, per core) they cost about 17 CPU-hours more; their
+rows in qpdac_full_spec.tsv read missing, so `full_check` fails until they have run.
+
+![all 256 codes, tt](plots/tb_codes_full.png)
 
 ## C_b parasitic error: hand estimate against the extracted layout
 
@@ -95,16 +138,14 @@ term (bit 1 against bit 0 + DAC), which the hand model of the C_b path does not 
 
 ## CI cost
 
-`time make -C blocks/qpdac ci JOBS=2` from `make clean` (05:20-05:38 UTC; cores 0,1 were shared by two other helpers'
-pinned runs, so this run was unpinned): **real 17 min 42 s, user 34 min 24 s** -- over the ~12 min asked. Per run
-(ngspice, one process each, ~100 % of a core): schematic 11 codes ~3 min, pex 11 codes ~6 min (the extracted
-netlist has 2500 coupling capacitors: about 2 x the time per code), MC 2 runs x 4 codes ~2 min, two fault benches
-(3 codes) ~1.5 min each; layout, DRC, LVS, PEX and the three layout faults ~1.5 min. `make -j2` schedules the six
-corner runs, MC and the fault groups as one queue (pex first). Already done for cost: C x V charge reading (reltol
-3e-3 instead of 1e-4, 2.5 x fewer points), one OpenMP thread, cb_parasitic_err from the two tt runs instead of a
-two-netlist bench, 3-code fault bench. What would bring it to ~12 min (not done, each needs a decision): drop
-codes 1, 191, 192 from the pex view only (the superposition argument above), or run pex at the extreme corners on
-0 31 32 63 64 127 128 255.
+`time taskset -c 0,1 make ci JOBS=2` (08:30-09:15 UTC): **user 27.0 min**, real 44.6 min (8-12 other ngspice
+processes on the machine, so the wall time is not the CI figure; two free cores would take about user/2 = 14 min of
+benches, plus ~3 min of layout, DRC, LVS and PEX that run one after the other). Before this session's two changes
+the same target took user 91.8 min (real 54.5 min): reltol 1e-3 -> 1e-2 (time points per code 8400 -> 4100 in the pex
+view, charges within 0.007 LSB, see the datasheet) and 11 codes at every corner -> 8 at tt, 6 at the extremes.
+Per code on one core (measured under load): schematic ~25-45 s, pex ~60-130 s (the extracted netlist has 2500
+coupling capacitors; the cost is the PSP device evaluations at every time point). `make -j2` schedules the six
+corner runs, MC and the fault groups as one queue.
 
 ## What the cell does
 
@@ -148,8 +189,8 @@ Paper: section 3, eq. 1-4 (`sed -n 112,150p ../../../shared/reference/monteiro-p
   (VCVS gain 1e6, C_f = 100 fF, reset in phi1), the charge of one EOC is C_f times the change of its output. The
   integral of a 0 V source's current (the old bench) moved with reltol by more than a code (gain error +0.05 / -0.10
   / +0.30 % at reltol 1e-4 / 3e-4 / 1e-3, tt); the C x V reading moved < 0.01 LSB between reltol 1e-4 and 1e-3 and
-  < 0.015 LSB at 3e-3, so the benches run at reltol 3e-3 (gear, chgtol 1e-16, rshunt 1e15 as before): 2.5 x
-  fewer time points. ngspice runs with `set num_threads=1`: with the default 2 OpenMP threads the second thread
+  < 0.015 LSB at 3e-3; the benches ran at reltol 1e-3 until this session and now run at 1e-2 (gear, chgtol 1e-16,
+  rshunt 1e15; per code within 0.007 LSB of 1e-3 over the CI codes, half the time points). ngspice runs with `set num_threads=1`: with the default 2 OpenMP threads the second thread
   spins on a core (user time = 2 x wall) for no gain.
 
 ### Layout (layout/qpdac.tcl, generated from the device table qpdac_devices.tcl)
@@ -201,8 +242,9 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 | `check` | tools/check_spec.py --block qpdac -> build/report/spec.tsv |
 | `ci` | layout, DRC, LVS, PEX; then one `make -j$(JOBS)` queue: pex and schematic subset at 3 corners, MC, fault groups; cbpar, fault report, check |
 | `sweep` | every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures |
-| `full` | `ci`, `sweep`, all 256 codes schematic + pex at 3 corners (build/full/figures, checked into build/report/qpdac_full_spec.tsv), 200 MC runs |
-| `plots` | plots/tb_codes.png (CI subset), plots/tb_codes_dac.png / tb_codes_full.png when those logs exist |
+| `sim_full`, `full_check` | all 256 codes in NCHUNK decks, schematic + pex at $(CORNERS); full.py merges them; checked into build/report/qpdac_full_spec.tsv |
+| `full` | `ci`, `sweep`, `sim_full` and 200 MC runs |
+| `plots` | plots/tb_codes.png (CI subset), plots/tb_codes_dac.png / tb_codes_full.png when those logs exist (tb_codes_full.png: the tt sweep above) |
 
 ## C_a bottom-plate sampling (2026-12-16, 06:20-07:00 UTC)
 
@@ -215,16 +257,12 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
 
 ## Open
 
-- `dnl_lsb` pex ss_hot 0.500041 (limit 0.5): the 127/128 step. The DAC's gain against the bank moves with the corner
-  (INL at 63, pex: ss_hot +0.31, tt +0.02, ff_cold -0.17 LSB): the share of the S switch's channel charge that lands on
-  C_a depends on the edge rate and the overdrive. A longer S driver helps one end and hurts the other (L = 7.5 um,
-  pex ss_hot, codes 0 63 64 127 128 255: DNL 0.472, INL 0.29; not adopted: the ff_cold side is already at 0.46 the
-  other way). The next step is to make C_a bottom-plate sampled as the bank is (a C_a bottom switch that opens before
-  S.b / S.b', closed again for T), so that the S injection cannot change C_a's charge at all.
-- CI wall time 17.7 min (see "CI cost").
-- `make full` (all 256 codes x 3 corners x 2 views, 200 MC runs) was not run (about 256 x 6 code-runs at 15-30 CPU-s
-  each plus 3.3 CPU-hours of MC); the sweep of every DAC step was run at tt in both views (above), not at ss_hot / ff_cold.
-- plots/tb_codes_full.png does not exist (no full run); plots/tb_codes_dac.png is the tt sweep (both views).
+- DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.
+  The DAC's gain against the bank moves with the corner (INL at 63, pex, 11-code runs at reltol 1e-3: ss_hot +0.18,
+  tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
+- `make full` at ss_hot / ff_cold (256 codes) and the 200-run MC were not run (cost above).
+- The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
+  it for the present cell.
 
 ## History (the single-ended half, previous session, for reference)
 
