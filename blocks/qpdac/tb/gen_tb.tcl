@@ -190,6 +190,13 @@ proc write_codes {file codes title {figs {inl_lsb dnl_lsb gain_err_pct offset_ls
 # make full: all 256 codes in NCHUNK decks run in parallel (tclsh gen_tb.tcl -chunks NCHUNK OUTDIR). Each deck holds
 # codes 0 and 255 (the endpoints), the code before its range (its first DNL step) and its range; it prints INFO
 # lines only: blocks/qpdac/full.py merges the charges of all decks into one 256-code log and its figures.
+# an ad hoc deck of given codes (must start with 0 and end with 255): tclsh gen_tb.tcl -codes "0 31 32 255" FILE
+if {[lindex $argv 0] eq "-codes"} {
+    lassign $argv - codes file
+    write_codes $file $codes "differential charge vs code, codes $codes" {inl_lsb dnl_lsb gain_err_pct offset_lsb} \
+        [file normalize $here/../../../build/rtl/seq.so]
+    exit 0
+}
 if {[lindex $argv 0] eq "-chunks"} {
     lassign $argv - nchunk outdir
     file mkdir $outdir

@@ -82,13 +82,13 @@ block's README). Worst = over every corner measured in this run.
 | comp_latch | idd_ua | pex |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | pending |
 | comp_latch | hysteresis_mv | schematic |  |  | mV | <= 0.2 | - | tt,ss_hot,ff_cold | pending |
 | comp_latch | area_um2 | pex |  |  | um2 | <= 3000 | area | tt | pending |
-| qpdac | inl_lsb | schematic |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | inl_lsb | schematic | 0.08178 | 0.08178 | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | qpdac | inl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
-| qpdac | dnl_lsb | schematic |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | dnl_lsb | schematic | 0.1244 | 0.1244 | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | qpdac | dnl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
-| qpdac | gain_err_pct | schematic |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | gain_err_pct | schematic | 0.001004 | 0.001004 | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | qpdac | gain_err_pct | pex |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | pending |
-| qpdac | offset_lsb | schematic |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | offset_lsb | schematic | 0 | 0 | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | qpdac | offset_lsb | pex |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
 | qpdac | cb_parasitic_err | pex |  |  | LSB | <= 1 | - | tt | pending |
 <!-- /datasheet -->

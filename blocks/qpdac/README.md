@@ -124,6 +124,19 @@ rows in qpdac_full_spec.tsv read missing, so `full_check` fails until they have 
 
 ![all 256 codes, tt](plots/tb_codes_full.png)
 
+At the extremes, in the pex view, every DAC carry of every bank word instead (codes 0 31 32 63 64 95 96 127 128 159
+160 191 192 223 224 255, two decks from `tclsh blocks/qpdac/tb/gen_tb.tcl -codes "..." FILE`, run with run_bench on
+build/qpdac/pex/qpdac_pex_dut.spice, reltol 1e-2; INL/DNL over the 16 codes, endpoint line through 0 and 255):
+
+| corner (pex) | inl_lsb | dnl_lsb | other DNL steps |
+|---|---|---|---|
+| ss_hot | 0.190 at 127 | 0.329 at 127 -> 128 | 191 -> 192 0.196, 63 -> 64 0.180, 31/32 copies 0.063 |
+| ff_cold | 0.291 at 64 | 0.451 at 63 -> 64 | 191 -> 192 0.254, 31/32 copies 0.080-0.082, 127 -> 128 0.001 |
+
+The worst steps are the ones the CI subset holds (ss_hot 0.337, ff_cold 0.447 there; the difference is the
+repeatability above).
+
+
 ## C_b parasitic error: hand estimate against the extracted layout
 
 `build/venv/bin/python blocks/qpdac/pexcap.py build/qpdac/pex/qpdac_pex_c.spice` sums every extracted C element on
