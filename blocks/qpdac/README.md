@@ -4,7 +4,8 @@ IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status:
 Makefile). `taskset -c 0,1 make ci JOBS=2` (2026-12-16 08:30-09:15 UTC) exit 0: all 25 rows PASS in both views,
 DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; user time 27.0 min (wall 44.6 min on a machine with
 8-12 other ngspice processes; on two free cores about 14 min of simulation plus ~3 min of layout, DRC, LVS and
-PEX).** The 256-code sweep (`make full`) ran at tt in both views: section "All 256 codes".
+PEX). `.ci/run` on a clean clone of d30c94d with ../shared beside it, `taskset -c 0,1`, CI=true (other jobs on the
+other cores): 25 passed, 0 failed, real 29.1 min, of which block_qpdac 1028 s and block_ota_fd 621 s.** The 256-code sweep (`make full`) ran at tt in both views: section "All 256 codes".
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
