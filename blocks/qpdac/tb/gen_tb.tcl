@@ -199,6 +199,9 @@ if {[lindex $argv 0] eq "-codes"} {
 }
 if {[lindex $argv 0] eq "-chunks"} {
     lassign $argv - nchunk outdir
+    # 35 codes in one deck: at reltol 1e-2 the schematic ff_cold deck of codes 0..31 stopped at sample 26 ("timestep
+    # too small" at the bench integrator node iop); the long decks run at 3e-3 (within 0.003 LSB of 1e-3, tb_fault)
+    set RELTOL 3e-3
     file mkdir $outdir
     set seq [file normalize $here/../../../build/rtl/seq.so]
     set per [expr {256 / $nchunk}]

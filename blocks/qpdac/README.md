@@ -274,7 +274,13 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
 - DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.
   The DAC's gain against the bank moves with the corner (INL at 63, pex, 11-code runs at reltol 1e-3: ss_hot +0.18,
   tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
-- `make full` at ss_hot / ff_cold (256 codes) and the 200-run MC were not run (cost above).
+- `make full` at ss_hot / ff_cold (256 codes) and the 200-run MC were not run (cost above). Started at the end of the
+  session (schematic, reltol 1e-2) and stopped for time: ss_hot codes 0..95 INL 0.023, DNL 0.042 LSB; ff_cold codes
+  31..95 INL 0.139, DNL 0.177 LSB (`full.py`, partial; CI subset at the same corners: 0.022 / 0.043 and 0.135 / 0.177).
+  The ff_cold deck of codes 0..31 **stopped at sample 26 with "timestep too small" at the bench integrator node iop**
+  (reltol 1e-2; it printed stale charges, which full.py rejects as a clash at code 255). The CI decks (8 and 6
+  codes) ran clean at every corner in three runs; the long `sim_full` decks now run at reltol 3e-3
+  (tb/gen_tb.tcl -chunks).
 - The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
   it for the present cell.
 
