@@ -280,7 +280,8 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
   The ff_cold deck of codes 0..31 **stopped at sample 26 with "timestep too small" at the bench integrator node iop**
   (reltol 1e-2; it printed stale charges, which full.py rejects as a clash at code 255). The CI decks (8 and 6
   codes) ran clean at every corner in three runs; the long `sim_full` decks now run at reltol 3e-3
-  (tb/gen_tb.tcl -chunks).
+  (tb/gen_tb.tcl -chunks); a rerun of that deck at 3e-3 had run 22 min without an abort when the session ended:
+  not yet shown to finish.
 - The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
   it for the present cell.
 
