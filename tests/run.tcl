@@ -168,6 +168,27 @@ test seq_in_ngspice_dcosim {
     }
 }
 
+# ---------------------------------------------------------------- qpdac 256-code merge (full.py) on planted decks
+# two decks (codes 0..127 + 255 and 0 + 127..255) with q = code + 0.001 (code mod 7): INL 0.0059 at code 6, DNL 0.0060;
+# planted: the decks disagree on code 255 by 0.1 LSB (clash), code 200 is missing
+foreach {case rc_want pattern} {
+    good    0 {full: schematic tt\s+INL 0.0059 at 6, DNL 0.0060}
+    clash   1 {clashes \[\(255,}
+    missing 1 {1 codes missing: no figures}
+} {
+    test qpdac_full_merge_$case [list apply {{case rc_want pattern} {
+        global PY
+        file delete -force build/test/qpdac_full
+        file mkdir build/test/qpdac_full
+        file copy tests/cases/qpdac_full/$case/qpdac build/test/qpdac_full/
+        lassign [run $PY blocks/qpdac/full.py build/test/qpdac_full] rc out
+        expect {$rc == $rc_want} "exit $rc, expected $rc_want: $out"
+        expect {[regexp -- $pattern $out]} "no match for {$pattern}: $out"
+        expect {($rc == 0) == [file exists build/test/qpdac_full/qpdac/schematic/tb_codes_full/figures.tsv]} \
+            "figures written for a rejected merge (or none for a good one): $out"
+    }} $case $rc_want $pattern]
+}
+
 # ---------------------------------------------------------------- blocks: each block's own CI target
 # the blocks listed in the top Makefile's BLOCKS
 foreach b [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}] {

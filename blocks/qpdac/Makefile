@@ -83,6 +83,8 @@ sim_full: netlist seq ## all 256 codes at $(CORNERS), schematic and pex, in NCHU
 
 full_check: ## merge the sim_full decks (full.py) and hold the 256-code figures against spec/spec.tsv -> build/report/qpdac_full_spec.tsv
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/full.py build/full/figures
+	cd $(ROOT) && build/venv/bin/python blocks/qpdac/cbpar.py build/full/figures/qpdac/schematic/tb_codes_full/tt/log \
+	  build/full/figures/qpdac/pex/tb_codes_full/tt/log build/full/figures/qpdac/pex/tb_cbpar/figures.tsv > /dev/null
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/full/figures/qpdac \
 	  --out build/report/qpdac_full_spec.tsv --block qpdac
 

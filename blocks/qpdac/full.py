@@ -1,6 +1,6 @@
 """qpdac full sweep: merges the charges of the chunk decks (tb/gen_tb.tcl -chunks) into one 256-code transfer per
-view and corner, and computes its figures over all 256 codes (INL endpoint, DNL every step, gain, offset; cb_parasitic_err =
-max |INL_pex - INL_sch| at tt when both views ran).
+view and corner, and computes its figures over all 256 codes (INL endpoint, DNL every step, gain, offset; cb_parasitic_err comes from
+cbpar.py on the two merged tt logs, `make full_check`).
   build/venv/bin/python blocks/qpdac/full.py [FIGDIR]      (from the repository root; FIGDIR = build/full/figures)
 Reads  FIGDIR/qpdac/<view>/tb_full_<k>/<corner>/log   (INFO code ... lines and INFO qref_fC)
 Writes FIGDIR/qpdac/<view>/tb_codes_full/<corner>/log (the merged INFO lines: plots.py reads them) and
@@ -24,7 +24,6 @@ for log in sorted(figdir.glob("*/tb_full_*/*/log")):
     runs[(log.parts[-4], log.parts[-2])].append(log)
 
 rows = defaultdict(list)  # view -> figure rows
-inls = {}  # (view, corner) -> INL over 256 codes
 bad = 0
 for (view, corner), logs in sorted(runs.items()):
     q, qp, qn, qref, clash, spread = {}, {}, {}, [], [], 0.0
@@ -41,25 +40,24 @@ for (view, corner), logs in sorted(runs.items()):
                 continue
             q[c], qp[c], qn[c] = v, float(m.group(4)), float(m.group(5))
     missing = [c for c in range(256) if c not in q]
-    if missing or clash or not qref:
-        print(f"full: {view} {corner}: {len(logs)} decks, {len(missing)} codes missing, clashes {clash[:3]}: no figures")
-        if not clash and 0 in q and 255 in q:  # what the decks that ran cover (endpoint line through 0 and 255)
-            st = (q[255] - q[0]) / 255
-            cs = sorted(q)
-            il = max(abs((q[c] - q[0] - c * st) / st) for c in cs)
-            dl = max([abs((q[c] - q[c - 1]) / st - 1) for c in cs if c - 1 in q] or [0])
-            print(f"full: {view} {corner}: partial, {len(cs)} codes: INL {il:.4f}, DNL {dl:.4f} LSB (not a figure)")
+    if clash or not qref or 0 not in q or 255 not in q:
+        print(f"full: {view} {corner}: {len(logs)} decks, clashes {clash[:3]}, endpoints or qref missing: no figures")
         bad += 1
         continue
+    # endpoint line through 0 and 255; DNL on the adjacent pairs present (all 255 steps when no code is missing)
     step = (q[255] - q[0]) / 255
-    inl = [(q[c] - q[0] - c * step) / step for c in range(256)]
-    dnl = [(q[c] - q[c - 1]) / step - 1 for c in range(1, 256)]
+    inl = {c: (q[c] - q[0] - c * step) / step for c in sorted(q)}
+    dnl = {c: (q[c] - q[c - 1]) / step - 1 for c in inl if c - 1 in q}
+    ci = max(inl, key=lambda c: abs(inl[c]))
+    cd = max(dnl, key=lambda c: abs(dnl[c]), default=None)  # None: no adjacent pair (a partial set only)
+    if missing:
+        print(f"full: {view} {corner}: {len(missing)} codes missing: no figures; partial, {len(q)} codes: "
+              f"INL {abs(inl[ci]):.4f}, DNL {abs(dnl[cd]) if cd else 0:.4f} LSB (not a figure)")
+        bad += 1
+        continue
     # q is in LSB = 2 qref / 256 (qref = 4 C_u ve): the ideal full-scale step is 255 LSB
-    fig = {"inl_lsb": max(map(abs, inl)), "dnl_lsb": max(map(abs, dnl)),
+    fig = {"inl_lsb": abs(inl[ci]), "dnl_lsb": abs(dnl[cd]),
            "gain_err_pct": 100 * ((q[255] - q[0]) / 255 - 1), "offset_lsb": q[0]}
-    inls[(view, corner)] = inl
-    ci = max(range(256), key=lambda c: abs(inl[c]))
-    cd = max(range(1, 256), key=lambda c: abs(dnl[c - 1]))
     print(f"full: {view:9s} {corner:8s} INL {fig['inl_lsb']:.4f} at {ci}, DNL {fig['dnl_lsb']:.4f} at {cd-1}->{cd}, "
           f"gain {fig['gain_err_pct']:+.4f} %, offset {fig['offset_lsb']:+.4f} LSB; repeat spread {spread:.4f} LSB")
     out = figdir / view / "tb_codes_full" / corner
@@ -68,13 +66,6 @@ for (view, corner), logs in sorted(runs.items()):
         f"INFO code {c} q_lsb {q[c]:.6f} inl {inl[c]:.6f} qp_lsb {qp[c]:.6f} qn_lsb {qn[c]:.6f}\n" for c in range(256))
         + f"INFO qref_fC {qref[0]:.6g}\n" + "".join(f"FIG {k} {v:.6g}\n" for k, v in fig.items()))
     rows[view] += [f"qpdac\ttb_codes_full\t{corner}\t{view}\t{k}\t{v:.6g}" for k, v in fig.items()]
-
-# cb_parasitic_err over all 256 codes: max |INL_pex - INL_sch| at tt (same decks, so the difference is the layout)
-if ("pex", "tt") in inls and ("schematic", "tt") in inls:
-    d = [p - s for p, s in zip(inls[("pex", "tt")], inls[("schematic", "tt")])]
-    c = max(range(256), key=lambda k: abs(d[k]))
-    print(f"full: cb_parasitic_err {abs(d[c]):.4f} LSB at code {c} (INL pex - schematic, tt, 256 codes)")
-    rows["pex"].append(f"qpdac\ttb_codes_full\ttt\tpex\tcb_parasitic_err\t{abs(d[c]):.6g}")
 
 for view, r in rows.items():
     (figdir / view / "tb_codes_full" / "figures.tsv").write_text(

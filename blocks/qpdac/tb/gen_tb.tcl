@@ -187,23 +187,23 @@ proc write_codes {file codes title {figs {inl_lsb dnl_lsb gain_err_pct offset_ls
     puts -nonewline $fo "[header $title {*}$args][words $codes]$DUT.control\n[measure $codes][figures][infos][prints $figs].endc\n.end\n"
     close $fo
 }
-# make full: all 256 codes in NCHUNK decks run in parallel (tclsh gen_tb.tcl -chunks NCHUNK OUTDIR). Each deck holds
-# codes 0 and 255 (the endpoints), the code before its range (its first DNL step) and its range; it prints INFO
-# lines only: blocks/qpdac/full.py merges the charges of all decks into one 256-code log and its figures.
+# decks written outside tb/ (into build/) name the sequencer by its absolute path instead of @TBDIR@
+set seq [file normalize $here/../../../build/rtl/seq.so]
 # an ad hoc deck of given codes (must start with 0 and end with 255): tclsh gen_tb.tcl -codes "0 31 32 255" FILE
 if {[lindex $argv 0] eq "-codes"} {
     lassign $argv - codes file
-    write_codes $file $codes "differential charge vs code, codes $codes" {inl_lsb dnl_lsb gain_err_pct offset_lsb} \
-        [file normalize $here/../../../build/rtl/seq.so]
+    write_codes $file $codes "differential charge vs code, codes $codes" {inl_lsb dnl_lsb gain_err_pct offset_lsb} $seq
     exit 0
 }
+# make full: all 256 codes in NCHUNK decks run in parallel (tclsh gen_tb.tcl -chunks NCHUNK OUTDIR). Each deck holds
+# codes 0 and 255 (the endpoints), the code before its range (its first DNL step) and its range; it prints INFO
+# lines only: blocks/qpdac/full.py merges the charges of all decks into one 256-code log and its figures.
 if {[lindex $argv 0] eq "-chunks"} {
     lassign $argv - nchunk outdir
     # 35 codes in one deck: at reltol 1e-2 the schematic ff_cold deck of codes 0..31 stopped at sample 26 ("timestep
     # too small" at the bench integrator node iop); the long decks run at 3e-3 (within 0.003 LSB of 1e-3, tb_fault)
     set RELTOL 3e-3
     file mkdir $outdir
-    set seq [file normalize $here/../../../build/rtl/seq.so]
     set per [expr {256 / $nchunk}]
     for {set k 0} {$k < $nchunk} {incr k} {
         set lo [expr {$k*$per}]; set hi [expr {$k == $nchunk-1 ? 255 : $lo+$per-1}]

@@ -106,7 +106,8 @@ every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 
 `make sim_full` writes the 256 codes as NCHUNK = 8 decks (`tclsh tb/gen_tb.tcl -chunks 8 DIR`: each deck holds codes
 0 and 255, the code before its range and its range of 32) and runs them JOBS at a time; `full.py` merges the charges
 into one 256-code transfer per view and corner (`build/full/figures/qpdac/<view>/tb_codes_full/`) and computes INL
-(endpoint), DNL (every step), gain, offset and cb_parasitic_err over all 256 codes; `full_check` holds them against
+(endpoint), DNL (every step), gain and offset over all 256 codes, `cbpar.py` the cb_parasitic_err of the two merged
+tt logs; `full_check` holds them against
 the table (`build/report/qpdac_full_spec.tsv`). Run this session at tt only (the decks by hand, as `sim_full` runs
 them, on 4-6 cores; pex codes 0-127 at reltol 1e-3, the rest at 1e-2), then
 `build/venv/bin/python blocks/qpdac/full.py build/full/figures`:
