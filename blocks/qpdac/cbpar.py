@@ -2,18 +2,14 @@
 schematic and pex tb_codes logs (the same stimulus and codes, so the difference is the layout parasitics: mainly the
 C_a : C_b sharing-ratio error of the 6-bit part).  Writes a figures.tsv in the run_bench format.
   build/venv/bin/python blocks/qpdac/cbpar.py SCH_LOG PEX_LOG OUT_TSV"""
-import re
 import sys
 from pathlib import Path
 
+import infolog
+
 
 def inl(log):
-    d = {}
-    for ln in Path(log).read_text().splitlines():
-        m = re.match(r"INFO code (\S+) q_lsb (\S+) inl (\S+)", ln)
-        if m:
-            d[int(float(m.group(1)))] = float(m.group(3))
-    return d
+    return {c: i for c, _, i, _, _ in infolog.codes(log)}
 
 
 sch, pex = inl(sys.argv[1]), inl(sys.argv[2])

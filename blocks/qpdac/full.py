@@ -7,17 +7,16 @@ Writes FIGDIR/qpdac/<view>/tb_codes_full/<corner>/log (the merged INFO lines: pl
        FIGDIR/qpdac/<view>/tb_codes_full/figures.tsv  (run_bench format; check_spec.py reads it).
 A corner whose decks do not cover all 256 codes, or whose decks disagree on a code they share (0, 255 and each
 deck's first code) by more than TOL = 0.05 LSB, gets no figures: the checker then fails its rows as missing."""
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+import infolog
 
 figdir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/full/figures") / "qpdac"
 # the same code measured in two decks (another position in the run, another time-step history) reads within 0.015
 # LSB at reltol 1e-2 (measured, schematic and pex tt); a larger difference means the decks do not simulate one cell
 TOL = 0.05
-LINE = re.compile(r"INFO code (\S+) q_lsb (\S+) inl (\S+) qp_lsb (\S+) qn_lsb (\S+)")
-QREF = re.compile(r"INFO qref_fC (\S+)")
 
 runs = defaultdict(list)  # (view, corner) -> logs
 for log in sorted(figdir.glob("*/tb_full_*/*/log")):
@@ -28,17 +27,14 @@ bad = 0
 for (view, corner), logs in sorted(runs.items()):
     q, qp, qn, qref, clash, spread = {}, {}, {}, [], [], 0.0
     for log in logs:
-        text = log.read_text()
-        qref += [float(v) for v in QREF.findall(text)]
-        for m in LINE.finditer(text):
-            c = int(float(m.group(1)))
-            v = float(m.group(2))
+        qref += infolog.qref(log)
+        for c, v, _, vp, vn in infolog.codes(log):
             if c in q:  # a code held by two decks (0, 255, each deck's first code): the bench's repeatability
                 spread = max(spread, abs(q[c] - v))
                 if abs(q[c] - v) > TOL:
                     clash.append((c, q[c], v))
                 continue
-            q[c], qp[c], qn[c] = v, float(m.group(4)), float(m.group(5))
+            q[c], qp[c], qn[c] = v, vp, vn
     missing = [c for c in range(256) if c not in q]
     if clash or not qref or 0 not in q or 255 not in q:
         print(f"full: {view} {corner}: {len(logs)} decks, clashes {clash[:3]}, endpoints or qref missing: no figures")

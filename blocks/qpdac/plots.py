@@ -2,24 +2,21 @@
    build/venv/bin/python blocks/qpdac/plots.py      (from the repository root) -> blocks/qpdac/plots/*.png
 Reads the CI subset logs (build/figures/qpdac/runs/*/qpdac/<view>/tb_codes{,_ext}/<corner>/log) and the full sweep logs
 (build/full/figures/qpdac/<view>/tb_codes_full/<corner>/log), whichever exist."""
-import re
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+import infolog
+
 out = Path("blocks/qpdac/plots")
 out.mkdir(parents=True, exist_ok=True)
 
 
 def read(log):
-    codes, q, inl = [], [], []
-    for ln in Path(log).read_text().splitlines():
-        m = re.match(r"INFO code (\S+) q_lsb (\S+) inl (\S+)", ln)
-        if m:
-            codes.append(int(float(m.group(1)))); q.append(float(m.group(2))); inl.append(float(m.group(3)))
-    return codes, q, inl
+    rows = infolog.codes(log)
+    return [r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows]
 
 
 sets = {
