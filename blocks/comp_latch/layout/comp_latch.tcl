@@ -1,151 +1,423 @@
-# comp_latch layout (Magic, IHP SG13G2), generated from the device table ../comp_latch_devices.tcl (the same table
-# tools/gen_sch.tcl turns into the schematic), with the kit's device generators: every device W >= 0.5 um, in its
-# own guard ring, both gate contacts. Row placer and channel router shared with qpdac: tools/layout/route.tcl
-# (channels of metal3 tracks, one metal2 trunk per net).
+# comp_latch layout (Magic, IHP SG13G2): a compact, hand-placed block generated from the device table
+# ../comp_latch_devices.tcl (the same table tools/gen_sch.tcl turns into the schematic), kit device generators
+# without per-device guard rings (guard 0), one substrate-tap / n-tap strip per row, local wiring.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc comp_latch.tcl
 # Run it in the output folder (build/comp_latch/layout): writes comp_latch.mag, the generated cells, comp_latch.gds.
 # Env FAULT = none | short | open | spacing draws a planted layout fault (scripts/faults.sh).
 #
-# Floor plan (y grows upwards):
-#   cap region   CT (cap_cmim 6 x 6 um), metal3 tracks below it
-#   channel GP   metal3 tracks for the pmos gates
-#   row P        pmos, each in its own guard ring, one continuous nwell
-#   channel SDP  metal3 tracks for pmos source/drain/bulk
-#   channel SDN  metal3 tracks for nmos source/drain/bulk
-#   row N        nmos, each in its own guard ring
-#   channel GN   metal3 tracks for the nmos gates
-# Placement: both rows are mirror-symmetric about one vertical axis. The input pair is interdigitated A B B A
-# (M1A M2A M2B M1B) on the axis with the tail switches MT / MTR beside it; the stage-2 latch (M9/M10, MR1/MR2 in the
-# nmos row; M5 M7 | M8 M6 and the precharge pair M3 | M4 in the pmos row) and the output buffers / SR latch are
-# placed as mirror pairs around the same axis.
-# Every device terminal leaves on a metal2 vertical (sources/drains/bulk towards the middle, gates outwards) that
-# drops a via2 on its net's metal3 track; every net has one metal2 trunk left of the rows joining its tracks in
-# all channels (and the cap region) with via2. Pins are labelled on the trunks (the cell's own metal2).
+# Floor plan (y grows upwards), three device rows, each with its own channels:
+#   CT      cap_cmim above the G2 channel, on the tl connector's column (bottom plate metal5 = vss)
+#   G2      metal3 tracks for the pmos gates
+#   row 2   pmos: clock logic | stage-2 reset/latch pmos + M3/M4 (mirror pairs) | output buffers + SR latch
+#   strip   n-tap (vdd) in the row's nwell; every vdd source drops a via1 on it
+#   SD2     metal3 tracks for the pmos drains/sources
+#   SD1     metal3 tracks for the nmos (row 1) drains/sources
+#   strip   substrate tap (vss)
+#   row 1   nmos: clock logic | stage-2 latch, tails, go reset (mirror pairs about the axis) | buffers + SR latch
+#   G1      metal3 tracks for the row-1 gates
+#   SD0     metal3 tracks for the input pair: dn dp sx only
+#   strip   substrate tap (vss)
+#   row 0   the input pair M1A M2A M2B M1B (A B B A about the axis)
+#   G0      inp and inn only (pins at the left edge)
+# Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
+# only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
+# overlap); a net in several channels joins its tracks with one metal4 vertical inside its span. Only the pins go to
+# the cell edge: vdd vss (tap strips, left), inp inn clk pd (tracks extended to the left edge), q qb (right edge).
 set here [file dirname [file normalize [info script]]]
 set cell comp_latch
 set fault [expr {[info exists env(FAULT)] ? $env(FAULT) : "none"}]
 source $here/../comp_latch_devices.tcl
-# shared row placer / channel router tools/layout/route.tcl: in the first folder upwards from this script (or, for a
-# copy of the script elsewhere, from the run folder under build/) that has it, i.e. the repository root
+# helpers fmt R V route_begin route_cap from tools/layout/route.tcl (the first folder upwards that has it)
 foreach root [list $here [pwd]] {
     while {![file exists $root/tools/layout/route.tcl] && [file dirname $root] ne $root} { set root [file dirname $root] }
     if {[file exists $root/tools/layout/route.tcl]} break
 }
 source $root/tools/layout/route.tcl
-
 route_begin $cell
 
-set TW 0.2      ;# metal2/metal3 wire width
-# the inputs and the stage-1 outputs get 1 um from their neighbours on tracks and trunks (coupling, kickback)
-set SENSITIVE {inp inn dn dp}
-set SP 1.0
+set TW 0.2      ;# metal2/metal3/metal4 wire width
 set TP 0.5      ;# track pitch
-set GAP 1.0     ;# space between guard rings
+set SP 1.0      ;# pitch next to a sensitive net's track
+set SENSITIVE {inp inn dn dp}
+set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
 
-# ---------------------------------------------------------------- devices (symmetric order, left to right)
-set ORDER_N {MS1N MS2N MBN1 MP0N MG1N M7 M5 MT2 MT M1A M2A M2B M1B MTR MA1 M6 M8 MG2N MI2N MA4 MBN2 MS4N MS3N}
-set ORDER_P {MS1P MS2P MBP1 MP0P MG1P MR3 MR1 M9 M3 MA2 MA3 M4 M10 MR2 MR4 MG2P MI2P MBP2 MS4P MS3P}
-set nmos {}; set pmos {}; set caps {}
+# ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
+# "/f" = mirrored (drain on the right). The three axes are aligned on x = 0.
+set ROW0 {M1A M2A | M2B/f M1B/f}
+set ROW1 {MP0N MG2N MG1N MI2N M7 M5 MA1 MT2 | MT MTR MA4 M6/f M8/f MBN1 MBN2 MS1N MS2N MS4N MS3N}
+set ROW2 {MP0P MG2P MG1P MI2P MR3 MR1 M9 M3 MA2 | MA3/f M4/f M10/f MR2/f MR4/f MBP1 MBP2 MS1P MS2P MS4P MS3P}
+
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
-foreach nm $ORDER_N { lappend nmos $DEV($nm) }
-foreach nm $ORDER_P { lappend pmos $DEV($nm) }
-foreach d $DEVICES { if {[lindex $d 1] eq "c"} { lappend caps $d } }
-if {[llength $nmos] + [llength $pmos] + [llength $caps] != [llength $DEVICES]} {
-    puts "LAYOUT ERROR: placement lists do not cover the device table"; quit -noprompt
+set placed {}
+foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|"} { lappend placed [lindex [split $t /] 0] } } }
+foreach d $DEVICES {
+    if {[lindex $d 1] ne "c" && [lsearch $placed [lindex $d 0]] < 0} { puts "LAYOUT ERROR: [lindex $d 0] not placed" }
 }
-set terms {}          ;# {channel net x y}
-# row heights
-set hN [hmax $nmos]; set hP [hmax $pmos]
+if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR: a device placed twice" }
 
-# nets per channel
-set CH(GN)  [chnets $nmos g];  set CH(SDN) [chnets $nmos sd]
-set CH(SDP) [chnets $pmos sd]; set CH(GP)  [chnets $pmos g]
+# x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}
+proc row_x {row} {
+    global DEV DGAP
+    set out {}; set x 0.0; set prevl ""; set iax -1
+    foreach t $row {
+        if {$t eq "|"} { set iax [llength $out]; continue }
+        lassign [split $t /] nm f
+        set l [lindex $DEV($nm) 7]
+        if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP}] }
+        lappend out [list $nm [expr {$f eq "f"}] $x]
+        set prevl $l
+    }
+    # the axis lies halfway between the devices either side of "|"
+    set ax [expr {([lindex $out [expr {$iax-1}] 2] + [lindex $out $iax 2])/2.0}]
+    set res {}
+    foreach e $out { lassign $e nm f x; lappend res [list $nm $f [expr {$x - $ax}]] }
+    return $res
+}
+# row half-height (largest w/2, poly end and gate pads within w/2 + 0.62)
+proc row_h {row} {
+    global DEV
+    set h 0
+    foreach t $row { if {$t ne "|"} { set h [expr {max($h, [lindex $DEV([lindex [split $t /] 0]) 6]/2.0 + 0.62)}] } }
+    return $h
+}
 
-# y plan
-set y [route_yplan]
-puts "PLAN channels GN $LEN(GN) SDN $LEN(SDN) SDP $LEN(SDP) GP $LEN(GP) rows hN $hN hP $hP top $y"
+# ---------------------------------------------------------------- place devices
+# type n|p, centre (xc, yc), flip: mirrored about its own vertical axis. Gate contacts on both ends (the kit's HV
+# rules), no via on the gate pads (viagate 0: the used one gets a via1 below), via1 + metal2 on source and drain.
+proc place_dev {nm xc yc flip} {
+    global DEV
+    lassign $DEV($nm) name t dr g s b w l ng
+    box values [fmt $xc] [fmt $yc] [fmt $xc] [fmt $yc]
+    set cname [expr {$t eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
+    magic::gencell $cname $nm w $w l $l nf 1 m 1 guard 0 viagate 0
+    select cell $nm
+    if {$flip} { sideways }
+    lassign [box values] x1 y1 x2 y2
+    move [fmt [expr {$xc - ($x1+$x2)/2.0}]] [fmt [expr {$yc - ($y1+$y2)/2.0}]]
+    select clear
+}
 
-# x plan: trunks left of the rows
-set allnets [route_allnets]
-set x0 [route_trunk_x $allnets]
-
-# rows start at x = 0; the trunks sit at negative x
+# terms: {channel net x y kind}; kind = sd (pad centre y) or g (gate pad centre y)
 set terms {}
-# source/drain verticals at least 0.46 um from the gate axis: the unused gate pad's metal2 needs M2.b = 0.21 um
-set xr [place_row $nmos n $yN +1 0.46]
-foreach n $allnets { set xtrunk($n) [expr {$xtrunk($n) - $x0}] }
-set xrp [place_row $pmos p $yP -1 0.46]
-
-# continuous nwell over the pmos row
-R nwell -0.6 [expr {$yP - $hP - 0.75}] [expr {$xrp - $GAP + 0.6}] [expr {$yP + $hP + 0.75}]
-
-# track y of a net in a channel, terminal verticals
-route_track_y
-route_terminals
-# ---------------------------------------------------------------- tail capacitor
-# CT sits right of the pmos row (that row is shorter than the nmos row), centred on it; its plates drop on metal2
-# to their nets' tracks in the SDN channel (tl, vss), at x positions clear of the nmos verticals.
-proc clearx {x} {
-    global terms
-    set ok 0
-    while {!$ok} {
-        set ok 1
-        foreach t $terms { if {[lindex $t 0] eq "SDN" && abs([lindex $t 2] - $x) < 0.5} { set ok 0; break } }
-        if {!$ok} { set x [expr {$x + 0.1}] }
-    }
-    return $x
-}
-foreach d $caps {
-    lassign $d nm t plus minus w l
-    set x [expr {$xrp + 2.0 + $w/2.0 + 1.6}]; set yy $yP
-    # cap, bottom-plate tab to the left (xb), top-plate strap to the right, 2 um beyond the plate edge (xt)
-    set xb [clearx [expr {$x - $w/2.0 - 1.3}]]
-    set xt [clearx [expr {$x + $w/2.0 + 2.2}]]
-    route_cap $nm $w $l $x $yy $xb $xt
-    foreach {n xv} [list $minus $xb $plus $xt] {
-        if {![info exists TY(SDN,$n)]} { error "cap net $n has no SDN track" }
-        set yt $TY(SDN,$n)
-        R metal3 [expr {$xv - 0.25}] [expr {$yy - 0.25}] [expr {$xv + 0.25}] [expr {$yy + 0.25}]
-        V via2 $xv $yy
-        R metal2 [expr {$xv - 0.1}] [expr {$yt - 0.15}] [expr {$xv + 0.1}] [expr {$yy + 0.15}]
-        V via2 $xv $yt
-        if {$xv > $XMAX(SDN,$n)} { set XMAX(SDN,$n) $xv }
+# a row: devices, its strip on the source/drain side (dir +1: above), gate channel on the other side
+proc build_row {row yc dir chsd chg} {
+    global DEV terms
+    foreach e [row_x $row] {
+        lassign $e nm flip xc
+        lassign $DEV($nm) name t dr g s b w l ng
+        place_dev $nm $xc $yc $flip
+        set sx [expr {$flip ? -1 : 1}]
+        set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
+        set xs [expr {$xc + $sx*($l/2.0 + 0.19)}]
+        set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
+        lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
+        # the unused gate pad on the source/drain side: metal1 widened away from the diffusion (M1 area)
+        set yu [expr {$yc + $dir*($w/2.0 + 0.22)}]
+        R metal1 [expr {$xc-0.215}] [expr {min($yu - $dir*0.105, $yu + $dir*0.2)}] [expr {$xc+0.215}] [expr {max($yu - $dir*0.105, $yu + $dir*0.2)}]
     }
 }
-# ---------------------------------------------------------------- channel tracks, trunks, pins
-# the two nets of each differential pair get tracks of the same length in every channel (the longer of the two):
-# the trunks sit left of the mirror-symmetric rows, so the right-hand net of a pair would otherwise have the longer
-# track (more capacitance and coupling: pex offset, kickback)
-foreach {a b} {inp inn dn dp xp xn opb onb sp sn q qb} {
-    foreach ch {GN SDN SDP GP} {
-        if {[info exists XMAX($ch,$a)] && [info exists XMAX($ch,$b)]} {
-            set m [expr {max($XMAX($ch,$a), $XMAX($ch,$b))}]
-            set XMAX($ch,$a) $m; set XMAX($ch,$b) $m
+
+# ---------------------------------------------------------------- y plan (channel heights from the track count)
+# tracks are assigned after the x of every terminal and connector is known; the y plan needs the track counts, so
+# the channels are packed first (pack_channel), then the rows placed.
+set h0 [row_h $ROW0]; set h1 [row_h $ROW1]; set h2 [row_h $ROW2]
+# x of all terminals first (a dry run of the row placement), to pack the channels
+proc dry_terms {row dir chsd chg} {
+    global DEV
+    set out {}
+    foreach e [row_x $row] {
+        lassign $e nm flip xc
+        lassign $DEV($nm) name t dr g s b w l ng
+        set sx [expr {$flip ? -1 : 1}]
+        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19)}]] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19)}]] \
+            [list $chg $g $xc]
+    }
+    return $out
+}
+set dry [concat [dry_terms $ROW0 1 SD0 G0] [dry_terms $ROW1 1 SD1 G1] [dry_terms $ROW2 -1 SD2 G2]]
+set CHANNELS {G0 SD0 G1 SD1 SD2 G2}   ;# bottom to top
+# supplies go to the strips, not to tracks
+proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 SD1}) || ($n eq "vdd" && $ch eq "SD2")}] }
+# x extent of the rows (for the pins at the edges)
+set XL 1e9; set XR -1e9
+foreach t $dry { set XL [expr {min($XL, [lindex $t 2])}]; set XR [expr {max($XR, [lindex $t 2])}] }
+set XL [expr {$XL - 2.6}]; set XR [expr {$XR + 2.6}]
+# pins: edge per pin net and channel whose track is extended
+set PINEDGE {inp {G0 L} inn {G0 L} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
+
+# per net per channel: x list
+foreach t $dry {
+    lassign $t ch n x
+    if {[onstrip $ch $n]} continue
+    lappend NX($ch,$n) $x
+}
+# CT: tl connects to it from the channel SD1 (its top plate on a metal4 connector), see below
+set nets {}
+foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
+set nets [lsort -unique $nets]
+
+# ---------------------------------------------------------------- connectors (metal4) for nets in several channels
+set M4 {}   ;# used metal4 columns {x chlo chhi}
+proc chidx {ch} { global CHANNELS; return [lsearch $CHANNELS $ch] }
+proc m4_free {x lo hi} {
+    global M4
+    foreach u $M4 {
+        lassign $u ux ul uh
+        if {abs($ux - $x) < 0.6 && !($hi < $ul || $lo > $uh)} { return 0 }
+    }
+    return 1
+}
+proc m4_alloc {xwant lo hi} {
+    global M4
+    for {set k 0} {$k < 200} {incr k} {
+        foreach s {1 -1} {
+            set x [expr {$xwant + $s*0.5*$k}]
+            if {[m4_free $x $lo $hi]} { lappend M4 [list $x $lo $hi]; return $x }
         }
     }
+    error "no metal4 column near $xwant"
 }
-route_channels
-route_trunks
-route_pins
-# internal nets named by a label on their trunk (no port): the extracted netlists keep these names, so the pex
-# benches probe x1.sx, x1.dn, x1.dp, x1.go like the schematic ones
+# tl also goes up to the tail cap CT above the G2 channel: its connector runs to the top
+set CONN {}   ;# {net x chlo chhi}
+foreach n $nets {
+    set chs {}; set xs {}
+    foreach ch $CHANNELS { if {[info exists NX($ch,$n)]} { lappend chs [chidx $ch]; lappend xs {*}$NX($ch,$n) } }
+    if {$n eq "tl"} { lappend chs [chidx G2] }
+    if {[llength $chs] < 2} continue
+    set lo [tcl::mathfunc::min {*}$chs]; set hi [tcl::mathfunc::max {*}$chs]
+    set xs [lsort -real $xs]
+    set xm [lindex $xs [expr {[llength $xs]/2}]]
+    set x [m4_alloc $xm $lo $hi]
+    lappend CONN [list $n $x $lo $hi]
+    for {set i $lo} {$i <= $hi} {incr i} {
+        set ch [lindex $CHANNELS $i]
+        if {[info exists NX($ch,$n)]} { lappend NX($ch,$n) $x }
+    }
+}
+# pin extensions
+foreach {n e} $PINEDGE {
+    lassign $e ch side
+    lappend NX($ch,$n) [expr {$side eq "L" ? $XL : $XR}]
+}
+# ---------------------------------------------------------------- track assignment (left edge), per channel
+# a sensitive net gets a track of its own; tracks next to it are SP away. Returns track offsets; TK(ch,net) = index
+proc pack_channel {ch} {
+    global NX SENSITIVE TK TP SP OFFS LENC
+    set iv {}
+    foreach k [array names NX $ch,*] {
+        set n [lindex [split $k ,] 1]
+        set xs [lsort -real $NX($k)]
+        if {[llength $xs] < 2 && [lsearch $SENSITIVE $n] < 0} {
+            # one terminal, nothing to join in this channel
+            if {[llength $xs] == 1} { lappend xs [lindex $xs 0] }
+        }
+        lappend iv [list $n [lindex $xs 0] [lindex $xs end]]
+    }
+    set iv [lsort -real -index 1 $iv]
+    set tracks {}   ;# {lastend sensitive}
+    foreach i $iv {
+        lassign $i n a b
+        set sens [expr {[lsearch $SENSITIVE $n] >= 0}]
+        set k 0; set placed 0
+        foreach t $tracks {
+            lassign $t last ts
+            if {!$sens && !$ts && $a - $last >= 0.9} {
+                lset tracks $k [list $b 0]; set TK($ch,$n) $k; set placed 1; break
+            }
+            incr k
+        }
+        if {!$placed} { lappend tracks [list $b $sens]; set TK($ch,$n) [expr {[llength $tracks]-1}] }
+    }
+    # offsets
+    set o {}; set y 0.0; set prev 0
+    foreach t $tracks {
+        set s [lindex $t 1]
+        if {[llength $o]} { set y [expr {$y + (($s || $prev) ? $SP : $TP)}] }
+        lappend o $y; set prev $s
+    }
+    set OFFS($ch) $o
+    set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
+}
+foreach ch $CHANNELS { pack_channel $ch }
+
+# ---------------------------------------------------------------- y plan
+# channel origin -> track k at ybase(ch) + offset; the channel occupies [ybase - 0.4, ybase + LENC + 0.4]
+set y 0.0
+set ybase(G0) $y;  set y [expr {$y + $LENC(G0) + 0.8 + $h0}]
+set yr0 $y;        set y [expr {$y + $h0}]
+set ystrip0 [expr {$y + 0.4}]; set y [expr {$ystrip0 + 0.9}]
+set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.9}]
+set ybase(G1) $y;  set y [expr {$y + $LENC(G1) + 0.8 + $h1}]
+set yr1 $y;        set y [expr {$y + $h1}]
+set ystrip1 [expr {$y + 0.4}]; set y [expr {$ystrip1 + 0.9}]
+set ybase(SD1) $y; set y [expr {$y + $LENC(SD1) + 1.6}]
+set ybase(SD2) $y; set y [expr {$y + $LENC(SD2) + 1.0}]
+set ystrip2 [expr {$y + 0.25}]; set y [expr {$ystrip2 + 0.4}]
+set yr2 [expr {$y + $h2}];     set y [expr {$yr2 + $h2 + 0.8}]
+set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
+set ytop $y
+proc ytrack {ch n} { global ybase OFFS TK; return [expr {$ybase($ch) + [lindex $OFFS($ch) $TK($ch,$n)]}] }
+puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] G1 [llength $OFFS(G1)] SD1 [llength $OFFS(SD1)] SD2 [llength $OFFS(SD2)] G2 [llength $OFFS(G2)] top [fmt $ytop]"
+
+# ---------------------------------------------------------------- devices
+build_row $ROW0 $yr0 1 SD0 G0
+build_row $ROW1 $yr1 1 SD1 G1
+build_row $ROW2 $yr2 -1 SD2 G2
+
+# ---------------------------------------------------------------- strips (tap diffusion + contact + metal1)
+proc strip {kind yc x1 x2} {
+    if {$kind eq "p"} { set d hvpsubdiff; set c hvpsubdiffcont } else { set d hvnsubdiff; set c hvnsubdiffcont }
+    R $d $x1 [expr {$yc - 0.25}] $x2 [expr {$yc + 0.25}]
+    R $c [expr {$x1 + 0.1}] [expr {$yc - 0.08}] [expr {$x2 - 0.1}] [expr {$yc + 0.08}]
+    R metal1 $x1 [expr {$yc - 0.22}] $x2 [expr {$yc + 0.22}]
+}
+proc rowspan {row} {
+    global DEV
+    set e [row_x $row]
+    set a [lindex $e 0]; set b [lindex $e end]
+    return [list [expr {[lindex $a 2] - [lindex $DEV([lindex $a 0]) 7]/2.0 - 0.6}] \
+                 [expr {[lindex $b 2] + [lindex $DEV([lindex $b 0]) 7]/2.0 + 0.6}]]
+}
+lassign [rowspan $ROW0] a0 b0; lassign [rowspan $ROW1] a1 b1; lassign [rowspan $ROW2] a2 b2
+set xvl [expr {$XL + 0.5}]    ;# metal1 bar joining the vss strips, left of the rows
+strip p $ystrip0 [expr {$xvl - 0.3}] $b0
+strip p $ystrip1 [expr {$xvl - 0.3}] $b1
+R metal1 [expr {$xvl - 0.3}] [expr {$ystrip0 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
+strip n $ystrip2 [expr {$xvl - 0.3}] $b2
+# nwell over row 2 and its strip (0.62 enclosure of the tap, as the kit's generator)
+R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ystrip2 - 0.25 - 0.62}] [expr {$b2 + 0.62}] [expr {$yr2 + $h2 + 0.1}]
+
+# ---------------------------------------------------------------- terminal verticals
+set XMIN {}; set XMAX {}
+proc via12 {x y} { V via1 $x $y 0.2; R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
+foreach t $terms {
+    lassign $t ch n x y kind dir
+    if {$kind eq "g"} {
+        # via1 on the gate pad, 0.05 um outwards (metal1 widened outwards: V1 enclosure, M1 area), metal2 pad
+        set yp [expr {$y + $dir*0.05}]
+        R metal1 [expr {$x-0.215}] [expr {min($y - $dir*0.105, $y + $dir*0.25)}] [expr {$x+0.215}] [expr {max($y - $dir*0.105, $y + $dir*0.25)}]
+        V via1 $x $yp 0.2
+        R metal2 [expr {$x-0.14}] [expr {$yp-0.145}] [expr {$x+0.14}] [expr {$yp+0.145}]
+        set y $yp
+    }
+    if {[onstrip $ch $n]} {
+        set yt [expr {$ch eq "SD0" ? $ystrip0 : ($ch eq "SD1" ? $ystrip1 : $ystrip2)}]
+        R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
+        V via1 $x $yt 0.2
+        continue
+    }
+    set yt [ytrack $ch $n]
+    R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
+    V via2 $x $yt
+}
+# ---------------------------------------------------------------- tracks (metal3, the net's own span)
+foreach k [array names NX] {
+    lassign [split $k ,] ch n
+    set xs [lsort -real $NX($k)]
+    set yt [ytrack $ch $n]
+    set TRY($n) $yt
+    set xa [expr {[lindex $xs 0]-0.2}]; set xb [expr {[lindex $xs end]+0.2}]
+    # M3 area 0.144 um2: at least 0.8 um long
+    if {$xb - $xa < 0.8} { set xm [expr {($xa+$xb)/2.0}]; set xa [expr {$xm-0.4}]; set xb [expr {$xm+0.4}] }
+    R metal3 $xa [expr {$yt-$TW/2}] $xb [expr {$yt+$TW/2}]
+}
+# ---------------------------------------------------------------- connectors
+foreach c $CONN {
+    lassign $c n x lo hi
+    set ys {}
+    for {set i $lo} {$i <= $hi} {incr i} {
+        set ch [lindex $CHANNELS $i]
+        if {[info exists TK($ch,$n)]} { lappend ys [ytrack $ch $n] }
+    }
+    set ys [lsort -real $ys]
+    if {$n eq "tl"} { set CTX $x; lappend ys $ytop }
+    R metal4 [expr {$x-$TW/2}] [expr {[lindex $ys 0]-0.15}] [expr {$x+$TW/2}] [expr {[lindex $ys end]+0.15}]
+    foreach yy $ys { if {$yy != $ytop} { V via3 $x $yy } }
+}
+# ---------------------------------------------------------------- tail capacitor above the rows
+# CT above the G2 channel: top plate (metal6, tl) strap to the right, down to metal4 at the tl connector's column;
+# bottom plate (metal5, vss) tab to the left, down to metal1 on a vss pad tied to the vss bar by metal1.
+foreach d $DEVICES {
+    if {[lindex $d 1] ne "c"} continue
+    lassign $d nm t plus minus w l
+    set yc [expr {$ytop + 1.0 + $l/2.0}]
+    set xt $CTX
+    set xc [expr {$xt - 2.2 - $w/2.0}]
+    set xb [expr {$xc - $w/2.0 - 1.3}]
+    route_cap $nm $w $l $xc $yc $xb $xt
+    # tl: the connector ends at ytop; metal4 up to the strap pad
+    R metal4 [expr {$xt-$TW/2}] [expr {$ytop-0.15}] [expr {$xt+$TW/2}] [expr {$yc+0.25}]
+    R metal3 [expr {$xt-0.25}] [expr {$yc-0.25}] [expr {$xt+0.25}] [expr {$yc+0.25}]
+    # vss: metal4 pad at (xb, yc) -> via3 metal3 -> via2 metal2 -> via1 metal1, metal1 to the left vss bar
+    R metal3 [expr {$xb-0.25}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
+    V via2 $xb $yc
+    R metal2 [expr {$xb-0.25}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
+    V via1 $xb $yc
+    R metal1 [expr {$xvl-0.3}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
+    set YCT $yc
+}
+# the left vss bar up to the CT's vss tab (crosses the nwell region on metal1 only, left of the n-tap strip)
+set xbar [expr {$xvl - 1.2}]
+R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xbar + 0.3}] [expr {$YCT + 0.25}]
+R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
+R metal1 [expr {$xbar - 0.3}] [expr {$YCT - 0.25}] [expr {$xvl + 0.3}] [expr {$YCT + 0.25}]
+
+# ---------------------------------------------------------------- pins
+set pi 1
+proc pinlabel {n layer x y} {
+    global pi
+    box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
+    label $n FreeSans 0.2 0 0 0 c $layer
+}
+foreach p $PINS {
+    if {$p eq "vss"} {
+        via12 $xbar $ystrip1
+        pinlabel vss metal2 $xbar $ystrip1
+    } elseif {$p eq "vdd"} {
+        via12 $xvl $ystrip2
+        pinlabel vdd metal2 $xvl $ystrip2
+        set VDDPIN [list $xvl $ystrip2]
+    } else {
+        lassign [dict get $PINEDGE $p] ch side
+        pinlabel $p metal3 [expr {$side eq "L" ? $XL : $XR}] [ytrack $ch $p]
+    }
+    port make $pi
+    incr pi
+}
+# internal nets named by a label on their track: the extracted netlists keep the names (pex benches probe x1.<net>)
 foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
-    if {![info exists TRK($n)]} { puts "LAYOUT ERROR: no trunk for internal net $n"; continue }
-    set ya [lindex [lsort -real $TRK($n)] 0]
-    box values [fmt [expr {$xtrunk($n) - 0.1}]] [fmt [expr {$ya - 0.1}]] [fmt [expr {$xtrunk($n) + 0.1}]] [fmt [expr {$ya + 0.1}]]
-    label $n FreeSans 0.2 0 0 0 c metal2
+    if {![info exists TRY($n)]} { puts "LAYOUT ERROR: no track for internal net $n"; continue }
+    foreach ch $CHANNELS { if {[info exists TK($ch,$n)]} break }
+    set x0 [lindex [lsort -real $NX($ch,$n)] 0]
+    box values [fmt [expr {$x0 - 0.1}]] [fmt [expr {[ytrack $ch $n] - 0.1}]] [fmt [expr {$x0 + 0.1}]] [fmt [expr {[ytrack $ch $n] + 0.1}]]
+    label $n FreeSans 0.2 0 0 0 c metal3
 }
 
 # ---------------------------------------------------------------- planted faults (make faults)
-# short: metal2 bridge between the inp and inn trunks (LVS: inp shorted to inn); open: the q trunk cut between its
-# pin and its first track (LVS: q open); spacing: a metal2 stub 0.1 um from the vdd trunk (DRC)
-route_fault $fault inp inn q
+# short: a metal3 bridge between the inp and inn tracks at their left (pin) ends (LVS: inp shorted to inn); open: the
+# q track cut between its pin and its first terminal (LVS: q open); spacing: a metal2 stub 0.1 um from the vdd pin
+# pad (M2 space 0.21 um; DRC)
+switch $fault {
+    short {
+        set ya [ytrack G0 inp]; set yb [ytrack G0 inn]
+        R metal3 [expr {$XL + 0.3}] [expr {min($ya,$yb) - 0.1}] [expr {$XL + 0.5}] [expr {max($ya,$yb) + 0.1}]
+    }
+    open {
+        set yq [ytrack SD1 q]
+        box values [fmt [expr {$XR - 1.0}]] [fmt [expr {$yq - 0.3}]] [fmt [expr {$XR - 0.6}]] [fmt [expr {$yq + 0.3}]]
+        erase metal3
+    }
+    spacing {
+        lassign $VDDPIN xp yp
+        R metal2 [expr {$xp + 0.2}] [expr {$yp + 0.25}] [expr {$xp + 0.4}] [expr {$yp + 0.75}]
+    }
+}
 
 select top cell
 writeall force
 gds write $cell.gds
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-puts "comp_latch layout: $cell written ([llength $nmos] nmos, [llength $pmos] pmos, [llength $caps] caps, fault $fault)"
+puts "comp_latch layout: $cell written ([llength $placed] transistors, fault $fault)"
 puts "LAYOUT $cell bbox $bx1 $by1 $bx2 $by2 area_um2 [format %.1f [expr {($bx2-$bx1)*($by2-$by1)}]]"
 quit -noprompt
