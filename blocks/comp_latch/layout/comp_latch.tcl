@@ -6,19 +6,19 @@
 # Env FAULT = none | short | open | spacing draws a planted layout fault (scripts/faults.sh).
 #
 # Floor plan (y grows upwards), three device rows, each with its own channels:
-#   CT      cap_cmim above the G2 channel, on the tl connector's column (bottom plate metal5 = vss)
 #   G2      metal3 tracks for the pmos gates
 #   row 2   pmos: clock logic | stage-2 reset/latch pmos + M3/M4 (mirror pairs) | output buffers + SR latch
 #   strip   n-tap (vdd) in the row's nwell; every vdd source drops a via1 on it
 #   SD2     metal3 tracks for the pmos drains/sources
 #   SD1     metal3 tracks for the nmos (row 1) drains/sources
 #   strip   substrate tap (vss)
-#   row 1   nmos: clock logic | stage-2 latch, tails, go reset (mirror pairs about the axis) | buffers + SR latch
+#   row 1   nmos: clock logic | stage-2 input pair, cross-coupled pair, go (mirror pairs) | buffers + SR latch
 #   G1      metal3 tracks for the row-1 gates
-#   SD0     metal3 tracks for the input pair: dn dp sx only
+#   SD0     metal3 tracks of row 0: dn dp sx tl t2
 #   strip   substrate tap (vss)
-#   row 0   the input pair M1A M2A M2B M1B (A B B A about the axis)
-#   G0      inp and inn only (pins at the left edge)
+#   row 0   the input pair M1A M2A M2B M1B (A B B A about the axis), left of it the tail MT, MTR, MT2
+#   G0      inp, inn (pins at the bottom edge, metal4 at x = -1 / +1) and, left of the pair, the tail gates
+#   CT      cap_cmim below G0, left, on the tl connector's column (bottom plate metal5 = vss)
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
 # only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
 # overlap); a net in several channels joins its tracks with one metal4 vertical inside its span. Only the pins go to
@@ -33,23 +33,27 @@ foreach root [list $here [pwd]] {
     if {[file exists $root/tools/layout/route.tcl]} break
 }
 source $root/tools/layout/route.tcl
-route_begin $cell
+# drawn in ${cell}_h (kit device cells as instances), written flattened as $cell: Magic's flat extraction then gives
+# every transistor its own junction area/perimeter (ext2spice of the hierarchical cell hands a merged node's whole
+# diffusion area - metal classes included - to one device: measured dn 6.3 um2 of pmos junction on M3, 0 on M1A/M1B)
+route_begin ${cell}_h
 
 set TW 0.2      ;# metal2/metal3/metal4 wire width
 set TP 0.5      ;# track pitch
-set SP 1.0      ;# pitch next to a sensitive net's track
-set SENSITIVE {inp inn dn dp}
+set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 outputs: kickback, offset; the
+                ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
+set SENSITIVE {inp inn dn dp opb onb}
 set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
-# "/f" = mirrored (drain on the right). The three axes are aligned on x = 0.
-set ROW0 {M1A M2A | M2B/f M1B/f}
-set ROW1 {MP0N MG2N MG1N MI2N M7 M5 MA1 MT2 | MT MTR MA4 M6/f M8/f MBN1 MBN2 MS1N MS2N MS4N MS3N}
+# "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
+# M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
+set ROW0 {MT2 MTR/f MT/f M1A/f M2A | M2B/f M1B}
+set ROW1 {MP0N MG2N MG1N MI2N +0.5 MA1 M5/f M7/f | M8 M6 MA4 +0.5 MBN1 MBN2 MS1N MS2N MS4N MS3N}
 set ROW2 {MP0P MG2P MG1P MI2P MR3 MR1 M9 M3 MA2 | MA3/f M4/f M10/f MR2/f MR4/f MBP1 MBP2 MS1P MS2P MS4P MS3P}
-
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 set placed {}
-foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|"} { lappend placed [lindex [split $t /] 0] } } }
+foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split $t /] 0] } } }
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c" && [lsearch $placed [lindex $d 0]] < 0} { puts "LAYOUT ERROR: [lindex $d 0] not placed" }
 }
@@ -61,6 +65,7 @@ proc row_x {row} {
     set out {}; set x 0.0; set prevl ""; set iax -1
     foreach t $row {
         if {$t eq "|"} { set iax [llength $out]; continue }
+        if {[string index $t 0] eq "+"} { set x [expr {$x + [string range $t 1 end]}]; continue }
         lassign [split $t /] nm f
         set l [lindex $DEV($nm) 7]
         if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP}] }
@@ -77,7 +82,7 @@ proc row_x {row} {
 proc row_h {row} {
     global DEV
     set h 0
-    foreach t $row { if {$t ne "|"} { set h [expr {max($h, [lindex $DEV([lindex [split $t /] 0]) 6]/2.0 + 0.62)}] } }
+    foreach t $row { if {$t ne "|" && [string index $t 0] ne "+"} { set h [expr {max($h, [lindex $DEV([lindex [split $t /] 0]) 6]/2.0 + 0.62)}] } }
     return $h
 }
 
@@ -143,7 +148,9 @@ set XL 1e9; set XR -1e9
 foreach t $dry { set XL [expr {min($XL, [lindex $t 2])}]; set XR [expr {max($XR, [lindex $t 2])}] }
 set XL [expr {$XL - 2.6}]; set XR [expr {$XR + 2.6}]
 # pins: edge per pin net and channel whose track is extended
-set PINEDGE {inp {G0 L} inn {G0 L} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
+set PINEDGE {inp {G0 B} inn {G0 B} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
+# the inputs leave downwards on metal4 at mirrored columns near the axis
+set XPINB(inp) -1.0; set XPINB(inn) 1.0
 
 # per net per channel: x list
 foreach t $dry {
@@ -156,6 +163,10 @@ set nets {}
 foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
 set nets [lsort -unique $nets]
 
+# differential pairs: MIRROR = tracks and connectors at mirrored x (terminals mirrored); EQUAL = both tracks of a
+# channel over the union of their spans (same length, same coupling to the nets they cross)
+foreach {a b} {inp inn dn dp xp xn} { set MIRROR($a) $b; set MIRROR($b) $a }
+set EQUAL {opb onb sp sn q qb}
 # ---------------------------------------------------------------- connectors (metal4) for nets in several channels
 set M4 {}   ;# used metal4 columns {x chlo chhi}
 proc chidx {ch} { global CHANNELS; return [lsearch $CHANNELS $ch] }
@@ -177,26 +188,44 @@ proc m4_alloc {xwant lo hi} {
     }
     error "no metal4 column near $xwant"
 }
-# tl also goes up to the tail cap CT above the G2 channel: its connector runs to the top
+# tl also goes down to the tail cap CT below the G0 channel: its connector runs to the bottom
 set CONN {}   ;# {net x chlo chhi}
 foreach n $nets {
     set chs {}; set xs {}
     foreach ch $CHANNELS { if {[info exists NX($ch,$n)]} { lappend chs [chidx $ch]; lappend xs {*}$NX($ch,$n) } }
-    if {$n eq "tl"} { lappend chs [chidx G2] }
+    if {$n eq "tl"} { lappend chs -1 }
     if {[llength $chs] < 2} continue
     set lo [tcl::mathfunc::min {*}$chs]; set hi [tcl::mathfunc::max {*}$chs]
     set xs [lsort -real $xs]
     set xm [lindex $xs [expr {[llength $xs]/2}]]
+    # the second net of a mirror pair takes the mirrored column of the first one's
+    if {[info exists MIRROR($n)] && [info exists XCONN($MIRROR($n))]} { set xm [expr {-$XCONN($MIRROR($n))}] }
     set x [m4_alloc $xm $lo $hi]
+    set XCONN($n) $x
     lappend CONN [list $n $x $lo $hi]
     for {set i $lo} {$i <= $hi} {incr i} {
         set ch [lindex $CHANNELS $i]
         if {[info exists NX($ch,$n)]} { lappend NX($ch,$n) $x }
     }
 }
+# pair spans
+foreach ch $CHANNELS {
+    foreach {a b} {inp inn dn dp xp xn} {
+        if {![info exists NX($ch,$a)] || ![info exists NX($ch,$b)]} continue
+        set xa $NX($ch,$a); set xb $NX($ch,$b)
+        foreach x $xb { lappend NX($ch,$a) [expr {-$x}] }
+        foreach x $xa { lappend NX($ch,$b) [expr {-$x}] }
+    }
+    foreach {a b} $EQUAL {
+        if {![info exists NX($ch,$a)] || ![info exists NX($ch,$b)]} continue
+        set xa $NX($ch,$a); set xb $NX($ch,$b)
+        lappend NX($ch,$a) {*}$xb; lappend NX($ch,$b) {*}$xa
+    }
+}
 # pin extensions
 foreach {n e} $PINEDGE {
     lassign $e ch side
+    if {$side eq "B"} { lappend M4 [list $XPINB($n) -1 [chidx $ch]]; lappend NX($ch,$n) $XPINB($n); continue }
     lappend NX($ch,$n) [expr {$side eq "L" ? $XL : $XR}]
 }
 # ---------------------------------------------------------------- track assignment (left edge), per channel
@@ -256,6 +285,8 @@ set ystrip2 [expr {$y + 0.25}]; set y [expr {$ystrip2 + 0.4}]
 set yr2 [expr {$y + $h2}];     set y [expr {$yr2 + $h2 + 0.8}]
 set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
 set ytop $y
+# tail cap below the G0 channel (top edge 1 um below the channel), the input pins at the bottom edge under it
+foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {-1.4 - [lindex $d 5]/2.0}]; set YPINB [expr {$YCT - [lindex $d 5]/2.0 - 1.0}] } }
 proc ytrack {ch n} { global ybase OFFS TK; return [expr {$ybase($ch) + [lindex $OFFS($ch) $TK($ch,$n)]}] }
 puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] G1 [llength $OFFS(G1)] SD1 [llength $OFFS(SD1)] SD2 [llength $OFFS(SD2)] G2 [llength $OFFS(G2)] top [fmt $ytop]"
 
@@ -282,7 +313,6 @@ lassign [rowspan $ROW0] a0 b0; lassign [rowspan $ROW1] a1 b1; lassign [rowspan $
 set xvl [expr {$XL + 0.5}]    ;# metal1 bar joining the vss strips, left of the rows
 strip p $ystrip0 [expr {$xvl - 0.3}] $b0
 strip p $ystrip1 [expr {$xvl - 0.3}] $b1
-R metal1 [expr {$xvl - 0.3}] [expr {$ystrip0 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
 strip n $ystrip2 [expr {$xvl - 0.3}] $b2
 # nwell over row 2 and its strip (0.62 enclosure of the tap, as the kit's generator)
 R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ystrip2 - 0.25 - 0.62}] [expr {$b2 + 0.62}] [expr {$yr2 + $h2 + 0.1}]
@@ -329,69 +359,44 @@ foreach c $CONN {
         set ch [lindex $CHANNELS $i]
         if {[info exists TK($ch,$n)]} { lappend ys [ytrack $ch $n] }
     }
+    if {$n eq "tl"} { set CTX $x; lappend ys $YCT }
     set ys [lsort -real $ys]
-    if {$n eq "tl"} { set CTX $x; lappend ys $ytop }
     R metal4 [expr {$x-$TW/2}] [expr {[lindex $ys 0]-0.15}] [expr {$x+$TW/2}] [expr {[lindex $ys end]+0.15}]
-    foreach yy $ys { if {$yy != $ytop} { V via3 $x $yy } }
+    foreach yy $ys { if {$yy != $YCT} { V via3 $x $yy } }
 }
-# ---------------------------------------------------------------- tail capacitor above the rows
-# CT above the G2 channel: top plate (metal6, tl) strap to the right, down to metal4 at the tl connector's column;
-# bottom plate (metal5, vss) tab to the left, down to metal1 on a vss pad tied to the vss bar by metal1.
+# bottom pins: metal4 from the bottom edge up to the track
+foreach {n e} $PINEDGE {
+    lassign $e ch side
+    if {$side ne "B"} continue
+    set x $XPINB($n); set yt [ytrack $ch $n]
+    R metal4 [expr {$x-$TW/2}] [expr {$YPINB-0.1}] [expr {$x+$TW/2}] [expr {$yt+0.15}]
+    V via3 $x $yt
+}
+# ---------------------------------------------------------------- tail capacitor below the G0 channel
+# CT left of the tl connector's column: top plate (metal6, tl) strap to the right, via5/via4 down to metal4 on the
+# connector; bottom plate (metal5, vss) tab to the left, via4 ... via1 down to metal1, metal1 to the vss bar.
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c"} continue
     lassign $d nm t plus minus w l
-    set yc [expr {$ytop + 1.0 + $l/2.0}]
+    set yc $YCT
     set xt $CTX
     set xc [expr {$xt - 2.2 - $w/2.0}]
     set xb [expr {$xc - $w/2.0 - 1.3}]
     route_cap $nm $w $l $xc $yc $xb $xt
-    # tl: the connector ends at ytop; metal4 up to the strap pad
-    R metal4 [expr {$xt-$TW/2}] [expr {$ytop-0.15}] [expr {$xt+$TW/2}] [expr {$yc+0.25}]
     R metal3 [expr {$xt-0.25}] [expr {$yc-0.25}] [expr {$xt+0.25}] [expr {$yc+0.25}]
-    # vss: metal4 pad at (xb, yc) -> via3 metal3 -> via2 metal2 -> via1 metal1, metal1 to the left vss bar
     R metal3 [expr {$xb-0.25}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
     V via2 $xb $yc
     R metal2 [expr {$xb-0.25}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
     V via1 $xb $yc
-    R metal1 [expr {$xvl-0.3}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
-    set YCT $yc
+    R metal1 [expr {min($xb-0.25, $xvl-0.3)}] [expr {$yc-0.25}] [expr {max($xb+0.25, $xvl+0.3)}] [expr {$yc+0.25}]
 }
-# the left vss bar up to the CT's vss tab (crosses the nwell region on metal1 only, left of the n-tap strip)
-set xbar [expr {$xvl - 1.2}]
-R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xbar + 0.3}] [expr {$YCT + 0.25}]
-R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
-R metal1 [expr {$xbar - 0.3}] [expr {$YCT - 0.25}] [expr {$xvl + 0.3}] [expr {$YCT + 0.25}]
+# the vss bar from the CT tab up to the row-1 strip
+R metal1 [expr {$xvl - 0.3}] [expr {$YCT - 0.25}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
 
-# ---------------------------------------------------------------- pins
-set pi 1
-proc pinlabel {n layer x y} {
-    global pi
-    box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
-    label $n FreeSans 0.2 0 0 0 c $layer
-}
-foreach p $PINS {
-    if {$p eq "vss"} {
-        via12 $xbar $ystrip1
-        pinlabel vss metal2 $xbar $ystrip1
-    } elseif {$p eq "vdd"} {
-        via12 $xvl $ystrip2
-        pinlabel vdd metal2 $xvl $ystrip2
-        set VDDPIN [list $xvl $ystrip2]
-    } else {
-        lassign [dict get $PINEDGE $p] ch side
-        pinlabel $p metal3 [expr {$side eq "L" ? $XL : $XR}] [ytrack $ch $p]
-    }
-    port make $pi
-    incr pi
-}
-# internal nets named by a label on their track: the extracted netlists keep the names (pex benches probe x1.<net>)
-foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
-    if {![info exists TRY($n)]} { puts "LAYOUT ERROR: no track for internal net $n"; continue }
-    foreach ch $CHANNELS { if {[info exists TK($ch,$n)]} break }
-    set x0 [lindex [lsort -real $NX($ch,$n)] 0]
-    box values [fmt [expr {$x0 - 0.1}]] [fmt [expr {[ytrack $ch $n] - 0.1}]] [fmt [expr {$x0 + 0.1}]] [fmt [expr {[ytrack $ch $n] + 0.1}]]
-    label $n FreeSans 0.2 0 0 0 c metal3
-}
+# ---------------------------------------------------------------- pin pads (labels after the flattening)
+via12 $xvl $ystrip0
+via12 $xvl $ystrip2
+set VDDPIN [list $xvl $ystrip2]
 
 # ---------------------------------------------------------------- planted faults (make faults)
 # short: a metal3 bridge between the inp and inn tracks at their left (pin) ends (LVS: inp shorted to inn); open: the
@@ -400,7 +405,7 @@ foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
 switch $fault {
     short {
         set ya [ytrack G0 inp]; set yb [ytrack G0 inn]
-        R metal3 [expr {$XL + 0.3}] [expr {min($ya,$yb) - 0.1}] [expr {$XL + 0.5}] [expr {max($ya,$yb) + 0.1}]
+        R metal3 -0.1 [expr {min($ya,$yb) - 0.1}] 0.1 [expr {max($ya,$yb) + 0.1}]
     }
     open {
         set yq [ytrack SD1 q]
@@ -413,6 +418,39 @@ switch $fault {
     }
 }
 
+select top cell
+flatten -nolabels $cell
+load $cell
+# ---------------------------------------------------------------- pins and net labels (on the flat cell: the kit
+# cells' own D/S/G labels are dropped with the flattening, so only these name nets and ports)
+proc pinlabel {n layer x y} {
+    box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
+    label $n FreeSans 0.2 0 0 0 c $layer
+}
+set pi 1
+foreach p $PINS {
+    if {$p eq "vss"} {
+        pinlabel vss metal2 $xvl $ystrip0
+    } elseif {$p eq "vdd"} {
+        pinlabel vdd metal2 $xvl $ystrip2
+    } else {
+        lassign [dict get $PINEDGE $p] ch side
+        if {$side eq "B"} {
+            pinlabel $p metal4 $XPINB($p) $YPINB
+        } else {
+            pinlabel $p metal3 [expr {$side eq "L" ? $XL : $XR}] [ytrack $ch $p]
+        }
+    }
+    port make $pi
+    incr pi
+}
+# internal nets named by a label on their track: the extracted netlists keep the names (pex benches probe x1.<net>)
+foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
+    if {![info exists TRY($n)]} { puts "LAYOUT ERROR: no track for internal net $n"; continue }
+    foreach ch $CHANNELS { if {[info exists TK($ch,$n)]} break }
+    set x0 [lindex [lsort -real $NX($ch,$n)] 0]
+    pinlabel $n metal3 $x0 [ytrack $ch $n]
+}
 select top cell
 writeall force
 gds write $cell.gds
