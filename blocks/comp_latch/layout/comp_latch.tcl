@@ -17,8 +17,8 @@
 #   SD0     metal3 tracks of row 0: dn dp sx tl t2
 #   strip   substrate tap (vss)
 #   row 0   the input pair M1A M2A M2B M1B (A B B A about the axis), left of it the tail MT, MTR, MT2
-#   G0      inp, inn (pins at the bottom edge, metal4 at x = -1 / +1) and, left of the pair, the tail gates
-#   CT      cap_cmim below G0, left, on the tl connector's column (bottom plate metal5 = vss)
+#   G0      inp, inn only (pins at the bottom edge, metal4 at x = +1 / -1)
+
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
 # only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
 # overlap); a net in several channels joins its tracks with one metal4 vertical inside its span. Only the pins go to
@@ -39,21 +39,21 @@ source $root/tools/layout/route.tcl
 route_begin ${cell}_h
 
 set TW 0.2      ;# metal2/metal3/metal4 wire width
-set TP 0.5      ;# track pitch
+set TP 0.6      ;# track pitch
 set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 outputs: kickback, offset; the
                 ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
-set SENSITIVE {inp inn dn dp opb onb}
+set SENSITIVE {inp inn dn dp xp xn opb onb}
 set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
-set ROW0 {MT2 MTR/f MT/f M1A/f M2A | M2B/f M1B}
-set ROW1 {MP0N MG2N MG1N MI2N +0.5 MA1 M5/f M7/f | M8 M6 MA4 +0.5 MBN1 MBN2 MS1N MS2N MS4N MS3N}
-set ROW2 {MP0P MG2P MG1P MI2P MR3 MR1 M9 M3 MA2 | MA3/f M4/f M10/f MR2/f MR4/f MBP1 MBP2 MS1P MS2P MS4P MS3P}
+set ROW0 {M2A/f M2B | M1B/f M1A}
+set ROW1 {MP0N MG2N MG1N MI2N MTR MT MA4 MT2 M7 M5 | M6/f M8/f MA1/f MBN2 MS1N MS2N MS4N MS3N MBN1}
+set ROW2 {MP0P MG2P MG1P MI2P MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2 MS1P MS2P MS4P MS3P MBP1}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 set placed {}
-foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split $t /] 0] } } }
+foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c" && [lsearch $placed [lindex $d 0]] < 0} { puts "LAYOUT ERROR: [lindex $d 0] not placed" }
 }
@@ -62,18 +62,23 @@ if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR
 # x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}
 proc row_x {row} {
     global DEV DGAP
-    set out {}; set x 0.0; set prevl ""; set iax -1
+    set out {}; set x 0.0; set prevl ""; set prevn 0.0; set iax -1
     foreach t $row {
         if {$t eq "|"} { set iax [llength $out]; continue }
         if {[string index $t 0] eq "+"} { set x [expr {$x + [string range $t 1 end]}]; continue }
+        set cen [expr {[string index $t 0] eq "^"}]
+        if {$cen} { set t [string range $t 1 end] }
         lassign [split $t /] nm f
         set l [lindex $DEV($nm) 7]
-        if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP}] }
+        # a narrow device (w < 0.5) gets 0.2 um more on each side for its widened source/drain metal1 (M1 area)
+        set nar [expr {[lindex $DEV($nm) 6] < 0.5 ? 0.2 : 0.0}]
+        if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP + $prevn + $nar}] }
         lappend out [list $nm [expr {$f eq "f"}] $x]
-        set prevl $l
+        set prevl $l; set prevn $nar
+        if {$cen} { set axc $x }
     }
-    # the axis lies halfway between the devices either side of "|"
-    set ax [expr {([lindex $out [expr {$iax-1}] 2] + [lindex $out $iax 2])/2.0}]
+    # the axis lies halfway between the devices either side of "|", or on the centre of the "^" device
+    if {[info exists axc]} { set ax $axc } else { set ax [expr {([lindex $out [expr {$iax-1}] 2] + [lindex $out $iax 2])/2.0}] }
     set res {}
     foreach e $out { lassign $e nm f x; lappend res [list $nm $f [expr {$x - $ax}]] }
     return $res
@@ -82,7 +87,7 @@ proc row_x {row} {
 proc row_h {row} {
     global DEV
     set h 0
-    foreach t $row { if {$t ne "|" && [string index $t 0] ne "+"} { set h [expr {max($h, [lindex $DEV([lindex [split $t /] 0]) 6]/2.0 + 0.62)}] } }
+    foreach t $row { if {$t ne "|" && [string index $t 0] ne "+"} { set h [expr {max($h, [lindex $DEV([lindex [split [string trimleft $t ^] /] 0]) 6]/2.0 + 0.62)}] } }
     return $h
 }
 
@@ -116,9 +121,15 @@ proc build_row {row yc dir chsd chg} {
         set xs [expr {$xc + $sx*($l/2.0 + 0.19)}]
         set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
         lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
+        if {$w < 0.5} {
+            # narrow device: source/drain metal1 (0.3 x 0.21 um) widened outwards to 0.43 x 0.22 um (M1 area 0.09)
+            foreach {xp o} [list $xd [expr {-$sx}] $xs $sx] {
+                R metal1 [expr {min($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc-0.11}] [expr {max($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc+0.11}]
+            }
+        }
         # the unused gate pad on the source/drain side: metal1 widened away from the diffusion (M1 area)
         set yu [expr {$yc + $dir*($w/2.0 + 0.22)}]
-        R metal1 [expr {$xc-0.215}] [expr {min($yu - $dir*0.105, $yu + $dir*0.2)}] [expr {$xc+0.215}] [expr {max($yu - $dir*0.105, $yu + $dir*0.2)}]
+        R metal1 [expr {$xc-0.25}] [expr {min($yu - $dir*0.08, $yu + $dir*0.2)}] [expr {$xc+0.25}] [expr {max($yu - $dir*0.08, $yu + $dir*0.2)}]
     }
 }
 
@@ -150,7 +161,7 @@ set XL [expr {$XL - 2.6}]; set XR [expr {$XR + 2.6}]
 # pins: edge per pin net and channel whose track is extended
 set PINEDGE {inp {G0 B} inn {G0 B} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
 # the inputs leave downwards on metal4 at mirrored columns near the axis
-set XPINB(inp) -1.0; set XPINB(inn) 1.0
+set XPINB(inp) 1.0; set XPINB(inn) -1.0
 
 # per net per channel: x list
 foreach t $dry {
@@ -163,54 +174,108 @@ set nets {}
 foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
 set nets [lsort -unique $nets]
 
+# the core is mirror-symmetric about x = 0: the "p" half (inn, dp, xp, opb, sp, qb) left, the "n" half right
+set PAIRS {inp inn dn dp xp xn}
 # differential pairs: MIRROR = tracks and connectors at mirrored x (terminals mirrored); EQUAL = both tracks of a
-# channel over the union of their spans (same length, same coupling to the nets they cross)
-foreach {a b} {inp inn dn dp xp xn} { set MIRROR($a) $b; set MIRROR($b) $a }
-set EQUAL {opb onb sp sn q qb}
+# channel over the union of their spans (same length, same coupling to the nets they cross); SYMM = nets that move
+# while the core decides (stage-2 tail t2, go, sx); the other nets (clocks, tl) join their channels outside the
+# core (|x| > XCORE), so their columns stay away from the pairs': tracks symmetric about the axis, connector on the axis (or a
+# mirrored pair of connectors), so that they couple equally into both halves of every pair
+foreach {a b} $PAIRS { set MIRROR($a) $b; set MIRROR($b) $a }
+set EQUAL {opb onb}
+set SYMM {t2 go sx}
+set XCORE 8.0
 # ---------------------------------------------------------------- connectors (metal4) for nets in several channels
 set M4 {}   ;# used metal4 columns {x chlo chhi}
 proc chidx {ch} { global CHANNELS; return [lsearch $CHANNELS $ch] }
-proc m4_free {x lo hi} {
-    global M4
+# metal4 columns: M4SP apart (their mutual coupling: the clock columns switch in opposite directions), 1.5 um next to
+# a sensitive net's column
+set M4SP 1.5
+proc m4_free {x lo hi {n ""}} {
+    global M4 SENSITIVE M4SP
+    set sn [expr {[lsearch $SENSITIVE $n] >= 0}]
     foreach u $M4 {
-        lassign $u ux ul uh
-        if {abs($ux - $x) < 0.6 && !($hi < $ul || $lo > $uh)} { return 0 }
+        lassign $u ux ul uh un
+        set d [expr {($sn || [lsearch $SENSITIVE $un] >= 0) && $un ne $n ? 1.5 : $M4SP}]
+        if {abs($ux - $x) < $d && !($hi < $ul || $lo > $uh)} { return 0 }
     }
     return 1
 }
-proc m4_alloc {xwant lo hi} {
+proc m4_alloc {xwant lo hi n} {
     global M4
     for {set k 0} {$k < 200} {incr k} {
         foreach s {1 -1} {
             set x [expr {$xwant + $s*0.5*$k}]
-            if {[m4_free $x $lo $hi]} { lappend M4 [list $x $lo $hi]; return $x }
+            if {[m4_free $x $lo $hi $n]} { lappend M4 [list $x $lo $hi $n]; return $x }
         }
     }
     error "no metal4 column near $xwant"
 }
-# tl also goes down to the tail cap CT below the G0 channel: its connector runs to the bottom
+# a symmetric net: x = 0 if free, else the nearest mirrored pair of free columns -> list of columns
+proc m4_alloc_sym {lo hi n} {
+    global M4
+    if {[m4_free 0.0 $lo $hi $n]} { lappend M4 [list 0.0 $lo $hi $n]; return [list 0.0] }
+    for {set k 1} {$k < 200} {incr k} {
+        set x [expr {0.5*$k}]
+        if {[m4_free $x $lo $hi $n] && [m4_free -$x $lo $hi $n]} {
+            lappend M4 [list $x $lo $hi $n] [list -$x $lo $hi $n]; return [list -$x $x]
+        }
+    }
+    error "no symmetric metal4 columns"
+}
+# the input pins' columns first
+foreach {n e} $PINEDGE {
+    lassign $e ch side
+    if {$side eq "B"} { lappend M4 [list $XPINB($n) -1 [chidx $ch] $n]; lappend NX($ch,$n) $XPINB($n) }
+}
+# tl also goes up to the tail cap CT above the G2 channel: its connector runs to the top
 set CONN {}   ;# {net x chlo chhi}
-foreach n $nets {
+# core nets first (pairs, symmetric nets), then the rest
+set order {}
+foreach n $nets { if {[info exists MIRROR($n)] || [lsearch $SYMM $n] >= 0} { lappend order $n } }
+foreach n $nets { if {[lsearch $order $n] < 0} { lappend order $n } }
+foreach n $order {
     set chs {}; set xs {}
     foreach ch $CHANNELS { if {[info exists NX($ch,$n)]} { lappend chs [chidx $ch]; lappend xs {*}$NX($ch,$n) } }
-    if {$n eq "tl"} { lappend chs -1 }
+    if {$n eq "tl"} { lappend chs [llength $CHANNELS] }
     if {[llength $chs] < 2} continue
     set lo [tcl::mathfunc::min {*}$chs]; set hi [tcl::mathfunc::max {*}$chs]
     set xs [lsort -real $xs]
     set xm [lindex $xs [expr {[llength $xs]/2}]]
-    # the second net of a mirror pair takes the mirrored column of the first one's
-    if {[info exists MIRROR($n)] && [info exists XCONN($MIRROR($n))]} { set xm [expr {-$XCONN($MIRROR($n))}] }
-    set x [m4_alloc $xm $lo $hi]
-    set XCONN($n) $x
-    lappend CONN [list $n $x $lo $hi]
-    for {set i $lo} {$i <= $hi} {incr i} {
-        set ch [lindex $CHANNELS $i]
-        if {[info exists NX($ch,$n)]} { lappend NX($ch,$n) $x }
+    if {[lsearch $SYMM $n] >= 0} {
+        set cols [m4_alloc_sym $lo $hi $n]
+    } else {
+        # the second net of a mirror pair takes the mirrored column of the first one's
+        if {[info exists MIRROR($n)] && [info exists XCONN($MIRROR($n))]} {
+            set xm [expr {-$XCONN($MIRROR($n))}]
+            if {![m4_free $xm $lo $hi $n]} { error "mirror column $xm of $n taken" }
+        } elseif {[info exists MIRROR($n)]} {
+            # the first one: a column whose mirror is free too
+            set k 0
+            while {!(abs($xm + 0.5*$k) >= 0.75 && [m4_free [expr {$xm + 0.5*$k}] $lo $hi $n] && [m4_free [expr {-($xm + 0.5*$k)}] $lo $hi $n])} {
+                set k [expr {$k > 0 ? -$k : 1 - $k}]
+            }
+            set xm [expr {$xm + 0.5*$k}]
+        }
+        if {![info exists MIRROR($n)]} {
+            # outside the core if the net reaches there: the end of its span nearer to the edge
+            set xa [lindex $xs 0]; set xb [lindex $xs end]
+            if {$xa < -$XCORE} { set xm [expr {max($xa, -$XCORE - 1.0)}] } elseif {$xb > $XCORE} { set xm [expr {min($xb, $XCORE + 1.0)}] }
+        }
+        set cols [list [m4_alloc $xm $lo $hi $n]]
+    }
+    set XCONN($n) [lindex $cols 0]
+    foreach x $cols {
+        lappend CONN [list $n $x $lo $hi]
+        for {set i $lo} {$i <= $hi} {incr i} {
+            set ch [lindex $CHANNELS $i]
+            if {[info exists NX($ch,$n)]} { lappend NX($ch,$n) $x }
+        }
     }
 }
-# pair spans
+# pair and symmetric spans
 foreach ch $CHANNELS {
-    foreach {a b} {inp inn dn dp xp xn} {
+    foreach {a b} $PAIRS {
         if {![info exists NX($ch,$a)] || ![info exists NX($ch,$b)]} continue
         set xa $NX($ch,$a); set xb $NX($ch,$b)
         foreach x $xb { lappend NX($ch,$a) [expr {-$x}] }
@@ -221,43 +286,59 @@ foreach ch $CHANNELS {
         set xa $NX($ch,$a); set xb $NX($ch,$b)
         lappend NX($ch,$a) {*}$xb; lappend NX($ch,$b) {*}$xa
     }
+    foreach n $SYMM {
+        if {![info exists NX($ch,$n)]} continue
+        foreach x $NX($ch,$n) { lappend NX($ch,$n) [expr {-$x}] }
+    }
 }
-# pin extensions
+# pin extensions to the left / right edge
 foreach {n e} $PINEDGE {
     lassign $e ch side
-    if {$side eq "B"} { lappend M4 [list $XPINB($n) -1 [chidx $ch]]; lappend NX($ch,$n) $XPINB($n); continue }
-    lappend NX($ch,$n) [expr {$side eq "L" ? $XL : $XR}]
+    if {$side ne "B"} { lappend NX($ch,$n) [expr {$side eq "L" ? $XL : $XR}] }
 }
 # ---------------------------------------------------------------- track assignment (left edge), per channel
 # a sensitive net gets a track of its own; tracks next to it are SP away. Returns track offsets; TK(ch,net) = index
+# The sensitive nets (pairs) get the tracks next to the row, in pair order, each pair on adjacent tracks: the
+# verticals of the other nets then cross both tracks of a pair at the same x (equal coupling), and the pair's own
+# verticals cross no other track. The other nets share tracks by left-edge packing.
 proc pack_channel {ch} {
-    global NX SENSITIVE TK TP SP OFFS LENC
-    set iv {}
+    global NX SENSITIVE TK TP SP OFFS LENC MIRROR
+    set iv {}; set sens {}
     foreach k [array names NX $ch,*] {
         set n [lindex [split $k ,] 1]
         set xs [lsort -real $NX($k)]
-        if {[llength $xs] < 2 && [lsearch $SENSITIVE $n] < 0} {
-            # one terminal, nothing to join in this channel
-            if {[llength $xs] == 1} { lappend xs [lindex $xs 0] }
-        }
+        if {[lsearch $SENSITIVE $n] >= 0} continue
         lappend iv [list $n [lindex $xs 0] [lindex $xs end]]
     }
+    foreach n $SENSITIVE { if {[info exists NX($ch,$n)]} { lappend sens $n } }
     set iv [lsort -real -index 1 $iv]
     set tracks {}   ;# {lastend sensitive}
+    foreach n $sens {
+        if {[info exists TK($ch,$n)]} continue
+        set TK($ch,$n) [llength $tracks]
+        # the two halves of a mirrored pair share one track when their spans are apart (one left, one right)
+        set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
+        if {$m ne "" && [info exists NX($ch,$m)]} {
+            set xa [lsort -real $NX($ch,$n)]; set xb [lsort -real $NX($ch,$m)]
+            if {[lindex $xa end] < [lindex $xb 0] - 0.9 || [lindex $xb end] < [lindex $xa 0] - 0.9} {
+                set TK($ch,$m) [llength $tracks]
+            }
+        }
+        lappend tracks [list 1e9 1]
+    }
     foreach i $iv {
         lassign $i n a b
-        set sens [expr {[lsearch $SENSITIVE $n] >= 0}]
         set k 0; set placed 0
         foreach t $tracks {
             lassign $t last ts
-            if {!$sens && !$ts && $a - $last >= 0.9} {
+            if {!$ts && $a - $last >= 0.9} {
                 lset tracks $k [list $b 0]; set TK($ch,$n) $k; set placed 1; break
             }
             incr k
         }
-        if {!$placed} { lappend tracks [list $b $sens]; set TK($ch,$n) [expr {[llength $tracks]-1}] }
+        if {!$placed} { lappend tracks [list $b 0]; set TK($ch,$n) [expr {[llength $tracks]-1}] }
     }
-    # offsets
+    # offsets from the row side
     set o {}; set y 0.0; set prev 0
     foreach t $tracks {
         set s [lindex $t 1]
@@ -267,6 +348,8 @@ proc pack_channel {ch} {
     set OFFS($ch) $o
     set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
 }
+# the row is above the channels G0, G1, SD2 (track 0 at the top) and below SD0, SD1, G2 (track 0 at the bottom)
+array set ROWABOVE {G0 1 SD0 0 G1 1 SD1 0 SD2 1 G2 0}
 foreach ch $CHANNELS { pack_channel $ch }
 
 # ---------------------------------------------------------------- y plan
@@ -285,9 +368,14 @@ set ystrip2 [expr {$y + 0.25}]; set y [expr {$ystrip2 + 0.4}]
 set yr2 [expr {$y + $h2}];     set y [expr {$yr2 + $h2 + 0.8}]
 set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
 set ytop $y
-# tail cap below the G0 channel (top edge 1 um below the channel), the input pins at the bottom edge under it
-foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {-1.4 - [lindex $d 5]/2.0}]; set YPINB [expr {$YCT - [lindex $d 5]/2.0 - 1.0}] } }
-proc ytrack {ch n} { global ybase OFFS TK; return [expr {$ybase($ch) + [lindex $OFFS($ch) $TK($ch,$n)]}] }
+# tail cap above the G2 channel; the input pins at the bottom edge
+foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {$ytop + 1.4 + [lindex $d 5]/2.0}] } }
+set YPINB -1.0
+proc ytrack {ch n} {
+    global ybase OFFS TK LENC ROWABOVE
+    set o [lindex $OFFS($ch) $TK($ch,$n)]
+    return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
+}
 puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] G1 [llength $OFFS(G1)] SD1 [llength $OFFS(SD1)] SD2 [llength $OFFS(SD2)] G2 [llength $OFFS(G2)] top [fmt $ytop]"
 
 # ---------------------------------------------------------------- devices
@@ -325,7 +413,7 @@ foreach t $terms {
     if {$kind eq "g"} {
         # via1 on the gate pad, 0.05 um outwards (metal1 widened outwards: V1 enclosure, M1 area), metal2 pad
         set yp [expr {$y + $dir*0.05}]
-        R metal1 [expr {$x-0.215}] [expr {min($y - $dir*0.105, $y + $dir*0.25)}] [expr {$x+0.215}] [expr {max($y - $dir*0.105, $y + $dir*0.25)}]
+        R metal1 [expr {$x-0.25}] [expr {min($y - $dir*0.08, $y + $dir*0.25)}] [expr {$x+0.25}] [expr {max($y - $dir*0.08, $y + $dir*0.25)}]
         V via1 $x $yp 0.2
         R metal2 [expr {$x-0.14}] [expr {$yp-0.145}] [expr {$x+0.14}] [expr {$yp+0.145}]
         set y $yp
@@ -352,6 +440,8 @@ foreach k [array names NX] {
     R metal3 $xa [expr {$yt-$TW/2}] $xb [expr {$yt+$TW/2}]
 }
 # ---------------------------------------------------------------- connectors
+foreach c $CONN { puts "CONN $c" }
+foreach k [lsort [array names NX]] { lassign [split $k ,] ch n; set xs [lsort -real $NX($k)]; puts "TRACK $ch $n [fmt [ytrack $ch $n]] [fmt [lindex $xs 0]] [fmt [lindex $xs end]]" }
 foreach c $CONN {
     lassign $c n x lo hi
     set ys {}
@@ -372,9 +462,10 @@ foreach {n e} $PINEDGE {
     R metal4 [expr {$x-$TW/2}] [expr {$YPINB-0.1}] [expr {$x+$TW/2}] [expr {$yt+0.15}]
     V via3 $x $yt
 }
-# ---------------------------------------------------------------- tail capacitor below the G0 channel
+# ---------------------------------------------------------------- tail capacitor above the G2 channel
 # CT left of the tl connector's column: top plate (metal6, tl) strap to the right, via5/via4 down to metal4 on the
 # connector; bottom plate (metal5, vss) tab to the left, via4 ... via1 down to metal1, metal1 to the vss bar.
+set xbar [expr {$xvl - 1.2}]
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c"} continue
     lassign $d nm t plus minus w l
@@ -388,10 +479,12 @@ foreach d $DEVICES {
     V via2 $xb $yc
     R metal2 [expr {$xb-0.25}] [expr {$yc-0.25}] [expr {$xb+0.25}] [expr {$yc+0.25}]
     V via1 $xb $yc
-    R metal1 [expr {min($xb-0.25, $xvl-0.3)}] [expr {$yc-0.25}] [expr {max($xb+0.25, $xvl+0.3)}] [expr {$yc+0.25}]
+    R metal1 [expr {min($xb-0.25, $xbar-0.3)}] [expr {$yc-0.25}] [expr {max($xb+0.25, $xbar+0.3)}] [expr {$yc+0.25}]
 }
-# the vss bar from the CT tab up to the row-1 strip
-R metal1 [expr {$xvl - 0.3}] [expr {$YCT - 0.25}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
+# the vss bar: strip 0 to strip 1 at xvl, then left of the nwell (xbar) up to the CT's vss tab
+R metal1 [expr {$xvl - 0.3}] [expr {$ystrip0 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
+R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xvl + 0.3}] [expr {$ystrip1 + 0.22}]
+R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xbar + 0.3}] [expr {$YCT + 0.25}]
 
 # ---------------------------------------------------------------- pin pads (labels after the flattening)
 via12 $xvl $ystrip0
