@@ -40,6 +40,7 @@ route_begin ${cell}_h
 
 set TW 0.2      ;# metal2/metal3/metal4 wire width
 set TP 0.6      ;# track pitch
+set SPB 2.0     ;# from the last sensitive track to the first other one
 set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 outputs: kickback, offset; the
                 ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
 set SENSITIVE {inp inn dn dp xp xn opb onb}
@@ -49,8 +50,8 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
 set ROW0 {M2A/f M2B | M1B/f M1A}
-set ROW1 {MP0N MG2N MG1N MI2N MTR MT MA4 MT2 M7 M5 | M6/f M8/f MA1/f MBN2 MS1N MS2N MS4N MS3N MBN1}
-set ROW2 {MP0P MG2P MG1P MI2P MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2 MS1P MS2P MS4P MS3P MBP1}
+set ROW1 {MP0N MG2N MG1N MI2N MBN1 MTR MT MT2 M7 M5 | M6/f M8/f MA1/f +1.0 MA4/f +1.0 MBN2/f MS1N MS2N MS4N MS3N}
+set ROW2 {MP0P MG2P MG1P MI2P MBP1 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2/f MS1P MS2P MS4P MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 set placed {}
 foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
@@ -175,16 +176,20 @@ foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
 set nets [lsort -unique $nets]
 
 # the core is mirror-symmetric about x = 0: the "p" half (inn, dp, xp, opb, sp, qb) left, the "n" half right
-set PAIRS {inp inn dn dp xp xn}
+set PAIRS {inp inn dn dp xp xn opb onb}
 # differential pairs: MIRROR = tracks and connectors at mirrored x (terminals mirrored); EQUAL = both tracks of a
 # channel over the union of their spans (same length, same coupling to the nets they cross); SYMM = nets that move
 # while the core decides (stage-2 tail t2, go, sx); the other nets (clocks, tl) join their channels outside the
 # core (|x| > XCORE), so their columns stay away from the pairs': tracks symmetric about the axis, connector on the axis (or a
 # mirrored pair of connectors), so that they couple equally into both halves of every pair
 foreach {a b} $PAIRS { set MIRROR($a) $b; set MIRROR($b) $a }
-set EQUAL {opb onb}
+set EQUAL {}
+# preferred columns of the pairs (the pair's second net takes the mirror of the first's); EQUAL pairs too
+array set PREFX {dp -2.0 dn 2.0 opb -3.5 onb 3.5}
+foreach {a b} [concat $PAIRS $EQUAL] { set PARTNER($a) $b; set PARTNER($b) $a }
 set SYMM {t2 go sx}
 set XCORE 8.0
+set SYMCORE {clki clkb}
 # ---------------------------------------------------------------- connectors (metal4) for nets in several channels
 set M4 {}   ;# used metal4 columns {x chlo chhi}
 proc chidx {ch} { global CHANNELS; return [lsearch $CHANNELS $ch] }
@@ -232,7 +237,8 @@ foreach {n e} $PINEDGE {
 set CONN {}   ;# {net x chlo chhi}
 # core nets first (pairs, symmetric nets), then the rest
 set order {}
-foreach n $nets { if {[info exists MIRROR($n)] || [lsearch $SYMM $n] >= 0} { lappend order $n } }
+foreach n {dp dn opb onb} { if {[lsearch $nets $n] >= 0} { lappend order $n } }
+foreach n $nets { if {([info exists PARTNER($n)] || [lsearch $SYMM $n] >= 0) && [lsearch $order $n] < 0} { lappend order $n } }
 foreach n $nets { if {[lsearch $order $n] < 0} { lappend order $n } }
 foreach n $order {
     set chs {}; set xs {}
@@ -245,11 +251,13 @@ foreach n $order {
     if {[lsearch $SYMM $n] >= 0} {
         set cols [m4_alloc_sym $lo $hi $n]
     } else {
+        # pairs: columns at a preferred x inside the mirrored core (over mirrored devices in every row)
+        if {[info exists PREFX($n)]} { set xm $PREFX($n) }
         # the second net of a mirror pair takes the mirrored column of the first one's
-        if {[info exists MIRROR($n)] && [info exists XCONN($MIRROR($n))]} {
-            set xm [expr {-$XCONN($MIRROR($n))}]
+        if {[info exists PARTNER($n)] && [info exists XCONN($PARTNER($n))]} {
+            set xm [expr {-$XCONN($PARTNER($n))}]
             if {![m4_free $xm $lo $hi $n]} { error "mirror column $xm of $n taken" }
-        } elseif {[info exists MIRROR($n)]} {
+        } elseif {[info exists PARTNER($n)]} {
             # the first one: a column whose mirror is free too
             set k 0
             while {!(abs($xm + 0.5*$k) >= 0.75 && [m4_free [expr {$xm + 0.5*$k}] $lo $hi $n] && [m4_free [expr {-($xm + 0.5*$k)}] $lo $hi $n])} {
@@ -257,7 +265,7 @@ foreach n $order {
             }
             set xm [expr {$xm + 0.5*$k}]
         }
-        if {![info exists MIRROR($n)]} {
+        if {![info exists MIRROR($n)] && ![info exists PREFX($n)]} {
             # outside the core if the net reaches there: the end of its span nearer to the edge
             set xa [lindex $xs 0]; set xb [lindex $xs end]
             if {$xa < -$XCORE} { set xm [expr {max($xa, -$XCORE - 1.0)}] } elseif {$xb > $XCORE} { set xm [expr {min($xb, $XCORE + 1.0)}] }
@@ -290,6 +298,14 @@ foreach ch $CHANNELS {
         if {![info exists NX($ch,$n)]} continue
         foreach x $NX($ch,$n) { lappend NX($ch,$n) [expr {-$x}] }
     }
+    # clocks: the part of a track inside the core is made symmetric (their edges then kick both halves alike)
+    foreach n $SYMCORE {
+        if {![info exists NX($ch,$n)]} continue
+        set xs [lsort -real $NX($ch,$n)]
+        set a [lindex $xs 0]; set b [lindex $xs end]
+        if {$b < -$XCORE || $a > $XCORE} continue
+        lappend NX($ch,$n) [expr {-min($b, $XCORE)}] [expr {-max($a, -$XCORE)}]
+    }
 }
 # pin extensions to the left / right edge
 foreach {n e} $PINEDGE {
@@ -302,7 +318,7 @@ foreach {n e} $PINEDGE {
 # verticals of the other nets then cross both tracks of a pair at the same x (equal coupling), and the pair's own
 # verticals cross no other track. The other nets share tracks by left-edge packing.
 proc pack_channel {ch} {
-    global NX SENSITIVE TK TP SP OFFS LENC MIRROR
+    global NX SENSITIVE TK TP SP SPB OFFS LENC MIRROR
     set iv {}; set sens {}
     foreach k [array names NX $ch,*] {
         set n [lindex [split $k ,] 1]
@@ -342,7 +358,8 @@ proc pack_channel {ch} {
     set o {}; set y 0.0; set prev 0
     foreach t $tracks {
         set s [lindex $t 1]
-        if {[llength $o]} { set y [expr {$y + (($s || $prev) ? $SP : $TP)}] }
+        # the sensitive block ends SPB away from the first other track
+        if {[llength $o]} { set y [expr {$y + (($prev && !$s) ? $SPB : (($s || $prev) ? $SP : $TP))}] }
         lappend o $y; set prev $s
     }
     set OFFS($ch) $o

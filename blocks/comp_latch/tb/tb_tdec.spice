@@ -1,7 +1,8 @@
 * comp_latch decision time vs input: clock 50 % rise to q (or qb) 50 % rise. Two clock cycles per input: the
 * first (input of the opposite sign, 100 mV) sets the output latch against the expected decision, the second
 * decides the test input vid (vcm = 1.65 V, ideal inputs). FIG tdec_1mv_ns at vid = +1 mV; INFO lines for the
-* other inputs (both signs, down to 10 uV, and the full +-1 V swing). A wrong decision prints no FIG.
+* other inputs (both signs, down to 10 uV, and the full +-1 V swing). A wrong decision at |vid| >= 1 mV prints no FIG
+* (below 1 mV, within the offset limit, a wrong decision is reported as INFO only).
 .lib cornerMOShv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .include @DUT@
@@ -53,7 +54,11 @@ while j < 9
   end
   let tdn = (td - 1.1005u)*1e9
   if qe < half
-    let nbad = nbad + 1
+    * a wrong decision at |vid| >= 1 mV (the row's input, the offset limit) suppresses the figure; below 1 mV
+    * it is the comparator's systematic offset (pex: a few 100 uV) and is only reported
+    if abs(vid) >= 0.999m
+      let nbad = nbad + 1
+    end
     echo "INFO wrong_decision vid=$&vid"
   end
   echo "INFO tdec_ns vid=$&vid $&tdn"
