@@ -509,13 +509,13 @@ via12 $xvl $ystrip2
 set VDDPIN [list $xvl $ystrip2]
 
 # ---------------------------------------------------------------- planted faults (make faults)
-# short: a metal3 bridge between the inp and inn tracks at their left (pin) ends (LVS: inp shorted to inn); open: the
+# short: a metal3 bridge between the inp and inn tracks across the axis (LVS: inp shorted to inn); open: the
 # q track cut between its pin and its first terminal (LVS: q open); spacing: a metal2 stub 0.1 um from the vdd pin
 # pad (M2 space 0.21 um; DRC)
 switch $fault {
     short {
         set ya [ytrack G0 inp]; set yb [ytrack G0 inn]
-        R metal3 -0.1 [expr {min($ya,$yb) - 0.1}] 0.1 [expr {max($ya,$yb) + 0.1}]
+        R metal3 $XPINB(inn) [expr {min($ya,$yb) - 0.1}] $XPINB(inp) [expr {max($ya,$yb) + 0.1}]
     }
     open {
         set yq [ytrack SD1 q]

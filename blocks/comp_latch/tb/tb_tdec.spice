@@ -48,9 +48,16 @@ while j < 9
   if vid > 0
     meas tran td when v(q)=$&half rise=1 from=1.1u
     meas tran qe find v(q) at=1.49u
+    meas tran qp find v(q) at=1.09u
   else
     meas tran td when v(qb)=$&half rise=1 from=1.1u
     meas tran qe find v(qb) at=1.49u
+    meas tran qp find v(qb) at=1.09u
+  end
+  * the first cycle (100 mV of the opposite sign) must have preset the output against the expected decision
+  if qp > half
+    let nbad = nbad + 1
+    echo "INFO wrong_preset_decision vprev=$&vprev"
   end
   let tdn = (td - 1.1005u)*1e9
   if qe < half
