@@ -92,7 +92,7 @@ C {lab_pin.sym} 1220 210 0 0 {name=l68 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1180 240 0 0 {name=l69 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1220 270 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 240 0 0 {name=CT model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 240 0 0 {name=CT model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 210 0 0 {name=l72 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1440 270 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 240 0 0 {name=MT2 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -19,7 +19,7 @@ set DEVICES {
   {M4   p dp   clki vdd  vdd 0.5   0.5  1}
   {MT   n sx   clki tl   vss 0.5  2    1}
   {MTR  n tl   clkb vss  vss 0.5  0.5  1}
-  {CT   c tl   vss  7    7}
+  {CT   c tl   vss  6.5  6.5}
   {MT2  n t2   tl   vss  vss 0.5  6  1}
   {MA1  n t2   go   vss  vss 0.5  0.5  1}
   {MA2  p go   opb  gs   vdd 0.5  0.5  1}

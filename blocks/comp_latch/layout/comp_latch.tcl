@@ -50,8 +50,8 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
 set ROW0 {M2A/f M2B | M1B/f M1A}
-set ROW1 {MP0N MG2N MG1N MI2N MBN1 MTR MT MT2 M7 M5 | M6/f M8/f MA1/f +1.0 MA4/f +1.0 MBN2/f MS1N MS2N MS4N MS3N}
-set ROW2 {MP0P MG2P MG1P MI2P MBP1 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2/f MS1P MS2P MS4P MS3P}
+set ROW1 {MP0N MG2N MG1N MI2N MTR MT MT2 MBN1 M7 M5 | M6/f M8/f MBN2/f MA1/f MA4/f +1.0 MS1N MS2N MS4N MS3N}
+set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 set placed {}
 foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
@@ -116,6 +116,7 @@ proc build_row {row yc dir chsd chg} {
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
+        puts "DEVX $nm [fmt $xc]"
         place_dev $nm $xc $yc $flip
         set sx [expr {$flip ? -1 : 1}]
         set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
