@@ -165,63 +165,73 @@ C {lab_pin.sym} 20 690 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 720 0 0 {name=l127 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 20 750 0 0 {name=l128 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 20 720 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 720 0 0 {name=MBP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 720 0 0 {name=MR3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 690 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 720 0 0 {name=l131 sig_type=std_logic lab=opb}
-C {lab_pin.sym} 260 750 0 0 {name=l132 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 220 720 0 0 {name=l131 sig_type=std_logic lab=clki}
+C {lab_pin.sym} 260 750 0 0 {name=l132 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 260 720 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 720 0 0 {name=MBN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 690 0 0 {name=l134 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 460 720 0 0 {name=l135 sig_type=std_logic lab=opb}
-C {lab_pin.sym} 500 750 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 720 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 720 0 0 {name=MBP2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 720 0 0 {name=MR4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 690 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 720 0 0 {name=l135 sig_type=std_logic lab=clki}
+C {lab_pin.sym} 500 750 0 0 {name=l136 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 500 720 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 720 0 0 {name=MBP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 690 0 0 {name=l138 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 720 0 0 {name=l139 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 740 750 0 0 {name=l140 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 700 720 0 0 {name=l139 sig_type=std_logic lab=opb}
+C {lab_pin.sym} 740 750 0 0 {name=l140 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 740 720 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 720 0 0 {name=MBN2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 690 0 0 {name=l142 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 940 720 0 0 {name=l143 sig_type=std_logic lab=onb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 720 0 0 {name=MBN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 690 0 0 {name=l142 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 940 720 0 0 {name=l143 sig_type=std_logic lab=opb}
 C {lab_pin.sym} 980 750 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 720 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 720 0 0 {name=MS1P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 720 0 0 {name=MBP2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 720 0 0 {name=l147 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1220 750 0 0 {name=l148 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1180 720 0 0 {name=l147 sig_type=std_logic lab=onb}
+C {lab_pin.sym} 1220 750 0 0 {name=l148 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1220 720 0 0 {name=l149 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 720 0 0 {name=MS2P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 690 0 0 {name=l150 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 1420 720 0 0 {name=l151 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1460 750 0 0 {name=l152 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1460 720 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 720 0 0 {name=MS1N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 690 0 0 {name=l154 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 720 0 0 {name=MBN2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 690 0 0 {name=l150 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1420 720 0 0 {name=l151 sig_type=std_logic lab=onb}
+C {lab_pin.sym} 1460 750 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 720 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 720 0 0 {name=MS1P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 690 0 0 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 720 0 0 {name=l155 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1700 750 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 720 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 720 0 0 {name=MS2N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 690 0 0 {name=l158 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1700 750 0 0 {name=l156 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1700 720 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 720 0 0 {name=MS2P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 690 0 0 {name=l158 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1900 720 0 0 {name=l159 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1940 750 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 720 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 720 0 0 {name=MS3P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 690 0 0 {name=l162 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2140 720 0 0 {name=l163 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2180 750 0 0 {name=l164 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 2180 720 0 0 {name=l165 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MS4P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l166 sig_type=std_logic lab=a2}
-C {lab_pin.sym} -20 960 0 0 {name=l167 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 990 0 0 {name=l168 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 20 960 0 0 {name=l169 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 960 0 0 {name=MS3N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 930 0 0 {name=l170 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1940 750 0 0 {name=l160 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1940 720 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 720 0 0 {name=MS1N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 690 0 0 {name=l162 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2140 720 0 0 {name=l163 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2180 750 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 720 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MS2N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l166 sig_type=std_logic lab=q}
+C {lab_pin.sym} -20 960 0 0 {name=l167 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 20 990 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 960 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 960 0 0 {name=MS3P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 930 0 0 {name=l170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 960 0 0 {name=l171 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 260 990 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 960 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=MS4N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 930 0 0 {name=l174 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 260 990 0 0 {name=l172 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 260 960 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 960 0 0 {name=MS4P l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 930 0 0 {name=l174 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 460 960 0 0 {name=l175 sig_type=std_logic lab=q}
-C {lab_pin.sym} 500 990 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 960 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 990 0 0 {name=l176 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 500 960 0 0 {name=l177 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 960 0 0 {name=MS3N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 930 0 0 {name=l178 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 700 960 0 0 {name=l179 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 740 990 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 960 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 960 0 0 {name=MS4N l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 930 0 0 {name=l182 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 940 960 0 0 {name=l183 sig_type=std_logic lab=q}
+C {lab_pin.sym} 980 990 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 960 0 0 {name=l185 sig_type=std_logic lab=vss}

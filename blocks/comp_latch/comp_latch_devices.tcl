@@ -34,6 +34,8 @@ set DEVICES {
   {M10 p onb opb vdd vdd 0.5  0.5 1}
   {MR1  p opb  clki vdd  vdd 0.5  0.5  1}
   {MR2  p onb  clki vdd  vdd 0.5  0.5  1}
+  {MR3  p xp   clki vdd  vdd 0.5  0.5  1}
+  {MR4  p xn   clki vdd  vdd 0.5  0.5  1}
   {MBP1 p sp   opb  vdd  vdd 0.3  0.5  1}
   {MBN1 n sp   opb  vss  vss 0.3  0.5  1}
   {MBP2 p sn   onb  vdd  vdd 0.3  0.5  1}

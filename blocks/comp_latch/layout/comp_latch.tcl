@@ -40,7 +40,7 @@ route_begin ${cell}_h
 
 set TW 0.2      ;# metal2/metal3/metal4 wire width
 set TP 0.6      ;# track pitch
-set SPB 2.0     ;# from the last sensitive track to the first other one
+set SPB 1.5     ;# from the last sensitive track to the first other one
 set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 outputs: kickback, offset; the
                 ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
 set SENSITIVE {inp inn dn dp xp xn opb onb}
@@ -51,7 +51,7 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
 set ROW0 {M2A/f M2B | M1B/f M1A}
 set ROW1 {MP0N MG2N MG1N MI2N MTR MT MT2 MBN1 M7 M5 | M6/f M8/f MBN2/f MA1/f MA4/f +1.0 MS1N MS2N MS4N MS3N}
-set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
+set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR3 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MR4/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 set placed {}
 foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
