@@ -1,7 +1,8 @@
 * comp_latch decision time vs input: clock 50 % rise to q (or qb) 50 % rise. Two clock cycles per input: the
 * first (input of the opposite sign, 100 mV) sets the output latch against the expected decision, the second
 * decides the test input vid (vcm = 1.65 V, ideal inputs). FIG tdec_1mv_ns at vid = +1 mV; INFO lines for the
-* other inputs (both signs, down to 10 uV, and the full +-1 V swing). A wrong decision prints no FIG.
+* other inputs (both signs, down to 10 uV, and the full +-1 V swing). A wrong decision at |vid| >= 1 mV prints no FIG
+* (below 1 mV, within the offset limit, a wrong decision is reported as INFO only).
 .lib cornerMOShv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .include @DUT@
@@ -47,13 +48,24 @@ while j < 9
   if vid > 0
     meas tran td when v(q)=$&half rise=1 from=1.1u
     meas tran qe find v(q) at=1.49u
+    meas tran qp find v(q) at=1.09u
   else
     meas tran td when v(qb)=$&half rise=1 from=1.1u
     meas tran qe find v(qb) at=1.49u
+    meas tran qp find v(qb) at=1.09u
+  end
+  * the first cycle (100 mV of the opposite sign) must have preset the output against the expected decision
+  if qp > half
+    let nbad = nbad + 1
+    echo "INFO wrong_preset_decision vprev=$&vprev"
   end
   let tdn = (td - 1.1005u)*1e9
   if qe < half
-    let nbad = nbad + 1
+    * a wrong decision at |vid| >= 1 mV (the row's input, the offset limit) suppresses the figure; below 1 mV
+    * it is the comparator's systematic offset (pex: a few 100 uV) and is only reported
+    if abs(vid) >= 0.999m
+      let nbad = nbad + 1
+    end
     echo "INFO wrong_decision vid=$&vid"
   end
   echo "INFO tdec_ns vid=$&vid $&tdn"
