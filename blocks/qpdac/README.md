@@ -5,7 +5,7 @@ Makefile). `taskset -c 0,1 make ci JOBS=2` (2026-12-16 08:30-09:15 UTC) exit 0: 
 DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; user time 27.0 min (wall 44.6 min on a machine with
 8-12 other ngspice processes; on two free cores about 14 min of simulation plus ~3 min of layout, DRC, LVS and
 PEX). `.ci/run` on a clean clone of d30c94d with ../shared beside it, `taskset -c 0,1`, CI=true (other jobs on the
-other cores): 25 passed, 0 failed, real 29.1 min, of which block_qpdac 1028 s and block_ota_fd 621 s.** The 256-code sweep (`make full`) ran at tt in both views: section "All 256 codes".
+other cores): 25 passed, 0 failed, real 29.1 min, of which block_qpdac 1028 s and block_ota_fd 621 s.** The 256-code sweep (`make sim_full`) ran at tt, ss_hot and ff_cold in both views: every INL/DNL row passes (section "All 256 codes").
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
@@ -101,7 +101,7 @@ every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 
 
 ![every DAC step, tt](plots/tb_codes_dac.png)
 
-## All 256 codes (`make full` -> `sim_full`, tt, both views)
+## All 256 codes (`make full` -> `sim_full`, tt, ss_hot, ff_cold, both views)
 
 `make sim_full` writes the 256 codes as NCHUNK = 8 decks (`tclsh tb/gen_tb.tcl -chunks 8 DIR`: each deck holds codes
 0 and 255, the code before its range and its range of 32) and runs them JOBS at a time; `full.py` merges the charges
@@ -120,11 +120,27 @@ them, on 4-6 cores; pex codes 0-127 at reltol 1e-3, the rest at 1e-2), then
 cb_parasitic_err over 256 codes (max |INL_pex - INL_sch|): **0.195 LSB at code 112** (CI subset: 0.172). A code
 held by two decks read within 0.015 LSB (schematic) and 0.013 LSB (pex): the bench's repeatability at reltol 1e-2.
 The worst DNL step over all 256 codes is in the CI subset in both views; the worst pex INL (code 96, the copy of 32
-with bank bit 0 set) is 0.015 LSB above the subset's worst. ss_hot and ff_cold were not run at 256 codes: at the
-speeds measured here (25-45 s per code schematic, 60-130 s pex, per core) they cost about 17 CPU-hours more; their
-rows in qpdac_full_spec.tsv read missing, so `full_check` fails until they have run.
+with bank bit 0 set) is 0.015 LSB above the subset's worst.
 
-![all 256 codes, tt](plots/tb_codes_full.png)
+ss_hot and ff_cold (2026-12-16 11:28-14:53 UTC, `taskset -c 2-7 make -C blocks/qpdac sim_full NCHUNK=16 JOBS=6
+CORNERS=ss_hot,ff_cold`: 16 decks of 16 codes (+ 0, 255 and the code before the range) per corner and view, reltol
+3e-3; pex ~20 min per deck, schematic ~8 min; every deck ran to its end, no "timestep too small"). `full_check`
+(full.py over all three corners, cbpar.py, check_spec): **25 PASS, 0 FAIL** in build/report/qpdac_full_spec.tsv:
+
+| corner | view | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb | repeat spread |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0.0823 at 63 | 0.1221 at 63 -> 64 | +0.0055 | 0.0000 | 0.0150 |
+| ss_hot | schematic | 0.0248 at 94 | 0.0294 at 63 -> 64 | +0.0353 | 0.0000 | 0.0010 |
+| ff_cold | schematic | 0.1224 at 63 | 0.1656 at 63 -> 64 | -0.0490 | 0.0000 | 0.0020 |
+| tt | pex | 0.1859 at 96 | 0.2144 at 63 -> 64 | -0.0516 | +0.1266 | 0.0130 |
+| ss_hot | pex | 0.1915 at 120 | 0.3312 at 127 -> 128 | +0.0293 | +0.1623 | 0.0060 |
+| ff_cold | pex | 0.2897 at 64 | **0.4532 at 63 -> 64** | -0.1364 | +0.1087 | 0.0070 |
+
+(limits: INL, DNL 0.5 LSB; gain 0.39 %; offset 0.5 LSB). At every corner and in both views the worst DNL step is a
+step the CI code subset holds (63 -> 64 or 127 -> 128), and the 256-code DNL is within 0.006 LSB of the subset's
+(ss_hot pex 0.337, ff_cold pex 0.447 in CI). The margin at ff_cold in the pex view is 0.047 LSB.
+
+![all 256 codes, tt / ss_hot / ff_cold, schematic and pex](plots/tb_codes_full.png)
 
 At the extremes, in the pex view, every DAC carry of every bank word instead (codes 0 31 32 63 64 95 96 127 128 159
 160 191 192 223 224 255, two decks from `tclsh blocks/qpdac/tb/gen_tb.tcl -codes "..." FILE`, run with run_bench on
@@ -275,14 +291,9 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
 - DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.
   The DAC's gain against the bank moves with the corner (INL at 63, pex, 11-code runs at reltol 1e-3: ss_hot +0.18,
   tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
-- `make full` at ss_hot / ff_cold (256 codes) and the 200-run MC were not run (cost above). Started at the end of the
-  session (schematic, reltol 1e-2) and stopped for time: ss_hot codes 0..95 INL 0.023, DNL 0.042 LSB; ff_cold codes
-  31..95 INL 0.139, DNL 0.177 LSB (`full.py`, partial; CI subset at the same corners: 0.022 / 0.043 and 0.135 / 0.177).
-  The ff_cold deck of codes 0..31 **stopped at sample 26 with "timestep too small" at the bench integrator node iop**
-  (reltol 1e-2; it printed stale charges, which full.py rejects as a clash at code 255). The CI decks (8 and 6
-  codes) ran clean at every corner in three runs; the long `sim_full` decks now run at reltol 3e-3
-  (tb/gen_tb.tcl -chunks); a rerun of that deck at 3e-3 had run 22 min without an abort when the session ended:
-  not yet shown to finish.
+- The 200-run MC of `make full` was not run (CI runs 2 fixed-seed runs). The 256-code sweep at ss_hot / ff_cold ran
+  (above). At reltol 1e-2 a 35-code schematic ff_cold deck of the previous session stopped with "timestep too small"
+  at the bench integrator node iop; the sim_full decks run at 3e-3 and all 64 extreme-corner decks finished.
 - The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
   it for the present cell.
 
