@@ -16,7 +16,8 @@
 #   G1      metal3 tracks for the row-1 gates
 #   SD0     metal3 tracks of row 0: dn dp sx tl t2
 #   strip   substrate tap (vss)
-#   row 0   the input pair M1A M2A M2B M1B (A B B A about the axis), left of it the tail MT, MTR, MT2
+#   row 0   the input pair M2A M2B | M1B M1A (mirrored A A | B B about the axis: NOT common-centroid, a linear
+#           gradient across x is not cancelled; README "Layout"), left of it the tail MT, MTR, MT2
 #   G0      inp, inn only (pins at the bottom edge, metal4 at x = +1 / -1)
 
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs

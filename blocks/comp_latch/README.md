@@ -147,6 +147,12 @@ own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_
   rows -8 mV (clki column 1 um from dp's), columns apart -1.0, pair columns inside the core -0.6 (tt) but the
   ff_cold threshold beyond -30 mV (clock kick into opb/onb 0.53/0.81 fF and stage-2 timing, see Circuit), final
   -0.11 / -0.20 / -0.20 mV at tt / ss_hot / ff_cold.
+- **Open against issue 4: the pair is mirrored A A | B B, not common-centroid or interdigitated**, so a linear
+  process gradient across x is not cancelled (the simulations model no gradient). Rerun of A B B A with this
+  router (ROW0 `M1A M2A/f | M2B M1B/f`, `taskset -c 3-7 make ci JOBS=4`, 2026-12-16 15:00 UTC): DRC 0, LVS clean,
+  area 2990 um2 (with the ROW2 spacers +1.5 -> +1.0), but pex offset_mean +3.81 mV and the pex tdec and noise rows
+  missing; not kept. A B B A needs dn and dp wired as equals (same track distance to the row and to sx/tl, equal
+  crossings), which this script's mirror rule does not give.
 - The top cell is drawn as comp_latch_h and written **flattened** (`flatten -nolabels`, then the pin and net labels):
   correct junction areas in the extraction (see Energy). Internal nets sx dn dp tl t2 go xp xn opb onb sp sn clki
   clkb carry labels on their tracks, so the pex benches probe x1.<net> as before.
