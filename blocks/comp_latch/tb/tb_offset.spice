@@ -22,8 +22,15 @@ setseed @SEED@
 let n = @NMC@
 let offs = vector(n)
 let i = 0
+* a search step whose transient stops early ("timestep too small") has no decision: it is rerun once with a 0.1 ns
+* step; a step that still stops marks its run failed (no figure then), never read as a stale decision
+let tend = 0
+let nretry = 0
+let nfail = 0
+let bad = 0
 while i < n
   reset
+  let bad = 0
   let lo = -10m
   let hi = 10m
   repeat 10
@@ -33,6 +40,16 @@ while i < n
     alter vp dc = $&vpv
     alter vn dc = $&vnv
     tran 1n 0.3u
+    let tend = time[length(time)-1]
+    if tend < 0.299u
+      let nretry = nretry + 1
+      destroy all
+      tran 0.1n 0.3u 0 0.1n
+      let tend = time[length(time)-1]
+    end
+    if tend < 0.299u
+      let bad = 1
+    end
     meas tran qv find v(q) at=0.28u
     if qv > 1.65
       let hi = mid
@@ -43,7 +60,12 @@ while i < n
   end
   let offs[i] = (lo+hi)/2*1000
   let ov = offs[i]
-  echo "RUN $&i $&ov"
+  if bad
+    let nfail = nfail + 1
+    echo "INFO run_failed $&i"
+  else
+    echo "RUN $&i $&ov"
+  end
   let i = i + 1
 end
 * a run whose threshold sits at the edge of the search range is not measured: no figure then (a row at the edge
@@ -58,7 +80,8 @@ while i < n
 end
 let mu = mean(offs)
 let sd = sqrt(mean((offs-mu)^2)*n/(n-1))
-if nsat = 0
+echo "INFO search_steps_rerun $&nretry runs_failed $&nfail"
+if (nsat + nfail) = 0
   echo "FIG offset_mean_mv $&mu"
   echo "FIG offset_sigma_mv $&sd"
 else
