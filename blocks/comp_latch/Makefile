@@ -29,7 +29,7 @@ PEXD   := $(B)/$(CELL)/pex
 PEXN   := $(PEXD)/$(CELL)_pex_c_named.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
-.PHONY: help schematic netlist sim layout drc lvs report pex faults check verify plots ci full clean
+.PHONY: help schematic netlist sim layout drc lvs report pex faults check verify plots png ci full clean
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
@@ -100,6 +100,9 @@ verify: ## exit 0 only if every comp_latch row passes (schematic and pex), DRC/L
 
 plots: ## offset histogram and S-curve PNGs for the README (docs/)
 	$(PY) scripts/plots.py $(FIGS)/$(CELL) docs
+
+png: ## small layout picture (KLayout, after make layout) -> docs/layout.png (README)
+	klayout -zz -rd gds=$(LAY)/$(CELL).gds -rd png=$(CURDIR)/docs/layout.png -rd w=560 -rd h=700 -r $(abspath $(ROOT)/tools/layout_png.py)
 
 ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults; fails unless everything passes
 	$(MAKE) sim MC_RUNS=20

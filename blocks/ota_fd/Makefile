@@ -87,7 +87,7 @@ plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots
 
 png: ## small layout picture (KLayout, after make layout) -> docs/ota_fd_layout.png (README)
 	mkdir -p docs
-	klayout -zz -rd gds=$(LAYDIR)/ota_fd.gds -rd png=$(CURDIR)/docs/ota_fd_layout.png -r layout/layout_png.py
+	klayout -zz -rd gds=$(LAYDIR)/ota_fd.gds -rd png=$(CURDIR)/docs/ota_fd_layout.png -r $(abspath ../../tools/layout_png.py)
 
 clean: ## remove this block's build outputs
 	rm -rf $(BUILD) $(FIGS)/ota_fd $(FIGS)/mc/ota_fd $(FIGS)/ota_fd_area

@@ -203,4 +203,4 @@ system (171 % CPU), exit 2 (the three pex energy rows). The run before (without 
 `make help` lists them: schematic, netlist, sim, layout, drc, lvs, pex, faults, check, verify, plots, ci, full, clean.
 `ci` = sim + drc + lvs + pex + faults + `verify` (exit 0 only if every comp_latch row passes in both views,
 drc/lvs_netgen/lvs_klayout pass and all four planted faults are caught). `scripts/netcap.py` (extracted C per net),
-`scripts/layout_png.py` (docs/layout.png, run with /opt/eda/bin/python) are helpers outside the flow.
+`make png` (docs/layout.png, tools/layout_png.py shared with ota_fd) are helpers outside the flow.

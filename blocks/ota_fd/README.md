@@ -108,7 +108,7 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
   Matched devices share one multi-finger cell: input pair AABBBBAA (tail columns outside, drain columns fa fb fb fa, so
   both halves see the same neighbours; common centroid), fold sources M3/M4 ABBA.., M9/M10 ABBA. Dummies: NOT drawn.
   Fingers under 0.5 um (the CMFB stacks): gate contact over the middle third, column pads lengthened inwards (DRC).
-  OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `layout/layout_png.py`: KLayout picture only.
+  OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `make png` (tools/layout_png.py): KLayout picture only.
 - `tb/*.spice` — benches (below). `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
 - Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged this session).
 
