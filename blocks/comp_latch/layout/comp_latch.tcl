@@ -16,9 +16,14 @@
 #   G1      metal3 tracks for the row-1 gates
 #   SD0     metal3 tracks of row 0: dn dp sx tl t2
 #   strip   substrate tap (vss)
-#   row 0   the input pair M2A M2B | M1B M1A (mirrored A A | B B about the axis: NOT common-centroid, a linear
-#           gradient across x is not cancelled; README "Layout"), left of it the tail MT, MTR, MT2
+#   row 0   the input pair, common-centroid A B | B A: M1A M2A | M2B M1B (inp/dn outside, inn/dp inside; the
+#           centroids of both halves sit on the axis, so a linear gradient across x is cancelled)
 #   G0      inp, inn only (pins at the bottom edge, metal4 at x = +1 / -1)
+# Row 0's two nets per channel (dn/dp in SD0, inp/inn in G0) are a twisted pair: in A B B A the outer net's
+# terminals are further out than the inner net's, so no mirror maps one onto the other; instead each net runs on
+# the track next to the row over one half and on the next track over the other half (crossing at the axis), both
+# tracks over the same span: every net has one short and one long vertical, the same track length next to the row
+# and away from it, and equal crossings (an extracted dn/dp imbalance of 0.1 fF moves the threshold ~0.3 mV).
 
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
 # only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
@@ -50,7 +55,11 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
-set ROW0 {M2A/f M2B | M1B/f M1A}
+set ROW0 {M1A/f +1.0 M2A +3.0 | M2B/f +1.0 M1B}
+# twisted pairs {channel X Y}: X on the near track (next to the row) left of the axis and on the far track right of
+# it, Y the other way; the far track carries the metal4 connector / pin of each (X right, Y left)
+set TWIST {SD0 {dn dp} G0 {inp inn}}
+proc twisted {ch n} { global TWIST; return [expr {[dict exists $TWIST $ch] && $n in [dict get $TWIST $ch]}] }
 set ROW1 {MP0N MG2N MG1N MI2N MTR MT MT2 MBN1 M7 M5 | M6/f M8/f MBN2/f MA1/f MA4/f +1.0 MS1N MS2N MS4N MS3N}
 set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR3 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MR4/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
@@ -331,6 +340,11 @@ proc pack_channel {ch} {
     foreach n $SENSITIVE { if {[info exists NX($ch,$n)]} { lappend sens $n } }
     set iv [lsort -real -index 1 $iv]
     set tracks {}   ;# {lastend sensitive}
+    global TWIST
+    if {[dict exists $TWIST $ch]} {
+        foreach n [dict get $TWIST $ch] { set TK($ch,$n) 1 }
+        set tracks [list [list 1e9 1] [list 1e9 1]]
+    }
     foreach n $sens {
         if {[info exists TK($ch,$n)]} continue
         set TK($ch,$n) [llength $tracks]
@@ -389,7 +403,14 @@ set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
 set ytop $y
 # tail cap above the G2 channel; the input pins at the bottom edge
 foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {$ytop + 1.4 + [lindex $d 5]/2.0}] } }
-set YPINB -1.0
+set YPINB -0.35
+# a twisted net's track at x: X near (track 0) for x < 0, far (track 1) for x > 0; Y the other way
+proc ytwist {ch n x} {
+    global TWIST OFFS ybase LENC ROWABOVE
+    set near [expr {($n eq [lindex [dict get $TWIST $ch] 0]) == ($x < 0)}]
+    set o [lindex $OFFS($ch) [expr {$near ? 0 : 1}]]
+    return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
+}
 proc ytrack {ch n} {
     global ybase OFFS TK LENC ROWABOVE
     set o [lindex $OFFS($ch) $TK($ch,$n)]
@@ -443,13 +464,14 @@ foreach t $terms {
         V via1 $x $yt 0.2
         continue
     }
-    set yt [ytrack $ch $n]
+    set yt [expr {[twisted $ch $n] ? [ytwist $ch $n $x] : [ytrack $ch $n]}]
     R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
     V via2 $x $yt
 }
 # ---------------------------------------------------------------- tracks (metal3, the net's own span)
 foreach k [array names NX] {
     lassign [split $k ,] ch n
+    if {[twisted $ch $n]} continue
     set xs [lsort -real $NX($k)]
     set yt [ytrack $ch $n]
     set TRY($n) $yt
@@ -457,6 +479,33 @@ foreach k [array names NX] {
     # M3 area 0.144 um2: at least 0.8 um long
     if {$xb - $xa < 0.8} { set xm [expr {($xa+$xb)/2.0}]; set xa [expr {$xm-0.4}]; set xb [expr {$xm+0.4}] }
     R metal3 $xa [expr {$yt-$TW/2}] $xb [expr {$yt+$TW/2}]
+}
+# ---------------------------------------------------------------- twisted pairs (row 0)
+# both nets over the same span [-xw, xw] (the outermost terminal of either); at the axis X jogs from its near to its
+# far track on metal2 at x = 0, Y crosses it on metal3 half-way between the tracks (metal2 at -/+0.6 down to / up
+# from there): per net the same metal3 length and 1.0 um of metal2
+dict for {ch pair} $TWIST {
+    lassign $pair nx ny
+    set xw 0.0
+    foreach n $pair { foreach x $NX($ch,$n) { set xw [expr {max($xw, abs($x))}] } }
+    set xw [expr {$xw + 0.2}]
+    set yxl [ytwist $ch $nx -1]; set yxr [ytwist $ch $nx 1]
+    set yyl [ytwist $ch $ny -1]; set yyr [ytwist $ch $ny 1]
+    set ym [expr {($yxl + $yxr)/2.0}]
+    set h [expr {$TW/2}]
+    # X: left track, jog at 0, right track
+    R metal3 -$xw [expr {$yxl-$h}] 0.15 [expr {$yxl+$h}]
+    R metal3 -0.15 [expr {$yxr-$h}] $xw [expr {$yxr+$h}]
+    R metal2 -$h [expr {min($yxl,$yxr)-0.15}] $h [expr {max($yxl,$yxr)+0.15}]
+    V via2 0 $yxl; V via2 0 $yxr
+    # Y: left track to -0.6, down/up to ym, across, to the right track from +0.6
+    R metal3 -$xw [expr {$yyl-$h}] -0.45 [expr {$yyl+$h}]
+    R metal3 0.45 [expr {$yyr-$h}] $xw [expr {$yyr+$h}]
+    R metal3 -0.75 [expr {$ym-$h}] 0.75 [expr {$ym+$h}]
+    R metal2 [expr {-0.6-$h}] [expr {min($yyl,$ym)-0.15}] [expr {-0.6+$h}] [expr {max($yyl,$ym)+0.15}]
+    R metal2 [expr {0.6-$h}] [expr {min($yyr,$ym)-0.15}] [expr {0.6+$h}] [expr {max($yyr,$ym)+0.15}]
+    V via2 -0.6 $yyl; V via2 -0.6 $ym; V via2 0.6 $ym; V via2 0.6 $yyr
+    foreach n $pair { set TRY($n) [ytrack $ch $n] }
 }
 # ---------------------------------------------------------------- connectors
 foreach c $CONN { puts "CONN $c" }
@@ -478,7 +527,8 @@ foreach {n e} $PINEDGE {
     lassign $e ch side
     if {$side ne "B"} continue
     set x $XPINB($n); set yt [ytrack $ch $n]
-    R metal4 [expr {$x-$TW/2}] [expr {$YPINB-0.1}] [expr {$x+$TW/2}] [expr {$yt+0.15}]
+    # 0.3 um wide: the stub from the far G0 track to the edge is short (M4 area 0.144 um2)
+    R metal4 [expr {$x-0.15}] [expr {$YPINB-0.1}] [expr {$x+0.15}] [expr {$yt+0.15}]
     V via3 $x $yt
 }
 # ---------------------------------------------------------------- tail capacitor above the G2 channel
@@ -561,6 +611,7 @@ foreach n {sx dn dp tl t2 go xp xn opb onb sp sn clki clkb} {
     if {![info exists TRY($n)]} { puts "LAYOUT ERROR: no track for internal net $n"; continue }
     foreach ch $CHANNELS { if {[info exists TK($ch,$n)]} break }
     set x0 [lindex [lsort -real $NX($ch,$n)] 0]
+    if {[twisted $ch $n]} { set x0 [expr {$XCONN($n) > 0 ? $XCONN($n) + 0.8 : $XCONN($n) - 0.8}] }
     pinlabel $n metal3 $x0 [ytrack $ch $n]
 }
 select top cell
