@@ -132,9 +132,19 @@ dip, 15-19 mV in schematic, rejected by the decision and the pole OTA's CMFB, < 
 Magic Tcl with the kit's generators (`sg13_hv_nmos/pmos ... guard 0 viagate 0`), placed and wired by the block's
 own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_begin, route_cap) and is unchanged
 (qpdac's layout untouched). Floor plan, bottom to top (picture above, 50 x 59 um):
-- **row 0**: the input pair, mirrored about the axis x = 0: M2A M2B | M1B M1A (the inn/dp half left, inp/dn right),
-  gates to channel G0 (inp, inn: one shared track, the two halves; pins at the bottom edge on metal4 at x = +1/-1),
-  drains/sources up to channel SD0 (dn, dp on one shared track, sx).
+- **row 0**: the input pair, **common-centroid A B | B A**: M1A M2A | M2B M1B (inp/dn outside, inn/dp inside; each
+  half's centroid on the axis x = 0, so a linear gradient across x cancels), drains of the outer and inner device
+  of each half facing each other (S D | D S), gates to channel G0, drains/sources up to channel SD0.
+  **Twisted track pairs**: A B B A has no mirror that maps dn onto dp (the outer net's terminals lie further out), so
+  dn/dp in SD0 and inp/inn in G0 each run on two tracks over the same span: the outer net (dn, inp) on the track
+  next to the row left of the axis and on the next track right of it, the inner net the other way round; they cross
+  at the axis (outer net: a metal2 jog at x = 0; inner net: metal2 at -/+0.6 to a metal3 piece half-way between the
+  tracks). Every net then has one short and one long vertical, the same metal3 length next to the row and away
+  from it, and the same crossings. The connectors leave from each net's far track at the mirrored columns dp -2 /
+  dn +2, the pins inn -1 / inp +1 (metal4 to the bottom edge). Extracted: dn 9.72 / dp 9.75 fF of wiring, dn-dp
+  coupling 2.7 fF (was 0.2: the twisted tracks run side by side; adding 2.5 fF dn-dp to the old pex netlist moved
+  the 20-run sigma 0.965 -> 1.006 mV only). Sensitivity that sets the balance needed: 0.1 fF more on dp moves the
+  threshold by -0.27 / -0.35 / -0.25 mV (tt / ss_hot / ff_cold, pex, no mismatch).
 - **row 1 (nmos)**: clock logic | MTR MT MT2 MBN1 M7 M5 | M6 M8 MBN2 MA1 MA4 | SR-latch nmos.
 - **row 2 (pmos)**: clock logic | MBP1 MR3 MR1 M9 M4 MA2 MA5 MA3 M3 M10 MR2 MR4 MBP2 | SR-latch pmos; one nwell.
 - No guard ring per device: one substrate-tap strip above each nmos row and one n-tap strip below the pmos row;
@@ -152,12 +162,13 @@ own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_
   rows -8 mV (clki column 1 um from dp's), columns apart -1.0, pair columns inside the core -0.6 (tt) but the
   ff_cold threshold beyond -30 mV (clock kick into opb/onb 0.53/0.81 fF and stage-2 timing, see Circuit), final
   -0.11 / -0.20 / -0.20 mV at tt / ss_hot / ff_cold.
-- **Open against issue 4: the pair is mirrored A A | B B, not common-centroid or interdigitated**, so a linear
-  process gradient across x is not cancelled (the simulations model no gradient). Rerun of A B B A with this
-  router (ROW0 `M1A M2A/f | M2B M1B/f`, `taskset -c 3-7 make ci JOBS=4`, 2026-12-16 15:00 UTC): DRC 0, LVS clean,
-  area 2990 um2 (with the ROW2 spacers +1.5 -> +1.0), but pex offset_mean +3.81 mV and the pex tdec and noise rows
-  missing; not kept. A B B A needs dn and dp wired as equals (same track distance to the row and to sx/tl, equal
-  crossings), which this script's mirror rule does not give.
+- The common-centroid pair (2026-12-16, commit 9f49bd9): pex threshold without mismatch -0.24 / -0.36 / -0.03 mV at
+  tt / ss_hot / ff_cold (mirrored A A | B B before: -0.11 / -0.19 / -0.19), `make ci`: pex offset_mean -0.794 mV,
+  sigma 1.631 mV over the CI's 20 runs; over 100 runs (4 processes x 25, seeds 101-104, /tmp script, same bench)
+  sigma 1.289 mV, mean -0.384 against 1.202 / -0.285 for the mirrored layout: the 20-run figures are a high draw
+  (their standard error is ~16 %). Kickback at ff_cold 0.997 -> 0.932 mV. Tried and not kept: the drains of each
+  half on the outside (D S | S D: dn's outer drain has an open side, dn-vss 3.21 against dp-vss 2.42 fF, threshold
+  +1.9 mV), wider gaps between the outer and inner device (+2.5 / +4 um: dn-dp 2.2 fF, threshold unchanged).
 - The top cell is drawn as comp_latch_h and written **flattened** (`flatten -nolabels`, then the pin and net labels):
   correct junction areas in the extraction (see Energy). Internal nets sx dn dp tl t2 go xp xn opb onb sp sn clki
   clkb carry labels on their tracks, so the pex benches probe x1.<net> as before.
