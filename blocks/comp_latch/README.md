@@ -33,7 +33,9 @@ spec/spec.tsv, printed by `make plots`.
 | hysteresis_mv | mV | - | 0.2 | ff_cold | 0.0117 | - |
 | area_um2 | um2 | - | 3000 | tt | - | 2.92e+03 |
 
-200-run offset MC (the issue's full run; 2026-12-16, commit 9716965, `MC_RUNS=200 tclsh tools/run_bench.tcl -block
+200-run offset MC of the common-centroid layout (commit 9f49bd9, same command and seed, pex view): mean
+**-0.186 mV**, sigma **1.205 mV** (0 steps rerun, 0 runs failed). Of the mirrored A A | B B layout before it
+(commit 9716965, `MC_RUNS=200 tclsh tools/run_bench.tcl -block
 comp_latch -jobs 1 -out build/mc200 -view <view> -dut <netlist> -corners mc_tt blocks/comp_latch/tb/tb_offset.spice`,
 seed 12345): schematic mean -0.132 mV, sigma **1.272 mV** (19 search steps rerun at 0.1 ns after "timestep too
 small", 0 runs failed); pex mean -0.071 mV, sigma **1.173 mV** (0 reruns). Limit 2 mV, goal 1 mV: not reached.
