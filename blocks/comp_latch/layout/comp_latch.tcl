@@ -51,23 +51,33 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
 # M1/M2, M5/M6, M7/M8 and the row-2 core sit at mirrored x.
 set ROW0 {M2A/f M2B | M1B/f M1A}
-set ROW1 {MP0N MG2N MG1N MI2N MTR MT MT2 MBN1 M7 M5 | M6/f M8/f MBN2/f MA1/f MA4/f +1.0 MS1N MS2N MS4N MS3N}
-set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR3 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MR4/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
+# rows 1 (nmos) and 2 (pmos) face each other across the one channel MID; "NAME=REF": the device sits in the column
+# (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
+# Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
+# others rightwards from the previous device), then row 2's "=" devices.
+set ROW1 {MP0N/f MG2N/f MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA1=M4 MA4/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N=MS4P MS3N/f=MS3P}
+set ROW2 {MP0P/f=MP0N MG2P=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4/f MA2 ^MA5 MA3/f M3 MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f MS2P/f MS4P MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
+# device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
+proc tokname {t} { return [lindex [split [lindex [split [string trimleft $t ^] =] 0] /] 0] }
+proc isdev {t} { return [expr {$t ne "|" && [string index $t 0] ne "+"}] }
 set placed {}
-foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
+foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {[isdev $t]} { lappend placed [tokname $t] } } }
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c" && [lsearch $placed [lindex $d 0]] < 0} { puts "LAYOUT ERROR: [lindex $d 0] not placed" }
 }
 if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR: a device placed twice" }
 
-# x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}
+# x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}. Tokens "NAME=REF" are skipped here
+# (row_xa places them); ROW0 has none.
 proc row_x {row} {
-    global DEV DGAP
+    global DEV DGAP RXC
+    if {[info exists RXC($row)]} { return $RXC($row) }
     set out {}; set x 0.0; set prevl ""; set prevn 0.0; set iax -1
     foreach t $row {
         if {$t eq "|"} { set iax [llength $out]; continue }
         if {[string index $t 0] eq "+"} { set x [expr {$x + [string range $t 1 end]}]; continue }
+        if {[string first = $t] >= 0} continue
         set cen [expr {[string index $t 0] eq "^"}]
         if {$cen} { set t [string range $t 1 end] }
         lassign [split $t /] nm f
@@ -85,11 +95,84 @@ proc row_x {row} {
     foreach e $out { lassign $e nm f x; lappend res [list $nm $f [expr {$x - $ax}]] }
     return $res
 }
+# centre distance of two neighbours
+proc dev_gap {a b} {
+    global DEV DGAP
+    set na [expr {[lindex $DEV($a) 6] < 0.5 ? 0.2 : 0.0}]; set nb [expr {[lindex $DEV($b) 6] < 0.5 ? 0.2 : 0.0}]
+    return [expr {([lindex $DEV($a) 7] + [lindex $DEV($b) 7])/2.0 + $DGAP + $na + $nb}]
+}
+# a row with "=REF" tokens: REF's x from XOF (the other row); devices before the first "=" leftwards from it, the
+# others rightwards from the previous one ("+d" adds space); "=" tokens whose REF is not placed yet are left out
+proc row_xa {row} {
+    global XOF
+    set toks {}
+    foreach t $row { if {$t ne "|"} { lappend toks [string trimleft $t ^] } }
+    set first -1
+    for {set i 0} {$i < [llength $toks]} {incr i} {
+        set t [lindex $toks $i]
+        if {[string first = $t] >= 0 && [info exists XOF([lindex [split $t =] 1])]} { set first $i; break }
+    }
+    array set X {}
+    if {$first < 0} { return {} }
+    # leftwards
+    set x $XOF([lindex [split [lindex $toks $first] =] 1]); set prev [tokname [lindex $toks $first]]; set X($first) $x
+    set pad 0.0
+    for {set i [expr {$first-1}]} {$i >= 0} {incr i -1} {
+        set t [lindex $toks $i]
+        if {[string index $t 0] eq "+"} { set pad [expr {$pad + [string range $t 1 end]}]; continue }
+        set nm [tokname $t]
+        set x [expr {$x - [dev_gap $nm $prev] - $pad}]; set pad 0.0
+        set X($i) $x; set prev $nm
+    }
+    # rightwards
+    set x $X($first); set prev [tokname [lindex $toks $first]]; set pad 0.0
+    for {set i [expr {$first+1}]} {$i < [llength $toks]} {incr i} {
+        set t [lindex $toks $i]
+        if {[string index $t 0] eq "+"} { set pad [expr {$pad + [string range $t 1 end]}]; continue }
+        set nm [tokname $t]
+        if {[string first = $t] >= 0} {
+            set r [lindex [split $t =] 1]
+            if {![info exists XOF($r)]} continue
+            set xn $XOF($r)
+            if {$xn < $x + [dev_gap $prev $nm] - 1e-6} { puts "LAYOUT ERROR: $nm at $xn too close to $prev at $x" }
+            set x $xn
+        } elseif {[info exists XOF($nm)]} {
+            # placed by row_x (row 2's core)
+            if {$XOF($nm) < $x + [dev_gap $prev $nm] - 1e-6} { puts "LAYOUT ERROR: $nm too close to $prev" }
+            set x $XOF($nm)
+        } else {
+            set x [expr {$x + [dev_gap $prev $nm] + $pad}]
+        }
+        set pad 0.0; set X($i) $x; set prev $nm
+    }
+    set res {}
+    for {set i 0} {$i < [llength $toks]} {incr i} {
+        if {![info exists X($i)]} continue
+        set t [lindex $toks $i]
+        lassign [split [lindex [split $t =] 0] /] nm f
+        lappend res [list $nm [expr {$f eq "f"}] $X($i)]
+    }
+    return $res
+}
+# rows 1 and 2: row 2's core, row 1 (columns under row 2's core), row 2's "=" devices (columns over row 1's)
+foreach e [row_x $ROW2] { set XOF([lindex $e 0]) [lindex $e 2] }
+set RXC($ROW1) [row_xa $ROW1]
+foreach e $RXC($ROW1) { set XOF([lindex $e 0]) [lindex $e 2] }
+set r2 [row_xa $ROW2]
+set RXC($ROW2) [lsort -real -index 2 $r2]
+# neighbours of a row must keep their distance
+foreach r [list $ROW1 $ROW2] {
+    set e [lsort -real -index 2 $RXC($r)]
+    for {set i 1} {$i < [llength $e]} {incr i} {
+        lassign [lindex $e [expr {$i-1}]] na fa xa; lassign [lindex $e $i] nb fb xb
+        if {$xb - $xa < [dev_gap $na $nb] - 1e-6} { puts "LAYOUT ERROR: $na ($xa) and $nb ($xb) overlap" }
+    }
+}
 # row half-height (largest w/2, poly end and gate pads within w/2 + 0.62)
 proc row_h {row} {
     global DEV
     set h 0
-    foreach t $row { if {$t ne "|" && [string index $t 0] ne "+"} { set h [expr {max($h, [lindex $DEV([lindex [split [string trimleft $t ^] /] 0]) 6]/2.0 + 0.62)}] } }
+    foreach t $row { if {[isdev $t]} { set h [expr {max($h, [lindex $DEV([tokname $t]) 6]/2.0 + 0.62)}] } }
     return $h
 }
 
@@ -111,13 +194,18 @@ proc place_dev {nm xc yc flip} {
 
 # terms: {channel net x y kind}; kind = sd (pad centre y) or g (gate pad centre y)
 set terms {}
-# a row: devices, its strip on the source/drain side (dir +1: above), gate channel on the other side
-proc build_row {row yc dir chsd chg} {
+# a row: devices, the used gate pad on the side gdir (-1: below, +1: above), gate terminals to channel chg,
+# source/drain terminals to chsd. edge 1: yc is the row's edge on the gdir side and every device is aligned to it
+# (its gate pad at the same y: the shortest verticals into the channel); 0: yc is the devices' centre line
+proc build_row {row yc gdir chsd chg {edge 0}} {
     global DEV terms
+    set dir [expr {-$gdir}]
+    set yrow $yc
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
-        puts "DEVX $nm [fmt $xc]"
+        if {$edge} { set yc [expr {$yrow - $gdir*($w/2.0 + 0.62)}] }
+        puts "DEVX $nm [fmt $xc] [fmt $yc]"
         place_dev $nm $xc $yc $flip
         set sx [expr {$flip ? -1 : 1}]
         set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
@@ -141,38 +229,42 @@ proc build_row {row yc dir chsd chg} {
 # the channels are packed first (pack_channel), then the rows placed.
 set h0 [row_h $ROW0]; set h1 [row_h $ROW1]; set h2 [row_h $ROW2]
 # x of all terminals first (a dry run of the row placement), to pack the channels
-proc dry_terms {row dir chsd chg} {
+# -> {channel net x side}, side = the row (MID: 1 from below, 2 from above)
+proc dry_terms {row side chsd chg} {
     global DEV
     set out {}
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
         set sx [expr {$flip ? -1 : 1}]
-        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19)}]] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19)}]] \
-            [list $chg $g $xc]
+        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19)}] $side] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19)}] $side] \
+            [list $chg $g $xc $side]
     }
     return $out
 }
-set dry [concat [dry_terms $ROW0 1 SD0 G0] [dry_terms $ROW1 1 SD1 G1] [dry_terms $ROW2 -1 SD2 G2]]
-set CHANNELS {G0 SD0 G1 SD1 SD2 G2}   ;# bottom to top
-# supplies go to the strips, not to tracks
-proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 SD1}) || ($n eq "vdd" && $ch eq "SD2")}] }
+set dry [concat [dry_terms $ROW0 0 SD0 G0] [dry_terms $ROW1 1 MID MID] [dry_terms $ROW2 2 MID MID]]
+set CHANNELS {G0 SD0 MID}   ;# bottom to top
+# supplies go to the strips, not to tracks (row 0's and row 1's vss below the row, row 2's vdd above it)
+proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 MID}) || ($n eq "vdd" && $ch eq "MID")}] }
 # x extent of the rows (for the pins at the edges)
 set XL 1e9; set XR -1e9
 foreach t $dry { set XL [expr {min($XL, [lindex $t 2])}]; set XR [expr {max($XR, [lindex $t 2])}] }
 set XL [expr {$XL - 2.6}]; set XR [expr {$XR + 2.6}]
 # pins: edge per pin net and channel whose track is extended
-set PINEDGE {inp {G0 B} inn {G0 B} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
+set PINEDGE {inp {G0 B} inn {G0 B} clk {MID L} pd {MID L} q {MID R} qb {MID R}}
 # the inputs leave downwards on metal4 at mirrored columns near the axis
 set XPINB(inp) 1.0; set XPINB(inn) -1.0
 
 # per net per channel: x list
+# MIDT: the terminals in MID {net x side} (vertical constraints of the channel)
+set MIDT {}
 foreach t $dry {
-    lassign $t ch n x
+    lassign $t ch n x side
     if {[onstrip $ch $n]} continue
     lappend NX($ch,$n) $x
+    if {$ch eq "MID"} { lappend MIDT [list $n $x $side] }
 }
-# CT: tl connects to it from the channel SD1 (its top plate on a metal4 connector), see below
+# CT: tl connects to it from the channel MID (its top plate on a metal4 connector), see below
 set nets {}
 foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
 set nets [lsort -unique $nets]
@@ -267,7 +359,7 @@ foreach n $order {
             }
             set xm [expr {$xm + 0.5*$k}]
         }
-        if {![info exists MIRROR($n)] && ![info exists PREFX($n)]} {
+        if {![info exists MIRROR($n)] && ![info exists PREFX($n)] && [lsearch $SYMCORE $n] >= 0} {
             # outside the core if the net reaches there: the end of its span nearer to the edge
             set xa [lindex $xs 0]; set xb [lindex $xs end]
             if {$xa < -$XCORE} { set xm [expr {max($xa, -$XCORE - 1.0)}] } elseif {$xb > $XCORE} { set xm [expr {min($xb, $XCORE + 1.0)}] }
@@ -367,9 +459,98 @@ proc pack_channel {ch} {
     set OFFS($ch) $o
     set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
 }
-# the row is above the channels G0, G1, SD2 (track 0 at the top) and below SD0, SD1, G2 (track 0 at the bottom)
-array set ROWABOVE {G0 1 SD0 0 G1 1 SD1 0 SD2 1 G2 0}
-foreach ch $CHANNELS { pack_channel $ch }
+# MID: row 1 (nmos) below, row 2 (pmos) above; a terminal's metal2 vertical runs from its row to its net's track, so
+# where a row-1 terminal of net a and a row-2 terminal of net b share a column (|dx| < 0.42), a's track must lie
+# below b's (vertical constraint). Tracks are filled from the bottom: nets with row-1 terminals only, then nets of
+# both rows (in constraint order), then row-2-only nets; a sensitive net gets a track of its own (a mirror pair shares
+# one when the two spans are apart); the other ready nets are packed by left edge in the order of their share of
+# row-2 terminals. Pitch: TP, SP next to a sensitive track, AVP between tracks holding nets of AVOID (opposite
+# edges) whose spans overlap.
+set AVOID {clkb clki clkb sp clkb sn q qb clki sp clki sn}
+set AVP 1.2
+proc spans_overlap {a b} {
+    global NX
+    set xa [lsort -real $NX(MID,$a)]; set xb [lsort -real $NX(MID,$b)]
+    return [expr {!([lindex $xa end] < [lindex $xb 0] - 0.5 || [lindex $xb end] < [lindex $xa 0] - 0.5)}]
+}
+proc pack_mid {} {
+    global NX MIDT SENSITIVE MIRROR TK OFFS LENC TP SP AVOID AVP MIDTRK
+    set ch MID
+    set nets {}
+    foreach k [array names NX MID,*] {
+        set n [lindex [split $k ,] 1]; lappend nets $n
+        set xs [lsort -real $NX($k)]; set A($n) [lindex $xs 0]; set B($n) [lindex $xs end]
+        set c1($n) 0; set c2($n) 0; set pred($n) {}
+    }
+    foreach t $MIDT { lassign $t n x side; incr c$side\($n) }
+    foreach n $nets {
+        set cls($n) [expr {$c2($n) == 0 ? 0 : ($c1($n) == 0 ? 2 : 1)}]
+        set frac($n) [expr {($c1($n) + $c2($n)) ? double($c2($n))/($c1($n) + $c2($n)) : 0.5}]
+    }
+    foreach a $MIDT {
+        lassign $a na xa sa; if {$sa != 1} continue
+        foreach b $MIDT {
+            lassign $b nb xb sb
+            if {$sb != 2 || $na eq $nb || abs($xa - $xb) >= 0.42} continue
+            if {[lsearch $pred($nb) $na] < 0} { lappend pred($nb) $na; puts "VCG $na < $nb at [fmt $xa]" }
+        }
+    }
+    set tracks {}; set done {}
+    foreach c {0 1 2} {
+        while 1 {
+            set ready {}
+            foreach n $nets {
+                if {$cls($n) != $c || [lsearch $done $n] >= 0} continue
+                set ok 1; foreach p $pred($n) { if {[lsearch $done $p] < 0} { set ok 0 } }
+                if {$ok} { lappend ready $n }
+            }
+            if {![llength $ready]} break
+            set tr {}
+            foreach n $SENSITIVE {
+                if {[lsearch $ready $n] < 0} continue
+                set tr [list $n]
+                set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
+                if {$m ne "" && [lsearch $ready $m] >= 0 && ($B($n) < $A($m) - 0.9 || $B($m) < $A($n) - 0.9)} { lappend tr $m }
+                break
+            }
+            if {![llength $tr]} {
+                set cand {}
+                foreach n $ready { if {[lsearch $SENSITIVE $n] < 0} { lappend cand [list $n $frac($n) $A($n)] } }
+                set cand [lsort -real -index 2 $cand]
+                set cand [lsort -real -index 1 $cand]
+                foreach e $cand {
+                    set n [lindex $e 0]; set ok 1
+                    foreach o $tr { if {!($B($o) < $A($n) - 0.9 || $B($n) < $A($o) - 0.9)} { set ok 0 } }
+                    if {$ok} { lappend tr $n }
+                }
+            }
+            foreach n $tr { set TK($ch,$n) [llength $tracks]; lappend done $n }
+            lappend tracks $tr
+        }
+    }
+    foreach n $nets { if {[lsearch $done $n] < 0} { puts "LAYOUT ERROR: MID net $n not placed (constraint cycle)"; set TK($ch,$n) 0 } }
+    set o {}; set y 0.0; set prev {}
+    foreach tr $tracks {
+        if {[llength $o]} {
+            set p $TP
+            foreach a $tr { foreach b $prev {
+                if {[lsearch $SENSITIVE $a] >= 0 || [lsearch $SENSITIVE $b] >= 0} { set p [expr {max($p, $SP)}] }
+                foreach {u v} $AVOID {
+                    if {(($a eq $u && $b eq $v) || ($a eq $v && $b eq $u)) && [spans_overlap $a $b]} { set p [expr {max($p, $AVP)}] }
+                }
+            } }
+            set y [expr {$y + $p}]
+        }
+        lappend o $y; set prev $tr
+    }
+    set OFFS($ch) $o
+    set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
+    set MIDTRK $tracks
+    set k 0; foreach tr $tracks { puts "MIDTRACK $k [fmt [lindex $o $k]] $tr"; incr k }
+}
+# G0 lies below row 0 (track 0 at the top), SD0 above it and MID above row 1 (track 0 at the bottom)
+array set ROWABOVE {G0 1 SD0 0 MID 0}
+pack_channel G0; pack_channel SD0; pack_mid
 
 # ---------------------------------------------------------------- y plan
 # channel origin -> track k at ybase(ch) + offset; the channel occupies [ybase - 0.4, ybase + LENC + 0.4]
@@ -377,17 +558,16 @@ set y 0.0
 set ybase(G0) $y;  set y [expr {$y + $LENC(G0) + 0.8 + $h0}]
 set yr0 $y;        set y [expr {$y + $h0}]
 set ystrip0 [expr {$y + 0.4}]; set y [expr {$ystrip0 + 0.9}]
-set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.9}]
-set ybase(G1) $y;  set y [expr {$y + $LENC(G1) + 0.8 + $h1}]
-set yr1 $y;        set y [expr {$y + $h1}]
-set ystrip1 [expr {$y + 0.4}]; set y [expr {$ystrip1 + 0.9}]
-set ybase(SD1) $y; set y [expr {$y + $LENC(SD1) + 1.6}]
-set ybase(SD2) $y; set y [expr {$y + $LENC(SD2) + 1.0}]
-set ystrip2 [expr {$y + 0.25}]; set y [expr {$ystrip2 + 0.4}]
-set yr2 [expr {$y + $h2}];     set y [expr {$yr2 + $h2 + 0.8}]
-set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
+set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.7}]
+# row 1 between its substrate-tap strip (below) and MID; its devices aligned to the row's top edge (gate pads)
+set ystrip1 [expr {$y + 0.25}]; set y [expr {$ystrip1 + 0.4}]
+set ytop1 [expr {$y + 2*$h1}]; set y [expr {$ytop1 + 0.8}]
+set ybase(MID) $y; set y [expr {$y + $LENC(MID) + 0.8}]
+# row 2 between MID and its n-tap strip (above); its devices aligned to the row's bottom edge
+set ybot2 $y;      set y [expr {$ybot2 + 2*$h2}]
+set ystrip2 [expr {$y + 0.4}]; set y [expr {$ystrip2 + 0.9}]
 set ytop $y
-# tail cap above the G2 channel; the input pins at the bottom edge
+# tail cap above the n-tap strip; the input pins at the bottom edge
 foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {$ytop + 1.4 + [lindex $d 5]/2.0}] } }
 set YPINB -1.0
 proc ytrack {ch n} {
@@ -395,12 +575,12 @@ proc ytrack {ch n} {
     set o [lindex $OFFS($ch) $TK($ch,$n)]
     return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
 }
-puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] G1 [llength $OFFS(G1)] SD1 [llength $OFFS(SD1)] SD2 [llength $OFFS(SD2)] G2 [llength $OFFS(G2)] top [fmt $ytop]"
+puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] MID [llength $OFFS(MID)] ([fmt $LENC(MID)] um) top [fmt $ytop]"
 
 # ---------------------------------------------------------------- devices
-build_row $ROW0 $yr0 1 SD0 G0
-build_row $ROW1 $yr1 1 SD1 G1
-build_row $ROW2 $yr2 -1 SD2 G2
+build_row $ROW0 $yr0 -1 SD0 G0
+build_row $ROW1 $ytop1 1 MID MID 1
+build_row $ROW2 $ybot2 -1 MID MID 1
 
 # ---------------------------------------------------------------- strips (tap diffusion + contact + metal1)
 proc strip {kind yc x1 x2} {
@@ -422,7 +602,7 @@ strip p $ystrip0 [expr {$xvl - 0.3}] $b0
 strip p $ystrip1 [expr {$xvl - 0.3}] $b1
 strip n $ystrip2 [expr {$xvl - 0.3}] $b2
 # nwell over row 2 and its strip (0.62 enclosure of the tap, as the kit's generator)
-R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ystrip2 - 0.25 - 0.62}] [expr {$b2 + 0.62}] [expr {$yr2 + $h2 + 0.1}]
+R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ybot2 - 0.1}] [expr {$b2 + 0.62}] [expr {$ystrip2 + 0.25 + 0.62}]
 
 # ---------------------------------------------------------------- terminal verticals
 set XMIN {}; set XMAX {}
@@ -434,11 +614,13 @@ foreach t $terms {
         set yp [expr {$y + $dir*0.05}]
         R metal1 [expr {$x-0.25}] [expr {min($y - $dir*0.08, $y + $dir*0.25)}] [expr {$x+0.25}] [expr {max($y - $dir*0.08, $y + $dir*0.25)}]
         V via1 $x $yp 0.2
-        R metal2 [expr {$x-0.14}] [expr {$yp-0.145}] [expr {$x+0.14}] [expr {$yp+0.145}]
+        # (MID: 0.2 um wide, the source/drain verticals of the same device pass it at 0.24 um)
+        set hw [expr {$ch eq "MID" ? 0.1 : 0.14}]
+        R metal2 [expr {$x-$hw}] [expr {$yp-0.145}] [expr {$x+$hw}] [expr {$yp+0.145}]
         set y $yp
     }
     if {[onstrip $ch $n]} {
-        set yt [expr {$ch eq "SD0" ? $ystrip0 : ($ch eq "SD1" ? $ystrip1 : $ystrip2)}]
+        set yt [expr {$ch eq "SD0" ? $ystrip0 : ($n eq "vss" ? $ystrip1 : $ystrip2)}]
         R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
         V via1 $x $yt 0.2
         continue
@@ -520,7 +702,7 @@ switch $fault {
         R metal3 $XPINB(inn) [expr {min($ya,$yb) - 0.1}] $XPINB(inp) [expr {max($ya,$yb) + 0.1}]
     }
     open {
-        set yq [ytrack SD1 q]
+        set yq [ytrack MID q]
         box values [fmt [expr {$XR - 1.0}]] [fmt [expr {$yq - 0.3}]] [fmt [expr {$XR - 0.6}]] [fmt [expr {$yq + 0.3}]]
         erase metal3
     }
