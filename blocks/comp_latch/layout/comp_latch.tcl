@@ -46,6 +46,8 @@ set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 out
                 ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
 set SENSITIVE {inp inn dn dp xp xn opb onb}
 set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
+set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outwards (away from the gate vertical);
+set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
@@ -71,7 +73,8 @@ if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR
 # x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}. Tokens "NAME=REF" are skipped here
 # (row_xa places them); ROW0 has none.
 proc row_x {row} {
-    global DEV DGAP RXC
+    global DEV RXC ROW0
+    set DGAP [expr {$row eq $ROW0 ? $::DGAP : $::DGAP12}]
     if {[info exists RXC($row)]} { return $RXC($row) }
     set out {}; set x 0.0; set prevl ""; set prevn 0.0; set iax -1
     foreach t $row {
@@ -83,7 +86,7 @@ proc row_x {row} {
         lassign [split $t /] nm f
         set l [lindex $DEV($nm) 7]
         # a narrow device (w < 0.5) gets 0.2 um more on each side for its widened source/drain metal1 (M1 area)
-        set nar [expr {[lindex $DEV($nm) 6] < 0.5 ? 0.2 : 0.0}]
+        set nar [expr {[lindex $DEV($nm) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
         if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP + $prevn + $nar}] }
         lappend out [list $nm [expr {$f eq "f"}] $x]
         set prevl $l; set prevn $nar
@@ -97,8 +100,9 @@ proc row_x {row} {
 }
 # centre distance of two neighbours
 proc dev_gap {a b} {
-    global DEV DGAP
-    set na [expr {[lindex $DEV($a) 6] < 0.5 ? 0.2 : 0.0}]; set nb [expr {[lindex $DEV($b) 6] < 0.5 ? 0.2 : 0.0}]
+    global DEV DGAP12
+    set DGAP $DGAP12
+    set na [expr {[lindex $DEV($a) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]; set nb [expr {[lindex $DEV($b) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
     return [expr {([lindex $DEV($a) 7] + [lindex $DEV($b) 7])/2.0 + $DGAP + $na + $nb}]
 }
 # a row with "=REF" tokens: REF's x from XOF (the other row); devices before the first "=" leftwards from it, the
@@ -210,6 +214,14 @@ proc build_row {row yc gdir chsd chg {edge 0}} {
         set sx [expr {$flip ? -1 : 1}]
         set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
         set xs [expr {$xc + $sx*($l/2.0 + 0.19)}]
+        # MID: a source/drain vertical of a signal net jogs JOG outwards (metal2 stub at the contact)
+        if {$chsd eq "MID"} {
+            foreach v {xd xs} n [list $dr $s] o [list [expr {-$sx}] $sx] {
+                if {$n in {vss vdd}} continue
+                set x0 [set $v]; set $v [expr {$x0 + $o*$::JOG}]
+                R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-0.1}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+0.1}]
+            }
+        }
         set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
         lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
         if {$w < 0.5} {
@@ -237,7 +249,9 @@ proc dry_terms {row side chsd chg} {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
         set sx [expr {$flip ? -1 : 1}]
-        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19)}] $side] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19)}] $side] \
+        set jd [expr {$chsd eq "MID" && $dr ni {vss vdd} ? $::JOG : 0.0}]
+        set js [expr {$chsd eq "MID" && $s ni {vss vdd} ? $::JOG : 0.0}]
+        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19 + $jd)}] $side] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19 + $js)}] $side] \
             [list $chg $g $xc $side]
     }
     return $out
@@ -466,6 +480,8 @@ proc pack_channel {ch} {
 # one when the two spans are apart); the other ready nets are packed by left edge in the order of their share of
 # row-2 terminals. Pitch: TP, SP next to a sensitive track, AVP between tracks holding nets of AVOID (opposite
 # edges) whose spans overlap.
+# the pairs' tracks in this order (xp/xn and dn/dp tracks either side of opb, onb: their neighbours mirror pairs)
+set MIDSENS {xp xn opb onb dn dp}
 set AVOID {clkb clki clkb sp clkb sn q qb clki sp clki sn}
 set AVP 1.2
 proc spans_overlap {a b} {
@@ -506,7 +522,7 @@ proc pack_mid {} {
             }
             if {![llength $ready]} break
             set tr {}
-            foreach n $SENSITIVE {
+            foreach n $::MIDSENS {
                 if {[lsearch $ready $n] < 0} continue
                 set tr [list $n]
                 set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
@@ -534,7 +550,8 @@ proc pack_mid {} {
         if {[llength $o]} {
             set p $TP
             foreach a $tr { foreach b $prev {
-                if {[lsearch $SENSITIVE $a] >= 0 || [lsearch $SENSITIVE $b] >= 0} { set p [expr {max($p, $SP)}] }
+                set sa [expr {[lsearch $SENSITIVE $a] >= 0}]; set sb [expr {[lsearch $SENSITIVE $b] >= 0}]
+                if {$sa || $sb} { set p [expr {max($p, $sa && $sb ? $SP : $::SPB)}] }
                 foreach {u v} $AVOID {
                     if {(($a eq $u && $b eq $v) || ($a eq $v && $b eq $u)) && [spans_overlap $a $b]} { set p [expr {max($p, $AVP)}] }
                 }
@@ -561,8 +578,8 @@ set ystrip0 [expr {$y + 0.4}]; set y [expr {$ystrip0 + 0.9}]
 set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.7}]
 # row 1 between its substrate-tap strip (below) and MID; its devices aligned to the row's top edge (gate pads)
 set ystrip1 [expr {$y + 0.25}]; set y [expr {$ystrip1 + 0.4}]
-set ytop1 [expr {$y + 2*$h1}]; set y [expr {$ytop1 + 0.8}]
-set ybase(MID) $y; set y [expr {$y + $LENC(MID) + 0.8}]
+set ytop1 [expr {$y + 2*$h1}]; set y [expr {$ytop1 + 0.5}]
+set ybase(MID) $y; set y [expr {$y + $LENC(MID) + 0.5}]
 # row 2 between MID and its n-tap strip (above); its devices aligned to the row's bottom edge
 set ybot2 $y;      set y [expr {$ybot2 + 2*$h2}]
 set ystrip2 [expr {$y + 0.4}]; set y [expr {$ystrip2 + 0.9}]
