@@ -57,8 +57,8 @@ set ROW0 {M2A/f M2B | M1B/f M1A}
 # (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
 # Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
 # others rightwards from the previous device), then row 2's "=" devices.
-set ROW1 {MP0N/f MG2N/f MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA1=M4 MA4/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N=MS4P MS3N/f=MS3P}
-set ROW2 {MP0P/f=MP0N MG2P=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4/f MA2 ^MA5 MA3/f M3 MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f MS2P/f MS4P MS3P}
+set ROW1 {MP0N/f MG2N/f MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N=MS4P MS3N/f=MS3P}
+set ROW2 {MP0P/f=MP0N MG2P=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4/f MA2 ^MA5 MA3/f M3 MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P +0.5 MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 # device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
 proc tokname {t} { return [lindex [split [lindex [split [string trimleft $t ^] =] 0] /] 0] }
@@ -482,8 +482,8 @@ proc pack_channel {ch} {
 # edges) whose spans overlap.
 # the pairs' tracks in this order (xp/xn and dn/dp tracks either side of opb, onb: their neighbours mirror pairs)
 set MIDSENS {xp xn opb onb dn dp}
-set AVOID {clkb clki clkb sp clkb sn q qb clki sp clki sn}
-set AVP 1.2
+set AVOID {clkb clki clkb sp clkb sn q qb clki sp clki sn sx t2}
+set AVP 1.5
 proc spans_overlap {a b} {
     global NX
     set xa [lsort -real $NX(MID,$a)]; set xb [lsort -real $NX(MID,$b)]
@@ -511,34 +511,52 @@ proc pack_mid {} {
             if {[lsearch $pred($nb) $na] < 0} { lappend pred($nb) $na; puts "VCG $na < $nb at [fmt $xa]" }
         }
     }
-    set tracks {}; set done {}
+    # the pairs' tracks form one block (MIDSENS order, consecutive tracks): it is placed as soon as every member's
+    # constraints are met; until then the tracks below it take the ready other nets, its ancestors first
+    set blk {}; foreach n $::MIDSENS { if {[lsearch $nets $n] >= 0} { lappend blk $n } }
+    set anc {}; set front $blk
+    while {[llength $front]} {
+        set nf {}
+        foreach n $front { foreach p $pred($n) { if {[lsearch $anc $p] < 0 && [lsearch $blk $p] < 0} { lappend anc $p; lappend nf $p } } }
+        set front $nf
+    }
+    set tracks {}; set done {}; set blkdone [expr {![llength $blk]}]
     foreach c {0 1 2} {
         while 1 {
             set ready {}
             foreach n $nets {
                 if {$cls($n) != $c || [lsearch $done $n] >= 0} continue
-                set ok 1; foreach p $pred($n) { if {[lsearch $done $p] < 0} { set ok 0 } }
+                set ok 1; foreach p $pred($n) { if {[lsearch $done $p] < 0 && [lsearch $blk $p] < 0} { set ok 0 } }
+                if {[lsearch $blk $n] < 0} { foreach p $pred($n) { if {[lsearch $blk $p] >= 0 && !$blkdone} { set ok 0 } } }
                 if {$ok} { lappend ready $n }
             }
-            if {![llength $ready]} break
-            set tr {}
-            foreach n $::MIDSENS {
-                if {[lsearch $ready $n] < 0} continue
-                set tr [list $n]
-                set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
-                if {$m ne "" && [lsearch $ready $m] >= 0 && ($B($n) < $A($m) - 0.9 || $B($m) < $A($n) - 0.9)} { lappend tr $m }
-                break
+            set bready 0
+            if {!$blkdone && $c == 1} {
+                set bready 1
+                foreach n $blk { if {[lsearch $ready $n] < 0} { set bready 0 } }
             }
-            if {![llength $tr]} {
-                set cand {}
-                foreach n $ready { if {[lsearch $SENSITIVE $n] < 0} { lappend cand [list $n $frac($n) $A($n)] } }
-                set cand [lsort -real -index 2 $cand]
-                set cand [lsort -real -index 1 $cand]
-                foreach e $cand {
-                    set n [lindex $e 0]; set ok 1
-                    foreach o $tr { if {!($B($o) < $A($n) - 0.9 || $B($n) < $A($o) - 0.9)} { set ok 0 } }
-                    if {$ok} { lappend tr $n }
+            if {$bready} {
+                foreach n $blk {
+                    if {[lsearch $done $n] >= 0} continue
+                    set tr [list $n]
+                    set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
+                    if {$m ne "" && [lsearch $blk $m] >= 0 && ($B($n) < $A($m) - 0.9 || $B($m) < $A($n) - 0.9)} { lappend tr $m }
+                    foreach x $tr { set TK($ch,$x) [llength $tracks]; lappend done $x }
+                    lappend tracks $tr
                 }
+                set blkdone 1
+                continue
+            }
+            set cand {}
+            foreach n $ready { if {[lsearch $blk $n] < 0} { lappend cand [list $n [expr {([lsearch $anc $n] >= 0 ? 0 : 10) + $frac($n)}] $A($n)] } }
+            if {![llength $cand]} break
+            set cand [lsort -real -index 2 $cand]
+            set cand [lsort -real -index 1 $cand]
+            set tr {}
+            foreach e $cand {
+                set n [lindex $e 0]; set ok 1
+                foreach o $tr { if {!($B($o) < $A($n) - 0.9 || $B($n) < $A($o) - 0.9)} { set ok 0 } }
+                if {$ok} { lappend tr $n }
             }
             foreach n $tr { set TK($ch,$n) [llength $tracks]; lappend done $n }
             lappend tracks $tr
