@@ -208,25 +208,29 @@ proc build_row {row yc gdir chsd chg {edge 0}} {
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
-        if {$edge} { set yc [expr {$yrow - $gdir*($w/2.0 + 0.62)}] }
+        # (narrow devices on the centre line of the w = 0.5 ones: their thick-oxide outlines line up, TGO.f)
+        if {$edge} { set yc [expr {$yrow - $gdir*(max($w, 0.5)/2.0 + 0.62)}] }
         puts "DEVX $nm [fmt $xc] [fmt $yc]"
         place_dev $nm $xc $yc $flip
         set sx [expr {$flip ? -1 : 1}]
         set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
         set xs [expr {$xc + $sx*($l/2.0 + 0.19)}]
         # MID: a source/drain vertical of a signal net jogs JOG outwards (metal2 stub at the contact)
+        # (the stub as tall as the contact's metal2: no notch between the contact and the vertical)
+        set xd0 $xd; set xs0 $xs
         if {$chsd eq "MID"} {
+            set hs [expr {max(0.2, $w/2.0)}]
             foreach v {xd xs} n [list $dr $s] o [list [expr {-$sx}] $sx] {
                 if {$n in {vss vdd}} continue
                 set x0 [set $v]; set $v [expr {$x0 + $o*$::JOG}]
-                R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-0.1}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+0.1}]
+                R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-$hs}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+$hs}]
             }
         }
         set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
         lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
         if {$w < 0.5} {
             # narrow device: source/drain metal1 (0.3 x 0.21 um) widened outwards to 0.43 x 0.22 um (M1 area 0.09)
-            foreach {xp o} [list $xd [expr {-$sx}] $xs $sx] {
+            foreach {xp o} [list $xd0 [expr {-$sx}] $xs0 $sx] {
                 R metal1 [expr {min($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc-0.11}] [expr {max($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc+0.11}]
             }
         }
