@@ -201,6 +201,10 @@ set terms {}
 # a row: devices, the used gate pad on the side gdir (-1: below, +1: above), gate terminals to channel chg,
 # source/drain terminals to chsd. edge 1: yc is the row's edge on the gdir side and every device is aligned to it
 # (its gate pad at the same y: the shortest verticals into the channel); 0: yc is the devices' centre line
+# row 1's source/drain nets of row 1 only (no gate, no pmos terminal) go down to their own channel LOW1 between SD0
+# and row 1's strip: the shared channel MID (whose height every n/p column spans) keeps only the nets it needs
+set LOWNETS {t2 g1}
+proc sdch {ch n} { return [expr {$ch eq "MID" && [lsearch $::LOWNETS $n] >= 0 ? "LOW1" : $ch}] }
 proc build_row {row yc gdir chsd chg {edge 0}} {
     global DEV terms
     set dir [expr {-$gdir}]
@@ -221,13 +225,13 @@ proc build_row {row yc gdir chsd chg {edge 0}} {
         if {$chsd eq "MID"} {
             set hs [expr {max(0.2, $w/2.0)}]
             foreach v {xd xs} n [list $dr $s] o [list [expr {-$sx}] $sx] {
-                if {$n in {vss vdd}} continue
+                if {$n in {vss vdd} || [sdch $chsd $n] ne "MID"} continue
                 set x0 [set $v]; set $v [expr {$x0 + $o*$::JOG}]
                 R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-$hs}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+$hs}]
             }
         }
         set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
-        lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
+        lappend terms [list [sdch $chsd $dr] $dr $xd $yc sd 0] [list [sdch $chsd $s] $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
         if {$w < 0.5} {
             # narrow device: source/drain metal1 (0.3 x 0.21 um) widened outwards to 0.43 x 0.22 um (M1 area 0.09)
             foreach {xp o} [list $xd0 [expr {-$sx}] $xs0 $sx] {
@@ -253,15 +257,15 @@ proc dry_terms {row side chsd chg} {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
         set sx [expr {$flip ? -1 : 1}]
-        set jd [expr {$chsd eq "MID" && $dr ni {vss vdd} ? $::JOG : 0.0}]
-        set js [expr {$chsd eq "MID" && $s ni {vss vdd} ? $::JOG : 0.0}]
-        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19 + $jd)}] $side] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19 + $js)}] $side] \
+        set jd [expr {[sdch $chsd $dr] eq "MID" && $dr ni {vss vdd} ? $::JOG : 0.0}]
+        set js [expr {[sdch $chsd $s] eq "MID" && $s ni {vss vdd} ? $::JOG : 0.0}]
+        lappend out [list [sdch $chsd $dr] $dr [expr {$xc - $sx*($l/2.0 + 0.19 + $jd)}] $side] [list [sdch $chsd $s] $s [expr {$xc + $sx*($l/2.0 + 0.19 + $js)}] $side] \
             [list $chg $g $xc $side]
     }
     return $out
 }
 set dry [concat [dry_terms $ROW0 0 SD0 G0] [dry_terms $ROW1 1 MID MID] [dry_terms $ROW2 2 MID MID]]
-set CHANNELS {G0 SD0 MID}   ;# bottom to top
+set CHANNELS {G0 SD0 LOW1 MID}   ;# bottom to top
 # supplies go to the strips, not to tracks (row 0's and row 1's vss below the row, row 2's vdd above it)
 proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 MID}) || ($n eq "vdd" && $ch eq "MID")}] }
 # x extent of the rows (for the pins at the edges)
@@ -300,7 +304,7 @@ set EQUAL {}
 array set PREFX {dp -2.0 dn 2.0 opb -3.5 onb 3.5}
 foreach {a b} [concat $PAIRS $EQUAL] { set PARTNER($a) $b; set PARTNER($b) $a }
 set SYMM {t2 go sx}
-set XCORE 8.0
+set XCORE 6.0
 set SYMCORE {clki clkb}
 # ---------------------------------------------------------------- connectors (metal4) for nets in several channels
 set M4 {}   ;# used metal4 columns {x chlo chhi}
@@ -588,8 +592,8 @@ proc pack_mid {} {
     set k 0; foreach tr $tracks { puts "MIDTRACK $k [fmt [lindex $o $k]] $tr"; incr k }
 }
 # G0 lies below row 0 (track 0 at the top), SD0 above it and MID above row 1 (track 0 at the bottom)
-array set ROWABOVE {G0 1 SD0 0 MID 0}
-pack_channel G0; pack_channel SD0; pack_mid
+array set ROWABOVE {G0 1 SD0 0 LOW1 1 MID 0}
+pack_channel G0; pack_channel SD0; pack_channel LOW1; pack_mid
 
 # ---------------------------------------------------------------- y plan
 # channel origin -> track k at ybase(ch) + offset; the channel occupies [ybase - 0.4, ybase + LENC + 0.4]
@@ -597,7 +601,8 @@ set y 0.0
 set ybase(G0) $y;  set y [expr {$y + $LENC(G0) + 0.8 + $h0}]
 set yr0 $y;        set y [expr {$y + $h0}]
 set ystrip0 [expr {$y + 0.4}]; set y [expr {$ystrip0 + 0.9}]
-set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.7}]
+set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.6}]
+set ybase(LOW1) $y; set y [expr {$y + $LENC(LOW1) + 0.5}]
 # row 1 between its substrate-tap strip (below) and MID; its devices aligned to the row's top edge (gate pads)
 set ystrip1 [expr {$y + 0.25}]; set y [expr {$ystrip1 + 0.4}]
 set ytop1 [expr {$y + 2*$h1}]; set y [expr {$ytop1 + 0.5}]
@@ -614,7 +619,7 @@ proc ytrack {ch n} {
     set o [lindex $OFFS($ch) $TK($ch,$n)]
     return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
 }
-puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] MID [llength $OFFS(MID)] ([fmt $LENC(MID)] um) top [fmt $ytop]"
+puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] LOW1 [llength $OFFS(LOW1)] MID [llength $OFFS(MID)] ([fmt $LENC(MID)] um) top [fmt $ytop]"
 
 # ---------------------------------------------------------------- devices
 build_row $ROW0 $yr0 -1 SD0 G0
