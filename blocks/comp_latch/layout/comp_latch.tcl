@@ -48,6 +48,10 @@ set SENSITIVE {inp inn dn dp xp xn opb onb}
 set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
 set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outwards (away from the gate vertical);
 set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
+# a longer jog where the neighbour leaves room (DEVICE,d|s -> jog): the drains of M7/M9 (M8/M10) join MR1's (MR2's) opb
+# (onb) vertical 1.31 um from their onb (opb) gate vertical; the buffer outputs sp/sn 0.8 um from their gate vertical
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65}
+proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
@@ -57,8 +61,8 @@ set ROW0 {M2A/f M2B | M1B/f M1A}
 # (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
 # Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
 # others rightwards from the previous device), then row 2's "=" devices.
-set ROW1 {MP0N/f MG2N/f MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N=MS4P MS3N/f=MS3P}
-set ROW2 {MP0P/f=MP0N MG2P=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4/f MA2 ^MA5 MA3/f M3 MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P +0.5 MS3P}
+set ROW1 {MP0N/f MG2N/f MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
+set ROW2 {MP0P/f=MP0N MG2P=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4/f MA2 ^MA5 MA3/f M3 MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P/f +0.5 MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 # device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
 proc tokname {t} { return [lindex [split [lindex [split [string trimleft $t ^] =] 0] /] 0] }
@@ -224,9 +228,9 @@ proc build_row {row yc gdir chsd chg {edge 0}} {
         set xd0 $xd; set xs0 $xs
         if {$chsd eq "MID"} {
             set hs [expr {max(0.2, $w/2.0)}]
-            foreach v {xd xs} n [list $dr $s] o [list [expr {-$sx}] $sx] {
+            foreach v {xd xs} r {d s} n [list $dr $s] o [list [expr {-$sx}] $sx] {
                 if {$n in {vss vdd} || [sdch $chsd $n] ne "MID"} continue
-                set x0 [set $v]; set $v [expr {$x0 + $o*$::JOG}]
+                set x0 [set $v]; set $v [expr {$x0 + $o*[jogof $nm $r]}]
                 R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-$hs}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+$hs}]
             }
         }
@@ -257,8 +261,8 @@ proc dry_terms {row side chsd chg} {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
         set sx [expr {$flip ? -1 : 1}]
-        set jd [expr {[sdch $chsd $dr] eq "MID" && $dr ni {vss vdd} ? $::JOG : 0.0}]
-        set js [expr {[sdch $chsd $s] eq "MID" && $s ni {vss vdd} ? $::JOG : 0.0}]
+        set jd [expr {[sdch $chsd $dr] eq "MID" && $dr ni {vss vdd} ? [jogof $nm d] : 0.0}]
+        set js [expr {[sdch $chsd $s] eq "MID" && $s ni {vss vdd} ? [jogof $nm s] : 0.0}]
         lappend out [list [sdch $chsd $dr] $dr [expr {$xc - $sx*($l/2.0 + 0.19 + $jd)}] $side] [list [sdch $chsd $s] $s [expr {$xc + $sx*($l/2.0 + 0.19 + $js)}] $side] \
             [list $chg $g $xc $side]
     }
