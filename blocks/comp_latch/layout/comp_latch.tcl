@@ -208,7 +208,13 @@ set terms {}
 # row 1's source/drain nets of row 1 only (no gate, no pmos terminal) go down to their own channel LOW1 between SD0
 # and row 1's strip: the shared channel MID (whose height every n/p column spans) keeps only the nets it needs
 set LOWNETS {t2 g1}
-proc sdch {ch n} { return [expr {$ch eq "MID" && [lsearch $::LOWNETS $n] >= 0 ? "LOW1" : $ch}] }
+# row 2's nets between neighbouring pmos only (a1, a2: the SR latch stacks; gs: MA2/MA5/MA3) need no track either:
+# a metal3 strap along the row (via2 on each source/drain contact), "channel" STRAP
+set STRAPNETS {a1 a2 gs}
+proc sdch {ch n} {
+    if {$ch eq "MID" && [lsearch $::STRAPNETS $n] >= 0} { return STRAP }
+    return [expr {$ch eq "MID" && [lsearch $::LOWNETS $n] >= 0 ? "LOW1" : $ch}]
+}
 proc build_row {row yc gdir chsd chg {edge 0}} {
     global DEV terms
     set dir [expr {-$gdir}]
@@ -286,7 +292,7 @@ set XPINB(inp) 1.0; set XPINB(inn) -1.0
 set MIDT {}
 foreach t $dry {
     lassign $t ch n x side
-    if {[onstrip $ch $n]} continue
+    if {[onstrip $ch $n] || $ch eq "STRAP"} continue
     lappend NX($ch,$n) $x
     if {$ch eq "MID"} { lappend MIDT [list $n $x $side] }
 }
@@ -657,6 +663,7 @@ set XMIN {}; set XMAX {}
 proc via12 {x y} { V via1 $x $y 0.2; R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
 foreach t $terms {
     lassign $t ch n x y kind dir
+    if {$ch eq "STRAP"} { lappend STRP($n) [list $x $y]; continue }
     if {$kind eq "g"} {
         # via1 on the gate pad, 0.05 um outwards (metal1 widened outwards: V1 enclosure, M1 area), metal2 pad
         set yp [expr {$y + $dir*0.05}]
@@ -676,6 +683,19 @@ foreach t $terms {
     set yt [ytrack $ch $n]
     R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
     V via2 $x $yt
+}
+# row straps: metal2 pad + via2 on each contact, metal3 along the row
+foreach n [array names STRP] {
+    set xs {}
+    foreach e $STRP($n) {
+        lassign $e x y
+        # (0.2 x 0.76 um: M2 area 0.144 with the contact's own metal2 inside it)
+        R metal2 [expr {$x-0.1}] [expr {$y-0.38}] [expr {$x+0.1}] [expr {$y+0.38}]
+        V via2 $x $y
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    R metal3 [expr {[lindex $xs 0]-0.2}] [expr {$y-$TW/2}] [expr {[lindex $xs end]+0.2}] [expr {$y+$TW/2}]
 }
 # ---------------------------------------------------------------- tracks (metal3, the net's own span)
 foreach k [array names NX] {
