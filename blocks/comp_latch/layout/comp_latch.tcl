@@ -50,7 +50,7 @@ set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outward
 set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
 # a longer jog where the neighbour leaves room (DEVICE,d|s -> jog): the drains of M7/M9 (M8/M10) join MR1's (MR2's) opb
 # (onb) vertical 1.31 um from their onb (opb) gate vertical; the buffer outputs sp/sn 0.8 um from their gate vertical
-array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0}
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0}
 proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
@@ -61,7 +61,7 @@ set ROW0 {M2A/f M2B | M1B/f M1A}
 # (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
 # Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
 # others rightwards from the previous device), then row 2's "=" devices.
-set ROW1 {MP0N/f MG2N MG1N/f MI2N/f MTR MT MT2 MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
+set ROW1 {MP0N/f MG2N MG1N/f MI2N/f MTR/f MT2/f MT/f MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
 set ROW2 {MP0P/f=MP0N MG2P/f=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4 MA2 ^MA5 MA3/f M3/f MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P/f +0.5 MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 # device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
