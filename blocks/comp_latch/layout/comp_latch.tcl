@@ -50,7 +50,7 @@ set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outward
 set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
 # a longer jog where the neighbour leaves room (DEVICE,d|s -> jog): the drains of M7/M9 (M8/M10) join MR1's (MR2's) opb
 # (onb) vertical 1.31 um from their onb (opb) gate vertical; the buffer outputs sp/sn 0.8 um from their gate vertical
-array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0}
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6}
 proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
