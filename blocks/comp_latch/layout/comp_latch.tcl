@@ -5,25 +5,30 @@
 # Run it in the output folder (build/comp_latch/layout): writes comp_latch.mag, the generated cells, comp_latch.gds.
 # Env FAULT = none | short | open | spacing draws a planted layout fault (scripts/faults.sh).
 #
-# Floor plan (y grows upwards), three device rows, each with its own channels:
-#   G2      metal3 tracks for the pmos gates
-#   row 2   pmos: clock logic | stage-2 reset/latch pmos + M3/M4 (mirror pairs) | output buffers + SR latch
-#   strip   n-tap (vdd) in the row's nwell; every vdd source drops a via1 on it
-#   SD2     metal3 tracks for the pmos drains/sources
-#   SD1     metal3 tracks for the nmos (row 1) drains/sources
-#   strip   substrate tap (vss)
-#   row 1   nmos: clock logic | stage-2 input pair, cross-coupled pair, go (mirror pairs) | buffers + SR latch
-#   G1      metal3 tracks for the row-1 gates
-#   SD0     metal3 tracks of row 0: dn dp sx tl t2
+# Floor plan (y grows upwards), three device rows; rows 1 and 2 face each other across one shared channel MID:
+#   CT      tail capacitor (MIM) above the n-tap strip
+#   strip   n-tap (vdd) in row 2's nwell; every vdd source of row 2 goes UP to it
+#   row 2   pmos, gate pads used on the BOTTOM side: clock logic | MR1 M9 MR3 M4 MA2 ^MA5 MA3 M3 MR4 M10 MR2 (mirror
+#           pairs about MA5) | output buffers MBP1/MBP2 + SR latch; a1, a2, gs on metal3 straps along the row
+#   MID     metal3 tracks of every row-1/row-2 net: row-1 gates and drains come up, row-2 gates and drains come down;
+#           an n and a p device sharing a gate or drain net sit in one column (n under p: M7/M9, M8/M10, MBN1/MBP1,
+#           MBN2/MBP2, MA4/MA2 (go), MA1/MA5, M5/MR3 (xp), M6/MR4, the clock inverters, the SR-latch halves): that
+#           connection is one straight metal2 vertical across MID. Source/drain verticals jog outwards, away from
+#           the gate vertical of their own device (JOG, JOGX)
+#   row 1   nmos, gate pads used on the TOP side: clock logic, MTR MT2 MT | core under row 2's core | SR latch
+#   strip   substrate tap (vss) below row 1; every vss source of row 1 goes DOWN to it
+#   LOW1    t2, g1 (row-1 source/drain nets only, no pmos terminal): their verticals go down through the strip
+#   SD0     metal3 tracks of row 0: dn dp sx
 #   strip   substrate tap (vss)
 #   row 0   the input pair M2A M2B | M1B M1A (mirrored A A | B B about the axis: NOT common-centroid, a linear
-#           gradient across x is not cancelled; README "Layout"), left of it the tail MT, MTR, MT2
+#           gradient across x is not cancelled; README "Layout")
 #   G0      inp, inn only (pins at the bottom edge, metal4 at x = +1 / -1)
 
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
 # only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
-# overlap); a net in several channels joins its tracks with one metal4 vertical inside its span. Only the pins go to
-# the cell edge: vdd vss (tap strips, left), inp inn clk pd (tracks extended to the left edge), q qb (right edge).
+# overlap; in MID under the vertical constraints of the two rows, see pack_mid); a net in several channels joins its
+# tracks with one metal4 vertical inside its span (dn, dp, sx: SD0 up to MID; tl: MID up to CT). Only the pins go
+# to the cell edge: vdd vss (tap strips, left), inp inn (bottom), clk pd (MID tracks to the left edge), q qb (right).
 set here [file dirname [file normalize [info script]]]
 set cell comp_latch
 set fault [expr {[info exists env(FAULT)] ? $env(FAULT) : "none"}]
@@ -49,8 +54,10 @@ set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusio
 set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outwards (away from the gate vertical);
 set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
 # a longer jog where the neighbour leaves room (DEVICE,d|s -> jog): the drains of M7/M9 (M8/M10) join MR1's (MR2's) opb
-# (onb) vertical 1.31 um from their onb (opb) gate vertical; the buffer outputs sp/sn 0.8 um from their gate vertical
-array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6}
+# (onb) vertical 1.31 um from their onb (opb) gate vertical; xp (xn) of M5/M7/MR3 (M6/M8/MR4) on one vertical midway
+# between the dp and onb (dn and opb) gates; the buffer outputs sp/sn 0.8 um from their gate; MG1's clkb, MG2's
+# clkb, MI2's clki and the SR latch's q/qb drains into the free space beside them (MTR's tl, MT's sx unjogged: room)
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6 M5,d 0.56 M6,d 0.56 MR3,d 0.56 MR4,d 0.56 M7,s 0.56 M8,s 0.56}
 proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
@@ -359,7 +366,7 @@ foreach {n e} $PINEDGE {
     lassign $e ch side
     if {$side eq "B"} { lappend M4 [list $XPINB($n) -1 [chidx $ch] $n]; lappend NX($ch,$n) $XPINB($n) }
 }
-# tl also goes up to the tail cap CT above the G2 channel: its connector runs to the top
+# tl also goes up to the tail cap CT above the n-tap strip: its connector runs to the top
 set CONN {}   ;# {net x chlo chhi}
 # core nets first (pairs, symmetric nets), then the rest
 set order {}
@@ -731,7 +738,7 @@ foreach {n e} $PINEDGE {
     R metal4 [expr {$x-$TW/2}] [expr {$YPINB-0.1}] [expr {$x+$TW/2}] [expr {$yt+0.15}]
     V via3 $x $yt
 }
-# ---------------------------------------------------------------- tail capacitor above the G2 channel
+# ---------------------------------------------------------------- tail capacitor above the n-tap strip
 # CT left of the tl connector's column: top plate (metal6, tl) strap to the right, via5/via4 down to metal4 on the
 # connector; bottom plate (metal5, vss) tab to the left, via4 ... via1 down to metal1, metal1 to the vss bar.
 set xbar [expr {$xvl - 1.2}]
