@@ -15,7 +15,7 @@
 #           MBN2/MBP2, MA4/MA2 (go), MA1/MA5, M5/MR3 (xp), M6/MR4, the clock inverters, the SR-latch halves): that
 #           connection is one straight metal2 vertical across MID. Source/drain verticals jog outwards, away from
 #           the gate vertical of their own device (JOG, JOGX)
-#   row 1   nmos, gate pads used on the TOP side: clock logic, MTR MT2 MT | core under row 2's core | SR latch
+#   row 1   nmos, gate pads used on the TOP side: MP0N MT2 MTR, clock logic, MT | core under row 2's core | SR latch
 #   strip   substrate tap (vss) below row 1; every vss source of row 1 goes DOWN to it
 #   LOW1    t2, g1 (row-1 source/drain nets only, no pmos terminal): their verticals go down through the strip
 #   SD0     metal3 tracks of row 0: dn dp sx
@@ -57,7 +57,7 @@ set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for i
 # (onb) vertical 1.31 um from their onb (opb) gate vertical; xp (xn) of M5/M7/MR3 (M6/M8/MR4) on one vertical midway
 # between the dp and onb (dn and opb) gates; the buffer outputs sp/sn 0.8 um from their gate; MG1's clkb, MG2's
 # clkb, MI2's clki and the SR latch's q/qb drains into the free space beside them (MTR's tl, MT's sx unjogged: room)
-array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6 M5,d 0.56 M6,d 0.56 MR3,d 0.56 MR4,d 0.56 M7,s 0.56 M8,s 0.56}
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MT,s 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6 M5,d 0.56 M6,d 0.56 MR3,d 0.56 MR4,d 0.56 M7,s 0.56 M8,s 0.56}
 proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
@@ -68,7 +68,7 @@ set ROW0 {M2A/f M2B | M1B/f M1A}
 # (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
 # Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
 # others rightwards from the previous device), then row 2's "=" devices.
-set ROW1 {MP0N/f MG2N MG1N/f MI2N/f MTR/f MT2/f MT/f MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
+set ROW1 {MP0N/f MT2/f MTR/f MG2N MG1N/f MI2N/f MT/f MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
 set ROW2 {MP0P/f=MP0N MG2P/f=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4 MA2 ^MA5 MA3/f M3/f MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P/f +0.5 MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
 # device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
