@@ -5,16 +5,20 @@
 # Run it in the output folder (build/comp_latch/layout): writes comp_latch.mag, the generated cells, comp_latch.gds.
 # Env FAULT = none | short | open | spacing draws a planted layout fault (scripts/faults.sh).
 #
-# Floor plan (y grows upwards), three device rows, each with its own channels:
-#   G2      metal3 tracks for the pmos gates
-#   row 2   pmos: clock logic | stage-2 reset/latch pmos + M3/M4 (mirror pairs) | output buffers + SR latch
-#   strip   n-tap (vdd) in the row's nwell; every vdd source drops a via1 on it
-#   SD2     metal3 tracks for the pmos drains/sources
-#   SD1     metal3 tracks for the nmos (row 1) drains/sources
-#   strip   substrate tap (vss)
-#   row 1   nmos: clock logic | stage-2 input pair, cross-coupled pair, go (mirror pairs) | buffers + SR latch
-#   G1      metal3 tracks for the row-1 gates
-#   SD0     metal3 tracks of row 0: dn dp sx tl t2
+# Floor plan (y grows upwards), three device rows; rows 1 and 2 face each other across one shared channel MID:
+#   CT      tail capacitor (MIM) above the n-tap strip
+#   strip   n-tap (vdd) in row 2's nwell; every vdd source of row 2 goes UP to it
+#   row 2   pmos, gate pads used on the BOTTOM side: clock logic | MR1 M9 MR3 M4 MA2 ^MA5 MA3 M3 MR4 M10 MR2 (mirror
+#           pairs about MA5) | output buffers MBP1/MBP2 + SR latch; a1, a2, gs on metal3 straps along the row
+#   MID     metal3 tracks of every row-1/row-2 net: row-1 gates and drains come up, row-2 gates and drains come down;
+#           an n and a p device sharing a gate or drain net sit in one column (n under p: M7/M9, M8/M10, MBN1/MBP1,
+#           MBN2/MBP2, MA4/MA2 (go), MA1/MA5, M5/MR3 (xp), M6/MR4, the clock inverters, the SR-latch halves): that
+#           connection is one straight metal2 vertical across MID. Source/drain verticals jog outwards, away from
+#           the gate vertical of their own device (JOG, JOGX)
+#   row 1   nmos, gate pads used on the TOP side: MP0N MT2 MTR, clock logic, MT | core under row 2's core | SR latch
+#   strip   substrate tap (vss) below row 1; every vss source of row 1 goes DOWN to it
+#   LOW1    t2, g1 (row-1 source/drain nets only, no pmos terminal): their verticals go down through the strip
+#   SD0     metal3 tracks of row 0: dn dp sx
 #   strip   substrate tap (vss)
 #   row 0   the input pair, common-centroid A B | B A: M1A M2A | M2B M1B (inp/dn outside, inn/dp inside; the
 #           centroids of both halves sit on the axis, so a linear gradient across x is cancelled)
@@ -27,8 +31,9 @@
 
 # Wiring: every terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel; a track runs
 # only across the span of its own terminals (left-edge packing: nets share a track where their spans do not
-# overlap); a net in several channels joins its tracks with one metal4 vertical inside its span. Only the pins go to
-# the cell edge: vdd vss (tap strips, left), inp inn clk pd (tracks extended to the left edge), q qb (right edge).
+# overlap; in MID under the vertical constraints of the two rows, see pack_mid); a net in several channels joins its
+# tracks with one metal4 vertical inside its span (dn, dp, sx: SD0 up to MID; tl: MID up to CT). Only the pins go
+# to the cell edge: vdd vss (tap strips, left), inp inn (bottom), clk pd (MID tracks to the left edge), q qb (right).
 set here [file dirname [file normalize [info script]]]
 set cell comp_latch
 set fault [expr {[info exists env(FAULT)] ? $env(FAULT) : "none"}]
@@ -51,6 +56,14 @@ set SP 1.0      ;# pitch next to a sensitive net's track (inputs and stage-1 out
                 ;# stage-2 outputs opb/onb: their mutual coupling is Miller-doubled in the regeneration)
 set SENSITIVE {inp inn dn dp xp xn opb onb}
 set DGAP 1.0    ;# centre distance of two devices = (l1 + l2)/2 + DGAP (diffusion gap 0.32 um)
+set DGAP12 1.5  ;# rows 1/2: the source/drain verticals into MID jog JOG outwards (away from the gate vertical);
+set JOG 0.25    ;# with DGAP12 >= 1.4 a narrow device needs no extra space for its widened source/drain metal1
+# a longer jog where the neighbour leaves room (DEVICE,d|s -> jog): the drains of M7/M9 (M8/M10) join MR1's (MR2's) opb
+# (onb) vertical 1.31 um from their onb (opb) gate vertical; xp (xn) of M5/M7/MR3 (M6/M8/MR4) on one vertical midway
+# between the dp and onb (dn and opb) gates; the buffer outputs sp/sn 0.8 um from their gate; MG1's clkb, MG2's
+# clkb, MI2's clki and the SR latch's q/qb drains into the free space beside them (MTR's tl, MT's sx unjogged: room)
+array set JOGX {M7,d 0.87 M9,d 0.87 M8,d 0.87 M10,d 0.87 MBN1,d 0.55 MBP1,d 0.55 MBN2,d 0.55 MBP2,d 0.55 MG1N,d 0.65 MG1P,d 0.65 MG2P,d 0.6 MI2N,d 0.5 MI2P,d 0.5 MTR,d 0.0 MT,d 0.0 MT,s 0.0 MS2N,d 0.6 MS2P,d 0.6 MS4N,d 0.6 MS4P,d 0.6 MS3N,d 0.6 M5,d 0.56 M6,d 0.56 MR3,d 0.56 MR4,d 0.56 M7,s 0.56 M8,s 0.56}
+proc jogof {nm r} { return [expr {[info exists ::JOGX($nm,$r)] ? $::JOGX($nm,$r) : $::JOG}] }
 
 # ---------------------------------------------------------------- rows: devices left to right, "|" = the axis,
 # "/f" = mirrored (drain on the right), "+d" = d um of extra space. The three axes are aligned on x = 0; the pairs
@@ -60,29 +73,40 @@ set ROW0 {M1A/f +1.0 M2A +3.0 | M2B/f +1.0 M1B}
 # it, Y the other way; the far track carries the metal4 connector / pin of each (X right, Y left)
 set TWIST {SD0 {dn dp} G0 {inp inn}}
 proc twisted {ch n} { global TWIST; return [expr {[dict exists $TWIST $ch] && $n in [dict get $TWIST $ch]}] }
-set ROW1 {MP0N MG2N MG1N MI2N MTR MT MT2 MBN1 M7 M5 | M6/f M8/f MBN2/f MA1/f MA4/f +1.0 MS1N MS2N MS4N MS3N}
-set ROW2 {MP0P MG2P MG1P MI2P +1.5 MBP1 MR3 MR1 M9 M4 MA2 ^MA5 MA3/f M3/f M10/f MR2/f MR4/f MBP2/f +1.5 MS1P MS2P MS4P MS3P}
+# rows 1 (nmos) and 2 (pmos) face each other across the one channel MID; "NAME=REF": the device sits in the column
+# (same x) of REF in the other row, so that a shared gate or drain is one straight metal2 vertical across MID.
+# Row 2's core is placed first (axis on ^MA5), then row 1 (its devices before the first "=" leftwards from it, the
+# others rightwards from the previous device), then row 2's "=" devices.
+set ROW1 {MP0N/f MT2/f MTR/f MG2N MG1N/f MI2N/f MT/f MBN1=MBP1 M7=M9 M5=MR3 MA4=MA2 MA1/f=MA5 M6/f=MR4 M8/f=M10 MBN2/f=MBP2 MS1N=MS1P MS2N/f=MS2P MS4N/f=MS4P MS3N/f=MS3P}
+set ROW2 {MP0P/f=MP0N MG2P/f=MG2N MG1P/f=MG1N MI2P/f=MI2N MBP1 MR1/f M9 MR3 M4 MA2 ^MA5 MA3/f M3/f MR4/f M10/f MR2 MBP2/f +0.5 MS1P/f +0.5 MS2P/f +0.5 MS4P/f +0.5 MS3P}
 foreach d $DEVICES { set DEV([lindex $d 0]) $d }
+# device name of a row token (NAME, NAME/f, ^NAME, NAME=REF)
+proc tokname {t} { return [lindex [split [lindex [split [string trimleft $t ^] =] 0] /] 0] }
+proc isdev {t} { return [expr {$t ne "|" && [string index $t 0] ne "+"}] }
 set placed {}
-foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {$t ne "|" && [string index $t 0] ne "+"} { lappend placed [lindex [split [string trimleft $t ^] /] 0] } } }
+foreach r [list $ROW0 $ROW1 $ROW2] { foreach t $r { if {[isdev $t]} { lappend placed [tokname $t] } } }
 foreach d $DEVICES {
     if {[lindex $d 1] ne "c" && [lsearch $placed [lindex $d 0]] < 0} { puts "LAYOUT ERROR: [lindex $d 0] not placed" }
 }
 if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR: a device placed twice" }
 
-# x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}
+# x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}. Tokens "NAME=REF" are skipped here
+# (row_xa places them); ROW0 has none.
 proc row_x {row} {
-    global DEV DGAP
+    global DEV RXC ROW0
+    set DGAP [expr {$row eq $ROW0 ? $::DGAP : $::DGAP12}]
+    if {[info exists RXC($row)]} { return $RXC($row) }
     set out {}; set x 0.0; set prevl ""; set prevn 0.0; set iax -1
     foreach t $row {
         if {$t eq "|"} { set iax [llength $out]; continue }
         if {[string index $t 0] eq "+"} { set x [expr {$x + [string range $t 1 end]}]; continue }
+        if {[string first = $t] >= 0} continue
         set cen [expr {[string index $t 0] eq "^"}]
         if {$cen} { set t [string range $t 1 end] }
         lassign [split $t /] nm f
         set l [lindex $DEV($nm) 7]
         # a narrow device (w < 0.5) gets 0.2 um more on each side for its widened source/drain metal1 (M1 area)
-        set nar [expr {[lindex $DEV($nm) 6] < 0.5 ? 0.2 : 0.0}]
+        set nar [expr {[lindex $DEV($nm) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
         if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP + $prevn + $nar}] }
         lappend out [list $nm [expr {$f eq "f"}] $x]
         set prevl $l; set prevn $nar
@@ -94,11 +118,85 @@ proc row_x {row} {
     foreach e $out { lassign $e nm f x; lappend res [list $nm $f [expr {$x - $ax}]] }
     return $res
 }
+# centre distance of two neighbours
+proc dev_gap {a b} {
+    global DEV DGAP12
+    set DGAP $DGAP12
+    set na [expr {[lindex $DEV($a) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]; set nb [expr {[lindex $DEV($b) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
+    return [expr {([lindex $DEV($a) 7] + [lindex $DEV($b) 7])/2.0 + $DGAP + $na + $nb}]
+}
+# a row with "=REF" tokens: REF's x from XOF (the other row); devices before the first "=" leftwards from it, the
+# others rightwards from the previous one ("+d" adds space); "=" tokens whose REF is not placed yet are left out
+proc row_xa {row} {
+    global XOF
+    set toks {}
+    foreach t $row { if {$t ne "|"} { lappend toks [string trimleft $t ^] } }
+    set first -1
+    for {set i 0} {$i < [llength $toks]} {incr i} {
+        set t [lindex $toks $i]
+        if {[string first = $t] >= 0 && [info exists XOF([lindex [split $t =] 1])]} { set first $i; break }
+    }
+    array set X {}
+    if {$first < 0} { return {} }
+    # leftwards
+    set x $XOF([lindex [split [lindex $toks $first] =] 1]); set prev [tokname [lindex $toks $first]]; set X($first) $x
+    set pad 0.0
+    for {set i [expr {$first-1}]} {$i >= 0} {incr i -1} {
+        set t [lindex $toks $i]
+        if {[string index $t 0] eq "+"} { set pad [expr {$pad + [string range $t 1 end]}]; continue }
+        set nm [tokname $t]
+        set x [expr {$x - [dev_gap $nm $prev] - $pad}]; set pad 0.0
+        set X($i) $x; set prev $nm
+    }
+    # rightwards
+    set x $X($first); set prev [tokname [lindex $toks $first]]; set pad 0.0
+    for {set i [expr {$first+1}]} {$i < [llength $toks]} {incr i} {
+        set t [lindex $toks $i]
+        if {[string index $t 0] eq "+"} { set pad [expr {$pad + [string range $t 1 end]}]; continue }
+        set nm [tokname $t]
+        if {[string first = $t] >= 0} {
+            set r [lindex [split $t =] 1]
+            if {![info exists XOF($r)]} continue
+            set xn $XOF($r)
+            if {$xn < $x + [dev_gap $prev $nm] - 1e-6} { puts "LAYOUT ERROR: $nm at $xn too close to $prev at $x" }
+            set x $xn
+        } elseif {[info exists XOF($nm)]} {
+            # placed by row_x (row 2's core)
+            if {$XOF($nm) < $x + [dev_gap $prev $nm] - 1e-6} { puts "LAYOUT ERROR: $nm too close to $prev" }
+            set x $XOF($nm)
+        } else {
+            set x [expr {$x + [dev_gap $prev $nm] + $pad}]
+        }
+        set pad 0.0; set X($i) $x; set prev $nm
+    }
+    set res {}
+    for {set i 0} {$i < [llength $toks]} {incr i} {
+        if {![info exists X($i)]} continue
+        set t [lindex $toks $i]
+        lassign [split [lindex [split $t =] 0] /] nm f
+        lappend res [list $nm [expr {$f eq "f"}] $X($i)]
+    }
+    return $res
+}
+# rows 1 and 2: row 2's core, row 1 (columns under row 2's core), row 2's "=" devices (columns over row 1's)
+foreach e [row_x $ROW2] { set XOF([lindex $e 0]) [lindex $e 2] }
+set RXC($ROW1) [row_xa $ROW1]
+foreach e $RXC($ROW1) { set XOF([lindex $e 0]) [lindex $e 2] }
+set r2 [row_xa $ROW2]
+set RXC($ROW2) [lsort -real -index 2 $r2]
+# neighbours of a row must keep their distance
+foreach r [list $ROW1 $ROW2] {
+    set e [lsort -real -index 2 $RXC($r)]
+    for {set i 1} {$i < [llength $e]} {incr i} {
+        lassign [lindex $e [expr {$i-1}]] na fa xa; lassign [lindex $e $i] nb fb xb
+        if {$xb - $xa < [dev_gap $na $nb] - 1e-6} { puts "LAYOUT ERROR: $na ($xa) and $nb ($xb) overlap" }
+    }
+}
 # row half-height (largest w/2, poly end and gate pads within w/2 + 0.62)
 proc row_h {row} {
     global DEV
     set h 0
-    foreach t $row { if {$t ne "|" && [string index $t 0] ne "+"} { set h [expr {max($h, [lindex $DEV([lindex [split [string trimleft $t ^] /] 0]) 6]/2.0 + 0.62)}] } }
+    foreach t $row { if {[isdev $t]} { set h [expr {max($h, [lindex $DEV([tokname $t]) 6]/2.0 + 0.62)}] } }
     return $h
 }
 
@@ -120,22 +218,49 @@ proc place_dev {nm xc yc flip} {
 
 # terms: {channel net x y kind}; kind = sd (pad centre y) or g (gate pad centre y)
 set terms {}
-# a row: devices, its strip on the source/drain side (dir +1: above), gate channel on the other side
-proc build_row {row yc dir chsd chg} {
+# a row: devices, the used gate pad on the side gdir (-1: below, +1: above), gate terminals to channel chg,
+# source/drain terminals to chsd. edge 1: yc is the row's edge on the gdir side and every device is aligned to it
+# (its gate pad at the same y: the shortest verticals into the channel); 0: yc is the devices' centre line
+# row 1's source/drain nets of row 1 only (no gate, no pmos terminal) go down to their own channel LOW1 between SD0
+# and row 1's strip: the shared channel MID (whose height every n/p column spans) keeps only the nets it needs
+set LOWNETS {t2 g1}
+# row 2's nets between neighbouring pmos only (a1, a2: the SR latch stacks; gs: MA2/MA5/MA3) need no track either:
+# a metal3 strap along the row (via2 on each source/drain contact), "channel" STRAP
+set STRAPNETS {a1 a2 gs}
+proc sdch {ch n} {
+    if {$ch eq "MID" && [lsearch $::STRAPNETS $n] >= 0} { return STRAP }
+    return [expr {$ch eq "MID" && [lsearch $::LOWNETS $n] >= 0 ? "LOW1" : $ch}]
+}
+proc build_row {row yc gdir chsd chg {edge 0}} {
     global DEV terms
+    set dir [expr {-$gdir}]
+    set yrow $yc
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
-        puts "DEVX $nm [fmt $xc]"
+        # (narrow devices on the centre line of the w = 0.5 ones: their thick-oxide outlines line up, TGO.f)
+        if {$edge} { set yc [expr {$yrow - $gdir*(max($w, 0.5)/2.0 + 0.62)}] }
+        puts "DEVX $nm [fmt $xc] [fmt $yc]"
         place_dev $nm $xc $yc $flip
         set sx [expr {$flip ? -1 : 1}]
         set xd [expr {$xc - $sx*($l/2.0 + 0.19)}]
         set xs [expr {$xc + $sx*($l/2.0 + 0.19)}]
+        # MID: a source/drain vertical of a signal net jogs JOG outwards (metal2 stub at the contact)
+        # (the stub as tall as the contact's metal2: no notch between the contact and the vertical)
+        set xd0 $xd; set xs0 $xs
+        if {$chsd eq "MID"} {
+            set hs [expr {max(0.2, $w/2.0)}]
+            foreach v {xd xs} r {d s} n [list $dr $s] o [list [expr {-$sx}] $sx] {
+                if {$n in {vss vdd} || [sdch $chsd $n] ne "MID"} continue
+                set x0 [set $v]; set $v [expr {$x0 + $o*[jogof $nm $r]}]
+                R metal2 [expr {min($x0, [set $v]) - 0.1}] [expr {$yc-$hs}] [expr {max($x0, [set $v]) + 0.1}] [expr {$yc+$hs}]
+            }
+        }
         set yg [expr {$yc - $dir*($w/2.0 + 0.22)}]
-        lappend terms [list $chsd $dr $xd $yc sd 0] [list $chsd $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
+        lappend terms [list [sdch $chsd $dr] $dr $xd $yc sd 0] [list [sdch $chsd $s] $s $xs $yc sd 0] [list $chg $g $xc $yg g [expr {-$dir}]]
         if {$w < 0.5} {
             # narrow device: source/drain metal1 (0.3 x 0.21 um) widened outwards to 0.43 x 0.22 um (M1 area 0.09)
-            foreach {xp o} [list $xd [expr {-$sx}] $xs $sx] {
+            foreach {xp o} [list $xd0 [expr {-$sx}] $xs0 $sx] {
                 R metal1 [expr {min($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc-0.11}] [expr {max($xp - $o*0.15, $xp + $o*0.28)}] [expr {$yc+0.11}]
             }
         }
@@ -150,38 +275,44 @@ proc build_row {row yc dir chsd chg} {
 # the channels are packed first (pack_channel), then the rows placed.
 set h0 [row_h $ROW0]; set h1 [row_h $ROW1]; set h2 [row_h $ROW2]
 # x of all terminals first (a dry run of the row placement), to pack the channels
-proc dry_terms {row dir chsd chg} {
+# -> {channel net x side}, side = the row (MID: 1 from below, 2 from above)
+proc dry_terms {row side chsd chg} {
     global DEV
     set out {}
     foreach e [row_x $row] {
         lassign $e nm flip xc
         lassign $DEV($nm) name t dr g s b w l ng
         set sx [expr {$flip ? -1 : 1}]
-        lappend out [list $chsd $dr [expr {$xc - $sx*($l/2.0 + 0.19)}]] [list $chsd $s [expr {$xc + $sx*($l/2.0 + 0.19)}]] \
-            [list $chg $g $xc]
+        set jd [expr {[sdch $chsd $dr] eq "MID" && $dr ni {vss vdd} ? [jogof $nm d] : 0.0}]
+        set js [expr {[sdch $chsd $s] eq "MID" && $s ni {vss vdd} ? [jogof $nm s] : 0.0}]
+        lappend out [list [sdch $chsd $dr] $dr [expr {$xc - $sx*($l/2.0 + 0.19 + $jd)}] $side] [list [sdch $chsd $s] $s [expr {$xc + $sx*($l/2.0 + 0.19 + $js)}] $side] \
+            [list $chg $g $xc $side]
     }
     return $out
 }
-set dry [concat [dry_terms $ROW0 1 SD0 G0] [dry_terms $ROW1 1 SD1 G1] [dry_terms $ROW2 -1 SD2 G2]]
-set CHANNELS {G0 SD0 G1 SD1 SD2 G2}   ;# bottom to top
-# supplies go to the strips, not to tracks
-proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 SD1}) || ($n eq "vdd" && $ch eq "SD2")}] }
+set dry [concat [dry_terms $ROW0 0 SD0 G0] [dry_terms $ROW1 1 MID MID] [dry_terms $ROW2 2 MID MID]]
+set CHANNELS {G0 SD0 LOW1 MID}   ;# bottom to top
+# supplies go to the strips, not to tracks (row 0's and row 1's vss below the row, row 2's vdd above it)
+proc onstrip {ch n} { return [expr {($n eq "vss" && $ch in {SD0 MID}) || ($n eq "vdd" && $ch eq "MID")}] }
 # x extent of the rows (for the pins at the edges)
 set XL 1e9; set XR -1e9
 foreach t $dry { set XL [expr {min($XL, [lindex $t 2])}]; set XR [expr {max($XR, [lindex $t 2])}] }
 set XL [expr {$XL - 2.6}]; set XR [expr {$XR + 2.6}]
 # pins: edge per pin net and channel whose track is extended
-set PINEDGE {inp {G0 B} inn {G0 B} clk {G1 L} pd {G1 L} q {SD1 R} qb {SD1 R}}
+set PINEDGE {inp {G0 B} inn {G0 B} clk {MID L} pd {MID L} q {MID R} qb {MID R}}
 # the inputs leave downwards on metal4 at mirrored columns near the axis
 set XPINB(inp) 1.0; set XPINB(inn) -1.0
 
 # per net per channel: x list
+# MIDT: the terminals in MID {net x side} (vertical constraints of the channel)
+set MIDT {}
 foreach t $dry {
-    lassign $t ch n x
-    if {[onstrip $ch $n]} continue
+    lassign $t ch n x side
+    if {[onstrip $ch $n] || $ch eq "STRAP"} continue
     lappend NX($ch,$n) $x
+    if {$ch eq "MID"} { lappend MIDT [list $n $x $side] }
 }
-# CT: tl connects to it from the channel SD1 (its top plate on a metal4 connector), see below
+# CT: tl connects to it from the channel MID (its top plate on a metal4 connector), see below
 set nets {}
 foreach k [array names NX] { lappend nets [lindex [split $k ,] 1] }
 set nets [lsort -unique $nets]
@@ -199,7 +330,7 @@ set EQUAL {}
 array set PREFX {dp -2.0 dn 2.0 opb -3.5 onb 3.5}
 foreach {a b} [concat $PAIRS $EQUAL] { set PARTNER($a) $b; set PARTNER($b) $a }
 set SYMM {t2 go sx}
-set XCORE 8.0
+set XCORE 6.0
 set SYMCORE {clki clkb}
 # ---------------------------------------------------------------- connectors (metal4) for nets in several channels
 set M4 {}   ;# used metal4 columns {x chlo chhi}
@@ -244,7 +375,7 @@ foreach {n e} $PINEDGE {
     lassign $e ch side
     if {$side eq "B"} { lappend M4 [list $XPINB($n) -1 [chidx $ch] $n]; lappend NX($ch,$n) $XPINB($n) }
 }
-# tl also goes up to the tail cap CT above the G2 channel: its connector runs to the top
+# tl also goes up to the tail cap CT above the n-tap strip: its connector runs to the top
 set CONN {}   ;# {net x chlo chhi}
 # core nets first (pairs, symmetric nets), then the rest
 set order {}
@@ -276,7 +407,7 @@ foreach n $order {
             }
             set xm [expr {$xm + 0.5*$k}]
         }
-        if {![info exists MIRROR($n)] && ![info exists PREFX($n)]} {
+        if {![info exists MIRROR($n)] && ![info exists PREFX($n)] && [lsearch $SYMCORE $n] >= 0} {
             # outside the core if the net reaches there: the end of its span nearer to the edge
             set xa [lindex $xs 0]; set xb [lindex $xs end]
             if {$xa < -$XCORE} { set xm [expr {max($xa, -$XCORE - 1.0)}] } elseif {$xb > $XCORE} { set xm [expr {min($xb, $XCORE + 1.0)}] }
@@ -381,9 +512,119 @@ proc pack_channel {ch} {
     set OFFS($ch) $o
     set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
 }
-# the row is above the channels G0, G1, SD2 (track 0 at the top) and below SD0, SD1, G2 (track 0 at the bottom)
-array set ROWABOVE {G0 1 SD0 0 G1 1 SD1 0 SD2 1 G2 0}
-foreach ch $CHANNELS { pack_channel $ch }
+# MID: row 1 (nmos) below, row 2 (pmos) above; a terminal's metal2 vertical runs from its row to its net's track, so
+# where a row-1 terminal of net a and a row-2 terminal of net b share a column (|dx| < 0.42), a's track must lie
+# below b's (vertical constraint). Tracks are filled from the bottom: nets with row-1 terminals only, then nets of
+# both rows (in constraint order), then row-2-only nets; a sensitive net gets a track of its own (a mirror pair shares
+# one when the two spans are apart); the other ready nets are packed by left edge in the order of their share of
+# row-2 terminals. Pitch: TP, SP next to a sensitive track, AVP between tracks holding nets of AVOID (opposite
+# edges) whose spans overlap.
+# the pairs' tracks in this order (xp/xn and dn/dp tracks either side of opb, onb: their neighbours mirror pairs)
+set MIDSENS {xp xn opb onb dn dp}
+set AVOID {clkb clki clkb sp clkb sn q qb clki sp clki sn sx t2}
+set AVP 1.5
+proc spans_overlap {a b} {
+    global NX
+    set xa [lsort -real $NX(MID,$a)]; set xb [lsort -real $NX(MID,$b)]
+    return [expr {!([lindex $xa end] < [lindex $xb 0] - 0.5 || [lindex $xb end] < [lindex $xa 0] - 0.5)}]
+}
+proc pack_mid {} {
+    global NX MIDT SENSITIVE MIRROR TK OFFS LENC TP SP AVOID AVP MIDTRK
+    set ch MID
+    set nets {}
+    foreach k [array names NX MID,*] {
+        set n [lindex [split $k ,] 1]; lappend nets $n
+        set xs [lsort -real $NX($k)]; set A($n) [lindex $xs 0]; set B($n) [lindex $xs end]
+        set c1($n) 0; set c2($n) 0; set pred($n) {}
+    }
+    foreach t $MIDT { lassign $t n x side; incr c$side\($n) }
+    foreach n $nets {
+        set cls($n) [expr {$c2($n) == 0 ? 0 : ($c1($n) == 0 ? 2 : 1)}]
+        set frac($n) [expr {($c1($n) + $c2($n)) ? double($c2($n))/($c1($n) + $c2($n)) : 0.5}]
+    }
+    foreach a $MIDT {
+        lassign $a na xa sa; if {$sa != 1} continue
+        foreach b $MIDT {
+            lassign $b nb xb sb
+            if {$sb != 2 || $na eq $nb || abs($xa - $xb) >= 0.42} continue
+            if {[lsearch $pred($nb) $na] < 0} { lappend pred($nb) $na; puts "VCG $na < $nb at [fmt $xa]" }
+        }
+    }
+    # the pairs' tracks form one block (MIDSENS order, consecutive tracks): it is placed as soon as every member's
+    # constraints are met; until then the tracks below it take the ready other nets, its ancestors first
+    set blk {}; foreach n $::MIDSENS { if {[lsearch $nets $n] >= 0} { lappend blk $n } }
+    set anc {}; set front $blk
+    while {[llength $front]} {
+        set nf {}
+        foreach n $front { foreach p $pred($n) { if {[lsearch $anc $p] < 0 && [lsearch $blk $p] < 0} { lappend anc $p; lappend nf $p } } }
+        set front $nf
+    }
+    set tracks {}; set done {}; set blkdone [expr {![llength $blk]}]
+    foreach c {0 1 2} {
+        while 1 {
+            set ready {}
+            foreach n $nets {
+                if {$cls($n) != $c || [lsearch $done $n] >= 0} continue
+                set ok 1; foreach p $pred($n) { if {[lsearch $done $p] < 0 && [lsearch $blk $p] < 0} { set ok 0 } }
+                if {[lsearch $blk $n] < 0} { foreach p $pred($n) { if {[lsearch $blk $p] >= 0 && !$blkdone} { set ok 0 } } }
+                if {$ok} { lappend ready $n }
+            }
+            set bready 0
+            if {!$blkdone && $c == 1} {
+                set bready 1
+                foreach n $blk { if {[lsearch $ready $n] < 0} { set bready 0 } }
+            }
+            if {$bready} {
+                foreach n $blk {
+                    if {[lsearch $done $n] >= 0} continue
+                    set tr [list $n]
+                    set m [expr {[info exists MIRROR($n)] ? $MIRROR($n) : ""}]
+                    if {$m ne "" && [lsearch $blk $m] >= 0 && ($B($n) < $A($m) - 0.9 || $B($m) < $A($n) - 0.9)} { lappend tr $m }
+                    foreach x $tr { set TK($ch,$x) [llength $tracks]; lappend done $x }
+                    lappend tracks $tr
+                }
+                set blkdone 1
+                continue
+            }
+            set cand {}
+            foreach n $ready { if {[lsearch $blk $n] < 0} { lappend cand [list $n [expr {([lsearch $anc $n] >= 0 ? 0 : 10) + $frac($n)}] $A($n)] } }
+            if {![llength $cand]} break
+            set cand [lsort -real -index 2 $cand]
+            set cand [lsort -real -index 1 $cand]
+            set tr {}
+            foreach e $cand {
+                set n [lindex $e 0]; set ok 1
+                foreach o $tr { if {!($B($o) < $A($n) - 0.9 || $B($n) < $A($o) - 0.9)} { set ok 0 } }
+                if {$ok} { lappend tr $n }
+            }
+            foreach n $tr { set TK($ch,$n) [llength $tracks]; lappend done $n }
+            lappend tracks $tr
+        }
+    }
+    foreach n $nets { if {[lsearch $done $n] < 0} { puts "LAYOUT ERROR: MID net $n not placed (constraint cycle)"; set TK($ch,$n) 0 } }
+    set o {}; set y 0.0; set prev {}
+    foreach tr $tracks {
+        if {[llength $o]} {
+            set p $TP
+            foreach a $tr { foreach b $prev {
+                set sa [expr {[lsearch $SENSITIVE $a] >= 0}]; set sb [expr {[lsearch $SENSITIVE $b] >= 0}]
+                if {$sa || $sb} { set p [expr {max($p, $sa && $sb ? $SP : $::SPB)}] }
+                foreach {u v} $AVOID {
+                    if {(($a eq $u && $b eq $v) || ($a eq $v && $b eq $u)) && [spans_overlap $a $b]} { set p [expr {max($p, $AVP)}] }
+                }
+            } }
+            set y [expr {$y + $p}]
+        }
+        lappend o $y; set prev $tr
+    }
+    set OFFS($ch) $o
+    set LENC($ch) [expr {[llength $o] ? $y : 0.0}]
+    set MIDTRK $tracks
+    set k 0; foreach tr $tracks { puts "MIDTRACK $k [fmt [lindex $o $k]] $tr"; incr k }
+}
+# G0 lies below row 0 (track 0 at the top), SD0 above it and MID above row 1 (track 0 at the bottom)
+array set ROWABOVE {G0 1 SD0 0 LOW1 1 MID 0}
+pack_channel G0; pack_channel SD0; pack_channel LOW1; pack_mid
 
 # ---------------------------------------------------------------- y plan
 # channel origin -> track k at ybase(ch) + offset; the channel occupies [ybase - 0.4, ybase + LENC + 0.4]
@@ -391,17 +632,17 @@ set y 0.0
 set ybase(G0) $y;  set y [expr {$y + $LENC(G0) + 0.8 + $h0}]
 set yr0 $y;        set y [expr {$y + $h0}]
 set ystrip0 [expr {$y + 0.4}]; set y [expr {$ystrip0 + 0.9}]
-set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.9}]
-set ybase(G1) $y;  set y [expr {$y + $LENC(G1) + 0.8 + $h1}]
-set yr1 $y;        set y [expr {$y + $h1}]
-set ystrip1 [expr {$y + 0.4}]; set y [expr {$ystrip1 + 0.9}]
-set ybase(SD1) $y; set y [expr {$y + $LENC(SD1) + 1.6}]
-set ybase(SD2) $y; set y [expr {$y + $LENC(SD2) + 1.0}]
-set ystrip2 [expr {$y + 0.25}]; set y [expr {$ystrip2 + 0.4}]
-set yr2 [expr {$y + $h2}];     set y [expr {$yr2 + $h2 + 0.8}]
-set ybase(G2) $y;  set y [expr {$y + $LENC(G2) + 0.6}]
+set ybase(SD0) $y; set y [expr {$y + $LENC(SD0) + 0.6}]
+set ybase(LOW1) $y; set y [expr {$y + $LENC(LOW1) + 0.5}]
+# row 1 between its substrate-tap strip (below) and MID; its devices aligned to the row's top edge (gate pads)
+set ystrip1 [expr {$y + 0.25}]; set y [expr {$ystrip1 + 0.4}]
+set ytop1 [expr {$y + 2*$h1}]; set y [expr {$ytop1 + 0.3}]
+set ybase(MID) $y; set y [expr {$y + $LENC(MID) + 0.3}]
+# row 2 between MID and its n-tap strip (above); its devices aligned to the row's bottom edge
+set ybot2 $y;      set y [expr {$ybot2 + 2*$h2}]
+set ystrip2 [expr {$y + 0.4}]; set y [expr {$ystrip2 + 0.9}]
 set ytop $y
-# tail cap above the G2 channel; the input pins at the bottom edge
+# tail cap above the n-tap strip; the input pins at the bottom edge
 foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {$ytop + 1.4 + [lindex $d 5]/2.0}] } }
 set YPINB -0.35
 # a twisted net's track at x: X near (track 0) for x < 0, far (track 1) for x > 0; Y the other way
@@ -416,12 +657,12 @@ proc ytrack {ch n} {
     set o [lindex $OFFS($ch) $TK($ch,$n)]
     return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
 }
-puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] G1 [llength $OFFS(G1)] SD1 [llength $OFFS(SD1)] SD2 [llength $OFFS(SD2)] G2 [llength $OFFS(G2)] top [fmt $ytop]"
+puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] LOW1 [llength $OFFS(LOW1)] MID [llength $OFFS(MID)] ([fmt $LENC(MID)] um) top [fmt $ytop]"
 
 # ---------------------------------------------------------------- devices
-build_row $ROW0 $yr0 1 SD0 G0
-build_row $ROW1 $yr1 1 SD1 G1
-build_row $ROW2 $yr2 -1 SD2 G2
+build_row $ROW0 $yr0 -1 SD0 G0
+build_row $ROW1 $ytop1 1 MID MID 1
+build_row $ROW2 $ybot2 -1 MID MID 1
 
 # ---------------------------------------------------------------- strips (tap diffusion + contact + metal1)
 proc strip {kind yc x1 x2} {
@@ -443,23 +684,26 @@ strip p $ystrip0 [expr {$xvl - 0.3}] $b0
 strip p $ystrip1 [expr {$xvl - 0.3}] $b1
 strip n $ystrip2 [expr {$xvl - 0.3}] $b2
 # nwell over row 2 and its strip (0.62 enclosure of the tap, as the kit's generator)
-R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ystrip2 - 0.25 - 0.62}] [expr {$b2 + 0.62}] [expr {$yr2 + $h2 + 0.1}]
+R nwell [expr {$xvl - 0.3 - 0.62}] [expr {$ybot2 - 0.1}] [expr {$b2 + 0.62}] [expr {$ystrip2 + 0.25 + 0.62}]
 
 # ---------------------------------------------------------------- terminal verticals
 set XMIN {}; set XMAX {}
 proc via12 {x y} { V via1 $x $y 0.2; R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
 foreach t $terms {
     lassign $t ch n x y kind dir
+    if {$ch eq "STRAP"} { lappend STRP($n) [list $x $y]; continue }
     if {$kind eq "g"} {
         # via1 on the gate pad, 0.05 um outwards (metal1 widened outwards: V1 enclosure, M1 area), metal2 pad
         set yp [expr {$y + $dir*0.05}]
         R metal1 [expr {$x-0.25}] [expr {min($y - $dir*0.08, $y + $dir*0.25)}] [expr {$x+0.25}] [expr {max($y - $dir*0.08, $y + $dir*0.25)}]
         V via1 $x $yp 0.2
-        R metal2 [expr {$x-0.14}] [expr {$yp-0.145}] [expr {$x+0.14}] [expr {$yp+0.145}]
+        # (MID: 0.2 um wide, the source/drain verticals of the same device pass it at 0.24 um)
+        set hw [expr {$ch eq "MID" ? 0.1 : 0.14}]
+        R metal2 [expr {$x-$hw}] [expr {$yp-0.145}] [expr {$x+$hw}] [expr {$yp+0.145}]
         set y $yp
     }
     if {[onstrip $ch $n]} {
-        set yt [expr {$ch eq "SD0" ? $ystrip0 : ($ch eq "SD1" ? $ystrip1 : $ystrip2)}]
+        set yt [expr {$ch eq "SD0" ? $ystrip0 : ($n eq "vss" ? $ystrip1 : $ystrip2)}]
         R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
         V via1 $x $yt 0.2
         continue
@@ -467,6 +711,19 @@ foreach t $terms {
     set yt [expr {[twisted $ch $n] ? [ytwist $ch $n $x] : [ytrack $ch $n]}]
     R metal2 [expr {$x-$TW/2}] [expr {min($y,$yt)-0.15}] [expr {$x+$TW/2}] [expr {max($y,$yt)+0.15}]
     V via2 $x $yt
+}
+# row straps: metal2 pad + via2 on each contact, metal3 along the row
+foreach n [array names STRP] {
+    set xs {}
+    foreach e $STRP($n) {
+        lassign $e x y
+        # (0.2 x 0.76 um: M2 area 0.144 with the contact's own metal2 inside it)
+        R metal2 [expr {$x-0.1}] [expr {$y-0.38}] [expr {$x+0.1}] [expr {$y+0.38}]
+        V via2 $x $y
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    R metal3 [expr {[lindex $xs 0]-0.2}] [expr {$y-$TW/2}] [expr {[lindex $xs end]+0.2}] [expr {$y+$TW/2}]
 }
 # ---------------------------------------------------------------- tracks (metal3, the net's own span)
 foreach k [array names NX] {
@@ -531,7 +788,7 @@ foreach {n e} $PINEDGE {
     R metal4 [expr {$x-0.15}] [expr {$YPINB-0.1}] [expr {$x+0.15}] [expr {$yt+0.15}]
     V via3 $x $yt
 }
-# ---------------------------------------------------------------- tail capacitor above the G2 channel
+# ---------------------------------------------------------------- tail capacitor above the n-tap strip
 # CT left of the tl connector's column: top plate (metal6, tl) strap to the right, via5/via4 down to metal4 on the
 # connector; bottom plate (metal5, vss) tab to the left, via4 ... via1 down to metal1, metal1 to the vss bar.
 set xbar [expr {$xvl - 1.2}]
@@ -570,7 +827,7 @@ switch $fault {
         R metal3 $XPINB(inn) [expr {min($ya,$yb) - 0.1}] $XPINB(inp) [expr {max($ya,$yb) + 0.1}]
     }
     open {
-        set yq [ytrack SD1 q]
+        set yq [ytrack MID q]
         box values [fmt [expr {$XR - 1.0}]] [fmt [expr {$yq - 0.3}]] [fmt [expr {$XR - 0.6}]] [fmt [expr {$yq + 0.3}]]
         erase metal3
     }
