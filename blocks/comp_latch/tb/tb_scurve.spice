@@ -74,12 +74,39 @@ destroy all
 setplot const
 * back to the comparator deck
 setcirc 2
-* --- 2. the S-curve is centred on 0 V (offset is measured in tb_offset); 7 inputs at 1 sig_est steps cover +-3 sig_est (p(1-p) sum within 1 % of the integral)
+* --- 2. the S-curve is centred on its own threshold without noise (10-step binary search over +-5 mV, 10 uV): a
+*     curve centred on 0 V misses the transition when the threshold is a few sig_est away and reads a small sigma.
+*     Each step reads the SECOND decision of a two-cycle run at the curve's 0.3 us period: the first decision from
+*     the DC operating point (the 62.5 us sample period's start, which tb_offset measures) differs (measured in one
+*     layout at ff_cold: +0.57 mV from the first decision, -0.05 mV from the second, the 0.3 us curve near -0.05).
+*     7 inputs at 1 sig_est steps cover +-3 sig_est (p(1-p) sum within 1 % of the integral)
+alterparam na = 0
+reset
+let lo = -5m
+let hi = 5m
+repeat 10
+  let mid = (lo+hi)/2
+  let vpv = 1.65 + mid/2
+  let vnv = 1.65 - mid/2
+  alter vp dc = $&vpv
+  alter vn dc = $&vnv
+  tran 5n 0.6u 0 5n
+  meas tran qv find v(q) at=0.5u
+  if qv > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  setplot const
+end
+let mu = (lo+hi)/2
+let mumv = mu*1000
+echo "INFO scurve_centre_mv $&mumv"
 * --- 3. S-curve with the noise on
 alterparam na = $nav
 reset
 let sig = $sigv
-let mu = 0
 let dv = 1.0*sig
 let acc = 0
 let tstop = 0.1u + ncyc*0.3u
