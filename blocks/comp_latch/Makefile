@@ -102,7 +102,7 @@ plots: ## offset histogram and S-curve PNGs for the README (docs/)
 	$(PY) scripts/plots.py $(FIGS)/$(CELL) docs
 
 png: ## small layout picture (KLayout, after make layout) -> docs/layout.png (README)
-	klayout -zz -rd gds=$(LAY)/$(CELL).gds -rd png=$(CURDIR)/docs/layout.png -rd w=560 -rd h=700 -r $(abspath $(ROOT)/tools/layout_png.py)
+	klayout -zz -rd gds=$(LAY)/$(CELL).gds -rd png=$(CURDIR)/docs/layout.png -rd w=600 -rd h=450 -r $(abspath $(ROOT)/tools/layout_png.py)
 
 ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults; fails unless everything passes
 	$(MAKE) sim MC_RUNS=20

@@ -1,37 +1,38 @@
 # comp_latch — dynamic-bias pre-amplifier + StrongARM latch comparator (SG13G2, 3.3 V devices)
 
 **Status: schematic view passes every row at every corner; DRC 0, netgen and KLayout LVS clean, 4/4 planted faults
-caught; area 2921 um2 (limit 3000). pex view: every row passes except the three energy rows (1.62-2.25 pJ against
-1.0 pJ; was 7-11 pJ), so `make ci` exits 2.** See "Energy" for where it goes and what is left to do.
-Table = the run of 2026-12-16 (`make clean; taskset -c 0,1 make ci JOBS=2`, MC_RUNS=20), limits from
+caught; area 2806 um2 (limit 3000); common-centroid input pair. pex view: every row passes except the three energy
+rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before this session's layout, 7-11 pJ before the last one), so `make ci`
+exits 2 and the block stays out of CI.** See "Energy" for where it goes and why layout alone will not close it.
+Table = the run of 2026-12-16 18:00 UTC, commit 8522dbf (`make clean; make ci JOBS=6`, MC_RUNS=20), limits from
 spec/spec.tsv, printed by `make plots`.
 
 | parameter | unit | min | max | corner | schematic | pex |
 |---|---|---|---|---|---|---|
-| offset_mean_mv | mV | -1 | 1 | mc_tt | -0.107 | -0.0391 |
-| offset_sigma_mv | mV | - | 2 | mc_tt | 1.24 | 0.965 |
-| noise_rms_mv | mV | - | 0.5 | tt | 0.267 | 0.327 |
-| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.312 | 0.158 |
-| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.179 | 0.162 |
+| offset_mean_mv | mV | -1 | 1 | mc_tt | -0.107 | -0.21 |
+| offset_sigma_mv | mV | - | 2 | mc_tt | 1.24 | 1.15 |
+| noise_rms_mv | mV | - | 0.5 | tt | 0.22 | 0.216 |
+| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.318 | 0.418 |
+| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.199 | 0.248 |
 | noise_est_mv | mV | - | 0.5 | tt | 0.18 | - |
 | noise_est_mv | mV | - | 0.5 | ss_hot | 0.202 | - |
 | noise_est_mv | mV | - | 0.5 | ff_cold | 0.154 | - |
-| kickback_mv | mV | - | 1.0 | tt | 0.45 | 0.736 |
-| kickback_mv | mV | - | 1.0 | ss_hot | 0.64 | 0.852 |
-| kickback_mv | mV | - | 1.0 | ff_cold | 0.258 | 0.997 |
-| tdec_1mv_ns | ns | - | 200 | tt | 40.7 | 109 |
-| tdec_1mv_ns | ns | - | 200 | ss_hot | 46.7 | 119 |
-| tdec_1mv_ns | ns | - | 200 | ff_cold | 31.7 | 88.5 |
-| energy_pj | pJ | - | 1.0 | tt | 0.676 | 1.93 |
-| energy_pj | pJ | - | 1.0 | ss_hot | 0.578 | 1.62 |
-| energy_pj | pJ | - | 1.0 | ff_cold | 0.773 | 2.25 |
-| idd_ua | uA | - | 0.1 | tt | 0.00328 | 0.00937 |
-| idd_ua | uA | - | 0.1 | ss_hot | 0.00317 | 0.00876 |
-| idd_ua | uA | - | 0.1 | ff_cold | 0.00341 | 0.00994 |
+| kickback_mv | mV | - | 1.0 | tt | 0.45 | 0.56 |
+| kickback_mv | mV | - | 1.0 | ss_hot | 0.64 | 0.545 |
+| kickback_mv | mV | - | 1.0 | ff_cold | 0.258 | 0.206 |
+| tdec_1mv_ns | ns | - | 200 | tt | 40.7 | 97.8 |
+| tdec_1mv_ns | ns | - | 200 | ss_hot | 46.7 | 101 |
+| tdec_1mv_ns | ns | - | 200 | ff_cold | 31.7 | 78.5 |
+| energy_pj | pJ | - | 1.0 | tt | 0.676 | 1.33 |
+| energy_pj | pJ | - | 1.0 | ss_hot | 0.578 | 1.11 |
+| energy_pj | pJ | - | 1.0 | ff_cold | 0.773 | 1.52 |
+| idd_ua | uA | - | 0.1 | tt | 0.00328 | 0.00644 |
+| idd_ua | uA | - | 0.1 | ss_hot | 0.00317 | 0.00605 |
+| idd_ua | uA | - | 0.1 | ff_cold | 0.00341 | 0.0067 |
 | hysteresis_mv | mV | - | 0.2 | tt | 0.0117 | - |
 | hysteresis_mv | mV | - | 0.2 | ss_hot | 0.0117 | - |
 | hysteresis_mv | mV | - | 0.2 | ff_cold | 0.0117 | - |
-| area_um2 | um2 | - | 3000 | tt | - | 2.92e+03 |
+| area_um2 | um2 | - | 3000 | tt | - | 2.81e+03 |
 
 200-run offset MC of the common-centroid layout (commit 9f49bd9, same command and seed, pex view): mean
 **-0.186 mV**, sigma **1.205 mV** (0 steps rerun, 0 runs failed). Of the mirrored A A | B B layout before it
@@ -88,16 +89,30 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
   style has no diffusion resistance class) to one device, e.g. vdd ad=26 pF-um2 pd=317 um on one pmos, dn/dp
   6.2/9.6 um2 (schematic 6.97 each). The new layout is written flattened: the C netlist then has exactly the
   schematic's ad/as/pd/ps.
-- **Now (pex, C netlist of this layout)**: sp 21.4, clkb 19.9, sx 15.2, clki 14.9, tl 13.0, qb 10.0, q 9.8,
-  onb 9.4, go 9.2, opb 8.7, sn 8.5, t2 6.7, dn/dp 6.2/6.2, xp/xn 3.1/3.1 fF. Per supplying device at ff_cold
-  (2.25 pJ = 621 fC): clkb driver MG1P 138 fC, sp (MBP1) 108, clki driver MI2P 98, go (MA5) 58, opb reset (MR1) 51,
-  q (MS1P) 50, xp/xn (MR3/MR4) 43 + 43, dn/dp (M3/M4) 20 + 19, M10 15 (schematic: 0.77 pJ = 213 fC).
-- **What is left**: every net that has both nmos and pmos terminals runs in four channels (row-1 gates, row-1
-  drains, row-2 drains, row-2 gates) joined by a metal4 column 25-30 um long: 7-15 fF even for a 2-3 device net.
-  The mirror symmetry the pex offset needs costs more (clkb's track made symmetric inside the core: 12.7 -> 22.4 fF in
-  that step; sp crosses the core to the latch). To reach 1.0 pJ at ff_cold with the schematic at 0.77 pJ, the switched wiring
-  must stay below ~17 fF in total, i.e. 2-3 fF per net: that needs a cell-style layout (nmos under pmos with the
-  gate shared and the drains joined by a short strap, one merged channel), not this channel router.
+- **Layout of 2026-12-16 morning (four channels per row pair)**, pex C netlist: sp 21.4, clkb 19.9, sx 15.2, clki
+  14.9, tl 13.0, qb 10.0, q 9.8, onb 9.4, go 9.2, opb 8.7, sn 8.5, t2 6.7, dn/dp 6.2/6.2, xp/xn 3.1/3.1 fF; ff_cold
+  2.25 pJ = 621 fC: clkb driver 138 fC, sp 108, clki driver 98, go 58, opb reset 51, q 50, xp/xn 43 + 43, dn/dp
+  20 + 19 (schematic 0.77 pJ = 213 fC). Removing extracted C elements from that netlist (ff_cold): all of them
+  0.77 pJ, only the ones between signal nets (coupling) 1.18 pJ, only the ones to vss/vdd 1.83 pJ: **coupling is
+  ~70 % of the wiring energy**, most of it between nets that switch in opposite directions (sp-clkb 5.8 fF: sp
+  falls while clkb rises at the reset edge, a doubled charge; removing just that capacitor saved 0.18 pJ).
+- **This session: one channel MID for rows 1 and 2** (Layout, below; helper branch comp-mid, merged): pex C
+  netlist sp 7.5, clkb 11.3, clki 12.2, opb/onb 11.3, q/qb 7 fF; energy 1.33 / 1.11 / 1.52 pJ (-31 %). Split at
+  ff_cold (513 fC, `CAPC=cap_bcs bash scripts/energy_split.sh <pex netlist> mos_ff -40 3.63`, an intermediate
+  MID layout): clki driver 98 fC, clkb driver 86, sp 63, opb reset 62, go 51, xp/xn 46 + 43, q 42, onb 21, dn/dp
+  18 + 18. Removing the extracted C of one net at a time (ff_cold, the merged helper's netlist at 1.54 pJ): clkb
+  -0.20, opb+onb -0.20, clki -0.18, go -0.14, sp+sn -0.13, q+qb -0.08 pJ; all coupling -0.46; all wiring -0.77.
+- **Stronger clock drivers do not help**: MG1/MG2/MI2 W 0.3 -> 0.6 / 1.0 / 2.0 um in the merged pex netlist:
+  ff_cold 1.52 -> 1.58 / 1.68 / 1.96 pJ (the drivers' own gate and junction C outweigh any shorter crowbar).
+- **Why layout alone will not reach 1.0 pJ**: at ff_cold the schematic already uses 0.77 pJ, so all the wiring
+  together may add 0.23 pJ = 17 fF at 13.2 fJ/fF, or ~9 fF where the coupling is between opposite-switching nets.
+  The block has ~15 nets that swing rail to rail every decision (clki, clkb, opb or onb, xp, xn, t2, go, gs, sp or
+  sn, q, qb, ...): ~1 fF each is the whole budget, while the shortest of them in the MID layout (xp/xn, one metal2 vertical
+  each) already carry 2.4-2.5 fF of extracted wiring. The two ways forward are a second stage with fewer rail-to-rail nodes and clocked gates (the StrongARM's
+  xp/xn and the go accelerator alone cost ~58 fC in the schematic and as much again in wiring), so that the
+  schematic leaves a real wiring budget, and then a denser floor plan (4 rows instead of 2 for the logic, halving
+  the 40 um clock and sp tracks). See the closing note of this session for the schematic study of a double-tail
+  second stage.
 
 ## Benches (tb/, run with tools/run_bench.tcl) — how each figure is measured
 | bench | figures | method |
@@ -107,7 +122,7 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
 | tb_power | energy_pj, idd_ua | VDD charge over one decision (0.5-5 us) + reset leakage for the rest of 62.5 us |
 | tb_kickback | kickback_mv | inputs behind 1 MOhm // 0.5 pF with cap_cmim 0.5 pF per side; vid = +-1 mV; differential disturbance (INFO: common mode, per side) |
 | tb_noise_est | noise_est_mv | .noise of a static copy of the input pair at the stage-1 operating point (T_int/2), sinc^2 window of T_int; T_int = clock to go at VDD/2 |
-| tb_scurve | noise_rms_mv | trnoise (5 ns steps) sized from the same .noise; 7 inputs k*sig_est (k=-3..3) x NMC decisions at a 0.3 us period; sigma = sqrt(pi) sum p(1-p) dv |
+| tb_scurve | noise_rms_mv | trnoise (5 ns steps) sized from the same .noise; 7 inputs mu + k*sig_est (k=-3..3) x NMC decisions at a 0.3 us period, mu = the noise-free threshold at that period (10-step search, second decision of a two-cycle run; INFO scurve_centre_mv); sigma = sqrt(pi) sum p(1-p) dv |
 | tb_hysteresis | hysteresis_mv | threshold (9-step binary search, +-3 mV, 12 uV) after a +50 mV and after a -50 mV decision, 62.5 us sample period |
 
 **Numerical tolerance (all benches: `.option method=gear reltol=1e-5 vntol=1e-8`).** With the default reltol
@@ -126,6 +141,14 @@ more still gives no figure. (2) The bench now checks that the first (preset) dec
 the expected one: before, a wrong preset left q high and the figure read 0 ns (it did at ff_cold in the pex view,
 a false pass). The schematic rows are unchanged by both.
 
+**tb_scurve, changed this session: centred on its own threshold.** The curve was centred on 0 V. With the
+merged layout the first-decision threshold at ff_cold is +0.57 mV, against sig_est ~0.15 mV: a curve on 0 V then
+misses part of the transition and reads a small sigma (a false pass). The centre is now found first, without
+noise, at the curve's own 0.3 us period (the second decision of a two-cycle run: the first decision, from the DC
+operating point as in tb_offset, read +0.57 mV; the second -0.05 mV, where the noisy curve's 50 % point also lies).
+Same netlist (merged layout, pex, 20 decisions per point), old / new: tt 0.263 / 0.306, ss_hot 0.326 / 0.322,
+ff_cold 0.216 / 0.246 mV. The schematic rows move within the estimator's spread (20 decisions per point).
+
 **Kickback: which number is the row** (unchanged): `kickback_mv` = peak |v(inp)-v(inn) - its value before the
 clock|, the differential disturbance the fully differential filter output sees; INFO `kickback_cm_mv` (the common
 dip, 15-19 mV in schematic, rejected by the decision and the pole OTA's CMFB, < 0.1 uV left 8 us later).
@@ -133,7 +156,8 @@ dip, 15-19 mV in schematic, rejected by the decision and the pole OTA's CMFB, < 
 ## Layout (layout/comp_latch.tcl): compact, hand-placed, block-specific
 Magic Tcl with the kit's generators (`sg13_hv_nmos/pmos ... guard 0 viagate 0`), placed and wired by the block's
 own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_begin, route_cap) and is unchanged
-(qpdac's layout untouched). Floor plan, bottom to top (picture above, 50 x 59 um):
+(qpdac's layout untouched). Floor plan, bottom to top (picture above, 63 x 45 um; the script's header has the
+full plan):
 - **row 0**: the input pair, **common-centroid A B | B A**: M1A M2A | M2B M1B (inp/dn outside, inn/dp inside; each
   half's centroid on the axis x = 0, so a linear gradient across x cancels), drains of the outer and inner device
   of each half facing each other (S D | D S), gates to channel G0, drains/sources up to channel SD0.
@@ -147,23 +171,26 @@ own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_
   coupling 2.7 fF (was 0.2: the twisted tracks run side by side; adding 2.5 fF dn-dp to the old pex netlist moved
   the 20-run sigma 0.965 -> 1.006 mV only). Sensitivity that sets the balance needed: 0.1 fF more on dp moves the
   threshold by -0.27 / -0.35 / -0.25 mV (tt / ss_hot / ff_cold, pex, no mismatch).
-- **row 1 (nmos)**: clock logic | MTR MT MT2 MBN1 M7 M5 | M6 M8 MBN2 MA1 MA4 | SR-latch nmos.
-- **row 2 (pmos)**: clock logic | MBP1 MR3 MR1 M9 M4 MA2 MA5 MA3 M3 M10 MR2 MR4 MBP2 | SR-latch pmos; one nwell.
-- No guard ring per device: one substrate-tap strip above each nmos row and one n-tap strip below the pmos row;
-  every vss/vdd source drops a via1 on its strip. CT on top (bottom plate metal5 = vss), joined on metal4.
-- Wiring: each terminal leaves on a metal2 vertical to its net's metal3 track in the adjacent channel (G0, SD0, G1,
-  SD1, SD2, G2); a track spans only its own terminals (left-edge packing, nets share tracks); a net in several
-  channels is joined by one metal4 column inside its span (1.5 um from other columns). Only the pins reach the
-  edge: inp/inn (bottom), clk/pd (left), q/qb (right), vdd/vss (tap strips, left, metal2).
-- Symmetry for the pex offset (each rule measured on the decision threshold): the core is mirror-symmetric; the
-  pairs (dn/dp, xp/xn, opb/onb, inp/inn) get mirrored tracks and mirrored columns inside the core (dp/dn at -2/+2,
-  opb/onb at -3.5/+3.5); the pair tracks sit next to their row, 1.5 um away from any other track; t2, go, sx are
-  symmetric themselves (column on the axis or a mirrored pair of columns); the clocks' tracks are symmetric inside
-  the core and their columns stay outside |x| > 8 um. Steps: common-centroid A B B A pair -6 mV (each net
-  symmetric by itself, but dn and dp at different distances from tl/sx tracks), mirrored A A | B B and mirrored
-  rows -8 mV (clki column 1 um from dp's), columns apart -1.0, pair columns inside the core -0.6 (tt) but the
-  ff_cold threshold beyond -30 mV (clock kick into opb/onb 0.53/0.81 fF and stage-2 timing, see Circuit), final
-  -0.11 / -0.20 / -0.20 mV at tt / ss_hot / ff_cold.
+- **rows 1 and 2 face each other across one channel MID** (this session, helper branch comp-mid, merged): row 1
+  (nmos) uses its gate pads on the top side and sends its drains up, row 2 (pmos) uses its gate pads on the bottom
+  side and sends its drains down; every row-1/row-2 net has one metal3 track in MID and no metal4 column. An n and
+  a p device that share a gate or drain net sit in one column (M7/M9, M8/M10, MBN1/MBP1, MBN2/MBP2, MA4/MA2 (go),
+  MA1/MA5, M5/MR3 (xp), M6/MR4, the clock inverters, the SR-latch halves), so that connection is one straight
+  metal2 vertical. Row 1: MP0N MT2 MTR | clock logic | MT | core under row 2's core | SR latch; row 2: clock logic |
+  MR1 M9 MR3 M4 MA2 ^MA5 MA3 M3 MR4 M10 MR2 (mirror pairs about MA5) | MBP1/MBP2 + SR latch. Source/drain verticals
+  jog away from their own gate vertical (0.25 um, more where the neighbour leaves room). The vss strip lies below
+  row 1 and the vdd strip above row 2 (their sources go outwards); t2 and g1 (row-1 only) take a one-track channel
+  LOW1 below row 1's strip; a1, a2, gs run on metal3 straps along row 2. CT above row 2's strip. dn, dp and sx
+  reach MID on metal4 columns from SD0 (dp/dn at -2/+2, sx on the axis), tl goes up to CT.
+- Symmetry for the pex offset: the core is mirror-symmetric about x = 0 (pairs on mirrored columns and tracks,
+  t2/go/sx symmetric). Measured by the helper while building it (threshold without mismatch, /work/try_layout.sh,
+  a /tmp script of this session): moving MBN1/MBP1 to the right beside MBN2/MBP2 saved ~4 % energy but moved the
+  ff_cold threshold to about -1.5 mV; both clocks below the opb/onb tracks: about +10 mV at ff_cold; sx not
+  symmetric in MID: +0.65 mV at ff_cold. The ff_cold threshold follows how clkb and sp couple into opb versus onb.
+- Merged with the common-centroid row 0: area 2805.7 um2, threshold without mismatch +0.03 / +0.11 / +0.58 mV
+  (tt / ss_hot / ff_cold, first decision from DC as in tb_offset); the MID layout with the old mirrored row 0 read
+  +0.09 / +0.19 / +0.09 mV. Extracted dn/dp: 9.36 / 9.43 fF of wiring, to the inputs 1.460 / 1.459 fF, to clkb
+  0.065 / 0.096 fF.
 - The common-centroid pair (2026-12-16, commit 9f49bd9): pex threshold without mismatch -0.24 / -0.36 / -0.03 mV at
   tt / ss_hot / ff_cold (mirrored A A | B B before: -0.11 / -0.19 / -0.19), `make ci`: pex offset_mean -0.794 mV,
   sigma 1.631 mV over the CI's 20 runs; over 100 runs (4 processes x 25, seeds 101-104, /tmp script, same bench)
@@ -192,24 +219,26 @@ own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_
 | layout_open (q track cut next to its pin) | comp_latch | lvs_netgen (baseline PASS) | caught |
 | layout_spacing (metal2 stub 0.1 um from the vdd pin pad) | comp_latch | drc (baseline PASS) | caught |
 
-Other measured INFO lines of the same run: power-down current 0.39 / 1.02 / 1.02 nA (pex tt / ss_hot / ff_cold;
-schematic 0.003 / 0.21 / 0.13 nA), reset leakage 0.004 / 0.063 / 0.0009 nA in both views.
+Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29 nA (pex tt / ss_hot / ff_cold;
+schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
 
 ## CI time
+Not re-timed for this session's layout (its `make ci JOBS=6` on 8 cores took under 6 min). The previous layout:
 `make clean; /usr/bin/time -v taskset -c 0,1 make ci JOBS=2` (MC_RUNS=20): **15 min 39 s** wall, 1595 s user + 20 s
 system (171 % CPU), exit 2 (the three pex energy rows). The run before (without MR3/MR4): 12 min 27 s.
 
 ## Known problems (measured, not fixed)
-- **pex energy 1.62 / 1.93 / 2.25 pJ (ss_hot / tt / ff_cold) against 1.0 pJ**: see "Energy". The block needs a
-  cell-style layout of the logic and the stage-2 latch (nmos and pmos sharing gates, drains joined locally, one
-  channel) to bring the switched wiring from ~100 fF to below ~17 fF; the circuit itself is at 0.58-0.77 pJ.
+- **pex energy 1.33 / 1.11 / 1.52 pJ (tt / ss_hot / ff_cold) against 1.0 pJ**: see "Energy". The schematic is at
+  0.58-0.77 pJ, which leaves ~17 fF of switched wiring at ff_cold: the second stage needs fewer rail-to-rail nodes
+  before any layout can meet the row.
 - **Stage-1 / stage-2 timing is corner-sensitive**: sx floats in reset (2.35 V at ff_cold) and its charge lifts tl
   at the clock edge; the pex decision threshold moved from -0.36 mV to beyond -30 mV (ff_cold) or to -2.4 mV
   (ss_hot) for CT/MT2 one step either side of the chosen 6.5 um / 6 um. A defined start (sx or tl preset) would
   make it robust; not done.
-- **Kickback at ff_cold in pex is 0.997 mV against 1.0** (tt 0.74, ss_hot 0.85): no margin.
-- **pex systematic offset** -0.11 / -0.20 / -0.20 mV (tt / ss_hot / ff_cold, bisection without mismatch); tb_tdec's
-  10 uV inputs decide wrongly in the pex view (INFO only, see Benches).
+- **pex systematic offset** +0.03 / +0.11 / +0.58 mV (tt / ss_hot / ff_cold, first decision from DC, no mismatch);
+  the threshold of repeated decisions at a 0.3 us period differs from the first one (ff_cold -0.05 against +0.57
+  mV): the circuit keeps a state between decisions 0.3 us apart; whether the 62.5 us sample period removes it in
+  the pex view is not measured (tb_hysteresis, 62.5 us period, runs on the schematic only: 0.012 mV). tb_tdec's 10 uV inputs decide wrongly in the pex view (INFO only, see Benches).
 - **offset sensitivity to a W skew is low** (unchanged): M1A W 10 -> 20 um moves the 10-run mean by -1.7 mV.
 
 ## Make targets
