@@ -99,7 +99,7 @@ block's README). Worst = over every corner measured in this run.
 |---|---|---|
 | model, devices, sequencer (`rtl/`) | done: proof, gain need, device data, sequencer in Icarus and in ngspice (d_cosim) | yes |
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
-| `comp_latch` | pre-amplifier + StrongARM latch: every schematic row passes at every corner (hysteresis 0.012 mV); DRC 0, LVS clean, 4 faults caught; every pex row except idd and the area fail (channel-router wiring, 50-110 fF per switching net: needs a hand-placed compact layout) (blocks/comp_latch/README.md) | not yet |
+| `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes) (blocks/comp_latch/README.md) | not yet |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
