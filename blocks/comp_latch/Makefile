@@ -27,9 +27,12 @@ PEX_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(
 PY     := $(B)/venv/bin/python
 PEXD   := $(B)/$(CELL)/pex
 PEXN   := $(PEXD)/$(CELL)_pex_c_named.spice
+PEXRC  := $(PEXD)/$(CELL)_pex_rc_named.spice
+# the benches issue 4 names for the R+C view (offset, noise, kickback, delay) and the energy (no row in that view)
+RC_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice $(TB)/tb_power.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
-.PHONY: help schematic netlist sim layout drc lvs report pex faults check verify plots png ci full clean
+.PHONY: help schematic netlist sim layout drc lvs report pex pex_rc faults check verify plots png ci full clean
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
@@ -84,6 +87,16 @@ pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches
 	mkdir -p $(FIGS)/$(CELL)/pex/layout
 	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
 	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv
+
+pex_rc: ## after pex, not in ci: offset MC, S-curve, kickback, delay, energy on the R+C netlist (view pex_rc, no spec rows yet: README)
+	test -f $(PEXD)/$(CELL)_pex_rc.spice
+	test "$$(grep -i '^.subckt $(CELL)_flat_x ' $(PEXD)/$(CELL)_pex_rc.spice | cut -d' ' -f3-)" = \
+	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
+	@# unwrapped as the C netlist: extresist keeps every net's name on one of its nodes (x1.dn, x1.sx, ...)
+	sed -e 's/^\.subckt $(CELL)_flat_x /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(PEXD)/$(CELL)_pex_rc.spice > $(PEXRC)
+	$(RUN) -view pex_rc -dut $(PEXRC) -corners mc_tt $(TB)/tb_offset.spice > $(PEXD)/offset_pex_rc.log & p=$$!; \
+	$(RUN) -view pex_rc -dut $(PEXRC) -corners $(CORN) $(RC_BENCH); s=$$?; \
+	wait $$p; cat $(PEXD)/offset_pex_rc.log; exit $$s
 
 faults: netlist ## planted faults -> build/report/faults/comp_latch.tsv
 	bash scripts/faults.sh

@@ -2,7 +2,7 @@
 * Device noise is not in ngspice's transient: a trnoise source in series with the + input carries the
 * pre-amplifier's input-referred noise, sized from .noise as in tb_noise_est (static copy of the input pair at
 * the stage-1 operating point, sinc^2 window of the integration time): white density S_eq = sig_est^2 * 2 T_int.
-* Then @NMC@ decisions at each of 7 inputs k*sig_est, k = -3..3 (clock period 0.3 us). For a Gaussian S-curve, integral p(1-p) dv = sigma/sqrt(pi):
+* Then @NMC@ decisions (after 2 uncounted warm-up decisions) at each of 7 inputs mu + k*sig_est, k = -3..3 (clock period 0.3 us, mu = the noise-free threshold). For a Gaussian S-curve, integral p(1-p) dv = sigma/sqrt(pi):
 *   noise_rms_mv = sqrt(pi) * sum_k p_k (1-p_k) N/(N-1) * dv      (unbiased p(1-p) from N decisions)
 * Prints the S-curve as SCURVE lines (input mV, probability) and INFO noise_est_mv for the comparison.
 .lib cornerMOShv.lib @MOS@
@@ -23,13 +23,30 @@ X1 vdd 0 inp inn clk pd q qb comp_latch
 * (source) inside .control after the transient
 * (a static copy in this deck stalled the transient: timestep too small at the clock edge with reltol 1e-5)
 .option method=gear reltol=1e-5 vntol=1e-8
+* rshunt: the R+C netlist's starting solve (vdd's resistor network) failed at tt and ff_cold without it
+.option rshunt=1e12
+* the trnoise sequence is not repeatable run to run: `setseed @SEED@` in .control and `.option seed=@SEED@` were
+* both tried (2026-12-16) and two runs still differed; the figure scatters about +-30 % (README)
 .control
 let half = @VDD@/2
 let ncyc = @NMC@
 * values crossing plots are kept in shell variables (set): vectors live in the plot that was current
 * --- 1. integration time and stage-1 operating point (vid = 20 mV)
 * (second clock cycle, as in tb_noise_est: the first starts from the DC operating point)
+* a transient that stops early ("timestep too small", seen at x1.pdb) is rerun with other steps (S-curve: 1, 2.5,
+* 0.5 ns); if it still stops, no figure (before, the decisions after the stop were read as stale values)
+let bad = 0
+let tend = 0
 tran 0.2n 1.0u 0 0.5n
+let tend = time[length(time)-1]
+if tend < 0.999u
+  destroy all
+  tran 0.1n 1.0u 0 0.1n
+  let tend = time[length(time)-1]
+  if tend < 0.999u
+    let bad = 1
+  end
+end
 let osum = v(x1.go)
 meas tran tf when osum=$&half rise=1 from=0.4u
 let tint = tf - 0.4008u
@@ -76,12 +93,14 @@ setplot const
 setcirc 2
 * --- 2. the S-curve is centred on its own threshold without noise (10-step binary search over +-5 mV, 10 uV): a
 *     curve centred on 0 V misses the transition when the threshold is a few sig_est away and reads a small sigma.
-*     Each step reads the SECOND decision of a two-cycle run at the curve's 0.3 us period: the first decision from
-*     the DC operating point (the 62.5 us sample period's start, which tb_offset measures) differs (measured in one
-*     layout at ff_cold: +0.57 mV from the first decision, -0.05 mV from the second, the 0.3 us curve near -0.05).
+*     Each step reads the THIRD decision of a three-cycle run at the curve's 0.3 us period: the first decisions from
+*     the DC operating point (the 62.5 us sample period's start, which tb_offset measures) differ (measured, C
+*     netlist, ff_cold: +0.57 mV from the first decision, -0.05 mV from the second; R+C netlist, tt: the second
+*     2.27 mV, the fourth 2.11 mV). The curve itself skips its first NWARM decisions for the same reason.
 *     7 inputs at 1 sig_est steps cover +-3 sig_est (p(1-p) sum within 1 % of the integral)
 alterparam na = 0
 reset
+let nwarm = 2
 let lo = -5m
 let hi = 5m
 repeat 10
@@ -90,8 +109,19 @@ repeat 10
   let vnv = 1.65 - mid/2
   alter vp dc = $&vpv
   alter vn dc = $&vnv
-  tran 5n 0.6u 0 5n
-  meas tran qv find v(q) at=0.5u
+  tran 5n 0.9u 0 5n
+  let tend = time[length(time)-1]
+  foreach st 1n 2.5n 0.5n
+    if tend < 0.899u
+      destroy all
+      tran $st 0.9u 0 $st
+      let tend = time[length(time)-1]
+    end
+  end
+  if tend < 0.899u
+    let bad = 1
+  end
+  meas tran qv find v(q) at=0.8u
   if qv > half
     let hi = mid
   else
@@ -109,7 +139,9 @@ reset
 let sig = $sigv
 let dv = 1.0*sig
 let acc = 0
-let tstop = 0.1u + ncyc*0.3u
+let tstop = 0.1u + (ncyc+nwarm)*0.3u
+let nretry = 0
+let nloose = 0
 let k = -3
 while k <= 3
   let vid = mu + k*dv
@@ -118,10 +150,32 @@ while k <= 3
   alter vp dc = $&vpv
   alter vn dc = $&vnv
   tran 5n $&tstop 0 5n
+  let tend = time[length(time)-1]
+  foreach st 1n 2.5n 0.5n
+    if tend < tstop - 1n
+      let nretry = nretry + 1
+      destroy all
+      tran $st $&tstop 0 $st
+      let tend = time[length(time)-1]
+    end
+  end
+  * last resort: reltol 1e-4 for this point (about 0.02 mV at the input, against sigma ~0.2 mV)
+  if tend < tstop - 1n
+    let nretry = nretry + 1
+    let nloose = nloose + 1
+    destroy all
+    option reltol=1e-4
+    tran 5n $&tstop 0 5n
+    option reltol=1e-5
+    let tend = time[length(time)-1]
+  end
+  if tend < tstop - 1n
+    let bad = 1
+  end
   let cnt = 0
   let c = 0
   while c < ncyc
-    let ts = 0.2u + c*0.3u
+    let ts = 0.2u + (c+nwarm)*0.3u
     meas tran qv find v(q) at=$&ts
     if qv > half
       let cnt = cnt + 1
@@ -137,10 +191,14 @@ while k <= 3
   let k = k + 1
 end
 let srms = sqrt(pi)*acc*dv*1000
-* no figure unless the estimate and the curve are real (a missing figure fails the row, a zero would pass it)
+* no figure unless the estimate and the curve are real (a missing figure fails the row, a zero would pass it) and
+* every transient ran to its end (one that stops early, "timestep too small", leaves decisions unread)
+echo "INFO scurve_rerun $&nretry reltol_1e-4 $&nloose aborted $&bad"
 if sig > 0
   if acc > 0
-    echo "FIG noise_rms_mv $&srms"
+    if bad < 0.5
+      echo "FIG noise_rms_mv $&srms"
+    end
   end
 end
 .endc

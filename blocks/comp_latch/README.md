@@ -4,16 +4,16 @@
 caught; area 2806 um2 (limit 3000); common-centroid input pair. pex view: every row passes except the three energy
 rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before this session's layout, 7-11 pJ before the last one), so `make ci`
 exits 2 and the block stays out of CI.** See "Energy" for where it goes and why layout alone will not close it.
-Table = the run of 2026-12-16 18:00 UTC, commit 8522dbf (`make clean; make ci JOBS=6`, MC_RUNS=20), limits from
-spec/spec.tsv, printed by `make plots`.
+Table = the run of 2026-12-16 18:24 UTC (`make clean; make ci JOBS=6`, MC_RUNS=20; this session's final layout and
+benches, tb_scurve with the `setseed` line since dropped), limits from spec/spec.tsv, printed by `make plots`.
 
 | parameter | unit | min | max | corner | schematic | pex |
 |---|---|---|---|---|---|---|
 | offset_mean_mv | mV | -1 | 1 | mc_tt | -0.107 | -0.21 |
 | offset_sigma_mv | mV | - | 2 | mc_tt | 1.24 | 1.15 |
-| noise_rms_mv | mV | - | 0.5 | tt | 0.22 | 0.216 |
-| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.318 | 0.418 |
-| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.199 | 0.248 |
+| noise_rms_mv | mV | - | 0.5 | tt | 0.196 | 0.242 |
+| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.24 | 0.354 |
+| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.198 | 0.257 |
 | noise_est_mv | mV | - | 0.5 | tt | 0.18 | - |
 | noise_est_mv | mV | - | 0.5 | ss_hot | 0.202 | - |
 | noise_est_mv | mV | - | 0.5 | ff_cold | 0.154 | - |
@@ -111,8 +111,14 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
   each) already carry 2.4-2.5 fF of extracted wiring. The two ways forward are a second stage with fewer rail-to-rail nodes and clocked gates (the StrongARM's
   xp/xn and the go accelerator alone cost ~58 fC in the schematic and as much again in wiring), so that the
   schematic leaves a real wiring budget, and then a denser floor plan (4 rows instead of 2 for the logic, halving
-  the 40 um clock and sp tracks). See the closing note of this session for the schematic study of a double-tail
-  second stage.
+  the 40 um clock and sp tracks).
+- **A double-tail second stage does not help with this stage 1** (schematic study, helper branch comp-dt, commit
+  18288d2, not merged): latch inputs M5/M6 in parallel with the latch nmos, xp/xn and MR3/MR4 removed, per-side cuts
+  MCP/MCN driven by gob = not go. ff_cold energy 0.762 pJ against 0.773 (xp/xn's ~40 fC saved, spent again on gob,
+  on recharging t2/t3p/t3n through M7/M8, and on crowbar), and the comparator does not follow its input: offset and
+  tdec searches end at their edges, kickback 2.6 / 1.8 / 5.4 mV. Cause (measured at tt): dn/dp both fall from 3.3 V
+  to ~1.0 V in every decision while the tail t2 sits at 2.0-2.2 V for the first 30 ns, so M5/M6 are off while the
+  latch decides. A parallel-input stage 2 needs a stage 1 whose outputs stay high or fall fully.
 
 ## Benches (tb/, run with tools/run_bench.tcl) — how each figure is measured
 | bench | figures | method |
@@ -141,13 +147,23 @@ more still gives no figure. (2) The bench now checks that the first (preset) dec
 the expected one: before, a wrong preset left q high and the figure read 0 ns (it did at ff_cold in the pex view,
 a false pass). The schematic rows are unchanged by both.
 
-**tb_scurve, changed this session: centred on its own threshold.** The curve was centred on 0 V. With the
-merged layout the first-decision threshold at ff_cold is +0.57 mV, against sig_est ~0.15 mV: a curve on 0 V then
-misses part of the transition and reads a small sigma (a false pass). The centre is now found first, without
-noise, at the curve's own 0.3 us period (the second decision of a two-cycle run: the first decision, from the DC
-operating point as in tb_offset, read +0.57 mV; the second -0.05 mV, where the noisy curve's 50 % point also lies).
-Same netlist (merged layout, pex, 20 decisions per point), old / new: tt 0.263 / 0.306, ss_hot 0.326 / 0.322,
-ff_cold 0.216 / 0.246 mV. The schematic rows move within the estimator's spread (20 decisions per point).
+**tb_scurve, changed this session** (each change measured on the merged layout, 20 decisions per point):
+1. *Centred on its own threshold.* The curve was centred on 0 V. The first-decision threshold at ff_cold (pex) is
+   +0.57 mV against sig_est ~0.15 mV: a curve on 0 V misses part of the transition and reads a small sigma. The
+   centre is now found first, without noise, at the curve's 0.3 us period: a 10-step search on the third decision
+   of a three-cycle run (from the DC operating point, as tb_offset does, the first decision read +0.57 mV and the
+   second -0.05 mV at ff_cold; in the R+C netlist at tt the second read 2.27 mV and the fourth 2.11 mV).
+2. *Two warm-up decisions* at each input are not counted (the first decisions after the DC operating point sit at
+   another threshold, above).
+3. *No figure from a transient that stopped early.* "Timestep too small" (seen at x1.pdb) stopped a transient in
+   5 of the 6 corner/view runs of this session's first `make ci` (and in all three pex corners of the bench as it
+   was), and the bench went on reading the decisions after the stop from stale values. Now a stopped transient is rerun with 1, 2.5 and
+   0.5 ns steps, then once at reltol 1e-4 (~0.02 mV at the input); if it still stops, no figure. INFO
+   `scurve_rerun N reltol_1e-4 M aborted 0|1`.
+The trnoise sequence differs from run to run (tried and not effective: `setseed @SEED@` in .control and
+`.option seed=@SEED@`; two runs of the same deck differed), so the figure of a 20-decision curve scatters: schematic
+tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32, 0.30, 0.35, 0.24, 0.29, 0.35 mV in the runs of this session; every
+run stayed below the 0.5 mV limit. A repeatable, less noisy figure needs a seeded noise source or more decisions.
 
 **Kickback: which number is the row** (unchanged): `kickback_mv` = peak |v(inp)-v(inn) - its value before the
 clock|, the differential disturbance the fully differential filter output sees; INFO `kickback_cm_mv` (the common
