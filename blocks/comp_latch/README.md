@@ -221,6 +221,28 @@ full plan):
   track; open = the q track cut between its pin and its first terminal; spacing = a metal2 stub 0.1 um from the vdd
   pin pad.
 
+## R+C view (`make pex_rc` after `make pex`; not in `ci`, no spec rows yet)
+Issue 4 asks for the offset, noise, kickback and delay benches on the R+C extraction too. `make pex_rc` runs them
+(and the energy) on the R+C netlist (blk_pex.sh: flattened, `extresist tolerance 10`), unwrapped like the C netlist
+(every net keeps its name on one of its nodes). Run of 2026-12-16 18:30 UTC, 20 MC runs, same layout as the table:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| offset_mean_mv / offset_sigma_mv (mc_tt) | -0.387 / 1.210 | | |
+| kickback_mv | 0.385 | 0.390 | 0.451 |
+| tdec_1mv_ns | 129.0 | 131.1 | 104.5 |
+| noise_rms_mv (not valid at tt and ss_hot, below) | 0.050 | 0.185 | 0.194 |
+| energy_pj | 1.72 | 1.46 | 2.03 |
+
+Why it is not signed off: (1) the R+C netlist carries 60-80 % more capacitance per net than the C netlist of the
+same layout (dn 9.36 -> 16.69 fF, opb 8.10 -> 14.21, clkb 8.70 -> 14.16; all C to vss/vdd 73 -> 167 fF, coupling
+38 -> 35 fF; summed per net over its extresist nodes), not explained yet (the net resistances are small: clki 303,
+opb 260 Ohm in total; the largest single R, 42 kOhm, is a parallel path inside vss); (2) in this netlist the
+threshold keeps moving over the first decisions at the S-curve's 0.3 us period (third decision 2.11 mV at tt, the
+curve's 50 % point below 1.6 mV), so the curve at tt and ss_hot sits off-centre and its small sigma is not a
+measurement. Open: find where the extra capacitance comes from (compare `extract do resistance` with the C-mode
+extraction on one net), then give these rows a pex_rc view in spec/spec.tsv.
+
 ## Sign-off and planted faults (`make drc lvs faults`, run of the table)
 | block | check | errors | verdict |
 |---|---|---|---|
@@ -258,7 +280,8 @@ system (171 % CPU), exit 2 (the three pex energy rows). The run before (without 
 - **offset sensitivity to a W skew is low** (unchanged): M1A W 10 -> 20 um moves the 10-run mean by -1.7 mV.
 
 ## Make targets
-`make help` lists them: schematic, netlist, sim, layout, drc, lvs, pex, faults, check, verify, plots, ci, full, clean.
+`make help` lists them: schematic, netlist, sim, layout, drc, lvs, pex, pex_rc, faults, check, verify, plots, ci, full,
+clean.
 `ci` = sim + drc + lvs + pex + faults + `verify` (exit 0 only if every comp_latch row passes in both views,
 drc/lvs_netgen/lvs_klayout pass and all four planted faults are caught). `scripts/netcap.py` (extracted C per net),
 `make png` (docs/layout.png, tools/layout_png.py shared with ota_fd) are helpers outside the flow.
