@@ -240,8 +240,12 @@ same layout (dn 9.36 -> 16.69 fF, opb 8.10 -> 14.21, clkb 8.70 -> 14.16; all C t
 opb 260 Ohm in total; the largest single R, 42 kOhm, is a parallel path inside vss); (2) in this netlist the
 threshold keeps moving over the first decisions at the S-curve's 0.3 us period (third decision 2.11 mV at tt, the
 curve's 50 % point below 1.6 mV), so the curve at tt and ss_hot sits off-centre and its small sigma is not a
-measurement. Open: find where the extra capacitance comes from (compare `extract do resistance` with the C-mode
-extraction on one net), then give these rows a pex_rc view in spec/spec.tsv.
+measurement. Where the extra capacitance comes from, on one net (xp): the coupling capacitors are the same in both
+netlists and sit on the net's base node, but the R+C netlist adds 1.83 fF to vss on the nodes extresist created
+(xp.n0, xp.n1, xp.t0, xp.t1) on top of 0.59 fF on the base node, against 0.527 fF to vss in the C netlist: the
+ground capacitance is counted again on the resistor network's nodes (tools/signoff/blk_ext.tcl, rc mode; ota_fd's
+R+C netlist is written but not simulated, so only this block has used it). Open: fix the rc mode of blk_ext.tcl
+(ground C once per net), rerun, then give these rows a pex_rc view in spec/spec.tsv.
 
 ## Sign-off and planted faults (`make drc lvs faults`, run of the table)
 | block | check | errors | verdict |
