@@ -32,6 +32,23 @@ PEXRC  := $(PEXD)/$(CELL)_pex_rc_named.spice
 RC_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice $(TB)/tb_power.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
+# benches of one view: the offset MC (one long ngspice process) beside the corner benches, no idle core at the end
+#   $(call run_view,VIEW,NETLIST,OFFSET_LOG,BENCHES)
+define run_view
+	$(RUN) -view $(1) -dut $(2) -corners mc_tt $(TB)/tb_offset.spice > $(3) & p=$$!; \
+	$(RUN) -view $(1) -dut $(2) -corners $(CORN) $(4); s=$$?; \
+	wait $$p; cat $(3); exit $$s
+endef
+# an extracted netlist without blk_pex.sh's wrapper: its subcircuit SUB (ports already in schematic order, checked)
+# renamed $(CELL); the internal nets keep their layout labels at x1.<net> (sx, dn, dp, go, ...), which tb_scurve
+# probes as in the schematic view
+#   $(call unwrap,EXTRACTED,SUB,OUT)
+define unwrap
+	test "$$(grep -i '^.subckt $(2) ' $(1) | cut -d' ' -f3-)" = \
+	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
+	sed -e 's/^\.subckt $(2) /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(1) > $(3)
+endef
+
 .PHONY: help schematic netlist sim layout drc lvs report pex pex_rc faults check verify plots png ci full clean
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
@@ -48,10 +65,7 @@ netlist: schematic ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + n
 	@grep -c '^X' $(NET)/$(CELL).spice
 
 sim: netlist ## schematic benches at tt,ss_hot,ff_cold + offset MC at mc_tt ($(MC_RUNS) runs)
-	@# the offset MC (one long ngspice process) runs beside the corner benches: no idle core at the end
-	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners mc_tt $(TB)/tb_offset.spice > $(B)/$(CELL)/offset_schematic.log & p=$$!; \
-	$(RUN) -view schematic -dut $(NET)/$(CELL).spice -corners $(CORN) $(SCH_BENCH); s=$$?; \
-	wait $$p; cat $(B)/$(CELL)/offset_schematic.log; exit $$s
+	$(call run_view,schematic,$(NET)/$(CELL).spice,$(B)/$(CELL)/offset_schematic.log,$(SCH_BENCH))
 
 layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
 	rm -rf $(LAY) && mkdir -p $(LAY) && cd $(LAY) && $(MAGIC) $(abspath layout/$(CELL).tcl) > magic.log 2>&1
@@ -76,27 +90,17 @@ report:
 
 pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches on the C netlist (view pex), area
 	sh $(SIG)/blk_pex.sh $(CELL) $(LAY) $(B)/$(CELL)/pex "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
-	@# the C netlist without the wrapper (extracted ports already in schematic order): the internal nets keep their
-	@# layout labels at x1.<net> (sx, dn, dp, go, ...), which tb_scurve probes as in the schematic view
-	test "$$(grep -i '^.subckt $(CELL)_x ' $(PEXD)/$(CELL)_pex_c.spice | cut -d' ' -f3-)" = \
-	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
-	sed -e 's/^\.subckt $(CELL)_x /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(PEXD)/$(CELL)_pex_c.spice > $(PEXN)
-	$(RUN) -view pex -dut $(PEXN) -corners mc_tt $(TB)/tb_offset.spice > $(PEXD)/offset_pex.log & p=$$!; \
-	$(RUN) -view pex -dut $(PEXN) -corners $(CORN) $(PEX_BENCH); s=$$?; \
-	wait $$p; cat $(PEXD)/offset_pex.log; exit $$s
+	$(call unwrap,$(PEXD)/$(CELL)_pex_c.spice,$(CELL)_x,$(PEXN))
+	$(call run_view,pex,$(PEXN),$(PEXD)/offset_pex.log,$(PEX_BENCH))
 	mkdir -p $(FIGS)/$(CELL)/pex/layout
 	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
 	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv
 
 pex_rc: ## after pex, not in ci: offset MC, S-curve, kickback, delay, energy on the R+C netlist (view pex_rc, no spec rows yet: README)
 	test -f $(PEXD)/$(CELL)_pex_rc.spice
-	test "$$(grep -i '^.subckt $(CELL)_flat_x ' $(PEXD)/$(CELL)_pex_rc.spice | cut -d' ' -f3-)" = \
-	     "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
-	@# unwrapped as the C netlist: extresist keeps every net's name on one of its nodes (x1.dn, x1.sx, ...)
-	sed -e 's/^\.subckt $(CELL)_flat_x /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(PEXD)/$(CELL)_pex_rc.spice > $(PEXRC)
-	$(RUN) -view pex_rc -dut $(PEXRC) -corners mc_tt $(TB)/tb_offset.spice > $(PEXD)/offset_pex_rc.log & p=$$!; \
-	$(RUN) -view pex_rc -dut $(PEXRC) -corners $(CORN) $(RC_BENCH); s=$$?; \
-	wait $$p; cat $(PEXD)/offset_pex_rc.log; exit $$s
+	@# extresist keeps every net's name on one of its nodes (x1.dn, x1.sx, ...)
+	$(call unwrap,$(PEXD)/$(CELL)_pex_rc.spice,$(CELL)_flat_x,$(PEXRC))
+	$(call run_view,pex_rc,$(PEXRC),$(PEXD)/offset_pex_rc.log,$(RC_BENCH))
 
 faults: netlist ## planted faults -> build/report/faults/comp_latch.tsv
 	bash scripts/faults.sh

@@ -92,6 +92,9 @@ if {[llength $placed] != [llength [lsort -unique $placed]]} { puts "LAYOUT ERROR
 
 # x of every device of a row (centre), the axis at x = 0 -> list {name flip xc}. Tokens "NAME=REF" are skipped here
 # (row_xa places them); ROW0 has none.
+# a narrow device (w < 0.5) gets 0.2 um more on each side for its widened source/drain metal1 (M1 area), unless the
+# device gap is at least 1.4 um
+proc narrow_pad {nm dgap} { return [expr {[lindex $::DEV($nm) 6] < 0.5 && $dgap < 1.4 ? 0.2 : 0.0}] }
 proc row_x {row} {
     global DEV RXC ROW0
     set DGAP [expr {$row eq $ROW0 ? $::DGAP : $::DGAP12}]
@@ -105,8 +108,7 @@ proc row_x {row} {
         if {$cen} { set t [string range $t 1 end] }
         lassign [split $t /] nm f
         set l [lindex $DEV($nm) 7]
-        # a narrow device (w < 0.5) gets 0.2 um more on each side for its widened source/drain metal1 (M1 area)
-        set nar [expr {[lindex $DEV($nm) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
+        set nar [narrow_pad $nm $DGAP]
         if {$prevl ne ""} { set x [expr {$x + ($prevl + $l)/2.0 + $DGAP + $prevn + $nar}] }
         lappend out [list $nm [expr {$f eq "f"}] $x]
         set prevl $l; set prevn $nar
@@ -121,9 +123,7 @@ proc row_x {row} {
 # centre distance of two neighbours
 proc dev_gap {a b} {
     global DEV DGAP12
-    set DGAP $DGAP12
-    set na [expr {[lindex $DEV($a) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]; set nb [expr {[lindex $DEV($b) 6] < 0.5 && $DGAP < 1.4 ? 0.2 : 0.0}]
-    return [expr {([lindex $DEV($a) 7] + [lindex $DEV($b) 7])/2.0 + $DGAP + $na + $nb}]
+    return [expr {([lindex $DEV($a) 7] + [lindex $DEV($b) 7])/2.0 + $DGAP12 + [narrow_pad $a $DGAP12] + [narrow_pad $b $DGAP12]}]
 }
 # a row with "=REF" tokens: REF's x from XOF (the other row); devices before the first "=" leftwards from it, the
 # others rightwards from the previous one ("+d" adds space); "=" tokens whose REF is not placed yet are left out
@@ -646,17 +646,17 @@ set ytop $y
 foreach d $DEVICES { if {[lindex $d 1] eq "c"} { set YCT [expr {$ytop + 1.4 + [lindex $d 5]/2.0}] } }
 set YPINB -0.35
 # a twisted net's track at x: X near (track 0) for x < 0, far (track 1) for x > 0; Y the other way
+# y of track k of a channel (track 0 next to the row)
+proc ytrk {ch k} {
+    global ybase OFFS LENC ROWABOVE
+    set o [lindex $OFFS($ch) $k]
+    return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
+}
 proc ytwist {ch n x} {
-    global TWIST OFFS ybase LENC ROWABOVE
-    set near [expr {($n eq [lindex [dict get $TWIST $ch] 0]) == ($x < 0)}]
-    set o [lindex $OFFS($ch) [expr {$near ? 0 : 1}]]
-    return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
+    set near [expr {($n eq [lindex [dict get $::TWIST $ch] 0]) == ($x < 0)}]
+    return [ytrk $ch [expr {$near ? 0 : 1}]]
 }
-proc ytrack {ch n} {
-    global ybase OFFS TK LENC ROWABOVE
-    set o [lindex $OFFS($ch) $TK($ch,$n)]
-    return [expr {$ROWABOVE($ch) ? $ybase($ch) + $LENC($ch) - $o : $ybase($ch) + $o}]
-}
+proc ytrack {ch n} { return [ytrk $ch $::TK($ch,$n)] }
 puts "PLAN tracks G0 [llength $OFFS(G0)] SD0 [llength $OFFS(SD0)] LOW1 [llength $OFFS(LOW1)] MID [llength $OFFS(MID)] ([fmt $LENC(MID)] um) top [fmt $ytop]"
 
 # ---------------------------------------------------------------- devices
