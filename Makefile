@@ -12,12 +12,15 @@ JOBS       ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 CORNERS    ?= tt
 EXTREMES   := tt,ss_hot,ff_cold
 RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
-# blocks whose benches run in `make` and `make test` (each has its own Makefile with sim/check/ci). A block joins
-# this list when its `ci` target meets its rows; until then it stays out and its rows show as pending.
-BLOCKS     ?= ota_fd qpdac
+# every block (each has its own Makefile with sim/check/ci): their benches run in `make` and `make test`. A row
+# a block does not meet yet is listed in spec/unmet.tsv (reason, what closes it); every other row must pass.
+BLOCKS     ?= ota_fd qpdac comp_latch
 export BLOCKS
+# the list of figures not met yet (tools/check_spec.py reads it; `release` refuses while it holds a row)
+UNMET      ?= spec/unmet.tsv
 
-.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check signoff faults test clean
+.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check signoff faults test \
+        release unmet clean
 
 all: datasheet
 
@@ -59,15 +62,32 @@ build/rtl/seq.so: rtl/seq.v
 blocks: kit venv ## each block's schematic benches at $(CORNERS)
 	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b sim CORNERS=$(CORNERS) JOBS=$(JOBS) || exit 1; done
 
-check: venv ## hold every figure against spec/spec.tsv: build/report/spec.tsv
-	$(PY) tools/check_spec.py
+check: venv ## hold every figure against spec/spec.tsv and the unmet list: build/report/spec.tsv
+	$(PY) tools/check_spec.py --unmet $(UNMET)
 
-datasheet: model devices blocks ## the main job: characterise at tt and print the datasheet table
-	-@$(PY) tools/check_spec.py > build/report/check.log
-	$(PY) tools/datasheet.py --corner tt
+# the main job measures the schematic and model views at $(CORNERS) (and the Monte Carlo a block's sim runs): rows
+# outside that read 'not run' (CI runs them); a row inside it must pass or be listed. Exit 1 on a FAIL.
+datasheet: model devices blocks ## the main job: characterise at tt, print the datasheet and the unmet list
+	@$(PY) tools/check_spec.py --unmet $(UNMET) --job-corners $(CORNERS) --job-views schematic,model \
+	    > build/report/check.log; rc=$$?; \
+	 $(PY) tools/datasheet.py --unmet $(UNMET) --corner tt; \
+	 if [ $$rc -ne 0 ]; then grep -E '  FAIL' build/report/check.log; \
+	   echo "datasheet: rows above FAIL and are not in $(UNMET) (build/report/check.log)" >&2; exit 1; fi
 
-readme: ## write the datasheet table of the last run into README.md
-	$(PY) tools/datasheet.py --corner tt --readme README.md > /dev/null
+readme: ## write the datasheet table and the unmet list of the last run into README.md
+	$(PY) tools/datasheet.py --unmet $(UNMET) --corner tt --readme README.md > /dev/null
+
+unmet: venv ## print the list of figures not met yet
+	@$(PY) tools/check_spec.py --list-unmet --unmet $(UNMET)
+
+# tags the current commit v$(VERSION) (lightweight: no identity needed); packaging the views comes later
+release: venv ## make release VERSION=x.y: refused while $(UNMET) holds a row (printed)
+	@[[ "$(VERSION)" =~ ^[0-9]+\.[0-9]+$$ ]] || { echo "release: VERSION must be x.y (got '$(VERSION)')" >&2; exit 2; }
+	@$(PY) tools/check_spec.py --list-unmet --release-guard --unmet $(UNMET) || \
+	    { echo "release: v$(VERSION) refused: $(UNMET) holds figures not met yet (above)" >&2; exit 1; }
+	@! git rev-parse -q --verify refs/tags/v$(VERSION) > /dev/null || { echo "release: tag v$(VERSION) exists" >&2; exit 1; }
+	git tag v$(VERSION)
+	@echo "release: tagged v$(VERSION) at $$(git rev-parse --short HEAD)"
 
 # every block with a layout: its sign-off and its planted faults, gathered into one table each
 LAID       := $(patsubst blocks/%/layout/,%,$(dir $(wildcard blocks/*/layout/*.tcl)))

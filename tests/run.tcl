@@ -77,7 +77,7 @@ test finite_gain_model {
     expect {[regexp {gain need \(smallest A from which every budget holds\): (\d+) dB} $out -> need]} $out
     expect {$need >= 40 && $need <= 74} "gain need $need dB"
     lassign [run $PY tools/check_spec.py --block coeff_model --out build/report/spec_model.tsv] rc out
-    expect {$rc == 0 && [regexp {check_spec: 10 PASS, 0 FAIL, 0 pending} $out]} "coeff_model rows: $out"
+    expect {$rc == 0 && [regexp {check_spec: 10 PASS, 0 FAIL, 0 UNMET} $out]} "coeff_model rows: $out"
 }
 test fault_c4_unit_moves_notch {
     file delete -force build/faults/c4
@@ -94,25 +94,48 @@ test device_benches_three_corners {
                  -out build/figures blocks/devices/tb/tb_device_gmid.spice] rc out
     expect {$rc == 0 && [count $out {rc=0\s+26 figures}] == 3} $out
     lassign [run $PY tools/check_spec.py --block devices --out build/report/spec_devices.tsv] rc out
-    expect {$rc == 0 && [regexp {check_spec: 18 PASS, 0 FAIL, 0 pending} $out]} $out
+    expect {$rc == 0 && [regexp {check_spec: 18 PASS, 0 FAIL, 0 UNMET} $out]} $out
 }
 
 # ---------------------------------------------------------------- the checker on planted cases
+# figures (tests/cases/checker/<figs>) against the planted table spec.tsv and a planted unmet list (unmet/<list>.tsv)
 set C tests/cases/checker
-foreach {case rc_want pattern} {
-    pass    0 {check_spec: 2 PASS, 0 FAIL, 1 pending}
-    fail    1 {ss_hot\s+schematic\s+79.9\s.*FAIL$}
-    missing 1 {ss_hot\s+schematic\s+dB.*FAIL \(missing\)$}
-    nan     1 {FAIL \(NaN\)$}
-    dup     1 {FAIL \(measured twice, differing\)$}
+proc check_case {figs list args} {
+    global PY C
+    return [run $PY tools/check_spec.py --spec $C/spec.tsv --unmet $C/unmet/$list.tsv --figures $C/$figs \
+                --out build/test/checker_${figs}_$list.tsv {*}$args]
+}
+foreach {case figs list rc_want pattern} {
+    pass             pass    default         0 {check_spec: 2 PASS, 0 FAIL, 1 UNMET}
+    fail             fail    default         1 {^blk\s+gain\s+ss_hot\s+schematic\s+79.9\s.*FAIL$}
+    missing          missing default         1 {^blk\s+gain\s+ss_hot\s+schematic\s+dB.*FAIL \(missing\)$}
+    nan              nan     default         1 {FAIL \(NaN\)$}
+    dup              dup     default         1 {FAIL \(measured twice, differing\)$}
+    listed_fail      fail    listed_fail     0 {^blk\s+gain\s+ss_hot\s+schematic\s+79.9\s.*UNMET \(listed\)$}
+    listed_pass      pass    listed_pass     1 {^blk\s+gain\s+ss_hot\s+schematic\s+81.5\s.*FAIL \(passes: remove it from spec/unmet.tsv\)$}
+    unlisted_nofig   pass    empty           1 {^notbuilt\s+gain\s+tt\s+schematic\s+dB.*FAIL \(missing\)$}
+    unknown_param    pass    unknown_param   1 {^blk\s+loss\s+tt\s+schematic\s.*line 4: no such row in the table\)$}
+    bad_corner       pass    bad_corner      1 {^blk\s+gain\s+ff_cold\s.*corner ff_cold is not one of the row's \(tt,ss_hot\)\)$}
+    bad_view         pass    bad_view        1 {^blk\s+gain\s+tt\s+pex\s.*view pex is not one of the row's \(schematic\)\)$}
+    bad_limit        fail    bad_limit       1 {limit '>= 79' differs from the table's '>= 80'\)$}
+    stale_not_built  fail    stale_not_built 1 {^blk\s+gain\s+ss_hot\s.*FAIL \(listed as 'not built' but measured now}
 } {
-    test checker_$case [list apply {{case rc_want pattern} {
-        global PY C
-        lassign [run $PY tools/check_spec.py --spec $C/spec.tsv --figures $C/$case --out build/test/checker_$case.tsv] rc out
+    test checker_$case [list apply {{figs list rc_want pattern} {
+        lassign [check_case $figs $list] rc out
         expect {$rc == $rc_want} "exit $rc, expected $rc_want: $out"
         expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
-        expect {[regexp -line {^notbuilt\s+gain\s+tt\s+schematic\s+dB.*pending$} $out]} "pending row not shown: $out"
-    }} $case $rc_want $pattern]
+        if {$list ne "empty"} {
+            expect {[regexp -line {^notbuilt\s+gain\s+tt\s+schematic\s+dB.*UNMET \(listed\)$} $out]} "listed row not shown: $out"
+        }
+    }} $figs $list $rc_want $pattern]
+}
+# the main job measures a part of the table (tt, schematic): rows it did not reach read 'not run', not FAIL;
+# a row it did reach and lacks still fails
+test checker_job_scope {
+    lassign [check_case missing default --job-corners tt --job-views schematic] rc out
+    expect {$rc == 0 && [regexp -line {^blk\s+gain\s+ss_hot\s+schematic\s+dB.*not run$} $out]} "exit $rc: $out"
+    lassign [check_case missing default --job-corners ss_hot --job-views schematic] rc out
+    expect {$rc == 1 && [regexp -line {^blk\s+gain\s+ss_hot\s+schematic\s+dB.*FAIL \(missing\)$} $out]} "exit $rc: $out"
 }
 foreach {case pattern} {malformed {8 columns, need 9} badlimit {min 'eighty' is not a number}} {
     test checker_table_$case [list apply {{case pattern} {
@@ -121,12 +144,56 @@ foreach {case pattern} {malformed {8 columns, need 9} badlimit {min 'eighty' is 
         expect {$rc == 2 && [string first $pattern $out] >= 0} "exit $rc: $out"
     }} $case $pattern]
 }
+foreach {case pattern} {
+    malformed    {7 columns, need 8}
+    bad_measured {measured 'low' is neither a number nor 'not built'}
+    duplicate    {notbuilt/gain/tt/schematic listed twice (line 3)}
+    no_such_file {unmet/no_such_file.tsv'}
+} {
+    test checker_unmet_$case [list apply {{case pattern} {
+        lassign [check_case pass $case] rc out
+        expect {$rc == 2 && [string first $pattern $out] >= 0} "exit $rc: $out"
+    }} $case $pattern]
+}
+# the project's own table and list: well formed, and with no figures every row is either listed or a failure
 test spec_table_well_formed {
     lassign [run $PY tools/check_spec.py --figures build/test/none --out build/test/empty.tsv] rc out
-    expect {$rc == 0} $out
-    expect {[regexp {check_spec: 0 PASS, 0 FAIL, (\d+) pending} $out -> n] && $n > 150} $out
+    expect {$rc == 1} "exit $rc: $out"
+    expect {[regexp {check_spec: 0 PASS, (\d+) FAIL, (\d+) UNMET} $out -> nf nu] && $nf + $nu > 150 && $nu > 0} $out
+    expect {[count $out {(FAIL \(missing\)|UNMET \(listed\))$}] == $nf + $nu} "a row that is neither missing nor listed: $out"
 }
 
+# ---------------------------------------------------------------- release guard (make release) on planted lists
+# in a scratch repository (GIT_DIR), so that the test tags nothing in this one: refused and nothing tagged while
+# the list holds a row (the row printed); tagged with an empty list; a malformed version refused
+proc release {list version} {
+    global env
+    set env(GIT_DIR) [file normalize build/test/release_repo/.git]
+    set r [run make -s release VERSION=$version UNMET=tests/cases/unmet_release/$list.tsv]
+    unset env(GIT_DIR)
+    return $r
+}
+proc scratch_tags {} {
+    return [lindex [run git --git-dir=build/test/release_repo/.git tag -l] 1]
+}
+test release_guard {
+    file delete -force build/test/release_repo
+    lassign [run git init -q build/test/release_repo] rc out
+    lassign [run git -C build/test/release_repo -c user.name=test -c user.email=test@localhost \
+                 commit -q --allow-empty -m scratch] rc out
+    expect {$rc == 0} "scratch repository: $out"
+    lassign [release one_row 0.1] rc out
+    expect {$rc != 0 && [string match "*refused*" $out]} "release not refused with a listed row: exit $rc: $out"
+    expect {[regexp -line {comp_latch/energy_pj ff_cold pex: listed 1.52} $out]} "the listed row is not named: $out"
+    expect {[scratch_tags] eq ""} "tagged although refused: [scratch_tags]"
+    lassign [release empty 1.2.3] rc out
+    expect {$rc != 0 && [string match "*VERSION must be x.y*" $out] && [scratch_tags] eq ""} "bad version: $rc $out"
+    lassign [release empty 0.1] rc out
+    expect {$rc == 0 && [string match "*tagged v0.1*" $out]} "release refused with an empty list: exit $rc: $out"
+    expect {[scratch_tags] eq "v0.1"} "tag v0.1 not made: [scratch_tags]"
+    lassign [release empty 0.1] rc out
+    expect {$rc != 0 && [string match "*tag v0.1 exists*" $out]} "a second v0.1 not refused: $out"
+}
 # ---------------------------------------------------------------- sequencer (rtl/seq.v)
 proc seq_icarus {src words} { return [run make -s seq-check SEQ_SRC=$src SEQ_WORDS=$words] }
 test seq_icarus_words {
@@ -199,7 +266,65 @@ foreach b [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}] {
     }} $b]
 }
 
+# ---------------------------------------------------------------- comp_latch: the S-curve noise is seeded
+# the S-curve bench twice at tt (schematic, 6 decisions per input), in parallel run folders: the same noise figure
+# and the same curve, and the noise acts (some input decides both ways). With the comp_latch block (BLOCKS).
+if {"comp_latch" in [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]} {
+test comp_latch_scurve_seeded {
+    global env JOBS
+    lassign [run make -s -C blocks/comp_latch netlist] rc out
+    expect {$rc == 0} "comp_latch netlist: $out"
+    set env(MC_RUNS) 6
+    foreach r {a b} {
+        file delete -force build/test/scurve_$r
+        set ch($r) [open "|tclsh tools/run_bench.tcl -block comp_latch -dut build/comp_latch/netlist/comp_latch.spice\
+                         -corners tt -jobs 1 -out build/test/scurve_$r blocks/comp_latch/tb/tb_scurve.spice 2>@1" r]
+    }
+    unset env(MC_RUNS)
+    foreach r {a b} {
+        read $ch($r); catch {close $ch($r)}
+        set fh [open build/test/scurve_$r/comp_latch/schematic/tb_scurve/tt/log]; set log($r) [read $fh]; close $fh
+        expect {[regexp -line {^FIG noise_rms_mv (\S+)} $log($r) -> fig($r)]} "run $r gave no figure: $log($r)"
+        set curve($r) [regexp -all -inline -line {^SCURVE .*$} $log($r)]
+    }
+    expect {$fig(a) == $fig(b) && $curve(a) eq $curve(b)} "two runs differ: $fig(a) / $fig(b)\n$curve(a)\n$curve(b)"
+    expect {[llength $curve(a)] == 7 && [regexp {SCURVE \S+ 0\.\d} $curve(a)]} "no input decided both ways: $curve(a)"
+}
+}
+
+# ---------------------------------------------------------------- the whole table at once
+# every block folder with a Makefile is in the Makefile's BLOCKS: nothing is left out of CI
+test blocks_all_in_ci {
+    set fh [open Makefile]; set mk [read $fh]; close $fh
+    expect {[regexp -line {^BLOCKS\s*\?=\s*(.*?)\s*$} $mk -> listed]} "no 'BLOCKS ?=' line in the Makefile"
+    set have {}
+    foreach d [glob -directory blocks -type d *] {
+        if {[file exists $d/Makefile]} { lappend have [file tail $d] }
+    }
+    expect {[lsort $listed] eq [lsort $have]} "blocks with a Makefile: [lsort $have]; BLOCKS in the Makefile: $listed"
+}
+# after the blocks' own CI: every row of spec/spec.tsv has its figure and passes, or is listed in spec/unmet.tsv.
+# Judged: the rows of every table block without a folder of its own (model, devices, detector) and of the blocks
+# this run built (env BLOCKS; blocks_all_in_ci holds that list to the Makefile's).
+test spec_every_row {
+    global env
+    set built [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]
+    set sel {}
+    set fh [open spec/spec.tsv]
+    foreach line [split [read $fh] \n] {
+        set b [lindex [split $line \t] 0]
+        if {$b eq "" || [string match "#*" $b] || $b eq "block" || "--block $b" in $sel} continue
+        if {![file exists blocks/$b/Makefile] || $b in $built} { lappend sel "--block $b" }
+    }
+    close $fh
+    lassign [run $PY tools/check_spec.py --out build/report/spec_ci.tsv {*}[join $sel]] rc out
+    expect {$rc == 0 && [regexp {check_spec: \d+ PASS, 0 FAIL, \d+ UNMET} $out]} \
+        "exit $rc: [join [regexp -all -inline -line {^.*FAIL.*$} $out] \n]"
+}
+
 puts ""
+# the list of figures not met yet, with this run's figures beside the listed ones
+puts [lindex [run $PY tools/check_spec.py --list-unmet] 1]
 if {[llength $failures]} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -1,15 +1,26 @@
 """The project checker: holds every measured figure against the specification table.
 
-  python tools/check_spec.py [--spec spec/spec.tsv] [--figures build/figures] [--out build/report/spec.tsv]
-                             [--block B ...]
+  python tools/check_spec.py [--spec spec/spec.tsv] [--unmet spec/unmet.tsv] [--figures build/figures]
+                             [--out build/report/spec.tsv] [--block B ...] [--job-corners tt --job-views V,..]
+  python tools/check_spec.py --list-unmet [--unmet spec/unmet.tsv] [--figures DIR] [--release-guard]
 
-Reads the table (tab-separated, '#' comments; columns block parameter unit min max brief corners views reason)
+Reads the table (tab-separated, '#' comments; columns block parameter unit min max brief corners views reason),
+the list of figures not met yet (spec/unmet.tsv: columns block parameter corner view measured limit why closes)
 and every figure file under --figures (columns block bench corner view parameter value, written by
 tools/run_bench.tcl or the model scripts). Writes --out with columns
     block parameter corner view measured unit limit brief verdict
-and prints it. Verdicts: PASS; FAIL (outside the limit, missing, NaN, not a number, or produced twice with
-different values); pending (nothing at all was measured for that block and view: a block not built yet).
-Exit status: 0 if no FAIL, 1 if any FAIL, 2 if the table itself is malformed.
+and prints it. Verdicts:
+  PASS
+  FAIL (...)       outside the limit, missing, NaN, not a number, or produced twice with different values
+  UNMET (listed)   failing or missing, and listed in spec/unmet.tsv: does not fail the run
+  FAIL (passes: remove it from spec/unmet.tsv)   listed, but it passes now: the list cannot go stale
+  FAIL (listed ...) a list row that names no row of the table, or a corner or view that row does not have, or
+                   whose limit differs from the table's; or one listed as 'not built' that has a figure now
+  not run          only with --job-corners/--job-views (the main job measures a part of the table): a row with no
+                   figure outside that part. Without them every row is judged: no figure is a FAIL unless listed.
+--list-unmet prints the list (its count and rows, with the figure measured now where one exists under --figures);
+with --release-guard it exits 1 while the list holds a row.
+Exit status: 0 if no FAIL, 1 if any FAIL, 2 if the table or the list itself is malformed.
 """
 import argparse
 import math
@@ -18,26 +29,36 @@ from pathlib import Path
 
 COLS = ["block", "parameter", "unit", "min", "max", "brief", "corners", "views", "reason"]
 FIG_COLS = ["block", "bench", "corner", "view", "parameter", "value"]
+UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes"]
+NOT_BUILT = "not built"
 
 
 class TableError(Exception):
     pass
 
 
-def read_spec(path):
-    rows, header = [], None
+def read_rows(path, cols):
+    """(line number, {column: text}) for each row of a tab-separated table with '#' comments and a header."""
+    header = None
     for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         f = line.split("\t")
         if header is None:
-            if f != COLS:
-                raise TableError(f"{path}:{n}: header must be {' '.join(COLS)}")
+            if f != cols:
+                raise TableError(f"{path}:{n}: header must be {' '.join(cols)}")
             header = f
             continue
-        if len(f) != len(COLS):
-            raise TableError(f"{path}:{n}: {len(f)} columns, need {len(COLS)}: {line[:60]!r}")
-        r = dict(zip(COLS, f))
+        if len(f) != len(cols):
+            raise TableError(f"{path}:{n}: {len(f)} columns, need {len(cols)}: {line[:60]!r}")
+        yield n, dict(zip(cols, f))
+    if header is None:
+        raise TableError(f"{path}: no header")
+
+
+def read_spec(path):
+    rows = []
+    for n, r in read_rows(path, COLS):
         for k in ("min", "max"):
             if r[k] != "-":
                 try:
@@ -55,8 +76,26 @@ def read_spec(path):
         r["corners"] = r["corners"].split(",")
         r["views"] = r["views"].split(",")
         rows.append(r)
-    if header is None:
-        raise TableError(f"{path}: no header")
+    return rows
+
+
+def read_unmet(path):
+    """The list of figures not met yet: {(block, parameter, corner, view): row}. An empty list is a file with its
+    header only; a missing file is an error (a mistyped path must not read as an empty list)."""
+    rows = {}
+    for n, r in read_rows(path, UNMET_COLS):
+        r["line"] = n
+        if any(not r[k].strip() or r[k] == "-" for k in UNMET_COLS):
+            raise TableError(f"{path}:{n}: every column is required (measured: a number or '{NOT_BUILT}')")
+        if r["measured"] != NOT_BUILT:
+            try:
+                float(r["measured"])
+            except ValueError:
+                raise TableError(f"{path}:{n}: measured {r['measured']!r} is neither a number nor '{NOT_BUILT}'")
+        key = (r["block"], r["parameter"], r["corner"], r["view"])
+        if key in rows:
+            raise TableError(f"{path}:{n}: {'/'.join(key)} listed twice (line {rows[key]['line']})")
+        rows[key] = r
     return rows
 
 
@@ -102,47 +141,109 @@ def judge(r, values):
     return f"{x:.6g}", "PASS" if ok else "FAIL"
 
 
+def list_errors(spec, unmet):
+    """List rows that name no table row, a corner or view the row does not have, or another limit."""
+    bad = []
+    for (b, p, c, v), u in unmet.items():
+        r = next((r for r in spec if r["block"] == b and r["parameter"] == p), None)
+        if r is None:
+            why = "no such row in the table"
+        elif c not in r["corners"]:
+            why = f"corner {c} is not one of the row's ({','.join(r['corners'])})"
+        elif v not in r["views"]:
+            why = f"view {v} is not one of the row's ({','.join(r['views'])})"
+        elif u["limit"] != limit_text(r):
+            why = f"limit {u['limit']!r} differs from the table's {limit_text(r)!r}"
+        else:
+            continue
+        bad.append([b, p, c, v, u["measured"], r["unit"] if r else "", u["limit"], r["brief"] if r else "",
+                    f"FAIL (listed in the unmet list, line {u['line']}: {why})"])
+    return bad
+
+
+def print_table(rows):
+    hdr = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
+    widths = [max(len(str(x[i])) for x in [hdr] + rows) for i in range(len(hdr))]
+    widths[7] = min(widths[7], 16)
+    for x in [hdr] + rows:
+        print("  ".join(str(v)[:widths[i]].ljust(widths[i]) for i, v in enumerate(x)).rstrip())
+
+
+def list_unmet(unmet, figs, path, guard):
+    """Print the list: its count, then a row per figure with the value measured now (where there is one)."""
+    print(f"unmet: {len(unmet)} figure(s) not met yet ({path})")
+    rows = sorted(unmet.items(), key=lambda kv: kv[1]["line"])
+    for i, ((b, p, c, v), u) in enumerate(rows):
+        now = (figs.get((b, v)) or {}).get((p, c))
+        now = f"now {now[0]}" if now else "no figure this run"
+        print(f"  {b}/{p} {c} {v}: listed {u['measured']}, {now}, limit {u['limit']}")
+        # the reason once under the rows that share it
+        if i + 1 == len(rows) or (rows[i + 1][1]["why"], rows[i + 1][1]["closes"]) != (u["why"], u["closes"]):
+            print(f"    why: {u['why']}\n    closes: {u['closes']}")
+    if guard and unmet:
+        print(f"unmet: refused: {len(unmet)} figure(s) not met yet; no release while {path} holds a row")
+        return 1
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--spec", default="spec/spec.tsv")
+    ap.add_argument("--unmet", default="spec/unmet.tsv")
     ap.add_argument("--figures", default="build/figures")
     ap.add_argument("--out", default="build/report/spec.tsv")
     ap.add_argument("--block", action="append", help="check only these blocks")
+    ap.add_argument("--job-corners", help="the corners this job measures (main job): other rows without a figure "
+                                          "read 'not run'")
+    ap.add_argument("--job-views", help="the views this job measures (with --job-corners)")
+    ap.add_argument("--list-unmet", action="store_true", help="print the list of figures not met yet")
+    ap.add_argument("--release-guard", action="store_true", help="with --list-unmet: exit 1 while it holds a row")
     args = ap.parse_args()
     try:
-        spec = read_spec(args.spec)
+        unmet = read_unmet(args.unmet)
+        spec = None if args.list_unmet else read_spec(args.spec)
     except (TableError, OSError) as e:
         print(f"check_spec: malformed table: {e}", file=sys.stderr)
         return 2
-    figs = read_figures(args.figures)
+    figs = read_figures(args.figures) if Path(args.figures).is_dir() else {}
+    if args.list_unmet:
+        return list_unmet(unmet, figs, args.unmet, args.release_guard)
+    job_c = set(args.job_corners.split(",")) if args.job_corners else None
+    job_v = set(args.job_views.split(",")) if args.job_views else None
     out = []
     for r in spec:
         if args.block and r["block"] not in args.block:
             continue
         for view in r["views"]:
-            measured_block = figs.get((r["block"], view))
+            measured_block = figs.get((r["block"], view)) or {}
             for c in r["corners"]:
-                if measured_block is None:
-                    m, verdict = "", "pending"
-                else:
-                    m, verdict = judge(r, measured_block.get((r["parameter"], c)))
+                values = measured_block.get((r["parameter"], c))
+                u = unmet.get((r["block"], r["parameter"], c, view))
+                m, verdict = judge(r, values)
+                if u is not None:
+                    if verdict == "PASS":
+                        verdict = "FAIL (passes: remove it from spec/unmet.tsv)"
+                    elif u["measured"] == NOT_BUILT and values is not None:
+                        verdict = f"FAIL (listed as '{NOT_BUILT}' but measured now: write the figure in the list)"
+                    elif verdict in ("FAIL", "FAIL (missing)"):
+                        verdict = "UNMET (listed)"
+                    # a broken figure (NaN, not a number, two values) of a listed row still fails: the list
+                    # excuses a figure that misses its limit, not one that cannot be read
+                elif values is None and ((job_c is not None and c not in job_c) or
+                                         (job_v is not None and view not in job_v)):
+                    verdict = "not run"
                 out.append([r["block"], r["parameter"], c, view, m, r["unit"], limit_text(r), r["brief"], verdict])
+    out += [x for x in list_errors(spec, unmet) if not args.block or x[0] in args.block]
     hdr = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(args.out).with_suffix(".tmp")
     tmp.write_text("\n".join("\t".join(x) for x in [hdr] + out) + "\n")
     tmp.replace(args.out)
-    widths = [max(len(str(x[i])) for x in [hdr] + out) for i in range(len(hdr))]
-    widths[7] = min(widths[7], 16)
-    for x in [hdr] + out:
-        print("  ".join(str(v)[:widths[i]].ljust(widths[i]) for i, v in enumerate(x)).rstrip())
-    n_pass = sum(x[8] == "PASS" for x in out)
-    n_fail = sum(x[8].startswith("FAIL") for x in out)
-    n_pend = sum(x[8] == "pending" for x in out)
-    pend_blocks = sorted({(x[0], x[3]) for x in out if x[8] == "pending"})
-    print(f"\ncheck_spec: {n_pass} PASS, {n_fail} FAIL, {n_pend} pending "
-          f"({', '.join(b + '/' + v for b, v in pend_blocks) or 'none'}) -> {args.out}")
-    return 1 if n_fail else 0
+    print_table(out)
+    n = {k: sum(x[8].startswith(k) for x in out) for k in ("PASS", "FAIL", "UNMET", "not run")}
+    print(f"\ncheck_spec: {n['PASS']} PASS, {n['FAIL']} FAIL, {n['UNMET']} UNMET (listed in {args.unmet}), "
+          f"{n['not run']} not run (outside this job's corners/views) -> {args.out}")
+    return 1 if n["FAIL"] else 0
 
 
 if __name__ == "__main__":

@@ -1,7 +1,14 @@
 * comp_latch input-referred noise from the decision probability vs input (S-curve), with transient noise.
-* Device noise is not in ngspice's transient: a trnoise source in series with the + input carries the
+* Device noise is not in ngspice's transient: a seeded random source in series with the + input carries the
 * pre-amplifier's input-referred noise, sized from .noise as in tb_noise_est (static copy of the input pair at
 * the stage-1 operating point, sinc^2 window of the integration time): white density S_eq = sig_est^2 * 2 T_int.
+* The source is trrandom type 1 (uniform in +-nu, nu = sqrt(3) na: the variance of trnoise's na; a new value every
+* nt = 5 ns, held), not trnoise: ngspice draws trnoise from a Gaussian pool filled at start-up from the process
+* id, which no seed reaches (two runs differed by up to 30 %), and trrandom's Gaussian type keeps a second value
+* of each pair across `setseed` (measured: the first value after it differed run to run); the uniform type draws
+* from the stream `setseed @SEED@` sets, and the same seed gives the same figure (tests/run.tcl). A held sequence
+* averaged over T_int >> nt has the variance of the interpolated one, na^2 nt / T_int, and the sum of the
+* T_int/nt ~ 10 uniform values the pre-amplifier integrates is close to Gaussian.
 * Then @NMC@ decisions (after 2 uncounted warm-up decisions) at each of 7 inputs mu + k*sig_est, k = -3..3 (clock period 0.3 us, mu = the noise-free threshold). For a Gaussian S-curve, integral p(1-p) dv = sigma/sqrt(pi):
 *   noise_rms_mv = sqrt(pi) * sum_k p_k (1-p_k) N/(N-1) * dv      (unbiased p(1-p) from N decisions)
 * Prints the S-curve as SCURVE lines (input mV, probability) and INFO noise_est_mv for the comparison.
@@ -12,9 +19,9 @@
 .param vdd=@VDD@ na=0 nt=5n
 vdd vdd 0 {vdd}
 vp inpx 0 1.66
-vnz inp inpx dc 0 trnoise({na} {nt} 0 0)
+vnz inp inpx dc 0 trrandom(1 {nt} 0 {sqrt(3)*na} 0)
 vn inn 0 1.64
-* clock edges off the 5 ns trnoise grid (coincident breakpoints stall the transient)
+* clock edges off the 5 ns noise grid (coincident breakpoints stall the transient)
 vck clk 0 pulse(0 {vdd} 0.1003u 1n 1n 0.12u 0.3u)
 vpd pd 0 0
 X1 vdd 0 inp inn clk pd q qb comp_latch
@@ -25,8 +32,6 @@ X1 vdd 0 inp inn clk pd q qb comp_latch
 .option method=gear reltol=1e-5 vntol=1e-8
 * rshunt: the R+C netlist's starting solve (vdd's resistor network) failed at tt and ff_cold without it
 .option rshunt=1e12
-* the trnoise sequence is not repeatable run to run: `setseed @SEED@` in .control and `.option seed=@SEED@` were
-* both tried (2026-12-16) and two runs still differed; the figure scatters about +-30 % (README)
 .control
 let half = @VDD@/2
 let ncyc = @NMC@
@@ -133,8 +138,10 @@ end
 let mu = (lo+hi)/2
 let mumv = mu*1000
 echo "INFO scurve_centre_mv $&mumv"
-* --- 3. S-curve with the noise on
+* --- 3. S-curve with the noise on; the seed is set here, so the noise does not depend on how many noise-free
+*     transients the search above needed (reruns)
 alterparam na = $nav
+setseed @SEED@
 reset
 let sig = $sigv
 let dv = 1.0*sig
