@@ -30,6 +30,7 @@ from pathlib import Path
 COLS = ["block", "parameter", "unit", "min", "max", "brief", "corners", "views", "reason"]
 FIG_COLS = ["block", "bench", "corner", "view", "parameter", "value"]
 UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes"]
+OUT_COLS = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
 NOT_BUILT = "not built"
 
 
@@ -162,7 +163,7 @@ def list_errors(spec, unmet):
 
 
 def print_table(rows):
-    hdr = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
+    hdr = OUT_COLS
     widths = [max(len(str(x[i])) for x in [hdr] + rows) for i in range(len(hdr))]
     widths[7] = min(widths[7], 16)
     for x in [hdr] + rows:
@@ -234,10 +235,9 @@ def main():
                     verdict = "not run"
                 out.append([r["block"], r["parameter"], c, view, m, r["unit"], limit_text(r), r["brief"], verdict])
     out += [x for x in list_errors(spec, unmet) if not args.block or x[0] in args.block]
-    hdr = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(args.out).with_suffix(".tmp")
-    tmp.write_text("\n".join("\t".join(x) for x in [hdr] + out) + "\n")
+    tmp.write_text("\n".join("\t".join(x) for x in [OUT_COLS] + out) + "\n")
     tmp.replace(args.out)
     print_table(out)
     n = {k: sum(x[8].startswith(k) for x in out) for k in ("PASS", "FAIL", "UNMET", "not run")}

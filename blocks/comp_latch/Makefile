@@ -122,15 +122,17 @@ plots: ## offset histogram and S-curve PNGs for the README (docs/)
 png: ## small layout picture (KLayout, after make layout) -> docs/layout.png (README)
 	klayout -zz -rd gds=$(LAY)/$(CELL).gds -rd png=$(CURDIR)/docs/layout.png -rd w=600 -rd h=450 -r $(abspath $(ROOT)/tools/layout_png.py)
 
+# MC_RUNS (20 unless set) is both the offset MC's run count and tb_scurve's decisions per input. `full` used to
+# call `ci MC_RUNS=200`, whose own `sim MC_RUNS=20` overrode it: full ran the CI set. Now ci passes MC_RUNS on.
 ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults; fails unless every row passes or is listed
-	$(MAKE) sim MC_RUNS=20
+	$(MAKE) sim
 	-$(MAKE) drc
 	-$(MAKE) lvs
-	-$(MAKE) pex MC_RUNS=20
+	-$(MAKE) pex
 	-$(MAKE) faults
 	$(MAKE) verify
 
-full: ## 200-run MC and everything else
+full: ## the CI set with a 200-run offset MC and 200 S-curve decisions per input
 	$(MAKE) ci MC_RUNS=200
 
 clean: ## remove this block's build outputs

@@ -17,19 +17,19 @@ Worst = over every corner measured in this run.
 <!-- datasheet -->
 | block | parameter | view | tt | worst | unit | limit | brief | corners | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| detector | idd_total | schematic |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | pending |
-| detector | idd_total | pex |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | pending |
-| detector | fs | schematic |  |  | kHz | 16 | - | tt | pending |
-| detector | f_ck | schematic |  |  | kHz | 336 | 21 fs | tt | pending |
-| detector | ripple_db | schematic |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | pending |
-| detector | ripple_db | pex |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | pending |
-| detector | stopband_db | schematic |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | pending |
-| detector | stopband_db | pex |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | pending |
-| detector | notch_depth_db | schematic |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | pending |
-| detector | notch_depth_db | pex |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | pending |
-| detector | notch_pos_err | schematic |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | pending |
-| detector | notch_pos_err | pex |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | pending |
-| detector | area_mm2 | pex |  |  | mm2 | <= 0.5 | area | tt | pending |
+| detector | idd_total | schematic |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | idd_total | pex |  |  | uA | <= 9.1 | microwatt range | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | fs | schematic |  |  | kHz | 16 | - | tt | UNMET (listed: tt) |
+| detector | f_ck | schematic |  |  | kHz | 336 | 21 fs | tt | UNMET (listed: tt) |
+| detector | ripple_db | schematic |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | ripple_db | pex |  |  | dB | <= 1.1 | 1.0 | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | stopband_db | schematic |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | stopband_db | pex |  |  | dB | >= 51 | 51.7 | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | notch_depth_db | schematic |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | notch_depth_db | pex |  |  | dB | >= 60 | - | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | notch_pos_err | schematic |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | notch_pos_err | pex |  |  | % | <= 0.5 | - | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| detector | area_mm2 | pex |  |  | mm2 | <= 0.5 | area | tt | UNMET (listed: tt) |
 | coeff_model | ripple_prog | model | 0.9869 | 0.9869 | dB | <= 1 | 1.0 | tt | PASS |
 | coeff_model | stopband_prog | model | 51.55 | 51.55 | dB | >= 51.5 | 51.7 | tt | PASS |
 | coeff_model | word_err_max | model | 0.4752 | 0.4752 | LSB | <= 0.5 | - | tt | PASS |
@@ -47,52 +47,71 @@ Worst = over every corner measured in this run.
 | devices | vth_n_l100 | schematic | 0.6007 | 0.6007 | V | 0.35..0.85 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | devices | vth_p_l100 | schematic | 0.6757 | 0.6757 | V | 0.35..0.95 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | ota_fd | dc_gain_db | schematic | 93.98 | 93.98 | dB | >= 80 | 74 | tt,ss_hot,ff_cold,sf,fs | PASS (not run: ss_hot,ff_cold,sf,fs) |
-| ota_fd | dc_gain_db | pex |  |  | dB | >= 80 | 74 | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | dc_gain_db | pex |  |  | dB | >= 80 | 74 | tt,ss_hot,ff_cold,sf,fs | not run |
 | ota_fd | gbw_mhz | schematic | 1.996 | 1.996 | MHz | >= 1 | - | tt,ss_hot,ff_cold,sf,fs | PASS (not run: ss_hot,ff_cold,sf,fs) |
-| ota_fd | gbw_mhz | pex |  |  | MHz | >= 1 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | gbw_mhz | pex |  |  | MHz | >= 1 | - | tt,ss_hot,ff_cold,sf,fs | not run |
 | ota_fd | pm_deg | schematic | 88.3 | 88.3 | deg | >= 60 | - | tt,ss_hot,ff_cold,sf,fs | PASS (not run: ss_hot,ff_cold,sf,fs) |
-| ota_fd | pm_deg | pex |  |  | deg | >= 60 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | pm_deg | pex |  |  | deg | >= 60 | - | tt,ss_hot,ff_cold,sf,fs | not run |
 | ota_fd | settle_err_1ck | schematic | 0.00061 | 0.00061 | % | <= 0.1 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| ota_fd | settle_err_1ck | pex |  |  | % | <= 0.1 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | settle_err_1ck | pex |  |  | % | <= 0.1 | - | tt,ss_hot,ff_cold | not run |
 | ota_fd | settle_err_phase | schematic | 0.00011 | 0.00011 | % | <= 0.01 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| ota_fd | settle_err_phase | pex |  |  | % | <= 0.01 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | settle_err_phase | pex |  |  | % | <= 0.01 | - | tt,ss_hot,ff_cold | not run |
 | ota_fd | swing_vpp | schematic | 3.2 | 3.2 | V | >= 2 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| ota_fd | swing_vpp | pex |  |  | V | >= 2 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | swing_vpp | pex |  |  | V | >= 2 | - | tt,ss_hot,ff_cold | not run |
 | ota_fd | vocm_err_mv | schematic | 0.4134 | 0.4134 | mV | -30..30 | - | tt,ss_hot,ff_cold,sf,fs | PASS (not run: ss_hot,ff_cold,sf,fs) |
-| ota_fd | vocm_err_mv | pex |  |  | mV | -30..30 | - | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | vocm_err_mv | pex |  |  | mV | -30..30 | - | tt,ss_hot,ff_cold,sf,fs | not run |
 | ota_fd | cmfb_pm_deg | schematic | 81.44 | 81.44 | deg | >= 45 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
 | ota_fd | noise_uvrms | schematic | 91.36 | 91.36 | uV | <= 150 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| ota_fd | noise_uvrms | pex |  |  | uV | <= 150 | - | tt,ss_hot,ff_cold | pending |
+| ota_fd | noise_uvrms | pex |  |  | uV | <= 150 | - | tt,ss_hot,ff_cold | not run |
 | ota_fd | idd_ua | schematic | 1.37 | 1.37 | uA | <= 1.5 | microwatt range | tt,ss_hot,ff_cold,sf,fs | PASS (not run: ss_hot,ff_cold,sf,fs) |
-| ota_fd | idd_ua | pex |  |  | uA | <= 1.5 | microwatt range | tt,ss_hot,ff_cold,sf,fs | pending |
+| ota_fd | idd_ua | pex |  |  | uA | <= 1.5 | microwatt range | tt,ss_hot,ff_cold,sf,fs | not run |
 | ota_fd | offset_sigma_mv | schematic |  |  | mV | <= 5 | - | mc_tt | not run |
-| ota_fd | area_um2 | pex |  |  | um2 | <= 20000 | area | tt | pending |
-| comp_latch | offset_mean_mv | schematic |  |  | mV | -1..1 | - | mc_tt | pending |
-| comp_latch | offset_mean_mv | pex |  |  | mV | -1..1 | - | mc_tt | pending |
-| comp_latch | offset_sigma_mv | schematic |  |  | mV | <= 2 | offset | mc_tt | pending |
-| comp_latch | offset_sigma_mv | pex |  |  | mV | <= 2 | offset | mc_tt | pending |
-| comp_latch | noise_rms_mv | schematic |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
-| comp_latch | noise_rms_mv | pex |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
-| comp_latch | noise_est_mv | schematic |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | pending |
-| comp_latch | kickback_mv | schematic |  |  | mV | <= 1 | kickback | tt,ss_hot,ff_cold | pending |
-| comp_latch | kickback_mv | pex |  |  | mV | <= 1 | kickback | tt,ss_hot,ff_cold | pending |
-| comp_latch | tdec_1mv_ns | schematic |  |  | ns | <= 200 | - | tt,ss_hot,ff_cold | pending |
-| comp_latch | tdec_1mv_ns | pex |  |  | ns | <= 200 | - | tt,ss_hot,ff_cold | pending |
-| comp_latch | energy_pj | schematic |  |  | pJ | <= 1 | - | tt,ss_hot,ff_cold | pending |
-| comp_latch | energy_pj | pex |  |  | pJ | <= 1 | - | tt,ss_hot,ff_cold | pending |
-| comp_latch | idd_ua | schematic |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | pending |
-| comp_latch | idd_ua | pex |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | pending |
-| comp_latch | hysteresis_mv | schematic |  |  | mV | <= 0.2 | - | tt,ss_hot,ff_cold | pending |
-| comp_latch | area_um2 | pex |  |  | um2 | <= 3000 | area | tt | pending |
+| ota_fd | area_um2 | pex |  |  | um2 | <= 20000 | area | tt | not run |
+| comp_latch | offset_mean_mv | schematic | -0.1074 | -0.1074 | mV | -1..1 | - | mc_tt | PASS |
+| comp_latch | offset_mean_mv | pex |  |  | mV | -1..1 | - | mc_tt | not run |
+| comp_latch | offset_sigma_mv | schematic | 1.24 | 1.24 | mV | <= 2 | offset | mc_tt | PASS |
+| comp_latch | offset_sigma_mv | pex |  |  | mV | <= 2 | offset | mc_tt | not run |
+| comp_latch | noise_rms_mv | schematic | 0.3049 | 0.3049 | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | noise_rms_mv | pex |  |  | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | not run |
+| comp_latch | noise_est_mv | schematic | 0.18 | 0.18 | mV | <= 0.5 | input noise | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | kickback_mv | schematic | 0.4501 | 0.4501 | mV | <= 1 | kickback | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | kickback_mv | pex |  |  | mV | <= 1 | kickback | tt,ss_hot,ff_cold | not run |
+| comp_latch | tdec_1mv_ns | schematic | 40.73 | 40.73 | ns | <= 200 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | tdec_1mv_ns | pex |  |  | ns | <= 200 | - | tt,ss_hot,ff_cold | not run |
+| comp_latch | energy_pj | schematic | 0.6763 | 0.6763 | pJ | <= 1 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | energy_pj | pex |  |  | pJ | <= 1 | - | tt,ss_hot,ff_cold | UNMET (listed: tt,ss_hot,ff_cold) |
+| comp_latch | idd_ua | schematic | 0.00328 | 0.00328 | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | idd_ua | pex |  |  | uA | <= 0.1 | microwatt range | tt,ss_hot,ff_cold | not run |
+| comp_latch | hysteresis_mv | schematic | 0.01172 | 0.01172 | mV | <= 0.2 | - | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
+| comp_latch | area_um2 | pex |  |  | um2 | <= 3000 | area | tt | not run |
 | qpdac | inl_lsb | schematic | 0.08178 | 0.08178 | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| qpdac | inl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | inl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | not run |
 | qpdac | dnl_lsb | schematic | 0.1244 | 0.1244 | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| qpdac | dnl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | dnl_lsb | pex |  |  | LSB | <= 0.5 | 1/256 steps | tt,ss_hot,ff_cold | not run |
 | qpdac | gain_err_pct | schematic | 0.001004 | 0.001004 | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| qpdac | gain_err_pct | pex |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | pending |
+| qpdac | gain_err_pct | pex |  |  | % | -0.39..0.39 | 1/256 steps | tt,ss_hot,ff_cold | not run |
 | qpdac | offset_lsb | schematic | 0 | 0 | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | PASS (not run: ss_hot,ff_cold) |
-| qpdac | offset_lsb | pex |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | pending |
-| qpdac | cb_parasitic_err | pex |  |  | LSB | <= 1 | - | tt | pending |
+| qpdac | offset_lsb | pex |  |  | LSB | -0.5..0.5 | 1/256 steps | tt,ss_hot,ff_cold | not run |
+| qpdac | cb_parasitic_err | pex |  |  | LSB | <= 1 | - | tt | not run |
+
+Figures not met yet (spec/unmet.tsv): 36, each listed with the reason and what closes it
+
+| block | parameter | view | corners | listed | this run | limit | why | closes |
+|---|---|---|---|---|---|---|---|---|
+| comp_latch | energy_pj | pex | tt,ss_hot,ff_cold | 1.33/1.11/1.52 | - | <= 1 | extracted wiring (~70 % coupling between nets switching in opposite directions) adds 0.3-0.8 pJ to the schematic 0.77 pJ; measured by make -C blocks/comp_latch pex | a first stage whose dn/dp stay high or fall fully, or less clock load (clki/clkb 73 of 210 fC), then a denser logic floor plan (blocks/comp_latch/README.md, Energy) |
+| detector | idd_total | schematic | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | idd_total | pex | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | fs | schematic | tt | not built | - | 16 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | f_ck | schematic | tt | not built | - | 336 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | ripple_db | schematic | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | ripple_db | pex | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | stopband_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | stopband_db | pex | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | notch_depth_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | notch_depth_db | pex | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | notch_pos_err | schematic | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | notch_pos_err | pex | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
+| detector | area_mm2 | pex | tt | not built | - | <= 0.5 | no detector circuit yet: the zero modules (fir_zero), the pole module and the top level are not built | fir_zero at transistor level (issues 13, 14), then the pole module and the detector top level |
 <!-- /datasheet -->
 
 ## Block status
@@ -119,6 +138,24 @@ it (`tools/check_spec.py`):
   `make unmet` prints it; `make release VERSION=x.y` refuses while it holds a row, printing it (with an empty list
   it tags the commit `vx.y`; packaging the views comes later).
 
+## CI time
+
+A clean clone of b404f3f with `../shared` beside it (read-only), empty HOME, no environment but PATH, on 2 cores:
+`env -i PATH=$PATH HOME=$EMPTY CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null` (2026-12-16):
+**46 passed, 0 failed in 32 min 42 s** wall (161 % CPU), 60 minutes allowed. Per test (the `ok` lines of the log):
+
+| part | time |
+|---|---|
+| venv install, model, devices, checker cases, release guard, sequencer (41 fast tests) | ~1.5 min (53 s in tests) |
+| `block_ota_fd` (`make -C blocks/ota_fd ci`) | 6 min 41 s |
+| `block_qpdac` (`make -C blocks/qpdac ci`) | 10 min 40 s |
+| `block_comp_latch` (`make -C blocks/comp_latch ci`, MC_RUNS=20) | 12 min 53 s |
+| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 61 s |
+| `blocks_all_in_ci`, `spec_every_row` | < 1 s |
+
+Under 45 minutes, so comp_latch's CI benches are not trimmed; `make -C blocks/<cell> full` runs each block's
+complete set (comp_latch: 200 MC runs and 200 S-curve decisions per input).
+
 ## Set-up: two commands on a fresh machine
 
     make          # main job: characterise at the default corner (tt), print the datasheet and the unmet list
@@ -140,6 +177,7 @@ Other targets: `make coefficients` (programmed words, `build/report/coefficients
 | folder | what |
 |---|---|
 | `spec/spec.tsv` | the specification table: limit, unit, brief figure, corners, views, reason (fixed at milestone 1) |
+| `spec/unmet.tsv` | the one list of figures not met yet: measured value (or `not built`), limit, why, what closes it |
 | `docs/hand-analysis.md` | the zero module's charge equations, the unit-circle proof, the gain need, device data, budgets |
 | `docs/plots/` | magnitude and pole-zero plots of the designed and programmed filters |
 | `model/` | system and behavioural models (Python): coefficient mapping, proof, finite-gain model. Never signed off. |

@@ -1,19 +1,21 @@
 # comp_latch — dynamic-bias pre-amplifier + StrongARM latch comparator (SG13G2, 3.3 V devices)
 
-**Status: schematic view passes every row at every corner; DRC 0, netgen and KLayout LVS clean, 4/4 planted faults
-caught; area 2806 um2 (limit 3000); common-centroid input pair. pex view: every row passes except the three energy
-rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before this session's layout, 7-11 pJ before the last one), so `make ci`
-exits 2 and the block stays out of CI.** See "Energy" for where it goes and why layout alone will not close it.
-Table = the run of 2026-12-16 18:24 UTC (`make clean; make ci JOBS=6`, MC_RUNS=20; this session's final layout and
-benches, tb_scurve with the `setseed` line since dropped), limits from spec/spec.tsv, printed by `make plots`.
+**Status: in CI (`BLOCKS`). Schematic view passes every row at every corner; DRC 0, netgen and KLayout LVS clean,
+4/4 planted faults caught; area 2806 um2 (limit 3000); common-centroid input pair. pex view: every row passes except
+the three energy rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before the last layout session, 7-11 pJ before the
+one before), which are listed in spec/unmet.tsv: `make ci` exits 0 with them `UNMET (listed)` and fails on any
+other row.** See "Energy" for where the energy goes and why layout alone will not close it.
+Table = the run of 2026-12-16 22:19 UTC (`make ci JOBS=4`, MC_RUNS=20, seed 12345; tb_scurve with its seeded noise
+source), limits from spec/spec.tsv. Every figure but noise_rms_mv is the same as in the run before (18:24 UTC);
+noise_rms_mv changed with the noise source (below) and is now the same on every run.
 
 | parameter | unit | min | max | corner | schematic | pex |
 |---|---|---|---|---|---|---|
 | offset_mean_mv | mV | -1 | 1 | mc_tt | -0.107 | -0.21 |
 | offset_sigma_mv | mV | - | 2 | mc_tt | 1.24 | 1.15 |
-| noise_rms_mv | mV | - | 0.5 | tt | 0.196 | 0.242 |
-| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.24 | 0.354 |
-| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.198 | 0.257 |
+| noise_rms_mv | mV | - | 0.5 | tt | 0.305 | 0.349 |
+| noise_rms_mv | mV | - | 0.5 | ss_hot | 0.346 | 0.364 |
+| noise_rms_mv | mV | - | 0.5 | ff_cold | 0.22 | 0.258 |
 | noise_est_mv | mV | - | 0.5 | tt | 0.18 | - |
 | noise_est_mv | mV | - | 0.5 | ss_hot | 0.202 | - |
 | noise_est_mv | mV | - | 0.5 | ff_cold | 0.154 | - |
@@ -128,7 +130,7 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
 | tb_power | energy_pj, idd_ua | VDD charge over one decision (0.5-5 us) + reset leakage for the rest of 62.5 us |
 | tb_kickback | kickback_mv | inputs behind 1 MOhm // 0.5 pF with cap_cmim 0.5 pF per side; vid = +-1 mV; differential disturbance (INFO: common mode, per side) |
 | tb_noise_est | noise_est_mv | .noise of a static copy of the input pair at the stage-1 operating point (T_int/2), sinc^2 window of T_int; T_int = clock to go at VDD/2 |
-| tb_scurve | noise_rms_mv | trnoise (5 ns steps) sized from the same .noise; 7 inputs mu + k*sig_est (k=-3..3) x NMC decisions at a 0.3 us period, mu = the noise-free threshold at that period (10-step search, second decision of a two-cycle run; INFO scurve_centre_mv); sigma = sqrt(pi) sum p(1-p) dv |
+| tb_scurve | noise_rms_mv | seeded random source (trrandom, uniform, 5 ns steps, the variance of trnoise) sized from the same .noise; 7 inputs mu + k*sig_est (k=-3..3) x NMC decisions at a 0.3 us period, mu = the noise-free threshold at that period (10-step search, second decision of a two-cycle run; INFO scurve_centre_mv); sigma = sqrt(pi) sum p(1-p) dv |
 | tb_hysteresis | hysteresis_mv | threshold (9-step binary search, +-3 mV, 12 uV) after a +50 mV and after a -50 mV decision, 62.5 us sample period |
 
 **Numerical tolerance (all benches: `.option method=gear reltol=1e-5 vntol=1e-8`).** With the default reltol
@@ -160,10 +162,22 @@ a false pass). The schematic rows are unchanged by both.
    was), and the bench went on reading the decisions after the stop from stale values. Now a stopped transient is rerun with 1, 2.5 and
    0.5 ns steps, then once at reltol 1e-4 (~0.02 mV at the input); if it still stops, no figure. INFO
    `scurve_rerun N reltol_1e-4 M aborted 0|1`.
-The trnoise sequence differs from run to run (tried and not effective: `setseed @SEED@` in .control and
-`.option seed=@SEED@`; two runs of the same deck differed), so the figure of a 20-decision curve scatters: schematic
-tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32, 0.30, 0.35, 0.24, 0.29, 0.35 mV in the runs of this session; every
-run stayed below the 0.5 mV limit. A repeatable, less noisy figure needs a seeded noise source or more decisions.
+**tb_scurve: a seeded noise source (issue 12).** The trnoise sequence differed from run to run, so a 20-decision
+curve scattered (schematic tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32-0.35 mV in the runs of the session before).
+Why, measured on a 3-line deck (`v1 a 0 dc 0 trnoise(1m 5n 0 0)`, two runs): ngspice draws trnoise's Gaussian values
+from a pool that is filled at start-up from the process id, which neither `setseed` nor `.option seed` nor
+`set rndseed` in .spiceinit reaches (every pair of runs differed). trrandom draws from the stream `setseed` sets:
+its Gaussian type (2) still differed in its first value after `setseed` when values had been drawn before (a second
+Box-Muller value kept across the seed), its uniform type (1) was the same on every run. The bench now uses
+`trrandom(1 {nt} 0 {sqrt(3)*na} 0)`: uniform in +-sqrt(3) na, the standard deviation na of the old source
+(measured 0.997 mV for na = 1 mV over 20 us), a new value every 5 ns, held; `setseed @SEED@` before the `reset` of
+the S-curve part. The pre-amplifier integrates T_int/5 ns ~ 10 values, whose sum is close to Gaussian; a held and
+an interpolated sequence have the same variance of their mean over T_int >> 5 ns. The test
+`comp_latch_scurve_seeded` (tests/run.tcl) runs the bench twice at tt (6 decisions per input) and compares the figure
+and the curve. The figure of one seed is still one draw of a 20-decision estimate: 0.305 mV at tt here against the
+.noise estimate 0.180 mV (all six S-curve figures sit 1.2-1.7x above noise_est_mv, as the trnoise runs did 1.1-1.7x;
+the second decision of repeated cycles sits at another threshold than the first, above, which a curve of repeated
+decisions also reads as spread). `make full` runs 200 decisions per input.
 
 **Kickback: which number is the row** (unchanged): `kickback_mv` = peak |v(inp)-v(inn) - its value before the
 clock|, the differential disturbance the fully differential filter output sees; INFO `kickback_cm_mv` (the common
@@ -265,9 +279,9 @@ Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29
 schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
 
 ## CI time
-Not re-timed for this session's layout (its `make ci JOBS=6` on 8 cores took under 6 min). The previous layout:
-`make clean; /usr/bin/time -v taskset -c 0,1 make ci JOBS=2` (MC_RUNS=20): **15 min 39 s** wall, 1595 s user + 20 s
-system (171 % CPU), exit 2 (the three pex energy rows). The run before (without MR3/MR4): 12 min 27 s.
+In the project's CI (clean clone, 2 cores, empty HOME, 2026-12-16, top README "CI time"): `make -C blocks/comp_latch
+ci JOBS=2` took **12 min 53 s**, the seeded S-curve test 61 s more. On 8 cores `make ci JOBS=4`: 8 min 29 s wall.
+Before (previous layout, `taskset -c 0,1 make ci JOBS=2`): 15 min 39 s.
 
 ## Known problems (measured, not fixed)
 - **pex energy 1.33 / 1.11 / 1.52 pJ (tt / ss_hot / ff_cold) against 1.0 pJ**: see "Energy". The schematic is at
@@ -286,6 +300,8 @@ system (171 % CPU), exit 2 (the three pex energy rows). The run before (without 
 ## Make targets
 `make help` lists them: schematic, netlist, sim, layout, drc, lvs, pex, pex_rc, faults, check, verify, plots, ci, full,
 clean.
-`ci` = sim + drc + lvs + pex + faults + `verify` (exit 0 only if every comp_latch row passes in both views,
-drc/lvs_netgen/lvs_klayout pass and all four planted faults are caught). `scripts/netcap.py` (extracted C per net),
+`ci` = sim + drc + lvs + pex + faults + `verify` (exit 0 only if every comp_latch row passes in both views or is
+listed in spec/unmet.tsv, drc/lvs_netgen/lvs_klayout pass and all four planted faults are caught); `full` = the
+same with MC_RUNS=200 (200 offset MC runs, 200 S-curve decisions per input; before this session `full` ran the CI
+set: `ci` passed its own MC_RUNS=20 to `sim` and `pex`, which overrode the 200). `scripts/netcap.py` (extracted C per net),
 `make png` (docs/layout.png, tools/layout_png.py shared with ota_fd) are helpers outside the flow.
