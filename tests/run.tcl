@@ -4,6 +4,8 @@
 # Run from the repository root. Environment: PDK_ROOT, PDK (set by the Makefile), SHARED.
 set PY build/venv/bin/python
 set JOBS [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+# the blocks this run builds (the top Makefile's BLOCKS, exported): their own CI target runs below
+set BUILT [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]
 set passed 0; set failed 0; set failures {}
 
 # run a command; returns {rc output} (stdout and stderr together)
@@ -258,7 +260,7 @@ foreach {case rc_want pattern} {
 
 # ---------------------------------------------------------------- blocks: each block's own CI target
 # the blocks listed in the top Makefile's BLOCKS
-foreach b [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}] {
+foreach b $BUILT {
     test block_$b [list apply {{b} {
         global JOBS
         lassign [run make -C blocks/$b ci JOBS=$JOBS] rc out
@@ -269,9 +271,8 @@ foreach b [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}] {
 # ---------------------------------------------------------------- comp_latch: the S-curve noise is seeded
 # the S-curve bench twice at tt (schematic, 6 decisions per input), in parallel run folders: the same noise figure
 # and the same curve, and the noise acts (some input decides both ways). With the comp_latch block (BLOCKS).
-if {"comp_latch" in [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]} {
+if {"comp_latch" in $BUILT} {
 test comp_latch_scurve_seeded {
-    global env JOBS
     lassign [run make -s -C blocks/comp_latch netlist] rc out
     expect {$rc == 0} "comp_latch netlist: $out"
     set env(MC_RUNS) 6
@@ -307,14 +308,12 @@ test blocks_all_in_ci {
 # Judged: the rows of every table block without a folder of its own (model, devices, detector) and of the blocks
 # this run built (env BLOCKS; blocks_all_in_ci holds that list to the Makefile's).
 test spec_every_row {
-    global env
-    set built [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]
     set sel {}
     set fh [open spec/spec.tsv]
     foreach line [split [read $fh] \n] {
         set b [lindex [split $line \t] 0]
         if {$b eq "" || [string match "#*" $b] || $b eq "block" || "--block $b" in $sel} continue
-        if {![file exists blocks/$b/Makefile] || $b in $built} { lappend sel "--block $b" }
+        if {![file exists blocks/$b/Makefile] || $b in $BUILT} { lappend sel "--block $b" }
     }
     close $fh
     lassign [run $PY tools/check_spec.py --out build/report/spec_ci.tsv {*}[join $sel]] rc out
