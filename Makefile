@@ -14,7 +14,7 @@ EXTREMES   := tt,ss_hot,ff_cold
 RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
 # every block (each has its own Makefile with sim/check/ci): their benches run in `make` and `make test`. A row
 # a block does not meet yet is listed in spec/unmet.tsv (reason, what closes it); every other row must pass.
-BLOCKS     ?= ota_fd qpdac comp_latch
+BLOCKS     ?= ota_fd qpdac comp_latch fir_zero
 export BLOCKS
 # the list of figures not met yet (tools/check_spec.py reads it; `release` refuses while it holds a row)
 UNMET      ?= spec/unmet.tsv

@@ -121,6 +121,8 @@ foreach {case figs list rc_want pattern} {
     bad_view         pass    bad_view        1 {^blk\s+gain\s+tt\s+pex\s.*view pex is not one of the row's \(schematic\)\)$}
     bad_limit        fail    bad_limit       1 {limit '>= 79' differs from the table's '>= 80'\)$}
     stale_not_built  fail    stale_not_built 1 {^blk\s+gain\s+ss_hot\s.*FAIL \(listed as 'not built' but measured now}
+    stale_not_run    fail    stale_not_run   1 {^blk\s+gain\s+ss_hot\s.*FAIL \(listed as 'not run' but measured now}
+    listed_not_run   missing listed_not_run  0 {^blk\s+gain\s+ss_hot\s+schematic\s+dB.*UNMET \(listed\)$}
 } {
     test checker_$case [list apply {{figs list rc_want pattern} {
         lassign [check_case $figs $list] rc out
@@ -291,6 +293,119 @@ test comp_latch_scurve_seeded {
     expect {$fig(a) == $fig(b) && $curve(a) eq $curve(b)} "two runs differ: $fig(a) / $fig(b)\n$curve(a)\n$curve(b)"
     expect {[llength $curve(a)] == 7 && [regexp {SCURVE \S+ 0\.\d} $curve(a)]} "no input decided both ways: $curve(a)"
 }
+}
+
+# ---------------------------------------------------------------- fir_zero: its gates, second opinion, fault verdict
+# every fir_zero row of spec/spec.tsv at its first corner and view: a figure just past each side of its limit
+# (1e-3 of the limit, at least 1e-6) FAILS, one just inside PASSES
+test fir_zero_gates_just_past {
+    global PY
+    set rows {}
+    set fh [open spec/spec.tsv]
+    foreach line [split [read $fh] \n] {
+        set f [split $line \t]
+        if {[lindex $f 0] ne "fir_zero"} continue
+        lassign $f b p unit lo hi brief corners views
+        lappend rows [list $p $lo $hi [lindex [split $corners ,] 0] [lindex [split $views ,] 0]]
+    }
+    close $fh
+    expect {[llength $rows] >= 5} "fir_zero rows in spec/spec.tsv: [llength $rows]"
+    foreach set {past_hi past_lo inside} {
+        set d build/test/fz_gates/$set
+        file delete -force $d; file mkdir $d
+        set fo [open $d/figures.tsv w]
+        puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
+        set want($set) {}
+        foreach r $rows {
+            lassign $r p lo hi c v
+            set m [expr {max(1e-3 * max(abs($lo eq "-" ? 0 : $lo), abs($hi eq "-" ? 0 : $hi)), 1e-6)}]
+            if {$set eq "past_hi" && $hi ne "-"} { set x [expr {$hi + $m}]; set verdict FAIL
+            } elseif {$set eq "past_lo" && $lo ne "-"} { set x [expr {$lo - $m}]; set verdict FAIL
+            } elseif {$set eq "inside"} {
+                set x [expr {$hi eq "-" ? $lo + $m : ($lo eq "-" ? $hi - $m : ($lo + $hi) / 2.0)}]; set verdict PASS
+            } else continue
+            puts $fo "fir_zero\tgates\t$c\t$v\t$p\t$x"
+            lappend want($set) [list $p $c $v $x $verdict]
+        }
+        close $fo
+        lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --out $d/spec.tsv] rc out
+        foreach w $want($set) {
+            lassign $w p c v x verdict
+            expect {[regexp -line "^fir_zero\\s+$p\\s+$c\\s+$v\\s+\\S+\\s.*\\s$verdict\$" $out]} \
+                "$set: $p = $x at $c/$v not $verdict:\n[join [regexp -all -inline -line "^fir_zero\\s+$p\\s.*$" $out] \n]"
+        }
+    }
+    expect {[llength $want(past_hi)] >= 5 && [llength $want(past_lo)] >= 1} "too few gates: $want(past_hi) / $want(past_lo)"
+}
+# the second opinion (scripts/step_fit.py) on planted logs: consistent benches agree; a c1 of the wrong sign, an
+# idd twice as large, fail their rows; a step transient that stopped early gives an error and no figures
+foreach {case rc_want pattern} {
+    good    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*PASS$}
+    sign    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    factor2 0 {^fir_zero\s+idd_agree_pct\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    early   2 {the transient stopped early}
+} {
+    test fir_zero_agree_$case [list apply {{case rc_want pattern} {
+        global PY
+        set c tests/cases/fir_zero_agree/$case
+        set d build/test/fz_agree/$case
+        file delete -force $d
+        lassign [run $PY blocks/fir_zero/scripts/step_fit.py $c/step.log $c/coeffs.log $c/idd.log $d/figures.tsv] rc out
+        expect {$rc == $rc_want} "step_fit exit $rc, expected $rc_want: $out"
+        if {$rc == 0} {
+            lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --out $d/spec.tsv] rc out
+        } else {
+            expect {![file exists $d/figures.tsv]} "figures written although the step bench failed"
+        }
+        expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
+    }} $case $rc_want $pattern]
+}
+# the fault verdict gate: a report with the C4-unit fault missed fails, one with it caught passes
+test fir_zero_fault_verdict {
+    lassign [run make -s -C blocks/fir_zero faults-verdict FAULTS=[file normalize tests/cases/fir_zero_faults/missed.tsv]] rc out
+    expect {$rc != 0 && [string match "*1 planted faults, 1 missed*" $out]} "a missed fault passed: exit $rc: $out"
+    lassign [run make -s -C blocks/fir_zero faults-verdict FAULTS=[file normalize tests/cases/fir_zero_faults/caught.tsv]] rc out
+    expect {$rc == 0 && [string match "*1 planted faults, 0 missed*" $out]} "a caught fault failed: exit $rc: $out"
+}
+# the zero-module sequencer in ngspice (d_cosim + Verilator): the hold-capacitor rotation of docs/hand-analysis.md
+# section 1 over four samples; a planted copy with the two read selections swapped must be caught
+proc seq_zero_rot {so} {
+    file mkdir build/test/seq_zero
+    set fh [open rtl/tb/tb_seq_zero_ngspice.spice]; set deck [read $fh]; close $fh
+    set fh [open build/test/seq_zero/deck.spice w]; puts $fh [string map [list @SO@ [file normalize $so]] $deck]; close $fh
+    lassign [run sh -c "cd build/test/seq_zero && ngspice -b deck.spice"] rc out
+    set bad {}; set n 0
+    foreach {- s ph p1 p2 p3 s0 s1 s2 r0 r1 r2} [regexp -all -inline -line {^ROT (\d+) (\d) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $out] {
+        incr n
+        set m [expr {$s % 3}]
+        set got {}
+        foreach v [list $p1 $p2 $p3 $s0 $s1 $s2 $r0 $r1 $r2] { lappend got [expr {$v > 1.65}] }
+        set want [lrepeat 9 0]
+        lset want [expr {$ph - 1}] 1
+        if {$ph == 1} { lset want [expr {3 + $m}] 1; lset want [expr {6 + ($m + 1) % 3}] 1 }
+        if {$ph == 2} { lset want [expr {6 + ($m + 2) % 3}] 1 }
+        if {$got ne $want} { lappend bad "sample $s phase $ph: $got, want $want" }
+    }
+    if {$n != 12} { lappend bad "$n ROT lines (12 expected)" }
+    return $bad
+}
+test seq_zero_rotation {
+    lassign [run make -s -C blocks/fir_zero seq] rc out
+    expect {$rc == 0} "seq_zero.so: $out"
+    set bad [seq_zero_rot build/rtl/seq_zero.so]
+    expect {![llength $bad]} [join $bad \n]
+    # planted: x(n-2) and x(n-1) read from each other's capacitor
+    set fh [open rtl/seq_zero.v]; set src [read $fh]; close $fh
+    set map {{(sel1 & {3{phi1}}) | (sel2 & {3{phi2}})} {(sel2 & {3{phi1}}) | (sel1 & {3{phi2}})}}
+    expect {[string first [lindex $map 0] $src] >= 0} "fault anchor not found in rtl/seq_zero.v"
+    set d build/test/seq_zero_fault
+    file delete -force $d; file mkdir $d
+    set fh [open $d/seq_zero.v w]; puts $fh [string map $map $src]; close $fh
+    file copy -force rtl/seq.v $d/seq.v
+    lassign [run sh -c "cd $d && ngspice vlnggen seq_zero.v seq.v > vlnggen.log 2>&1"] rc out
+    expect {[file exists $d/seq_zero.so]} "fault build failed: $out"
+    set bad [seq_zero_rot $d/seq_zero.so]
+    expect {[llength $bad] > 0} "the swapped read selections were not caught"
 }
 
 # ---------------------------------------------------------------- the whole table at once

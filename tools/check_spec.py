@@ -15,7 +15,9 @@ and prints it. Verdicts:
   UNMET (listed)   failing or missing, and listed in spec/unmet.tsv: does not fail the run
   FAIL (passes: remove it from spec/unmet.tsv)   listed, but it passes now: the list cannot go stale
   FAIL (listed ...) a list row that names no row of the table, or a corner or view that row does not have, or
-                   whose limit differs from the table's; or one listed as 'not built' that has a figure now
+                   whose limit differs from the table's; or one listed as 'not built' or 'not run' that has a
+                   figure now ('not built': no circuit yet; 'not run': the circuit exists, its bench does not
+                   run at that corner or view yet)
   not run          only with --job-corners/--job-views (the main job measures a part of the table): a row with no
                    figure outside that part. Without them every row is judged: no figure is a FAIL unless listed.
 --list-unmet prints the list (its count and rows, with the figure measured now where one exists under --figures);
@@ -32,6 +34,8 @@ FIG_COLS = ["block", "bench", "corner", "view", "parameter", "value"]
 UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes"]
 OUT_COLS = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
 NOT_BUILT = "not built"
+NOT_RUN = "not run"
+NO_FIGURE = (NOT_BUILT, NOT_RUN)  # listed states of a row that has no figure yet
 
 
 class TableError(Exception):
@@ -87,12 +91,14 @@ def read_unmet(path):
     for n, r in read_rows(path, UNMET_COLS):
         r["line"] = n
         if any(not r[k].strip() or r[k] == "-" for k in UNMET_COLS):
-            raise TableError(f"{path}:{n}: every column is required (measured: a number or '{NOT_BUILT}')")
-        if r["measured"] != NOT_BUILT:
+            raise TableError(f"{path}:{n}: every column is required (measured: a number, '{NOT_BUILT}' or "
+                             f"'{NOT_RUN}')")
+        if r["measured"] not in NO_FIGURE:
             try:
                 float(r["measured"])
             except ValueError:
-                raise TableError(f"{path}:{n}: measured {r['measured']!r} is neither a number nor '{NOT_BUILT}'")
+                raise TableError(f"{path}:{n}: measured {r['measured']!r} is neither a number nor '{NOT_BUILT}' "
+                                 f"or '{NOT_RUN}'")
         key = (r["block"], r["parameter"], r["corner"], r["view"])
         if key in rows:
             raise TableError(f"{path}:{n}: {'/'.join(key)} listed twice (line {rows[key]['line']})")
@@ -224,8 +230,8 @@ def main():
                 if u is not None:
                     if verdict == "PASS":
                         verdict = "FAIL (passes: remove it from spec/unmet.tsv)"
-                    elif u["measured"] == NOT_BUILT and values is not None:
-                        verdict = f"FAIL (listed as '{NOT_BUILT}' but measured now: write the figure in the list)"
+                    elif u["measured"] in NO_FIGURE and values is not None:
+                        verdict = f"FAIL (listed as '{u['measured']}' but measured now: write the figure in the list)"
                     elif verdict in ("FAIL", "FAIL (missing)"):
                         verdict = "UNMET (listed)"
                     # a broken figure (NaN, not a number, two values) of a listed row still fails: the list

@@ -185,3 +185,67 @@ Consequences for the OTA (its own issue decides the topology):
   C V^2 f = 4.4 uW = 1.3 uA). Goal: 10 uW (3 uA) with 0.4 uA OTAs.
 - **Area** (`detector/area_mm2` 0.5 mm^2): per zero module about 28 unit capacitors (differential) = 2800 um^2 with
   spacing, 5 modules 0.014 mm^2, 5 OTAs at most 0.1 mm^2, switches, DAC, comparator and sequencer the rest.
+
+## 8. The zero module at transistor level (`blocks/fir_zero`)
+
+Section 1's network, built from cells (schematic `blocks/fir_zero/fir_zero.sch`, picture in the block README):
+one `ota_fd`; `qpdac` as C4 (its SOC in phi1, conversion in phi2, EOC in phi3, output into the summing nodes, the
+"straight" sign: its p half samples outp and dumps into the summing node of outp); C5 = 2 C_u (samples the output
+in phi2, dumps into the other half's summing node in phi3: the crossed sign); C1 = 4 C_u (feedback in phi3, both
+plates on vcm in phi2); three hold capacitors C_u per half; every switch a transmission gate (signal nodes) or an
+nmos (vcm and summing nodes, always near 1.65 V) with its own two-inverter driver. The sequencer is
+`rtl/seq_zero.v`: `rtl/seq.v` with CONV = 2 plus the rotation of the hold capacitors (sample n, m = n mod 3: H[m]
+samples x(n) in phi1; the OTA reads x(n-2) from H[(m+1) mod 3] in phi1 and x(n-1) from H[(m+2) mod 3] in phi2).
+
+**C0 in two halves.** Section 1 puts x(n) on one plate of C0 and the crossed OTA output x(n-2) on the other. The
+plate that goes to the summing node in phi3 (the top plate, Y) then carries a signal in phi1, and its parasitic
+C_py (switch junctions, overlap, the charge the opening switch leaves: together about 1 fF) delivers C_py x(n-2)
+on top of C0 (x(n) + x(n-2)): the z^-2 term is (C0 + C_py)/C1, the z^0 term C0/C1, a palindrome error of
+C_py/C0 ~ 1 %, a notch of only ~40 dB. The module therefore uses two half capacitors with the roles of the plates
+exchanged, both top plates to the summing node in phi3 and both bottom plates to vcm:
+
+    C0A: X (bottom) samples x(n)/2 (in), Y (top) the crossed output -x(n-2)/2 (oout)
+    C0B: X (bottom) samples the output x(n-2)/2 (out), Y (top) the crossed input -x(n)/2 (oin)
+    charge into the summing node: (C0A + C0B)(x(n) + x(n-2))/2 + C_pyA x(n-2)/2 + C_pyB x(n)/2
+
+which is palindromic when the two top plates carry the same parasitic, whatever C0A, C0B and C_py are: the two
+halves are drawn alike (same switches, same size). The parasitic still adds to C0 as a whole, so the ratio
+a = (C4 - C5)/C0 and the gain C0/C1 see it: C0A and C0B are drawn so that C0A + C0B + C_py = C_u. Measured
+(tb_coeffs, tt, the square side s0 of C0A and C0B): s0 = 5.64 um (C0 = 97.2 fF drawn, the kit's area + perimeter
+model) gave c0 = 0.25195, +0.78 %, i.e. 0.8 fF on the top plates; s0 = 5.62 um (96.6 fF drawn) is the module's.
+The value depends on the layout's wiring: the layout issue redraws s0 from the extracted netlist (LVS then
+compares against that size).
+
+**Three switch-timing rules** (each found as an error in the impulse response; `phdrv_late` puts two slow inverters
+(L = 2 um) before a `phdrv`: its output rises 1.5 ns and falls 1.8 ns after `phdrv`'s at tt, 5 fF load, measured on
+the two cells of the module netlist):
+1. *Bottom-plate sampling* (hold capacitors, C5): the switch at vcm opens first, then the one at the signal; the
+   signal switch's charge then cannot change the charge of the top plate.
+2. *In every feedback path the summing-node side opens first* (hold capacitor reads: A-to-sum before B-to-out;
+   C1: top-to-sum before bottom-to-out). With both on the same edge, part of the output switch's charge reached
+   the summing node and was carried into the next read: memory |c3|/c0 = 2e-3 and palin_err 0.66 % (prototype
+   netlist, 1e13 ohm rshunt), 3e-5 and 0.14 % with the rule.
+3. *Low-injection switches on the C0 top plates* (`tgate_lowq`, 0.2 um devices): the charge an opening switch
+   leaves on its plate grows with the signal (both devices' channel charge moves the same way), and C0A's top
+   plate is sampled from the OTA output, C0B's from the input, two nodes that take the charge differently. The
+   design study `make -C blocks/fir_zero study` (tb/study_c0_switch.spice, tt) measures, on a 47 fF plate:
+   tgate 14.1 / 15.1 mV per V of signal from an ideal source / an OTA-like node (asymmetry 1.05 mV/V, 0.1 % of
+   the signal), tgate_lowq 7.2 / 7.3 (asymmetry 0.09 mV/V). palin_err went from 0.14 % to 0.07 % (prototype).
+
+**Full-scale input.** The OTA output carries x(n-2) in phi1 and x(n-1) in phi2 (gain 1: the hold capacitor reads
+itself) and y(n) in phi3, |y| <= (C0/C1)(|x(n)| + |a| |x(n-1)| + |x(n-2)|) <= (2 + |a|)/4 x_peak <= 0.996 x_peak
+for every a of the 8-bit range and every input sequence (any frequency: the bound is the sum of the coefficients'
+magnitudes). ota_fd's swing row (`swing_vpp` >= 2 V) allows +-1.0 V differential, so the module's full scale is
+**x_peak = 1.0 V differential (0.5 V per side)**, the qpdac's V_e: no OTA output leaves +-1.0 V. The coefficient
+bench uses a quarter of it (0.25 V impulses): small enough for the OTA's small-signal range, while 0.1 LSB of a is
+0.25 V x 0.25 / 640 = 98 uV at the output.
+
+**Limits** (spec rows `fir_zero/*`): `a_err_lsb` <= 0.5 LSB (half a code keeps the realised a the one nearest to
+the designed coefficient); `palin_err` <= 1e-3: at the programmed notch the residue is (c2 - c0) against the DC
+gain (2 + a) c0, so 60 dB (detector/notch_depth_db) needs |c2 - c0|/c0 <= (2 + a) 10^-3 = 1.69e-3 at the paper's
+smallest 2 + a (code 108, a = -0.3125); 1e-3 leaves 4.6 dB for settling and nonlinearity; `memory` <= 1e-3 (a
+residue c3 z^-3 fills the notch the same way); `gain_err_pct` within +-1 % (four modules in cascade move the level
+at the comparator by 4 %, 0.35 dB, at most); `idd_ua` <= 1.8 uA (ota_fd's 1.5 uA plus a fifth of the 1.5 uA of
+switch drivers and sequencer of section 7). The second method (a step response fitted by least squares,
+`scripts/step_fit.py`) must agree with the impulse bench within half (a_err), a third (palin, memory) or a tenth
+(gain) of each limit, and the two supply-current benches within 5 %.

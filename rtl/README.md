@@ -13,3 +13,15 @@ the zero module and for C0 of the pole module. The header of `seq.v` gives the t
 - `make seq-so`: `build/rtl/seq.so` for ngspice (d_cosim + Verilator, `ngspice vlnggen`); `tb/tb_seq_ngspice.spice`
   measures it inside ngspice (sample 62.5 us, T_ck 2.976 us, four S pulses with bit 1 and two with bit 0 for word
   249, six T pulses, 1.49 us phase gap).
+
+`seq_zero.v`: the zero module's sequencer (blocks/fir_zero): `seq` with CONV = 2 plus the rotation of the module's
+three hold capacitors (sample n, m = n mod 3: smp_m in phi1 samples x(n) into H[m]; rd_(m+1) mod 3 in phi1 and
+rd_(m+2) mod 3 in phi2 let the OTA read x(n-2) and x(n-1)). Outputs in header order: phi1 phi2 phi3 s_b s_bn t ctrl0
+ctrl1 smp0 smp1 smp2 rd0 rd1 rd2. `make -C blocks/fir_zero seq` builds `build/rtl/seq_zero.so` (vlnggen with
+seq_zero.v and seq.v); `tb/tb_seq_zero_ngspice.spice` prints the levels at the middle of every phase of four
+samples, held against the rotation by the test `seq_zero_rotation` (planted: the two reads swapped, caught).
+Measured here: a first version counted m on the falling edge of phi3 (`always @(negedge phi3)`); Verilator then put
+phi3, used as a clock, FIRST in the port list that d_cosim reads (the generated outputs.h), so every deck's phases
+came out rotated. The counter now runs on ck (the seventh rising edge with phi3 high), and the port list is in
+header order again.
+
