@@ -343,7 +343,7 @@ foreach {case rc_want pattern} {
     good    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*PASS$}
     sign    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
     factor2 0 {^fir_zero\s+idd_agree_pct\s+tt\s+schematic\s+\S+\s.*FAIL$}
-    early   2 {the transient stopped early}
+    early   2 {step bench: transient stopped early}
 } {
     test fir_zero_agree_$case [list apply {{case rc_want pattern} {
         global PY

@@ -74,9 +74,10 @@ agree: ## compare the impulse bench $(COEFFS) with the step bench $(STEP) (scrip
 	  $(CO_LOG) build/figures/fir_zero_runs/idd-tt/$(CELL)/schematic/tb_idd/tt/log \
 	  build/figures/fir_zero_runs/agree/figures.tsv
 
-study: netlist ## design study (not in ci): charge left by a C0 top-plate switch, tgate vs tgate_lowq (INFO lines)
-	$(RUN) -dut $(DUT) -corners tt -out $(B)/$(CELL)/study $(TB)/study_c0_switch.spice
-	@grep -h '^INFO' $(B)/$(CELL)/study/$(CELL)/schematic/study_c0_switch/tt/log
+study: netlist seq ## design studies (not in ci): C0 top-plate switch charge (tgate vs tgate_lowq); one impulse's tail
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs $(JOBS) -dut $(DUT) -corners tt \
+	  -out $(B)/$(CELL)/study $(TB)/study_c0_switch.spice $(TB)/study_tail.spice
+	@grep -h '^INFO\|^SAMPLE' $(B)/$(CELL)/study/$(CELL)/schematic/study_*/tt/log
 
 faults: ## (after netlist seq) planted fault: one C4 unit 2 % large -> build/report/faults/fir_zero.tsv
 	bash scripts/faults.sh

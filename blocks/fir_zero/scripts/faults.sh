@@ -30,7 +30,7 @@ log, lim = sys.argv[1], float(sys.argv[2])
 text = open(log, errors="replace").read() if __import__("os").path.exists(log) else ""
 w = {int(m[1]): (float(m[2]), float(m[3])) for m in
      re.finditer(r"^INFO word (\d+) a_prog (\S+) a_meas (\S+) ", text, re.M)}
-if 249 not in w or "ERROR transient" in text:
+if 249 not in w or re.search(r"^ERROR ", text, re.M):
     print("no figures (bench failed)\tmissed"); sys.exit()
 f = lambda a: 16000 * math.acos(-a / 2) / (2 * math.pi)
 e = {c: (am - ap) * 64 for c, (ap, am) in w.items()}

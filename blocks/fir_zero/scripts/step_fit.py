@@ -4,8 +4,9 @@ impulse bench (tb_coeffs) and the supply-current bench (tb_idd).
   python blocks/fir_zero/scripts/step_fit.py STEP_LOG COEFFS_LOG IDD_LOG OUT_FIGURES_TSV
 
 The step bench prints every sample as `SAMPLE n x word y` (x the differential input, y the output of sample n).
-The fit: y(n) = c0 x(n) + c1[word(n)] x(n-1) + c2 x(n-2) + c3 x(n-3) + y_off over every sample from n = 1, one c1
-per word (the DAC converts x(n-1) with the word of sample n), by least squares (numpy.linalg.lstsq). From it, per
+The fit: y(n) = c0 x(n) + c1[word(n)] x(n-1) + c2 x(n-2) + c3 x(n-3) + y_off[word(n)] over every sample from n = 1,
+one c1 and one output offset per word (the DAC converts x(n-1) with the word of sample n; its charge at zero input
+depends on the word), by least squares (numpy.linalg.lstsq). From it, per
 word: a = c1/c0 against the programmed code/64 - 2, palin = |c2 - c0|/c0, gain = c0 against C0/C1 = 1/4,
 memory = |c3|/c0. The impulse bench reads the same quantities sample by sample from single impulses (INFO word
 lines and its FIG lines). Written to OUT (figure-file columns, block fir_zero, bench agree, corner tt):
@@ -14,9 +15,9 @@ lines and its FIG lines). Written to OUT (figure-file columns, block fir_zero, b
   gain_agree_pct max over those words of |gain(impulse) - gain(step)| (%)
   memory_agree   |memory(impulse) - memory(step)|
   idd_agree_pct  |idd_ua(tb_idd) - idd over the step run| / idd_ua(tb_idd) (%)
-A missing or malformed log, a word the impulse bench did not run, or a transient that stopped early (no SAMPLE
-lines or fewer than expected) stops the script with an error naming it; OUT is written only when every figure
-was computed.
+A missing or malformed log, a word the impulse bench did not run, or a deck that printed an ERROR line (a
+transient that stopped early, no sequencer) or too few SAMPLE lines stops the script with an error naming it; OUT
+is written only when every figure was computed.
 """
 import re
 import sys
@@ -37,8 +38,9 @@ def read(path, what):
     if not p.is_file():
         die(f"{what}: no log {path}")
     text = p.read_text(errors="replace")
-    if "ERROR transient stopped early" in text:
-        die(f"{what}: the transient stopped early ({path})")
+    err = re.search(r"^ERROR (.*)$", text, re.M)
+    if err:
+        die(f"{what}: {err[1]} ({path})")
     return text
 
 
@@ -61,7 +63,7 @@ def step_fit(text):
     y = np.array([r[3] for r in rows])
     words = sorted(set(w[2:]), key=lambda c: list(w).index(c))
     xp = lambda k: np.concatenate([np.zeros(k), x[:-k]])
-    cols = [x] + [xp(1) * (w == c) for c in words] + [xp(2), xp(3), np.ones_like(x)]
+    cols = [x] + [xp(1) * (w == c) for c in words] + [xp(2), xp(3)] + [1.0 * (w == c) for c in words]
     A = np.array(cols).T[1:]
     sol, res, rank, _ = np.linalg.lstsq(A, y[1:], rcond=None)
     if rank < A.shape[1]:
@@ -74,7 +76,8 @@ def step_fit(text):
         per[c] = dict(a_err=(a - (c / 64 - 2)) * 64, palin=abs(c2 - c0) / c0, gain=(c0 / C0_OVER_C1 - 1) * 100)
         print(f"step_fit: word {c}: a {a:.6f} (programmed {c / 64 - 2:.6f}) a_err {per[c]['a_err']:+.4f} LSB")
     mem = abs(c3) / c0
-    print(f"step_fit: c0 {c0:.6f} c2 {c2:.6f} c3 {c3:.3e} offset {sol[-1]:.3e} V; rms residual {np.std(resid):.2e} V")
+    offs = " ".join(f"{v:.2e}" for v in sol[3 + len(words):])
+    print(f"step_fit: c0 {c0:.6f} c2 {c2:.6f} c3 {c3:.3e} offsets {offs} V; rms residual {np.std(resid):.2e} V")
     return per, mem
 
 
@@ -87,7 +90,7 @@ def main():
     idd_text = read(idd_log, "supply-current bench")
     per, mem_s = step_fit(st)
     imp = {}
-    for m in re.finditer(r"^INFO word (\d+) a_prog (\S+) a_meas (\S+) c0 (\S+) c1 \S+ c2 (\S+) c3 \S+$", co, re.M):
+    for m in re.finditer(r"^INFO word (\d+) a_prog (\S+) a_meas (\S+) c0 (\S+) c1 \S+ c2 (\S+) c3 \S+", co, re.M):
         code, ap, am, c0, c2 = int(m[1]), float(m[2]), float(m[3]), float(m[4]), float(m[5])
         imp[code] = dict(a_err=(am - ap) * 64, palin=abs(c2 - c0) / c0, gain=(c0 / C0_OVER_C1 - 1) * 100)
     for c in per:

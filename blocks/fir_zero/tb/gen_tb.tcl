@@ -11,9 +11,9 @@
 # bits are sampled in phi2, its bank bits used in phi3).
 #
 # Decks:
-#   tb_coeffs        impulses of D_IMP (differential) at samples 2, 5, 8, 11, the word changed with each: c0..c2 of
-#                    y(n) = c0 x(n) + c1 x(n-1) + c2 x(n-2) per word (codes 249 199 140 108), c3 x(n-3) (memory)
-#                    after the last impulse
+#   tb_coeffs        impulses of D_IMP (differential) at samples 2, 7, 12, 17, the word changed one sample before
+#                    each: c0..c3 of y(n) = c0 x(n) + c1 x(n-1) + c2 x(n-2) + c3 x(n-3) (c3: memory) per word
+#                    (codes 249 199 140 108)
 #   tb_coeffs_ci     the same for codes 249 and 108 (the largest and the most negative a): CI's share (make ci)
 #   tb_coeffs_fault  c0, c1 of code 249 from one impulse (the planted C4-unit fault: 249 uses the bank bit-0 unit)
 #   tb_step          second method: a step of D_STEP held three samples and back, word 249; every sample's x, word
@@ -135,55 +135,61 @@ if tend < $tmin
   echo \"ERROR transient stopped early at \$&tend s (of ${tstop}u): no figures\"
   quit
 end
+* the sequencer (a missing or broken seq_zero.so leaves every phase low and the output at 0)
+let p1max = vecmax(v(p1))
+if p1max < 1
+  echo \"ERROR no phase from the sequencer (d_cosim, build/rtl/seq_zero.so): no figures\"
+  quit
+end
 let y = v(outp) - v(outn)
 "
 }
 proc ty {n} { global TS T_Y; return [expr {$T_Y + $TS * $n}]u }
 
-# impulse bench: one impulse per word at samples 2, 5, 8, ... (every third sample); base line y(1). The
-# impulse k gives c0 at its own sample, c1 (with word k) one sample later, c2 two samples later; the sample after
-# the last impulse's c2 gives c3 (memory). Three samples apart, an impulse's c3 lands on the next impulse's c0:
-# c0 of the later words is corrected by the measured c3 (|c3|/c0 is itself a figure, <= 1e-3).
+# impulse bench: one impulse per word at samples 2, 7, 12, ... (every fifth sample). The word of impulse k is set
+# one sample before it, so that sample is its base line: the module's output offset depends on the word (the
+# qpdac's charge at zero input), and an impulse's response lasts four samples (c0..c3; its tail four samples on
+# was below 1e-7 V for a 0.25 V impulse). Impulse k at n_k: c0 from y(n_k), c1 (with word k) from y(n_k + 1), c2
+# from y(n_k + 2), c3 (memory) from y(n_k + 3), each less the base line y(n_k - 1).
 proc coeffs_deck {title words} {
     global D_IMP
     set nw [llength $words]
     set xs {}; set ws {}
-    set last [expr {2 + 3 * ($nw - 1) + 3}]
+    set last [expr {2 + 5 * ($nw - 1) + 3}]
     for {set n 0} {$n <= $last} {incr n} {
-        set k [expr {($n - 2) / 3}]
-        lappend xs [expr {$n >= 2 && ($n - 2) % 3 == 0 && $k < $nw ? $D_IMP : 0.0}]
-        lappend ws [lindex $words [expr {$n < 2 ? 0 : min($k, $nw - 1)}]]
+        lappend xs [expr {$n >= 2 && ($n - 2) % 5 == 0 ? $D_IMP : 0.0}]
+        # the word of impulse k from sample n_k - 1 on
+        lappend ws [lindex $words [expr {min(max(($n - 1) / 5, 0), $nw - 1)}]]
     }
     set s [header $title]
     append s [stimulus $xs $ws]
     append s [run [expr {$last + 1}]]
     append s "let d = $D_IMP
-meas tran yb find y at=[ty 1]
-meas tran ym find y at=[ty $last]
-let c3 = (ym - yb) / d
 * one element more than words (0): ngspice cannot index a vector of length 1
 let aerr = vector([expr {$nw + 1}]) * 0
 let palin = vector([expr {$nw + 1}]) * 0
 let gerr = vector([expr {$nw + 1}]) * 0
+let mem = vector([expr {$nw + 1}]) * 0
 "
     for {set k 0} {$k < $nw} {incr k} {
-        set n0 [expr {2 + 3 * $k}]
+        set n0 [expr {2 + 5 * $k}]
         set code [lindex $words $k]
-        for {set j 0} {$j < 3} {incr j} {
+        append s "meas tran yb find y at=[ty [expr {$n0 - 1}]]\n"
+        for {set j 0} {$j < 4} {incr j} {
             append s "meas tran y$j find y at=[ty [expr {$n0 + $j}]]\nlet c$j = (y$j - yb) / d\n"
         }
-        if {$k > 0} { append s "let c0 = c0 - c3\n" }
         append s "let ap = $code / 64 - 2
 let am = c1 / c0
 let aerr\[$k\] = (am - ap) * 64
 let palin\[$k\] = abs(c2 - c0) / c0
 let gerr\[$k\] = (c0 / 0.25 - 1) * 100
-echo \"INFO word $code a_prog \$&ap a_meas \$&am c0 \$&c0 c1 \$&c1 c2 \$&c2 c3 \$&c3\"
+let mem\[$k\] = abs(c3) / c0
+echo \"INFO word $code a_prog \$&ap a_meas \$&am c0 \$&c0 c1 \$&c1 c2 \$&c2 c3 \$&c3 base \$&yb\"
 "
     }
     append s "let ae = vecmax(abs(aerr))
 let pe = vecmax(palin)
-let me = abs(c3) / c0
+let me = vecmax(mem)
 * the gain error of largest magnitude, with its sign
 let ge = gerr\[0\]
 let k = 1
@@ -269,13 +275,27 @@ echo \"FIG idd_ua \$&idd\"
     return $s
 }
 
+# design study (make study): one impulse (code 249) and eight samples of its response (SAMPLE lines)
+proc tail_deck {code} {
+    global D_IMP
+    set xs [list 0.0 0.0 $D_IMP 0.0 0.0 0.0 0.0 0.0 0.0 0.0]
+    set s [header "study: the response of one impulse over eight samples, code $code (SAMPLE lines)"]
+    append s [stimulus $xs [lrepeat 10 $code]]
+    append s [run 10]
+    for {set n 0} {$n <= 9} {incr n} {
+        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] $code \$&ys\"\n"
+    }
+    return "$s.endc\n.end\n"
+}
+
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ci    [coeffs_deck "coefficients c0..c3 from impulses, codes 249 108 (CI): a_err_lsb palin_err gain_err_pct memory" {249 108}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \
     tb_step         [step_deck "second method: step response, code 249 (SAMPLE lines for scripts/step_fit.py)" {249}] \
     tb_step_full    [step_deck "second method: step response, codes 249 199 140 108 (SAMPLE lines for scripts/step_fit.py)" {249 199 140 108}] \
-    tb_idd          [idd_deck]]
+    tb_idd          [idd_deck] \
+    study_tail      [tail_deck 249]]
 foreach {name text} $decks {
     set fo [open [file join $out $name.spice] w]; puts -nonewline $fo $text; close $fo
 }

@@ -5,7 +5,27 @@ ff_cold are listed in spec/unmet.tsv as `not run` (issue 14 runs them). No layou
 
 ## Datasheet
 
-@DATASHEET@
+Measured by `taskset -c 0,1 make ci JOBS=2` (2026-12-17 02:11-02:21 UTC, 10 min 41 s wall, exit 0: 12 PASS, 8 UNMET
+(listed), fault caught): build/report/spec_fir_zero.tsv. CI runs codes 249 and 108 (tb_coeffs_ci); the four words
+are in `make sim` / `make full` (section "All four words"). ss_hot / ff_cold coefficient rows: listed `not run` in
+spec/unmet.tsv until issue 14; their values measured here with the same deck are in "Extreme corners" below.
+
+| parameter | unit | limit | brief | corner | schematic | verdict |
+|---|---|---|---|---|---|---|
+| a_err_lsb | LSB | <= 0.5 | 1/256 steps | tt | 0.0976 (249: -0.015, 108: +0.098) | PASS |
+| palin_err | - | <= 1e-3 | - | tt | 4.34e-4 (249: 1.1e-4, 108: 4.3e-4) | PASS |
+| gain_err_pct | % | -1..1 | - | tt | +0.094 | PASS |
+| memory | - | <= 1e-3 | - | tt | 3.19e-4 | PASS |
+| idd_ua | uA | <= 1.8 | microwatt range | tt / ss_hot / ff_cold | 1.530 / 1.478 / 1.626 | PASS |
+| a_agree_lsb | LSB | <= 0.25 | - | tt | 0.0031 (step fit a_err -0.012 LSB) | PASS |
+| palin_agree | - | <= 3e-4 | - | tt | 4.5e-5 | PASS |
+| gain_agree_pct | % | <= 0.1 | - | tt | 0.0031 | PASS |
+| memory_agree | - | <= 3e-4 | - | tt | 7.8e-6 | PASS |
+| idd_agree_pct | % | <= 5 | - | tt | 0.064 | PASS |
+| a_err_lsb, palin_err, gain_err_pct, memory | | | | ss_hot, ff_cold | (below) | UNMET (listed: not run) |
+
+Programmed a = code/64 - 2; c0 against C0/C1 = 1/4; impulse 0.25 V differential (a quarter of the 1.0 V full
+scale); y(n) differential.
 
 ## Schematic
 
@@ -38,11 +58,11 @@ differential), the limits.
 
 | bench | figures | method |
 |---|---|---|
-| tb_coeffs (four words: sim, full, main job), tb_coeffs_ci (codes 249 108: ci) | a_err_lsb palin_err gain_err_pct memory | 0.25 V impulses three samples apart, the word changed with each; c0, c1, c2 read sample by sample (c0 of later words corrected by the measured c3), c3 after the last impulse |
-| tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset; held against the impulse bench per word and against tb_idd |
+| tb_coeffs (four words: sim, full, main job), tb_coeffs_ci (codes 249 108: ci) | a_err_lsb palin_err gain_err_pct memory | 0.25 V impulses five samples apart, the word set one sample before each (that sample is the word's base line: the output offset depends on the word); c0..c3 read sample by sample, each less the base line |
+| tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
 | tb_idd | idd_ua | average supply current over one sample (input stepping), tt / ss_hot / ff_cold |
 | tb_coeffs_fault | a_err_lsb of the planted fault | one impulse, code 249, on the netlist with a C4 unit 2 % large |
-| study_c0_switch (`make study`) | INFO only | charge left by a C0 top-plate switch against signal, from an ideal source and from an OTA-like node |
+| study_c0_switch, study_tail (`make study`) | INFO / SAMPLE lines only | charge left by a C0 top-plate switch against signal, from an ideal source and from an OTA-like node; one impulse's response over eight samples |
 
 The input is a sampled-and-held ideal source (x(n) changes in the middle of phi2 of sample n-1), the output load a
 200 fF cap_cmim per side (the next module's sampling capacitors), y(n) read 0.47 us before phi3 ends. Numerics:
@@ -58,7 +78,11 @@ if it still stops, the deck prints `ERROR transient stopped early` and no figure
 drawn 2 % large (w = l = 8.08 um); tb_coeffs_fault measures a for code 249 (the paper's z1, bank 3: it uses that
 unit). Caught when a_err_lsb passes its limit; the report names the notch that moves.
 
-@FAULTS@
+| fault | caught by | verdict |
+|---|---|---|
+| c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um) | a_err_lsb(249) = +1.295 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7236.9 Hz | caught |
+
+(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.295, the fault-free 249 reads -0.015 in CI.)
 
 ## Makefile targets (`make help`)
 
