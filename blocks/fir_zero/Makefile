@@ -64,6 +64,7 @@ idd-%: ## (internal, after netlist seq) supply current at one corner
 	$(RUN) -dut $(DUT) -corners $* -out build/figures/fir_zero_runs/idd-$* $(TB)/tb_idd.spice
 
 sim: netlist seq ## coefficient (four words) and step benches at tt, supply current at $(CORNERS), their agreement
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step
 	$(MAKE) -j$(JOBS) coeffs step $(IDD_RUNS)
 	$(MAKE) agree
 

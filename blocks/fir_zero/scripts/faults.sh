@@ -25,9 +25,9 @@ fi
 LOG=$F/$CELL/fault_c4_unit/tb_coeffs_fault/tt/log
 lim=$(awk -F'\t' '$1=="fir_zero" && $2=="a_err_lsb" {print $5}' "$ROOT/spec/spec.tsv")
 row=$("$B/venv/bin/python" - "$LOG" "$lim" <<'EOF'
-import math, re, sys
+import math, os, re, sys
 log, lim = sys.argv[1], float(sys.argv[2])
-text = open(log, errors="replace").read() if __import__("os").path.exists(log) else ""
+text = open(log, errors="replace").read() if os.path.exists(log) else ""
 w = {int(m[1]): (float(m[2]), float(m[3])) for m in
      re.finditer(r"^INFO word (\d+) a_prog (\S+) a_meas (\S+) ", text, re.M)}
 if 249 not in w or re.search(r"^ERROR ", text, re.M):

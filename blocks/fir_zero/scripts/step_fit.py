@@ -4,11 +4,12 @@ impulse bench (tb_coeffs) and the supply-current bench (tb_idd).
   python blocks/fir_zero/scripts/step_fit.py STEP_LOG COEFFS_LOG IDD_LOG OUT_FIGURES_TSV
 
 The step bench prints every sample as `SAMPLE n x word y` (x the differential input, y the output of sample n).
-The fit: y(n) = c0 x(n) + c1[word(n)] x(n-1) + c2 x(n-2) + c3 x(n-3) + y_off[word(n)] over every sample from n = 1,
-one c1 and one output offset per word (the DAC converts x(n-1) with the word of sample n; its charge at zero input
-depends on the word), by least squares (numpy.linalg.lstsq). From it, per
+The fit: y(n) = c0 x(n) + c1[word(n)] x(n-1) + c2[word(n-1)] x(n-2) + c3 x(n-3) + y_off[word(n)] over every sample
+from n = 1, by least squares (numpy.linalg.lstsq): one c1 and one output offset per word (the DAC converts x(n-1)
+with the word of sample n; its charge at zero input depends on the word), one c2 per word of the sample before (c2
+follows c1 of the sample before: README, "Findings"). With one word (CI) it is one c0, c1, c2, c3 and offset. From it, per
 word: a = c1/c0 against the programmed code/64 - 2, palin = |c2 - c0|/c0, gain = c0 against C0/C1 = 1/4,
-memory = |c3|/c0. The impulse bench reads the same quantities sample by sample from single impulses (INFO word
+memory = |c3|/c0 (palin with the word's own c2). The impulse bench reads the same quantities sample by sample from single impulses (INFO word
 lines and its FIG lines). Written to OUT (figure-file columns, block fir_zero, bench agree, corner tt):
   a_agree_lsb    max over the words both benches ran of |a_err(impulse) - a_err(step)| (LSB = 1/64)
   palin_agree    max over those words of |palin(impulse) - palin(step)|
@@ -63,21 +64,25 @@ def step_fit(text):
     y = np.array([r[3] for r in rows])
     words = sorted(set(w[2:]), key=lambda c: list(w).index(c))
     xp = lambda k: np.concatenate([np.zeros(k), x[:-k]])
-    cols = [x] + [xp(1) * (w == c) for c in words] + [xp(2), xp(3)] + [1.0 * (w == c) for c in words]
+    wp = np.concatenate([[w[0]], w[:-1]])                     # the word of the sample before
+    nw = len(words)
+    cols = ([x] + [xp(1) * (w == c) for c in words] + [xp(2) * (wp == c) for c in words] + [xp(3)] +
+            [1.0 * (w == c) for c in words])
     A = np.array(cols).T[1:]
     sol, res, rank, _ = np.linalg.lstsq(A, y[1:], rcond=None)
     if rank < A.shape[1]:
         die(f"step bench: the fit is singular (rank {rank} of {A.shape[1]})")
     resid = y[1:] - A @ sol
-    c0, c2, c3 = sol[0], sol[1 + len(words)], sol[2 + len(words)]
+    c0, c3 = sol[0], sol[1 + 2 * nw]
     per = {}
     for i, c in enumerate(words):
-        a = sol[1 + i] / c0
+        a, c2 = sol[1 + i] / c0, sol[1 + nw + i]
         per[c] = dict(a_err=(a - (c / 64 - 2)) * 64, palin=abs(c2 - c0) / c0, gain=(c0 / C0_OVER_C1 - 1) * 100)
-        print(f"step_fit: word {c}: a {a:.6f} (programmed {c / 64 - 2:.6f}) a_err {per[c]['a_err']:+.4f} LSB")
+        print(f"step_fit: word {c}: a {a:.6f} (programmed {c / 64 - 2:.6f}) a_err {per[c]['a_err']:+.4f} LSB, "
+              f"c2 {c2:.6f}")
     mem = abs(c3) / c0
-    offs = " ".join(f"{v:.2e}" for v in sol[3 + len(words):])
-    print(f"step_fit: c0 {c0:.6f} c2 {c2:.6f} c3 {c3:.3e} offsets {offs} V; rms residual {np.std(resid):.2e} V")
+    offs = " ".join(f"{v:.2e}" for v in sol[2 + 2 * nw:])
+    print(f"step_fit: c0 {c0:.6f} c3 {c3:.3e} offsets {offs} V; rms residual {np.std(resid):.2e} V")
     return per, mem
 
 

@@ -211,8 +211,9 @@ exchanged, both top plates to the summing node in phi3 and both bottom plates to
 which is palindromic when the two top plates carry the same parasitic, whatever C0A, C0B and C_py are: the two
 halves are drawn alike (same switches, same size). The parasitic still adds to C0 as a whole, so the ratio
 a = (C4 - C5)/C0 and the gain C0/C1 see it: C0A and C0B are drawn so that C0A + C0B + C_py = C_u. Measured
-(tb_coeffs, tt, the square side s0 of C0A and C0B): s0 = 5.64 um (C0 = 97.2 fF drawn, the kit's area + perimeter
-model) gave c0 = 0.25195, +0.78 %, i.e. 0.8 fF on the top plates; s0 = 5.62 um (96.6 fF drawn) is the module's.
+(impulse bench, tt, reltol 1e-2, the square side s0 of C0A and C0B): s0 = 5.64 um (C0 = 97.2 fF drawn, the kit's
+area + perimeter model) gave c0 = 0.25195, +0.78 %, i.e. 0.8 fF on the top plates; s0 = 5.62 um (96.6 fF drawn)
+is the module's: c0 = 0.25020-0.25024 (+0.09 %) in the four-word bench at reltol 3e-3.
 The value depends on the layout's wiring: the layout issue redraws s0 from the extracted netlist (LVS then
 compares against that size).
 
@@ -224,13 +225,15 @@ the two cells of the module netlist):
 2. *In every feedback path the summing-node side opens first* (hold capacitor reads: A-to-sum before B-to-out;
    C1: top-to-sum before bottom-to-out). With both on the same edge, part of the output switch's charge reached
    the summing node and was carried into the next read: memory |c3|/c0 = 2e-3 and palin_err 0.66 % (prototype
-   netlist, 1e13 ohm rshunt), 3e-5 and 0.14 % with the rule.
+   netlist, 1e13 ohm rshunt, reltol 1e-2), 3e-5 and 0.14 % with the rule.
 3. *Low-injection switches on the C0 top plates* (`tgate_lowq`, 0.2 um devices): the charge an opening switch
    leaves on its plate grows with the signal (both devices' channel charge moves the same way), and C0A's top
    plate is sampled from the OTA output, C0B's from the input, two nodes that take the charge differently. The
    design study `make -C blocks/fir_zero study` (tb/study_c0_switch.spice, tt) measures, on a 47 fF plate:
    tgate 14.1 / 15.1 mV per V of signal from an ideal source / an OTA-like node (asymmetry 1.05 mV/V, 0.1 % of
-   the signal), tgate_lowq 7.2 / 7.3 (asymmetry 0.09 mV/V). palin_err went from 0.14 % to 0.07 % (prototype).
+   the signal), tgate_lowq 7.2 / 7.3 (asymmetry 0.09 mV/V). palin_err went from 0.14 % to 0.07 % (prototype, reltol 1e-2:
+   later found to carry up to 6e-4 of integration error in palin, so these two steps show the direction, not
+   the last digit; the module's figures are at reltol 3e-3, blocks/fir_zero/README.md "Numerics").
 
 **Full-scale input.** The OTA output carries x(n-2) in phi1 and x(n-1) in phi2 (gain 1: the hold capacitor reads
 itself) and y(n) in phi3, |y| <= (C0/C1)(|x(n)| + |a| |x(n-1)| + |x(n-2)|) <= (2 + |a|)/4 x_peak <= 0.996 x_peak

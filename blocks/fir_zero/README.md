@@ -91,4 +91,73 @@ netlists), `coeffs`, `step`, `idd-<corner>`, `sim` (four words, main job), `agre
 `faults-verdict` (FAULTS=report), `check`, `verify`, `ci` (CI's share: codes 249 and 108), `full` (four words in both
 benches), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the layout (a later issue).
 
-@RESULTS@
+## Extreme corners (not in CI yet: issue 14)
+
+The CI deck at ss_hot and ff_cold, run by hand on the same netlist (2026-12-17 02:10-02:21 UTC):
+`tclsh tools/run_bench.tcl -block fir_zero -dut build/fir_zero/netlist/fir_zero_dut.spice -corners ss_hot,ff_cold
+-jobs 2 -out OUT blocks/fir_zero/tb/tb_coeffs_ci.spice`:
+
+| corner | a_err_lsb (249 / 108) | palin_err (249 / 108) | gain_err_pct | memory |
+|---|---|---|---|---|
+| ss_hot | 0.216 (+0.216 / +0.176) | 3.3e-4 (3.3e-4 / 2.8e-5) | +0.083 | 6.0e-4 |
+| ff_cold | 0.105 (-0.105 / +0.008) | 9.0e-4 (9.0e-4 / 5.4e-4) | +0.067 | 2.7e-4 |
+
+Every value is inside its limit; ff_cold's palin_err for code 249 (9.0e-4 against 1e-3) has the least margin.
+
+## All four words (`make sim`, `make full`, the main job)
+
+tb_coeffs (codes 249 199 140 108, tt, reltol 3e-3) and tb_step_full, run by hand on the same netlist (2026-12-17
+02:10-02:29 UTC: `tclsh tools/run_bench.tcl -block fir_zero -dut build/fir_zero/netlist/fir_zero_dut.spice -corners
+tt -jobs 2 -out OUT blocks/fir_zero/tb/tb_coeffs.spice blocks/fir_zero/tb/tb_step_full.spice`, then
+`scripts/step_fit.py` on the two logs):
+
+| code | a programmed | a measured | a_err_lsb | c0 | c2 | palin (c2 - c0)/c0 | step fit: a_err_lsb |
+|---|---|---|---|---|---|---|---|
+| 249 | 1.890625 | 1.890380 | -0.016 | 0.250235 | 0.250262 | +1.1e-4 | -0.005 |
+| 199 | 1.109375 | 1.111090 | +0.110 | 0.250223 | 0.250202 | -0.8e-4 | +0.127 |
+| 140 | 0.187500 | 0.189241 | +0.111 | 0.250205 | 0.250127 | -3.1e-4 | +0.120 |
+| 108 | -0.312500 | -0.310970 | +0.098 | 0.250197 | 0.250084 | -4.5e-4 | +0.093 |
+
+Figures: a_err_lsb 0.111, palin_err 4.5e-4, gain_err_pct +0.094, memory 3.2e-4 (c3 = 7.9e-5 for every word).
+Agreement with the step fit (four words): a 0.018 LSB, palin 2.2e-4, gain 0.015 %, memory 1.8e-4, all inside
+their rows.
+
+## Numerics
+
+Codes 249 and 108 at tt, the deck then in use (impulses three samples apart), at three tolerances (one core each):
+
+| reltol | run time | palin 249 / 108 | a_err_lsb 249 / 108 | memory |
+|---|---|---|---|---|
+| 1e-2 | 290 s | 6.8e-4 / 2.8e-4 | +0.019 / +0.092 | 2.6e-4 |
+| 3e-3 | 500 s | 1.1e-4 / 4.4e-4 | -0.015 / +0.098 | 3.2e-4 |
+| 1e-3 | 759 s | 0.8e-4 / 4.9e-4 | -0.023 / +0.096 | 3.3e-4 |
+
+reltol 1e-2 moved c2 - c0 by 6e-4 of c0 for the first impulse and was proportional to the impulse (0.5 V doubled
+it): an integration error, not the circuit. 3e-3 is within 5e-5 of 1e-3 in palin and 0.01 LSB in a. trtol 1 at
+1e-2 changed nothing. A digital clock (XSPICE d_osc instead of the PWL clock source, no analog breakpoint at its 42
+edges per sample) saved 13 % of the time points and was not kept.
+
+## Findings and open points
+
+- **The second read of a hold capacitor carries the preceding phi3 output.** c2 (the second read of x(n), in
+  phi1 of sample n+2) depends on the word: 0.250262 for code 249, 0.250084 for 108 at tt, while c0 is 0.25020-0.25024
+  for all four; a single impulse's response (study_tail) ends after four samples (y(n+4..n+7) below 1e-7 V). The
+  four words lie on c2 = 0.250111 + k c1 with k = 3.2e-4 (largest deviation 1.6e-6), consistent with the summing node
+  keeping a charge proportional to y(n+1) when phi3 ends, which the next read puts on the hold capacitor (the same
+  k times c2 is the lag-3 memory: 3.2e-4 x 0.25 = 8e-5 = c3). Over the four words palin = (c2 - c0)/c0 follows
+  -3.7e-4 + 2.5e-4 a (c0 itself moves by 1.5e-4 with the word), so it stays inside 1e-3 over the whole range of a
+  at tt (-8.8e-4 at a = -2, extrapolated). Where the charge comes from (the order in
+  which the qpdac's EOC switches and C1's summing-node switch open) is for issue 14, with the full-scale tones.
+- **memory** (3.2e-4 at tt) is a lag-3 term only (study_tail: y(n+3) = 2.0e-5 V for a 0.25 V impulse, then below
+  1e-7 V), k c2 of the point above.
+- **phdrv_late's delay is short**: 1.5 ns (rise) / 1.8 ns (fall) after phdrv at tt (5 fF load). It orders the
+  switch edges in every corner measured so far; a longer delay (longer inverters) costs nothing in power and would
+  give margin for the layout's wiring.
+- **C0A/C0B size (5.62 um) carries the schematic's top-plate parasitic (0.8 fF)**; the layout redraws it from
+  the extraction.
+- **rshunt 1e13** is the smallest shunt with which the operating point converges (1e14 and 1e15 did not, with or
+  without bench switches on the summing nodes): the hold capacitors leak 6e-5 of their voltage per sample.
+- **The bench input is an ideal source**; in the detector the input is the previous module's OTA in phi3. C0A's
+  and C0B's top plates are sampled from the two kinds of node, which take the switch charge differently
+  (study_c0_switch): tgate_lowq keeps the difference at 0.09 mV/V.
+
