@@ -19,7 +19,7 @@ RUN     := cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schemati
 CORNERS ?= tt,ss_hot,ff_cold
 comma   := ,
 IDD_RUNS := $(addprefix idd-,$(subst $(comma), ,$(CORNERS)))
-DUT     := $(NET)/$(CELL)_dut.spice
+DUT     := $(NET)/$(CELL).spice
 SEQSO   := $(B)/rtl/seq_zero.so
 XSCHEM  := xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc
 
@@ -45,7 +45,6 @@ netlist: ## xschem: build/fir_zero/netlist/fir_zero.spice (X-lines) and fir_zero
 	$(XSCHEM) -o $(NET) --tcl 'set top_is_subckt 1; set undo_type memory' $(CELL).sch > $(NET)/xschem.log 2>&1
 	$(XSCHEM) -o $(NET)/lvs --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' $(CELL).sch >> $(NET)/xschem.log 2>&1
 	cp $(NET)/lvs/$(CELL).spice $(NET)/$(CELL)_lvs.spice
-	cp $(NET)/$(CELL).spice $(DUT)
 	@grep -qi '^.subckt ota_fd ' $(DUT) && grep -qi '^.subckt qpdac ' $(DUT) && grep -qi '^.subckt $(CELL) ' $(DUT) || \
 	  { echo "netlist: $(DUT) lacks fir_zero, ota_fd or qpdac" >&2; exit 1; }
 

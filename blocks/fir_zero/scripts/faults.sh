@@ -13,7 +13,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 F=$B/$CELL/faults; OUT=$B/report/faults/$CELL.tsv
 rm -rf "$F"; mkdir -p "$F" "$(dirname "$OUT")"
 printf 'fault\tblock\tcaught_by\tverdict\n' > "$OUT"
-DUT=$B/$CELL/netlist/${CELL}_dut.spice
+DUT=$B/$CELL/netlist/$CELL.spice
 sed -E 's/^(XCK0[pn] .*cap_cmim) w=8\.0e-6 l=8\.0e-6/\1 w=8.08e-6 l=8.08e-6/' "$DUT" > "$F/c4_unit.spice"
 n=$(grep -cE '^XCK0[pn] .*w=8\.08e-6 l=8\.08e-6' "$F/c4_unit.spice")
 if [ "$n" != 2 ]; then

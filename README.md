@@ -155,21 +155,23 @@ it (`tools/check_spec.py`):
 
 ## CI time
 
-A clean clone of b404f3f with `../shared` beside it (read-only), empty HOME, no environment but PATH, on 2 cores:
-`env -i PATH=$PATH HOME=$EMPTY CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null` (2026-12-16):
-**46 passed, 0 failed in 32 min 42 s** wall (161 % CPU), 60 minutes allowed. Per test (the `ok` lines of the log):
+A clean clone of 633b5af with `../shared` beside it (read-only), empty HOME, no environment but PATH, on 2 cores:
+`env -i PATH=$PATH HOME=$EMPTY CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null` (2026-12-17):
+**56 passed, 0 failed in 34 min 39 s** wall (158 % CPU), 60 minutes allowed. Per test (the `ok` lines of the log):
 
 | part | time |
 |---|---|
-| venv install, model, devices, checker cases, release guard, sequencer (41 fast tests) | ~1.5 min (53 s in tests) |
-| `block_ota_fd` (`make -C blocks/ota_fd ci`) | 6 min 41 s |
-| `block_qpdac` (`make -C blocks/qpdac ci`) | 10 min 40 s |
-| `block_comp_latch` (`make -C blocks/comp_latch ci`, MC_RUNS=20) | 12 min 53 s |
-| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 61 s |
+| venv install, model, devices, checker cases, release guard, sequencers, fir_zero gate cases (51 fast tests) | ~1 min (45 s in tests) |
+| `block_ota_fd` (`make -C blocks/ota_fd ci`) | 4 min 23 s |
+| `block_qpdac` (`make -C blocks/qpdac ci`) | 8 min 25 s |
+| `block_comp_latch` (`make -C blocks/comp_latch ci`, MC_RUNS=20) | 9 min 29 s |
+| `block_fir_zero` (`make -C blocks/fir_zero ci`: codes 249 108) | 10 min 34 s |
+| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 41 s |
 | `blocks_all_in_ci`, `spec_every_row` | < 1 s |
 
-Under 45 minutes, so comp_latch's CI benches are not trimmed; `make -C blocks/<cell> full` runs each block's
-complete set (comp_latch: 200 MC runs and 200 S-curve decisions per input).
+fir_zero's CI share is trimmed by words (codes 249 and 108, the largest and the most negative a; the four paper
+words run in its `sim` and `full`); `make -C blocks/<cell> full` runs each block's complete set (comp_latch: 200 MC
+runs and 200 S-curve decisions per input).
 
 ## Set-up: two commands on a fresh machine
 

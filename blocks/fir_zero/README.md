@@ -94,7 +94,7 @@ benches), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the l
 ## Extreme corners (not in CI yet: issue 14)
 
 The CI deck at ss_hot and ff_cold, run by hand on the same netlist (2026-12-17 02:10-02:21 UTC):
-`tclsh tools/run_bench.tcl -block fir_zero -dut build/fir_zero/netlist/fir_zero_dut.spice -corners ss_hot,ff_cold
+`tclsh tools/run_bench.tcl -block fir_zero -dut build/fir_zero/netlist/fir_zero.spice -corners ss_hot,ff_cold
 -jobs 2 -out OUT blocks/fir_zero/tb/tb_coeffs_ci.spice`:
 
 | corner | a_err_lsb (249 / 108) | palin_err (249 / 108) | gain_err_pct | memory |
@@ -106,10 +106,9 @@ Every value is inside its limit; ff_cold's palin_err for code 249 (9.0e-4 agains
 
 ## All four words (`make sim`, `make full`, the main job)
 
-tb_coeffs (codes 249 199 140 108, tt, reltol 3e-3) and tb_step_full, run by hand on the same netlist (2026-12-17
-02:10-02:29 UTC: `tclsh tools/run_bench.tcl -block fir_zero -dut build/fir_zero/netlist/fir_zero_dut.spice -corners
-tt -jobs 2 -out OUT blocks/fir_zero/tb/tb_coeffs.spice blocks/fir_zero/tb/tb_step_full.spice`, then
-`scripts/step_fit.py` on the two logs):
+tb_coeffs (codes 249 199 140 108, tt, reltol 3e-3) and tb_step_full: `taskset -c 2-7 make full JOBS=4`
+(2026-12-17 02:49-03:05 UTC, 969 s wall, exit 0: 12 PASS, 8 UNMET (listed), fault caught; the same figures as a
+hand run of the two decks before it):
 
 | code | a programmed | a measured | a_err_lsb | c0 | c2 | palin (c2 - c0)/c0 | step fit: a_err_lsb |
 |---|---|---|---|---|---|---|---|
