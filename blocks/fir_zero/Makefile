@@ -83,6 +83,7 @@ faults: ## (after netlist seq) planted fault: one C4 unit 2 % large -> build/rep
 	bash scripts/faults.sh
 
 check: ## hold the fir_zero figures against spec/spec.tsv and spec/unmet.tsv -> build/report/spec_fir_zero.tsv
+	@mkdir -p $(B)/report
 	@cd $(ROOT) && $(PY) tools/check_spec.py --figures build/figures --block $(CELL) \
 	    --out build/report/spec_$(CELL).tsv > $(B)/report/check_$(CELL).log; rc=$$?; \
 	  grep -E '  (FAIL|UNMET)' $(B)/report/check_$(CELL).log; tail -n 1 $(B)/report/check_$(CELL).log; exit $$rc

@@ -145,6 +145,14 @@ let y = v(outp) - v(outn)
 "
 }
 proc ty {n} { global TS T_Y; return [expr {$T_Y + $TS * $n}]u }
+# one SAMPLE line per sample (n, x, word, y) for the fits and studies
+proc sample_lines {xs ws} {
+    set s ""
+    for {set n 0} {$n < [llength $xs]} {incr n} {
+        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] [lindex $ws $n] \$&ys\"\n"
+    }
+    return $s
+}
 
 # impulse bench: one impulse per word at samples 2, 7, 12, ... (every fifth sample). The word of impulse k is set
 # one sample before it, so that sample is its base line: the module's output offset depends on the word (the
@@ -225,9 +233,7 @@ proc step_deck {title words} {
     set s [header $title]
     append s [stimulus $xs $ws]
     append s [run [expr {$last + 1}]]
-    for {set n 0} {$n <= $last} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] [lindex $ws $n] \$&ys\"\n"
-    }
+    append s [sample_lines $xs $ws]
     append s "* supply current over the samples after the warm-up (second method for idd_ua)
 meas tran iavg avg i(vdd) from=[expr {62.5 * 2}]u to=[expr {62.5 * ($last + 1)}]u
 let idd = -iavg * 1e6
@@ -280,11 +286,10 @@ proc tail_deck {code} {
     global D_IMP
     set xs [list 0.0 0.0 $D_IMP 0.0 0.0 0.0 0.0 0.0 0.0 0.0]
     set s [header "study: the response of one impulse over eight samples, code $code (SAMPLE lines)"]
-    append s [stimulus $xs [lrepeat 10 $code]]
+    set ws [lrepeat 10 $code]
+    append s [stimulus $xs $ws]
     append s [run 10]
-    for {set n 0} {$n <= 9} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] $code \$&ys\"\n"
-    }
+    append s [sample_lines $xs $ws]
     return "$s.endc\n.end\n"
 }
 
