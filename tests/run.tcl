@@ -408,6 +408,123 @@ test seq_zero_rotation {
     expect {[llength $bad] > 0} "the swapped read selections were not caught"
 }
 
+# ---------------------------------------------------------------- ota_fd: settling rows of the module's read
+# the settling rows (ota_fd/settle_*) at every corner and view: a figure just past each side of a limit (1e-3 of the
+# limit, at least 1e-6) FAILS, one just inside PASSES
+test ota_fd_settle_gates {
+    global PY
+    set cases {}
+    set fh [open spec/spec.tsv]
+    foreach line [split [read $fh] \n] {
+        lassign [split $line \t] b p unit lo hi brief corners views
+        if {$b ne "ota_fd" || ![string match settle_* $p]} continue
+        set m [expr {max(1e-3 * max($lo eq "-" ? 0 : abs($lo), $hi eq "-" ? 0 : abs($hi)), 1e-6)}]
+        set at {}
+        if {$hi ne "-"} { lappend at [expr {$hi + $m}] FAIL [expr {$hi - $m}] PASS }
+        if {$lo ne "-"} { lappend at [expr {$lo - $m}] FAIL [expr {$lo + $m}] PASS }
+        foreach {x verdict} $at {
+            foreach c [split $corners ,] { foreach v [split $views ,] { lappend cases [list $p $c $v $x $verdict] } }
+        }
+    }
+    close $fh
+    expect {[llength [lsearch -all -index 0 $cases settle_err_dac]] >= 2} "no settle_err_dac gate in spec/spec.tsv"
+    expect {[llength [lsearch -all -index 0 $cases settle_err_read_end]] >= 2} "no settle_err_read_end gate"
+    # one figure per row, corner and view per run: a run per case index of a row's list
+    set runs {}
+    foreach cs $cases {
+        lassign $cs p c v
+        set k "$p $c $v"
+        set i [expr {[info exists seen($k)] ? $seen($k) + 1 : 0}]
+        set seen($k) $i
+        dict lappend runs $i $cs
+    }
+    dict for {i list} $runs {
+        set d build/test/ota_gates/$i
+        file delete -force $d; file mkdir $d
+        set fo [open $d/figures.tsv w]
+        puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
+        foreach cs $list { lassign $cs p c v x; puts $fo "ota_fd\tgates\t$c\t$v\t$p\t$x" }
+        close $fo
+        lassign [run $PY tools/check_spec.py --figures $d --block ota_fd --out $d/spec.tsv] rc out
+        foreach cs $list {
+            lassign $cs p c v x verdict
+            expect {[regexp -line "^ota_fd\\s+$p\\s+$c\\s+$v\\s+\\S+\\s.*\\s$verdict\$" $out]} "$p = $x at $c/$v not $verdict"
+        }
+    }
+}
+# the worst case over tb_settle's cases (blocks/ota_fd/tb/settle_worst.ctl) on planted, unequal cases in both orders
+# (and with the DAC errors' signs flipped): every figure is the largest, never the smallest
+proc settle_worst_run {name e1ck eph ebit eend} {
+    set d build/test/ota_settle_worst
+    file mkdir $d
+    set deck "* settle_worst.ctl on planted cases\nr1 a 0 1\nv1 a 0 1\n.control\nop\n"
+    foreach {vec vals} [list e1ck $e1ck eph $eph ebit $ebit eend $eend] {
+        append deck "let $vec = vector([llength $vals])\n"
+        set i 0
+        foreach x $vals { append deck "let $vec\[$i\] = $x\n"; incr i }
+    }
+    append deck "source [file normalize blocks/ota_fd/tb/settle_worst.ctl]\n.endc\n.end\n"
+    set fh [open $d/$name.spice w]; puts $fh $deck; close $fh
+    lassign [run sh -c "cd $d && ngspice -b $name.spice"] rc out
+    set figs {}
+    foreach {- p x} [regexp -all -inline -line {^FIG (\S+) (\S+)$} $out] { dict set figs $p $x }
+    return $figs
+}
+proc dac_worst {ebit} {
+    set w {}
+    for {set i 0} {$i < [llength $ebit]} {incr i 6} {
+        set pos 0.0; set neg 0.0
+        foreach e [lrange $ebit $i [expr {$i + 5}]] k {0 1 2 3 4 5} {
+            if {$e > 0} { set pos [expr {$pos + 2**$k * $e}] } else { set neg [expr {$neg - 2**$k * $e}] }
+        }
+        lappend w [expr {max($pos, $neg)}]
+    }
+    return $w
+}
+test ota_fd_settle_worst_order {
+    set a {0.05 -1e-4 2e-4 0 0 1e-5}
+    set b {-0.01 -2e-3 -1e-4 -1e-4 -1e-4 -1e-4}
+    set flip {}
+    foreach e [concat $a $b] { lappend flip [expr {-$e}] }
+    set bad {}
+    foreach {name e1ck eph ebit eend} [list \
+        ab {0.02 0.09} {0.0011 0.004} [concat $a $b] {3e-5 8e-5} \
+        ba {0.09 0.02} {0.004 0.0011} [concat $b $a] {8e-5 3e-5} \
+        signs {0.09 0.02} {0.004 0.0011} $flip {8e-5 3e-5}] {
+        set figs [settle_worst_run $name $e1ck $eph $ebit $eend]
+        set dac [dac_worst $ebit]
+        foreach {p vals} [list settle_err_1ck $e1ck settle_err_phase $eph settle_err_dac $dac settle_err_read_end $eend] {
+            set hi [tcl::mathfunc::max {*}$vals]; set lo [tcl::mathfunc::min {*}$vals]
+            if {$hi == $lo} { lappend bad "$name $p: planted cases equal" }
+            if {![dict exists $figs $p]} { lappend bad "$name $p: no figure"; continue }
+            set x [dict get $figs $p]
+            if {abs($x - $hi) > 1e-6 * $hi} { lappend bad "$name $p = $x: not the largest $hi (smallest $lo)" }
+        }
+    }
+    expect {![llength $bad]} [join $bad \n]
+}
+# the settling bench on a transient that ends early (a copy of tb_settle with the stop time cut to 20 us, as a
+# "timestep too small" stop leaves it): an ERROR line and no figure. With the ota_fd block (BLOCKS).
+if {"ota_fd" in $BUILT} {
+test ota_fd_settle_early_stop {
+    global JOBS
+    lassign [run make -s -C blocks/ota_fd netlist] rc out
+    expect {$rc == 0} "ota_fd netlist: $out"
+    set d build/test/ota_settle_early
+    file delete -force $d; file mkdir $d/tb
+    set fh [open blocks/ota_fd/tb/tb_settle.spice]; set deck [read $fh]; close $fh
+    set cut [string map {{tran 5n $&tend 0 20n} {tran 5n 20u 0 20n}} $deck]
+    expect {$cut ne $deck} "anchor 'tran 5n \$&tend 0 20n' not found in tb_settle.spice"
+    set fh [open $d/tb/tb_settle.spice w]; puts -nonewline $fh $cut; close $fh
+    file copy -force blocks/ota_fd/tb/settle_worst.ctl $d/tb/settle_worst.ctl
+    lassign [run tclsh tools/run_bench.tcl -block ota_fd -dut build/ota_fd/ota_fd.spice -corners tt -jobs 1 \
+                 -out $d/figures $d/tb/tb_settle.spice] rc out
+    set fh [open $d/figures/ota_fd/schematic/tb_settle/tt/log]; set log [read $fh]; close $fh
+    expect {[regexp -line {^ERROR transient stopped early at \S+ s} $log]} "no ERROR line: $log"
+    expect {![regexp -line {^FIG } $log]} "figures written after an early stop: [regexp -all -inline -line {^FIG .*$} $log]"
+}
+}
+
 # ---------------------------------------------------------------- the whole table at once
 # every block folder with a Makefile is in the Makefile's BLOCKS: nothing is left out of CI
 test blocks_all_in_ci {

@@ -79,7 +79,7 @@ pex: ## Magic C and R+C extraction (wrapped to the schematic pin order), benches
 	printf "block\tbench\tcorner\tview\tparameter\tvalue\nota_fd\tlayout_bbox\ttt\tpex\tarea_um2\t%s\n" \
 	  "$$(cat $(LAYDIR)/area.txt)" > $(FIGS)/ota_fd_area/figures.tsv
 
-faults: netlist ## planted faults (pair mis-sized, short, open, metal3 spacing) -> build/report/faults/ota_fd.tsv
+faults: netlist ## planted faults (pair mis-sized, mirrors at L = 0.5 um, short, open, metal3 spacing) -> build/report/faults/ota_fd.tsv
 	sh ./faults.sh
 
 plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots/ota_fd_figures.png

@@ -2,6 +2,10 @@
 # Planted faults for ota_fd; each must be caught. Rows "fault block caught_by verdict" -> $ROOT/build/report/faults/ota_fd.tsv
 #   spec  : input pair mis-sized (M1/M2 W/L 8u/1u -> 0.8u/10u, 100x smaller W/L: the pair leaves weak inversion,
 #           gm and GBW fall by ~3x) -> schematic benches at tt + mc_tt, checker must FAIL a measured row
+#   mirror: every current mirror / current source (the devices at L = 8 um: bias, tail, fold sources, bottom
+#           sources, CMFB mirrors) at L = 0.5 um, W kept (ratios kept; output resistance and gain fall: slow and a
+#           wrong final value) -> tb_settle at tt, both settling rows of the module's read (settle_err_dac,
+#           settle_err_read_end) must FAIL
 #   short : metal4 bridge vbpc-outn in the layout          -> LVS (netgen and KLayout) must fail
 #   open  : via3 of MB1's ibias drain stub removed         -> LVS must fail
 #   spacing: metal3 sliver 0.1 um from an outp stub        -> KLayout DRC must report M3.b (absent in the clean layout)
@@ -29,6 +33,25 @@ build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures "$d/fig
 # caught only if a row that WAS measured fails (a missing row does not count)
 caught=$(awk -F'\t' '$NF=="FAIL" && $5!="" {print $2"@"$3}' "$d/spec.tsv" | sort -u | tr '\n' ' ')
 if [ -n "$caught" ]; then row pair_missized "spec:$caught" caught; else row pair_missized none missed; fi
+
+# --- mirror fault: current mirrors at L = 0.5 um, on a copy of the device table ---------------------------
+d=$B/mirror; rm -rf "$d"; mkdir -p "$d"
+awk '/^  \{/ && $8 == "8" { $8 = "0.5"; print "  " $0; next } { print }' "$BLK/ota_fd_devices.tcl" > "$d/ota_fd_devices.tcl"
+n=$(awk '/^  \{/ && $8 == "0.5"' "$d/ota_fd_devices.tcl" | wc -l)
+if [ "$n" -eq 0 ]; then row mirror_short_l none missed; exit 1; fi
+echo "fault mirror_short_l: $n devices at L = 0.5 um"
+tclsh "$ROOT/tools/gen_sch.tcl" ota_fd "$d/ota_fd_devices.tcl" "$d"
+( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
+tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners tt -jobs 1 -out "$d/figures" \
+    blocks/ota_fd/tb/tb_settle.spice > "$d/bench.log" 2>&1
+build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures "$d/figures" --out "$d/spec.tsv" --block ota_fd > "$d/check.log" 2>&1
+caught=$(awk -F'\t' '$NF=="FAIL" && $5!="" {print $2"@"$3"="$5}' "$d/spec.tsv" | sort -u | tr '\n' ' ')
+if grep -q "^ota_fd	settle_err_dac	tt	schematic	[^	]*	.*	FAIL$" "$d/spec.tsv" &&
+   grep -q "^ota_fd	settle_err_read_end	tt	schematic	[^	]*	.*	FAIL$" "$d/spec.tsv"; then
+    row mirror_short_l "spec:$caught" caught
+else
+    row mirror_short_l "spec:${caught:-none}" missed
+fi
 
 # --- layout faults ----------------------------------------------------------------------------------------
 for f in short open spacing; do

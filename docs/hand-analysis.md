@@ -252,3 +252,59 @@ at the comparator by 4 %, 0.35 dB, at most); `idd_ua` <= 1.8 uA (ota_fd's 1.5 uA
 switch drivers and sequencer of section 7). The second method (a step response fitted by least squares,
 `scripts/step_fit.py`) must agree with the impulse bench within half (a_err), a third (palin, memory) or a tenth
 (gain) of each limit, and the two supply-current benches within 5 %.
+
+### OTA settling in the module
+
+*What samples the OTA's read output, and when* (T_ck = 2.976 us, a phase 7 T_ck = 20.83 us):
+- phi1 (the OTA reads x(n-2)): C0A's top plate and C0B's bottom plate sample the output at the END of the phase.
+- phi2 (the OTA reads x(n-1)): the qpdac (C4, quasi-passive, LSB first, 6 bits) samples the output once per bit:
+  bit k (k = 0 LSB .. 5 MSB) at the end of period k + 1 of the phase, and bit k weighs 2^(k-6) of the DAC charge.
+- phi3 (C1 in feedback): the next module samples y(n) at the end of the phase.
+
+*The largest read step.* Each read starts from the previous phase's output. At full scale (x_peak = 1.0 V
+differential, above) a sign-alternating input (the Nyquist tone; the notch of word 249 at 7.15 kHz, th = 2.81 rad,
+is close to it: consecutive samples differ by up to 2 sin(th/2) = 1.97 x_peak) moves the output from x(n-2) = -1 V
+in phi1 to x(n-1) = +1 V in phi2, or the reverse: a **2.0 V differential step, both signs** (the OTA slews up and
+down through different devices). The input pair is then fully steered: about 0.2-0.25 uA per side into ~0.6 pF
+(0.5 pF load plus C_h in series with C_s and the input capacitance) slews 0.33-0.42 V/us per side, so 1 V per
+side takes 2.4-3 us, about one T_ck, longer at ss_hot. The requirement below is written for 2.0 V; fir_zero's own step
+bench will measure the module's real read step.
+
+*The DAC need.* A settling error eps_k of the voltage sampled for bit k, relative to the read value x(n-1), gives
+an error in a of
+
+    da = sum_k b_k 2^k eps_k   (LSB of a, 1/64),
+
+and the worst code over all 64 takes the bits of one sign: max(sum over eps_k > 0 of 2^k eps_k, sum over
+eps_k < 0 of 2^k |eps_k|), which is sum_k 2^k |eps((k+1) T_ck)| (all bits 1) when the errors have one sign
+(word 249's DAC bits are 111001: bits 0, 3, 4, 5). Bit 0, sampled after one T_ck, weighs 1 of 63; the MSB, after
+6 T_ck, weighs 32. A static error eps_s at every instant costs 63 eps_s: 1e-4 gives 0.006 LSB. So the error at one
+T_ck may be large (0.1 of the read value costs 0.1 LSB) while the later instants must be near the final value.
+Share: the module's limit is a_err_lsb <= 0.5 LSB. Settling at full scale gets **a quarter, 0.125 LSB**: the module
+measures 0.111 LSB (tt) and 0.216 LSB (ss_hot) at small signal (0.25 V impulses: charge injection, parasitics,
+finite gain; `blocks/fir_zero/README.md`), and the full-scale settling adds to that at the same corner: 0.216 +
+0.125 = 0.34 LSB leaves 0.16 LSB, about 0.6 sigma of the C4/C0 mismatch of section 7 (sigma(a) ~ 0.004 = 0.26 LSB).
+Check against the detector: at the notch of word 249 (2 + a = 3.89) a tone at full scale leaves a residue
+c0 (da/64 + palin + eps_end) x_peak against the DC gain (2 + a) c0; with 0.125 LSB (1.95e-3), palin_err 1e-3 and
+the end-of-phase share below (1e-4): 3.05e-3 / 3.89 = 7.8e-4, 62 dB, inside detector/notch_depth_db (60 dB).
+
+*The end-of-phase need.* The z^-2 term passes the phi1 read, the z^0 term none (section 5): an error eps_end of the
+output C0 samples at the end of phi1, relative to x(n-2), is a palindrome error of eps_end. The module's limit is
+palin_err <= 1e-3 and it measures up to 9.0e-4 at small signal (ff_cold, word 249), so the full-scale read may add
+**a tenth, eps_end <= 1e-4** of the read value (0.1 mV on 1 V, 0.005 % of the 2 V step). The figure is taken against
+the ideal output and so holds the static error too (finite gain at the +-1 V output, where the gain is lower than
+at 0 V): conservative, because the small-signal part of it is in the module's palin_err already and because the
+bench's feedback factor (~0.45) is lower than the module's read (C_h/(C_h + Cp) ~ 0.55). The phi3 output y(n)
+needs less: at the notch y ~ 0 and the phi3 transfer steps from x(n-1) = 1 V towards it; 60 dB asks its error
+below 1e-3 (2 + a) c0 = 9.7e-4 of the 1 V step (word 249), ten times the half-scale row below.
+
+*The rows* (`ota_fd/settle_*`, bench `blocks/ota_fd/tb/tb_settle.spice`: C_h = C_s = C_u, 0.5 pF load, errors
+against an ideal amplifier in the same capacitor network, i.e. the input step times C_s/C_h with the caps' real
+values: 1 for these same-size cap_cmim instances, whose model is a linear two-terminal area + perimeter capacitor):
+- `settle_err_1ck` <= 0.1 % of the step (unchanged): half-scale steps 0 -> +1 V and 0 -> -1 V, the worse sign. The
+  OTA's read speed where it does not slew far: one held sample at zero, the next at full scale. The 2 V read slews
+  for about one T_ck, so it is held by `settle_err_dac`, where its one-T_ck sample weighs 1 of 63.
+- `settle_err_phase` <= 0.01 % of the step (unchanged): the same half-scale steps, at the end of the phase: 1e-4 of
+  the 1 V read value, the palindrome share above for a half-scale read (and ten times inside the phi3 need).
+- `settle_err_dac` <= 0.125 LSB: the 2 V read steps -1 -> +1 V and +1 -> -1 V, the worst code, the worse step.
+- `settle_err_read_end` <= 1e-4 (relative to the read value): the same 2 V read steps at the end of the phase.

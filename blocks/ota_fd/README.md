@@ -8,8 +8,10 @@ the corners column; pex = benches rerun on the Magic C extraction of the layout)
 | dc_gain_db | dB | >= 80 | tt / ss_hot / ff_cold / sf / fs | 94 / 92.8 / 94.4 / 94 / 94 | 94 / 92.7 / 94.4 / 94 / 94 | 10/10 |
 | gbw_mhz | MHz | >= 1 | tt / ss_hot / ff_cold / sf / fs | 2 / 1.36 / 2.87 / 1.98 / 2.01 | 1.75 / 1.2 / 2.48 / 1.74 / 1.76 | 10/10 |
 | pm_deg | deg | >= 60 | tt / ss_hot / ff_cold / sf / fs | 88.3 / 88.5 / 88 / 88.3 / 88.3 | 84.7 / 85.3 / 83.9 / 84.7 / 84.6 | 10/10 |
-| settle_err_1ck | % | <= 0.1 | tt / ss_hot / ff_cold | 0.00061 / 0.0272 / 0.00056 | 0.00125 / 0.0826 / 0.0022 | 6/6 |
-| settle_err_phase | % | <= 0.01 | tt / ss_hot / ff_cold | 0.00011 / 4e-05 / 5e-05 | 2e-05 / 5e-05 / 3e-05 | 6/6 |
+| settle_err_1ck | % | <= 0.1 | tt / ss_hot / ff_cold | 0.00696 / 0.0352 / 0.0067 | 0.0329 / **0.123** / 0.0294 | 5/6 |
+| settle_err_phase | % | <= 0.01 | tt / ss_hot / ff_cold | 0.00633 / 0.00792 / 0.00609 | **0.0150 / 0.0165 / 0.0243** | 3/6 |
+| settle_err_dac | LSB | <= 0.125 | tt / ss_hot / ff_cold | 0.0318 / **0.182** / 0.0046 | 0.0903 / **0.282** / 0.0201 | 4/6 |
+| settle_err_read_end | - | <= 1e-4 | tt / ss_hot / ff_cold | 6.5e-05 / 8.7e-05 / 6.0e-05 | **1.56e-04 / 2.02e-04 / 2.42e-04** | 3/6 |
 | swing_vpp | V | >= 2 | tt / ss_hot / ff_cold | 3.2 / 2.2 / 3 | 3.2 / 2.2 / 3 | 6/6 |
 | vocm_err_mv | mV | -30..30 | tt / ss_hot / ff_cold / sf / fs | 0.413 / 17.9 / -8.74 / 3.17 / -2.43 | 0.397 / 18.3 / -8.75 / 3.15 / -2.45 | 10/10 |
 | cmfb_pm_deg | deg | >= 45 | tt / ss_hot / ff_cold | 81.4 / 82.8 / 79.4 | (schematic row only) | 3/3 |
@@ -19,10 +21,15 @@ the corners column; pex = benches rerun on the Magic C extraction of the layout)
 | area_um2 | um2 | <= 20000 | tt | - | 19401 | 1/1 |
 
 Sign-off (build/report/signoff/ota_fd.tsv): drc 0 PASS, lvs_netgen 0 PASS, lvs_klayout 0 PASS.
-Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and settle_err_1ck at tt
-(0.55 MHz, 260 uV, 1.9 %); net_short and net_open by lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b.
-`make ci` exits 0: 79 rows PASS, 0 FAIL. Wall time from `make clean`, `taskset -c 0,1 make -C blocks/ota_fd ci JOBS=2`:
-5 min 6 s (05:18 UTC) and 9 min 24 s (05:08 UTC, while other helpers' simulations were also pinned to cores 0-1).
+Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and the four settling
+rows at tt; mirror_short_l (the 16 current-mirror devices at L = 0.5 um) caught by settle_err_dac 2.88 LSB and
+settle_err_read_end 0.0457 at tt (also settle_err_1ck 4.59 %, settle_err_phase 4.57 %); net_short and net_open by
+lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b. 5/5 caught.
+`make ci` (17 Dec 2026, `make clean` first, `taskset -c 6,7 make -C blocks/ota_fd ci JOBS=2`): 82 rows PASS, 9 FAIL
+(the bold figures above: settling of the module's read, see "Settling of the module's read"), exit 2. Wall time
+7 min 16 s (435.6 s); the same command before the settling bench changed: 5 min 59 s (358.6 s; that run already held the
+mirror fault, a few seconds on the old bench). Cores 6-7 because
+other simulations ran on the machine's other cores.
 
 ![ota_fd layout](docs/ota_fd_layout.png)
 
@@ -109,7 +116,8 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
   both halves see the same neighbours; common centroid), fold sources M3/M4 ABBA.., M9/M10 ABBA. Dummies: NOT drawn.
   Fingers under 0.5 um (the CMFB stacks): gate contact over the middle third, column pads lengthened inwards (DRC).
   OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `make png` (tools/layout_png.py): KLayout picture only.
-- `tb/*.spice` — benches (below). `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
+- `tb/*.spice` — benches (below); `tb/settle_worst.ctl` — the worst case per settling row, sourced by tb_settle.
+  `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
 - Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged this session).
 
 ## Benches (tb/, ngspice; each prints FIG lines; INFO lines are extra information)
@@ -118,12 +126,12 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
 | tb_ol_ac | dc_gain_db gbw_mhz pm_deg | differential DC feedback through 1e10 ohm (input CM held at 1.65 V), AC through 1 F; load 0.5 pF cap_cmim + C_u-C_u series per output; PM read at the unity crossing of A (beta = 1, pessimistic) |
 | tb_swing | swing_vpp | differential output set by a DC offset in the feedback, open-loop gain read at 0.1 Hz at each point (0.1 V steps); range around 0 within 6 dB of the peak |
 | tb_cmfb | cmfb_pm_deg vocm_err_mv | AC on the vcm pin: H = T/(1+T), T = H/(1-H) |
-| tb_settle | settle_err_1ck settle_err_phase | C_h = C_u feedback, C_s = C_u input (beta ~0.5), 0.5 pF cap_cmim load, transistor reset switches; 1.0 V differential step; error vs the value two phases later |
+| tb_settle | settle_err_1ck settle_err_phase settle_err_dac settle_err_read_end | C_h = C_u feedback, C_s = C_u input (beta ~0.45), 0.5 pF cap_cmim load, transistor reset switches; one transient, two segments (reset, half-scale step 0 -> +-1 V, one phase later the 2 V read step to -+1 V, one phase); errors against an ideal amplifier in the same capacitor network; worst case per row in settle_worst.ctl |
 | tb_noise | noise_uvrms | .noise, input-referred, 1 Hz-1 MHz |
 | tb_idd | idd_ua | .op, reference current included |
 | tb_offset | offset_sigma_mv | mc_tt: setseed once, reset before every run, @NMC@ runs |
 
-Settling step: 1.0 V differential (half the 2 Vpp range). First session, 16 um pair (schematic, ss_hot): a 1.25 V
+Settling steps: see "Settling of the module's read" below. First session, 16 um pair (schematic, ss_hot): a 1.25 V
 step gave settle_err_1ck = 0.12 %, i.e. the 1 T_ck row fails for steps above ~1.1 V (slewing at 0.2 uA per side).
 Every bench sets `set num_threads=1` first: ngspice starts 2 OpenMP threads by default, and with two runs pinned to
 cores 0-1 (`taskset -c 0,1`, JOBS=2) the threads spin against each other (measured: tb_swing at tt took > 3 min,
@@ -134,15 +142,76 @@ netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, png, ci, full
 sim sim_mc layout lvs pex faults check drc (make -k: every job runs; the exit status fails on any row, DRC or LVS).
 
 ## Results
-See the datasheet at the top (`make ci` of 05:08-05:17 UTC, 16 Dec 2026). Offset: 20 runs at mc_tt (`make full` runs
-200; not rerun this session). Planted spec fault: M1/M2 W/L 8u/1u -> 0.8u/10u (100x smaller W/L, the pair leaves
-weak inversion): at tt gbw_mhz 0.545 (>= 1), settle_err_1ck 1.92 % (<= 0.1), noise_uvrms 260 (<= 150), so it no
+See the datasheet at the top: settling rows from `make ci` of 17 Dec 2026 (every other row gave the same figures
+in the runs before and after the settling change), the others from 16 Dec 2026. Offset: 20 runs at mc_tt (`make
+full` runs 200; not rerun this session). Planted spec fault: M1/M2 W/L 8u/1u -> 0.8u/10u (100x smaller W/L, the pair leaves
+weak inversion): at tt gbw_mhz 0.545 (>= 1), settle_err_1ck 1.94 % (<= 0.1), settle_err_dac 0.171 LSB (<= 0.125),
+settle_err_read_end 1.35e-4 (<= 1e-4), noise_uvrms 260 (<= 150), so it no
 longer rests on the offset row alone (offset sigma 4.17 mV, still under 5).
+
+## Settling of the module's read (17 Dec 2026)
+
+Why: in fir_zero the OTA reads a hold capacitor straight after driving C1; at full scale a sign-alternating input
+(the Nyquist tone, near the notch of word 249) steps the output by 2 V differential at each read, and the qpdac
+samples it once per bit from the first T_ck on. The bench measured only a +1 V step, against the OTA's own value two
+phases later: a static error (wrong final value) cancelled. Planted here: the current mirrors at L = 0.5 um (dc_gain
+11.1 dB at tt, tb_ol_ac) read settle_err_1ck 0.0223 % and settle_err_phase 0.00018 % on that bench at tt: both
+passed.
+
+What changed:
+- `tb/tb_settle.spice`: four cases in one transient (two segments, each from its own reset): half-scale steps
+  0 -> +1 V and 0 -> -1 V, and the 2 V read steps +1 -> -1 V and -1 -> +1 V, each held one phase (7 T_ck). Every
+  error is taken against the ideal closed-loop output: the same stimulus into the same cap_cmim instances around a
+  VCVS (gain 1e7, ideal reset switches), i.e. the input step times C_s/C_h with the caps' real values, from the same
+  baseline (the output 10 ns before each segment's first step). How the ideal final value is known: the kit's
+  cap_cmim is a two-terminal linear capacitor (CJ x area + CJSW x perimeter, a series 55 mohm), so same-size
+  instances are equal at every cap corner and C_s/C_h = 1; the bench prints it (`INFO segment N ... cap_ratio`):
+  0.999999-1 at every corner and view. Per case INFO lines: the 1 T_ck and end-of-phase errors of the half-scale
+  steps, the signed error at each DAC instant (end of T_ck 1..6) and at the end of the phase for the read steps.
+- `tb/settle_worst.ctl` (sourced at the end of the bench): the largest over the cases per row; settle_err_dac is,
+  per read step, the worst DAC code's error sum_k b_k 2^k eps_k (the larger of the sums over the positive and over
+  the negative eps_k), then the worse step. Tested on planted cases in both orders (tests/run.tcl
+  `ota_fd_settle_worst_order`); a transient that stops early prints `ERROR transient stopped early` and no figure
+  (`ota_fd_settle_early_stop`); each settling row's limit is gated just past and just inside
+  (`ota_fd_settle_gates`).
+- Rows (spec/spec.tsv; derivation: docs/hand-analysis.md section 8, "OTA settling in the module"): settle_err_1ck and
+  settle_err_phase keep their limits and are now measured on the half-scale steps, both signs, against the ideal
+  output; new settle_err_dac <= 0.125 LSB (a quarter of fir_zero/a_err_lsb) and settle_err_read_end <= 1e-4 (a
+  tenth of fir_zero/palin_err), both on the 2 V read steps.
+- `faults.sh`: mirror_short_l (the device table copied with every L = 8 um device, the mirrors and current sources,
+  at L = 0.5 um, W kept; tb_settle at tt; caught when both settle_err_dac and settle_err_read_end fail).
+
+Per case (`make ci`, logs build/figures/ota_fd/<view>/tb_settle/<corner>/log): half-scale 0 -> +1 / 0 -> -1 V,
+errors in % of the step; read -1 -> +1 / +1 -> -1 V, errors relative to the 1 V read value:
+
+| corner | view | 1 T_ck (%) | phase (%) | read, bit 0 (1 T_ck) | read, DAC worst code (LSB) | read, end of phase |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0.00696 / 0.00693 | 0.00614 / 0.00633 | -0.0278 / -0.0279 | 0.0316 / 0.0318 | -6.1e-05 / -6.5e-05 |
+| ss_hot | schematic | 0.0352 / 0.0352 | 0.00785 / 0.00792 | -0.177 / -0.177 | 0.182 / 0.182 | -8.5e-05 / -8.7e-05 |
+| ff_cold | schematic | 0.0067 / 0.0067 | 0.00606 / 0.00609 | -0.00090 / -0.00090 | 0.0046 / 0.0046 | -6.0e-05 / -6.0e-05 |
+| tt | pex | 0.0137 / 0.0329 | 0.0124 / 0.0150 | -0.0827 / -0.0399 | 0.0903 / 0.0494 | -1.27e-04 / -1.56e-04 |
+| ss_hot | pex | 0.0992 / 0.123 | 0.0165 / 0.0117 | -0.270 / -0.167 | 0.282 / 0.176 | -2.02e-04 / -1.54e-04 |
+| ff_cold | pex | 0.00656 / 0.0294 | 0.00431 / 0.0243 | -0.0054 / -0.0047 | 0.0077 / 0.0201 | -3.9e-05 / -2.42e-04 |
+
+Findings:
+- The 2 V read slews for about one T_ck: at ss_hot the bit-0 sample is 17.7 % (schematic) and 27.0 % (pex, -1 -> +1)
+  short of the read value; bit 1 onward is within 2-3e-4. The DAC figure is almost all bit 0, so settle_err_dac fails
+  at ss_hot (0.182 / 0.282 LSB against 0.125).
+- Against the ideal output the errors hold a static part the old reference hid: 6-9e-5 of the read value in the
+  schematic (finite gain at +-1 V with beta ~0.45), 1.3-2.4e-4 in pex, and in pex it depends on the sign (ff_cold:
+  2.4e-4 at -1 V, 3.9e-5 at +1 V; the schematic is symmetric). The end-of-phase error is flat from bit 1 on (a wrong
+  final value, not a tail), so settle_err_phase (half-scale) and settle_err_read_end (2 V) fail on every pex corner.
+  Not an integration error: reltol 1e-6 gives the same figures to 0.1 % (pex ff_cold, ss_hot). Not the inp-fa /
+  inn-fb couplings of the extraction (1.5 / 1.9 fF): deleting them raised ff_cold's read_end to 3.6e-4.
+- The half-scale -1 V step is the slower at pex ss_hot (0.123 % at 1 T_ck, +1 V 0.099 %): settle_err_1ck fails there.
 
 ## Open issues
 1. idd 1.35-1.39 uA: inside 1.5 uA, far from the 0.6 uA goal. The CMFB (0.225 uA) is the first thing to remove: SC
    CMFB, with the benches rebuilt around settled clocked transients.
-2. PEX ss_hot settle_err_1ck 0.083 % against 0.1 %: 17 % margin, and it moved between 0.044 and 0.22 % with layout
+2. Settling of the module's read fails 9 figures (datasheet, bold; section "Settling of the module's read"): the
+   2 V read slews for one T_ck at ss_hot (settle_err_dac), and the extracted OTA has a static, sign-dependent error
+   of 1.3-2.4e-4 of the read value at +-1 V (settle_err_phase, settle_err_read_end) that the schematic does not.
+   Before that change: PEX ss_hot settle_err_1ck 0.083 % against 0.1 % (+1 V step, own later value), and it moved between 0.044 and 0.22 % with layout
    details during this session (couplings of a few fF on the input and fold nodes). Any layout change must be
    rechecked on the extraction; deleting the coupling caps per net from the extracted netlist and rerunning tb_settle
    at ss_hot is how the causes were found.
