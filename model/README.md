@@ -9,4 +9,7 @@ signed-off blocks are the transistor-level netlists under `blocks/`.
   any capacitor values (`--fault` plants a two-capacitor design that must fail).
 - `finite_gain.py`: behavioural finite-gain model built from those equations: capacitor-error proof, gain need,
   mismatch spread, figures at the OTA gain limit (`--fault-c4` plants a mis-sized C4 unit).
+- `predict_a.py`: the zero module's a = c1/c0 from `finite_gain.zero_section` fed with the OTA gain, Cp and the
+  capacitances measured in the circuit (`blocks/fir_zero/tb/tb_model_ac`, `tb_model_charge`), against the coefficient
+  bench's log: figure `fir_zero/a_model_agree_lsb`.
 - `figures.py`: shared paths, band edges, response helpers, the figure-file writer the checker reads.
