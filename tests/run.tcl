@@ -296,8 +296,20 @@ test comp_latch_scurve_seeded {
 }
 
 # ---------------------------------------------------------------- fir_zero: its gates, second opinion, fault verdict
-# every fir_zero row of spec/spec.tsv at its first corner and view: a figure just past each side of its limit
-# (1e-3 of the limit, at least 1e-6) FAILS, one just inside PASSES
+# the figure of a gate case for a row with limits lo, hi ("-": none): {x inside} with x just past the limit (1e-3
+# of the limit, at least 1e-6) on the side of set past_hi / past_lo, or inside it (set inside); {} when the row has
+# no limit on that side
+proc gate_values {set lo hi} {
+    set m [expr {max(1e-3 * max($lo eq "-" ? 0 : abs($lo), $hi eq "-" ? 0 : abs($hi)), 1e-6)}]
+    set in [expr {$hi eq "-" ? $lo + $m : ($lo eq "-" ? $hi - $m : ($lo + $hi) / 2.0)}]
+    if {$set eq "past_hi" && $hi ne "-"} { return [list [expr {$hi + $m}] $in] }
+    if {$set eq "past_lo" && $lo ne "-"} { return [list [expr {$lo - $m}] $in] }
+    if {$set eq "inside"} { return [list $in $in] }
+    return {}
+}
+# every fir_zero row of spec/spec.tsv at each of its corners (first view): a figure just past each side of its limit
+# (1e-3 of the limit, at least 1e-6) at ONE corner, the row's last, FAILS while the other corners, just inside,
+# PASS; a set with every corner just inside PASSES
 test fir_zero_gates_just_past {
     global PY
     set rows {}
@@ -306,10 +318,10 @@ test fir_zero_gates_just_past {
         set f [split $line \t]
         if {[lindex $f 0] ne "fir_zero"} continue
         lassign $f b p unit lo hi brief corners views
-        lappend rows [list $p $lo $hi [lindex [split $corners ,] 0] [lindex [split $views ,] 0]]
+        lappend rows [list $p $lo $hi [split $corners ,] [lindex [split $views ,] 0]]
     }
     close $fh
-    expect {[llength $rows] >= 5} "fir_zero rows in spec/spec.tsv: [llength $rows]"
+    expect {[llength $rows] >= 12} "fir_zero rows in spec/spec.tsv: [llength $rows]"
     foreach set {past_hi past_lo inside} {
         set d build/test/fz_gates/$set
         file delete -force $d; file mkdir $d
@@ -317,32 +329,34 @@ test fir_zero_gates_just_past {
         puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
         set want($set) {}
         foreach r $rows {
-            lassign $r p lo hi c v
-            set m [expr {max(1e-3 * max(abs($lo eq "-" ? 0 : $lo), abs($hi eq "-" ? 0 : $hi)), 1e-6)}]
-            if {$set eq "past_hi" && $hi ne "-"} { set x [expr {$hi + $m}]; set verdict FAIL
-            } elseif {$set eq "past_lo" && $lo ne "-"} { set x [expr {$lo - $m}]; set verdict FAIL
-            } elseif {$set eq "inside"} {
-                set x [expr {$hi eq "-" ? $lo + $m : ($lo eq "-" ? $hi - $m : ($lo + $hi) / 2.0)}]; set verdict PASS
-            } else continue
-            puts $fo "fir_zero\tgates\t$c\t$v\t$p\t$x"
-            lappend want($set) [list $p $c $v $x $verdict]
+            lassign $r p lo hi cs v
+            if {![llength [set xi [gate_values $set $lo $hi]]]} continue
+            lassign $xi x in
+            foreach c $cs {
+                set last [expr {$c eq [lindex $cs end]}]
+                set val [expr {$last ? $x : $in}]
+                set verdict [expr {$last && $set ne "inside" ? "FAIL" : "PASS"}]
+                puts $fo "fir_zero\tgates\t$c\t$v\t$p\t$val"
+                lappend want($set) [list $p $c $v $val $verdict]
+            }
         }
         close $fo
-        lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --out $d/spec.tsv] rc out
+        lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
         foreach w $want($set) {
             lassign $w p c v x verdict
             expect {[regexp -line "^fir_zero\\s+$p\\s+$c\\s+$v\\s+\\S+\\s.*\\s$verdict\$" $out]} \
                 "$set: $p = $x at $c/$v not $verdict:\n[join [regexp -all -inline -line "^fir_zero\\s+$p\\s.*$" $out] \n]"
         }
     }
-    expect {[llength $want(past_hi)] >= 5 && [llength $want(past_lo)] >= 1} "too few gates: $want(past_hi) / $want(past_lo)"
+    expect {[llength $want(past_hi)] >= 20 && [llength $want(past_lo)] >= 3} "too few gates: $want(past_hi) / $want(past_lo)"
 }
 # the second opinion (scripts/step_fit.py) on planted logs: consistent benches agree; a c1 of the wrong sign, an
-# idd twice as large, fail their rows; a step transient that stopped early gives an error and no figures
+# idd twice as large, a switched energy twice as large, fail their rows; a step transient that stopped early gives an error and no figures
 foreach {case rc_want pattern} {
     good    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*PASS$}
     sign    0 {^fir_zero\s+a_agree_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
     factor2 0 {^fir_zero\s+idd_agree_pct\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    energy  0 {^fir_zero\s+energy_sw_agree_pct\s+tt\s+schematic\s+\S+\s.*FAIL$}
     early   2 {step bench: transient stopped early}
 } {
     test fir_zero_agree_$case [list apply {{case rc_want pattern} {
@@ -359,6 +373,115 @@ foreach {case rc_want pattern} {
         }
         expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
     }} $case $rc_want $pattern]
+}
+# the behavioural model's second opinion on a (model/predict_a.py) on planted logs (tests/cases/fir_zero_model):
+# the parameters measured at tt (ac.log, charge.log) with the four-word coefficient log agree; a circuit whose a is
+# 0.3 LSB off for one word, or whose c1 has the wrong sign, fails the row; an ERROR line in a parameter log, a run
+# of another corner, a word the charge bench did not measure, a word of --words the coefficient log lacks, a
+# malformed INFO word line give an error naming it and no figure (a figure file left from an earlier run is removed)
+foreach {case ac charge coeffs words rc_want pattern} {
+    good    ac.log charge.log    coeffs.log      249,199,140,108 0 {^fir_zero\s+a_model_agree_lsb\s+tt\s+schematic\s+\S+\s.*PASS$}
+    off03   ac.log charge.log    coeffs_off03.log     - 0 {^fir_zero\s+a_model_agree_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    sign    ac.log charge.log    coeffs_sign.log      - 0 {^fir_zero\s+a_model_agree_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    error   ac.log charge_error.log coeffs.log        - 2 {tb_model_charge: ERROR line in \S*charge_error.log}
+    corner  ac_ss_hot.log charge.log coeffs.log       - 2 {tb_model_ac: \S*ac_ss_hot.log is a run at ss_hot, not tt}
+    noword  ac.log charge_ci.log coeffs.log           - 2 {tb_model_charge: word 199 missing from \S*charge_ci.log}
+    badline ac.log charge.log    coeffs_malformed.log 249,108,199 2 {coefficient bench: malformed line \S*coeffs_malformed.log:3}
+    ciword  ac.log charge_ci.log coeffs_ci.log   249,199 2 {coefficient bench: word 199 missing from \S*coeffs_ci.log}
+} {
+    test fir_zero_model_$case [list apply {{case ac charge coeffs words rc_want pattern} {
+        global PY
+        set c tests/cases/fir_zero_model
+        set d build/test/fz_model/$case
+        file delete -force $d
+        file mkdir $d
+        # a figure from an earlier run: it must not survive a run that stops on an error
+        set fh [open $d/figures.tsv w]
+        puts $fh "block\tbench\tcorner\tview\tparameter\tvalue\nfir_zero\tpredict_a\ttt\tschematic\ta_model_agree_lsb\t0.01"
+        close $fh
+        set opt [expr {$words eq "-" ? {} : [list --words $words]}]
+        lassign [run $PY model/predict_a.py --ac $c/$ac --charge $c/$charge --coeffs $c/$coeffs {*}$opt $d/figures.tsv] rc out
+        expect {$rc == $rc_want} "predict_a exit $rc, expected $rc_want: $out"
+        if {$rc == 0} {
+            # every word of the log printed with its prediction
+            foreach w {249 199 140 108} {
+                expect {[regexp -line "^\\s+$w\\s+\\S+\\s+\\S+\\s+\\S+" $out]} "no line for word $w: $out"
+            }
+            lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --out $d/spec.tsv] rc out
+        } else {
+            expect {![file exists $d/figures.tsv]} "a figure file is left although predict_a stopped on an error"
+        }
+        expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
+    }} $case $ac $charge $coeffs $words $rc_want $pattern]
+}
+# the full-scale fit (scripts/notch_fit.py) on planted logs (tests/cases/fir_zero_notch, ideal FIRs written as the
+# decks print them): ideal modules pass every row; a tone residue the coefficients do not describe fails
+# notch_depth_agree_db; one sample 0.6 code off fails fullscale_err_lsb; a theta that does not follow from c0..c2,
+# a log with an ERROR line and one cut short give an error and no figures
+proc notch_fit {d args} {
+    global PY
+    file delete -force $d
+    set l {}
+    foreach a $args { lappend l [expr {[string match *.log $a] ? "tests/cases/fir_zero_notch/$a" : $a}] }
+    return [run $PY blocks/fir_zero/scripts/notch_fit.py --corner tt --out $d/figures.tsv {*}$l]
+}
+foreach {case logs rc_want pattern} {
+    good    {--notch good_249.log good_108.log --stop stop_good.log} 0 {^fir_zero\s+notch_depth_db\s+tt\s+schematic\s+\S+\s.*PASS$}
+    residue {--notch residue_249.log}  0 {^fir_zero\s+notch_depth_agree_db\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    bump    {--stop stop_bump.log}     0 {^fir_zero\s+fullscale_err_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    theta   {--notch theta_249.log}    2 {does not follow from c0..c2}
+    error   {--notch error_249.log}    2 {transient stopped early}
+    early   {--notch early_249.log}    2 {10 samples of amplitude 1.0, need 11}
+} {
+    test fir_zero_notch_fit_$case [list apply {{case logs rc_want pattern} {
+        global PY C
+        set d build/test/fz_notch/$case
+        lassign [notch_fit $d {*}$logs] rc out
+        expect {$rc == $rc_want} "notch_fit exit $rc, expected $rc_want: $out"
+        if {$rc == 0} {
+            lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
+            if {$case eq "good"} {
+                foreach p {notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct fullscale_err_lsb read_step_v} {
+                    expect {[regexp -line "^fir_zero\\s+$p\\s+tt\\s+schematic\\s+\\S+\\s.*PASS\$" $out]} "good: $p does not pass: $out"
+                }
+            }
+        } else {
+            expect {![file exists $d/figures.tsv]} "figures written for a failed log"
+        }
+        expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
+    }} $case $logs $rc_want $pattern]
+}
+# the least depth, the largest notch position error and the largest read step and full-scale error are the same
+# whichever log comes first, and each is the value of the worse log alone
+proc fig_of {d p} {
+    set fh [open $d/figures.tsv]; set t [read $fh]; close $fh
+    expect {[regexp -line "\t$p\t(\\S+)\$" $t -> v]} "no $p in $d/figures.tsv"
+    return $v
+}
+test fir_zero_notch_fit_worst_order {
+    foreach {opt a b p worse} {
+        --notch good_249.log good_108.log notch_depth_db good_108.log
+        --notch good_249.log good_108.log notch_pos_err good_249.log
+        --stop stop_rise.log stop_good.log read_step_v stop_rise.log
+        --stop stop_good.log stop_fall.log read_step_v stop_fall.log
+        --stop stop_good.log stop_bump.log fullscale_err_lsb stop_bump.log
+    } {
+        set d build/test/fz_order
+        lassign [notch_fit $d/ab $opt $a $b] rc out; expect {$rc == 0} $out
+        lassign [notch_fit $d/ba $opt $b $a] rc out; expect {$rc == 0} $out
+        lassign [notch_fit $d/w $opt $worse] rc out; expect {$rc == 0} $out
+        lassign [notch_fit $d/o $opt [expr {$worse eq $a ? $b : $a}]] rc out; expect {$rc == 0} $out
+        set vab [fig_of $d/ab $p]; set vba [fig_of $d/ba $p]; set vw [fig_of $d/w $p]; set vo [fig_of $d/o $p]
+        expect {$vw != $vo} "$p: the planted logs do not differ ($vw)"
+        expect {$vab == $vw && $vba == $vw} "$p of $a, $b: $vab / reversed $vba, the worse log alone $vw (the other $vo)"
+    }
+}
+# make full's convergence gate: the same logs agree; a depth 21 dB apart is not converged
+test fir_zero_notch_fit_converge {
+    lassign [notch_fit build/test/fz_conv --notch good_249.log --stop stop_good.log --converge good_249.log stop_good.log] rc out
+    expect {$rc == 0 && [count $out {^CONVERGE .* ok$}] == 6} "identical runs: exit $rc: $out"
+    lassign [notch_fit build/test/fz_conv --notch good_249.log --stop stop_good.log --converge residue_249.log stop_good.log] rc out
+    expect {$rc == 1 && [regexp -line {^CONVERGE notch_depth_db .* NOT CONVERGED$} $out]} "21 dB apart passed: exit $rc: $out"
 }
 # the fault verdict gate: a report with the C4-unit fault missed fails, one with it caught passes
 test fir_zero_fault_verdict {
@@ -412,44 +535,46 @@ test seq_zero_rotation {
 # the settling rows (ota_fd/settle_*) at every corner and view: a figure just past each side of a limit (1e-3 of the
 # limit, at least 1e-6) FAILS, one just inside PASSES
 test ota_fd_settle_gates {
-    global PY
-    set cases {}
+    global PY C
+    # per settling row: the figure just past each side of its limit at ONE corner/view (the row's last) while the
+    # others sit just inside, and a set with all just inside
+    set rows {}
     set fh [open spec/spec.tsv]
     foreach line [split [read $fh] \n] {
         lassign [split $line \t] b p unit lo hi brief corners views
         if {$b ne "ota_fd" || ![string match settle_* $p]} continue
-        set m [expr {max(1e-3 * max($lo eq "-" ? 0 : abs($lo), $hi eq "-" ? 0 : abs($hi)), 1e-6)}]
-        set at {}
-        if {$hi ne "-"} { lappend at [expr {$hi + $m}] FAIL [expr {$hi - $m}] PASS }
-        if {$lo ne "-"} { lappend at [expr {$lo - $m}] FAIL [expr {$lo + $m}] PASS }
-        foreach {x verdict} $at {
-            foreach c [split $corners ,] { foreach v [split $views ,] { lappend cases [list $p $c $v $x $verdict] } }
-        }
+        set cv {}
+        foreach c [split $corners ,] { foreach v [split $views ,] { lappend cv [list $c $v] } }
+        lappend rows [list $p $lo $hi $cv]
     }
     close $fh
-    expect {[llength [lsearch -all -index 0 $cases settle_err_dac]] >= 2} "no settle_err_dac gate in spec/spec.tsv"
-    expect {[llength [lsearch -all -index 0 $cases settle_err_read_end]] >= 2} "no settle_err_read_end gate"
-    # one figure per row, corner and view per run: a run per case index of a row's list
-    set runs {}
-    foreach cs $cases {
-        lassign $cs p c v
-        set k "$p $c $v"
-        set i [expr {[info exists seen($k)] ? $seen($k) + 1 : 0}]
-        set seen($k) $i
-        dict lappend runs $i $cs
-    }
-    dict for {i list} $runs {
-        set d build/test/ota_gates/$i
+    expect {[lsearch -index 0 $rows settle_err_dac] >= 0} "no settle_err_dac gate in spec/spec.tsv"
+    expect {[lsearch -index 0 $rows settle_err_read_end] >= 0} "no settle_err_read_end gate"
+    foreach set {past_hi past_lo inside} {
+        set d build/test/ota_gates/$set
         file delete -force $d; file mkdir $d
         set fo [open $d/figures.tsv w]
         puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
-        foreach cs $list { lassign $cs p c v x; puts $fo "ota_fd\tgates\t$c\t$v\t$p\t$x" }
-        close $fo
-        lassign [run $PY tools/check_spec.py --figures $d --block ota_fd --out $d/spec.tsv] rc out
-        foreach cs $list {
-            lassign $cs p c v x verdict
-            expect {[regexp -line "^ota_fd\\s+$p\\s+$c\\s+$v\\s+\\S+\\s.*\\s$verdict\$" $out]} "$p = $x at $c/$v not $verdict"
+        set owant {}
+        foreach r $rows {
+            lassign $r p lo hi cv
+            if {![llength [set xi [gate_values $set $lo $hi]]]} continue
+            lassign $xi x in
+            foreach k $cv {
+                lassign $k c v
+                set last [expr {$k eq [lindex $cv end]}]
+                set val [expr {$last ? $x : $in}]
+                puts $fo "ota_fd\tgates\t$c\t$v\t$p\t$val"
+                lappend owant [list $p $c $v $val [expr {$last && $set ne "inside" ? "FAIL" : "PASS"}]]
+            }
         }
+        close $fo
+        lassign [run $PY tools/check_spec.py --figures $d --block ota_fd --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
+        foreach w $owant {
+            lassign $w p c v x verdict
+            expect {[regexp -line "^ota_fd\\s+$p\\s+$c\\s+$v\\s+\\S+\\s.*\\s$verdict\$" $out]} "$set: $p = $x at $c/$v not $verdict"
+        }
+        if {$set eq "past_hi"} { expect {[llength $owant] >= 24} "too few settling gates: [llength $owant]" }
     }
 }
 # the worst case over tb_settle's cases (blocks/ota_fd/tb/settle_worst.ctl) on planted, unequal cases in both orders

@@ -13,8 +13,37 @@
 # Output: <out>/<block>/<view>/<bench>/<corner>/{run.spice,log}, and <out>/<block>/<view>/<bench>/figures.tsv
 # with columns block bench corner view parameter value (one file per bench: rerunning one bench keeps the others). A run that dies prints nothing: the checker then fails
 # its rows as missing; this driver only reports it.
+#   @NODESET@ (a line of its own) the operating point of a first pass as .nodeset lines: before the bench, the
+#           deck's netlist runs an `op` at reltol 3e-3 (op.spice, op.log); its node voltages guide the bench's own
+#           operating point (op_nodeset.spice). For decks at a tight reltol whose operating point does not converge
+#           from scratch (fir_zero at ff_cold, reltol 1e-3: gmin and source stepping failed; with the guide it
+#           converged). A first pass that fails leaves the file empty: the bench then runs unguided.
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
+
+# tclsh run_bench.tcl -nodeset OP_RAW OUT: the .nodeset lines of an ascii raw file of an operating point (node
+# voltages only: no branch currents, no device-internal nodes)
+if {[lindex $argv 0] eq "-nodeset"} {
+    lassign [lrange $argv 1 end] raw out
+    set lines {}
+    if {[file exists $raw]} { set fh [open $raw]; set lines [split [read $fh] \n]; close $fh }
+    set names {}; set vals {}; set mode 0
+    foreach l $lines {
+        if {[string match "Variables:*" $l]} { set mode 1; continue }
+        if {[string match "Values:*" $l]} { set mode 2; continue }
+        if {$mode == 1} { lappend names [list [lindex $l 1] [lindex $l 2]] }
+        if {$mode == 2 && [string trim $l] ne ""} { lappend vals [lindex $l end] }
+    }
+    set fo [open $out w]
+    if {[llength $vals] == [llength $names]} {
+        foreach nt $names v $vals {
+            lassign $nt nm ty
+            if {$ty eq "voltage" && [string match v(*) $nm] && [string first # $nm] < 0} { puts $fo ".nodeset $nm=$v" }
+        }
+    }
+    close $fo
+    exit 0
+}
 
 set opt(-block) ""; set opt(-view) schematic; set opt(-dut) ""; set opt(-corners) tt
 set opt(-jobs) 2; set opt(-out) build/figures
@@ -50,12 +79,25 @@ foreach b $benches {
         set map [list @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @TEMP@ [dict get $cd temp] \
                      @VDD@ [dict get $cd vdd] @CORNER@ $c @DUT@ $dut @TBDIR@ [file dirname [file normalize $b]] \
                      @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
-        set fo [open [file join $rundir run.spice] w]; puts -nonewline $fo [string map $map $text]; close $fo
+        set deck [string map $map $text]
+        set pre ""
+        if {[regexp -line {^@NODESET@$} $deck]} {
+            set net [string range $deck 0 [expr {[string first "\n.control" $deck] - 1}]]
+            set fo [open [file join $rundir op.spice] w]
+            # every node of the operating point: the deck's .save lines dropped
+            set net [regsub -all -line {^\.save .*$} [regsub -all -line {^@NODESET@$} $net {}] {}]
+            puts $fo "$net\n.option reltol=3e-3\n.control\nop\nset filetype=ascii
+write op.raw all\n.endc\n.end"
+            close $fo
+            set deck [regsub -all -line {^@NODESET@$} $deck ".include [file join $rundir op_nodeset.spice]"]
+            set pre "ngspice -b op.spice > op.log 2>&1; tclsh [file join $here run_bench.tcl] -nodeset op.raw op_nodeset.spice; "
+        }
+        set fo [open [file join $rundir run.spice] w]; puts -nonewline $fo $deck; close $fo
         # the kit's .spiceinit, plus one thread per ngspice: parallelism comes from -jobs, and two OpenMP threads
         # per job spin against each other on a 2-core CI machine (ngspice here ignores OMP_NUM_THREADS)
         file copy -force $spiceinit [file join $rundir .spiceinit]
         set fo [open [file join $rundir .spiceinit] a]; puts $fo "set num_threads=1"; close $fo
-        lappend queue [list $bname $c $rundir]
+        lappend queue [list $bname $c $rundir $pre]
     }
 }
 
@@ -64,8 +106,8 @@ proc launch {} {
     global queue running opt
     while {$running < $opt(-jobs) && [llength $queue]} {
         set job [lindex $queue 0]; set queue [lrange $queue 1 end]
-        lassign $job bname c rundir
-        set ch [open "|sh -c {cd '$rundir' && ngspice -b run.spice > log 2>&1; echo rc=\$?}" r]
+        lassign $job bname c rundir pre
+        set ch [open "|sh -c {cd '$rundir' && ${pre}ngspice -b run.spice > log 2>&1; echo rc=\$?}" r]
         fconfigure $ch -blocking 0
         fileevent $ch readable [list finished $ch $job]
         incr running

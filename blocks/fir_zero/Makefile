@@ -23,7 +23,8 @@ DUT     := $(NET)/$(CELL).spice
 SEQSO   := $(B)/rtl/seq_zero.so
 XSCHEM  := xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc
 
-.PHONY: help seq benches netlist sim coeffs step agree study faults faults-verdict check verify ci full png clean
+.PHONY: help seq benches netlist sim coeffs step agree study faults faults-verdict check verify ci full png clean \
+        fullscale converge faults-fs model-net model-ac model-charge model-agree
 
 help: ## list the targets
 	@grep -E '^[a-z_%-]+:.*## ' Makefile | sed 's/:.*## /\t/' | expand -t 14
@@ -62,10 +63,39 @@ step: ## (after netlist seq) second method: step response $(STEP) at tt -> SAMPL
 idd-%: ## (internal, after netlist seq) supply current at one corner
 	$(RUN) -dut $(DUT) -corners $* -out build/figures/fir_zero_runs/idd-$* $(TB)/tb_idd.spice
 
+# tb_coeffs at the extreme corners (codes 249 and 140: the largest and the smallest |a| of the paper's words)
+EXT     ?= tb_coeffs_ext
+coeffs-ext-%: ## (internal, after netlist seq) impulse bench $(EXT) at one corner
+	$(RUN) -dut $(DUT) -corners $* -out build/figures/fir_zero_runs/coeffs-ext-$* $(TB)/$(EXT).spice
+EXT_RUNS := coeffs-ext-ss_hot coeffs-ext-ff_cold
+
+# full-scale benches (tb_notch_*, tb_stop; docs/hand-analysis.md section 8, "Full-scale figures"), one run per
+# bench and corner (fs-<bench>@<corner>), fitted by scripts/notch_fit.py per corner into the figures
+# notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct fullscale_err_lsb read_step_*
+FS_SET  ?= ci
+FS_RUNS_ci   := tb_notch_ci@tt tb_stop@tt
+FS_RUNS_full := tb_notch_249@tt tb_notch_249@ss_hot tb_notch_249@ff_cold tb_notch_ci_tight@tt tb_stop_tight@tt \
+                tb_notch_199@tt tb_notch_140@tt tb_notch_108@tt tb_stop@tt tb_stop@ss_hot tb_stop@ff_cold tb_notch_ci@tt
+FS_RUNS := $(FS_RUNS_$(FS_SET))
+FS_OUT  := $(B)/$(CELL)/fullscale
+fs_bench  = $(word 1,$(subst @, ,$(1)))
+fs_corner = $(word 2,$(subst @, ,$(1)))
+fs_log    = $(FS_OUT)/$(1)/$(CELL)/schematic/$(call fs_bench,$(1))/$(call fs_corner,$(1))/log
+FS_CORNERS = $(sort $(foreach r,$(FS_RUNS),$(call fs_corner,$(r))))
+fs-%: ## (internal, after netlist seq) one full-scale bench at one corner: fs-<bench>@<corner>
+	$(RUN) -dut $(DUT) -corners $(call fs_corner,$*) -out $(FS_OUT)/$* $(TB)/$(call fs_bench,$*).spice
+fullscale: ## fit the full-scale runs of FS_SET (ci or full) per corner -> build/figures/fir_zero_runs/fullscale-<corner>
+	rm -rf $(FIGS)/fir_zero_runs/fullscale-*
+	$(foreach c,$(FS_CORNERS),(cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/notch_fit.py --corner $(c) \
+	  --notch $(foreach r,$(filter-out %_tight@$(c),$(filter tb_notch%@$(c),$(FS_RUNS))),$(call fs_log,$(r))) \
+	  --stop $(foreach r,$(filter-out %_tight@$(c),$(filter tb_stop%@$(c),$(FS_RUNS))),$(call fs_log,$(r))) \
+	  --report $(FS_OUT)/report-$(c).tsv --out $(FIGS)/fir_zero_runs/fullscale-$(c)/figures.tsv) || exit 1;)
+
 sim: netlist seq ## coefficient (four words) and step benches at tt, supply current at $(CORNERS), their agreement
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step
-	$(MAKE) -j$(JOBS) coeffs step $(IDD_RUNS)
+	$(MAKE) -j$(JOBS) coeffs model-charge step model-ac $(IDD_RUNS)
 	$(MAKE) agree
+	$(MAKE) model-agree
 
 # the second opinion: the step bench fitted by least squares, against the impulse bench and tb_idd at tt (the
 # *_agree figures)
@@ -82,32 +112,70 @@ study: netlist seq ## design studies (not in ci): C0 top-plate switch charge (tg
 faults: ## (after netlist seq) planted fault: one C4 unit 2 % large -> build/report/faults/fir_zero.tsv
 	bash scripts/faults.sh
 
-check: ## hold the fir_zero figures against spec/spec.tsv and spec/unmet.tsv -> build/report/spec_fir_zero.tsv
+# the behavioural model's second opinion on a (model/predict_a.py): its parameters measured in the circuit at tt
+# (tb/gen_model_tb.tcl: the OTA's gain, Cp and the capacitors; the network's charges with ideal OTA parts)
+MODEL   := $(B)/$(CELL)/model
+MCHARGE ?= tb_model_charge
+MWORDS  ?= 249,199,140,108
+model-net: ## (after netlist) the module without its OTA for the model benches: build/fir_zero/model/fir_zero_net.spice
+	mkdir -p $(MODEL) && tclsh tb/gen_model_tb.tcl -net $(DUT) $(MODEL)/fir_zero_net.spice
+model-ac: model-net ## (after netlist) the model's capacitors, OTA gain and Cp at tt (tb_model_ac)
+	$(RUN) -dut $(DUT) -corners tt -out $(MODEL) $(TB)/tb_model_ac.spice
+model-charge: model-net ## (after netlist seq) C0 and C4 - C5 per word in the network at tt ($(MCHARGE))
+	$(RUN) -dut $(DUT) -corners tt -out $(MODEL) $(TB)/$(MCHARGE).spice
+model-agree: ## the model with the measured parameters against $(COEFFS) (model/predict_a.py): a_model_agree_lsb
+	cd $(ROOT) && $(PY) model/predict_a.py --ac $(MODEL)/$(CELL)/schematic/tb_model_ac/tt/log \
+	  --charge $(MODEL)/$(CELL)/schematic/$(MCHARGE)/tt/log --coeffs $(CO_LOG) --words $(MWORDS) \
+	  --report $(MODEL)/predict_a.tsv build/figures/fir_zero_runs/model/figures.tsv
+
+# the list of figures not met: `full` measures the rows listed 'not run' for CI with the reason "make full only" (their
+# benches do not fit CI's time): its check reads the list without those rows
+UNMET_FULL := $(B)/report/unmet_full.tsv
+UNMET   ?= spec/unmet.tsv
+check: ## hold the fir_zero figures against spec/spec.tsv and the unmet list UNMET -> build/report/spec_fir_zero.tsv
 	@mkdir -p $(B)/report
-	@cd $(ROOT) && $(PY) tools/check_spec.py --figures build/figures --block $(CELL) \
+	@cd $(ROOT) && $(PY) tools/check_spec.py --figures build/figures --block $(CELL) --unmet $(UNMET) \
 	    --out build/report/spec_$(CELL).tsv > $(B)/report/check_$(CELL).log; rc=$$?; \
 	  grep -E '  (FAIL|UNMET)' $(B)/report/check_$(CELL).log; tail -n 1 $(B)/report/check_$(CELL).log; exit $$rc
 
 FAULTS  ?= $(B)/report/faults/$(CELL).tsv
-faults-verdict: ## every planted fault of FAULTS (the fault report) caught
+N_FAULTS ?= 1
+faults-verdict: ## every planted fault of FAULTS (the fault report, N_FAULTS rows) caught
 	@test -f $(FAULTS) || { echo "faults-verdict: no fault report $(FAULTS)" >&2; exit 1; }
-	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n+0 " planted faults, " bad+0 " missed"; exit (bad>0 || n!=1)}' $(FAULTS)
+	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n+0 " planted faults, " bad+0 " missed"; exit (bad>0 || n!=$(N_FAULTS))}' $(FAULTS)
 
 verify: check faults-verdict ## the fir_zero rows pass or are listed, and every planted fault is caught
 
-ci: ## what CI runs (about 11 min on 2 cores): codes 249 108, step, fault, supply current at 3 corners; agree, verify
-	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults
+# (full) the planted C4-unit fault in the full-scale bench: after the fault-free tb_notch_249 at tt, whose realised
+# notch the report names beside the faulty one
+# (full) the full-scale figures at tt hold within a tenth of their limits at a third of the reltol
+converge: ## (after the full-scale runs of FS_SET=full) tb_notch_ci and tb_stop at RT_FS against RT_FS/3
+	set -o pipefail; cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/notch_fit.py --corner tt --notch $(call fs_log,tb_notch_ci@tt) \
+	  --stop $(call fs_log,tb_stop@tt) --converge $(call fs_log,tb_notch_ci_tight@tt) $(call fs_log,tb_stop_tight@tt) \
+	  --out $(FS_OUT)/converge.tsv | tee $(FS_OUT)/converge.log
+
+faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
+	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
+
+ci: ## what CI runs (about 21 min on 2 cores): codes 249 108 at tt, 249 140 at ss_hot and ff_cold, step, fault, supply current; agree, verify
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) coeffs step faults $(IDD_RUNS) COEFFS=tb_coeffs_ci
+	$(MAKE) -j$(JOBS) $(EXT_RUNS) coeffs model-charge step faults model-ac $(IDD_RUNS) COEFFS=tb_coeffs_ci \
+	  MCHARGE=tb_model_charge_ci
 	$(MAKE) agree COEFFS=tb_coeffs_ci
+	$(MAKE) model-agree COEFFS=tb_coeffs_ci MCHARGE=tb_model_charge_ci MWORDS=249,108
 	$(MAKE) verify
 
-full: ## the four words in the impulse and step benches, the fault, supply current at 3 corners; agree, verify
-	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults
+full: ## ci with the four words, 249 at two positions, and the full-scale benches at three corners (FS_SET=full); both faults
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) coeffs step faults $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full
+	$(MAKE) -j$(JOBS) $(addprefix fs-,$(FS_RUNS_full)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
+	  $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full
 	$(MAKE) agree COEFFS=tb_coeffs STEP=tb_step_full
-	$(MAKE) verify
+	$(MAKE) model-agree COEFFS=tb_coeffs
+	$(MAKE) fullscale converge FS_SET=full
+	grep -vP '\tnot run\t[^\t]*\tmake full only' $(ROOT)/$(UNMET) > $(UNMET_FULL)
+	$(MAKE) verify UNMET=$(UNMET_FULL) N_FAULTS=2
 
 # xschem's own PNG export in a virtual display (Debian xvfb: `apt-get install xvfb`); the area is the drawing
 png: ## the schematic picture docs/fir_zero_sch.png (xschem under Xvfb, 1200 x 1265 px)

@@ -16,6 +16,7 @@ lines and its FIG lines). Written to OUT (figure-file columns, block fir_zero, b
   gain_agree_pct max over those words of |gain(impulse) - gain(step)| (%)
   memory_agree   |memory(impulse) - memory(step)|
   idd_agree_pct  |idd_ua(tb_idd) - idd over the step run| / idd_ua(tb_idd) (%)
+  energy_sw_agree_pct  |energy_sw_pj(tb_idd) - the switched energy of the step run's sample 3| / energy_sw_pj (%)
 A missing or malformed log, a word the impulse bench did not run, or a deck that printed an ERROR line (a
 transient that stopped early, no sequencer) or too few SAMPLE lines stops the script with an error naming it; OUT
 is written only when every figure was computed.
@@ -26,23 +27,17 @@ from pathlib import Path
 
 import numpy as np
 
+import logs
+
 C0_OVER_C1 = 0.25
 
 
 def die(msg):
-    print(f"step_fit: {msg}", file=sys.stderr)
-    sys.exit(2)
+    logs.die("step_fit", msg)
 
 
 def read(path, what):
-    p = Path(path)
-    if not p.is_file():
-        die(f"{what}: no log {path}")
-    text = p.read_text(errors="replace")
-    err = re.search(r"^ERROR (.*)$", text, re.M)
-    if err:
-        die(f"{what}: {err[1]} ({path})")
-    return text
+    return logs.read("step_fit", path, what)
 
 
 def fig(text, name, what):
@@ -106,6 +101,11 @@ def main():
         die("step bench: no INFO idd_ua line")
     idd_step = float(m[0])
     idd = fig(idd_text, "idd_ua", "supply-current bench")
+    m = re.findall(r"^INFO sample \d+: static .* switched (\S+) pJ$", st, re.M)
+    if len(m) != 1:
+        die("step bench: no INFO line with the switched energy of a sample")
+    esw_step = float(m[0])
+    esw = fig(idd_text, "energy_sw_pj", "supply-current bench")
     d = lambda k: max(abs(imp[c][k] - per[c][k]) for c in per)
     figs = {
         "a_agree_lsb": d("a_err"),
@@ -113,6 +113,7 @@ def main():
         "gain_agree_pct": d("gain"),
         "memory_agree": abs(fig(co, "memory", "impulse bench") - mem_s),
         "idd_agree_pct": abs(idd - idd_step) / idd * 100,
+        "energy_sw_agree_pct": abs(esw - esw_step) / esw * 100,
     }
     for k, v in figs.items():
         if not np.isfinite(v):

@@ -42,12 +42,15 @@ proc header {title {reltol 3e-3}} {
 .lib cornerCAP.lib @CAP@
 .temp @TEMP@
 .include @DUT@
-* rshunt 1e13: the floating switched-capacitor nodes need a path for the operating point (1e14 and 1e15 did not
+[expr {$reltol < 3e-3 ? "* the operating point from a first pass at reltol 3e-3 (tools/run_bench.tcl): at ff_cold it does not
+* converge from scratch at 1e-3\n@NODESET@\n" : ""}]* rshunt 1e13: the floating switched-capacitor nodes need a path for the operating point (1e14 and 1e15 did not
 * converge); a hold capacitor then leaks 6e-5 of its voltage per sample. gear + chgtol: charge benches.
 * reltol: 3e-3 for the coefficient benches (tt, codes 249 108: palin 1.1e-4 / 4.4e-4 at 3e-3, 0.8e-4 / 4.9e-4 at
 * 1e-3, 6.8e-4 / 2.8e-4 at 1e-2: reltol 1e-2 moves c2 - c0 by 6e-4 of c0), 1e-2 where 0.1 LSB or 1e-3 of a
 * current does not matter (the planted fault, the supply current)
 .option rshunt=1e13 reltol=$reltol chgtol=1e-16 method=gear
+* only what the control section reads (a full-scale run of 30 samples kept every node: 8 GB)
+.save v(outp) v(outn) v(p1) i(vdd)
 .param tck=${TCK}u
 vdd vdd 0 @VDD@
 vcm vcm 0 1.65
@@ -95,11 +98,11 @@ proc stimulus {xs words} {
     }
     set s "* input: sampled-and-held, x(n) = [join $xs { }] V (differential)\n"
     append s "[pwl vip inp $sp]\n[pwl vin inn $sn]\n"
-    append s "* word of each sample: [join $words { }]\n"
+    append s "* word of each sample: [join $words { }] (0 until 2 us, in the reset: see word_sources)\n"
     for {set b 7} {$b >= 0} {incr b -1} {
-        set st {}
+        set st {{0 0}}
         for {set n 0} {$n < [llength $words]} {incr n} {
-            set t [expr {$n == 0 ? 0 : $T_W + $TS * $n}]
+            set t [expr {$n == 0 ? 2.0 : $T_W + $TS * $n}]
             lappend st [list $t [expr {([lindex $words $n] >> $b) & 1 ? 3.3 : 0}]]
         }
         append s "[pwl vw$b w$b $st]\n"
@@ -108,14 +111,18 @@ proc stimulus {xs words} {
 }
 
 # the control section's start: the transient, and a check that it reached its end. A transient that stops early
-# ("timestep too small", seen at the OTA's ibias node) is rerun with a 20 ns step limit, then also at reltol 1e-3;
-# if it still stops, the deck prints an ERROR line and no figure.
-proc run {nsamples} {
+# ("timestep too small", seen at the OTA's ibias node) or never starts (no operating point: tend stays 0) is rerun
+# with a 20 ns step limit, then also at a third of the deck's reltol; if it still stops, the deck prints an ERROR
+# line and no figure.
+proc run {nsamples {reltol 3e-3}} {
+    return ".control\nset num_threads=1\n[tran_checked $nsamples $reltol]"
+}
+proc tran_checked {nsamples reltol} {
     global TS T_Y
     set tstop [expr {$T_Y + $TS * ($nsamples - 1) + 0.5}]
     set tmin [format %.4f [expr {$tstop * 0.999}]]e-6
-    return ".control
-set num_threads=1
+    set rt2 [format %.0e [expr {$reltol / 3.0}]]
+    return "let tend = 0
 tran 100n ${tstop}u
 let tend = time\[length(time)-1\]
 if tend < $tmin
@@ -125,8 +132,8 @@ if tend < $tmin
   let tend = time\[length(time)-1\]
 end
 if tend < $tmin
-  echo \"INFO transient stopped early at \$&tend s: rerun with a 20 ns step limit at reltol 1e-3\"
-  option reltol=1e-3
+  echo \"INFO transient stopped early at \$&tend s: rerun with a 20 ns step limit at reltol $rt2\"
+  option reltol=$rt2
   reset
   tran 100n ${tstop}u 0 20n
   let tend = time\[length(time)-1\]
@@ -154,20 +161,24 @@ proc sample_lines {xs ws} {
     return $s
 }
 
-# impulse bench: one impulse per word at samples 2, 7, 12, ... (every fifth sample). The word of impulse k is set
-# one sample before it, so that sample is its base line: the module's output offset depends on the word (the
-# qpdac's charge at zero input), and an impulse's response lasts four samples (c0..c3; its tail four samples on
-# was below 1e-7 V for a 0.25 V impulse). Impulse k at n_k: c0 from y(n_k), c1 (with word k) from y(n_k + 1), c2
-# from y(n_k + 2), c3 (memory) from y(n_k + 3), each less the base line y(n_k - 1).
+# impulse bench: one impulse per word at samples N_IMP0, N_IMP0 + 5, ... (every fifth sample). The word of impulse
+# k is set one sample before it, so that sample is its base line: the module's output offset depends on the word
+# (the qpdac's charge at zero input), and an impulse's response lasts four samples (c0..c3; its tail four samples
+# on was below 1e-7 V for a 0.25 V impulse). Impulse k at n_k: c0 from y(n_k), c1 (with word k) from y(n_k + 1), c2
+# from y(n_k + 2), c3 (memory) from y(n_k + 3), each less the base line y(n_k - 1). A word listed twice is
+# measured at two positions: impulse_pos_agree, the largest |c_j(first) - c_j(second)| / c0 over j = 0..3.
+set N_IMP0 4           ;# the first impulse: at ss_hot, one at sample 2 (base line at sample 1, the first after
+                       ;# start-up) read memory 6.0e-4 and gain +0.083 %, one at 7 or 12 2.0e-4 and +0.042 %
+                       ;# (README, "Where the impulse sits")
 proc coeffs_deck {title words} {
-    global D_IMP
+    global D_IMP N_IMP0
     set nw [llength $words]
     set xs {}; set ws {}
-    set last [expr {2 + 5 * ($nw - 1) + 3}]
+    set last [expr {$N_IMP0 + 5 * ($nw - 1) + 3}]
     for {set n 0} {$n <= $last} {incr n} {
-        lappend xs [expr {$n >= 2 && ($n - 2) % 5 == 0 ? $D_IMP : 0.0}]
+        lappend xs [expr {$n >= $N_IMP0 && ($n - $N_IMP0) % 5 == 0 ? $D_IMP : 0.0}]
         # the word of impulse k from sample n_k - 1 on
-        lappend ws [lindex $words [expr {min(max(($n - 1) / 5, 0), $nw - 1)}]]
+        lappend ws [lindex $words [expr {min(max(($n - $N_IMP0 + 1) / 5, 0), $nw - 1)}]]
     }
     set s [header $title]
     append s [stimulus $xs $ws]
@@ -180,7 +191,7 @@ let gerr = vector([expr {$nw + 1}]) * 0
 let mem = vector([expr {$nw + 1}]) * 0
 "
     for {set k 0} {$k < $nw} {incr k} {
-        set n0 [expr {2 + 5 * $k}]
+        set n0 [expr {$N_IMP0 + 5 * $k}]
         set code [lindex $words $k]
         append s "meas tran yb find y at=[ty [expr {$n0 - 1}]]\n"
         for {set j 0} {$j < 4} {incr j} {
@@ -193,6 +204,23 @@ let palin\[$k\] = abs(c2 - c0) / c0
 let gerr\[$k\] = (c0 / 0.25 - 1) * 100
 let mem\[$k\] = abs(c3) / c0
 echo \"INFO word $code a_prog \$&ap a_meas \$&am c0 \$&c0 c1 \$&c1 c2 \$&c2 c3 \$&c3 base \$&yb\"
+let c0_$k = c0
+let c1_$k = c1
+let c2_$k = c2
+let c3_$k = c3
+"
+    }
+    # a word measured at two positions (the first and the last impulse of that word)
+    foreach code [lsort -unique $words] {
+        set at [lsearch -all $words $code]
+        if {[llength $at] < 2} continue
+        set k1 [lindex $at 0]; set k2 [lindex $at end]
+        append s "let pa = 0\n"
+        for {set j 0} {$j < 4} {incr j} {
+            append s "let dd = abs(c${j}_$k2 - c${j}_$k1) / c0_$k1\nif dd > pa\n  let pa = dd\nend\n"
+        }
+        append s "echo \"INFO word $code at samples [expr {$N_IMP0 + 5 * $k1}] and [expr {$N_IMP0 + 5 * $k2}]: largest |dc_j|/c0 \$&pa\"
+echo \"FIG impulse_pos_agree \$&pa\"
 "
     }
     append s "let ae = vecmax(abs(aerr))
@@ -234,10 +262,12 @@ proc step_deck {title words} {
     append s [stimulus $xs $ws]
     append s [run [expr {$last + 1}]]
     append s [sample_lines $xs $ws]
-    append s "* supply current over the samples after the warm-up (second method for idd_ua)
+    append s "* supply current over the samples after the warm-up (second method for idd_ua) and the energy of the sample
+* after the step (second method for energy_sw_pj)
 meas tran iavg avg i(vdd) from=[expr {62.5 * 2}]u to=[expr {62.5 * ($last + 1)}]u
 let idd = -iavg * 1e6
 echo \"INFO idd_ua \$&idd\"
+[energy_lines 3 INFO]
 .endc
 .end
 "
@@ -249,7 +279,7 @@ proc fault_deck {title code} {
     global D_IMP
     set s [header $title 1e-2]
     append s [stimulus [list 0.0 0.0 $D_IMP 0.0] [list $code $code $code $code]]
-    append s [run 4]
+    append s [run 4 1e-2]
     append s "let d = $D_IMP
 meas tran yb find y at=[ty 1]
 meas tran y0 find y at=[ty 2]
@@ -271,14 +301,153 @@ proc idd_deck {} {
     global D_IMP
     set s [header "supply current at fs (sample 1, input +D_IMP after 0, word 249): idd_ua" 1e-2]
     append s [stimulus [list 0.0 $D_IMP] {249 249}]
-    append s [run 2]
+    append s [run 2 1e-2]
     append s "meas tran iavg avg i(vdd) from=62.5u to=125u
 let idd = -iavg * 1e6
 echo \"FIG idd_ua \$&idd\"
+[energy_lines 1 FIG]
 .endc
 .end
 "
     return $s
+}
+# the energy per sample at fs and its switched part: the supply current over sample n against the current in a
+# quiet window of its phi1 (10-22 us into the sample: no phase, bit or input edge; the OTA's and the reference's
+# static current); the rest is the charge the switch drivers, switches and the qpdac's S/T pulses draw per sample
+proc energy_lines {n tag} {
+    global TS
+    set t0 [expr {$TS * $n}]
+    return "meas tran itot avg i(vdd) from=${t0}u to=[expr {$t0 + $TS}]u
+meas tran iq avg i(vdd) from=[expr {$t0 + 10}]u to=[expr {$t0 + 22}]u
+let vsup = @VDD@
+let e_tot = -itot * vsup * [expr {$TS}]e-6 * 1e12
+let e_sw = -(itot - iq) * vsup * [expr {$TS}]e-6 * 1e12
+let iqu = -iq * 1e6
+echo \"INFO sample $n: static (quiet phi1) \$&iqu uA, energy \$&e_tot pJ of which switched \$&e_sw pJ\"
+echo \"$tag energy_pj \$&e_tot\"
+echo \"$tag energy_sw_pj \$&e_sw\""
+}
+
+# ---- full-scale benches (docs/hand-analysis.md section 8, "Full-scale figures")
+set A_FS 1.0           ;# V differential: the module's full scale
+set N_WARM 3           ;# samples after a change of the input law before y(n) is steady: c0..c3 (c3, the memory, is
+                       ;# 5e-4 of c0 at full scale: with two, its transient was as large as the residue at the notch)
+set N_MEAS 8           ;# samples measured per tone amplitude
+set RT_FS 1e-3         ;# reltol of the full-scale benches (README, "Numerics": converged at 1e-3)
+
+# the word bits held for the whole run, from 2 us on (0 before, in the reset). The sequencer's bank outputs (ctrl0,
+# ctrl1) follow the word combinationally and d_cosim emits an output only when it changes: after a `reset` (a
+# second transient) the bridges start low again, so a word held from t = 0 left the bank bits low in the second
+# transient (measured: code 249 read as 57). A word change inside the reset makes every bit an event in each run.
+proc word_sources {code} {
+    set s "* word: $code (0 until 2 us)\n"
+    for {set b 7} {$b >= 0} {incr b -1} {
+        append s "[pwl vw$b w$b [list {0 0} [list 2.0 [expr {($code >> $b) & 1 ? 3.3 : 0}]]]]\n"
+    }
+    return $s
+}
+# a sampled-and-held input whose value in sample n is the expression (of .param th, tone) lindex $vals n
+proc stimulus_expr {vals} {
+    global TS T_X VCM
+    foreach {name node sign} {vip inp + vin inn -} {
+        set s "$name $node 0 pwl(0 {$VCM $sign 0.5 * ([lindex $vals 0])}"
+        for {set n 1} {$n < [llength $vals]} {incr n} {
+            set t [expr {$T_X + $TS * ($n - 1)}]
+            append s " ${t}u {$VCM $sign 0.5 * ([lindex $vals [expr {$n - 1}]])}"
+            append s " [format %.3f [expr {$t + 0.01}]]u {$VCM $sign 0.5 * ([lindex $vals $n])}"
+        }
+        append lines "$s)\n"
+    }
+    return $lines
+}
+proc ty_phase {n k} {
+    # y read 0.47 us before the end of phase k (1..3) of sample n
+    global TS
+    return [expr {[lindex {0 23.34 44.17 65.0} $k] + $TS * $n}]u
+}
+
+# tb_notch: the depth and the position of the realised notch at full scale (and the amplitudes after it).
+# Transient 1: x = 0 0 0 A A A A (A = full scale): y(2) is the base line, y(3..6) give c0, c0 + c1, c0 + c1 + c2
+# (the DC output) and c3: the realised polynomial at full scale, and theta_r, the angle of its zeros
+# (cos theta_r = -c1 / (2 sqrt(c0 c2))). Transient 2: the tone x(n) = A_k cos(theta_r (n - 2)) from sample 2, each
+# amplitude A_k held for N_WARM + N_MEAS samples; SAMPLE lines for scripts/notch_fit.py, which fits the tone's
+# response (amplitude and phase) over the N_MEAS samples of each amplitude.
+proc notch_deck {title code amps reltol} {
+    global A_FS N_WARM N_MEAS
+    set thp [expr {acos(-($code / 64.0 - 2) / 2.0)}]
+    set x1 [list 0 0 0 $A_FS $A_FS $A_FS $A_FS]
+    set n2 [expr {2 + [llength $amps] * ($N_WARM + $N_MEAS)}]
+    set vals {}; set amp_of {}
+    for {set n 0} {$n < max($n2, [llength $x1])} {incr n} {
+        set v1 [expr {$n < [llength $x1] ? [lindex $x1 $n] : 0}]
+        set k [expr {($n - 2) / ($N_WARM + $N_MEAS)}]
+        set a [expr {$n >= 2 && $n < $n2 ? [lindex $amps $k] : 0}]
+        lappend amp_of $a
+        lappend vals "(1 - tone) * $v1 + tone * $a * cos(th * [expr {$n - 2}])"
+    }
+    set s [header $title $reltol]
+    append s ".param th=[format %.6f $thp] tone=0\n"
+    append s "* input: transient 1 (tone = 0) x = $x1 V; transient 2 (tone = 1) the tone of angle th from sample 2,\n"
+    append s "* amplitudes $amps V, [expr {$N_WARM + $N_MEAS}] samples each\n"
+    append s [stimulus_expr $vals]
+    append s [word_sources $code]
+    append s [run [llength $x1] $reltol]
+    for {set n 0} {$n < [llength $x1]} {incr n} {
+        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE1 $n [lindex $x1 $n] \$&ys\"\n"
+    }
+    append s "meas tran yb find y at=[ty 2]
+meas tran y3 find y at=[ty 3]
+meas tran y4 find y at=[ty 4]
+meas tran y5 find y at=[ty 5]
+let c0 = (y3 - yb) / $A_FS
+let c1 = (y4 - y3) / $A_FS
+let c2 = (y5 - y4) / $A_FS
+if c0 * c2 <= 0
+  echo \"ERROR c0 c2 of the full-scale step not of one sign: no figures\"
+  quit
+end
+let cth = -c1 / (2 * sqrt(c0 * c2))
+if abs(cth) >= 1
+  echo \"ERROR the realised polynomial has no complex zero pair (cos theta = \$&cth): no figures\"
+  quit
+end
+let thr = 2 * atan(sqrt((1 - cth) / (1 + cth)))
+echo \"INFO code $code theta_prog [format %.6f $thp] theta_tone \$&thr\"
+"
+    # no amplitudes: transient 1 only (the planted-fault bench: the realised notch from c0..c2 at full scale)
+    if {![llength $amps]} { return "$s.endc\n.end\n" }
+    append s "alterparam th = \$&thr
+alterparam tone = 1
+reset
+[tran_checked $n2 $reltol]"
+    for {set n 0} {$n < $n2} {incr n} {
+        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE2 $n [lindex $amp_of $n] \$&ys\"\n"
+    }
+    return "$s.endc\n.end\n"
+}
+
+# tb_stop: the worst sequences for the OTA at full scale: the Nyquist tone (x changes sign every sample: the OTA
+# output steps by about 2 V at each read) and a step from -A to +A. x = 0 0 0, +A -A ... (8 samples), -A, +A +A +A.
+# SAMPLE lines (n x y) and PHASE lines (n, y at the end of phi1, phi2, phi3: the OTA output of each read) for
+# scripts/notch_fit.py: y against the ideal FIR of the programmed word, and the largest read step of each sign.
+proc stop_deck {title code reltol} {
+    global A_FS
+    set xs [list 0.0 0.0 0.0]
+    for {set k 0} {$k < 8} {incr k} { lappend xs [expr {$k % 2 ? -$A_FS : $A_FS}] }
+    lappend xs [expr {-$A_FS}] $A_FS $A_FS $A_FS
+    set s [header $title $reltol]
+    append s [stimulus $xs [lrepeat [llength $xs] $code]]
+    append s [run [llength $xs] $reltol]
+    for {set n 0} {$n < [llength $xs]} {incr n} {
+        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] $code \$&ys\"\n"
+        set ph "PHASE $n"
+        for {set k 1} {$k <= 3} {incr k} {
+            append s "meas tran yp$k find y at=[ty_phase $n $k]\n"
+            append ph " \$&yp$k"
+        }
+        append s "echo \"$ph\"\n"
+    }
+    return "$s.endc\n.end\n"
 }
 
 # design study (make study): one impulse (code 249) and eight samples of its response (SAMPLE lines)
@@ -296,11 +465,22 @@ proc tail_deck {code} {
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ci    [coeffs_deck "coefficients c0..c3 from impulses, codes 249 108 (CI): a_err_lsb palin_err gain_err_pct memory" {249 108}] \
+    tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249 140}] \
+    tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \
     tb_step         [step_deck "second method: step response, code 249 (SAMPLE lines for scripts/step_fit.py)" {249}] \
     tb_step_full    [step_deck "second method: step response, codes 249 199 140 108 (SAMPLE lines for scripts/step_fit.py)" {249 199 140 108}] \
     tb_idd          [idd_deck] \
-    study_tail      [tail_deck 249]]
+    study_tail      [tail_deck 249] \
+    tb_notch_ci     [notch_deck "realised notch at full scale, code 249 (CI): SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 249 {1.0} $RT_FS] \
+    tb_notch_249    [notch_deck "realised notch at full and half scale, code 249: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 249 {1.0 0.5} $RT_FS] \
+    tb_notch_199    [notch_deck "realised notch at full and half scale, code 199: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 199 {1.0 0.5} $RT_FS] \
+    tb_notch_140    [notch_deck "realised notch at full and half scale, code 140: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 140 {1.0 0.5} $RT_FS] \
+    tb_notch_108    [notch_deck "realised notch at full and half scale, code 108: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 108 {1.0 0.5} $RT_FS] \
+    tb_notch_fault  [notch_deck "realised notch at full scale from the full-scale step, code 249 (the planted C4-unit fault): SAMPLE1 lines" 249 {} $RT_FS] \
+    tb_stop         [stop_deck "the Nyquist tone and a -full to +full step, code 249: SAMPLE/PHASE lines for scripts/notch_fit.py" 249 $RT_FS] \
+    tb_notch_ci_tight [notch_deck "tb_notch_ci at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 {1.0} [expr {$RT_FS / 3}]] \
+    tb_stop_tight   [stop_deck "tb_stop at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 [expr {$RT_FS / 3}]]]
 foreach {name text} $decks {
     set fo [open [file join $out $name.spice] w]; puts -nonewline $fo $text; close $fo
 }

@@ -243,10 +243,49 @@ magnitudes). ota_fd's swing row (`swing_vpp` >= 2 V) allows +-1.0 V differential
 bench uses a quarter of it (0.25 V impulses): small enough for the OTA's small-signal range, while 0.1 LSB of a is
 0.25 V x 0.25 / 640 = 98 uV at the output.
 
+**Full-scale figures** (`tb/tb_notch_*`, `tb/tb_stop`, `scripts/notch_fit.py`). The realised polynomial
+P(z) = c0 + c1 z^-1 + c2 z^-2 (c3, the memory, aside) has its zeros at z = r e^(+-j theta_r) with
+r = sqrt(c2/c0) and cos theta_r = -c1 / (2 sqrt(c0 c2)). Two rows measure two different things:
+- *the depth at the realised notch* (`notch_depth_db`): at theta_r, |P| = c0 |e^(j theta) - z1| |e^(j theta) - z2|
+  = c0 (1 - r) |e^(j theta_r) - r e^(-j theta_r)| ~ c0 |palin| sin theta_r (1 - r ~ (c0 - c2)/(2 c0)), against
+  the DC output P(1) = c0 (2 + a): depth = 20 log10(2 sqrt((2 + a)/(2 - a)) / |palin|) (sin theta = sqrt(1 - a^2/4)).
+  It is set by palin_err and by what the coefficients do not describe (memory |c3| adds up to c0 |c3/c0|,
+  large-signal error, settling). 60 dB needs |palin| <= 1.71e-3 at code 108 (a = -0.3125) and 1.19e-2 at code 249
+  (a = 1.8906): the paper's smallest 2 + a is the hard word; the palin_err row (1e-3) leaves 4.7 dB there.
+- *the position of the realised notch* (`notch_pos_err`): near a palindromic P, P(e^(j theta)) = c0 e^(-j theta)
+  (2 cos theta + a), so an error da in a moves the zero by d theta = da / (2 sin theta) and the frequency by
+  d theta / theta = da / (2 theta sin theta). Half a code (a_err_lsb's 0.5 LSB, da = 1/128) moves the notch of
+  code 249 by 0.42 %, of 199 by 0.22 %, of 140 by 0.24 %, of 108 by 0.28 %: the row's limit is 0.42 %, the move
+  half a code makes at the paper's most sensitive word (a tighter limit would be tighter than a_err_lsb there).
+- *the depth at the programmed notch* follows from the two: at theta_p the residue is c0 |da| (the palindromic
+  form above with 2 cos theta_p + a_prog = 0), so depth_prog = 20 log10((2 + a)/|da|): 54 dB for code 249 and
+  47 dB for code 108 at da = 0.5 LSB. A coefficient error within a_err_lsb therefore does not leave 60 dB at the
+  programmed frequency; the 60 dB of the detector are a property of the realised notch, and the programmed
+  frequency is held by notch_pos_err (the detector's notch_pos_err, 0.5 %, adds the other modules and mismatch).
+The tone bench measures both at once: transient 1 (a full-scale step 0 -> A, A = 1.0 V) gives c0..c3 and the DC
+output of the same run; transient 2 applies the tone at theta_r and fits its response H_tone over eight samples.
+notch_depth_db = 20 log10(|H_dc| / |H_tone|); the realised notch's frequency continues H_tone along the
+polynomial's slope P'(theta_r) (the angle where |H_tone + d P'| is least). The second opinion computes both from
+c0..c3 through the ideal FIR formula: they agree within 1 dB and 0.05 % (rows `notch_depth_agree_db`,
+`notch_pos_agree_pct`) unless the tone sees what the step does not (nonlinearity, a signal-dependent settling error).
+`fullscale_err_lsb` (<= 0.5 LSB): tb_stop's output against the ideal FIR g (x(n) + a x(n-1) + x(n-2)) of the
+programmed word (g the run's least-squares gain: the gain error is gain_err_pct's), in units of g A / 64, the
+output step one code of a makes at full-scale input; half a code as for a_err_lsb, now for the worst sequences
+for the OTA: the Nyquist tone (each read steps by about 2 x_peak) and a step from -A to +A.
+
+**Where the impulse sits.** The module starts from its operating point with the reset released 5 us into sample 0;
+the hold capacitors, C1 and the qpdac reach their periodic state over the first samples. At ss_hot an impulse at
+sample 2 (base line at sample 1) read memory 6.0e-4 and gain +0.083 %; the same word's impulses at samples 7 and 12
+read 2.0e-4 and +0.042 % and agree with each other within 1e-6 of c0 (at tt all three agree within 5e-5 of c0).
+The base line at sample 1 was still moving (-2.5e-5 V against -1.6e-7 V later). So the impulse benches place the
+first impulse at sample 4, and make full holds one word at two positions (samples 4 and 14 of tb_coeffs_ext_full,
+row `impulse_pos_agree` <= 1e-4 of c0, a tenth of the palin_err and memory limits).
+
 **Limits** (spec rows `fir_zero/*`): `a_err_lsb` <= 0.5 LSB (half a code keeps the realised a the one nearest to
-the designed coefficient); `palin_err` <= 1e-3: at the programmed notch the residue is (c2 - c0) against the DC
-gain (2 + a) c0, so 60 dB (detector/notch_depth_db) needs |c2 - c0|/c0 <= (2 + a) 10^-3 = 1.69e-3 at the paper's
-smallest 2 + a (code 108, a = -0.3125); 1e-3 leaves 4.6 dB for settling and nonlinearity; `memory` <= 1e-3 (a
+the designed coefficient); `palin_err` <= 1e-3: at the realised notch the residue is about c0 |c2 - c0|/c0 sin theta
+against the DC gain (2 + a) c0 ("Full-scale figures" above), so 60 dB (detector/notch_depth_db) needs
+|c2 - c0|/c0 <= 1.71e-3 at the paper's smallest 2 + a (code 108, a = -0.3125); 1e-3 leaves 4.7 dB for settling and
+nonlinearity; `memory` <= 1e-3 (a
 residue c3 z^-3 fills the notch the same way); `gain_err_pct` within +-1 % (four modules in cascade move the level
 at the comparator by 4 %, 0.35 dB, at most); `idd_ua` <= 1.8 uA (ota_fd's 1.5 uA plus a fifth of the 1.5 uA of
 switch drivers and sequencer of section 7). The second method (a step response fitted by least squares,
@@ -267,8 +306,9 @@ is close to it: consecutive samples differ by up to 2 sin(th/2) = 1.97 x_peak) m
 in phi1 to x(n-1) = +1 V in phi2, or the reverse: a **2.0 V differential step, both signs** (the OTA slews up and
 down through different devices). The input pair is then fully steered: about 0.2-0.25 uA per side into ~0.6 pF
 (0.5 pF load plus C_h in series with C_s and the input capacitance) slews 0.33-0.42 V/us per side, so 1 V per
-side takes 2.4-3 us, about one T_ck, longer at ss_hot. The requirement below is written for 2.0 V; fir_zero's own step
-bench will measure the module's real read step.
+side takes 2.4-3 us, about one T_ck, longer at ss_hot. The requirement below is written for 2.0 V; fir_zero's tb_stop
+measures the module's real read step (row fir_zero/read_step_v: 1.999 V both ways at tt, reltol 1e-3; the corners
+in blocks/fir_zero/README.md).
 
 *The DAC need.* A settling error eps_k of the voltage sampled for bit k, relative to the read value x(n-1), gives
 an error in a of
