@@ -644,9 +644,9 @@ test ota_fd_settle_early_stop {
     file copy -force blocks/ota_fd/tb/settle_worst.ctl $d/tb/settle_worst.ctl
     lassign [run tclsh tools/run_bench.tcl -block ota_fd -dut build/ota_fd/ota_fd.spice -corners tt -jobs 1 \
                  -out $d/figures $d/tb/tb_settle.spice] rc out
-    set fh [open $d/figures/ota_fd/schematic/tb_settle/tt/log]; set log [read $fh]; close $fh
-    expect {[regexp -line {^ERROR transient stopped early at \S+ s} $log]} "no ERROR line: $log"
-    expect {![regexp -line {^FIG } $log]} "figures written after an early stop: [regexp -all -inline -line {^FIG .*$} $log]"
+    set fh [open $d/figures/ota_fd/schematic/tb_settle/tt/log]; set slog [read $fh]; close $fh
+    expect {[regexp -line {^ERROR transient stopped early at \S+ s} $slog]} "no ERROR line: $slog"
+    expect {![regexp -line {^FIG } $slog]} "figures written after an early stop: [regexp -all -inline -line {^FIG .*$} $slog]"
 }
 }
 

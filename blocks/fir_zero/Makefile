@@ -63,7 +63,9 @@ step: ## (after netlist seq) second method: step response $(STEP) at tt -> SAMPL
 idd-%: ## (internal, after netlist seq) supply current at one corner
 	$(RUN) -dut $(DUT) -corners $* -out build/figures/fir_zero_runs/idd-$* $(TB)/tb_idd.spice
 
-# tb_coeffs at the extreme corners (codes 249 and 140: the largest and the smallest |a| of the paper's words)
+# tb_coeffs at the extreme corners: code 249 in CI (tb_coeffs_ext: the largest |a|, the word with the largest a_err
+# and palin_err at both extremes), codes 249 140 249 in full (tb_coeffs_ext_full: also the smallest |a|, and 249 at
+# a second position)
 EXT     ?= tb_coeffs_ext
 coeffs-ext-%: ## (internal, after netlist seq) impulse bench $(EXT) at one corner
 	$(RUN) -dut $(DUT) -corners $* -out build/figures/fir_zero_runs/coeffs-ext-$* $(TB)/$(EXT).spice
@@ -157,10 +159,10 @@ converge: ## (after the full-scale runs of FS_SET=full) tb_notch_ci and tb_stop 
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-ci: ## what CI runs (about 21 min on 2 cores): codes 249 108 at tt, 249 140 at ss_hot and ff_cold, step, fault, supply current; agree, verify
+ci: ## what CI runs (about 20 min on 2 cores): codes 249 108 at tt, 249 at ss_hot and ff_cold, step, model, fault, supply current; agree, verify
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
-	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) $(EXT_RUNS) coeffs model-charge step faults model-ac $(IDD_RUNS) COEFFS=tb_coeffs_ci \
+	$(MAKE) netlist seq model-net
+	$(MAKE) -j$(JOBS) $(EXT_RUNS) model-charge coeffs step faults model-ac $(IDD_RUNS) COEFFS=tb_coeffs_ci \
 	  MCHARGE=tb_model_charge_ci
 	$(MAKE) agree COEFFS=tb_coeffs_ci
 	$(MAKE) model-agree COEFFS=tb_coeffs_ci MCHARGE=tb_model_charge_ci MWORDS=249,108

@@ -465,7 +465,7 @@ proc tail_deck {code} {
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ci    [coeffs_deck "coefficients c0..c3 from impulses, codes 249 108 (CI): a_err_lsb palin_err gain_err_pct memory" {249 108}] \
-    tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249 140}] \
+    tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from an impulse, code 249 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249}] \
     tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \
     tb_step         [step_deck "second method: step response, code 249 (SAMPLE lines for scripts/step_fit.py)" {249}] \

@@ -281,6 +281,14 @@ The base line at sample 1 was still moving (-2.5e-5 V against -1.6e-7 V later). 
 first impulse at sample 4, and make full holds one word at two positions (samples 4 and 14 of tb_coeffs_ext_full,
 row `impulse_pos_agree` <= 1e-4 of c0, a tenth of the palin_err and memory limits).
 
+**The behavioural model against the circuit** (row `a_model_agree_lsb` <= 0.25 LSB, half the a_err_lsb limit).
+`model/predict_a.py` feeds section 1's exact charge equations with the OTA gain (93.9 dB), Cp (21.9 fF) and the
+capacitances measured in the circuit (C0 97.38 fF in the network: 0.82 fF of top-plate parasitic and switch charge
+over C0A + C0B as drawn; C4 - C5 per word, the qpdac 0.02-0.10 LSB from code/64 C_u). It predicts a_err = -0.083 /
++0.028 / +0.051 / +0.044 LSB for codes 249 / 199 / 140 / 108 against the circuit's -0.016 / +0.109 / +0.111 / +0.098:
+0.054-0.081 LSB, the same sign for every word, 0.020 LSB of it the summing-node memory (k = c3/c2 = 3.2e-4), the rest
+the OTA's read dynamics, which the model does not hold (blocks/fir_zero/README.md).
+
 **Limits** (spec rows `fir_zero/*`): `a_err_lsb` <= 0.5 LSB (half a code keeps the realised a the one nearest to
 the designed coefficient); `palin_err` <= 1e-3: at the realised notch the residue is about c0 |c2 - c0|/c0 sin theta
 against the DC gain (2 + a) c0 ("Full-scale figures" above), so 60 dB (detector/notch_depth_db) needs
