@@ -136,7 +136,7 @@ Figures not met yet (spec/unmet.tsv): 44, each listed with the reason and what c
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
 | `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes; the three rows are listed in spec/unmet.tsv) (blocks/comp_latch/README.md) | yes |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
-| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (four words at tt, codes 249 and 140 at the extremes, impulses from sample 4), with second opinions by step response and by the behavioural model fed with measured parameters; energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners, listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet (blocks/fir_zero/README.md) | yes |
+| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (four words at tt, codes 249 and 140 at the extremes, impulses from sample 4), with second opinions by step response and by the behavioural model fed with measured parameters; energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
 (build/report/faults.tsv, every row must read `caught`).
@@ -169,7 +169,14 @@ A clean clone of 633b5af with `../shared` beside it (read-only), empty HOME, no 
 | `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 41 s |
 | `blocks_all_in_ci`, `spec_every_row` | < 1 s |
 
-fir_zero's CI share is trimmed by words (codes 249 and 108, the largest and the most negative a; the four paper
+Since then fir_zero's share grew (tb_coeffs_ext at ss_hot and ff_cold, the model's benches, impulses from sample 4:
+about 41 core-minutes, some 20 min on 2 cores) and ota_fd's settling bench with it (+1 min 17 s). Two clean-clone
+runs of 2026-12-17 on this machine, each while other simulations ran on its other cores, measured 88 min (the first,
+b520824: 75 passed, 1 failed, a test's variable clash, fixed) with block_ota_fd 383 s, block_qpdac 640 s,
+block_comp_latch 786 s, block_fir_zero 3269 s (its model bench ran last and alone; reordered), and for 786d322
+block_ota_fd 570 s, block_qpdac 1008 s, block_comp_latch 1102 s: this machine ran these blocks 1.6-2 times slower
+than the run in the table, so neither measures the 60 minutes; a clean run on an idle machine is still to be made.
+fir_zero's CI share is trimmed by words (codes 249 and 108 at tt, 249 at ss_hot and ff_cold; the four paper
 words run in its `sim` and `full`); `make -C blocks/<cell> full` runs each block's complete set (comp_latch: 200 MC
 runs and 200 S-curve decisions per input).
 
