@@ -244,7 +244,7 @@ layout.
 `make ci` runs: netlist, sequencer and the model's netlist; then on JOBS cores tb_coeffs_ext at ss_hot and ff_cold
 (code 249, 8 samples each, reltol 3e-3), tb_model_charge_ci, tb_coeffs_ci (codes 249 108, 13 samples), tb_step,
 the planted fault, tb_model_ac and tb_idd at three corners; then the step fit, the model's agreement and the check.
-About 41 core-minutes: roughly 20 min on 2 cores. The issue's 15 min is not met; the full-scale benches are
+About 41 core-minutes: roughly 20 min on 2 cores, over the 15 minutes planned for fir_zero's share; the full-scale benches are
 therefore in `make full` only (20 samples of tb_notch_ci at 1e-3 alone cost about 21 core-minutes). Measured in a
 clean clone on 2 cores (`taskset -c 0,1`, CI=true, empty HOME): 3269 s for the previous order, while eleven
 full-scale runs shared the machine's other six cores (the model's charge bench, last in make's queue, then ran
