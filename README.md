@@ -104,28 +104,24 @@ Worst = over every corner measured in this run.
 | fir_zero | memory_agree | schematic | 7.759e-06 | 7.759e-06 | - | <= 0.0003 | - | tt | PASS |
 | fir_zero | idd_agree_pct | schematic | 0.06406 | 0.06406 | % | <= 5 | - | tt | PASS |
 
-Figures not met yet (spec/unmet.tsv): 44, each listed with the reason and what closes it
+Figures not met yet (spec/unmet.tsv) at the time of the table above; the list now holds more rows (`make unmet` prints it, CI prints it before its last line): the full-scale rows of fir_zero and nine ota_fd settling figures. Each is listed with the reason and what closes it
 
 | block | parameter | view | corners | listed | this run | limit | why | closes |
 |---|---|---|---|---|---|---|---|---|
 | comp_latch | energy_pj | pex | tt,ss_hot,ff_cold | 1.33/1.11/1.52 | - | <= 1 | extracted wiring (~70 % coupling between nets switching in opposite directions) adds 0.3-0.8 pJ to the schematic 0.77 pJ; measured by make -C blocks/comp_latch pex | a first stage whose dn/dp stay high or fall fully, or less clock load (clki/clkb 73 of 210 fC), then a denser logic floor plan (blocks/comp_latch/README.md, Energy) |
-| detector | idd_total | schematic | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | idd_total | pex | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | fs | schematic | tt | not built | - | 16 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | f_ck | schematic | tt | not built | - | 336 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | ripple_db | schematic | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | ripple_db | pex | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | stopband_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | stopband_db | pex | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | notch_depth_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | notch_depth_db | pex | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | notch_pos_err | schematic | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | notch_pos_err | pex | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| detector | area_mm2 | pex | tt | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic (issue 13), the pole module and the top level are not built | fir_zero at full scale and its layout (issue 14 and later), the pole module and the detector top level |
-| fir_zero | a_err_lsb | schematic | ss_hot,ff_cold | not run | - | <= 0.5 | the coefficient bench runs at tt only in this issue (CI share of fir_zero: 12 min on 2 cores) | tb_coeffs at ss_hot and ff_cold for codes 249 and 140 (issue 14) |
-| fir_zero | palin_err | schematic | ss_hot,ff_cold | not run | - | <= 0.001 | the coefficient bench runs at tt only in this issue (CI share of fir_zero: 12 min on 2 cores) | tb_coeffs at ss_hot and ff_cold for codes 249 and 140 (issue 14) |
-| fir_zero | gain_err_pct | schematic | ss_hot,ff_cold | not run | - | -1..1 | the coefficient bench runs at tt only in this issue (CI share of fir_zero: 12 min on 2 cores) | tb_coeffs at ss_hot and ff_cold for codes 249 and 140 (issue 14) |
-| fir_zero | memory | schematic | ss_hot,ff_cold | not run | - | <= 0.001 | the coefficient bench runs at tt only in this issue (CI share of fir_zero: 12 min on 2 cores) | tb_coeffs at ss_hot and ff_cold for codes 249 and 140 (issue 14) |
+| detector | idd_total | schematic | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | idd_total | pex | tt,ss_hot,ff_cold | not built | - | <= 9.1 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | fs | schematic | tt | not built | - | 16 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | f_ck | schematic | tt | not built | - | 336 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | ripple_db | schematic | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | ripple_db | pex | tt,ss_hot,ff_cold | not built | - | <= 1.1 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | stopband_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | stopband_db | pex | tt,ss_hot,ff_cold | not built | - | >= 51 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | notch_depth_db | schematic | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | notch_depth_db | pex | tt,ss_hot,ff_cold | not built | - | >= 60 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | notch_pos_err | schematic | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | notch_pos_err | pex | tt,ss_hot,ff_cold | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
+| detector | area_mm2 | pex | tt | not built | - | <= 0.5 | no detector circuit yet: the zero module fir_zero exists as a schematic; the pole module and the top level are not built | fir_zero's layout, the pole module and the detector top level |
 <!-- /datasheet -->
 
 ## Block status
