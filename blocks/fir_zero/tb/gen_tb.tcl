@@ -155,10 +155,12 @@ proc ty {n} { global TS T_Y; return [expr {$T_Y + $TS * $n}]u }
 # one SAMPLE line per sample (n, x, word, y) for the fits and studies
 proc sample_lines {xs ws} {
     set s ""
-    for {set n 0} {$n < [llength $xs]} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] [lindex $ws $n] \$&ys\"\n"
-    }
+    for {set n 0} {$n < [llength $xs]} {incr n} { append s [sample_line SAMPLE $n "[lindex $xs $n] [lindex $ws $n]"] }
     return $s
+}
+# the output of sample n read and printed as "TAG n FIELDS y"
+proc sample_line {tag n fields} {
+    return "meas tran ys find y at=[ty $n]\necho \"$tag $n $fields \$&ys\"\n"
 }
 
 # impulse bench: one impulse per word at samples N_IMP0, N_IMP0 + 5, ... (every fifth sample). The word of impulse
@@ -393,7 +395,7 @@ proc notch_deck {title code amps reltol} {
     append s [word_sources $code]
     append s [run [llength $x1] $reltol]
     for {set n 0} {$n < [llength $x1]} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE1 $n [lindex $x1 $n] \$&ys\"\n"
+        append s [sample_line SAMPLE1 $n [lindex $x1 $n]]
     }
     append s "meas tran yb find y at=[ty 2]
 meas tran y3 find y at=[ty 3]
@@ -421,7 +423,7 @@ alterparam tone = 1
 reset
 [tran_checked $n2 $reltol]"
     for {set n 0} {$n < $n2} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE2 $n [lindex $amp_of $n] \$&ys\"\n"
+        append s [sample_line SAMPLE2 $n [lindex $amp_of $n]]
     }
     return "$s.endc\n.end\n"
 }
@@ -439,7 +441,7 @@ proc stop_deck {title code reltol} {
     append s [stimulus $xs [lrepeat [llength $xs] $code]]
     append s [run [llength $xs] $reltol]
     for {set n 0} {$n < [llength $xs]} {incr n} {
-        append s "meas tran ys find y at=[ty $n]\necho \"SAMPLE $n [lindex $xs $n] $code \$&ys\"\n"
+        append s [sample_line SAMPLE $n "[lindex $xs $n] $code"]
         set ph "PHASE $n"
         for {set k 1} {$k <= 3} {incr k} {
             append s "meas tran yp$k find y at=[ty_phase $n $k]\n"
