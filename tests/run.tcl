@@ -390,7 +390,7 @@ foreach {case ac charge coeffs words rc_want pattern} {
     ciword  ac.log charge_ci.log coeffs_ci.log   249,199 2 {coefficient bench: word 199 missing from \S*coeffs_ci.log}
 } {
     test fir_zero_model_$case [list apply {{case ac charge coeffs words rc_want pattern} {
-        global PY
+        global PY C
         set c tests/cases/fir_zero_model
         set d build/test/fz_model/$case
         file delete -force $d
@@ -407,17 +407,36 @@ foreach {case ac charge coeffs words rc_want pattern} {
             foreach w {249 199 140 108} {
                 expect {[regexp -line "^\\s+$w\\s+\\S+\\s+\\S+\\s+\\S+" $out]} "no line for word $w: $out"
             }
-            lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --out $d/spec.tsv] rc out
+            # the row's own verdict, not the list's (the list holds a_model_agree_lsb as make full only)
+            lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
         } else {
             expect {![file exists $d/figures.tsv]} "a figure file is left although predict_a stopped on an error"
         }
         expect {[regexp -line -- $pattern $out]} "no line matching {$pattern}: $out"
     }} $case $ac $charge $coeffs $words $rc_want $pattern]
 }
+# the model's agreement is the largest difference over the words, whichever word comes first: the log with word 108
+# 0.3 LSB off gives the same figure with its words in either order, above the fault-free log's (the smallest
+# difference would fall below it)
+test fir_zero_model_worst_order {
+    global PY
+    set c tests/cases/fir_zero_model
+    foreach {k coeffs} {off coeffs_off03.log rev coeffs_off03_rev.log good coeffs.log} {
+        set d build/test/fz_model_order/$k
+        file delete -force $d; file mkdir $d
+        lassign [run $PY model/predict_a.py --ac $c/ac.log --charge $c/charge.log --coeffs $c/$coeffs $d/figures.tsv] rc out
+        expect {$rc == 0} "predict_a on $coeffs: exit $rc: $out"
+        set fh [open $d/figures.tsv]; set t [read $fh]; close $fh
+        expect {[regexp -line {\ta_model_agree_lsb\t(\S+)$} $t -> fm($k)]} "no a_model_agree_lsb from $coeffs: $t"
+    }
+    expect {$fm(off) == $fm(rev)} "the word order moves the figure: $fm(off) / reversed $fm(rev)"
+    expect {$fm(off) > 0.3 && $fm(off) > $fm(good)} "word 108 0.3 LSB off gives $fm(off) (fault-free $fm(good)): not the largest difference"
+}
 # the full-scale fit (scripts/notch_fit.py) on planted logs (tests/cases/fir_zero_notch, ideal FIRs written as the
 # decks print them): ideal modules pass every row; a tone residue the coefficients do not describe fails
-# notch_depth_agree_db; one sample 0.6 code off fails fullscale_err_lsb; a theta that does not follow from c0..c2,
-# a log with an ERROR line and one cut short give an error and no figures
+# notch_depth_agree_db; one sample 0.6 code off fails fullscale_err_lsb; with the input from sample 4 (the base line and
+# the fitted samples follow it) one Nyquist sample 0.45 code off passes and 0.55 code off fails; a theta that does not follow from c0..c2, a log with an ERROR
+# line and one cut short give an error and no figures
 proc notch_fit {d args} {
     global PY
     file delete -force $d
@@ -426,9 +445,12 @@ proc notch_fit {d args} {
     return [run $PY blocks/fir_zero/scripts/notch_fit.py --corner tt --out $d/figures.tsv {*}$l]
 }
 foreach {case logs rc_want pattern} {
-    good    {--notch good_249.log good_108.log --stop stop_good.log} 0 {^fir_zero\s+notch_depth_db\s+tt\s+schematic\s+\S+\s.*PASS$}
+    good    {--notch good_249.log good_108.log --stop stop_good.log stop_late_good.log} 0 {^fir_zero\s+notch_depth_db\s+tt\s+schematic\s+\S+\s.*PASS$}
     residue {--notch residue_249.log}  0 {^fir_zero\s+notch_depth_agree_db\s+tt\s+schematic\s+\S+\s.*FAIL$}
     bump    {--stop stop_bump.log}     0 {^fir_zero\s+fullscale_err_lsb\s+tt\s+schematic\s+\S+\s.*FAIL$}
+    late_in   {--stop stop_late_in.log}    0 {^fir_zero\s+fullscale_err_lsb\s+tt\s+schematic\s+0\.4\d*\s.*PASS$}
+    late_past {--stop stop_late_past.log}  0 {^fir_zero\s+fullscale_err_lsb\s+tt\s+schematic\s+0\.5\d*\s.*FAIL$}
+    late_short {--stop stop_late_short.log} 2 {7 SAMPLE and 7 PHASE lines, need 8}
     theta   {--notch theta_249.log}    2 {does not follow from c0..c2}
     error   {--notch error_249.log}    2 {transient stopped early}
     early   {--notch early_249.log}    2 {10 samples of amplitude 1.0, need 11}

@@ -122,18 +122,20 @@ plots: ## offset histogram and S-curve PNGs for the README (docs/)
 png: ## small layout picture (KLayout, after make layout) -> docs/layout.png (README)
 	klayout -zz -rd gds=$(LAY)/$(CELL).gds -rd png=$(CURDIR)/docs/layout.png -rd w=600 -rd h=450 -r $(abspath $(ROOT)/tools/layout_png.py)
 
-# MC_RUNS (20 unless set) is both the offset MC's run count and tb_scurve's decisions per input. `full` used to
-# call `ci MC_RUNS=200`, whose own `sim MC_RUNS=20` overrode it: full ran the CI set. Now ci passes MC_RUNS on.
-ci: ## what CI runs: short MC (20), schematic + layout sign-off + pex + faults; fails unless every row passes or is listed
-	$(MAKE) sim
-	-$(MAKE) drc
-	-$(MAKE) lvs
-	-$(MAKE) pex
-	-$(MAKE) faults
+# MC_RUNS is both the offset MC's run count and tb_scurve's decisions per input: 20 for `sim` and `pex` alone,
+# CI_MC_RUNS (10) in `ci`, 200 in `full`. At 20, the S-curves and the two offset MCs took about half of this block's
+# CI core time; CI trims them by count (README, "CI and full": the figures at 10 against 20 and 200).
+CI_MC_RUNS ?= 10
+# two parallel rounds: the schematic benches beside DRC and LVS (KLayout and netgen on one core while the benches
+# share both), then the extracted view's benches beside the planted faults (after DRC and LVS: a layout fault counts
+# against the fault-free sign-off). LVS and pex both run Magic in the layout folder: never in the same round.
+ci: ## what CI runs: short MC (CI_MC_RUNS), schematic + layout sign-off + pex + faults; fails unless every row passes or is listed
+	-$(MAKE) -k -j$(JOBS) sim drc lvs MC_RUNS=$(CI_MC_RUNS)
+	-$(MAKE) -k -j$(JOBS) pex faults MC_RUNS=$(CI_MC_RUNS)
 	$(MAKE) verify
 
 full: ## the CI set with a 200-run offset MC and 200 S-curve decisions per input
-	$(MAKE) ci MC_RUNS=200
+	$(MAKE) ci CI_MC_RUNS=200
 
 clean: ## remove this block's build outputs
 	rm -rf $(B)/$(CELL) $(FIGS)/$(CELL) $(REP).tsv $(REP).drc.tsv $(REP).lvs.tsv $(B)/report/faults/$(CELL).tsv

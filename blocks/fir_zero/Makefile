@@ -50,7 +50,7 @@ netlist: ## xschem: build/fir_zero/netlist/fir_zero.spice (X-lines) and fir_zero
 	  { echo "netlist: $(DUT) lacks fir_zero, ota_fd or qpdac" >&2; exit 1; }
 
 # one bench run per make target (-jobs 1), so that `make -j$(JOBS)` keeps the cores busy across benches.
-# COEFFS: tb_coeffs (the four paper words: sim, full, the main job) or tb_coeffs_ci (codes 249 and 108: ci);
+# COEFFS: tb_coeffs (the four paper words: sim, full, the main job) or tb_coeffs_ext (code 249: ci);
 # the coefficient folder holds one of them only (the checker would see two differing figures)
 COEFFS  ?= tb_coeffs
 STEP    ?= tb_step
@@ -74,11 +74,8 @@ EXT_RUNS := coeffs-ext-ss_hot coeffs-ext-ff_cold
 # full-scale benches (tb_notch_*, tb_stop; docs/hand-analysis.md section 8, "Full-scale figures"), one run per
 # bench and corner (fs-<bench>@<corner>), fitted by scripts/notch_fit.py per corner into the figures
 # notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct fullscale_err_lsb read_step_*
-FS_SET  ?= ci
-FS_RUNS_ci   := tb_notch_ci@tt tb_stop@tt
-FS_RUNS_full := tb_notch_249@tt tb_notch_249@ss_hot tb_notch_249@ff_cold tb_notch_ci_tight@tt tb_stop_tight@tt \
-                tb_notch_199@tt tb_notch_140@tt tb_notch_108@tt tb_stop@tt tb_stop@ss_hot tb_stop@ff_cold tb_notch_ci@tt
-FS_RUNS := $(FS_RUNS_$(FS_SET))
+FS_RUNS := tb_notch_249@tt tb_notch_249@ss_hot tb_notch_249@ff_cold tb_notch_conv_tight@tt tb_stop_tight@tt \
+           tb_notch_199@tt tb_notch_140@tt tb_notch_108@tt tb_stop@tt tb_stop@ss_hot tb_stop@ff_cold tb_notch_conv@tt
 FS_OUT  := $(B)/$(CELL)/fullscale
 fs_bench  = $(word 1,$(subst @, ,$(1)))
 fs_corner = $(word 2,$(subst @, ,$(1)))
@@ -86,7 +83,7 @@ fs_log    = $(FS_OUT)/$(1)/$(CELL)/schematic/$(call fs_bench,$(1))/$(call fs_cor
 FS_CORNERS = $(sort $(foreach r,$(FS_RUNS),$(call fs_corner,$(r))))
 fs-%: ## (internal, after netlist seq) one full-scale bench at one corner: fs-<bench>@<corner>
 	$(RUN) -dut $(DUT) -corners $(call fs_corner,$*) -out $(FS_OUT)/$* $(TB)/$(call fs_bench,$*).spice
-fullscale: ## fit the full-scale runs of FS_SET (ci or full) per corner -> build/figures/fir_zero_runs/fullscale-<corner>
+fullscale: ## (after the full-scale runs) fit them per corner -> build/figures/fir_zero_runs/fullscale-<corner>
 	rm -rf $(FIGS)/fir_zero_runs/fullscale-*
 	$(foreach c,$(FS_CORNERS),(cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/notch_fit.py --corner $(c) \
 	  --notch $(foreach r,$(filter-out %_tight@$(c),$(filter tb_notch%@$(c),$(FS_RUNS))),$(call fs_log,$(r))) \
@@ -151,31 +148,29 @@ verify: check faults-verdict ## the fir_zero rows pass or are listed, and every 
 # (full) the planted C4-unit fault in the full-scale bench: after the fault-free tb_notch_249 at tt, whose realised
 # notch the report names beside the faulty one
 # (full) the full-scale figures at tt hold within a tenth of their limits at a third of the reltol
-converge: ## (after the full-scale runs of FS_SET=full) tb_notch_ci and tb_stop at RT_FS against RT_FS/3
-	set -o pipefail; cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/notch_fit.py --corner tt --notch $(call fs_log,tb_notch_ci@tt) \
-	  --stop $(call fs_log,tb_stop@tt) --converge $(call fs_log,tb_notch_ci_tight@tt) $(call fs_log,tb_stop_tight@tt) \
+converge: ## (after the full-scale runs) tb_notch_conv and tb_stop at RT_FS against RT_FS/3
+	set -o pipefail; cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/notch_fit.py --corner tt --notch $(call fs_log,tb_notch_conv@tt) \
+	  --stop $(call fs_log,tb_stop@tt) --converge $(call fs_log,tb_notch_conv_tight@tt) $(call fs_log,tb_stop_tight@tt) \
 	  --out $(FS_OUT)/converge.tsv | tee $(FS_OUT)/converge.log
 
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-ci: ## what CI runs (about 20 min on 2 cores): codes 249 108 at tt, 249 at ss_hot and ff_cold, step, model, fault, supply current; agree, verify
-	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
-	$(MAKE) netlist seq model-net
-	$(MAKE) -j$(JOBS) $(EXT_RUNS) model-charge coeffs step faults model-ac $(IDD_RUNS) COEFFS=tb_coeffs_ci \
-	  MCHARGE=tb_model_charge_ci
-	$(MAKE) agree COEFFS=tb_coeffs_ci
-	$(MAKE) model-agree COEFFS=tb_coeffs_ci MCHARGE=tb_model_charge_ci MWORDS=249,108
-	$(MAKE) verify
-
-full: ## ci with the four words, 249 at two positions, and the full-scale benches at three corners (FS_SET=full); both faults
+ci: ## what CI runs (about 17 min on 2 cores): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) $(addprefix fs-,$(FS_RUNS_full)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
+	$(MAKE) -j$(JOBS) coeffs-ext-ss_hot coeffs-ext-ff_cold coeffs step $(IDD_RUNS) faults COEFFS=tb_coeffs_ext
+	$(MAKE) agree COEFFS=tb_coeffs_ext
+	$(MAKE) verify
+
+full: ## ci with the four words, 249 at two positions, the model, and the full-scale benches at three corners; both faults
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
+	$(MAKE) netlist seq
+	$(MAKE) -j$(JOBS) $(addprefix fs-,$(FS_RUNS)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
 	  $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full
 	$(MAKE) agree COEFFS=tb_coeffs STEP=tb_step_full
 	$(MAKE) model-agree COEFFS=tb_coeffs
-	$(MAKE) fullscale converge FS_SET=full
+	$(MAKE) fullscale converge
 	grep -vP '\tnot run\t[^\t]*\tmake full only' $(ROOT)/$(UNMET) > $(UNMET_FULL)
 	$(MAKE) verify UNMET=$(UNMET_FULL) N_FAULTS=2
 

@@ -8,7 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNERS := tt,ss_hot,ff_cold,sf,fs
 JOBS    ?= 2
 NETLIST := $(BUILD)/ota_fd.spice
-BENCHES := tb/tb_ol_ac.spice tb/tb_swing.spice tb/tb_cmfb.spice tb/tb_settle.spice tb/tb_noise.spice tb/tb_idd.spice
+# longest first (tb_swing: 33 operating points, 2.5 min at fs on the extracted view; then tb_settle): run_bench
+# starts the runs in this order, two at a time, so no core idles at the end behind one long run
+BENCHES := tb/tb_swing.spice tb/tb_settle.spice tb/tb_ol_ac.spice tb/tb_cmfb.spice tb/tb_noise.spice tb/tb_idd.spice
 
 .PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots png clean
 
@@ -36,8 +38,11 @@ check: ## hold the figures against spec/spec.tsv (ota_fd rows) -> build/report/s
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/figures \
 	  --out build/report/spec.tsv --block ota_fd
 
-ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, spec check, DRC last (about 10 min on 2 cores)
-	$(MAKE) -k sim sim_mc layout lvs pex faults check drc
+# LVS first (it and pex both run Magic in the layout folder), then everything else on JOBS cores at once: the
+# schematic and extracted benches, the MC, the planted faults (their own folders) and DRC (KLayout on the GDS)
+ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, DRC, spec check
+	$(MAKE) -k netlist layout lvs; a=$$?; $(MAKE) -k -j$(JOBS) sim sim_mc pex faults drc; s=$$?; \
+	  $(MAKE) check; c=$$?; exit $$((a | s | c))
 
 full: ## ci with the 200-run Monte Carlo
 	$(MAKE) sim

@@ -4,14 +4,15 @@
   python blocks/fir_zero/scripts/notch_fit.py --corner C --out FIGURES_TSV [--notch LOG ...] [--stop LOG ...]
                                                [--report REPORT_TSV] [--converge LOG ... --spec spec/spec.tsv]
 
-tb_notch (one word per log). Transient 1 prints `SAMPLE1 n x y` for x = 0 0 0 A A A A (A = full scale): the base
-line b = y(2); c0 = (y(3) - b)/A, c1 = (y(4) - y(3))/A, c2 = (y(5) - y(4))/A, c3 = (y(6) - y(5))/A, the DC output
-y(6) - b; the realised notch theta_r: cos theta_r = -c1 / (2 sqrt(c0 c2)) (the deck computes it too and prints the
+tb_notch (one word per log). Transient 1 prints `SAMPLE1 n x y` for a full-scale step x = 0 ... 0 A A A A (A =
+full scale; the decks step at sample 5, the planted logs of tests/cases at 3), the step at n0: the base line
+b = y(n0 - 1); c0 = (y(n0) - b)/A, c_k = (y(n0 + k) - y(n0 + k - 1))/A for k = 1..3, the DC output y(n0 + 3) - b;
+the realised notch theta_r: cos theta_r = -c1 / (2 sqrt(c0 c2)) (the deck computes it too and prints the
 value it used for the tone: `INFO code K theta_prog P theta_tone T`). Transient 2 prints `SAMPLE2 n amp y`: the tone
 x(n) = amp cos(T (n - 2)), N_WARM + N_MEAS samples per amplitude; over the last N_MEAS of them,
 y(n) = P cos + Q sin + offset is fitted by least squares (numpy.linalg.lstsq), so H_tone = (P - jQ)/amp is the
 module's response at T.
-  depth (tone)     20 log10(|H_dc| / |H_tone|), H_dc = (y(6) - b)/A the DC output of the same run at full scale
+  depth (tone)     20 log10(|H_dc| / |H_tone|), H_dc = (y(n0 + 3) - b)/A the DC output of the same run at full scale
   position (tone)  T + d, d = -Re(H_tone conj(H'))/|H'|^2 with H'(theta) = sum_k -j k c_k e^(-j k theta): the angle
                    where the measured response, continued along the realised polynomial's slope, is smallest;
                    in % of the programmed angle theta_p = acos(-a/2), a = code/64 - 2 (f = theta fs / 2 pi)
@@ -22,8 +23,9 @@ Figures (block fir_zero, bench notch, corner --corner, view schematic):
   notch_pos_err        largest |position (tone)| at full scale over the words (%)
   notch_depth_agree_db largest |depth (tone) - depth (formula)| at full scale over the words
   notch_pos_agree_pct  largest |position (tone) - position (formula)| at full scale over the words (%)
-tb_stop prints `SAMPLE n x code y` and `PHASE n y1 y2 y3` (the OTA output at the end of phi1, phi2, phi3). Over the
-samples from n = 5 (the first whose x(n-2) is the tone's), y(n) - b against the ideal FIR of the programmed word,
+tb_stop and tb_stop_ci print `SAMPLE n x code y` and `PHASE n y1 y2 y3` (the OTA output at the end of phi1, phi2,
+phi3). With the input from sample n0 on (the first x that is not 0; b = y(n0 - 1), the base line), over the samples
+from n0 + 2 (the first whose x(n-2) is the tone's), y(n) - b against the ideal FIR of the programmed word,
 g (x(n) + a x(n-1) + x(n-2)), with g the least-squares gain of the run (the gain error is gain_err_pct's):
   fullscale_err_lsb    largest |y(n) - b - g y_i(n)| / (g A / 64): in units of 1/64 of a at full-scale input
   read_step_v      the largest step of the OTA output from one phase's end to the next, rise or fall (differential,
@@ -78,13 +80,14 @@ def notch(path):
         die(f"no 'INFO code' line: transient 1 did not finish ({path})")
     code, thp, th = int(m[1]), float(m[2]), float(m[3])
     s1 = rows(text, "SAMPLE1", 3, path)
-    if len(s1) != 7:
-        die(f"{len(s1)} SAMPLE1 lines, need 7 ({path})")
     x1, y1 = [r[1] for r in s1], [r[2] for r in s1]
-    amp = x1[3]
-    b = y1[2]
-    c = [(y1[3] - b) / amp] + [(y1[k + 1] - y1[k]) / amp for k in (3, 4, 5)]
-    h_dc = (y1[6] - b) / amp
+    n0 = next((k for k, v in enumerate(x1) if v != 0), None)
+    if n0 is None or n0 < 1 or len(s1) != n0 + 4 or len(set(x1[n0:])) != 1:
+        die(f"transient 1 is not a step held four samples after a zero: x = {x1} ({path})")
+    amp = x1[n0]
+    b = y1[n0 - 1]
+    c = [(y1[n0] - b) / amp] + [(y1[k + 1] - y1[k]) / amp for k in range(n0, n0 + 3)]
+    h_dc = (y1[n0 + 3] - b) / amp
     th_c = math.acos(-c[1] / (2 * math.sqrt(c[0] * c[2])))
     if abs(th_c - th) > 2e-5 * th:
         die(f"the tone's theta {th} does not follow from c0..c2 ({th_c:.6f}) ({path})")
@@ -121,15 +124,19 @@ def stop(path, corner):
     text = read(path)
     s = rows(text, "SAMPLE", 4, path)
     ph = rows(text, "PHASE", 4, path)
-    if len(s) < 12 or len(ph) != len(s):
-        die(f"{len(s)} SAMPLE and {len(ph)} PHASE lines, need 12 or more of each ({path})")
+    x = [r[1] for r in s]
+    n0 = next((k for k, v in enumerate(x) if v != 0), None)
+    if n0 is None or n0 < 1:
+        die(f"no zero sample before the input starts ({path})")
+    if len(s) < n0 + 4 or len(ph) != len(s):
+        die(f"{len(s)} SAMPLE and {len(ph)} PHASE lines, need {n0 + 4} or more of each (the input from sample "
+            f"{n0}, two fitted samples after two more) ({path})")
     code = int(s[0][2])
     a = code / 64 - 2
-    x = [r[1] for r in s]
     y = np.array([r[3] for r in s])
     amp = max(abs(v) for v in x)
-    b = y[2]
-    n = np.arange(5, len(s))
+    b = y[n0 - 1]
+    n = np.arange(n0 + 2, len(s))
     yi = np.array([x[k] + a * x[k - 1] + x[k - 2] for k in n])
     g = float(np.dot(yi, y[n] - b) / np.dot(yi, yi))
     e = (y[n] - b - g * yi) / (g * amp / 64)

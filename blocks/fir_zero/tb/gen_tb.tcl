@@ -11,16 +11,19 @@
 # bits are sampled in phi2, its bank bits used in phi3).
 #
 # Decks:
-#   tb_coeffs        impulses of D_IMP (differential) at samples 2, 7, 12, 17, the word changed one sample before
+#   tb_coeffs        impulses of D_IMP (differential) at samples 4, 9, 14, 19, the word changed one sample before
 #                    each: c0..c3 of y(n) = c0 x(n) + c1 x(n-1) + c2 x(n-2) + c3 x(n-3) (c3: memory) per word
 #                    (codes 249 199 140 108)
-#   tb_coeffs_ci     the same for codes 249 and 108 (the largest and the most negative a): CI's share (make ci)
+#   tb_coeffs_ext    the same for code 249 (CI at tt, ss_hot and ff_cold); tb_coeffs_ext_full: codes 249 140 249
+#                    (make full at ss_hot and ff_cold: 249 at two positions)
 #   tb_coeffs_fault  c0, c1 of code 249 from one impulse (the planted C4-unit fault: 249 uses the bank bit-0 unit)
 #   tb_step          second method: a step of D_STEP held three samples and back, word 249; every sample's x, word
 #                    and y printed (SAMPLE lines) for a least-squares fit (scripts/step_fit.py)
 #   tb_step_full     a staircase of steps (both signs) with the four words (make full)
 #   tb_idd           the module's supply current averaged over sample 1 (input 0 in sample 0, +D_IMP in sample 1,
 #                    word 249)
+#   tb_notch_<code>, tb_notch_conv(_tight), tb_notch_fault, tb_stop(_tight): the full-scale benches (make full)
+#                    (below, "full-scale benches")
 set here [file dirname [file normalize [info script]]]
 set out [expr {[llength $argv] ? [lindex $argv 0] : $here}]
 file mkdir $out
@@ -369,15 +372,16 @@ proc ty_phase {n k} {
 }
 
 # tb_notch: the depth and the position of the realised notch at full scale (and the amplitudes after it).
-# Transient 1: x = 0 0 0 A A A A (A = full scale): y(2) is the base line, y(3..6) give c0, c0 + c1, c0 + c1 + c2
-# (the DC output) and c3: the realised polynomial at full scale, and theta_r, the angle of its zeros
-# (cos theta_r = -c1 / (2 sqrt(c0 c2))). Transient 2: the tone x(n) = A_k cos(theta_r (n - 2)) from sample 2, each
+# Transient 1: x = 0 0 0 0 0 A A A A (A = full scale; the step one sample after the first impulse's sample, out of
+# the start-up: at sample 3 the formula's position at ss_hot was 0.096 % off the tone's): y(4) is the base line,
+# y(5..8) give c0, c0 + c1, c0 + c1 + c2 (the DC output) and c3: the realised polynomial at full scale, and
+# theta_r, the angle of its zeros (cos theta_r = -c1 / (2 sqrt(c0 c2))). Transient 2: the tone x(n) = A_k cos(theta_r (n - 2)) from sample 2, each
 # amplitude A_k held for N_WARM + N_MEAS samples; SAMPLE lines for scripts/notch_fit.py, which fits the tone's
 # response (amplitude and phase) over the N_MEAS samples of each amplitude.
 proc notch_deck {title code amps reltol} {
     global A_FS N_WARM N_MEAS
     set thp [expr {acos(-($code / 64.0 - 2) / 2.0)}]
-    set x1 [list 0 0 0 $A_FS $A_FS $A_FS $A_FS]
+    set x1 [list 0 0 0 0 0 $A_FS $A_FS $A_FS $A_FS]
     set n2 [expr {2 + [llength $amps] * ($N_WARM + $N_MEAS)}]
     set vals {}; set amp_of {}
     for {set n 0} {$n < max($n2, [llength $x1])} {incr n} {
@@ -397,13 +401,13 @@ proc notch_deck {title code amps reltol} {
     for {set n 0} {$n < [llength $x1]} {incr n} {
         append s [sample_line SAMPLE1 $n [lindex $x1 $n]]
     }
-    append s "meas tran yb find y at=[ty 2]
-meas tran y3 find y at=[ty 3]
-meas tran y4 find y at=[ty 4]
-meas tran y5 find y at=[ty 5]
-let c0 = (y3 - yb) / $A_FS
-let c1 = (y4 - y3) / $A_FS
-let c2 = (y5 - y4) / $A_FS
+    append s "meas tran yb find y at=[ty 4]
+meas tran ya find y at=[ty 5]
+meas tran yc find y at=[ty 6]
+meas tran yd find y at=[ty 7]
+let c0 = (ya - yb) / $A_FS
+let c1 = (yc - ya) / $A_FS
+let c2 = (yd - yc) / $A_FS
 if c0 * c2 <= 0
   echo \"ERROR c0 c2 of the full-scale step not of one sign: no figures\"
   quit
@@ -428,15 +432,15 @@ reset
     return "$s.endc\n.end\n"
 }
 
-# tb_stop: the worst sequences for the OTA at full scale: the Nyquist tone (x changes sign every sample: the OTA
-# output steps by about 2 V at each read) and a step from -A to +A. x = 0 0 0, +A -A ... (8 samples), -A, +A +A +A.
-# SAMPLE lines (n x y) and PHASE lines (n, y at the end of phi1, phi2, phi3: the OTA output of each read) for
-# scripts/notch_fit.py: y against the ideal FIR of the programmed word, and the largest read step of each sign.
-proc stop_deck {title code reltol} {
+# tb_stop: the worst sequences for the OTA at full scale, x in units of A (full scale): the Nyquist tone (x changes
+# sign every sample: the OTA output steps by about 2 V at each read) and a step from -A to +A: x = 0 0 0, +1 -1
+# (4 times), -1, +1 +1 +1. SAMPLE lines (n x y) and PHASE lines (n, y at the end of phi1, phi2, phi3: the OTA output
+# of each read) for scripts/notch_fit.py: y against the ideal FIR of the programmed word, and the largest read step
+# of each sign.
+proc stop_deck {title code reltol units} {
     global A_FS
-    set xs [list 0.0 0.0 0.0]
-    for {set k 0} {$k < 8} {incr k} { lappend xs [expr {$k % 2 ? -$A_FS : $A_FS}] }
-    lappend xs [expr {-$A_FS}] $A_FS $A_FS $A_FS
+    set xs {}
+    foreach u $units { lappend xs [expr {$u * $A_FS}] }
     set s [header $title $reltol]
     append s [stimulus $xs [lrepeat [llength $xs] $code]]
     append s [run [llength $xs] $reltol]
@@ -451,6 +455,7 @@ proc stop_deck {title code reltol} {
     }
     return "$s.endc\n.end\n"
 }
+set X_STOP    {0 0 0 1 -1 1 -1 1 -1 1 -1 -1 1 1 1}
 
 # design study (make study): one impulse (code 249) and eight samples of its response (SAMPLE lines)
 proc tail_deck {code} {
@@ -466,7 +471,6 @@ proc tail_deck {code} {
 
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
-    tb_coeffs_ci    [coeffs_deck "coefficients c0..c3 from impulses, codes 249 108 (CI): a_err_lsb palin_err gain_err_pct memory" {249 108}] \
     tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from an impulse, code 249 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249}] \
     tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \
@@ -474,15 +478,15 @@ set decks [list \
     tb_step_full    [step_deck "second method: step response, codes 249 199 140 108 (SAMPLE lines for scripts/step_fit.py)" {249 199 140 108}] \
     tb_idd          [idd_deck] \
     study_tail      [tail_deck 249] \
-    tb_notch_ci     [notch_deck "realised notch at full scale, code 249 (CI): SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 249 {1.0} $RT_FS] \
+    tb_notch_conv   [notch_deck "realised notch at full scale, code 249 (the convergence study, make full): SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 249 {1.0} $RT_FS] \
     tb_notch_249    [notch_deck "realised notch at full and half scale, code 249: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 249 {1.0 0.5} $RT_FS] \
     tb_notch_199    [notch_deck "realised notch at full and half scale, code 199: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 199 {1.0 0.5} $RT_FS] \
     tb_notch_140    [notch_deck "realised notch at full and half scale, code 140: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 140 {1.0 0.5} $RT_FS] \
     tb_notch_108    [notch_deck "realised notch at full and half scale, code 108: SAMPLE1/SAMPLE2 lines for scripts/notch_fit.py" 108 {1.0 0.5} $RT_FS] \
     tb_notch_fault  [notch_deck "realised notch at full scale from the full-scale step, code 249 (the planted C4-unit fault): SAMPLE1 lines" 249 {} $RT_FS] \
-    tb_stop         [stop_deck "the Nyquist tone and a -full to +full step, code 249: SAMPLE/PHASE lines for scripts/notch_fit.py" 249 $RT_FS] \
-    tb_notch_ci_tight [notch_deck "tb_notch_ci at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 {1.0} [expr {$RT_FS / 3}]] \
-    tb_stop_tight   [stop_deck "tb_stop at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 [expr {$RT_FS / 3}]]]
+    tb_stop         [stop_deck "the Nyquist tone and a -full to +full step, code 249: SAMPLE/PHASE lines for scripts/notch_fit.py" 249 $RT_FS $X_STOP] \
+    tb_notch_conv_tight [notch_deck "tb_notch_conv at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 {1.0} [expr {$RT_FS / 3}]] \
+    tb_stop_tight   [stop_deck "tb_stop at a third of its reltol (make full: the figures must not move by a tenth of their limits)" 249 [expr {$RT_FS / 3}] $X_STOP]]
 foreach {name text} $decks {
     set fo [open [file join $out $name.spice] w]; puts -nonewline $fo $text; close $fo
 }

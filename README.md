@@ -132,7 +132,7 @@ Figures not met yet (spec/unmet.tsv) at the time of the table above; the list no
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
 | `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes; the three rows are listed in spec/unmet.tsv) (blocks/comp_latch/README.md) | yes |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
-| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (four words at tt, codes 249 and 140 at the extremes, impulses from sample 4), with second opinions by step response and by the behavioural model fed with measured parameters; energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
+| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (`make full`, listed `not run` for CI); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
 (build/report/faults.tsv, every row must read `caught`).

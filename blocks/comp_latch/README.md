@@ -278,10 +278,26 @@ R+C netlist is written but not simulated, so only this block has used it). Open:
 Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29 nA (pex tt / ss_hot / ff_cold;
 schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
 
-## CI time
-In the project's CI (clean clone, 2 cores, empty HOME, 2026-12-16, top README "CI time"): `make -C blocks/comp_latch
-ci JOBS=2` took **12 min 53 s**, the seeded S-curve test 61 s more. On 8 cores `make ci JOBS=4`: 8 min 29 s wall.
-Before (previous layout, `taskset -c 0,1 make ci JOBS=2`): 15 min 39 s.
+## CI and full
+`make ci` runs the offset MCs with 10 runs and the S-curves with 10 decisions per input (CI_MC_RUNS; `sim` and `pex`
+alone use 20, `full` 200), in two parallel rounds: the schematic benches beside DRC and LVS, then the extracted
+benches beside the planted faults. At 20, the S-curves and the two offset MCs took about half of this block's CI
+core time: the project's clean-clone CI of 2026-12-17 (20 runs, serial sign-off) spent 16 min 34 s on this block.
+`make ci JOBS=2` at 10 (`taskset -c 6,7`, 2026-12-17, the other six cores busy with simulations): 11 min 27 s, every
+row passes or is listed, 3 sign-off checks and 4 planted faults as before. The statistical figures at 10 against 20
+(same seed 12345; every one inside its limit):
+
+| figure | view | 10 | 20 | 200 (section above) |
+|---|---|---|---|---|
+| offset_sigma_mv | schematic | 1.481 | 1.240 | 1.272 (mirrored layout) |
+| offset_sigma_mv | pex | 1.059 | 1.149 | 1.205 |
+| offset_mean_mv | schematic / pex | +0.100 / -0.066 | -0.107 / -0.210 | -0.132 / -0.186 |
+| noise_rms_mv tt / ss_hot / ff_cold | schematic | 0.205 / 0.274 / 0.203 | 0.305 / 0.346 / 0.220 | |
+| noise_rms_mv tt / ss_hot / ff_cold | pex | 0.232 / 0.381 / 0.217 | 0.349 / 0.364 / 0.258 | |
+
+The S-curve's noise figure moves by up to a third between 10 and 20 decisions per input (7 inputs): at 10 it is a
+coarse check that stays reproducible (fixed seed), and the row's margin (0.5 mV) holds at both; the 200-decision
+figures are `make full`'s.
 
 ## Known problems (measured, not fixed)
 - **pex energy 1.33 / 1.11 / 1.52 pJ (tt / ss_hot / ff_cold) against 1.0 pJ**: see "Energy". The schematic is at

@@ -1,14 +1,15 @@
 # fir_zero — the zero module 1 + a z^-1 + z^-2 on one multiplexed fully differential OTA (SG13G2, 3.3 V devices)
 
-**Status: schematic view, in CI (`BLOCKS`). Every coefficient, supply and second-opinion row passes at tt, ss_hot
-and ff_cold in CI. The full-scale rows (tb_notch, tb_stop) are measured by `make full` at three corners and listed
-in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"). No layout yet.**
+**Status: schematic view, in CI (`BLOCKS`). Every coefficient, supply and step-response row passes at tt, ss_hot
+and ff_cold in CI (code 249). The full-scale rows (tb_notch, tb_stop) and the model's second opinion are measured by
+`make full` and listed in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"). No layout
+yet.**
 
 ## Datasheet
 
 Measured in this session by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the
 coefficient rows at tt from tb_coeffs, the four paper words; at ss_hot and ff_cold from tb_coeffs_ext_full, codes 249
-and 140; CI runs codes 249 108 at tt and 249 at the extremes). Verdicts as the checker gives them; `listed` = in
+and 140; CI runs code 249 at every corner). Verdicts as the checker gives them; `listed` = in
 spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 
 | parameter | unit | limit | brief | tt | ss_hot | ff_cold | verdict |
@@ -23,7 +24,7 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | energy_sw_pj | pJ | <= 62 | microwatt range | 32.7 | 22.0 | 50.7 | PASS |
 | a_agree_lsb / palin_agree / gain_agree_pct / memory_agree | | <= 0.25 / 3e-4 / 0.1 / 3e-4 | - | 0.019 / 1.9e-4 / 0.015 / 1.6e-4 | | | PASS |
 | idd_agree_pct / energy_sw_agree_pct | % | <= 5 / 10 | - | 0.11 / 0.06 | | | PASS |
-| a_model_agree_lsb | LSB | <= 0.25 | - | 0.081 | | | PASS |
+| a_model_agree_lsb | LSB | <= 0.25 | - | 0.081 | | | PASS (make full; listed not run for CI) |
 | notch_depth_db | dB | >= 60 | - | 67.3 | 66.1 | 75.6 | PASS (listed: not run in CI) |
 | notch_pos_err | % | <= 0.42 | - | 0.058 | 0.194 | 0.117 | PASS (listed: not run in CI) |
 | notch_depth_agree_db | dB | <= 1 | - | 6.68 | 14.7 | 0.999 | FAIL (listed) |
@@ -41,14 +42,14 @@ model benches of the same day on the coefficient deck before its impulses moved 
 
 | bench | figures | method |
 |---|---|---|
-| tb_coeffs (four words: sim, full, main job), tb_coeffs_ci (codes 249 108: ci) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulses five samples apart from sample 4, the word set one sample before each (that sample is the word's base line: the output offset depends on the word); c0..c3 read sample by sample, each less the base line |
-| tb_coeffs_ext (codes 249 140: ci), tb_coeffs_ext_full (249 140 249: full) | the same rows at ss_hot and ff_cold; impulse_pos_agree (full) | the same impulses; 249 at samples 4 and 14 in the full form |
+| tb_coeffs (four words: sim, full, main job) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulses five samples apart from sample 4, the word set one sample before each (that sample is the word's base line: the output offset depends on the word); c0..c3 read sample by sample, each less the base line |
+| tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same impulses; 249 at samples 4 and 14 in the full form |
 | tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct energy_sw_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
-| tb_model_ac, tb_model_charge(_ci) (tb/gen_model_tb.tcl) + model/predict_a.py | a_model_agree_lsb | second method: the behavioural model (model/finite_gain.py, the exact charge equations) fed with the OTA gain, Cp and the capacitances measured in the circuit (section "The model's second opinion") |
+| tb_model_ac, tb_model_charge (tb/gen_model_tb.tcl; full) + model/predict_a.py | a_model_agree_lsb | second method: the behavioural model (model/finite_gain.py, the exact charge equations) fed with the OTA gain, Cp and the capacitances measured in the circuit (section "The model's second opinion") |
 | tb_idd | idd_ua energy_pj energy_sw_pj | the supply current over one sample (input stepping) and its part above the quiet phi1 current, tt / ss_hot / ff_cold |
-| tb_notch_249 / _199 / _140 / _108 (full), tb_notch_ci (one amplitude) + scripts/notch_fit.py | notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct | transient 1: a full-scale step 0 -> 1.0 V gives c0..c3 and the DC output of the run, and the angle theta_r of the realised polynomial's zeros; transient 2 (alterparam, reset): the tone x(n) = A cos(theta_r (n - 2)) at A = 1.0 V and 0.5 V, 3 settling + 8 fitted samples each; depth = the DC output against the tone's response; position: the tone's response continued along the polynomial's slope; second opinion: both from c0..c3 through the FIR formula |
-| tb_stop + scripts/notch_fit.py | fullscale_err_lsb read_step_v | the Nyquist tone (eight samples of +-1.0 V) and a -1.0 V to +1.0 V step: y(n) against g (x(n) + a x(n-1) + x(n-2)) (g the run's least-squares gain) in units of g A / 64; the OTA output at the end of every phase (PHASE lines): the largest step into a read |
-| tb_notch_ci_tight, tb_stop_tight (full) | (the convergence gate `make converge`) | the same decks at reltol 3e-4: every full-scale figure within a tenth of its limit of the 1e-3 run |
+| tb_notch_249 / _199 / _140 / _108 (full), tb_notch_conv (one amplitude) + scripts/notch_fit.py | notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct | transient 1: a full-scale step 0 -> 1.0 V at sample 5 gives c0..c3 and the DC output of the run, and the angle theta_r of the realised polynomial's zeros; transient 2 (alterparam, reset): the tone x(n) = A cos(theta_r (n - 2)) at A = 1.0 V and 0.5 V, 3 settling + 8 fitted samples each; depth = the DC output against the tone's response; position: the tone's response continued along the polynomial's slope; second opinion: both from c0..c3 through the FIR formula |
+| tb_stop (full), tb_stop_ci (ci) + scripts/notch_fit.py | fullscale_err_lsb read_step_v | tb_stop: the Nyquist tone (eight samples of +-1.0 V from sample 3) and a -1.0 V to +1.0 V step; tb_stop_ci, its short form: x = +1 +1 -1 +1 -1 V from sample 4 (a 2 V input step, whose ideal output a A sets the gain, then two Nyquist samples); both: y(n) against g (x(n) + a x(n-1) + x(n-2)) (g the run's least-squares gain) in units of g A / 64; the OTA output at the end of every phase (PHASE lines): the largest step into a read |
+| tb_notch_conv_tight, tb_stop_tight (full) | (the convergence gate `make converge`) | the same decks at reltol 3e-4: every full-scale figure within a tenth of its limit of the 1e-3 run |
 | tb_coeffs_fault, tb_notch_fault | the planted faults | section "Planted faults" |
 | study_c0_switch, study_tail (`make study`) | INFO / SAMPLE lines only | charge left by a C0 top-plate switch against signal; one impulse's response over eight samples |
 
@@ -69,8 +70,8 @@ figure.
 
 ## Numerics (the full-scale benches)
 
-tb_notch_ci (code 249, full scale) and tb_stop at tt at three reltols (the 1e-3 and 3e-4 runs are make full's
-tb_notch_ci / tb_notch_ci_tight and tb_stop / tb_stop_tight; the 3e-3 runs are the same decks of this study, tb_stop's
+tb_notch_conv (code 249, full scale) and tb_stop at tt at three reltols (the 1e-3 and 3e-4 runs are make full's
+tb_notch_conv / tb_notch_conv_tight and tb_stop / tb_stop_tight; the 3e-3 runs are the same decks of this study, tb_stop's
 with the word held from t = 0 instead of 2 us, inside the reset either way):
 
 | figure | reltol 3e-3 | 1e-3 | 3e-4 | moved 1e-3 -> 3e-4 | a tenth of the limit | converged at 1e-3 |
@@ -241,15 +242,23 @@ layout.
 
 ## CI time
 
-`make ci` runs: netlist, sequencer and the model's netlist; then on JOBS cores tb_coeffs_ext at ss_hot and ff_cold
-(code 249, 8 samples each, reltol 3e-3), tb_model_charge_ci, tb_coeffs_ci (codes 249 108, 13 samples), tb_step,
-the planted fault, tb_model_ac and tb_idd at three corners; then the step fit, the model's agreement and the check.
-About 41 core-minutes: roughly 20 min on 2 cores, over the 15 minutes planned for fir_zero's share; the full-scale benches are
-therefore in `make full` only (20 samples of tb_notch_ci at 1e-3 alone cost about 21 core-minutes). Measured in a
-clean clone on 2 cores (`taskset -c 0,1`, CI=true, empty HOME): 3269 s for the previous order, while eleven
-full-scale runs shared the machine's other six cores (the model's charge bench, last in make's queue, then ran
-alone for 14 min: it now starts first); the run of the present `ci`, on the same machine after them, took 13 min for
-tb_coeffs_ext alone (about 100 s a sample, twice this README's per-sample figures): no clean measurement yet.
+`make ci` runs: netlist and sequencer; then on JOBS cores tb_coeffs_ext (code 249, 8 samples, reltol 3e-3) at
+ss_hot, ff_cold and tt, tb_step, tb_idd at three corners and the planted fault; then the step fit and the check.
+About 33 core-minutes (tb_coeffs_ext at ss_hot alone: 8.8 min of one core, 66 s a sample, with three other
+simulations on the machine): some 17 min on 2 cores, over the 15 minutes planned for fir_zero's share. What CI no
+longer runs, and why:
+- the model's second opinion (tb_model_charge, 12 samples; its CI form had 8, and tb_model_ac):
+  a_model_agree_lsb is listed `not run`, "make full only", in spec/unmet.tsv;
+- code 108 at tt (the CI deck's second word, 5 samples): `make full` and `sim` hold every row over the four words;
+- a short form of the full-scale bench: tb_stop_ci, x = 0 0 0 0, +1 +1 -1 +1 -1 V (9 samples at the converged
+  reltol 1e-3; sample 6 a 2 V input step that sets the gain, samples 7 and 8 the Nyquist tone), measured
+  fullscale_err_lsb 0.050 LSB and read_step_v 1.9995 V at tt, but took 18.5 min of one core (seven other
+  simulations on the machine), twice tb_coeffs_ext's time beside it: the project's CI, 78 min at the landing of the
+  previous commit (4672 s), has no room for it inside its 60 minutes.
+  The deck was dropped; notch_fit.py keeps reading a stop bench whose input starts at any sample (tests/cases:
+  stop_late_*). The full-scale rows stay with `make full` until a sample costs less (88 % of the time points fall
+  within 0.1 us of a clock edge: each of the sequencer's 14 bridge outputs restarts the integration at each edge).
+The clean-clone CI time of the project is in the top README ("CI time").
 
 ## Findings and open points
 

@@ -7,7 +7,7 @@ decks' six digits. Word 249: c = 0.25 (1, 1.890625 x 1.0002, 1 + 2e-4), c3 = 2e-
 
 | file | what is planted | expected |
 |---|---|---|
-| good_249.log, good_108.log | ideal modules (108: the shallower notch, 64 dB) | every notch row passes; the least depth is 108's in either order |
+| good_249.log, good_108.log | ideal modules (108: the shallower notch, 64 dB; 249 with the full-scale step at sample 5 as the decks, 108 at 3) | every notch row passes; the least depth is 108's in either order |
 | residue_249.log | a tone residue of 2e-4 the coefficients do not describe | notch_depth_agree_db fails (21 dB) |
 | theta_249.log | the tone's angle 1e-4 off the one c0..c2 give | error, no figures |
 | early_249.log | the tone's samples cut at 12 (a transient that stopped early) | error, no figures |
@@ -15,3 +15,6 @@ decks' six digits. Word 249: c = 0.25 (1, 1.890625 x 1.0002, 1 + 2e-4), c3 = 2e-
 | stop_good.log | the Nyquist tone and the -1 V to +1 V step of an ideal module | fullscale_err_lsb and read_step_v pass |
 | stop_bump.log | sample 9 off by 0.6 code of a | fullscale_err_lsb fails |
 | stop_rise.log, stop_fall.log | one read step 0.1 V larger, rising / falling | read_step_v 2.1 V in either order |
+| stop_late_good.log | the stop bench's sequence from sample 4 instead of 3 (x = 0 0 0 0, +1 +1 -1 +1 -1) of the ideal module: the base line and the fitted samples follow the first input sample | fullscale_err_lsb and read_step_v pass |
+| stop_late_in.log, stop_late_past.log | sample 8 (Nyquist) off by 0.45 / 0.55 code of a | fullscale_err_lsb 0.47 passes / 0.57 fails |
+| stop_late_short.log | cut after sample 6 (a transient that stopped early) | error, no figures |
