@@ -49,8 +49,9 @@ proc header {title {reltol 3e-3}} {
 * converge from scratch at 1e-3\n@NODESET@\n" : ""}]* rshunt 1e13: the floating switched-capacitor nodes need a path for the operating point (1e14 and 1e15 did not
 * converge); a hold capacitor then leaks 6e-5 of its voltage per sample. gear + chgtol: charge benches.
 * reltol: 3e-3 for the coefficient benches (tt, codes 249 108: palin 1.1e-4 / 4.4e-4 at 3e-3, 0.8e-4 / 4.9e-4 at
-* 1e-3, 6.8e-4 / 2.8e-4 at 1e-2: reltol 1e-2 moves c2 - c0 by 6e-4 of c0), 1e-2 where 0.1 LSB or 1e-3 of a
-* current does not matter (the planted fault, the supply current)
+* 1e-3, 6.8e-4 / 2.8e-4 at 1e-2: reltol 1e-2 moves c2 - c0 by 6e-4 of c0; the planted fault too: at 1e-2 its
+* transient stopped at 232 us and the rerun with a 20 ns step took 11 min), 1e-2 where 1e-3 of a current does not
+* matter (the supply current)
 .option rshunt=1e13 reltol=$reltol chgtol=1e-16 method=gear
 * only what the control section reads (a full-scale run of 30 samples kept every node: 8 GB)
 .save v(outp) v(outn) v(p1) i(vdd)
@@ -279,12 +280,13 @@ echo \"INFO idd_ua \$&idd\"
     return $s
 }
 
-# planted-fault bench: one impulse (sample 2), c0 and c1 of the word (a = c1/c0), reltol 1e-2
+# planted-fault bench: one impulse (sample 2), c0 and c1 of the word (a = c1/c0), reltol 3e-3 as the coefficient
+# benches (at 1e-2 the faulty module's transient stopped early: "timestep too small" at 232 us)
 proc fault_deck {title code} {
     global D_IMP
-    set s [header $title 1e-2]
+    set s [header $title]
     append s [stimulus [list 0.0 0.0 $D_IMP 0.0] [list $code $code $code $code]]
-    append s [run 4 1e-2]
+    append s [run 4]
     append s "let d = $D_IMP
 meas tran yb find y at=[ty 1]
 meas tran y0 find y at=[ty 2]

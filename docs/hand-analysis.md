@@ -269,10 +269,12 @@ polynomial's slope P'(theta_r) (the angle where |H_tone + d P'| is least). The s
 c0..c3 through the ideal FIR formula: they agree within 1 dB and 0.05 % (rows `notch_depth_agree_db`,
 `notch_pos_agree_pct`) unless the tone sees what the step does not (nonlinearity, a signal-dependent settling error).
 Measured (make full, reltol 1e-3): every realised notch is 66-85 dB deep and within 0.2 % of its programmed
-frequency at full and half scale, at three corners; the depth agreement fails at tt (6.7 dB: the formula's fixed c3
-tap, where the module's memory is a charge proportional to the output, near 0 at the notch) and at ss_hot (14.7 dB,
-with the position 0.096 %: transient 1's step sits inside the start-up, so the tone was placed 0.1 % off the
-realised notch) (blocks/fir_zero/README.md, Full scale).
+frequency at full and half scale, at three corners; the depth agreement fails at tt (6.7 dB) and at ss_hot
+(14.7 dB, with the position 0.096 %). With transient 1's step moved out of the start-up (sample 5: 5.8 and 12.2 dB,
+0.095 %) the tone's figures stay and the failures stay: the full-scale step from rest reads other coefficients than
+the steady state (a 54 % larger c3 at tt, a 0.044 % smaller a at ss_hot). The same formula fed with the impulse
+bench's coefficients of the corner agrees with the tone within 2 dB at tt and 0.2 dB and 0.005 % at ss_hot: the tone
+behaves as the small-signal module; the step from rest is the outlier (blocks/fir_zero/README.md, Full scale).
 `fullscale_err_lsb` (<= 0.5 LSB): tb_stop's output against the ideal FIR g (x(n) + a x(n-1) + x(n-2)) of the
 programmed word (g the run's least-squares gain: the gain error is gain_err_pct's), in units of g A / 64, the
 output step one code of a makes at full-scale input; half a code as for a_err_lsb, now for the worst sequences

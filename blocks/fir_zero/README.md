@@ -32,6 +32,11 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | fullscale_err_lsb | LSB | <= 0.5 | 1/256 steps | 0.086 | 0.297 | 0.162 | PASS (listed: not run in CI) |
 | read_step_v | V | <= 2.02 | - | 1.999 | 2.003 | 2.000 | PASS (listed: not run in CI) |
 
+The full-scale rows are of the decks with transient 1's step at sample 3; code 249 re-run at tt and ss_hot with the
+step at sample 5 (the decks now in tb/) gave the same tone figures and notch_depth_agree_db 5.8 / 12.2 dB,
+notch_pos_agree_pct 0.012 / 0.095 % (section "Full scale": the step from rest reads other coefficients than the
+steady state).
+
 Commands: `make -C blocks/fir_zero full JOBS=8` in parts (the list of its runs, `make -j11 fs-tb_notch_249@tt ...
 faults-fs`, then `fullscale`, `converge`: section "Full scale"); the coefficient and supply benches of the same
 session at tt / ss_hot / ff_cold with `make coeffs-ext-ss_hot coeffs-ext-ff_cold coeffs step idd-tt idd-ss_hot
@@ -60,7 +65,8 @@ combinationally and d_cosim sends an output only when it changes, so after a `re
 a word held from t = 0 left the bank bits low (measured: code 249 read as a = -1.11, code 57). Numerics: gear,
 chgtol 1e-16, rshunt 1e13 (the floating capacitor nodes need it for the operating point: 1e14 and 1e15 did not
 converge; a hold capacitor then leaks 6e-5 of its voltage per sample); reltol 3e-3 for the coefficient and step
-benches, 1e-2 for the supply current and the impulse fault, 1e-3 for the full-scale benches (section "Numerics").
+benches and the impulse fault (at 1e-2 its transient stopped early), 1e-2 for the supply current, 1e-3 for the
+full-scale benches (section "Numerics").
 The full-scale decks save only the nodes they read (`.save`: a 30-sample run that kept every node used 8 GB and
 the machine's memory ran out with eight of them) and take their operating point from a first pass at reltol
 3e-3 (`@NODESET@`, tools/run_bench.tcl: at ff_cold the operating point at 1e-3 did not converge from scratch,
@@ -128,18 +134,39 @@ first Nyquist sample after the step 0 -> +1 V -> -1 V); the largest read step 1.
 both ways. ss_hot's 0.30 LSB is the 2 V read slewing past the qpdac's first bit sample (ota_fd/settle_err_dac
 0.18 LSB at ss_hot, listed), inside half a code.
 
-Every notch is deeper than 60 dB and within 0.2 % of its programmed frequency, at both amplitudes. What does not
-hold:
-- **notch_depth_agree_db** (the tone against the FIR formula of transient 1's c0..c3, limit 1 dB): 6.7 dB at tt
-  (code 249), 14.7 dB at ss_hot, 1.0 dB at ff_cold. At tt the formula's residue is mostly its c3 term (c3 = 1.2e-4
-  from the step's fourth sample): the module's memory is a charge proportional to the previous output ("Findings":
-  c2 follows c1 of the sample before), which is near 0 at the notch, so a fixed tap c3 overstates the residue there;
-  a formula without c3 understates it (97 dB). At ss_hot transient 1's step sits at sample 3, inside the start-up
-  that the impulse benches now avoid (section "Where the impulse sits"): its c0 is 0.249937, 0.07 % below the
-  impulses' 0.250106, so the tone was placed 0.1 % off the realised notch (position 0.19 % against the formula's
-  0.10 %, the second failing row, notch_pos_agree_pct 0.096 %) and the depth measured there (66 dB) understates it.
-  What closes it: the step of transient 1 after the start-up (sample 5 or later), and a second opinion whose memory
-  term is the output's, not a fixed tap.
+Every notch is deeper than 60 dB and within 0.2 % of its programmed frequency, at both amplitudes.
+
+**Transient 1's step moved from sample 3 to sample 5** (out of the start-up; the decks now in tb/). Code 249 re-run
+at tt and ss_hot (`make fs-tb_notch_249@tt fs-tb_notch_249@ss_hot`, 2026-12-17, four other simulations on the
+machine); the other rows of the table above are of the decks with the step at sample 3:
+
+| corner | depth tone 1.0 / 0.5 (formula) | position % tone 1.0 / 0.5 (formula) | c0 c1 c2 c3 of transient 1 |
+|---|---|---|---|
+| tt | 84.43 / 85.45 (78.66) | +0.0140 / +0.0086 (+0.0019) | 0.250258 0.473187 0.250297 0.000123 |
+| ss_hot | 66.90 / 66.11 (79.11) | +0.1937 / +0.2042 (+0.0983) | 0.249937 0.473265 0.250233 -0.000018 |
+
+The tone's figures did not move (the tone sits at the same angle: the step's c0..c2 did not change by more than
+4e-6); the formula's did, through c3 (ss_hot: 8.7e-5 at sample 3, -1.8e-5 at sample 5: the start-up's share). The
+start-up was therefore not what separates the two opinions. What does: **the full-scale step from rest reads other
+coefficients than the module in steady state.** The same FIR formula fed with the impulse bench's coefficients of
+the same corner (tb_coeffs_ext / tb_coeffs, 0.25 V impulses after the start-up) at the tone's angle gives:
+
+| corner | depth: tone 1.0 / 0.5 | formula, transient 1's c0..c3 | formula, the impulses' c0..c3 | position %: tone | transient 1 | impulses |
+|---|---|---|---|---|---|---|
+| tt | 84.43 / 85.45 | 78.66 | 86.38 (80.84 without c3) | +0.0140 | +0.0019 | -0.0190 |
+| ss_hot | 66.90 / 66.11 | 79.11 | 66.70 | +0.1937 | +0.0983 | +0.1888 |
+
+At ss_hot the impulses' formula agrees with the tone within 0.2 dB (0.6 dB at half scale) and 0.005 %; at tt within
+2.0 dB (full scale) and 0.9 dB (half scale). Transient 1's step reads a 0.044 % smaller a at ss_hot (c1/c0 1.89354 against 1.89437 from
+the impulses, the notch 0.09 % lower) and a 54 % larger c3 at tt (1.23e-4 against 8.0e-5): a 1 V step out of a
+quiet module is not the steady state the tone sees. The rows notch_depth_agree_db (tt 5.8 dB, ss_hot 12.2 dB) and
+notch_pos_agree_pct (ss_hot 0.095 %) therefore still fail as the table defines them (transient 1 of the same run)
+and stay listed; what closes them is a second opinion from coefficients measured in steady state (the impulse bench
+of the corner, or a step held longer than the memory before the taps are read), a change of the rows' definition
+that the specification has to make. It also means that tb_notch places its tone by transient 1, 0.09 % below the
+steady-state notch at ss_hot: notch_depth_db there (66.1 dB) is the depth 0.09 % off the notch, a lower bound.
+
+Also:
 - The half-scale depth of codes 140 and 108 is 5-6 dB shallower than the full-scale one: the tone sits at the notch
   of the full-scale polynomial, and the coefficients move with the amplitude (code 108: a = -0.310616 from transient
   1 at full scale, -0.310968 from the 0.25 V impulses, 0.023 LSB apart; a notch that far off leaves about 73 dB), so
@@ -223,10 +250,10 @@ gives the realised notch, against the fault-free tb_notch_249 at tt.
 
 | fault | caught by | verdict |
 |---|---|---|
-| c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um), CI | a_err_lsb(249) = +1.228 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7232.3 Hz | caught |
+| c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um), CI | a_err_lsb(249) = +1.264 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7234.8 Hz | caught |
 | c4_unit_2pct_fs (the same copy), make full | notch_pos_err(249, full scale) = +1.143 % (limit 0.42): the realised notch of z1 moves 7154.0 -> 7235.7 Hz (+81.8 Hz; programmed 7153.9 Hz) | caught |
 
-(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.228 at small signal, 1.143 % of the notch frequency at full
+(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.264 at small signal (reltol 3e-3; 1.228 at 1e-2 before), 1.143 % of the notch frequency at full
 scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 
 ## Makefile targets (`make help`)
@@ -242,19 +269,22 @@ layout.
 
 ## CI time
 
-`make ci` runs: netlist and sequencer; then on JOBS cores tb_coeffs_ext (code 249, 8 samples, reltol 3e-3) at
-ss_hot, ff_cold and tt, tb_step, tb_idd at three corners and the planted fault; then the step fit and the check.
-About 33 core-minutes (tb_coeffs_ext at ss_hot alone: 8.8 min of one core, 66 s a sample, with three other
-simulations on the machine): some 17 min on 2 cores, over the 15 minutes planned for fir_zero's share. What CI no
-longer runs, and why:
+`make ci` runs: netlist and sequencer; then on JOBS cores, in the order that packs them, tb_step, tb_coeffs_ext
+(code 249, 8 samples, reltol 3e-3) at tt, the planted fault, tb_coeffs_ext at ff_cold and ss_hot and tb_idd at
+three corners; then the step fit and the check. In the clean-clone CI of 2026-12-17 (commit 4343484, two runs at a
+time on an otherwise quiet machine): tb_step 8.4 min, tb_coeffs_ext 7.4 / 6.4 / 5.7 min at tt / ff_cold / ss_hot,
+tb_idd 1.1 min each, and the fault 10.8 min: at reltol 1e-2 its transient stopped at 232 us ("timestep too small")
+and the rerun with a 20 ns step limit ran alone at the end (block_fir_zero 1587 s). At 3e-3 the fault bench runs
+through in 5.3 min (a_err_lsb 1.264 against 1.228 at 1e-2). About 36 core-minutes, 18 min on 2 cores: over the 15
+minutes planned for fir_zero's share. What CI no longer runs, and why:
 - the model's second opinion (tb_model_charge, 12 samples; its CI form had 8, and tb_model_ac):
   a_model_agree_lsb is listed `not run`, "make full only", in spec/unmet.tsv;
 - code 108 at tt (the CI deck's second word, 5 samples): `make full` and `sim` hold every row over the four words;
 - a short form of the full-scale bench: tb_stop_ci, x = 0 0 0 0, +1 +1 -1 +1 -1 V (9 samples at the converged
   reltol 1e-3; sample 6 a 2 V input step that sets the gain, samples 7 and 8 the Nyquist tone), measured
   fullscale_err_lsb 0.050 LSB and read_step_v 1.9995 V at tt, but took 18.5 min of one core (seven other
-  simulations on the machine), twice tb_coeffs_ext's time beside it: the project's CI, 78 min at the landing of the
-  previous commit (4672 s), has no room for it inside its 60 minutes.
+  simulations on the machine), twice tb_coeffs_ext's time beside it: the project's CI (78 min at the landing of the
+  previous commit, 4672 s; 54 min for 4343484 on this machine) has no room for it inside its 60 minutes.
   The deck was dropped; notch_fit.py keeps reading a stop bench whose input starts at any sample (tests/cases:
   stop_late_*). The full-scale rows stay with `make full` until a sample costs less (88 % of the time points fall
   within 0.1 us of a clock edge: each of the sequencer's 14 bridge outputs restarts the integration at each edge).
