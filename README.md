@@ -151,30 +151,31 @@ it (`tools/check_spec.py`):
 
 ## CI time
 
-A clean clone of 633b5af with `../shared` beside it (read-only), empty HOME, no environment but PATH, on 2 cores:
-`env -i PATH=$PATH HOME=$EMPTY CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null` (2026-12-17):
-**56 passed, 0 failed in 34 min 39 s** wall (158 % CPU), 60 minutes allowed. Per test (the `ok` lines of the log):
+A clean clone of 2013717 with `../shared` beside it, empty HOME, CI=true, no stdin, on 2 cores
+(`HOME=$EMPTY CI=true taskset -c 0,1 bash .ci/run < /dev/null`, 2026-12-17 15:25 UTC, nothing else running on the
+machine): **80 passed, 0 failed in 56 min 29 s** (3389 s), 60 minutes allowed. Per test (the `ok` lines of the log),
+beside a clean run of 06d798a's set on the same machine the same day (13:02 UTC; stopped inside fir_zero):
 
-| part | time |
-|---|---|
-| venv install, model, devices, checker cases, release guard, sequencers, fir_zero gate cases (51 fast tests) | ~1 min (45 s in tests) |
-| `block_ota_fd` (`make -C blocks/ota_fd ci`) | 4 min 23 s |
-| `block_qpdac` (`make -C blocks/qpdac ci`) | 8 min 25 s |
-| `block_comp_latch` (`make -C blocks/comp_latch ci`, MC_RUNS=20) | 9 min 29 s |
-| `block_fir_zero` (`make -C blocks/fir_zero ci`: codes 249 108) | 10 min 34 s |
-| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 41 s |
-| `blocks_all_in_ci`, `spec_every_row` | < 1 s |
+| part | 2013717 | 06d798a's set |
+|---|---|---|
+| venv install, model, devices, checker cases, sequencers, fir_zero and ota_fd gate cases (74 fast tests) | about 3 min (171 s in tests) | about 2 min |
+| `block_ota_fd` (LVS first, then benches, MC, pex, faults and DRC at once) | 325 s | 431 s |
+| `block_qpdac` (8 codes at tt, 6 at ss_hot and ff_cold, both views, 2-run MC) | 738 s | 738 s |
+| `block_comp_latch` (MC and S-curves at 10, two parallel rounds) | 620 s | 994 s (at 20, serial sign-off) |
+| `block_fir_zero` (code 249 at three corners, step, fault, supply current) | 1504 s | (codes 249 108 at tt, the model: not measured) |
+| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 63 s | |
 
-Since then fir_zero's share grew (tb_coeffs_ext at ss_hot and ff_cold, the model's benches, impulses from sample 4:
-about 41 core-minutes, some 20 min on 2 cores) and ota_fd's settling bench with it (+1 min 17 s). Two clean-clone
-runs of 2026-12-17 on this machine, each while other simulations ran on its other cores, measured 88 min (the first,
-b520824: 75 passed, 1 failed, a test's variable clash, fixed) with block_ota_fd 383 s, block_qpdac 640 s,
-block_comp_latch 786 s, block_fir_zero 3269 s (its model bench ran last and alone; reordered), and for 786d322
-block_ota_fd 570 s, block_qpdac 1008 s, block_comp_latch 1102 s: this machine ran these blocks 1.6-2 times slower
-than the run in the table, so neither measures the 60 minutes; a clean run on an idle machine is still to be made.
-fir_zero's CI share is trimmed by words (codes 249 and 108 at tt, 249 at ss_hot and ff_cold; the four paper
-words run in its `sim` and `full`); `make -C blocks/<cell> full` runs each block's complete set (comp_latch: 200 MC
-runs and 200 S-curve decisions per input).
+The machine's speed moves by a fifth within a day: an earlier clean run of 4343484 (the same set but the fault at
+reltol 1e-2) measured block_qpdac 613 s and block_comp_latch 517 s, 3244 s in all while two simulations ran beside
+it; in the run above fir_zero's tb_coeffs_ext at ff_cold took 11 min against 6.4 there. The landing of 06d798a took
+4672 s (78 min) on the landing's machine: this CI sits close to its limit, and what keeps it inside is trimming by
+count, with `make -C blocks/<cell> full` running each block's complete set:
+- comp_latch: 10 offset-MC runs and 10 S-curve decisions per input (full: 200; the figures at 10 against 20 in
+  blocks/comp_latch/README.md, "CI and full");
+- fir_zero: code 249 at every corner (full: the four paper words at tt, 249 140 249 at the extremes, the model's
+  second opinion, the full-scale benches; every row CI does not run is listed `not run`, "make full only", in
+  spec/unmet.tsv); its share is 25 min here, over the 15 planned (blocks/fir_zero/README.md, "CI time": a sample of
+  the module costs about a minute of one core, most of it at the sequencer's clock edges).
 
 ## Set-up: two commands on a fresh machine
 

@@ -284,7 +284,8 @@ alone use 20, `full` 200), in two parallel rounds: the schematic benches beside 
 benches beside the planted faults. At 20, the S-curves and the two offset MCs took about half of this block's CI
 core time: the project's clean-clone CI of 2026-12-17 (20 runs, serial sign-off) spent 16 min 34 s on this block.
 `make ci JOBS=2` at 10 (`taskset -c 6,7`, 2026-12-17, the other six cores busy with simulations): 11 min 27 s, every
-row passes or is listed, 3 sign-off checks and 4 planted faults as before. The statistical figures at 10 against 20
+row passes or is listed, 3 sign-off checks and 4 planted faults as before; in the project's clean-clone CI of 2013717:
+620 s (994 s in the run of 06d798a's set the same day). The statistical figures at 10 against 20
 (same seed 12345; every one inside its limit):
 
 | figure | view | 10 | 20 | 200 (section above) |

@@ -250,10 +250,10 @@ gives the realised notch, against the fault-free tb_notch_249 at tt.
 
 | fault | caught by | verdict |
 |---|---|---|
-| c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um), CI | a_err_lsb(249) = +1.264 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7234.8 Hz | caught |
+| c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um), CI | a_err_lsb(249) = +1.265 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7234.8 Hz | caught |
 | c4_unit_2pct_fs (the same copy), make full | notch_pos_err(249, full scale) = +1.143 % (limit 0.42): the realised notch of z1 moves 7154.0 -> 7235.7 Hz (+81.8 Hz; programmed 7153.9 Hz) | caught |
 
-(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.264 at small signal (reltol 3e-3; 1.228 at 1e-2 before), 1.143 % of the notch frequency at full
+(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.265 at small signal (reltol 3e-3; 1.228 at 1e-2 before), 1.143 % of the notch frequency at full
 scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 
 ## Makefile targets (`make help`)
@@ -275,8 +275,10 @@ three corners; then the step fit and the check. In the clean-clone CI of 2026-12
 time on an otherwise quiet machine): tb_step 8.4 min, tb_coeffs_ext 7.4 / 6.4 / 5.7 min at tt / ff_cold / ss_hot,
 tb_idd 1.1 min each, and the fault 10.8 min: at reltol 1e-2 its transient stopped at 232 us ("timestep too small")
 and the rerun with a 20 ns step limit ran alone at the end (block_fir_zero 1587 s). At 3e-3 the fault bench runs
-through in 5.3 min (a_err_lsb 1.264 against 1.228 at 1e-2). About 36 core-minutes, 18 min on 2 cores: over the 15
-minutes planned for fir_zero's share. What CI no longer runs, and why:
+through in 4.3-5.3 min (a_err_lsb 1.265 against 1.228 at 1e-2). About 36 core-minutes, 18 min on 2 cores at
+those speeds; the clean-clone CI of 2013717 (this order, the fault at 3e-3) measured block_fir_zero 1504 s (25 min)
+while the machine ran a fifth slower (tb_coeffs_ext at ff_cold 11 min): over the 15 minutes planned for fir_zero's
+share. What CI no longer runs, and why:
 - the model's second opinion (tb_model_charge, 12 samples; its CI form had 8, and tb_model_ac):
   a_model_agree_lsb is listed `not run`, "make full only", in spec/unmet.tsv;
 - code 108 at tt (the CI deck's second word, 5 samples): `make full` and `sim` hold every row over the four words;

@@ -142,7 +142,8 @@ netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, png, ci, full
 netlist, layout and LVS first, then sim, sim_mc, pex, faults and DRC together on JOBS cores (LVS and pex both run
 Magic in the layout folder, so never at once; the benches run longest first, tb_swing then tb_settle), then check
 (make -k: every job runs; the exit status fails on any row, DRC or LVS). In a run of 17 Dec 2026 with the machine's
-other six cores busy: 6 min 51 s (the serial order before: 7 min 11 s on an idle machine).
+other six cores busy: 6 min 51 s; in the project's clean-clone CI of 2013717: 325 s (the serial order before: 431 s
+in the same CI the same day).
 
 ## Results
 See the datasheet at the top: settling rows from `make ci` of 17 Dec 2026 (every other row gave the same figures
