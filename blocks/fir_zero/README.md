@@ -251,9 +251,9 @@ gives the realised notch, against the fault-free tb_notch_249 at tt.
 | fault | caught by | verdict |
 |---|---|---|
 | c4_unit_2pct (XCK0p/XCK0n 8.08 x 8.08 um), CI | a_err_lsb(249) = +1.265 (limit 0.5): the notch of z1 (code 249) moves 7153.9 -> 7234.8 Hz | caught |
-| c4_unit_2pct_fs (the same copy), make full | notch_pos_err(249, full scale) = +1.143 % (limit 0.42): the realised notch of z1 moves 7154.0 -> 7235.7 Hz (+81.8 Hz; programmed 7153.9 Hz) | caught |
+| c4_unit_2pct_fs (the same copy), make full | notch_pos_err(249, full scale) = +1.144 % (limit 0.42): the realised notch of z1 moves 7154.1 -> 7235.8 Hz (+81.7 Hz; programmed 7153.9 Hz); transient 1's step at sample 5 (`bash scripts/faults.sh fs` against tb_notch_249 at tt of the same decks; at sample 3: +1.143 %, 7154.0 -> 7235.7 Hz) | caught |
 
-(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.265 at small signal (reltol 3e-3; 1.228 at 1e-2 before), 1.143 % of the notch frequency at full
+(2 % of one unit is 0.02 in a, 1.28 LSB: measured 1.265 at small signal (reltol 3e-3; 1.228 at 1e-2 before), 1.144 % of the notch frequency at full
 scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 
 ## Makefile targets (`make help`)
