@@ -98,6 +98,12 @@ the 3e-4 runs and exits 1 otherwise: at present it fails on notch_depth_agree_db
 every setting (section "Full scale"). One sample costs about 45 s at 3e-3, 64 s at 1e-3 and 108 s at 3e-4 on one
 core (full-scale input; 88 % of the time points fall within 0.1 us after a clock edge, trtol 20 changed nothing).
 
+The table is of the decks with transient 1's step at sample 3. With the step at sample 5 (tb_notch_conv and
+tb_notch_conv_tight re-run, 2026-12-17; tb_stop unchanged), the gate `notch_fit.py --converge` gives the same
+verdicts: notch_depth_db 84.43 / 84.31 dB (1e-3 / 3e-4), notch_pos_err 0.0140 / 0.0166 %, notch_pos_agree_pct
+0.0121 / 0.0079 % (0.0042 moved, 0.005 allowed), notch_depth_agree_db 5.78 / 6.62 dB (not converged, and failing its
+limit at both), exit 1 on that row only.
+
 ## Where the impulse sits
 
 tb_coeffs_ext_full (code 249 at samples 4 and 14), and a study deck with 249 at samples 2, 7 and 12 (reltol 3e-3):
