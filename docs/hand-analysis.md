@@ -273,8 +273,9 @@ frequency at full and half scale, at three corners; the depth agreement fails at
 (14.7 dB, with the position 0.096 %). With transient 1's step moved out of the start-up (sample 5: 5.8 and 12.2 dB,
 0.095 %) the tone's figures stay and the failures stay: the full-scale step from rest reads other coefficients than
 the steady state (a 54 % larger c3 at tt, a 0.044 % smaller a at ss_hot). The same formula fed with the impulse
-bench's coefficients of the corner agrees with the tone within 2 dB at tt and 0.2 dB and 0.005 % at ss_hot: the tone
-behaves as the small-signal module; the step from rest is the outlier (blocks/fir_zero/README.md, Full scale).
+bench's coefficients of the corner agrees with the tone within 2 dB at tt and 0.2 dB and 0.005 % at ss_hot: there
+the tone behaves as the small-signal module and the step from rest is the outlier. At ff_cold neither opinion holds
+(transient 1's formula 1.45 dB off, the impulses' 4.8 dB): not explained yet (blocks/fir_zero/README.md, Full scale).
 `fullscale_err_lsb` (<= 0.5 LSB): tb_stop's output against the ideal FIR g (x(n) + a x(n-1) + x(n-2)) of the
 programmed word (g the run's least-squares gain: the gain error is gain_err_pct's), in units of g A / 64, the
 output step one code of a makes at full-scale input; half a code as for a_err_lsb, now for the worst sequences

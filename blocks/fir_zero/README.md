@@ -33,8 +33,8 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | read_step_v | V | <= 2.02 | - | 1.999 | 2.003 | 2.000 | PASS (listed: not run in CI) |
 
 The full-scale rows are of the decks with transient 1's step at sample 3; code 249 re-run at tt and ss_hot with the
-step at sample 5 (the decks now in tb/) gave the same tone figures and notch_depth_agree_db 5.8 / 12.2 dB,
-notch_pos_agree_pct 0.012 / 0.095 % (section "Full scale": the step from rest reads other coefficients than the
+step at sample 5 (the decks now in tb/), and at ff_cold, gave the same tone figures and notch_depth_agree_db
+5.8 / 12.2 / 1.45 dB, notch_pos_agree_pct 0.012 / 0.095 / 0.015 % at tt / ss_hot / ff_cold (section "Full scale": the step from rest reads other coefficients than the
 steady state).
 
 Commands: `make -C blocks/fir_zero full JOBS=8` in parts (the list of its runs, `make -j11 fs-tb_notch_249@tt ...
@@ -143,13 +143,14 @@ both ways. ss_hot's 0.30 LSB is the 2 V read slewing past the qpdac's first bit 
 Every notch is deeper than 60 dB and within 0.2 % of its programmed frequency, at both amplitudes.
 
 **Transient 1's step moved from sample 3 to sample 5** (out of the start-up; the decks now in tb/). Code 249 re-run
-at tt and ss_hot (`make fs-tb_notch_249@tt fs-tb_notch_249@ss_hot`, 2026-12-17, four other simulations on the
-machine); the other rows of the table above are of the decks with the step at sample 3:
+at tt, ss_hot and ff_cold (`make fs-tb_notch_249@<corner>`, 2026-12-17, other simulations on the machine); the other
+rows of the table above are of the decks with the step at sample 3:
 
 | corner | depth tone 1.0 / 0.5 (formula) | position % tone 1.0 / 0.5 (formula) | c0 c1 c2 c3 of transient 1 |
 |---|---|---|---|
 | tt | 84.43 / 85.45 (78.66) | +0.0140 / +0.0086 (+0.0019) | 0.250258 0.473187 0.250297 0.000123 |
 | ss_hot | 66.90 / 66.11 (79.11) | +0.1937 / +0.2042 (+0.0983) | 0.249937 0.473265 0.250233 -0.000018 |
+| ff_cold | 81.38 / 75.60 (82.83) | -0.1173 / -0.0985 (-0.1323) | 0.250210 0.472590 0.250366 0.000090 |
 
 The tone's figures did not move (the tone sits at the same angle: the step's c0..c2 did not change by more than
 4e-6); the formula's did, through c3 (ss_hot: 8.7e-5 at sample 3, -1.8e-5 at sample 5: the start-up's share). The
@@ -161,11 +162,14 @@ the same corner (tb_coeffs_ext / tb_coeffs, 0.25 V impulses after the start-up) 
 |---|---|---|---|---|---|---|
 | tt | 84.43 / 85.45 | 78.66 | 86.38 (80.84 without c3) | +0.0140 | +0.0019 | -0.0190 |
 | ss_hot | 66.90 / 66.11 | 79.11 | 66.70 | +0.1937 | +0.0983 | +0.1888 |
+| ff_cold | 81.38 / 75.60 | 82.83 | 86.15 | -0.1173 | -0.1323 | -0.1352 |
 
 At ss_hot the impulses' formula agrees with the tone within 0.2 dB (0.6 dB at half scale) and 0.005 %; at tt within
-2.0 dB (full scale) and 0.9 dB (half scale). Transient 1's step reads a 0.044 % smaller a at ss_hot (c1/c0 1.89354 against 1.89437 from
+2.0 dB (full scale) and 0.9 dB (half scale); at ff_cold it does not (86.2 against 81.4 dB; transient 1's formula
+1.45 dB off, the row now failing there too, 0.999 dB with the step at sample 3), so the steady-state coefficients
+explain ss_hot's disagreement, not every corner's. Transient 1's step reads a 0.044 % smaller a at ss_hot (c1/c0 1.89354 against 1.89437 from
 the impulses, the notch 0.09 % lower) and a 54 % larger c3 at tt (1.23e-4 against 8.0e-5): a 1 V step out of a
-quiet module is not the steady state the tone sees. The rows notch_depth_agree_db (tt 5.8 dB, ss_hot 12.2 dB) and
+quiet module is not the steady state the tone sees. The rows notch_depth_agree_db (tt 5.8, ss_hot 12.2, ff_cold 1.45 dB) and
 notch_pos_agree_pct (ss_hot 0.095 %) therefore still fail as the table defines them (transient 1 of the same run)
 and stay listed; what closes them is a second opinion from coefficients measured in steady state (the impulse bench
 of the corner, or a step held longer than the memory before the taps are read), a change of the rows' definition
