@@ -23,7 +23,7 @@ Figures (block fir_zero, bench notch, corner --corner, view schematic):
   notch_pos_err        largest |position (tone)| at full scale over the words (%)
   notch_depth_agree_db largest |depth (tone) - depth (formula)| at full scale over the words
   notch_pos_agree_pct  largest |position (tone) - position (formula)| at full scale over the words (%)
-tb_stop and tb_stop_ci print `SAMPLE n x code y` and `PHASE n y1 y2 y3` (the OTA output at the end of phi1, phi2,
+tb_stop prints `SAMPLE n x code y` and `PHASE n y1 y2 y3` (the OTA output at the end of phi1, phi2,
 phi3). With the input from sample n0 on (the first x that is not 0; b = y(n0 - 1), the base line), over the samples
 from n0 + 2 (the first whose x(n-2) is the tone's), y(n) - b against the ideal FIR of the programmed word,
 g (x(n) + a x(n-1) + x(n-2)), with g the least-squares gain of the run (the gain error is gain_err_pct's):
@@ -69,6 +69,11 @@ def rows(text, tag, ncols, path):
     return out
 
 
+def first_input(x):
+    """Index of the first sample whose input is not 0 (None if there is none)."""
+    return next((k for k, v in enumerate(x) if v != 0), None)
+
+
 def resp(c, th):
     return sum(ck * np.exp(-1j * k * th) for k, ck in enumerate(c))
 
@@ -81,7 +86,7 @@ def notch(path):
     code, thp, th = int(m[1]), float(m[2]), float(m[3])
     s1 = rows(text, "SAMPLE1", 3, path)
     x1, y1 = [r[1] for r in s1], [r[2] for r in s1]
-    n0 = next((k for k, v in enumerate(x1) if v != 0), None)
+    n0 = first_input(x1)
     if n0 is None or n0 < 1 or len(s1) != n0 + 4 or len(set(x1[n0:])) != 1:
         die(f"transient 1 is not a step held four samples after a zero: x = {x1} ({path})")
     amp = x1[n0]
@@ -125,7 +130,7 @@ def stop(path, corner):
     s = rows(text, "SAMPLE", 4, path)
     ph = rows(text, "PHASE", 4, path)
     x = [r[1] for r in s]
-    n0 = next((k for k, v in enumerate(x) if v != 0), None)
+    n0 = first_input(x)
     if n0 is None or n0 < 1:
         die(f"no zero sample before the input starts ({path})")
     if len(s) < n0 + 4 or len(ph) != len(s):
