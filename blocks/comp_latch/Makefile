@@ -29,7 +29,7 @@ PY     := $(B)/venv/bin/python
 PEXD   := $(B)/$(CELL)/pex
 PEXN   := $(PEXD)/$(CELL)_pex_c_named.spice
 PEXRC  := $(PEXD)/$(CELL)_pex_rc_named.spice
-# the benches issue 4 names for the R+C view (offset, noise, kickback, delay) and the energy (no row in that view)
+# the benches the specification names for the R+C view (offset, noise, kickback, delay) and the energy (no row in that view)
 RC_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice $(TB)/tb_power.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 

@@ -58,7 +58,7 @@ script reads the same table.
 - **Output**: inverters MBP/MBN1,2 (sp, sn) drive a NOR SR latch (MS1-MS4, q/qb) that holds the decision.
 - **Clock gating / power-down**: pdb = not pd, clkb = NAND(clk, pdb), clki = not clkb.
 
-**Device-table changes of this session (why, measured; energy = schematic tb_power, pJ at tt / ff_cold, in the
+**Device-table changes (2026-12-16; why, measured; energy = schematic tb_power, pJ at tt / ff_cold, in the
 order they were made):**
 | change | reason | measured |
 |---|---|---|
@@ -77,7 +77,7 @@ at ff_cold: sx charge sharing, as above).
 ## Energy: where it goes (measured)
 Method: tb_power's deck with a 0 V source in series with the source of every pmos (the only path from VDD), VDD
 charge per source integrated over the decision (0.5-3.9 us) and the reset edge (3.9-5 us)
-(`scripts/energy_split.sh`, a helper outside the flow); the wiring per net from the C-extracted netlist by
+(`scripts/energy_split.sh`, a script outside the flow); the wiring per net from the C-extracted netlist by
 `scripts/netcap.py` (sum of the C elements on the net, coupling included; `-p NET` lists them per other net).
 - **Before (previous layout, schematic tt 0.779 pJ)**: per supplying device, fC per decision: clki driver MI2P
   38.8, clkb driver MG1P 31.1, go (MA2) 31.6 (20.6 of it at the reset edge: MA2/MA4 crowbar), dn/dp (M3/M4, mostly
@@ -98,11 +98,11 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
   0.77 pJ, only the ones between signal nets (coupling) 1.18 pJ, only the ones to vss/vdd 1.83 pJ: **coupling is
   ~70 % of the wiring energy**, most of it between nets that switch in opposite directions (sp-clkb 5.8 fF: sp
   falls while clkb rises at the reset edge, a doubled charge; removing just that capacitor saved 0.18 pJ).
-- **This session: one channel MID for rows 1 and 2** (Layout, below; helper branch comp-mid, merged): pex C
+- **One channel MID for rows 1 and 2** (Layout, below; drawn on a branch, comp-mid, and merged): pex C
   netlist sp 7.5, clkb 11.3, clki 12.2, opb/onb 11.3, q/qb 7 fF; energy 1.33 / 1.11 / 1.52 pJ (-31 %). Split at
   ff_cold (513 fC, `CAPC=cap_bcs bash scripts/energy_split.sh <pex netlist> mos_ff -40 3.63`, an intermediate
   MID layout): clki driver 98 fC, clkb driver 86, sp 63, opb reset 62, go 51, xp/xn 46 + 43, q 42, onb 21, dn/dp
-  18 + 18. Removing the extracted C of one net at a time (ff_cold, the merged helper's netlist at 1.54 pJ): clkb
+  18 + 18. Removing the extracted C of one net at a time (ff_cold, the extracted netlist of that branch at 1.54 pJ): clkb
   -0.20, opb+onb -0.20, clki -0.18, go -0.14, sp+sn -0.13, q+qb -0.08 pJ; all coupling -0.46; all wiring -0.77.
 - **Stronger clock drivers do not help**: MG1/MG2/MI2 W 0.3 -> 0.6 / 1.0 / 2.0 um in the merged pex netlist:
   ff_cold 1.52 -> 1.58 / 1.68 / 1.96 pJ (the drivers' own gate and junction C outweigh any shorter crowbar).
@@ -114,7 +114,7 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
   xp/xn and the go accelerator alone cost ~58 fC in the schematic and as much again in wiring), so that the
   schematic leaves a real wiring budget, and then a denser floor plan (4 rows instead of 2 for the logic, halving
   the 40 um clock and sp tracks).
-- **A double-tail second stage does not help with this stage 1** (schematic study, helper branch comp-dt, commit
+- **A double-tail second stage does not help with this stage 1** (schematic study, on a branch, comp-dt, commit
   18288d2, not merged): latch inputs M5/M6 in parallel with the latch nmos, xp/xn and MR3/MR4 removed, per-side cuts
   MCP/MCN driven by gob = not go. ff_cold energy 0.762 pJ against 0.773 (xp/xn's ~40 fC saved, spent again on gob,
   on recharging t2/t3p/t3n through M7/M8, and on crowbar), and the comparator does not follow its input: offset and
@@ -142,14 +142,14 @@ diagnosed at 3 mV was mostly this. tb_scurve builds its static .noise copy in a 
 (`source static_copy.cir`): inside the deck it made the transient fail (timestep too small at the clock edge).
 
 
-**tb_tdec, changed this session.** (1) A wrong decision at |vid| < 1 mV (the INFO inputs 100 uV and 10 uV, inside
+**tb_tdec, changed 2026-12-16.** (1) A wrong decision at |vid| < 1 mV (the INFO inputs 100 uV and 10 uV, inside
 the +-1 mV offset limit) no longer suppresses the figure: with the pex view's systematic offset of 0.1-0.4 mV
 (measured) the 10 uV decisions are wrong by design of the test, not a speed failure; a wrong decision at 1 mV or
 more still gives no figure. (2) The bench now checks that the first (preset) decision really set the output against
 the expected one: before, a wrong preset left q high and the figure read 0 ns (it did at ff_cold in the pex view,
 a false pass). The schematic rows are unchanged by both.
 
-**tb_scurve, changed this session** (each change measured on the merged layout, 20 decisions per point):
+**tb_scurve, changed 2026-12-16** (each change measured on the merged layout, 20 decisions per point):
 1. *Centred on its own threshold.* The curve was centred on 0 V. The first-decision threshold at ff_cold (pex) is
    +0.57 mV against sig_est ~0.15 mV: a curve on 0 V misses part of the transition and reads a small sigma. The
    centre is now found first, without noise, at the curve's 0.3 us period: a 10-step search on the third decision
@@ -158,11 +158,11 @@ a false pass). The schematic rows are unchanged by both.
 2. *Two warm-up decisions* at each input are not counted (the first decisions after the DC operating point sit at
    another threshold, above).
 3. *No figure from a transient that stopped early.* "Timestep too small" (seen at x1.pdb) stopped a transient in
-   5 of the 6 corner/view runs of this session's first `make ci` (and in all three pex corners of the bench as it
+   5 of the 6 corner/view runs of the first `make ci` of 2026-12-16 (and in all three pex corners of the bench as it
    was), and the bench went on reading the decisions after the stop from stale values. Now a stopped transient is rerun with 1, 2.5 and
    0.5 ns steps, then once at reltol 1e-4 (~0.02 mV at the input); if it still stops, no figure. INFO
    `scurve_rerun N reltol_1e-4 M aborted 0|1`.
-**tb_scurve: a seeded noise source (issue 12).** The trnoise sequence differed from run to run, so a 20-decision
+**tb_scurve: a seeded noise source.** The trnoise sequence differed from run to run, so a 20-decision
 curve scattered (schematic tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32-0.35 mV in the runs of the session before).
 Why, measured on a 3-line deck (`v1 a 0 dc 0 trnoise(1m 5n 0 0)`, two runs): ngspice draws trnoise's Gaussian values
 from a pool that is filled at start-up from the process id, which neither `setseed` nor `.option seed` nor
@@ -185,7 +185,7 @@ dip, 15-19 mV in schematic, rejected by the decision and the pole OTA's CMFB, < 
 
 ## Layout (layout/comp_latch.tcl): compact, hand-placed, block-specific
 Magic Tcl with the kit's generators (`sg13_hv_nmos/pmos ... guard 0 viagate 0`), placed and wired by the block's
-own script; tools/layout/route.tcl is only sourced for its helpers (R, V, route_begin, route_cap) and is unchanged
+own script; tools/layout/route.tcl is only sourced for its procedures (R, V, route_begin, route_cap) and is unchanged
 (qpdac's layout untouched). Floor plan, bottom to top (picture above, 63 x 45 um; the script's header has the
 full plan):
 - **row 0**: the input pair, **common-centroid A B | B A**: M1A M2A | M2B M1B (inp/dn outside, inn/dp inside; each
@@ -201,7 +201,7 @@ full plan):
   coupling 2.7 fF (was 0.2: the twisted tracks run side by side; adding 2.5 fF dn-dp to the old pex netlist moved
   the 20-run sigma 0.965 -> 1.006 mV only). Sensitivity that sets the balance needed: 0.1 fF more on dp moves the
   threshold by -0.27 / -0.35 / -0.25 mV (tt / ss_hot / ff_cold, pex, no mismatch).
-- **rows 1 and 2 face each other across one channel MID** (this session, helper branch comp-mid, merged): row 1
+- **rows 1 and 2 face each other across one channel MID** (drawn on a branch, comp-mid, merged): row 1
   (nmos) uses its gate pads on the top side and sends its drains up, row 2 (pmos) uses its gate pads on the bottom
   side and sends its drains down; every row-1/row-2 net has one metal3 track in MID and no metal4 column. An n and
   a p device that share a gate or drain net sit in one column (M7/M9, M8/M10, MBN1/MBP1, MBN2/MBP2, MA4/MA2 (go),
@@ -213,8 +213,8 @@ full plan):
   LOW1 below row 1's strip; a1, a2, gs run on metal3 straps along row 2. CT above row 2's strip. dn, dp and sx
   reach MID on metal4 columns from SD0 (dp/dn at -2/+2, sx on the axis), tl goes up to CT.
 - Symmetry for the pex offset: the core is mirror-symmetric about x = 0 (pairs on mirrored columns and tracks,
-  t2/go/sx symmetric). Measured by the helper while building it (threshold without mismatch, /work/try_layout.sh,
-  a /tmp script of this session): moving MBN1/MBP1 to the right beside MBN2/MBP2 saved ~4 % energy but moved the
+  t2/go/sx symmetric). Measured while drawing it (threshold without mismatch, by a throw-away script outside the
+  repository, not kept): moving MBN1/MBP1 to the right beside MBN2/MBP2 saved ~4 % energy but moved the
   ff_cold threshold to about -1.5 mV; both clocks below the opb/onb tracks: about +10 mV at ff_cold; sx not
   symmetric in MID: +0.65 mV at ff_cold. The ff_cold threshold follows how clkb and sp couple into opb versus onb.
 - Merged with the common-centroid row 0: area 2805.7 um2, threshold without mismatch +0.03 / +0.11 / +0.58 mV
@@ -236,7 +236,7 @@ full plan):
   pin pad.
 
 ## R+C view (`make pex_rc` after `make pex`; not in `ci`, no spec rows yet)
-Issue 4 asks for the offset, noise, kickback and delay benches on the R+C extraction too. `make pex_rc` runs them
+The specification asks for the offset, noise, kickback and delay benches on the R+C extraction too. `make pex_rc` runs them
 (and the energy) on the R+C netlist (blk_pex.sh: flattened, `extresist tolerance 10`), unwrapped like the C netlist
 (every net keeps its name on one of its nodes). Run of 2026-12-16 18:30 UTC, 20 MC runs, same layout as the table:
 
@@ -319,6 +319,6 @@ figures are `make full`'s.
 clean.
 `ci` = sim + drc + lvs + pex + faults + `verify` (exit 0 only if every comp_latch row passes in both views or is
 listed in spec/unmet.tsv, drc/lvs_netgen/lvs_klayout pass and all four planted faults are caught); `full` = the
-same with MC_RUNS=200 (200 offset MC runs, 200 S-curve decisions per input; before this session `full` ran the CI
-set: `ci` passed its own MC_RUNS=20 to `sim` and `pex`, which overrode the 200). `scripts/netcap.py` (extracted C per net),
-`make png` (docs/layout.png, tools/layout_png.py shared with ota_fd) are helpers outside the flow.
+same with CI_MC_RUNS=200 (200 offset MC runs, 200 S-curve decisions per input; `ci` uses 10: section "CI and
+full"). `scripts/netcap.py` (extracted C per net),
+`make png` (docs/layout.png, tools/layout_png.py shared with ota_fd) are tools outside the flow.
