@@ -432,6 +432,136 @@ test fir_zero_model_worst_order {
     expect {$fm(off) == $fm(rev)} "the word order moves the figure: $fm(off) / reversed $fm(rev)"
     expect {$fm(off) > 0.3 && $fm(off) > $fm(good)} "word 108 0.3 LSB off gives $fm(off) (fault-free $fm(good)): not the largest difference"
 }
+# the capacitor mismatch reaches cap_cmim (tests/cases/cap_mismatch/tb_cap_ratio.spice): with the cap section of
+# corner mc_tt (tools/corners.tcl) the ratio of two capacitors spreads as the kit's 1 %.um says (sqrt(2) 0.01 /
+# sqrt(W L): 0.177 % at 8 x 8 um, 0.252 % at 5.62 x 5.62 um inside a subcircuit) within 20 %, 200 draws; the same
+# seed gives the same draws; the planted set-up without the mismatch section (cap_typ) spreads nothing and fails
+proc cap_ratio {cap seed} {
+    global env
+    set d build/test/cap_mismatch/$cap-$seed
+    file delete -force $d; file mkdir $d
+    set fh [open tests/cases/cap_mismatch/tb_cap_ratio.spice]; set t [read $fh]; close $fh
+    set fo [open $d/run.spice w]
+    puts -nonewline $fo [string map [list @LIB@ $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib \
+        @CAP@ $cap @SEED@ $seed @NRUN@ 200] $t]
+    close $fo
+    lassign [run sh -c "cd $d && ngspice -b run.spice"] rc out
+    expect {[regexp -line {^RATIO 8x8 sigma_pct (\S+) mean \S+ first (\S+)$} $out -> su first]} "$cap: no RATIO line: $out"
+    expect {[regexp -line {^RATIO 5.62x5.62 sigma_pct (\S+) } $out -> sp]} "$cap: no RATIO line: $out"
+    return [list $su $sp $first]
+}
+proc cap_ratio_ok {su sp} {
+    set eu [expr {sqrt(2) * 1.0 / 8.0}]; set ep [expr {sqrt(2) * 1.0 / 5.62}]
+    return [expr {abs($su / $eu - 1) <= 0.2 && abs($sp / $ep - 1) <= 0.2}]
+}
+test cap_mismatch_reaches_cmim {
+    source tools/corners.tcl
+    set cap [dict get [dict get $CORNERS mc_tt] cap]
+    lassign [cap_ratio $cap 4242] su sp first
+    expect {[cap_ratio_ok $su $sp]} "$cap: ratio sigma $su % (8 um), $sp % (5.62 um) against 0.177 / 0.252 % (kit, within 20 %)"
+    lassign [cap_ratio $cap 4242] su2 sp2 first2
+    expect {$su2 == $su && $first2 == $first} "seed 4242 twice: $su / $su2, first ratio $first / $first2"
+    lassign [cap_ratio cap_typ 4242] su0 sp0
+    expect {![cap_ratio_ok $su0 $sp0]} "the planted set-up without mismatch (cap_typ) passes: $su0 % / $sp0 %"
+}
+
+# the Monte Carlo's draws (tb_coeffs_mc at corner mc_tt): the deck's own start (setseed, reset) followed by an
+# operating point instead of its transient (without the nominal guide of tools/run_bench.tcl). The same seed twice gives the same module (the differential output at
+# the operating point to the last digit), the next seed another; the planted copy without the `reset` (the draw of
+# the parse, made before setseed) fails one of the two
+proc mc_draw {deck seed tag} {
+    global env
+    source tools/corners.tcl
+    set c [dict get $CORNERS mc_tt]
+    set d build/test/fz_mc_draw/$tag-$seed
+    file delete -force $d; file mkdir $d
+    file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/.spiceinit
+    set t [string range $deck 0 [expr {[string first "let tend = 0" $deck] - 1}]]
+    set t [string map [list @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
+        @DUT@ [file normalize build/fir_zero/netlist/fir_zero.spice] @TBDIR@ [file normalize blocks/fir_zero/tb] @SEED@ $seed \
+        @NODESET@ "* (no guide: seeds 12345 and 12346 reach their operating points without it)"] $t]
+    set fo [open $d/run.spice w]; puts $fo "${t}op\nlet vo = v(outp) - v(outn)\necho \"OPMC \$&vo\"\n.endc\n.end"; close $fo
+    lassign [run sh -c "cd $d && ngspice -b run.spice"] rc out
+    expect {[regexp -line {^OPMC (\S+)$} $out -> vo]} "$tag seed $seed: no operating point: [string range $out end-1500 end]"
+    return $vo
+}
+test fir_zero_mc_draws_seeded {
+    lassign [run make -s -C blocks/fir_zero netlist] rc out
+    expect {$rc == 0} "fir_zero netlist: $out"
+    set fh [open blocks/fir_zero/tb/tb_coeffs_mc.spice]; set deck [read $fh]; close $fh
+    expect {[regexp -line {^setseed @SEED@\nreset$} $deck]} "tb_coeffs_mc does not draw by setseed @SEED@ and reset"
+    set a [mc_draw $deck 12345 good]; set b [mc_draw $deck 12345 again]; set c [mc_draw $deck 12346 good]
+    expect {$a == $b && $a != $c} "seed 12345 twice: $a / $b; seed 12346: $c"
+    set pl [regsub -line {^reset$} $deck {}]
+    set a [mc_draw $pl 12345 planted]; set b [mc_draw $pl 12345 planted2]; set c [mc_draw $pl 12346 planted]
+    expect {!($a == $b && $a != $c)} "the planted deck without reset passes: $a / $b / $c"
+}
+
+# the read-out gate (scripts/readout_check.sh LOG): the impulse pair's and the single impulse's palin_err of one run
+# agree within 2e-4; planted logs with the single one 2.01e-4 above or below the pair's FAIL (exit 3), 1.99e-4
+# PASS; a log with an ERROR line and a missing log give an error and no verdict (exit 1)
+test fir_zero_readout_gate {
+    foreach {case want_rc} {single_high_past 3 single_high_inside 0 single_low_past 3 single_low_inside 0 stopped 1 missing 1} {
+        lassign [run bash blocks/fir_zero/scripts/readout_check.sh tests/cases/fir_zero_readout/$case] rc out
+        expect {$rc == $want_rc} "$case: exit $rc, expected $want_rc: $out"
+        if {$want_rc == 1} { expect {[regexp {no verdict} $out]} "$case: the error does not say there is no verdict: $out" }
+    }
+}
+
+# the Monte Carlo gathered (scripts/coeffs_mc.py) on planted runs (tests/cases/fir_zero_mc): the worst palin and the
+# larger sigma are the same whichever run and word come first (order_a; order_b has runs 0 and 1 swapped and word 108
+# first): palin 9e-4 of run 1's word 249, sigma 0.1 of word 249 (word 108: 0.0058); the smallest palin (1e-4) or the
+# smaller sigma would fall below them
+proc coeffs_mc {case runs} {
+    global PY
+    set d build/test/fz_mc/$case
+    file delete -force $d; file mkdir $d
+    lassign [run $PY blocks/fir_zero/scripts/coeffs_mc.py --runs $runs --seed 12345 --logs tests/cases/fir_zero_mc/$case \
+        --report $d/runs.tsv $d/figures.tsv] rc out
+    expect {$rc == 0} "coeffs_mc on $case: exit $rc: $out"
+    set fh [open $d/figures.tsv]; set t [read $fh]; close $fh
+    set f {}
+    foreach {- p v} [regexp -all -inline -line {^fir_zero\ttb_coeffs_mc\tmc_tt\tschematic\t(\S+)\t(\S+)$} $t] { dict set f $p $v }
+    return [list $f $out $d]
+}
+test fir_zero_mc_worst_order {
+    foreach case {order_a order_b} {
+        lassign [coeffs_mc $case 3] mcf($case) out
+        expect {[dict size $mcf($case)] == 3} "$case: [dict size $mcf($case)] figures: $mcf($case)"
+        expect {abs([dict get $mcf($case) palin_err_mc] - 9e-4) < 1e-9} "$case: palin_err_mc [dict get $mcf($case) palin_err_mc], not 9e-4"
+        expect {abs([dict get $mcf($case) a_err_sigma_lsb] - 0.1) < 1e-6} "$case: a_err_sigma_lsb [dict get $mcf($case) a_err_sigma_lsb], not 0.1"
+        expect {[dict get $mcf($case) mc_failed_runs] == 0} "$case: failed runs [dict get $mcf($case) mc_failed_runs]"
+    }
+    expect {$mcf(order_a) eq $mcf(order_b)} "the order moves the figures: $mcf(order_a) / $mcf(order_b)"
+}
+# a run with an ERROR line (no operating point), a missing run and a run of another seed are each counted as failed,
+# never skipped: 3 of 6, and mc_failed_runs fails its row (limit 0); the three good runs still give their figures
+test fir_zero_mc_failed_counted {
+    global PY
+    lassign [coeffs_mc failed 6] mf out d
+    expect {[dict get $mf mc_failed_runs] == 3} "failed runs [dict get $mf mc_failed_runs], not 3: $out"
+    foreach k {1 2 3} { expect {[regexp -line "^coeffs_mc: run $k \\(seed [expr {12345 + $k}]\\) failed: " $out]} "run $k not reported failed: $out" }
+    expect {[regexp {no log} $out] && [regexp {seed 12352 where 12348 was due} $out] && [regexp {transient stopped early} $out]} \
+        "the reasons not named: $out"
+    expect {abs([dict get $mf palin_err_mc] - 9e-4) < 1e-9} "palin_err_mc of the good runs: $mf"
+    lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $::C/unmet/empty.tsv --out $d/spec.tsv] rc out
+    expect {[regexp -line {^fir_zero\s+mc_failed_runs\s+mc_tt\s+schematic\s+.*FAIL$} $out]} "mc_failed_runs 3 does not fail: $out"
+    expect {[regexp -line {^fir_zero\s+palin_err_mc\s+mc_tt\s+schematic\s+.*PASS$} $out]} "palin_err_mc 9e-4 does not pass: $out"
+    # fewer than two runs with figures: only the count is written (the other rows then read missing)
+    lassign [coeffs_mc failed 2] mf out d
+    expect {[dict keys $mf] eq "mc_failed_runs" && [dict get $mf mc_failed_runs] == 1} "one good run of two: $mf"
+}
+# the gate over runs and words: ONE word of ONE run just past the palin limit (1.001e-3) fails the row while the
+# rest pass; just inside (0.999e-3) passes
+test fir_zero_mc_gate_one_run {
+    global PY C
+    foreach {case verdict} {past FAIL inside PASS} {
+        lassign [coeffs_mc $case 3] mf out d
+        lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
+        expect {[regexp -line "^fir_zero\\s+palin_err_mc\\s+mc_tt\\s+schematic\\s+.*$verdict\$" $out]} "$case: palin_err_mc not $verdict: $out"
+    }
+}
+
 # the full-scale fit (scripts/notch_fit.py) on planted logs (tests/cases/fir_zero_notch, ideal FIRs written as the
 # decks print them): ideal modules pass every row; a tone residue the coefficients do not describe fails
 # notch_depth_agree_db; one sample 0.6 code off fails fullscale_err_lsb; with the input from sample 4 (the base line and

@@ -17,7 +17,8 @@
 #           deck's netlist runs an `op` at reltol 3e-3 (op.spice, op.log); its node voltages guide the bench's own
 #           operating point (op_nodeset.spice). For decks at a tight reltol whose operating point does not converge
 #           from scratch (fir_zero at ff_cold, reltol 1e-3: gmin and source stepping failed; with the guide it
-#           converged). A first pass that fails leaves the file empty: the bench then runs unguided.
+#           converged). A first pass that fails leaves the file empty: the bench then runs unguided. At a
+#           mismatch corner (mc_tt) the first pass takes the kit's nominal sections: the bench draws its own mismatch.
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 
@@ -84,8 +85,11 @@ foreach b $benches {
         if {[regexp -line {^@NODESET@$} $deck]} {
             set net [string range $deck 0 [expr {[string first "\n.control" $deck] - 1}]]
             set fo [open [file join $rundir op.spice] w]
-            # every node of the operating point: the deck's .save lines dropped
+            # every node of the operating point: the deck's .save lines dropped. At a mismatch corner the guide is
+            # the nominal module (the kit's sections without _mismatch): a Monte Carlo deck draws its mismatch by
+            # setseed and reset in its control section, and some draws reach no operating point from scratch
             set net [regsub -all -line {^\.save .*$} [regsub -all -line {^@NODESET@$} $net {}] {}]
+            set net [regsub -all -line {^(\.lib\s+\S+\s+\S+)_mismatch\s*$} $net {\1}]
             puts $fo "$net\n.option reltol=3e-3\n.control\nop\nset filetype=ascii
 write op.raw all\n.endc\n.end"
             close $fo

@@ -23,7 +23,7 @@ DUT     := $(NET)/$(CELL).spice
 SEQSO   := $(B)/rtl/seq_zero.so
 XSCHEM  := xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc
 
-.PHONY: help seq benches netlist sim coeffs step agree study faults faults-verdict check verify ci full png clean \
+.PHONY: help seq benches netlist sim sim_mc mc-fit readout coeffs step agree study faults faults-verdict check verify ci full png clean \
         fullscale converge faults-fs model-net model-ac model-charge model-agree
 
 help: ## list the targets
@@ -96,6 +96,26 @@ sim: netlist seq ## coefficient (four words) and step benches at tt, supply curr
 	$(MAKE) agree
 	$(MAKE) model-agree
 
+# the fixed-seed Monte Carlo (corner mc_tt: the kit's MOS and cap_cmim mismatch sections): run K draws its
+# mismatch from seed MC_SEED + K (tb_coeffs_mc: codes 249 and 108 from impulse pairs, 19 samples), one ngspice per
+# run, JOBS at a time; scripts/coeffs_mc.py gathers MC_RUNS runs (a run with no figures is counted as failed) into
+# palin_err_mc, a_err_sigma_lsb and mc_failed_runs
+MC_RUNS ?= 20
+FULL_MC_RUNS := 200
+MC_SEED ?= 12345
+MC_OUT  := $(B)/$(CELL)/mc
+MC_IDS  := $(shell seq 0 $$(( $(MC_RUNS) - 1 )))
+mc-%: ## (internal, after netlist seq) Monte Carlo run % (seed MC_SEED + %)
+	cd $(ROOT) && MC_SEED=$$(( $(MC_SEED) + $* )) tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs 1 \
+	  -dut $(DUT) -corners mc_tt -out $(MC_OUT)/run-$* $(TB)/tb_coeffs_mc.spice
+mc-fit: ## gather the Monte Carlo runs 0 .. MC_RUNS-1 -> build/figures/fir_zero_runs/mc/figures.tsv
+	cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/coeffs_mc.py --runs $(MC_RUNS) --seed $(MC_SEED) --logs $(MC_OUT) \
+	  --report $(MC_OUT)/runs.tsv build/figures/fir_zero_runs/mc/figures.tsv
+sim_mc: netlist seq ## the Monte Carlo: MC_RUNS runs (20; full 200), JOBS at a time, gathered by mc-fit
+	rm -rf $(MC_OUT) $(FIGS)/fir_zero_runs/mc
+	$(MAKE) -j$(JOBS) $(addprefix mc-,$(MC_IDS))
+	$(MAKE) mc-fit
+
 # the second opinion: the step bench fitted by least squares, against the impulse bench and tb_idd at tt (the
 # *_agree figures)
 agree: ## compare the impulse bench $(COEFFS) with the step bench $(STEP) (scripts/step_fit.py)
@@ -107,6 +127,9 @@ study: netlist seq ## design studies (not in ci): C0 top-plate switch charge (tg
 	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs $(JOBS) -dut $(DUT) -corners tt \
 	  -out $(B)/$(CELL)/study $(TB)/study_c0_switch.spice $(TB)/study_tail.spice
 	@grep -h '^INFO\|^SAMPLE' $(B)/$(CELL)/study/$(CELL)/schematic/study_*/tt/log
+
+readout: ## (after netlist seq) both read-outs on a copy with hold capacitor H0 0.5 % large (scripts/readout_check.sh)
+	bash scripts/readout_check.sh
 
 faults: ## (after netlist seq) planted fault: one C4 unit 2 % large -> build/report/faults/fir_zero.tsv
 	bash scripts/faults.sh
@@ -174,6 +197,8 @@ full: ## ci with the four words, 249 at two positions, the model, and the full-s
 	$(MAKE) agree COEFFS=tb_coeffs STEP=tb_step_full
 	$(MAKE) model-agree COEFFS=tb_coeffs
 	$(MAKE) fullscale converge
+	$(MAKE) readout
+	$(MAKE) sim_mc MC_RUNS=$(FULL_MC_RUNS)
 	grep -vP '\tnot run\t[^\t]*\tmake full only' $(ROOT)/$(UNMET) > $(UNMET_FULL)
 	$(MAKE) verify UNMET=$(UNMET_FULL) N_FAULTS=2
 

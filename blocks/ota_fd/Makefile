@@ -5,12 +5,22 @@ FIGS    := $(ROOT)/build/figures
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+# the rows' corners (spec/spec.tsv): the open-loop, CMFB and supply-current benches at five (dc_gain_db, gbw_mhz,
+# pm_deg, vocm_err_mv, idd_ua), the swing, settling and noise benches at the three extremes their rows name
 CORNERS := tt,ss_hot,ff_cold,sf,fs
+CORNERS3 := tt,ss_hot,ff_cold
 JOBS    ?= 2
 NETLIST := $(BUILD)/ota_fd.spice
-# longest first (tb_swing: 33 operating points, 2.5 min at fs on the extracted view; then tb_settle): run_bench
-# starts the runs in this order, two at a time, so no core idles at the end behind one long run
-BENCHES := tb/tb_swing.spice tb/tb_settle.spice tb/tb_ol_ac.spice tb/tb_cmfb.spice tb/tb_noise.spice tb/tb_idd.spice
+# longest first (tb_swing: 33 operating points, 2.5 min at ff_cold on the extracted view; then tb_settle):
+# run_bench starts the runs in this order, two at a time, so no core idles at the end behind one long run
+BENCHES3 := tb/tb_swing.spice tb/tb_settle.spice tb/tb_noise.spice
+BENCHES5 := tb/tb_ol_ac.spice tb/tb_cmfb.spice tb/tb_idd.spice
+BENCHES := $(BENCHES3) $(BENCHES5)
+# run_bench over both sets for one view: $(call benches,VIEW,DUT)
+benches = cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2) -corners $(CORNERS3) -jobs $(JOBS) \
+	  -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES3)) && \
+	  tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2) -corners $(CORNERS) -jobs $(JOBS) \
+	  -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES5))
 
 .PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots png clean
 
@@ -26,9 +36,8 @@ netlist: schematic ## netlist the xschem schematic into build/ota_fd/ota_fd.spic
 	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . -N ota_fd_lvs.spice --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CURDIR)/ota_fd.sch
 	@test -s $(NETLIST)
 
-sim: netlist ## all corner benches, schematic view -> build/figures/ota_fd/schematic/figures.tsv
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut build/ota_fd/ota_fd.spice \
-	  -corners $(CORNERS) -jobs $(JOBS) -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES))
+sim: netlist ## all corner benches, schematic view -> build/figures/ota_fd/schematic/<bench>/figures.tsv
+	$(call benches,schematic,build/ota_fd/ota_fd.spice)
 
 sim_mc: netlist ## offset Monte Carlo at mc_tt (MC_RUNS=20 by default, 200 for full) -> build/figures/mc/...
 	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut build/ota_fd/ota_fd.spice \
@@ -78,8 +87,7 @@ report:
 
 pex: ## Magic C and R+C extraction (wrapped to the schematic pin order), benches rerun as view pex (C netlist; R+C netlist written too), area figure
 	sh $(SIGNOFF)/blk_pex.sh ota_fd $(LAYDIR) $(BUILD)/pex "$(PINS)"
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view pex -dut build/ota_fd/pex/ota_fd_pex_c.spice \
-	  -corners $(CORNERS) -jobs $(JOBS) -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES))
+	$(call benches,pex,build/ota_fd/pex/ota_fd_pex_c.spice)
 	mkdir -p $(FIGS)/ota_fd_area
 	printf "block\tbench\tcorner\tview\tparameter\tvalue\nota_fd\tlayout_bbox\ttt\tpex\tarea_um2\t%s\n" \
 	  "$$(cat $(LAYDIR)/area.txt)" > $(FIGS)/ota_fd_area/figures.tsv

@@ -119,11 +119,7 @@ def main():
         if not np.isfinite(v):
             die(f"{k} is not a number")
         print(f"step_fit: {k} {v:.4g}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(out).with_suffix(".tmp")
-    tmp.write_text("block\tbench\tcorner\tview\tparameter\tvalue\n" +
-                   "".join(f"fir_zero\tagree\ttt\tschematic\t{k}\t{v:.6g}\n" for k, v in figs.items()))
-    tmp.replace(out)
+    logs.write_figures(out, "agree", "tt", figs)
     return 0
 
 

@@ -121,8 +121,9 @@ proc stimulus {xs words} {
 proc run {nsamples {reltol 3e-3}} {
     return ".control\nset num_threads=1\n[tran_checked $nsamples $reltol]"
 }
-proc tran_checked {nsamples reltol} {
+proc tran_checked {nsamples reltol {rerun_reset 1}} {
     global TS T_Y
+    set rs [expr {$rerun_reset ? "  reset\n" : ""}]
     set tstop [expr {$T_Y + $TS * ($nsamples - 1) + 0.5}]
     set tmin [format %.4f [expr {$tstop * 0.999}]]e-6
     set rt2 [format %.0e [expr {$reltol / 3.0}]]
@@ -131,16 +132,18 @@ tran 100n ${tstop}u
 let tend = time\[length(time)-1\]
 if tend < $tmin
   echo \"INFO transient stopped early at \$&tend s: rerun with a 20 ns step limit\"
-  reset
-  tran 100n ${tstop}u 0 20n
+${rs}  tran 100n ${tstop}u 0 20n
   let tend = time\[length(time)-1\]
 end
 if tend < $tmin
   echo \"INFO transient stopped early at \$&tend s: rerun with a 20 ns step limit at reltol $rt2\"
   option reltol=$rt2
-  reset
-  tran 100n ${tstop}u 0 20n
+${rs}  tran 100n ${tstop}u 0 20n
   let tend = time\[length(time)-1\]
+end
+if tend = 0
+  echo \"ERROR no operating point (the transient did not start): no figures\"
+  quit
 end
 if tend < $tmin
   echo \"ERROR transient stopped early at \$&tend s (of ${tstop}u): no figures\"
@@ -167,56 +170,94 @@ proc sample_line {tag n fields} {
     return "meas tran ys find y at=[ty $n]\necho \"$tag $n $fields \$&ys\"\n"
 }
 
-# impulse bench: one impulse per word at samples N_IMP0, N_IMP0 + 5, ... (every fifth sample). The word of impulse
-# k is set one sample before it, so that sample is its base line: the module's output offset depends on the word
-# (the qpdac's charge at zero input), and an impulse's response lasts four samples (c0..c3; its tail four samples
-# on was below 1e-7 V for a 0.25 V impulse). Impulse k at n_k: c0 from y(n_k), c1 (with word k) from y(n_k + 1), c2
-# from y(n_k + 2), c3 (memory) from y(n_k + 3), each less the base line y(n_k - 1). A word listed twice is
-# measured at two positions: impulse_pos_agree, the largest |c_j(first) - c_j(second)| / c0 over j = 0..3.
+# impulse bench: per word k a +impulse of D_IMP at sample p_k = N_IMP0 + 8 k and a -impulse three samples later,
+# at the same position mod 3 (the same hold capacitor takes it, and the same path offsets repeat: with mismatch or
+# in an extracted netlist the three hold-capacitor paths give different output offsets, tens of uV repeating every
+# third sample). The word of impulse k is set one sample before it (p_k - 1) and held through p_k + 6. The response
+# of one impulse lasts four samples (c0..c3; its tail four samples on was below 1e-7 V for a 0.25 V impulse), so
+# with o_m the output offset of position m (mod 3):
+#   y(p+1) - y(p+4) = 2 c1 d,  y(p+2) - y(p+5) = 2 c2 d   (the -impulse's c4, c5: below 1e-7 of d)
+#   y(p) - y(p+3) = (2 c0 - c3) d,  y(p+3) - y(p+6) = (2 c3 - c0) d   -> c0 = (2A + B)/3, c3 = (A + 2B)/3
+# The second method, the single-impulse read-out: c0..c2 from y(p..p+2) less the base line y(p-1) (another
+# position mod 3: its offset is another path's). A word listed twice is measured at two positions:
+# impulse_pos_agree, the largest |c_j(first) - c_j(second)| / c0 over j = 0..3.
 set N_IMP0 4           ;# the first impulse: at ss_hot, one at sample 2 (base line at sample 1, the first after
                        ;# start-up) read memory 6.0e-4 and gain +0.083 %, one at 7 or 12 2.0e-4 and +0.042 %
                        ;# (README, "Where the impulse sits")
-proc coeffs_deck {title words} {
-    global D_IMP N_IMP0
+set N_WORD 8           ;# samples per word: the word change, the pair (p, p+3) and the reads through p+6
+proc imp_pos {k} { global N_IMP0 N_WORD; return [expr {$N_IMP0 + $N_WORD * $k}] }
+# the input and the word of every sample for the words' impulse pairs
+proc pair_stimulus {words} {
+    global D_IMP
     set nw [llength $words]
     set xs {}; set ws {}
-    set last [expr {$N_IMP0 + 5 * ($nw - 1) + 3}]
+    set last [expr {[imp_pos [expr {$nw - 1}]] + 6}]
     for {set n 0} {$n <= $last} {incr n} {
-        lappend xs [expr {$n >= $N_IMP0 && ($n - $N_IMP0) % 5 == 0 ? $D_IMP : 0.0}]
-        # the word of impulse k from sample n_k - 1 on
-        lappend ws [lindex $words [expr {min(max(($n - $N_IMP0 + 1) / 5, 0), $nw - 1)}]]
-    }
-    set s [header $title]
-    append s [stimulus $xs $ws]
-    append s [run [expr {$last + 1}]]
-    append s "let d = $D_IMP
-* one element more than words (0): ngspice cannot index a vector of length 1
-let aerr = vector([expr {$nw + 1}]) * 0
-let palin = vector([expr {$nw + 1}]) * 0
-let gerr = vector([expr {$nw + 1}]) * 0
-let mem = vector([expr {$nw + 1}]) * 0
-"
-    for {set k 0} {$k < $nw} {incr k} {
-        set n0 [expr {$N_IMP0 + 5 * $k}]
-        set code [lindex $words $k]
-        append s "meas tran yb find y at=[ty [expr {$n0 - 1}]]\n"
-        for {set j 0} {$j < 4} {incr j} {
-            append s "meas tran y$j find y at=[ty [expr {$n0 + $j}]]\nlet c$j = (y$j - yb) / d\n"
+        set x 0.0; set k 0
+        for {set i 0} {$i < $nw} {incr i} {
+            set p [imp_pos $i]
+            if {$n == $p} { set x $D_IMP } elseif {$n == $p + 3} { set x [expr {-$D_IMP}] }
+            if {$n >= $p - 1} { set k $i }
         }
-        append s "let ap = $code / 64 - 2
+        lappend xs $x
+        lappend ws [lindex $words $k]
+    }
+    return [list $xs $ws]
+}
+# the read-outs of word k (its code) at p_k: pair figures aerr palin gerr mem [k], single-impulse asgl psgl [k],
+# and c0_k..c3_k; TAG prefixes the INFO line (a Monte Carlo run names its seed)
+proc pair_readout {k code {tag ""}} {
+    global D_IMP
+    set p [imp_pos $k]
+    set s "let d = $D_IMP\n"
+    for {set j -1} {$j <= 6} {incr j} {
+        set n [expr {$p + $j}]
+        append s "meas tran yr[expr {$j + 1}] find y at=[ty $n]\n"
+    }
+    # yr0 = y(p-1), yr1 = y(p), ..., yr7 = y(p+6)
+    append s "let pa = (yr1 - yr4) / d
+let pb = (yr4 - yr7) / d
+let c0 = (2 * pa + pb) / 3
+let c1 = (yr2 - yr5) / (2 * d)
+let c2 = (yr3 - yr6) / (2 * d)
+let c3 = (pa + 2 * pb) / 3
+let s0 = (yr1 - yr0) / d
+let s1 = (yr2 - yr0) / d
+let s2 = (yr3 - yr0) / d
+let ap = $code / 64 - 2
 let am = c1 / c0
 let aerr\[$k\] = (am - ap) * 64
 let palin\[$k\] = abs(c2 - c0) / c0
 let gerr\[$k\] = (c0 / 0.25 - 1) * 100
 let mem\[$k\] = abs(c3) / c0
-echo \"INFO word $code a_prog \$&ap a_meas \$&am c0 \$&c0 c1 \$&c1 c2 \$&c2 c3 \$&c3 base \$&yb\"
+let asgl\[$k\] = (s1 / s0 - ap) * 64
+let psgl\[$k\] = abs(s2 - s0) / s0
+let ae1 = aerr\[$k\]
+let pe1 = palin\[$k\]
+let ae2 = asgl\[$k\]
+let pe2 = psgl\[$k\]
+echo \"${tag}INFO word $code a_prog \$&ap a_meas \$&am c0 \$&c0 c1 \$&c1 c2 \$&c2 c3 \$&c3 at $p pair a_err \$&ae1 palin \$&pe1 single a_err \$&ae2 palin \$&pe2 base \$&yr0\"
 let c0_$k = c0
 let c1_$k = c1
 let c2_$k = c2
 let c3_$k = c3
 "
-    }
-    # a word measured at two positions (the first and the last impulse of that word)
+    return $s
+}
+proc readout_vectors {nw} {
+    set s "* one element more than words (0): ngspice cannot index a vector of length 1\n"
+    foreach v {aerr palin gerr mem asgl psgl} { append s "let $v = vector([expr {$nw + 1}]) * 0\n" }
+    return $s
+}
+proc coeffs_deck {title words} {
+    set nw [llength $words]
+    lassign [pair_stimulus $words] xs ws
+    set s [header $title]
+    append s [stimulus $xs $ws]
+    append s [run [llength $xs]]
+    append s [readout_vectors $nw]
+    for {set k 0} {$k < $nw} {incr k} { append s [pair_readout $k [lindex $words $k]] }
+    # a word measured at two positions (the first and the last impulse pair of that word)
     foreach code [lsort -unique $words] {
         set at [lsearch -all $words $code]
         if {[llength $at] < 2} continue
@@ -225,13 +266,15 @@ let c3_$k = c3
         for {set j 0} {$j < 4} {incr j} {
             append s "let dd = abs(c${j}_$k2 - c${j}_$k1) / c0_$k1\nif dd > pa\n  let pa = dd\nend\n"
         }
-        append s "echo \"INFO word $code at samples [expr {$N_IMP0 + 5 * $k1}] and [expr {$N_IMP0 + 5 * $k2}]: largest |dc_j|/c0 \$&pa\"
+        append s "echo \"INFO word $code at samples [imp_pos $k1] and [imp_pos $k2]: largest |dc_j|/c0 \$&pa\"
 echo \"FIG impulse_pos_agree \$&pa\"
 "
     }
     append s "let ae = vecmax(abs(aerr))
 let pe = vecmax(palin)
 let me = vecmax(mem)
+let ae2 = vecmax(abs(asgl))
+let pe2 = vecmax(psgl)
 * the gain error of largest magnitude, with its sign
 let ge = gerr\[0\]
 let k = 1
@@ -241,6 +284,7 @@ while k < $nw
   end
   let k = k + 1
 end
+echo \"INFO single-impulse read-out (base line one sample before): a_err_lsb \$&ae2 palin_err \$&pe2\"
 echo \"FIG a_err_lsb \$&ae\"
 echo \"FIG palin_err \$&pe\"
 echo \"FIG gain_err_pct \$&ge\"
@@ -249,6 +293,29 @@ echo \"FIG memory \$&me\"
 .end
 "
     return $s
+}
+
+# Monte Carlo run (tb_coeffs_mc): the kit's mismatch sections (corner mc_tt: MOS and cap_cmim), ONE draw per run,
+# drawn by `reset` after `setseed @SEED@` (the parse's own draw is not used), the words' impulse pairs as tb_coeffs.
+# Every run prints MC lines (scripts/coeffs_mc.py gathers the runs); a run without an operating point or whose
+# transient stops prints an ERROR line and no MC line (it is counted, never skipped). The reruns of a stopped
+# transient keep the draw (no `reset`: that draws anew).
+proc mc_deck {title words} {
+    set nw [llength $words]
+    lassign [pair_stimulus $words] xs ws
+    set s [header $title]
+    append s "* the operating point: guided by the nominal module's (tools/run_bench.tcl, @NODESET@ at a mismatch corner) and
+* up to 1000 Newton iterations. Unguided at the default 100, the draws of seeds 12346 and 12347 reached none (gmin
+* and source stepping failed: NaN from the OTA's bias node on); 12346 converged at 1000 iterations (output -11.4 mV),
+* 12347 only with the guide
+.option itl1=1000
+@NODESET@
+"
+    append s [stimulus $xs $ws]
+    append s ".control\nset num_threads=1\nsetseed @SEED@\nreset\n[tran_checked [llength $xs] 3e-3 0]"
+    append s [readout_vectors $nw]
+    for {set k 0} {$k < $nw} {incr k} { append s [pair_readout $k [lindex $words $k] "MC seed @SEED@ "] }
+    return "$s.endc\n.end\n"
 }
 
 # step bench: levels of +-D_STEP held for three samples, word w_k for the level that starts at sample 2 + 3k, back
@@ -475,6 +542,7 @@ set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from an impulse, code 249 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249}] \
     tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
+    tb_coeffs_mc    [mc_deck "Monte Carlo run (mc_tt: MOS and cap_cmim mismatch, one draw from seed @SEED@): c0..c3 of codes 249 and 108 from impulse pairs (MC lines for scripts/coeffs_mc.py)" {249 108}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \
     tb_step         [step_deck "second method: step response, code 249 (SAMPLE lines for scripts/step_fit.py)" {249}] \
     tb_step_full    [step_deck "second method: step response, codes 249 199 140 108 (SAMPLE lines for scripts/step_fit.py)" {249 199 140 108}] \

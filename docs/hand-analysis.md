@@ -286,7 +286,7 @@ the hold capacitors, C1 and the qpdac reach their periodic state over the first 
 sample 2 (base line at sample 1) read memory 6.0e-4 and gain +0.083 %; the same word's impulses at samples 7 and 12
 read 2.0e-4 and +0.042 % and agree with each other within 1e-6 of c0 (at tt all three agree within 5e-5 of c0).
 The base line at sample 1 was still moving (-2.5e-5 V against -1.6e-7 V later). So the impulse benches place the
-first impulse at sample 4, and make full holds one word at two positions (samples 4 and 14 of tb_coeffs_ext_full,
+first impulse at sample 4, and make full holds one word at two positions (samples 4 and 20 of tb_coeffs_ext_full,
 row `impulse_pos_agree` <= 1e-4 of c0, a tenth of the palin_err and memory limits).
 
 **The behavioural model against the circuit** (row `a_model_agree_lsb` <= 0.25 LSB, half the a_err_lsb limit).
@@ -296,6 +296,37 @@ over C0A + C0B as drawn; C4 - C5 per word, the qpdac 0.02-0.10 LSB from code/64 
 +0.028 / +0.051 / +0.044 LSB for codes 249 / 199 / 140 / 108 against the circuit's -0.016 / +0.109 / +0.111 / +0.098:
 0.054-0.081 LSB, the same sign for every word, 0.020 LSB of it the summing-node memory (k = c3/c2 = 3.2e-4), the rest
 the OTA's read dynamics, which the model does not hold (blocks/fir_zero/README.md).
+
+**Mismatch** (rows `palin_err_mc`, `a_err_sigma_lsb`, `mc_failed_runs` at corner mc_tt: the kit's MOS and cap_cmim
+mismatch sections, one fixed-seed draw per run, `tb/tb_coeffs_mc`).
+- *The palindrome.* c0 and c2 pass the same capacitor C0 (A and B halves together) in the same transfer (section
+  1): a mismatch of C0A against C0B, or of C0 against C1, moves c0 and c2 alike. A hold capacitor is read at unity
+  gain (the OTA's output is its voltage): its value enters c2 only through the finite gain, as
+  A CH/(A CH + CH + Cp), so a hold capacitor off by delta moves c2 by delta (CH + Cp)/(A CH) = 1.2 delta/49,500
+  (A = 93.9 dB, Cp = 21.9 fF): 4e-8 for delta = 0.18 % (one C_u, 1 sigma). What mismatch leaves is the switch
+  charge that follows the signal: the C0 top-plate switches leave 7.2 mV per V of signal on a 47 fF plate
+  (`tgate_lowq`, rule 3 above), C0A's for the z^-2 term and C0B's for the z^0 term, each half of C0; if the two
+  switches' signal-dependent charge differs by eta, palin moves by about eta x 7.2e-3 / 2. The kit's figures for
+  a 0.2 um switch (delvto 7 mV/sqrt(W L um^2), dw = dl = 3 nm) give eta of a few per cent: palin spreads by about
+  1e-4 around its value without mismatch (1.2e-4 for code 249, 4.4e-4 for code 108 at tt). An OTA offset adds a
+  constant to every output and moves no coefficient.
+- *The read-out.* Each of the three hold-capacitor paths keeps its own offset (the charge its switches leave on
+  it, which mismatch makes unequal): the output offset repeats every third sample. A read-out that takes a base
+  line one sample before a single impulse subtracts another path's offset from c0, c1 and c2; an offset step of
+  o between paths reads as o/(d c0) in palin and 64 o/(d c0) LSB in a (d = 0.25 V: 0.1 mV is 1.6e-3 and 0.10 LSB). The
+  module benches therefore read each c_j from a +impulse and a -impulse at the same position mod 3 (three samples
+  apart, the same path and the same offsets): c1, c2 from the differences, c0 and c3 from the two overlapping
+  differences (README, Benches). On the nominal module both read-outs agree (the paths are equal); with one hold
+  capacitor 0.5 % large they still agree within 3e-6 in palin (the offset the capacitor's size moves is small);
+  in the Monte Carlo the single-impulse read-out is off by up to MC_SINGLE in palin.
+- *The coefficient a.* a = (C4 - C5)/C0 (section 1): C4's units (the qpdac's bank and DAC capacitors), C5 (2 C_u)
+  and C0 (1 C_u) each spread as 1 %.um; section 7 gives sigma(a) ~ 0.004 = 0.256 LSB, the spread
+  `model/finite_gain.py` part 3 draws to set the detector's ripple and stopband limits: the row
+  `a_err_sigma_lsb` holds the module to it. Measured (MC_RUNS runs): MC_SIGMA.
+- *The operating point.* Unguided, MC_NOOP draws of the first fourteen reached no operating point (the Newton
+  iterate runs to NaN from the OTA's bias node; gmin and source stepping fail); from the nominal module's operating
+  point (`.nodeset`, tools/run_bench.tcl) with 1000 iterations every draw converged. `mc_failed_runs` counts a run
+  without one as a failure.
 
 **Limits** (spec rows `fir_zero/*`): `a_err_lsb` <= 0.5 LSB (half a code keeps the realised a the one nearest to
 the designed coefficient); `palin_err` <= 1e-3: at the realised notch the residue is about c0 |c2 - c0|/c0 sin theta

@@ -47,8 +47,10 @@ model benches of the same day on the coefficient deck before its impulses moved 
 
 | bench | figures | method |
 |---|---|---|
-| tb_coeffs (four words: sim, full, main job) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulses five samples apart from sample 4, the word set one sample before each (that sample is the word's base line: the output offset depends on the word); c0..c3 read sample by sample, each less the base line |
-| tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same impulses; 249 at samples 4 and 14 in the full form |
+| tb_coeffs (four words: sim, full, main job) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulse pairs: per word a +impulse at sample p = 4 + 8k and a -impulse at p + 3, the same position mod 3 (the same hold-capacitor path: with mismatch or in an extracted netlist the three paths keep unequal output offsets, repeating every third sample); the word set at p - 1; c1, c2 from y(p+j) - y(p+3+j), c0 and c3 from the two overlapping differences (section "Mismatch"). The second read-out of the same run (INFO lines): the single +impulse against the base line y(p - 1) |
+| tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same pairs; 249 at samples 4 and 20 in the full form |
+| tb_coeffs_mc (`make sim_mc`: 20 runs; full: 200) + scripts/coeffs_mc.py | palin_err_mc a_err_sigma_lsb mc_failed_runs (mc_tt) | the pairs of codes 249 (sample 4) and 108 (sample 12), one mismatch draw per run (the kit's MOS and cap_cmim mismatch sections; run k: setseed 12345 + k, then reset), one ngspice per run; a run without figures is counted (section "Mismatch") |
+| tb_coeffs_ext on a copy with hold capacitor H0 0.5 % large (`make readout`, scripts/readout_check.sh; full) | (the read-outs on unequal paths) | both read-outs of the same run must agree within 2e-4 in palin_err |
 | tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct energy_sw_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
 | tb_model_ac, tb_model_charge (tb/gen_model_tb.tcl; full) + model/predict_a.py | a_model_agree_lsb | second method: the behavioural model (model/finite_gain.py, the exact charge equations) fed with the OTA gain, Cp and the capacitances measured in the circuit (section "The model's second opinion") |
 | tb_idd | idd_ua energy_pj energy_sw_pj | the supply current over one sample (input stepping) and its part above the quiet phi1 current, tt / ss_hot / ff_cold |
@@ -270,11 +272,13 @@ scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 
 `seq` (rtl/seq_zero.v through vlnggen), `benches` (tb/gen_tb.tcl), `netlist` (xschem: X-line and M/C-line
 netlists), `coeffs`, `coeffs-ext-<corner>`, `step`, `idd-<corner>`, `fs-<bench>@<corner>` (one full-scale run),
-`fullscale` (scripts/notch_fit.py over FS_SET's runs), `converge`, `model-ac`, `model-charge`, `model-agree`, `sim`
-(four words, main job), `agree` (scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report),
-`check`, `verify`, `ci` (CI's share), `full` (everything: four words in both benches, 249 at two positions, the
-full-scale benches at three corners, the convergence gate, both faults; its check reads spec/unmet.tsv without the
-rows listed `not run` as "make full only"), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the
+`fullscale` (scripts/notch_fit.py over FS_RUNS' runs), `converge`, `model-ac`, `model-charge`, `model-agree`, `sim`
+(four words, main job), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, JOBS at a time; `mc-<k>` one run,
+`mc-fit` gathers them), `readout` (both read-outs on the copy with a hold capacitor 0.5 % large), `agree`
+(scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report), `check`, `verify`, `ci` (CI's
+share), `full` (everything: four words in both benches, 249 at two positions, the full-scale benches at three
+corners, the convergence gate, both faults, the read-out check, the Monte Carlo at 200 runs; its check reads
+spec/unmet.tsv without the rows listed `not run` as "make full only"), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the
 layout.
 
 ## CI time
