@@ -318,12 +318,15 @@ mismatch sections, one fixed-seed draw per run, `tb/tb_coeffs_mc`).
   apart, the same path and the same offsets): c1, c2 from the differences, c0 and c3 from the two overlapping
   differences (README, Benches). On the nominal module both read-outs agree (the paths are equal); with one hold
   capacitor 0.5 % large they still agree within 3e-6 in palin (the offset the capacitor's size moves is small);
-  in the Monte Carlo the single-impulse read-out is off by up to MC_SINGLE in palin.
+  in the Monte Carlo the single-impulse read-out is off by up to 7.0e-3 in palin and 0.62 LSB in a (20 runs,
+  blocks/fir_zero/README.md, Mismatch).
 - *The coefficient a.* a = (C4 - C5)/C0 (section 1): C4's units (the qpdac's bank and DAC capacitors), C5 (2 C_u)
   and C0 (1 C_u) each spread as 1 %.um; section 7 gives sigma(a) ~ 0.004 = 0.256 LSB, the spread
   `model/finite_gain.py` part 3 draws to set the detector's ripple and stopband limits: the row
-  `a_err_sigma_lsb` holds the module to it. Measured (MC_RUNS runs): MC_SIGMA.
-- *The operating point.* Unguided, MC_NOOP draws of the first fourteen reached no operating point (the Newton
+  `a_err_sigma_lsb` holds the module to it. Measured (20 runs): 0.145 LSB (249) and 0.132 LSB (108), sigma(a) =
+  0.0023, about 0.57 of the assumption: the detector limits drawn from 0.004 hold with room. palin stays within
+  1.5e-5 .. 5.4e-4 (the pair read-out), as estimated.
+- *The operating point.* Unguided, four draws of the first fourteen reached no operating point (the Newton
   iterate runs to NaN from the OTA's bias node; gmin and source stepping fail); from the nominal module's operating
   point (`.nodeset`, tools/run_bench.tcl) with 1000 iterations every draw converged. `mc_failed_runs` counts a run
   without one as a failure.

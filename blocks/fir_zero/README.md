@@ -2,8 +2,8 @@
 
 **Status: schematic view, in CI (`BLOCKS`). Every coefficient, supply and step-response row passes at tt, ss_hot
 and ff_cold in CI (code 249). The full-scale rows (tb_notch, tb_stop) and the model's second opinion are measured by
-`make full` and listed in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"). No layout
-yet.**
+`make full` and listed in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"), as are
+the Monte Carlo rows at mc_tt, measured by `make sim_mc` (section "Mismatch"). No layout yet.**
 
 ## Datasheet
 
@@ -19,6 +19,9 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | gain_err_pct | % | -1..1 | - | +0.095 | +0.042 | +0.065 | PASS |
 | memory | - | <= 1e-3 | - | 3.2e-4 | 2.0e-4 | 2.3e-4 | PASS |
 | impulse_pos_agree | - | <= 1e-4 | - | | 2.3e-6 | 3.5e-6 | PASS (make full; listed not run for CI) |
+| palin_err_mc (mc_tt) | - | <= 1e-3 | - | 5.4e-4 | | | PASS (make sim_mc, 20 runs; listed not run for CI) |
+| a_err_sigma_lsb (mc_tt) | LSB | <= 0.256 | - | 0.145 | | | PASS (make sim_mc; listed not run for CI) |
+| mc_failed_runs (mc_tt) | - | <= 0 | - | 0 | | | PASS (make sim_mc; listed not run for CI) |
 | idd_ua | uA | <= 1.8 | microwatt range | 1.530 | 1.478 | 1.626 | PASS |
 | energy_pj | pJ | <= 371 | microwatt range | 315.5 | 274.3 | 368.9 | PASS |
 | energy_sw_pj | pJ | <= 62 | microwatt range | 32.7 | 22.0 | 50.7 | PASS |
@@ -305,6 +308,76 @@ share. What CI no longer runs, and why:
   stop_late_*). The full-scale rows stay with `make full` until a sample costs less (88 % of the time points fall
   within 0.1 us of a clock edge: each of the sequencer's 14 bridge outputs restarts the integration at each edge).
 The clean-clone CI time of the project is in the top README ("CI time").
+
+## Mismatch (`make sim_mc`)
+
+The Monte Carlo of the coefficients: tb_coeffs_mc at corner mc_tt (the kit's `mos_tt_mismatch` and
+`cap_typ_mismatch` sections, 27 C, 3.3 V), one draw per run (run k: `setseed 12345 + k`, then `reset`, which draws
+every agauss of the kit anew; the draw of the parse is never used), codes 249 (impulse pair at samples 4 and 7) and
+108 (12 and 15), 19 samples at reltol 3e-3. Command: `make -C blocks/fir_zero sim_mc` (20 runs; here the runs were
+started by `make mc-<k>` in groups on six to eight cores, 35-60 min each, and gathered by `make mc-fit`),
+2026-12-17:
+
+| figure | limit | measured (20 runs) |
+|---|---|---|
+| palin_err_mc | <= 1e-3 | 5.42e-04 (the largest of 40: 20 runs x 2 words) |
+| a_err_sigma_lsb | <= 0.256 | 0.145 (249: 0.145, 108: 0.132) |
+| mc_failed_runs | <= 0 | 0 |
+
+Per run (a_err in LSB; palin = |c2 - c0|/c0; "pair" the figures, "single" the same run read from the +impulse
+against the base line one sample before it):
+
+| run | seed | 249: a_err pair / single | 249: palin pair / single | 108: a_err pair / single | 108: palin pair / single | c0 (249) | C0/C1 drawn |
+|---|---|---|---|---|---|---|---|
+| 0 | 12345 | -0.069 / -0.076 | 1.02e-04 / 2.42e-03 | -0.167 / +0.130 | 4.30e-04 / 1.97e-04 | 0.250216 | 0.248110 |
+| 1 | 12346 | -0.059 / +0.117 | 5.08e-05 / 2.43e-04 | +0.057 / -0.024 | 5.05e-04 / 2.93e-03 | 0.250314 | 0.248188 |
+| 2 | 12347 | -0.081 / -0.126 | 1.43e-04 / 5.17e-04 | +0.071 / +0.025 | 3.86e-04 / 1.08e-03 | 0.250298 | 0.248263 |
+| 3 | 12348 | +0.046 / -0.245 | 5.87e-05 / 3.70e-03 | +0.109 / -0.225 | 5.12e-04 / 2.39e-03 | 0.250150 | 0.248002 |
+| 4 | 12349 | -0.315 / -0.310 | 3.29e-04 / 9.96e-05 | -0.158 / -0.231 | 3.17e-04 / 2.23e-04 | 0.250075 | 0.248008 |
+| 5 | 12350 | +0.064 / +0.592 | 9.62e-05 / 6.12e-03 | +0.000 / +0.510 | 4.38e-04 / 6.33e-03 | 0.250166 | 0.248061 |
+| 6 | 12351 | -0.112 / -0.058 | 2.42e-04 / 1.57e-03 | -0.060 / +0.007 | 4.20e-04 / 2.03e-04 | 0.249883 | 0.247783 |
+| 7 | 12352 | +0.050 / -0.101 | 2.32e-04 / 5.97e-04 | +0.204 / +0.221 | 3.12e-04 / 1.12e-03 | 0.250054 | 0.247951 |
+| 8 | 12353 | +0.147 / -0.284 | 2.86e-04 / 3.80e-03 | +0.271 / -0.138 | 3.43e-04 / 5.36e-03 | 0.250008 | 0.247997 |
+| 9 | 12354 | +0.062 / -0.020 | 2.11e-04 / 2.35e-03 | +0.108 / -0.180 | 3.29e-04 / 1.21e-03 | 0.250035 | 0.247948 |
+| 10 | 12355 | +0.216 / +0.179 | 1.21e-04 / 2.48e-03 | +0.023 / -0.323 | 5.37e-04 / 5.91e-04 | 0.249877 | 0.247751 |
+| 11 | 12356 | -0.035 / -0.384 | 1.53e-05 / 3.67e-03 | -0.023 / -0.412 | 4.03e-04 / 4.01e-03 | 0.250390 | 0.248285 |
+| 12 | 12357 | -0.161 / -0.031 | 4.66e-04 / 9.12e-04 | +0.070 / +0.115 | 1.69e-04 / 1.65e-03 | 0.250087 | 0.248090 |
+| 13 | 12358 | -0.000 / +0.214 | 1.54e-05 / 9.66e-04 | +0.006 / +0.115 | 4.29e-04 / 4.11e-03 | 0.249929 | 0.247807 |
+| 14 | 12359 | +0.045 / +0.385 | 2.59e-04 / 2.33e-03 | +0.104 / +0.165 | 4.51e-04 / 3.74e-03 | 0.250498 | 0.248377 |
+| 15 | 12360 | +0.176 / -0.404 | 2.66e-04 / 5.14e-03 | +0.273 / -0.261 | 3.21e-04 / 7.29e-03 | 0.250434 | 0.248346 |
+| 16 | 12361 | -0.078 / +0.124 | 2.07e-04 / 1.81e-03 | -0.123 / -0.031 | 4.53e-04 / 2.26e-03 | 0.250016 | 0.247896 |
+| 17 | 12362 | +0.245 / +0.156 | 4.27e-04 / 3.02e-04 | +0.288 / +0.173 | 4.73e-04 / 1.45e-03 | 0.250336 | 0.248256 |
+| 18 | 12363 | -0.241 / -0.609 | 9.82e-05 / 2.39e-03 | +0.079 / -0.083 | 5.42e-04 / 3.76e-03 | 0.250533 | 0.248410 |
+| 19 | 12364 | +0.102 / -0.517 | 2.31e-04 / 6.18e-03 | +0.070 / -0.481 | 3.21e-04 / 7.00e-03 | 0.250347 | 0.248252 |
+
+- **The single-impulse read-out is fooled by mismatch**: with the paths' offsets unequal (the base line y(p - 1)
+  is another hold capacitor's path) it reads palin up to 7.0e-03 and a up to 0.62 LSB off the pair's, in the same
+  runs. It no longer gives any figure; the decks print it as the second read-out of the run (INFO lines), and the
+  read-out check holds the two together where the paths are equal. The planted unequal-path copy (hold capacitor
+  H0 0.5 % large, `make readout`) does not separate them: palin 1.226e-4 (pair) against 1.199e-4 (single), a_err
+  -0.0126 / -0.0128 LSB at tt: the size of a hold capacitor moves its path's offset by little (section
+  "Mismatch" of docs/hand-analysis.md); the switches' mismatch does.
+- **The capacitor mismatch reaches the module**: the drawn C0/C1 (the mean of the two halves' (C0A + C0B)/(C1A +
+  ... + C1D), read from the instances after `reset`) spreads by 0.081 % over the 20 seeds (the kit's 1 %.um gives
+  0.099 %), and the measured c0 follows it draw by draw (c0 less the drawn C0/C1: 0.00209 with a spread of 3.9e-05 over the runs, against 0.081 % of c0 itself); the
+  two-capacitor bench in tests (`cap_mismatch_reaches_cmim`) holds the ratio's spread to the kit's figure within
+  20 % at 8 x 8 and 5.62 x 5.62 um.
+- **a's spread** is 0.145 LSB (249) and 0.132 LSB (108), sigma(a) = 0.0023: below section 7's 0.004 (0.256 LSB),
+  the spread from which model/finite_gain.py part 3 sets the detector's ripple and stopband limits.
+- **palin** stays within 1.5e-05 .. 5.4e-04 (pair), around its values without mismatch (1.2e-4 for 249, 4.4e-4 for 108
+  at tt): the palindrome is structural (docs/hand-analysis.md, section 8, Mismatch).
+- **Operating point**: unguided at the default 100 Newton iterations the draws of seeds 12346 and 12347 had none
+  (gmin and source stepping failed, NaN from the OTA's bias node on); with 1000 iterations 12346 converged, and
+  12353 and 12357 did not; with the nominal module's operating point as `.nodeset` (tools/run_bench.tcl) every run
+  converged. Runs 0 and 3-6 ran before the guide and the iteration limit were in the deck, runs 7, 9-11 and 13 with
+  the limit only (their operating points converged without; the guide changes where Newton starts, not the point it
+  converges to). A second run of seed 12345 with the deck as it is now (guide and limit; `MC_SEED=12345
+  tclsh tools/run_bench.tcl ... -corners mc_tt tb_coeffs_mc.spice`) drew the same module (base line 12.6792 mV in
+  both) and gave a_err -0.0697 / -0.1678 LSB against -0.0688 / -0.1669 (249 / 108), palin 1.006e-4 / 4.293e-4
+  against 1.016e-4 / 4.301e-4: the same figures within 1e-3 LSB and 1e-6.
+- **Cost**: 19 samples of the module per run (one core each: 35 min with seven runs on eight cores, about an hour
+  with twelve on six); CI cannot hold 20 of them (spec/unmet.tsv lists the three rows `not run`, "make full only";
+  `make full` runs 200).
 
 ## Findings and open points
 
