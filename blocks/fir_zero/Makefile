@@ -179,10 +179,10 @@ converge: ## (after the full-scale runs) tb_notch_conv and tb_stop at RT_FS agai
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-# the runs in the order that packs them on 2 cores (their times in a clean-clone CI of 2026-12-17, two at a time:
-# tb_step 8.4 min, tb_coeffs_ext at tt 7.4, at ff_cold 6.4, at ss_hot 5.7, tb_idd 1.1 each; the fault at reltol 3e-3
-# 5.3): about 18 min
-ci: ## what CI runs (about 18 min on 2 cores): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
+# the runs in the order that packs them on 2 cores (their times in a clean-clone CI of 2026-12-17, two at a time,
+# before the impulse pairs: tb_step 8.4 min, tb_coeffs_ext (8 samples) at tt 7.4, at ff_cold 6.4, at ss_hot 5.7,
+# tb_idd 1.1 each; the fault at reltol 3e-3 5.3): about 18 min; tb_coeffs_ext is 11 samples since the pairs
+ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
 	$(MAKE) -j$(JOBS) step coeffs faults coeffs-ext-ff_cold coeffs-ext-ss_hot $(IDD_RUNS) COEFFS=tb_coeffs_ext

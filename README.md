@@ -177,6 +177,14 @@ count, with `make -C blocks/<cell> full` running each block's complete set:
   spec/unmet.tsv); its share is 25 min here, over the 15 planned (blocks/fir_zero/README.md, "CI time": a sample of
   the module costs about a minute of one core, most of it at the sequencer's clock edges).
 
+Later the same day: the landing of 40d3ab8 (the set above with README changes) passed in 2452 s (41 min) on the
+landing's machine. A clean clone of 05950c6 (coefficients from impulse pairs: tb_coeffs_ext 11 samples instead of 8;
+ota_fd's swing, settling and noise benches at three corners), run while the fir_zero Monte Carlo occupied the
+machine's other six cores: **86 passed, 0 failed in 96 min 30 s** (block_ota_fd 372 s, block_qpdac 1145 s,
+block_comp_latch 937 s, block_fir_zero 2996 s). A second clean clone of 062fcbc on the quiet machine (21:44 UTC)
+measured block_ota_fd 396 s and block_qpdac 1158 s, against 325 s and 738 s in the morning for the same qpdac set:
+the machine ran about 1.5 times slower in the evening, and that run did not end inside this record.
+
 ## Set-up: two commands on a fresh machine
 
     make          # main job: characterise at the default corner (tt), print the datasheet and the unmet list

@@ -287,7 +287,7 @@ layout.
 ## CI time
 
 `make ci` runs: netlist and sequencer; then on JOBS cores, in the order that packs them, tb_step, tb_coeffs_ext
-(code 249, 8 samples, reltol 3e-3) at tt, the planted fault, tb_coeffs_ext at ff_cold and ss_hot and tb_idd at
+(code 249, 11 samples since the impulse pairs, 8 before; reltol 3e-3) at tt, the planted fault, tb_coeffs_ext at ff_cold and ss_hot and tb_idd at
 three corners; then the step fit and the check. In the clean-clone CI of 2026-12-17 (commit 4343484, two runs at a
 time on an otherwise quiet machine): tb_step 8.4 min, tb_coeffs_ext 7.4 / 6.4 / 5.7 min at tt / ff_cold / ss_hot,
 tb_idd 1.1 min each, and the fault 10.8 min: at reltol 1e-2 its transient stopped at 232 us ("timestep too small")
@@ -295,7 +295,11 @@ and the rerun with a 20 ns step limit ran alone at the end (block_fir_zero 1587 
 through in 4.3-5.3 min (a_err_lsb 1.265 against 1.228 at 1e-2). About 36 core-minutes, 18 min on 2 cores at
 those speeds; the clean-clone CI of 2013717 (this order, the fault at 3e-3) measured block_fir_zero 1504 s (25 min)
 while the machine ran a fifth slower (tb_coeffs_ext at ff_cold 11 min): over the 15 minutes planned for fir_zero's
-share. What CI no longer runs, and why:
+share. With the impulse pairs (three samples more per corner) the clean-clone CI of 05950c6 measured
+block_fir_zero 2996 s while the Monte Carlo ran on the machine's other six cores (86 passed, 0 failed, 96 min in
+all; ota_fd 372 s, qpdac 1145 s, comp_latch 937 s against 325 / 738 / 620 s on a quiet machine). The Monte Carlo
+itself (20 runs of 19 samples, about 10 core-hours) is not in CI (section "Mismatch"). What CI no longer runs,
+and why:
 - the model's second opinion (tb_model_charge, 12 samples; its CI form had 8, and tb_model_ac):
   a_model_agree_lsb is listed `not run`, "make full only", in spec/unmet.tsv;
 - code 108 at tt (the CI deck's second word, 5 samples): `make full` and `sim` hold every row over the four words;
