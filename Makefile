@@ -19,7 +19,7 @@ export BLOCKS
 # the list of figures not met yet (tools/check_spec.py reads it; `release` refuses while it holds a row)
 UNMET      ?= spec/unmet.tsv
 
-.PHONY: all help datasheet readme venv kit coefficients model devices seq-check seq-so blocks check signoff faults test \
+.PHONY: all help datasheet readme venv kit coefficients words model devices seq-check seq-so blocks check signoff faults test \
         release unmet clean
 
 all: datasheet
@@ -29,7 +29,7 @@ help: ## list the targets
 
 kit: ## fail clearly when the process kit is missing
 	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/ngspice" || { echo "error: the IHP SG13G2 kit is not at PDK_ROOT=$(PDK_ROOT)/$(PDK); set PDK_ROOT" >&2; exit 1; }
-	@test -d "$(SHARED)/reference" || { echo "error: ../shared/reference (the brief and the paper) is missing; set SHARED" >&2; exit 1; }
+	@test -d "$(SHARED)/reference" || { echo "error: ../shared/reference (the requirements and the paper) is missing; set SHARED" >&2; exit 1; }
 
 venv: build/venv/.ok ## Python venv for the analysis scripts (numpy, scipy, sympy, matplotlib)
 build/venv/.ok:
@@ -37,8 +37,12 @@ build/venv/.ok:
 	build/venv/bin/pip install -q numpy scipy sympy matplotlib
 	touch $@
 
-coefficients: kit venv ## programmed words, responses, plots: build/report/{coefficients,response}.tsv
+coefficients: kit venv ## the paper's and the detector's words side by side, responses, plots: build/report/
 	$(PY) model/coefficients.py
+	$(PY) model/response_check.py
+
+words: kit venv ## search the detector's six words again (about 4 min): model/detector_words.txt
+	$(PY) model/detector_words.py
 
 model: coefficients ## proofs and the finite-gain behavioural model (gain need)
 	$(PY) model/zero_module.py

@@ -8,10 +8,12 @@ and the notch position figure must fail the check (tests/run.tcl). Its figures g
 
 1. Capacitor errors: every capacitor and Cp drawn with sigma 3 % (several per cent at 3 sigma), ideal OTA: the
    zeros stay on |z| = 1, the notch sits where a = (C4 - C5)/C0 puts it and its depth is unbounded.
-2. Gain need: the programmed filter with an OTA of gain A in every module, sweeping A: ripple, stopband, notch
-   depth and notch position error against the ideal programmed filter; the smallest A that keeps all within the
-   budget of docs/hand-analysis.md section 5 is the gain need, printed beside the paper's 74 dB.
-3. Capacitor mismatch on the programmed words: ripple and stopband spread (sets the detector limits).
+2. Gain need: the detector's programmed filter (model/detector_words.txt) with an OTA of gain A in every module,
+   sweeping A: ripple, stopband, notch depth and notch position error against the ideal programmed filter; the
+   smallest A that keeps all within the budget of Hand analysis, section 5 is the gain need, printed beside the
+   paper's 74 dB.
+3. Capacitor mismatch on the detector's words and on the paper's: the ripple and stopband spread (figures.py
+   spread_figures, the same fixed-seed draws model/coefficients.py judges).
 4. The figures at the ota_fd/dc_gain_db limit of the spec table go to the checker (block coeff_model).
 """
 import argparse
@@ -21,7 +23,9 @@ import sympy as sp
 
 import coeffmap as cm
 import zero_module as zm
-from figures import PAPER, REPORT, cascade, freq_response, ripple_stopband, write_atomic, write_figures
+from figures import (PAPER, REPORT, DETECTOR_WORDS, SIGMA_A, SIGMA_BETA_REL, MC_DRAWS, MC_SEED, RIPPLE_PCT,
+                     STOPBAND_PCT, cascade, freq_response, ripple_stopband, spread_figures, write_atomic,
+                     write_figures)
 
 CU = 100e-15          # unit capacitor (section 7)
 CP = 80e-15           # OTA input parasitic: input pair 20 um^2 x 3.3 fF/um^2 (tb_device_gmid cgg) + switches
@@ -139,12 +143,13 @@ def main():
         ok = False
 
     designed, _ = cm.designed_from_table1(PAPER)
-    rows = cm.program(designed)
+    paper_rows = cm.program(designed)
+    rows = cm.program_words(cm.read_lines(DETECTOR_WORDS, "word"))
     zeros, pole = cm.polynomials(rows)
     n0, d0 = cascade(zeros, pole)
     rip0, att0 = ripple_stopband(n0, d0)
     a_list = zeros
-    print("2. Gain need: programmed filter, OTA gain A in every module, Cp = 80 fF, C_u = 100 fF")
+    print("2. Gain need: the detector's words, OTA gain A in every module, Cp = 80 fF, C_u = 100 fF")
     print(f"   ideal: ripple {rip0:.3f} dB, stopband {att0:.2f} dB")
     print(f"   {'A dB':>5} {'ripple':>7} {'d ripple':>8} {'stopband':>8} {'d stop':>7} {'notch dB':>8} {'pos err %':>9}  ok")
     lines = ["a_db\tripple_db\tstopband_db\tnotch_depth_db\tnotch_pos_pct\tok"]
@@ -166,17 +171,13 @@ def main():
     write_atomic(REPORT / "gain_need.tsv", "\n".join(lines) + "\n")
 
     # 3. capacitor mismatch on the programmed words (sigma of a and beta from section 7: 0.1 % per unit capacitor)
-    sig_a, sig_b = 0.004, 0.001
-    rips, atts = [], []
-    for _ in range(300):
-        zs = [a + sig_a * rng.standard_normal() for a in zeros]
-        b = pole[1] * (1 + sig_b * rng.standard_normal())
-        ap_ = pole[0] / pole[1] + sig_a * rng.standard_normal()
-        r_, a_ = ripple_stopband(*cascade(zs, (ap_ * b, b)))
-        rips.append(r_)
-        atts.append(a_)
-    print(f"3. Mismatch (sigma a = {sig_a}, sigma beta/beta = {sig_b}, 300 draws, ideal OTA): ripple 99th pct "
-          f"{np.percentile(rips, 99):.3f} dB, stopband 1st pct {np.percentile(atts, 1):.2f} dB")
+    print(f"3. Mismatch (sigma a = {SIGMA_A}, sigma beta/beta = {SIGMA_BETA_REL}, {MC_DRAWS} draws of seed {MC_SEED}, "
+          f"ideal OTA):")
+    for name, rs in (("the detector's words", rows), ("the paper's words", paper_rows)):
+        zs, pl = cm.polynomials(rs)
+        r99, a1 = spread_figures(zs, pl[0] / pl[1], pl[1])
+        print(f"   {name}: ripple {r99:.4f} dB at the {RIPPLE_PCT}th percentile, stopband {a1:.2f} dB at the "
+              f"{STOPBAND_PCT}st")
 
     alim = spec_limit(args.spec, "ota_fd", "dc_gain_db")
     n, d = filter_at(10 ** (alim / 20), rows)

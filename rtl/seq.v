@@ -2,12 +2,12 @@
 //
 // f_ck = n_f (N + 1) f_s = 3 x 7 x f_s = 21 f_s. One sample = three phases phi1..phi3 of seven clock periods.
 // In the conversion phase of a DAC, period 0 lets the OTA output settle and periods 1..6 carry one S/T pulse
-// pair each, for DAC bits 0..5, LSB first (paper, eq. 1-3): S closes Sb (b_i = 1: C_a charged to the input) or
-// Sbn (b_i = 0: C_a discharged), then T shares C_a with C_b. SOC (discharge C_b) is the phase before the
-// conversion and EOC (transfer) the phase after it, as for C4 of the zero module (SOC phi1, conversion phi2,
-// EOC phi3) and for C0 of the pole module (paper, figure 7). The 2-bit fixed bank (ctrl0, ctrl1) is static per
-// word. Phases are non-overlapping by half a clock: a phase rises on the falling edge after the counter enters it
-// and falls on the rising edge that leaves it. S is high in the first half of a period, T in the second half;
+// pair each, for DAC bits 0..5, LSB first (the paper (Monteiro, Petraglia and Leme), section 3, Fig. 5 and
+// Eq. 1-3): S closes Sb (b_i = 1: C_a charged to the input) or Sbn (b_i = 0: C_a discharged), then T shares C_a
+// with C_b. SOC (discharge C_b) is the phase before the conversion and EOC (transfer) the phase after it, as for
+// C4 of the zero module (SOC phi1, conversion phi2, EOC phi3) and for C0 of the pole module (the paper, section 3,
+// Fig. 7). The 2-bit fixed bank (ctrl0, ctrl1) is static per word. Phases are non-overlapping by half a clock: a
+// phase rises on the falling edge after the counter enters it and falls on the rising edge that leaves it. S is high in the first half of a period, T in the second half;
 // their enables are registered on the opposite edge, so the gated pulses cannot glitch at a count wrap.
 //
 // Ports (header order = d_cosim order): inputs ck, rst, word[7:0]; outputs phi1 phi2 phi3 soc eoc s_b s_bn t

@@ -39,7 +39,7 @@ test coefficients_reproduce_table1 {
     expect {$rc == 0} $out
     expect {[file exists build/report/response.tsv]} "no response.tsv"
     set fh [open build/report/response.tsv]; set r [read $fh]; close $fh
-    expect {[regexp {designed\t1\.00\d\t51\.7\d} $r]} "designed filter does not give the paper's 1.0 dB / 51.7 dB: $r"
+    expect {[regexp {designed\t1\.00\d+\t51\.7\d+} $r]} "designed filter does not give the paper's 1.0 dB / 51.7 dB: $r"
 }
 test coefficients_from_words {
     file delete -force build/test/words
@@ -64,6 +64,117 @@ foreach {case file pattern} {
     }} $file $pattern]
 }
 
+# the detector's words: the committed file is what the model judges (its header's spread is the figure
+# coefficients.py writes), and the words program through --words like any set
+test detector_words_judged {
+    set fh [open model/detector_words.txt]; set dtext [read $fh]; close $fh
+    expect {[regexp {with mismatch \([^)]*\): ripple ([0-9.]+) dB at the 99th percentile, stopband ([0-9.]+) dB} \
+                 $dtext -> hdr_rip hdr_att]} "no spread line in model/detector_words.txt"
+    set fh [open build/report/response.tsv]; set rtext [read $fh]; close $fh
+    expect {[regexp -line {^detector\t([0-9.]+)\t([0-9.]+)\t([0-9.]+)\t([0-9.]+)\t} $rtext -> r0 a0 r99 a1]} \
+        "no detector row in response.tsv: $rtext"
+    expect {abs($r99 - $hdr_rip) < 6e-4 && abs($a1 - $hdr_att) < 6e-3} \
+        "detector_words.txt says $hdr_rip dB / $hdr_att dB, the model judges $r99 dB / $a1 dB: run make words"
+    file delete -force build/test/dwords
+    lassign [run $PY model/coefficients.py --words model/detector_words.txt --out build/test/dwords] rc out
+    expect {$rc == 0} $out
+    set fh [open build/test/dwords/response.tsv]; set wtext [read $fh]; close $fh
+    expect {[regexp -line "^programmed\t$r0\t$a0\t" $wtext]} "--words gives other figures: $wtext (detector $r0 $a0)"
+}
+# the judged tails: the ripple's upper and the stopband's lower percentile, whatever the order of the draws
+test spread_tails_order {
+    foreach {rips atts} {
+        {[0.9]*98 + [1.2, 1.5]}   {[52.0]*98 + [51.0, 50.0]}
+        {[1.5, 1.2] + [0.9]*98}   {[50.0, 51.0] + [52.0]*98}
+    } {
+        lassign [run $PY -c "import sys; sys.path.insert(0, 'model'); import figures as F; \
+            print('%.4f %.4f' % F.tail_figures($rips, $atts))"] rc out
+        expect {$rc == 0} $out
+        lassign $out r a
+        # numpy's linear percentile of 100 values: p99 between the two largest, p1 between the two smallest
+        expect {$r > 1.2 && $r < 1.5 && $a > 50.0 && $a < 51.0} "tails of $rips / $atts read $out"
+    }
+}
+# second method: expanded polynomials by FFT against the product of sections; one code off in one word of one set
+# (the other set intact) fails the row that word moves, and only through its set
+proc resp_copy {name} {
+    file delete -force build/test/resp_$name build/test/respfig_$name
+    file mkdir build/test/resp_$name
+    file copy build/report/words.tsv build/report/response.tsv build/test/resp_$name
+}
+proc resp_patch {name set sec term} {
+    set fh [open build/test/resp_$name/words.tsv]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    set n 0; set out {}
+    foreach l $lines {
+        lassign [split $l \t] s1 s2 s3 code
+        if {$s1 eq $set && $s2 eq $sec && $s3 eq $term} { set l [join [list $s1 $s2 $s3 [expr {$code + 1}]] \t]; incr n }
+        lappend out $l
+    }
+    if {$n != 1} { error "no $set $sec $term in words.tsv" }
+    set fh [open build/test/resp_$name/words.tsv w]; puts $fh [join $out \n]; close $fh
+}
+proc resp_verdicts {name} {
+    global PY
+    lassign [run $PY model/response_check.py --report build/test/resp_$name --figures build/test/respfig_$name] rc out
+    if {$rc != 0} { error "response_check exit $rc: $out" }
+    lassign [run $PY tools/check_spec.py --figures build/test/respfig_$name --out build/test/resp_$name.tsv \
+                 --block coeff_model] rc out
+    set v {}
+    foreach p {ripple_agree_db stopband_agree_db} {
+        if {![regexp -line "^coeff_model\\s+$p\\s+tt\\s+model\\s+\\S+.*\\s(PASS|FAIL)\$" $out -> x]} {
+            error "no verdict for $p: $out"
+        }
+        lappend v $x
+    }
+    return $v
+}
+test coefficients_second_method {
+    lassign [run $PY model/response_check.py] rc out
+    expect {$rc == 0} $out
+    resp_copy intact
+    expect {[resp_verdicts intact] eq {PASS PASS}} "the intact copy: [resp_verdicts intact]"
+    resp_copy paper_z1
+    resp_patch paper_z1 paper z1 a
+    expect {[resp_verdicts paper_z1] eq {PASS FAIL}} "the paper's z1 one code off: [resp_verdicts paper_z1]"
+    resp_copy detector_z4
+    resp_patch detector_z4 detector z4 a
+    expect {[resp_verdicts detector_z4] eq {FAIL FAIL}} "the detector's z4 one code off: [resp_verdicts detector_z4]"
+    # a broken report: an error naming it, no figure
+    resp_copy broken
+    set fh [open build/test/resp_broken/words.tsv a]; puts $fh "detector\tz1\ta\t2x5"; close $fh
+    lassign [run $PY model/response_check.py --report build/test/resp_broken --figures build/test/respfig_broken] rc out
+    expect {$rc == 2 && [string match "*words.tsv*malformed row*" $out]} "a malformed words.tsv: exit $rc: $out"
+    expect {![file exists build/test/respfig_broken]} "a figure written from a malformed report"
+}
+# no limit weaker than the customer's figure it answers; planted copies of the table, each one limit just past it
+proc spec_copy {name from to} {
+    set fh [open spec/spec.tsv]; set t [read $fh]; close $fh
+    set n [regsub -line -- $from $t $to t]
+    if {$n != 1} { error "spec_copy $name: pattern matched $n times" }
+    set fh [open build/test/spec_$name.tsv w]; puts -nonewline $fh $t; close $fh
+    return build/test/spec_$name.tsv
+}
+test spec_limits_hold_required {
+    file mkdir build/test
+    lassign [run $PY tools/check_spec.py --check-required] rc out
+    expect {$rc == 0 && [regexp {(\d+) rows with a numeric customer's figure, 0 with a weaker} $out -> n] && $n >= 9} \
+        "the table: exit $rc: $out"
+    foreach {name from to verdict} {
+        ripple_past   {^(detector\tripple_db\tdB\t-\t)1\.0(\t)}     {\11.01\2}    1
+        stop_past     {^(detector\tstopband_db\tdB\t)51\.7(\t)}     {\151.69\2}   1
+        mc_stop_past  {^(coeff_model\tstopband_mc1\tdB\t)51\.7(\t)} {\151.69\2}   1
+        gain_past     {^(ota_fd\tdc_gain_db\tdB\t)80(\t)}          {\173.9\2}    1
+        ripple_inside {^(detector\tripple_db\tdB\t-\t)1\.0(\t)}     {\10.99\2}    0
+        stop_inside   {^(detector\tstopband_db\tdB\t)51\.7(\t)}     {\151.71\2}   0
+    } {
+        lassign [run $PY tools/check_spec.py --check-required --spec [spec_copy $name $from $to]] rc out
+        expect {$rc == $verdict} "$name: exit $rc, want $verdict: $out"
+        if {$verdict} {
+            expect {[regexp {(\d+) with a weaker limit} $out -> nb] && $nb == 1} "$name: $out"
+        }
+    }
+}
+
 # ---------------------------------------------------------------- proofs and the gain need
 test zero_module_palindromic {
     lassign [run $PY model/zero_module.py] rc out
@@ -79,7 +190,7 @@ test finite_gain_model {
     expect {[regexp {gain need \(smallest A from which every budget holds\): (\d+) dB} $out -> need]} $out
     expect {$need >= 40 && $need <= 74} "gain need $need dB"
     lassign [run $PY tools/check_spec.py --block coeff_model --out build/report/spec_model.tsv] rc out
-    expect {$rc == 0 && [regexp {check_spec: 10 PASS, 0 FAIL, 0 UNMET} $out]} "coeff_model rows: $out"
+    expect {$rc == 0 && [regexp {check_spec: 13 PASS, 0 FAIL, 1 UNMET} $out]} "coeff_model rows: $out"
 }
 test fault_c4_unit_moves_notch {
     file delete -force build/faults/c4
@@ -149,9 +260,10 @@ foreach {case pattern} {malformed {8 columns, need 9} badlimit {min 'eighty' is 
     }} $case $pattern]
 }
 foreach {case pattern} {
-    malformed    {7 columns, need 8}
+    malformed    {9 columns, need 10}
     bad_measured {measured 'low' is neither a number nor 'not built'}
     duplicate    {notbuilt/gain/tt/schematic listed twice (line 3)}
+    reach_half   {analysis and attempts go together}
     no_such_file {unmet/no_such_file.tsv'}
 } {
     test checker_unmet_$case [list apply {{case pattern} {
@@ -197,6 +309,23 @@ test release_guard {
     expect {[scratch_tags] eq "v0.1"} "tag v0.1 not made: [scratch_tags]"
     lassign [release empty 0.1] rc out
     expect {$rc != 0 && [string match "*tag v0.1 exists*" $out]} "a second v0.1 not refused: $out"
+    # a row shown out of reach (best figure, analysis by title and section, three attempts) passes, and is printed;
+    # each missing term refuses
+    lassign [release three_attempts 0.2] rc out
+    expect {$rc == 0 && [regexp -line {^unmet: out of reach: comp_latch/energy_pj ff_cold pex: best 1.52} $out]} \
+        "a row shown out of reach refused: exit $rc: $out"
+    expect {[lsort [scratch_tags]] eq {v0.1 v0.2}} "tag v0.2 not made: [scratch_tags]"
+    foreach {list why} {
+        two_attempts        {2 attempt(s) recorded, 3 needed}
+        no_analysis_section {does not name a document and its section}
+        no_best_figure      {no best figure}
+        mixed               {comp_latch/energy_pj tt pex: no analysis and no attempts recorded}
+    } {
+        lassign [release $list 0.3] rc out
+        expect {$rc != 0 && [string first $why $out] >= 0 && [string match "*refused*" $out]} \
+            "$list: exit $rc: $out"
+        expect {[lsort [scratch_tags]] eq {v0.1 v0.2}} "$list: tagged although refused: [scratch_tags]"
+    }
 }
 # ---------------------------------------------------------------- sequencer (rtl/seq.v)
 proc seq_icarus {src words} { return [run make -s seq-check SEQ_SRC=$src SEQ_WORDS=$words] }
@@ -317,7 +446,7 @@ test fir_zero_gates_just_past {
     foreach line [split [read $fh] \n] {
         set f [split $line \t]
         if {[lindex $f 0] ne "fir_zero"} continue
-        lassign $f b p unit lo hi brief corners views
+        lassign $f b p unit lo hi required corners views
         lappend rows [list $p $lo $hi [split $corners ,] [lindex [split $views ,] 0]]
     }
     close $fh
@@ -693,7 +822,7 @@ test ota_fd_settle_gates {
     set rows {}
     set fh [open spec/spec.tsv]
     foreach line [split [read $fh] \n] {
-        lassign [split $line \t] b p unit lo hi brief corners views
+        lassign [split $line \t] b p unit lo hi required corners views
         if {$b ne "ota_fd" || ![string match settle_* $p]} continue
         set cv {}
         foreach c [split $corners ,] { foreach v [split $views ,] { lappend cv [list $c $v] } }
@@ -800,6 +929,78 @@ test ota_fd_settle_early_stop {
     expect {[regexp -line {^ERROR transient stopped early at \S+ s} $slog]} "no ERROR line: $slog"
     expect {![regexp -line {^FIG } $slog]} "figures written after an early stop: [regexp -all -inline -line {^FIG .*$} $slog]"
 }
+}
+
+# ---------------------------------------------------------------- sign-off results as figures (blk_figures.tcl)
+# planted ota_fd reports (tests/cases/signoff/<case>/: signoff.tsv as make drc lvs writes it, faults.tsv as
+# faults.sh writes it) written as figures and held against the project's table: every row of view layout with a
+# figure passes, except the one planted to fail; the rows listed 'not built' stay listed
+proc signoff_layout_rows {case} {
+    global PY
+    set dir build/test/signoff/$case
+    file delete -force $dir
+    foreach kind {signoff faults} {
+        lassign [run tclsh tools/signoff/blk_figures.tcl $kind tests/cases/signoff/$case/$kind.tsv \
+                     $dir/figures/ota_fd/layout/$kind.tsv] rc out
+        if {$rc != 0} { error "blk_figures $kind of case $case: exit $rc: $out" }
+    }
+    run $PY tools/check_spec.py --figures $dir/figures --block ota_fd --out $dir/spec.tsv
+    set fh [open $dir/spec.tsv]; set table [split [string trim [read $fh]] \n]; close $fh
+    set rows {}
+    foreach line $table {
+        lassign [split $line \t] b p c v m - - - verdict
+        if {$b eq "ota_fd" && $v eq "layout"} { dict set rows $p [list $m $verdict] }
+    }
+    return $rows
+}
+foreach {case planted planted_value} {
+    clean        -              -
+    drc_one      drc_markers    1
+    lvs_one      lvs_netgen     1
+    fault_missed fault_net_open 0
+} {
+    test signoff_figures_$case [list apply {{case planted planted_value} {
+        set rows [signoff_layout_rows $case]
+        set npass 0
+        foreach {p mv} $rows {
+            lassign $mv m verdict
+            if {$p eq $planted} {
+                expect {$m eq $planted_value && $verdict eq "FAIL"} "$p: measured '$m' $verdict, planted $planted_value to fail"
+            } elseif {$verdict eq "PASS"} {
+                incr npass
+            } else {
+                expect {$verdict eq "UNMET (listed)" && $m eq ""} "$p: measured '$m' $verdict"
+            }
+        }
+        # 3 sign-off figures and 5 faults in each planted case, one of them failing where planted
+        expect {$npass == ($planted eq "-" ? 8 : 7)} "$npass rows PASS: $rows"
+        expect {$planted eq "-" || [dict exists $rows $planted]} "no row $planted: $rows"
+    }} $case $planted $planted_value]
+}
+# malformed or missing reports: a clear error naming the report (and line), exit 1, and no figure file (a stale
+# one from an earlier run is removed)
+foreach {case pattern} {
+    signoff_header     {:1: header must be}
+    signoff_columns    {:2: 3 columns, need 4}
+    signoff_no_count   {:2: drc: errors '-1' is not a count}
+    signoff_fail_zero  {:3: lvs_netgen: verdict FAIL with 0 error(s) counted}
+    signoff_twice      {:4: lvs_netgen twice (line 2)}
+    faults_verdict     {:2: net_short: verdict 'maybe' is neither caught nor missed}
+    faults_two_blocks  {:3: block qpdac in a report of ota_fd}
+    faults_empty       {: no row}
+    faults_missing     {no report tests/cases/signoff/malformed/faults_missing.tsv}
+} {
+    test signoff_figures_malformed_$case [list apply {{case pattern} {
+        set kind [lindex [split $case _] 0]
+        set figfile build/test/signoff/malformed/$case.tsv
+        file mkdir [file dirname $figfile]
+        set fh [open $figfile w]; puts $fh "a stale figure file"; close $fh
+        lassign [run tclsh tools/signoff/blk_figures.tcl $kind tests/cases/signoff/malformed/$case.tsv $figfile] rc out
+        expect {$rc == 1} "exit $rc: $out"
+        expect {[string first "malformed/$case.tsv$pattern" $out] >= 0 || [string first $pattern $out] >= 0 &&
+                [string first "malformed/$case.tsv" $out] >= 0} "the error does not name the report and its fault: $out"
+        expect {![file exists $figfile]} "a figure file stands after: $out"
+    }} $case $pattern]
 }
 
 # ---------------------------------------------------------------- the whole table at once

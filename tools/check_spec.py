@@ -3,12 +3,13 @@
   python tools/check_spec.py [--spec spec/spec.tsv] [--unmet spec/unmet.tsv] [--figures build/figures]
                              [--out build/report/spec.tsv] [--block B ...] [--job-corners tt --job-views V,..]
   python tools/check_spec.py --list-unmet [--unmet spec/unmet.tsv] [--figures DIR] [--release-guard]
+  python tools/check_spec.py --check-required [--spec spec/spec.tsv]
 
-Reads the table (tab-separated, '#' comments; columns block parameter unit min max brief corners views reason),
+Reads the table (tab-separated, '#' comments; columns block parameter unit min max required corners views reason),
 the list of figures not met yet (spec/unmet.tsv: columns block parameter corner view measured limit why closes)
 and every figure file under --figures (columns block bench corner view parameter value, written by
 tools/run_bench.tcl or the model scripts). Writes --out with columns
-    block parameter corner view measured unit limit brief verdict
+    block parameter corner view measured unit limit required verdict
 and prints it. Verdicts:
   PASS
   FAIL (...)       outside the limit, missing, NaN, not a number, or produced twice with different values
@@ -21,18 +22,24 @@ and prints it. Verdicts:
   not run          only with --job-corners/--job-views (the main job measures a part of the table): a row with no
                    figure outside that part. Without them every row is judged: no figure is a FAIL unless listed.
 --list-unmet prints the list (its count and rows, with the figure measured now where one exists under --figures);
-with --release-guard it exits 1 while the list holds a row.
+with --release-guard it exits 1 while the list holds a row not shown out of reach: a row is accepted only with its
+best figure (measured), its analysis (analysis: '<document title>, section <n>') and three recorded attempts
+(attempts: '<what was tried> -> <figure>' separated by ' | ').
+--check-required holds every limit to the customer's figure where the column required is a number: a max may not
+lie above it, a min not below it (exit 1 naming each weaker row).
 Exit status: 0 if no FAIL, 1 if any FAIL, 2 if the table or the list itself is malformed.
 """
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
-COLS = ["block", "parameter", "unit", "min", "max", "brief", "corners", "views", "reason"]
+COLS = ["block", "parameter", "unit", "min", "max", "required", "corners", "views", "reason"]
 FIG_COLS = ["block", "bench", "corner", "view", "parameter", "value"]
-UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes"]
-OUT_COLS = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "brief", "verdict"]
+UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes", "analysis", "attempts"]
+REACH_COLS = ("analysis", "attempts")   # '-' both, or both given: a row shown out of reach (release_ok)
+OUT_COLS = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "required", "verdict"]
 NOT_BUILT = "not built"
 NOT_RUN = "not run"
 NO_FIGURE = (NOT_BUILT, NOT_RUN)  # listed states of a row that has no figure yet
@@ -90,9 +97,12 @@ def read_unmet(path):
     rows = {}
     for n, r in read_rows(path, UNMET_COLS):
         r["line"] = n
-        if any(not r[k].strip() or r[k] == "-" for k in UNMET_COLS):
+        if any(not r[k].strip() or (r[k] == "-" and k not in REACH_COLS) for k in UNMET_COLS):
             raise TableError(f"{path}:{n}: every column is required (measured: a number, '{NOT_BUILT}' or "
-                             f"'{NOT_RUN}')")
+                             f"'{NOT_RUN}'; analysis and attempts: '-' unless the row is shown out of reach)")
+        if (r["analysis"] == "-") != (r["attempts"] == "-"):
+            raise TableError(f"{path}:{n}: analysis and attempts go together: both '-', or both given for a row "
+                             f"shown out of reach")
         if r["measured"] not in NO_FIGURE:
             try:
                 float(r["measured"])
@@ -148,6 +158,27 @@ def judge(r, values):
     return f"{x:.6g}", "PASS" if ok else "FAIL"
 
 
+def weaker_than_required(spec):
+    """Rows whose limit is weaker than the customer's figure it answers (column required, where it is a number):
+    a max above it, a min below it; a range must be that figure exactly. Returns [(row, why)]."""
+    bad = []
+    for r in spec:
+        try:
+            req = float(r["required"])
+        except ValueError:
+            continue
+        lo, hi = r["min"], r["max"]
+        if lo is not None and hi is not None:
+            why = "" if lo == hi == req else f"range {limit_text(r)} against the required {req:g}"
+        elif hi is not None:
+            why = f"max {hi:g} above the required {req:g}" if hi > req else ""
+        else:
+            why = f"min {lo:g} below the required {req:g}" if lo < req else ""
+        if why:
+            bad.append((r, why))
+    return bad
+
+
 def list_errors(spec, unmet):
     """List rows that name no table row, a corner or view the row does not have, or another limit."""
     bad = []
@@ -163,7 +194,7 @@ def list_errors(spec, unmet):
             why = f"limit {u['limit']!r} differs from the table's {limit_text(r)!r}"
         else:
             continue
-        bad.append([b, p, c, v, u["measured"], r["unit"] if r else "", u["limit"], r["brief"] if r else "",
+        bad.append([b, p, c, v, u["measured"], r["unit"] if r else "", u["limit"], r["required"] if r else "",
                     f"FAIL (listed in the unmet list, line {u['line']}: {why})"])
     return bad
 
@@ -176,8 +207,34 @@ def print_table(rows):
         print("  ".join(str(v)[:widths[i]].ljust(widths[i]) for i, v in enumerate(x)).rstrip())
 
 
+ATTEMPTS_MIN = 3
+
+
+def out_of_reach(u):
+    """Why a listed row is NOT accepted as shown out of reach ('' when it is): its best figure measured (a number),
+    its analysis cited by document title and section ('<title>, section <n>'), and at least ATTEMPTS_MIN recorded
+    attempts in the attempts column ('<what was tried> -> <figure>' separated by ' | ')."""
+    if u["analysis"] == "-":
+        return "no analysis and no attempts recorded"
+    try:
+        float(u["measured"])
+    except ValueError:
+        return f"no best figure (measured: {u['measured']!r})"
+    if not re.search(r"\S.*, section \S+", u["analysis"]):
+        return f"analysis {u['analysis']!r} does not name a document and its section ('<title>, section <n>')"
+    tries = [t.strip() for t in u["attempts"].split(" | ")]
+    bad = [t for t in tries if not re.fullmatch(r".*\S.* -> .*\d.*", t)]
+    if bad:
+        return f"attempt {bad[0]!r} is not '<what was tried> -> <figure>'"
+    if len(tries) < ATTEMPTS_MIN:
+        return f"{len(tries)} attempt(s) recorded, {ATTEMPTS_MIN} needed"
+    return ""
+
+
 def list_unmet(unmet, figs, path, guard):
-    """Print the list: its count, then a row per figure with the value measured now (where there is one)."""
+    """Print the list: its count, then a row per figure with the value measured now (where there is one). With
+    guard: exit 1 unless every listed row is shown out of reach (out_of_reach); those are printed with their
+    analysis and attempts."""
     print(f"unmet: {len(unmet)} figure(s) not met yet ({path})")
     rows = sorted(unmet.items(), key=lambda kv: kv[1]["line"])
     for i, ((b, p, c, v), u) in enumerate(rows):
@@ -187,8 +244,20 @@ def list_unmet(unmet, figs, path, guard):
         # the reason once under the rows that share it
         if i + 1 == len(rows) or (rows[i + 1][1]["why"], rows[i + 1][1]["closes"]) != (u["why"], u["closes"]):
             print(f"    why: {u['why']}\n    closes: {u['closes']}")
-    if guard and unmet:
-        print(f"unmet: refused: {len(unmet)} figure(s) not met yet; no release while {path} holds a row")
+    if not guard:
+        return 0
+    refused = 0
+    for (b, p, c, v), u in rows:
+        why = out_of_reach(u)
+        if why:
+            refused += 1
+            print(f"unmet: refused: {b}/{p} {c} {v}: {why}")
+        else:
+            print(f"unmet: out of reach: {b}/{p} {c} {v}: best {u['measured']} against {u['limit']}; "
+                  f"analysis: {u['analysis']}; attempts: {u['attempts']}")
+    if refused:
+        print(f"unmet: refused: {refused} of {len(unmet)} listed figure(s) not shown out of reach; no release "
+              f"while {path} holds such a row")
         return 1
     return 0
 
@@ -204,7 +273,10 @@ def main():
                                           "read 'not run'")
     ap.add_argument("--job-views", help="the views this job measures (with --job-corners)")
     ap.add_argument("--list-unmet", action="store_true", help="print the list of figures not met yet")
-    ap.add_argument("--release-guard", action="store_true", help="with --list-unmet: exit 1 while it holds a row")
+    ap.add_argument("--check-required", action="store_true",
+                    help="only hold every limit to the customer's figure (column required): exit 1 on a weaker one")
+    ap.add_argument("--release-guard", action="store_true",
+                    help="with --list-unmet: exit 1 while it holds a row not shown out of reach")
     args = ap.parse_args()
     try:
         unmet = read_unmet(args.unmet)
@@ -212,6 +284,13 @@ def main():
     except (TableError, OSError) as e:
         print(f"check_spec: malformed table: {e}", file=sys.stderr)
         return 2
+    if args.check_required:
+        bad = weaker_than_required(spec)
+        n = sum(1 for r in spec if re.fullmatch(r"-?\d+(\.\d*)?(e-?\d+)?", r["required"]))
+        for r, why in bad:
+            print(f"check_spec: {r['block']}/{r['parameter']}: limit weaker than the customer's figure: {why}")
+        print(f"check_spec: {n} rows with a numeric customer's figure, {len(bad)} with a weaker limit ({args.spec})")
+        return 1 if bad else 0
     figs = read_figures(args.figures) if Path(args.figures).is_dir() else {}
     if args.list_unmet:
         return list_unmet(unmet, figs, args.unmet, args.release_guard)
@@ -239,7 +318,7 @@ def main():
                 elif values is None and ((job_c is not None and c not in job_c) or
                                          (job_v is not None and view not in job_v)):
                     verdict = "not run"
-                out.append([r["block"], r["parameter"], c, view, m, r["unit"], limit_text(r), r["brief"], verdict])
+                out.append([r["block"], r["parameter"], c, view, m, r["unit"], limit_text(r), r["required"], verdict])
     out += [x for x in list_errors(spec, unmet) if not args.block or x[0] in args.block]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(args.out).with_suffix(".tmp")

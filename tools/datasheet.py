@@ -1,5 +1,5 @@
 """Datasheet table from the checker's report (build/report/spec.tsv): one line per block, parameter and view, with
-the value at the chosen corner, the worst value over the corners measured, the limit, the brief's figure and the
+the value at the chosen corner, the worst value over the corners measured, the limit, the customer's figure (column required) and the
 verdict over all corners; under it the list of figures not met yet (spec/unmet.tsv), one line per block,
 parameter and view, with the value listed and the value measured in this run.
 
@@ -72,7 +72,7 @@ def main():
         if args.block and r["block"] not in args.block:
             continue
         groups.setdefault((r["block"], r["parameter"], r["view"]), []).append(r)
-    out = [f"| block | parameter | view | {args.corner} | worst | unit | limit | brief | corners | verdict |",
+    out = [f"| block | parameter | view | {args.corner} | worst | unit | limit | required | corners | verdict |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for (b, p, v), rs in groups.items():
         at = next((r["measured"] for r in rs if r["corner"] == args.corner), "")
@@ -95,7 +95,7 @@ def main():
         except ValueError:
             pass
         out.append(f"| {b} | {p} | {v} | {at} | {worst([r['measured'] for r in rs], lim)} | {rs[0]['unit']} | "
-                   f"{lim} | {rs[0]['brief']} | {','.join(r['corner'] for r in rs)} | {verdict} |")
+                   f"{lim} | {rs[0]['required']} | {','.join(r['corner'] for r in rs)} | {verdict} |")
     text = "\n".join(out) + "\n" + unmet_table(args.unmet, rows, args.block)
     Path("build/report").mkdir(parents=True, exist_ok=True)
     Path("build/report/datasheet.md").write_text(text)

@@ -73,7 +73,7 @@ layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
 	@grep "^LAYOUT" $(LAY)/magic.log
 
 REP := $(B)/report/signoff/$(CELL)
-drc: layout ## KLayout full deck (no density) -> build/report/signoff/comp_latch.tsv
+drc: layout ## KLayout full deck (no density: checked only on a finished tile) -> build/report/signoff/comp_latch.tsv
 	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
 	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
 	@$(MAKE) --no-print-directory report
@@ -85,9 +85,10 @@ lvs: layout netlist ## netgen (fails on property errors) and KLayout deep LVS
 	@$(MAKE) --no-print-directory report
 	@! grep -q FAIL $(REP).lvs.tsv
 
-report:
+report: ## the sign-off table build/report/signoff/comp_latch.tsv and its figures build/figures/comp_latch/layout/signoff.tsv
 	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REP).drc.tsv $(REP).lvs.tsv 2>/dev/null || true; } > $(REP).tsv
 	@cat $(REP).tsv
+	@tclsh $(SIG)/blk_figures.tcl signoff $(REP).tsv $(FIGS)/$(CELL)/layout/signoff.tsv
 
 pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches on the C netlist (view pex), area
 	sh $(SIG)/blk_pex.sh $(CELL) $(LAY) $(B)/$(CELL)/pex "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"

@@ -69,7 +69,7 @@ layout: ## Magic layout from layout/ota_fd.tcl -> build/ota_fd/layout/ota_fd.{ma
 	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/ota_fd.tcl > magic.log 2>&1
 	@test -s $(LAYDIR)/ota_fd.gds && grep "bbox" $(LAYDIR)/magic.log
 
-drc: ## KLayout full-deck DRC (--no_density) -> build/report/signoff/ota_fd.tsv (row drc)
+drc: ## KLayout full-deck DRC (--no_density: density is checked only on a finished tile) -> build/report/signoff/ota_fd.tsv (row drc)
 	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.drc.tsv
 	-sh $(SIGNOFF)/blk_drc.sh ota_fd $(LAYDIR)/ota_fd.gds $(BUILD)/drc $(REPDIR)/ota_fd.drc.tsv
 	@$(MAKE) --no-print-directory report
@@ -81,9 +81,10 @@ lvs: ## netgen (fails on Property errors too) + KLayout deep LVS -> build/report
 	@$(MAKE) --no-print-directory report
 	@! grep -q "FAIL" $(REPDIR)/ota_fd.lvs.tsv
 
-report:
+report: ## the sign-off table build/report/signoff/ota_fd.tsv and its figures build/figures/ota_fd/layout/signoff.tsv
 	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REPDIR)/ota_fd.drc.tsv $(REPDIR)/ota_fd.lvs.tsv 2>/dev/null || true; } > $(REPDIR)/ota_fd.tsv
 	@cat $(REPDIR)/ota_fd.tsv
+	@tclsh $(SIGNOFF)/blk_figures.tcl signoff $(REPDIR)/ota_fd.tsv $(FIGS)/ota_fd/layout/signoff.tsv
 
 pex: ## Magic C and R+C extraction (wrapped to the schematic pin order), benches rerun as view pex (C netlist; R+C netlist written too), area figure
 	sh $(SIGNOFF)/blk_pex.sh ota_fd $(LAYDIR) $(BUILD)/pex "$(PINS)"

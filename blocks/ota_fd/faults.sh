@@ -14,6 +14,8 @@ ROOT=$(cd "$(dirname "$0")/../.." && pwd); BLK=$ROOT/blocks/ota_fd; B=$ROOT/buil
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2; K=$PDK_ROOT/ihp-sg13g2
 REP=$ROOT/build/report/faults/ota_fd.tsv
 mkdir -p "$B" "$(dirname "$REP")"; printf "fault\tblock\tcaught_by\tverdict\n" > "$REP"
+# on every exit: the report's rows as figures fault_<name> (1 caught, 0 missed) for the checker
+trap 'tclsh "$ROOT/tools/signoff/blk_figures.tcl" faults "$REP" "$ROOT/build/figures/ota_fd/layout/faults.tsv"' EXIT
 row() { printf "%s\tota_fd\t%s\t%s\n" "$1" "$2" "$3" >> "$REP"; echo "fault $1: $2 $3"; }
 
 # --- spec fault -------------------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ PEXC    := $(BUILD)/pex/qpdac_pex_c.spice
 DUTSCH  := $(BUILD)/qpdac_dut.spice
 DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
 
-.PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs pex sim_pex faults check ci full \
+.PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs report pex sim_pex faults check ci full \
         signoff plots clean sweep full_check cbpar mc-run fault-sch fault-lay fault-other
 
 help: ## list the targets
@@ -85,6 +85,8 @@ full_check: ## merge the sim_full decks (full.py) and hold the 256-code figures 
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/full.py build/full/figures
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/cbpar.py build/full/figures/qpdac/schematic/tb_codes_full/tt/log \
 	  build/full/figures/qpdac/pex/tb_codes_full/tt/log build/full/figures/qpdac/pex/tb_cbpar/figures.tsv > /dev/null
+	@# the sign-off rows (view layout: drc, lvs, faults) from the last `make ci`, beside the 256-code figures
+	mkdir -p $(ABSROOT)/build/full/figures/qpdac/layout; cp $(FIGS)/qpdac/layout/*.tsv $(ABSROOT)/build/full/figures/qpdac/layout/ || true
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/full/figures/qpdac \
 	  --out build/report/qpdac_full_spec.tsv --block qpdac
 
@@ -103,14 +105,20 @@ layout: ## Magic layout from layout/qpdac.tcl -> build/qpdac/layout/qpdac.{mag,g
 	@grep "qpdac layout:" $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/qpdac.gds
 
-drc: ## KLayout full deck (--no_density) on build/qpdac/layout/qpdac.gds -> build/report/signoff/qpdac.tsv
-	mkdir -p $(REPORT)/signoff
-	sh $(SIGNOFF)/blk_drc.sh qpdac $(BUILD)/layout/qpdac.gds $(BUILD)/drc $(REPORT)/signoff/qpdac.tsv
+drc: ## KLayout full deck (--no_density: density is checked only on a finished tile) on build/qpdac/layout/qpdac.gds -> build/report/signoff/qpdac.tsv
+	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.drc.tsv
+	sh $(SIGNOFF)/blk_drc.sh qpdac $(BUILD)/layout/qpdac.gds $(BUILD)/drc $(REPORT)/signoff/qpdac.drc.tsv; r=$$?; \
+	  $(MAKE) --no-print-directory report; exit $$((r | $$?))
 
 lvs: netlist ## netgen (fails on Property errors) + KLayout deep LVS against the schematic
-	mkdir -p $(REPORT)/signoff
+	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.lvs.tsv
 	sh $(SIGNOFF)/blk_lvs.sh qpdac $(BUILD)/layout $(BUILD)/layout/qpdac.gds $(NETLIST) $(BUILD)/qpdac_lvs.spice \
-	  $(BUILD)/lvs $(REPORT)/signoff/qpdac.tsv
+	  $(BUILD)/lvs $(REPORT)/signoff/qpdac.lvs.tsv; r=$$?; $(MAKE) --no-print-directory report; exit $$((r | $$?))
+
+report: ## the sign-off table build/report/signoff/qpdac.tsv (the drc and lvs rows) and its figures build/figures/qpdac/layout/signoff.tsv
+	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REPORT)/signoff/qpdac.drc.tsv $(REPORT)/signoff/qpdac.lvs.tsv 2>/dev/null || true; } > $(REPORT)/signoff/qpdac.tsv
+	@cat $(REPORT)/signoff/qpdac.tsv
+	@tclsh $(SIGNOFF)/blk_figures.tcl signoff $(REPORT)/signoff/qpdac.tsv $(FIGS)/qpdac/layout/signoff.tsv
 
 pex: ## Magic C and R+C extraction -> build/qpdac/pex/qpdac_pex_{c,rc}.spice (wrapped in schematic pin order)
 	sh $(SIGNOFF)/blk_pex.sh qpdac $(BUILD)/layout $(BUILD)/pex "$(PINS)"
@@ -157,4 +165,4 @@ full: ## the CI set, then every DAC step (sweep), all 256 codes sch+pex at every
 signoff: layout drc lvs pex sim_pex ## layout + DRC + LVS + PEX + pex benches
 
 clean: ## remove this block's build outputs
-	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv $(ABSROOT)/build/full/figures/qpdac
+	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv $(REPORT)/signoff/qpdac*.tsv $(ABSROOT)/build/full/figures/qpdac

@@ -92,6 +92,8 @@ report)
         if [ -s "$B/rows/$f" ]; then cat "$B/rows/$f" >> "$REP"; else printf "%s\tqpdac\t-\tmissed\n" $f >> "$REP"; fi
     done
     cat "$REP"
+    # the report's rows as figures fault_<name> (1 caught, 0 missed) for the checker
+    tclsh "$ROOT/tools/signoff/blk_figures.tcl" faults "$REP" "$ROOT/build/figures/qpdac/layout/faults.tsv"
     n=$(grep -c "	caught$" "$REP")
     echo "faults: $n of 5 caught -> $REP"
     [ "$n" = 5 ]

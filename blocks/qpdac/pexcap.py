@@ -3,8 +3,9 @@
 1. Sums every C element touching the top-plate nodes of C_a and C_b of each half (to ground, to static nodes and
    coupling), in fF: C_pa, C_pb. The node names are those of the extracted netlist (the plate of instance CAp that
    is not vcm, etc.).
-2. Sharing ratio r = (C_u + C_pa) / (2 C_u + C_pa + C_pb) (paper lines 218-222: only C_pb - C_pa matters), DAC
-   output V = V_e sum_i b_i r (1 - r)^(5 - i), bank exact; differential = mean of the two halves; endpoint INL and
+2. Sharing ratio r = (C_u + C_pa) / (2 C_u + C_pa + C_pb) (the C_b parasitics the paper (Monteiro, Petraglia and
+   Leme) admits in section 5, with Fig. 5: only C_pb - C_pa matters), DAC output
+   V = V_e sum_i b_i r (1 - r)^(5 - i), bank exact; differential = mean of the two halves; endpoint INL and
    DNL over all 256 codes, same definitions as the benches. C_u = 97.3 fF (measured, schematic bench qref / 4)."""
 import re
 import sys

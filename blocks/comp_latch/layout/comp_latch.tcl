@@ -38,7 +38,7 @@ set here [file dirname [file normalize [info script]]]
 set cell comp_latch
 set fault [expr {[info exists env(FAULT)] ? $env(FAULT) : "none"}]
 source $here/../comp_latch_devices.tcl
-# helpers fmt R V route_begin route_cap from tools/layout/route.tcl (the first folder upwards that has it)
+# procedures fmt R V route_begin route_cap from tools/layout/route.tcl (the first folder upwards that has it)
 foreach root [list $here [pwd]] {
     while {![file exists $root/tools/layout/route.tcl] && [file dirname $root] ne $root} { set root [file dirname $root] }
     if {[file exists $root/tools/layout/route.tcl]} break

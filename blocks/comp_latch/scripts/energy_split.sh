@@ -1,6 +1,6 @@
 #!/bin/bash
 # energy_split.sh DUT [MOS TEMP VDD] (env CAPC = cap section): VDD charge per pmos source (fC), tb_power stimulus,
-# over 0.5-3.9 us (decision) and 3.9-5 us (reset edge); the pmos are the only path from VDD. Analysis helper only.
+# over 0.5-3.9 us (decision) and 3.9-5 us (reset edge); the pmos are the only path from VDD. For analysis only.
 export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 dut=$1; mos=${2:-mos_tt}; temp=${3:-27}; vdd=${4:-3.3}
 d=$(mktemp -d split_XXXX); cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/

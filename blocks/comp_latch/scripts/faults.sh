@@ -10,6 +10,8 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 SIG=$ROOT/tools/signoff; F=$B/$CELL/faults; OUT=$B/report/faults/$CELL.tsv
 rm -rf "$F"; mkdir -p "$F" "$(dirname "$OUT")"
 printf 'fault\tblock\tcaught_by\tverdict\n' > "$OUT"
+# on every exit: the report's rows as figures fault_<name> (1 caught, 0 missed) for the checker
+trap 'tclsh "$SIG/blk_figures.tcl" faults "$OUT" "$B/figures/$CELL/layout/faults.tsv"' EXIT
 lim() { awk -F'\t' -v p="$1" '$1=="comp_latch" && $2==p {print $'"$2"'}' $ROOT/spec/spec.tsv; }
 base() { awk -F'\t' -v c="$1" '$2==c {print $4}' $B/report/signoff/$CELL.tsv 2>/dev/null; }
 

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Planted fault of fir_zero (the brief's): a mis-sized C4 unit moves a notch. In a COPY of the bench netlist the
+# Planted fault of fir_zero (the requirements'): a mis-sized C4 unit moves a notch. In a COPY of the bench netlist the
 # bank bit-0 unit of the qpdac (XCK0p and XCK0n, one C_u per half) is drawn 2 % large (w = l = 8.08 um for 8 um).
 #   bash scripts/faults.sh              (from blocks/fir_zero, after `make netlist seq`; CI): tb_coeffs_fault, the
 #       impulse bench with code 249 (the paper's z1: bank 3, so it uses that unit). Caught when a_err_lsb fails its
@@ -25,6 +25,9 @@ else
     printf 'fault\tblock\tcaught_by\tverdict\n' > "$OUT"
 fi
 rm -rf "$F"; mkdir -p "$F"
+# on every exit: the report's rows as figures fault_<name> (1 caught, 0 missed, view layout: the sign-off rows) for
+# the checker, under build/figures/fir_zero_runs (which `make ci` clears first)
+trap 'tclsh "$ROOT/tools/signoff/blk_figures.tcl" faults "$OUT" "$B/figures/fir_zero_runs/faults/faults.tsv"' EXIT
 DUT=$B/$CELL/netlist/$CELL.spice
 sed -E 's/^(XCK0[pn] .*cap_cmim) w=8\.0e-6 l=8\.0e-6/\1 w=8.08e-6 l=8.08e-6/' "$DUT" > "$F/c4_unit.spice"
 n=$(grep -cE '^XCK0[pn] .*w=8\.08e-6 l=8\.08e-6' "$F/c4_unit.spice")

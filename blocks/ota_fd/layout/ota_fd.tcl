@@ -48,7 +48,7 @@ set ROWS [list \
           [single MXM] [single MXR] [single MP1] [single MP2] [single MI1]] \
 ]
 
-# ---- geometry helpers (um) --------------------------------------------------------------------------------
+# ---- geometry procedures (um) -----------------------------------------------------------------------------
 proc B {x1 y1 x2 y2} { box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um }
 proc P {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; paint $layer }
 proc via {layer x y {h 0.1}} { P $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }

@@ -1,16 +1,17 @@
 # Hand analysis (milestone 1)
 
-Every number here is produced by a command in the repository; the command is given beside it. The paper is quoted
-by line (`sed -n 'N,+K p' ../shared/reference/monteiro-petraglia-leme_sc-iir-charge-programmed.txt`), never
-retyped. The specification table `spec/spec.tsv` points to the sections below in its `reason` column.
+Every number here is produced by a command in the repository; the command is given beside it. The paper
+(Monteiro, Petraglia and Leme: the charge-programmed switched-capacitor IIR filter this design follows) is cited by
+section, equation, figure or table, never retyped; the customer's requirements are cited as "the requirements".
+The specification table `spec/spec.tsv` points to the sections below in its `reason` column.
 
 Symbols: `C_u` unit capacitor (100 fF, section 7), `A` OTA DC gain, `Cp` parasitic capacitance at the OTA input,
 `fs` sample rate, `T_ck = 1/f_ck`, phases `phi1..phi3` of `7 T_ck` each (`f_ck = 21 fs`).
 
 ## 1. The zero module: circuit and charge equations
 
-The paper's figure 2 is not in the text copy (only its transfer function, lines 70-74, and the remark that the
-unit z^0 and z^-2 terms are structural, lines 84-86). Our zero module is our own three-phase network around ONE
+The paper's Fig. 2 (section 2) is not in the text copy: only its transfer function H_1(z) and the remark, in the
+same section, that the unit z^0 and z^-2 terms are structural. Our zero module is our own three-phase network around ONE
 fully differential OTA, built so that the z^0 and z^-2 terms pass through the same capacitor in the same transfer:
 
 | phase | OTA feedback | what happens |
@@ -40,19 +41,19 @@ With an ideal OTA (`A -> oo`) the script prints `z^0: C0/C1`, `z^-1: (C4 - C5)/C
 
 ## 2. The coefficient mapping (8-bit word = 2-bit bank + 6-bit quasi-passive DAC)
 
-The DAC (paper lines 112-160, eq. 3) leaves `K V_e` on `C_b` with `K = sum 2^i b_i / 2^N`; the 2-bit fixed part of
-C4 is summed at the transfer (lines 160-168). With `C_a = C_b = C_u`, a bank of 0..3 unit capacitors, `C5 = 2 C_u`
-and `C0 = C_u`:
+The DAC (the paper, section 3, Fig. 5 and Eq. 3) leaves `K V_e` on `C_b` with `K = sum 2^i b_i / 2^N`; the 2-bit
+fixed part of C4 is summed at the transfer (the paper, section 3, Fig. 6). With `C_a = C_b = C_u`, a bank of 0..3
+unit capacitors, `C5 = 2 C_u` and `C0 = C_u`:
 
     C4 = C_u (bank2 + dac6/64),   a = (C4 - C5)/C0 = code/64 - 2,   code = 64 bank2 + dac6 = 0..255
 
-so `a` covers [-2, 1.984] in 1/64 steps: 1/256 of its full scale of 4. The pole module (paper lines 76-98) realises
-`1 / (1 + a_p beta z^-1 + beta z^-2)` with `beta = C0p/C1p`, `C0p` charge-programmed like C4 (`C1p = 4 C_u`):
-`beta = code/256` in [0, 0.996] and `a_p = code/64 - 2` as in the zero module. The circuit of the pole module is the
-subject of its own issue; here its model is this mapping plus one hold-capacitor read per delayed term (section 5).
+so `a` covers [-2, 1.984] in 1/64 steps: 1/256 of its full scale of 4. The pole module (the paper, section 2,
+Fig. 3) realises `1 / (1 + a_p beta z^-1 + beta z^-2)` with `beta = C0p/C1p`, `C0p` charge-programmed like C4 (`C1p = 4 C_u`):
+`beta = code/256` in [0, 0.996] and `a_p = code/64 - 2` as in the zero module. The pole module's circuit is not
+designed yet; here its model is this mapping plus one hold-capacitor read per delayed term (section 5).
 
-`make coefficients` (model/coefficients.py, model/coeffmap.py) reads Table 1 from the paper copy, programs each
-designed coefficient to the nearest code, and writes `build/report/coefficients.tsv`:
+`make coefficients` (model/coefficients.py, model/coeffmap.py) reads the paper's Table 1 (section 4) from its
+reference copy, programs each designed coefficient to the nearest code, and writes `build/report/coefficients.tsv`:
 
 | section | term | designed | programmed | paper | code | dac6 | bank2 |
 |---|---|---|---|---|---|---|---|
@@ -75,17 +76,48 @@ words_malformed.txt).
 
 ## 3. The response of the designed and programmed filters
 
-Band edges, normalised to fs/2: passband 0..0.30 (the paper's "frequencia de corte normalizada: 0,3", line 183),
-stopband 0.45..1 (the edge at which the paper's designed coefficients give its 51.7 dB). `build/report/response.tsv`:
+Band edges, normalised to fs/2: passband 0..0.30 (the paper's "frequencia de corte normalizada: 0,3", section 4),
+stopband 0.45..1 (the edge at which the paper's designed coefficients give its 51.7 dB). The specification holds the
+customer's figures as they are: ripple <= 1.0 dB and stopband >= 51.7 dB (`detector/ripple_db`, `stopband_db`; the
+model rows `coeff_model/ripple_prog`, `stopband_prog`, `ripple_mc99`, `stopband_mc1`, `stopband_finite_a`). `make
+coefficients` prints (`build/report/response.tsv`; the spread: capacitor mismatch of section 7, 10000 fixed-seed
+draws, ripple at the 99th and stopband at the 1st percentile):
 
-| filter | ripple dB | paper | stopband dB | paper |
-|---|---|---|---|---|
-| designed | 1.001 | 1.0 | 51.74 | 51.7 |
-| programmed (8-bit words) | 0.987 | 1.0 | 51.55 | 51.7 |
+| filter | words (z1 z2 z3 z4 a_p beta) | ripple dB | stopband dB | ripple p99 | stopband p1 |
+|---|---|---|---|---|---|
+| designed | - | 1.001 | 51.74 | - | - |
+| the paper's (Table 1) | 249 199 140 108 45 207 | 0.987 | 51.55 | 1.094 | 51.12 |
+| the detector's | 250 203 143 111 45 205 | 0.914 | 52.29 | 1.003 | 51.96 |
 
-The 8-bit words cost 0.19 dB of stopband: the paper's own programmed column does not reach its 51.7 dB. This is the
-engineering reason for the one revision of the stopband limits (spec rows `coeff_model/stopband_prog` 51.5 dB,
-`detector/stopband_db` 51.0 dB with mismatch, section 7). Plots: `docs/plots/magnitude.png`, `docs/plots/pole_zero.png`.
+**The paper's words** round each designed coefficient to its nearest code on its own; they cost 0.19 dB of stopband
+and do not reach 51.7 dB at our band edges. They stay a row of their own, reproduced exactly (`word_err_max`,
+tests/test_coefficients.py against Table 1); their 51.55 dB is information, not judged.
+
+**The detector's words** (`model/detector_words.txt`, written by `make words`) are chosen jointly on the 8-bit
+lattice: every combination within +-3 codes of the nearest codes (7^6 = 117649), ranked by the margin
+min(1.0 dB - ripple p99, stopband p1 - 51.7 dB) under the mismatch spread, the box moved to the winner while it sat
+on its edge. The ranking runs on 300 draws of one seed, the best 20 are judged on the 10000 draws of another (the
+specification's figure): a search that ranks and judges on the same draws fits them (ranked and judged on 1000
+draws, the best set read 0.997 dB; on 10000 other draws the same set reads 1.006 dB). The 99th percentile of 10000
+draws is known to about +-0.0013 dB.
+
+**Ripple under mismatch is out of reach by 0.003 dB.** The detector's words meet the nominal figures with 0.09 dB
+and 0.59 dB of margin, the stopband at its 1st percentile with 0.26 dB, but the ripple at its 99th percentile reads
+1.0033 dB. What spreads it (one coefficient's mismatch at a time, on the nominal best set): a_p +0.067 dB, beta
++0.040 dB, each zero 0.002-0.014 dB. The pole pair sets the bump at the passband edge and one code of a_p moves the
+ripple by 0.10 dB, so the lattice cannot trade the last 0.003 dB of ripple for the stopband margin there is: the
+search found no set under 1.0 dB, in three attempts (spec/unmet.tsv, coeff_model/ripple_mc99: 1.006, 1.0001 on
+other draws, 1.0033). What closes it is a smaller sigma of a_p, not another word: sigma(a) = 0.004 is section 7's
+estimate from the unit capacitor; fir_zero's Monte Carlo measures 0.0023 for a (section 8, Mismatch), with which
+the same words give 0.976 dB and 52.11 dB. The pole module's own Monte Carlo will measure sigma(a_p).
+
+**Second method** (`model/response_check.py`, rows `ripple_agree_db`, `stopband_agree_db` <= 0.01 dB): the
+expanded numerator and denominator, multiplied out term by term, evaluated by an FFT on 2^18 points (another grid)
+plus the band edges by Horner's rule, against the closed-form product of sections |a + 2 cos w| of
+`model/figures.py`. They agree within 5e-4 dB. One code off in one word moves the figures by 0.004-0.37 dB
+(stopband) and 0.004-0.15 dB (ripple), depending on the word; the planted cases take the paper's z1 (stopband 0.37
+dB) and the detector's z4 (ripple 0.023 dB). A code of the detector's z3 moves both by less than 0.01 dB: that
+check cannot see it. Plots: `docs/plots/magnitude.png` (both word sets), `docs/plots/pole_zero.png`.
 
 ## 4. Notches on the unit circle whatever the capacitor ratios
 
@@ -127,14 +159,14 @@ section 6); an input device of 20 um^2 plus switch junctions and wiring gives `C
 (nothing linearised) and the pole module with one read per delayed term, and sweeps A. The budget (`BUDGET` in the
 script): ripple within 0.05 dB and stopband within 0.1 dB of the ideal programmed filter, notch depth >= 60 dB,
 notch position error <= 0.1 %. The notch position binds; the model gives the gain need **64 dB** (the pole's slope
-near the lowest notches adds to the hand figure), against the paper's 74 dB (line 202) for its 0.8 um process and
+near the lowest notches adds to the hand figure), against the paper's 74 dB (section 4) for its 0.8 um process and
 structure. At the spec limit of 80 dB: ripple 0.982 dB, stopband 51.55 dB, notch depth 103 dB, notch position
 error 0.013 % (spec rows `coeff_model/*_finite_a`). `build/report/gain_need.tsv` holds the sweep.
 
 The OTA limit (`ota_fd/dc_gain_db` >= 80 dB) is the need plus 6 dB for the gain lost at the edges of the output
-swing (the swing row allows 6 dB) and 10 dB for PEX, Cp up to 200 fF, and corners. The brief's 74 dB is printed
-beside it. The planted fault for this chain: a C4 unit capacitor 2 % large (`--fault-c4 0.02`) moves the notches by
-3 % and fails `notch_pos_finite_a` (tests/run.tcl `fault_c4_unit_moves_notch`).
+swing (the swing row allows 6 dB) and 10 dB for PEX, Cp up to 200 fF, and corners. The 74 dB the requirements
+name is printed beside it as the customer's figure (column `required`). The planted fault for this chain: a C4 unit
+capacitor 2 % large (`--fault-c4 0.02`) moves the notches by 3 % and fails `notch_pos_finite_a` (tests/run.tcl `fault_c4_unit_moves_notch`).
 
 ## 6. Device data (ngspice, `blocks/devices/tb/tb_device_gmid.spice`)
 
@@ -151,7 +183,7 @@ Run by `make devices CORNERS=tt,ss_hot,ff_cold` and in `make test`; corners in `
 | peak gm/ID nmos L = 1 um | 29.0 | 20.6 | 38.6 | /V |
 | Cgg nmos / pmos, L = 1 um, saturation | 3.32 / 3.07 | 3.19 / 3.06 | 3.56 / 3.23 | fF/um^2 |
 
-Consequences for the OTA (its own issue decides the topology):
+Consequences for the OTA (the topology is chosen, and why, in blocks/ota_fd/README.md):
 - One cascoded branch gives roughly `(gm ro)^2`-scale output resistance; with the nmos at L = 1 um (gm/gds ~ 115
   worst) and the pmos at L = 1 um (~ 980), a folded cascode reaches `gm (ro_n gm ro || ro_p gm ro)` well over
   80 dB; a plain two-device stack at L = 0.45 um (45) would not. Spec rows `devices/av_*` hold these assumptions at
@@ -162,25 +194,26 @@ Consequences for the OTA (its own issue decides the topology):
 
 ## 7. System choices and budgets
 
-- **Supply 3.3 V**, HV devices only (brief). Low corner 2.97 V is in every extreme corner.
+- **Supply 3.3 V**, HV devices only (the requirements). Low corner 2.97 V is in every extreme corner.
 - **Sample rate fs = 16 kS/s**: a wake-up tone detector works in the voice band; the passband edge 0.30 fs/2 is
   2.4 kHz and the stopband edge 0.45 fs/2 is 3.6 kHz. **f_ck = 21 fs = 336 kHz**, `T_ck = 2.98 us`, a phase
-  20.8 us (paper: `f_ck = n_f (N + 1) f_s`, lines 141-150).
+  20.8 us (the paper, section 3, after Eq. 4: `f_ck = n_f (N + 1) f_s`).
 - **Unit capacitor C_u = 100 fF** (cap_cmim, 1.5 fF/um^2: about 8 x 8 um). kT/C: sqrt(kT/C_u) = 203 uV per sample;
   against a 0.5 V signal that is 67 dB, enough for a threshold detector after the few sampling events per module.
   Mismatch: sigma(C_u) = 1 %/sqrt(64 um^2) = 0.125 %; C4 (3.9 units), C5 (2) and C0 (1, weighted by a) give
-  sigma(a) ~ 0.004 and sigma(beta)/beta ~ 0.001. `model/finite_gain.py` part 3 (300 draws) spreads the ripple to
-  1.087 dB (99th percentile) and the stopband to 51.07 dB (1st percentile): the detector limits 1.1 dB and 51.0 dB.
+  sigma(a) ~ 0.004 and sigma(beta)/beta ~ 0.001. `model/finite_gain.py` part 3 (10000 draws) spreads the paper's
+  words to 1.094 dB (99th percentile) and 51.12 dB (1st percentile), the detector's to 1.003 dB and 51.96 dB: the
+  mismatch is in the choice of the detector's words (section 3), and the limits stay the customer's.
   A smaller C_u raises both noise and mismatch; a larger one the OTA load and current (GBW ~ gm/C_L).
 - **OTA**: the read phase must settle to 0.1 % in one T_ck (the DAC samples from the second clock of the phase):
   6.9 time constants in 2.98 us, tau < 0.43 us; with feedback factor ~0.5 and C_L ~ 0.5 pF, GBW > 0.75 MHz: limit
   1 MHz, `gm > 2 pi GBW C_L = 3.1 uS`, about 0.2 uA per input device at gm/ID = 15. A folded cascode (as the paper's,
-  line 203) or a telescopic stage with switched-capacitor CMFB (the clocked use gives the CMFB a phase to refresh);
-  the ota_fd issue decides and records why.
+  section 4) or a telescopic stage with switched-capacitor CMFB (the clocked use gives the CMFB a phase to refresh);
+  blocks/ota_fd/README.md records the choice and why.
 - **Comparator**: a dynamic latched comparator (StrongARM or double tail) draws no static current, so at fs it costs
   C V^2 fs: < 1 pJ per decision, 16 nW. Its offset adds to the threshold: 3 sigma = 6 mV is 1.2 % of the 0.5 V
   output (limit sigma 2 mV; aim 1 mV). Noise below the OTA's kT/C output noise: 0.5 mV rms.
-- **Power budget** (`detector/idd_total` 9.1 uA = 30 uW, the brief's "microwatt range"): 5 OTAs x 1.5 uA = 7.5 uA,
+- **Power budget** (`detector/idd_total` 9.1 uA = 30 uW, the requirements' "microwatt range"): 5 OTAs x 1.5 uA = 7.5 uA,
   comparator 0.1 uA, sequencer and switch drivers 1.5 uA (about 1.2 pF of gates and flops switched at 336 kHz:
   C V^2 f = 4.4 uW = 1.3 uA). Goal: 10 uW (3 uA) with 0.4 uA OTAs.
 - **Area** (`detector/area_mm2` 0.5 mm^2): per zero module about 28 unit capacitors (differential) = 2800 um^2 with
@@ -214,7 +247,7 @@ a = (C4 - C5)/C0 and the gain C0/C1 see it: C0A and C0B are drawn so that C0A + 
 (impulse bench, tt, reltol 1e-2, the square side s0 of C0A and C0B): s0 = 5.64 um (C0 = 97.2 fF drawn, the kit's
 area + perimeter model) gave c0 = 0.25195, +0.78 %, i.e. 0.8 fF on the top plates; s0 = 5.62 um (96.6 fF drawn)
 is the module's: c0 = 0.25020-0.25024 (+0.09 %) in the four-word bench at reltol 3e-3.
-The value depends on the layout's wiring: the layout issue redraws s0 from the extracted netlist (LVS then
+The value depends on the layout's wiring: the block's layout, once drawn, redraws s0 from the extracted netlist (LVS then
 compares against that size).
 
 **Three switch-timing rules** (each found as an error in the impulse response; `phdrv_late` puts two slow inverters
@@ -398,3 +431,91 @@ values: 1 for these same-size cap_cmim instances, whose model is a linear two-te
   the 1 V read value, the palindrome share above for a half-scale read (and ten times inside the phi3 need).
 - `settle_err_dac` <= 0.125 LSB: the 2 V read steps -1 -> +1 V and +1 -> -1 V, the worst code, the worse step.
 - `settle_err_read_end` <= 1e-4 (relative to the read value): the same 2 V read steps at the end of the phase.
+
+## 9. Rows of the blocks not built yet, and the sign-off rows
+
+The table holds a row for every figure the subsystem will be judged by, built or not: `spec/unmet.tsv` lists each
+corner and view without a figure yet as `not built`, with what is missing and what would build it.
+
+**The pole module** (`pole/*`, not built; corners tt, ss_hot, ff_cold; views schematic and pex, as the zero module's).
+Section 2 gives its mapping: `beta = code/256` (C0p/C1p, C0p charge-programmed like C4), `a_p = code/64 - 2`, the
+denominator `1 + a_p beta z^-1 + beta z^-2`, whose complex pole pair has `|p|^2 = beta`.
+- `beta_err_lsb` <= 0.5 LSB (steps of 1/256) and `ap_err_lsb` <= 0.5 LSB (steps of 1/64): half a code, as
+  `fir_zero/a_err_lsb`: the realised coefficient is still the code nearest to the designed one. What half a code
+  does to the filter, with the paper's words and the other terms fixed (0.987 dB ripple and 51.55 dB stopband):
+  beta half a code high (207.5/256) gives 1.058 dB and 51.67 dB, half a code low 0.996 dB and 51.52 dB; a_p half
+  a code high or low 1.031 / 1.053 dB and 51.45 / 51.75 dB; a whole code of beta (208) 1.132 dB. So a systematic
+  pole error within these limits may still take up to 0.07 dB of ripple or 0.1 dB of stopband, on top of the
+  mismatch spread of section 7: the detector's own rows (`detector/ripple_db`, `stopband_db`) hold the sum on the
+  whole filter. Command
+  (from `model/`): `../build/venv/bin/python -c "from figures import cascade, ripple_stopband as rs; z=[c/64-2 for c
+  in (249,199,140,108)]; [print(b, a, *rs(*cascade(z, ((a/64-2)*b/256, b/256)))) for b, a in ((207,45),(207.5,45),
+  (206.5,45),(208,45),(207,45.5),(207,44.5))]"`.
+- `radius_err` <= 1.09e-3: `|p| = sqrt(beta)`, so `d|p| = d beta / (2 sqrt(beta))`; half a code (1/512) at the
+  paper's word 207 (beta = 0.8086, |p| = 0.8992) is 1.09e-3. The row reads the radius of the realised pole pair
+  (from the module's impulse response), the filter-level view of the same half code.
+- `idd_ua` <= 1.8 uA: as `fir_zero/idd_ua`, one ota_fd (1.5 uA) plus a fifth of the 1.5 uA of switch drivers and
+  sequencer (section 7: five OTAs in `detector/idd_total`).
+
+**The zero module extracted** (`fir_zero/a_err_lsb`, `palin_err`, `gain_err_pct`, `memory` in view pex; not built).
+Same limits as in the schematic: they are what the detector needs of the module (section 8), whatever view measures
+them; the extraction adds the wiring to C0's top plates and to the summing nodes, which the layout must absorb
+(C0 is drawn so that C0A + C0B + C_py = C_u, section 8).
+- `fir_zero/area_um2` <= 94000 um^2 (pex, tt): `detector/area_mm2` (0.5 mm^2) less the comparator
+  (`comp_latch/area_um2`, 3000 um^2) and 25000 um^2 (5 %) for the sequencer, switch drivers and the tile's wiring,
+  over five modules (four zero modules and the pole module, at the same share): (500000 - 3000 - 25000)/5 = 94400.
+  Today's parts alone exceed it: ota_fd 19401 um^2 (its `area_um2` figure) and the qpdac 360 x 230 um = 82800 um^2
+  (blocks/qpdac/README.md, Layout) make 102200 um^2 before the module's capacitors, switches and drivers. The
+  qpdac's 18 capacitor units take 18 x 64 = 1150 um^2 of its 82800; its two device rows with guard rings and its
+  four routing channels are the rest, and the place to gain.
+
+**The sign-off rows** (view `layout`, corner tt; figures written from the block's sign-off and fault reports by
+`tools/signoff/blk_figures.tcl`). The view `layout` holds what the requirements ask of each layout besides its
+figures after extraction: zero DRC errors, an LVS match, and planted faults that the checks catch.
+- `drc_markers` <= 0 markers ("zero errors on the kit's full DRC deck", the requirements). A block runs the full
+  deck without density (`blk_drc.sh`, `run_drc.py --no_density`): density and fill apply "only on a finished tile",
+  which is `detector/drc_markers` (the tile with fill, the deck with density). Counted: the items of KLayout's
+  report database.
+- LVS, one row per tool, `lvs_netgen` <= 0 and `lvs_klayout` <= 0: the two compare different things and fail for
+  different reasons, and a failure must name its tool. netgen compares Magic's extraction with the X-line
+  netlist under the kit's setup (pins, nets, device sizes: W and L within the kit's 1 % tolerance,
+  `tolerance {w 0.01} {l 0.01}` in `ihp-sg13g2_setup.tcl`; a property error fails); the figure counts netgen's
+  mismatch lines. KLayout (deep mode) compares the GDS with the M/C-line netlist; `blk_lvs.sh` keeps only its
+  verdict, so the figure is 0 (match) or 1 (no match). A FAIL with no mismatch counted is no figure: the writer
+  refuses it, and the row reads missing.
+- `fault_<name>` >= 1 (1 = caught, 0 = missed): "planted faults must fail the checks" and CI "fails unless the
+  specification, LVS and DRC checks catch them" (the requirements). A fault is caught when the check named in its
+  row fails on the faulty copy (for comp_latch's layout faults: and passes on the fault-free layout). `<name>` is
+  the fault's name in the block's report `build/report/faults/<b>.tsv`:
+
+| planted fault | ota_fd | qpdac | comp_latch | fir_zero |
+|---|---|---|---|---|
+| a key device mis-sized (spec rows fail) | `pair_missized` (also `mirror_short_l`) | `cap_unit_sch`, `cap_unit_lay` | `skewed_input_M1A_W20u` | `c4_unit_2pct` (`c4_unit_2pct_fs`: make full) |
+| a net shorted in layout (LVS) | `net_short` | `short_lay` | `layout_short` | `net_short`: not built |
+| a net opened in layout (LVS) | `net_open` | `open_lay` | `layout_open` | `net_open`: not built |
+| a spacing cut (DRC) | `metal3_spacing` | `spacing_lay` | `layout_spacing` | `spacing`: not built |
+| one device's W or L just past the LVS tolerance | `lvs_size_tol`: not built | not built | not built | not built |
+| two ports swapped in the subcircuit line | `port_swap`: not built | not built | not built | not built |
+
+  The requirements' two named faults are the key-device faults of their blocks: the mis-sized C4 unit that moves a
+  notch (fir_zero: the qpdac's bank unit 2 % large moves a of code 249 by 1.27 LSB, the notch of z1 by 81 Hz) and
+  the skewed comparator input device (comp_latch: M1A, one finger of the inp device, at twice its W).
+  *W or L past the tolerance*: netgen passes W and L within 1 %; the fault draws one device's W 1.5 % large, on a
+  device with W >= 2 um so that the change is at least six 5 nm grid steps, and LVS must fail on the property.
+  *Two ports swapped*: a parent that connects the cell by position gets the wrong nets. netgen matches pins by
+  name, not by order, so the check that catches it is part of building the fault: a comparison of the subcircuit
+  line's port order with the schematic's (as comp_latch's `pex` target makes for its extracted netlist), in LVS
+  or beside it.
+
+**The detector's tile** (`detector/drc_markers`, `lvs_netgen`, `lvs_klayout`; not built): the same limits on the
+finished tile, the DRC with fill and density, the LVS against the top-level schematic.
+
+**The later cells** (the requirements: "a later phase adds a fully insensitive-to-parasitics differential C_b path
+and a second programmable pole pair"; not built).
+- `cb_diff/cb_parasitic_err` <= 0.1 LSB (pex, three corners): max |INL_pex - INL_sch| over the codes, as
+  `qpdac/cb_parasitic_err`, which the present path meets at 0.19 LSB over 256 codes against its 1 LSB ("measured
+  now, fixed in a later phase"). A fifth of the half-code INL limit: in the extracted INL the wiring's share then
+  stays small against the capacitor mismatch (sigma(a) = 0.256 LSB, section 7). `cb_diff/inl_lsb` <= 0.5 LSB in
+  both views: as `qpdac/inl_lsb`.
+- `pole2/beta_err_lsb`, `pole2/ap_err_lsb` <= 0.5 LSB: half a code, as the first pair's; the detector's ripple and
+  stopband are held again when the filter's words for the second pair are chosen.

@@ -3,7 +3,8 @@
 Python models that state and check the hand analysis (`docs/hand-analysis.md`). Nothing here is a circuit: the
 signed-off blocks are the transistor-level netlists under `blocks/`.
 
-- `coeffmap.py`: the circuit's coefficient mapping (8-bit word = 2-bit bank + 6-bit DAC), Table 1 reader, errors.
+- `coeffmap.py`: the circuit's coefficient mapping (8-bit word = 2-bit bank + 6-bit DAC), the reader of Table 1 of
+  the paper (Monteiro, Petraglia and Leme), section 4, errors.
 - `coefficients.py`: `make coefficients`: programmed words, response of designed and programmed filters, plots.
 - `zero_module.py`: the zero module's charge equations solved with sympy; proves the z^0 and z^-2 terms equal for
   any capacitor values (`--fault` plants a two-capacitor design that must fail).
@@ -12,4 +13,5 @@ signed-off blocks are the transistor-level netlists under `blocks/`.
 - `predict_a.py`: the zero module's a = c1/c0 from `finite_gain.zero_section` fed with the OTA gain, Cp and the
   capacitances measured in the circuit (`blocks/fir_zero/tb/tb_model_ac`, `tb_model_charge`), against the coefficient
   bench's log: figure `fir_zero/a_model_agree_lsb`.
-- `figures.py`: shared paths, band edges, response helpers, the figure-file writer the checker reads.
+- `figures.py`: shared paths (`PAPER`, the one place that holds the path of the paper's reference copy), band
+  edges, response procedures, the figure-file writer the checker reads.

@@ -268,12 +268,20 @@ R+C netlist is written but not simulated, so only this block has used it). Open:
 | comp_latch | lvs_netgen | 0 | PASS |
 | comp_latch | lvs_klayout (deep) | 0 | PASS |
 
+DRC without density: density and fill are checked only on a finished tile, as the requirements say.
+
 | fault | block | caught_by | verdict |
 |---|---|---|---|
 | skewed_input_M1A_W20u | comp_latch | offset_mean_mv=-1.707 (10 runs) | caught |
 | layout_short (metal3 bridge inp-inn across the axis) | comp_latch | lvs_netgen (baseline PASS) | caught |
 | layout_open (q track cut next to its pin) | comp_latch | lvs_netgen (baseline PASS) | caught |
 | layout_spacing (metal2 stub 0.1 um from the vdd pin pad) | comp_latch | drc (baseline PASS) | caught |
+
+Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `make report` and
+scripts/faults.sh write them as figures (tools/signoff/blk_figures.tcl -> build/figures/comp_latch/layout/signoff.tsv,
+faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the four faults (the skewed input device is
+also the block's key device mis-sized). fault_lvs_size_tol (one W just past the LVS tolerance) and fault_port_swap
+(two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
 
 Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29 nA (pex tt / ss_hot / ff_cold;
 schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
@@ -311,7 +319,8 @@ figures are `make full`'s.
 - **pex systematic offset** +0.03 / +0.11 / +0.58 mV (tt / ss_hot / ff_cold, first decision from DC, no mismatch);
   the threshold of repeated decisions at a 0.3 us period differs from the first one (ff_cold -0.05 against +0.57
   mV): the circuit keeps a state between decisions 0.3 us apart; whether the 62.5 us sample period removes it in
-  the pex view is not measured (tb_hysteresis, 62.5 us period, runs on the schematic only: 0.012 mV). tb_tdec's 10 uV inputs decide wrongly in the pex view (INFO only, see Benches).
+  the pex view is not measured (tb_hysteresis, 62.5 us period, runs on the schematic only, the one view its row in spec/spec.tsv names:
+  0.012 mV). tb_tdec's 10 uV inputs decide wrongly in the pex view (INFO only, see Benches).
 - **offset sensitivity to a W skew is low** (unchanged): M1A W 10 -> 20 um moves the 10-run mean by -1.7 mV.
 
 ## Make targets

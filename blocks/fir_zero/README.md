@@ -3,7 +3,8 @@
 **Status: schematic view, in CI (`BLOCKS`). Every coefficient, supply and step-response row passes at tt, ss_hot
 and ff_cold in CI (code 249). The full-scale rows (tb_notch, tb_stop) and the model's second opinion are measured by
 `make full` and listed in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"), as are
-the Monte Carlo rows at mc_tt, measured by `make sim_mc` (section "Mismatch"). No layout yet.**
+the Monte Carlo rows at mc_tt, measured by `make sim_mc` (section "Mismatch"). No layout yet, so no DRC, LVS or extracted (pex) figures: the
+block's rows are schematic rows until the layout is drawn.**
 
 ## Datasheet
 
@@ -12,7 +13,7 @@ coefficient rows at tt from tb_coeffs, the four paper words; at ss_hot and ff_co
 and 140; CI runs code 249 at every corner). Verdicts as the checker gives them; `listed` = in
 spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 
-| parameter | unit | limit | brief | tt | ss_hot | ff_cold | verdict |
+| parameter | unit | limit | required | tt | ss_hot | ff_cold | verdict |
 |---|---|---|---|---|---|---|---|
 | a_err_lsb | LSB | <= 0.5 | 1/256 steps | 0.111 | 0.240 | 0.107 | PASS |
 | palin_err | - | <= 1e-3 | - | 4.5e-4 | 3.3e-4 | 8.7e-4 | PASS |
@@ -262,6 +263,13 @@ differential), the limits.
 is drawn 2 % large (w = l = 8.08 um); tb_coeffs_fault measures a for code 249 (the paper's z1, bank 3: it uses that
 unit). `make full` adds the same copy in the full-scale bench: tb_notch_fault (the full-scale step of tb_notch)
 gives the realised notch, against the fault-free tb_notch_249 at tt.
+
+The report's rows are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): scripts/faults.sh writes
+them as figures on every exit (tools/signoff/blk_figures.tcl -> build/figures/fir_zero_runs/faults/faults.tsv):
+fault_c4_unit_2pct (CI) and fault_c4_unit_2pct_fs (`make full`; listed `not run` for CI). The module's other
+sign-off rows (drc_markers, lvs_netgen, lvs_klayout; faults net_short, net_open, spacing, lvs_size_tol, port_swap),
+its area_um2 and the pex view of a_err_lsb, palin_err, gain_err_pct and memory are listed `not built` until its
+layout exists.
 
 | fault | caught by | verdict |
 |---|---|---|

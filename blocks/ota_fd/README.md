@@ -14,17 +14,22 @@ the corners column; pex = benches rerun on the Magic C extraction of the layout)
 | settle_err_read_end | - | <= 1e-4 | tt / ss_hot / ff_cold | 6.5e-05 / 8.7e-05 / 6.0e-05 | **1.56e-04 / 2.02e-04 / 2.42e-04** | 3/6 |
 | swing_vpp | V | >= 2 | tt / ss_hot / ff_cold | 3.2 / 2.2 / 3 | 3.2 / 2.2 / 3 | 6/6 |
 | vocm_err_mv | mV | -30..30 | tt / ss_hot / ff_cold / sf / fs | 0.413 / 17.9 / -8.74 / 3.17 / -2.43 | 0.397 / 18.3 / -8.75 / 3.15 / -2.45 | 10/10 |
-| cmfb_pm_deg | deg | >= 45 | tt / ss_hot / ff_cold | 81.4 / 82.8 / 79.4 | (schematic row only) | 3/3 |
+| cmfb_pm_deg | deg | >= 45 | tt / ss_hot / ff_cold | 81.4 / 82.8 / 79.4 | (its row in spec/spec.tsv names the schematic view only) | 3/3 |
 | noise_uvrms | uV | <= 150 | tt / ss_hot / ff_cold | 91.4 / 124 / 69.4 | 91.1 / 123 / 69.2 | 6/6 |
 | idd_ua | uA | <= 1.5 | tt / ss_hot / ff_cold / sf / fs | 1.37 / 1.35 / 1.39 / 1.37 / 1.37 | 1.37 / 1.35 / 1.39 / 1.37 / 1.37 | 10/10 |
 | offset_sigma_mv | mV | <= 5 | mc_tt | 2.74 | - | 1/1 |
 | area_um2 | um2 | <= 20000 | tt | - | 19401 | 1/1 |
 
-Sign-off (build/report/signoff/ota_fd.tsv): drc 0 PASS, lvs_netgen 0 PASS, lvs_klayout 0 PASS.
+Sign-off (build/report/signoff/ota_fd.tsv): drc 0 PASS (KLayout full deck without density: density and fill are
+checked only on a finished tile, as the requirements say), lvs_netgen 0 PASS, lvs_klayout 0 PASS.
 Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and the four settling
 rows at tt; mirror_short_l (the 16 current-mirror devices at L = 0.5 um) caught by settle_err_dac 2.88 LSB and
 settle_err_read_end 0.0457 at tt (also settle_err_1ck 4.59 %, settle_err_phase 4.57 %); net_short and net_open by
 lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b. 5/5 caught.
+Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `make report` and faults.sh write
+them as figures (tools/signoff/blk_figures.tcl -> build/figures/ota_fd/layout/signoff.tsv, faults.tsv) for
+drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the five faults; fault_lvs_size_tol (one W just past the
+LVS tolerance) and fault_port_swap (two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
 `make ci` (17 Dec 2026, `make clean` first, `taskset -c 6,7 make -C blocks/ota_fd ci JOBS=2`): 82 rows PASS, 9 FAIL
 (the bold figures above: settling of the module's read, see "Settling of the module's read"), exit 2. Wall time
 7 min 16 s (435.6 s); the same command before the settling bench changed: 5 min 59 s (358.6 s; that run already held the
@@ -75,7 +80,7 @@ Why it stays continuous: the two open items that pointed at it were layout probl
   fb-vbp 23.7 fF vs fa-vbp 2.2 fF, na-cmy 21.9 fF vs nb-cmy 0.3 fF, inp next to the fb track, outp 64 fF vs outn
   53 fF. The layout fixes are listed under Files; with them and the smaller input pair the PEX errors are 0.0013 /
   0.083 / 0.0022 % (tt / ss_hot / ff_cold).
-- So the brief's fast-CM-loop fix was not needed for the rows. An SC CMFB (cap_cmim + transistor switches clocked
+- So a faster CM loop, the fix first proposed for these failures, was not needed for the rows. An SC CMFB (cap_cmim + transistor switches clocked
   from phi1..phi3) is still the better circuit for the 0.6 uA goal (it removes the 0.225 uA of the pairs and
   mirrors); it was not built here because every DC/AC bench (op, ac, noise, swing, Monte Carlo) then needs a
   settled clocked transient instead of an operating point. Tried and dropped this session (measured on the extracted
@@ -148,7 +153,7 @@ in the same CI the same day).
 ## Results
 See the datasheet at the top: settling rows from `make ci` of 17 Dec 2026 (every other row gave the same figures
 in the runs before and after the settling change), the others from 16 Dec 2026. Offset: 20 runs at mc_tt (`make
-full` runs 200; not rerun this session). Planted spec fault: M1/M2 W/L 8u/1u -> 0.8u/10u (100x smaller W/L, the pair leaves
+full` runs 200; no 200-run figure is recorded for the present circuit). Planted spec fault: M1/M2 W/L 8u/1u -> 0.8u/10u (100x smaller W/L, the pair leaves
 weak inversion): at tt gbw_mhz 0.545 (>= 1), settle_err_1ck 1.94 % (<= 0.1), settle_err_dac 0.171 LSB (<= 0.125),
 settle_err_read_end 1.35e-4 (<= 1e-4), noise_uvrms 260 (<= 150), so it no
 longer rests on the offset row alone (offset sigma 4.17 mV, still under 5).

@@ -38,7 +38,7 @@ caught) and sign-off:
 
 | check | result |
 |---|---|
-| KLayout full deck, --no_density (`tools/signoff/blk_drc.sh`) | 0 errors |
+| KLayout full deck, --no_density (`tools/signoff/blk_drc.sh`; density and fill are checked only on a finished tile, as the requirements say) | 0 errors |
 | netgen LVS with properties (fails on "Property errors") | match (146 MOS + 18 cap_cmim) |
 | KLayout LVS deep | match |
 | Magic PEX C / R+C (`tools/signoff/blk_pex.sh`) | build/qpdac/pex/qpdac_pex_{c,rc}.spice; the C netlist is the pex view |
@@ -50,6 +50,13 @@ caught) and sign-off:
 | short_lay: metal2 strap vinp-vcm | netgen + KLayout LVS |
 | open_lay: voutp trunk cut | netgen + KLayout LVS |
 | spacing_lay: metal2 stub 0.1 um from the vdd trunk | KLayout DRC |
+
+Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `drc` and `lvs` write their rows
+into build/report/signoff/qpdac.drc.tsv and qpdac.lvs.tsv, `make report` gathers them with a header into
+qpdac.tsv, and it and `faults.sh ROOT report` write them as figures (tools/signoff/blk_figures.tcl ->
+build/figures/qpdac/layout/signoff.tsv, faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the
+five faults; `full_check` copies them beside the 256-code figures. fault_lvs_size_tol (one W just past the LVS
+tolerance) and fault_port_swap (two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
 
 (One unit of one half alone moves the differential charge by half as much: a 3 % unit in the p half only gave INL
 0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
@@ -194,7 +201,8 @@ feedthrough that do not depend on the signal are common mode and cancel. Pins (s
 | phi2 | `conv` + `sb`/`sbn`/`t` | period 0 settles; 6 x (S then T): S.b charges C_a (na) to vin, S.b' to vcm; T shares C_a with C_b. Bank top plates (nk0, nk1) sample vin, bottom plates on vcm |
 | phi3 | `eoc` + `c0`/`c1` | top plates nb, nk0, nk1 to vcm; bottom plates mb (always) and mk0/mk1 into the virtual ground if `ctrl` set, **on vcm if not** |
 
-Paper: section 3, eq. 1-4 (`sed -n 112,150p ../../../shared/reference/monteiro-petraglia-leme_sc-iir-charge-programmed.txt`).
+The paper (Monteiro, Petraglia and Leme), section 3, Fig. 5 and Eq. 1-4: the DAC; section 3, Fig. 6: C4 with its
+2-bit fixed part.
 
 ### Design decisions (each with the measurement that decided it)
 
@@ -291,7 +299,8 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
 - DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.
   The DAC's gain against the bank moves with the corner (INL at 63, pex, 11-code runs at reltol 1e-3: ss_hot +0.18,
   tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
-- The 200-run MC of `make full` was not run (CI runs 2 fixed-seed runs). The 256-code sweep at ss_hot / ff_cold ran
+- The 200-run MC of `make full` was not run: 4 codes x 200 runs are 6-10 CPU-hours here (Datasheet); CI runs 2
+  fixed-seed runs. The 256-code sweep at ss_hot / ff_cold ran
   (above). At reltol 1e-2 a 35-code schematic ff_cold deck of the previous session stopped with "timestep too small"
   at the bench integrator node iop; the sim_full decks run at 3e-3 and all 64 extreme-corner decks finished.
 - The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
