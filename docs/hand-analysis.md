@@ -103,11 +103,12 @@ draws is known to about +-0.0013 dB.
 
 **Ripple under mismatch is out of reach by 0.003 dB.** The detector's words meet the nominal figures with 0.09 dB
 and 0.59 dB of margin, the stopband at its 1st percentile with 0.26 dB, but the ripple at its 99th percentile reads
-1.0033 dB. What spreads it (one coefficient's mismatch at a time, on the nominal best set): a_p +0.067 dB, beta
-+0.040 dB, each zero 0.002-0.014 dB. The pole pair sets the bump at the passband edge and one code of a_p moves the
+1.0033 dB. What spreads it (one coefficient's mismatch at a time, on the words 250 202 143 111 45 205): a_p +0.067 dB, beta
++0.040 dB, each zero 0.002-0.014 dB. The pole pair shapes the whole passband and one code of a_p moves the
 ripple by 0.10 dB, so the lattice cannot trade the last 0.003 dB of ripple for the stopband margin there is: the
 search found no set under 1.0 dB, in three attempts (spec/unmet.tsv, coeff_model/ripple_mc99: 1.006, 1.0001 on
-other draws, 1.0033). What closes it is a smaller sigma of a_p, not another word: sigma(a) = 0.004 is section 7's
+other draws, 1.0033). A wider box in the pole terms (a_p and beta +-8 codes, the zeros +-2 around the words found)
+leaves only a_p 45-46 and beta 203-206 meeting both limits nominally, and its best on the judged draws is the same set. What closes it is a smaller sigma of a_p, not another word: sigma(a) = 0.004 is section 7's
 estimate from the unit capacitor; fir_zero's Monte Carlo measures 0.0023 for a (section 8, Mismatch), with which
 the same words give 0.976 dB and 52.11 dB. The pole module's own Monte Carlo will measure sigma(a_p).
 
