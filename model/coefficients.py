@@ -42,11 +42,11 @@ def table(rows):
                                   for r in rows]) + "\n"
 
 
-def figures_of(rows, spread=True):
-    """(ripple, stopband, ripple at the 99th percentile, stopband at the 1st) of programmed rows (nan unspread)."""
-    zeros, pole = cm.polynomials(rows)
-    ap = next(r[3] for r in rows if r[1] == "a_p")
-    beta = pole[1]
+def figures_of(poly, spread=True):
+    """(ripple, stopband, ripple at the 99th percentile, stopband at the 1st) of the polynomials (zeros, pole) of
+    cm.polynomials (nan unspread)."""
+    zeros, (p1, beta) = poly
+    ap = p1 / beta
     rip, att = ripple_stopband_sections(zeros, ap, beta, GRID_FINE)
     r99, a1 = spread_figures(zeros, ap, beta) if spread else (float("nan"), float("nan"))
     return rip, att, r99, a1
@@ -78,8 +78,7 @@ def main():
                 raise cm.CoefficientError(f"{DETECTOR_WORDS}: need the terms "
                                           f"{' '.join(d[0] + '/' + d[1] for d in designed)} in that order")
             sets["detector"] = [(r[0], r[1], d[2], *r[3:]) for r, d in zip(det, designed)]
-        for rows in sets.values():
-            cm.polynomials(rows)
+        polys = {name: cm.polynomials(rows) for name, rows in sets.items()}
     except (cm.CoefficientError, StopIteration, OSError) as e:
         print(f"coefficients: error: {e}", file=sys.stderr)
         return 2
@@ -88,9 +87,9 @@ def main():
     resp = {}
     if designed is not None:
         drows = [(d[0], d[1], d[2], d[2], "-", "-", "-") for d in designed]
-        resp["designed"] = figures_of(drows, spread=False)
-    for name, rows in sets.items():
-        resp[name] = figures_of(rows, spread=default)
+        resp["designed"] = figures_of(cm.polynomials(drows), spread=False)
+    for name, poly in polys.items():
+        resp[name] = figures_of(poly, spread=default)
     rlines = ["filter\tripple_db\tstopband_db\tripple_mc99_db\tstopband_mc1_db\tpassband_edge\tstopband_edge"]
     for name, (rip, att, r99, a1) in resp.items():
         rlines.append(f"{name}\t{rip:.4f}\t{att:.3f}\t{r99:.4f}\t{a1:.3f}\t{PASS_EDGE}\t{STOP_EDGE}")
@@ -105,8 +104,7 @@ def main():
             werr.append(abs(r[3] - r[2]) / (cm.B_STEP if r[1] == "beta" else cm.A_STEP))
         figs["word_err_max"] = max(werr)
     # every programmed zero on |z| = 1
-    radius_err = max(abs(abs(z) - 1) for rows in sets.values() for a in cm.polynomials(rows)[0]
-                     for z in np.roots([1.0, a, 1.0]))
+    radius_err = max(abs(abs(z) - 1) for zeros, _ in polys.values() for a in zeros for z in np.roots([1.0, a, 1.0]))
     figs["notch_radius_err"] = radius_err
 
     # everything computed: now write
@@ -121,7 +119,7 @@ def main():
         write_figures("coeff_model", "coefficients", figs)
         write_figures("coeff_model", "coefficients_mc", figs_mc, corner="mc_tt")
     if not args.no_plots and out == REPORT and default:
-        plots(sets)
+        plots(polys)
 
     # print: the words side by side, then the responses
     names = list(sets)
@@ -156,15 +154,14 @@ def main():
     return 0
 
 
-def plots(sets):
+def plots(polys):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     PLOTS.mkdir(parents=True, exist_ok=True)
     fig, ax = plt.subplots(figsize=(5, 3), dpi=90)
     w = np.linspace(0.0, np.pi, 4001)
-    for name, rows in sets.items():
-        zeros, pole = cm.polynomials(rows)
+    for name, (zeros, pole) in polys.items():
         h = sections_db(zeros, pole[0], pole[1], w)
         ax.plot(w / np.pi, h - h[w <= PASS_EDGE * np.pi].max(), label=f"{name}'s words", lw=1)
     ax.axvline(PASS_EDGE, color="grey", lw=0.5)
@@ -181,7 +178,7 @@ def plots(sets):
     fig, ax = plt.subplots(figsize=(3.4, 3.4), dpi=90)
     t = np.linspace(0, 2 * np.pi, 400)
     ax.plot(np.cos(t), np.sin(t), color="grey", lw=0.5)
-    zeros, pole = cm.polynomials(sets["detector"])
+    zeros, pole = polys["detector"]
     zs = np.concatenate([np.roots([1.0, a, 1.0]) for a in zeros])
     ps = np.roots([1.0, *pole])
     ax.plot(zs.real, zs.imag, "o", mfc="none", label="zeros")

@@ -18,10 +18,9 @@ DETECTOR_WORDS = ROOT / "model" / "detector_words.txt"
 RIPPLE_MAX_DB, STOPBAND_MIN_DB = 1.0, 51.7
 
 # Capacitor mismatch of the programmed coefficients (Hand analysis, section 7): sigma of a (and a_p) and the
-# relative sigma of beta; the spread is judged at these percentiles.
-# The judged spread: MC_DRAWS draws of seed MC_SEED (the 99th percentile of 10000 draws is known to +-0.0013 dB
-# here); the word search ranks its candidates on other draws (SEARCH_SEED, SEARCH_DRAWS), so that the judged figure
-# is not the one the search selected on.
+# relative sigma of beta. The spread is judged at the percentiles RIPPLE_PCT and STOPBAND_PCT of MC_DRAWS draws of
+# seed MC_SEED (the 99th percentile of 10000 draws is known to +-0.0013 dB here); the word search ranks its
+# candidates on other draws (SEARCH_SEED, SEARCH_DRAWS), so that the judged figure is not the one it selected on.
 SIGMA_A, SIGMA_BETA_REL = 0.004, 0.001
 MC_SEED, MC_DRAWS = 20261217, 10000
 SEARCH_SEED, SEARCH_DRAWS = 20261218, 300

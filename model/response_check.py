@@ -1,7 +1,7 @@
 """Second method for the filter figures of make coefficients: ripple and stopband of every word set in
-build/report/words.tsv, from the expanded numerator and denominator polynomials (multiplied out here term by term)
+build/report/words.tsv, from the expanded numerator and denominator polynomials (figures.cascade, by convolution)
 evaluated by an FFT on N_FFT points of the unit circle (w_k = 2 pi k / N_FFT: another grid than the first method's
-linspace), plus the two band edges by Horner's rule; against build/report/response.tsv, which model/coefficients.py
+linspace), plus the two band edges evaluated directly; against build/report/response.tsv, which model/coefficients.py
 computes from the product of the sections in closed form.
 
   python model/response_check.py [--report DIR] [--figures DIR]
@@ -16,35 +16,22 @@ from pathlib import Path
 import numpy as np
 
 import coeffmap as cm
-from figures import REPORT, PASS_EDGE, STOP_EDGE, write_figures
+from figures import REPORT, PASS_EDGE, STOP_EDGE, cascade, write_figures
 
 N_FFT = 2 ** 18
 
 
 def expand(codes):
     """codes {term: code} of one set -> (numerator, denominator) coefficients in z^-1, multiplied out."""
-    num = [1.0]
-    for sec in ("z1", "z2", "z3", "z4"):
-        a = cm.a_from_code(codes[(sec, "a")])
-        nxt = [0.0] * (len(num) + 2)
-        for i, c in enumerate(num):
-            nxt[i] += c
-            nxt[i + 1] += a * c
-            nxt[i + 2] += c
-        num = nxt
+    zeros = [cm.a_from_code(codes[(f"z{i}", "a")]) for i in range(1, 5)]
     beta = cm.beta_from_code(codes[("p1", "beta")])
-    ap = cm.a_from_code(codes[("p1", "a_p")])
-    return np.array(num), np.array([1.0, ap * beta, beta])
+    return cascade(zeros, (cm.a_from_code(codes[("p1", "a_p")]) * beta, beta))
 
 
-def horner_db(poly_num, poly_den, w):
+def edge_db(num, den, w):
+    """|H| in dB at one frequency w, the polynomials evaluated directly (the band edges, not on the FFT grid)."""
     z = np.exp(-1j * w)
-    n = d = 0j
-    for c in poly_num[::-1]:
-        n = n * z + c
-    for c in poly_den[::-1]:
-        d = d * z + c
-    return 20 * np.log10(abs(n / d))
+    return 20 * np.log10(abs(np.polyval(num[::-1], z) / np.polyval(den[::-1], z)))
 
 
 def figures_fft(num, den):
@@ -52,8 +39,8 @@ def figures_fft(num, den):
     h_d = np.fft.rfft(den, N_FFT)
     w = 2 * np.pi * np.arange(len(h_n)) / N_FFT
     h = 20 * np.log10(np.abs(h_n / h_d) + 1e-300)
-    pb = np.append(h[w < PASS_EDGE * np.pi], horner_db(num, den, PASS_EDGE * np.pi))
-    sb = np.append(h[w > STOP_EDGE * np.pi], horner_db(num, den, STOP_EDGE * np.pi))
+    pb = np.append(h[w < PASS_EDGE * np.pi], edge_db(num, den, PASS_EDGE * np.pi))
+    sb = np.append(h[w > STOP_EDGE * np.pi], edge_db(num, den, STOP_EDGE * np.pi))
     top = pb.max()
     return top - pb.min(), top - sb.max()
 

@@ -38,7 +38,7 @@ from pathlib import Path
 COLS = ["block", "parameter", "unit", "min", "max", "required", "corners", "views", "reason"]
 FIG_COLS = ["block", "bench", "corner", "view", "parameter", "value"]
 UNMET_COLS = ["block", "parameter", "corner", "view", "measured", "limit", "why", "closes", "analysis", "attempts"]
-REACH_COLS = ("analysis", "attempts")   # '-' both, or both given: a row shown out of reach (release_ok)
+REACH_COLS = ("analysis", "attempts")   # '-' both, or both given: a row shown out of reach (out_of_reach)
 OUT_COLS = ["block", "parameter", "corner", "view", "measured", "unit", "limit", "required", "verdict"]
 NOT_BUILT = "not built"
 NOT_RUN = "not run"
@@ -160,13 +160,15 @@ def judge(r, values):
 
 def weaker_than_required(spec):
     """Rows whose limit is weaker than the customer's figure it answers (column required, where it is a number):
-    a max above it, a min below it; a range must be that figure exactly. Returns [(row, why)]."""
-    bad = []
+    a max above it, a min below it; a range must be that figure exactly. Returns (the number of rows with a numeric
+    customer's figure, [(row, why)])."""
+    bad, numeric = [], 0
     for r in spec:
         try:
             req = float(r["required"])
         except ValueError:
             continue
+        numeric += 1
         lo, hi = r["min"], r["max"]
         if lo is not None and hi is not None:
             why = "" if lo == hi == req else f"range {limit_text(r)} against the required {req:g}"
@@ -176,7 +178,7 @@ def weaker_than_required(spec):
             why = f"min {lo:g} below the required {req:g}" if lo < req else ""
         if why:
             bad.append((r, why))
-    return bad
+    return numeric, bad
 
 
 def list_errors(spec, unmet):
@@ -279,14 +281,13 @@ def main():
                     help="with --list-unmet: exit 1 while it holds a row not shown out of reach")
     args = ap.parse_args()
     try:
-        unmet = read_unmet(args.unmet)
+        unmet = None if args.check_required else read_unmet(args.unmet)
         spec = None if args.list_unmet else read_spec(args.spec)
     except (TableError, OSError) as e:
         print(f"check_spec: malformed table: {e}", file=sys.stderr)
         return 2
     if args.check_required:
-        bad = weaker_than_required(spec)
-        n = sum(1 for r in spec if re.fullmatch(r"-?\d+(\.\d*)?(e-?\d+)?", r["required"]))
+        n, bad = weaker_than_required(spec)
         for r, why in bad:
             print(f"check_spec: {r['block']}/{r['parameter']}: limit weaker than the customer's figure: {why}")
         print(f"check_spec: {n} rows with a numeric customer's figure, {len(bad)} with a weaker limit ({args.spec})")
