@@ -598,7 +598,11 @@ test cap_mismatch_reaches_cmim {
 # operating point instead of its transient (without the nominal guide of tools/run_bench.tcl). The same seed twice gives the same module (the differential output at
 # the operating point to the last digit), the next seed another; the planted copy without the `reset` (the draw of
 # the parse, made before setseed) fails one of the two
-proc mc_draw {deck seed tag} {
+# noop_ok: the planted deck draws from an unseeded generator, so now and then it draws a circuit without an
+# operating point unguided (as seeds 12346 and 12347 did at 100 Newton iterations, blocks/fir_zero/README.md,
+# Mismatch): such a run is no draw of the seed and reads as its own token, never equal to another run; the product
+# deck's seeded draws must always reach their point
+proc mc_draw {deck seed tag {noop_ok 0}} {
     global env
     source tools/corners.tcl
     set c [dict get $CORNERS mc_tt]
@@ -611,7 +615,10 @@ proc mc_draw {deck seed tag} {
         @NODESET@ "* (no guide: seeds 12345 and 12346 reach their operating points without it)"] $t]
     set fo [open $d/run.spice w]; puts $fo "${t}op\nlet vo = v(outp) - v(outn)\necho \"OPMC \$&vo\"\n.endc\n.end"; close $fo
     lassign [run sh -c "cd $d && ngspice -b run.spice"] rc out
-    expect {[regexp -line {^OPMC (\S+)$} $out -> vo]} "$tag seed $seed: no operating point: [string range $out end-1500 end]"
+    if {![regexp -line {^OPMC (\S+)$} $out -> vo]} {
+        expect {$noop_ok} "$tag seed $seed: no operating point: [string range $out end-1500 end]"
+        set vo "no-operating-point:$tag-$seed"
+    }
     return $vo
 }
 test fir_zero_mc_draws_seeded {
@@ -622,7 +629,7 @@ test fir_zero_mc_draws_seeded {
     set a [mc_draw $deck 12345 good]; set b [mc_draw $deck 12345 again]; set c [mc_draw $deck 12346 good]
     expect {$a == $b && $a != $c} "seed 12345 twice: $a / $b; seed 12346: $c"
     set pl [regsub -line {^reset$} $deck {}]
-    set a [mc_draw $pl 12345 planted]; set b [mc_draw $pl 12345 planted2]; set c [mc_draw $pl 12346 planted]
+    set a [mc_draw $pl 12345 planted 1]; set b [mc_draw $pl 12345 planted2 1]; set c [mc_draw $pl 12346 planted 1]
     expect {!($a == $b && $a != $c)} "the planted deck without reset passes: $a / $b / $c"
 }
 
