@@ -360,6 +360,11 @@ cores, is 29 min: its eight runs (code 249's impulse pairs at tt 11.7 min, ss_ho
 the fault 4.5; the supply current 1.5-2 at each corner) are 58 core-minutes, packed as tightly as two cores allow.
 This CI sits at its limit on this machine; the landings ran about 1.4 times faster (2013717's set: 3389 s here,
 2452 s at the landing of 40d3ab8).
+The same set twice more, each alone on cores 0-1 (`HOME=$EMPTY CI=true taskset -c 0,1 bash .ci/run < /dev/null`):
+9859170, 00:17 UTC, 103 passed, 1 failed in 61 min (block_fir_zero 1772 s; the failure, a planted Monte Carlo draw
+without an operating point, is fixed in b9374fb); b9374fb, 01:22 UTC, **104 passed, 0 failed in 70 min** (block_ota_fd
+232 s, block_qpdac 744 s, block_comp_latch 680 s, block_fir_zero 2164 s). On this machine the CI now ends between
+59.5 and 70 minutes: over the 60 allowed in two runs of three, fir_zero's 58 core-minutes the largest part.
 
 ## Set-up: two commands on a fresh machine
 
