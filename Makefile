@@ -8,18 +8,21 @@ export PDK_ROOT PDK
 SHARED     ?= $(abspath ../shared)
 export SHARED
 PY         := build/venv/bin/python
-JOBS       ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
+# every core of the machine: the blocks' runs share one make job server (`-j$(JOBS)`), N cores run N jobs
+JOBS       ?= $(shell nproc)
 CORNERS    ?= tt
 EXTREMES   := tt,ss_hot,ff_cold
 RUN_BENCH  := tclsh tools/run_bench.tcl -jobs $(JOBS) -out build/figures
 # every block (each has its own Makefile with sim/check/ci): their benches run in `make` and `make test`. A row
 # a block does not meet yet is listed in spec/unmet.tsv (reason, what closes it); every other row must pass.
-BLOCKS     ?= ota_fd qpdac comp_latch fir_zero
+# Longest CI first: make starts the blocks in this order in the one job pool.
+BLOCKS     ?= fir_zero qpdac comp_latch ota_fd
 export BLOCKS
 # the list of figures not met yet (tools/check_spec.py reads it; `release` refuses while it holds a row)
 UNMET      ?= spec/unmet.tsv
 
-.PHONY: all help datasheet readme venv kit coefficients words model devices seq-check seq-so blocks check signoff faults test \
+.PHONY: all help datasheet readme venv kit coefficients words model devices seq-check seq-so blocks ci-blocks check signoff \
+        faults test \
         release unmet clean
 
 all: datasheet
@@ -31,10 +34,12 @@ kit: ## fail clearly when the process kit is missing
 	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/ngspice" || { echo "error: the IHP SG13G2 kit is not at PDK_ROOT=$(PDK_ROOT)/$(PDK); set PDK_ROOT" >&2; exit 1; }
 	@test -d "$(SHARED)/reference" || { echo "error: ../shared/reference (the requirements and the paper) is missing; set SHARED" >&2; exit 1; }
 
-venv: build/venv/.ok ## Python venv for the analysis scripts (numpy, scipy, sympy, matplotlib)
+# the analysis scripts' packages, pinned (the versions the recorded runs used)
+PIP_PINS   := numpy==2.4.6 scipy==1.17.1 sympy==1.14.0 matplotlib==3.11.2
+venv: build/venv/.ok ## Python venv for the analysis scripts (numpy, scipy, sympy, matplotlib: PIP_PINS)
 build/venv/.ok:
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q numpy scipy sympy matplotlib
+	build/venv/bin/pip install -q $(PIP_PINS)
 	touch $@
 
 coefficients: kit venv ## the paper's and the detector's words side by side, responses, plots: build/report/
@@ -63,8 +68,22 @@ build/rtl/seq.so: rtl/seq.v
 	mkdir -p build/rtl && cp rtl/seq.v build/rtl/ && cd build/rtl && ngspice vlnggen seq.v > vlnggen.log 2>&1
 	test -f $@
 
-blocks: kit venv ## each block's schematic benches at $(CORNERS)
-	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b sim CORNERS=$(CORNERS) JOBS=$(JOBS) || exit 1; done
+blocks: kit venv seq-so ## each block's schematic benches at $(CORNERS), every block in one job pool of JOBS
+	+$(MAKE) -j$(JOBS) $(addprefix sim-,$(BLOCKS))
+sim-%: ## (internal) one block's `sim` at $(CORNERS)
+	+$(MAKE) -C blocks/$* sim CORNERS=$(CORNERS)
+
+# CI's blocks: every block's `ci` target at once under one make job server (`make -j$(JOBS) ci-blocks`, JOBS = the
+# machine's cores): N cores run N jobs and never more; each block's runs are make targets listed longest first, and
+# nothing a block runs depends on the core count. Per block: build/ci/<block>.log, and build/ci/<block>.status
+# (exit status, start and end in seconds since the epoch).
+CI_OUT     := build/ci
+ci-blocks: kit venv seq-so ## (CI) every block's `ci` at once in one job pool: build/ci/<block>.{log,status}
+	+@rm -rf $(CI_OUT); mkdir -p $(CI_OUT)
+	+@$(MAKE) --no-print-directory -k $(addprefix ci-,$(BLOCKS)); true
+ci-%: ## (internal) one block's `ci` in the pool
+	+@s=$$(date +%s); $(MAKE) -C blocks/$* ci > $(CI_OUT)/$*.log 2>&1; rc=$$?; \
+	  printf '%s\t%s\t%s\n' $$rc $$s $$(date +%s) > $(CI_OUT)/$*.status; echo "ci-blocks: $* exit $$rc"; exit $$rc
 
 check: venv ## hold every figure against spec/spec.tsv and the unmet list: build/report/spec.tsv
 	$(PY) tools/check_spec.py --unmet $(UNMET)
@@ -96,14 +115,14 @@ release: venv ## make release VERSION=x.y: refused while $(UNMET) holds a row (p
 # every block with a layout: its sign-off and its planted faults, gathered into one table each
 LAID       := $(patsubst blocks/%/layout/,%,$(dir $(wildcard blocks/*/layout/*.tcl)))
 signoff: kit venv seq-so ## DRC + LVS (netgen, KLayout) of every laid-out block: build/report/signoff.tsv
-	@for b in $(LAID); do $(MAKE) -k -C blocks/$$b layout drc lvs JOBS=$(JOBS); done; true
+	@for b in $(LAID); do $(MAKE) -k -C blocks/$$b layout; $(MAKE) -k -C blocks/$$b drc; $(MAKE) -k -C blocks/$$b lvs; done; true
 	@{ printf "block\tcheck\terrors\tverdict\n"; for b in $(LAID); do f=build/report/signoff/$$b.tsv; \
 	   if [ -f $$f ]; then grep -v '^block	' $$f; else printf "%s\tall\t-\tMISSING\n" $$b; fi; done; } > build/report/signoff.tsv
 	@column -t -s '	' build/report/signoff.tsv
 	@! grep -qE '	(FAIL|MISSING)$$' build/report/signoff.tsv
 
 faults: kit venv seq-so ## the planted faults of every laid-out block: build/report/faults.tsv (each must be caught)
-	@for b in $(LAID); do $(MAKE) -C blocks/$$b faults JOBS=$(JOBS); done; true
+	@for b in $(LAID); do $(MAKE) -C blocks/$$b faults; done; true
 	@{ printf "fault\tblock\tcaught_by\tverdict\n"; for b in $(LAID); do f=build/report/faults/$$b.tsv; \
 	   if [ -f $$f ]; then grep -v '^fault	' $$f; else printf "all\t%s\t-\tmissing\n" $$b; fi; done; } > build/report/faults.tsv
 	@column -t -s '	' build/report/faults.tsv

@@ -3,7 +3,9 @@
 # every check here has a planted case that it must catch. Ends with 'N passed, M failed'; exit 1 on any failure.
 # Run from the repository root. Environment: PDK_ROOT, PDK (set by the Makefile), SHARED.
 set PY build/venv/bin/python
-set JOBS [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+# every core of the machine (.ci/run passes nproc): the size of the one job pool the blocks' runs share
+set JOBS [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
+set T0 [clock seconds]
 # the blocks this run builds (the top Makefile's BLOCKS, exported): their own CI target runs below
 set BUILT [expr {[info exists env(BLOCKS)] ? $env(BLOCKS) : {}}]
 set passed 0; set failed 0; set failures {}
@@ -390,13 +392,137 @@ foreach {case rc_want pattern} {
 }
 
 # ---------------------------------------------------------------- blocks: each block's own CI target
-# the blocks listed in the top Makefile's BLOCKS
+# the blocks listed in the top Makefile's BLOCKS, all at once in one job pool of JOBS (make -j: N cores run N jobs,
+# longest runs first); each block's verdict is its `ci` target's exit status (build/ci/<block>.status)
+if {[llength $BUILT]} {
+    puts "blocks: make -j$JOBS ci-blocks ($BUILT)"
+    lassign [run make -j$JOBS ci-blocks BLOCKS=$BUILT] rc pool_out
+}
 foreach b $BUILT {
     test block_$b [list apply {{b} {
-        global JOBS
-        lassign [run make -C blocks/$b ci JOBS=$JOBS] rc out
+        expect {[file exists build/ci/$b.status]} "no status of make -C blocks/$b ci (build/ci): the pool did not run it"
+        set fh [open build/ci/$b.status]; lassign [split [string trim [read $fh]] \t] rc t0 t1; close $fh
+        set fh [open build/ci/$b.log]; set out [read $fh]; close $fh
         expect {$rc == 0} "make -C blocks/$b ci exit $rc:\n[string range $out end-3000 end]"
     }} $b]
+}
+# what CI runs never depends on the core count: the dry run of every block's ci (make -n) lists the same commands
+# under -j2 and -j8; and it lists the bench runs (run_bench) it claims to
+test ci_runs_same_on_any_core_count {
+    foreach j {2 8} {
+        file delete -force build/test/ci-n$j
+        lassign [run make -n -j$j ci-blocks JOBS=$j CI_OUT=build/test/ci-n$j] rc out
+        expect {$rc == 0} "make -n -j$j ci-blocks exit $rc: [string range $out end-2000 end]"
+    }
+    foreach b [list {*}$BUILT] {
+        foreach j {2 8} {
+            expect {[file exists build/test/ci-n$j/$b.log]} "no dry run of $b at -j$j"
+            set fh [open build/test/ci-n$j/$b.log]; set l($j) [lsort [split [read $fh] \n]]; close $fh
+        }
+        expect {$l(2) eq $l(8)} "$b: the dry runs at -j2 and -j8 differ"
+        set n [llength [lsearch -all $l(2) *run_bench.tcl*]]
+        expect {$n >= 3} "$b: the dry run lists $n bench runs"
+    }
+}
+
+# The main job (`make`) measures nothing that CI does not: then a row listed 'not run' that the main job measures is
+# measured in CI too, and spec_every_row fails it there ("listed as 'not run' that has a figure now"). From the dry
+# runs (make -n): each bench run (tools/run_bench.tcl: block, view, corners, decks) of the main job is run by CI at
+# that block, view and corner, or its deck prints no spec row of that block that a CI deck there does not; and each
+# measuring script (model/, blocks/) the main job runs is run by CI (a block's ci, or a test that runs it without
+# arguments, as `make model` does).
+proc spec_rows {} {
+    set rows {}
+    set fh [open spec/spec.tsv]
+    foreach l [split [read $fh] \n] {
+        set f [split $l \t]
+        if {[llength $f] > 2 && ![string match #* $l] && [lindex $f 0] ne "block"} { lappend rows [lindex $f 0]/[lindex $f 1] }
+    }
+    close $fh; return $rows
+}
+proc job_runs {text} {
+    # {runs scripts}: runs = list of {block view corner deck}; scripts = repository paths of measuring scripts
+    set root [pwd]
+    set runs {}
+    foreach l [split [string map [list "\\\n" " "] $text] \n] {
+        if {[regexp {run_bench\.tcl\s(.*)$} $l -> args]} {
+            set args [lindex [split $args ";&|>"] 0]
+            set o(-block) ""; set o(-view) schematic; set o(-corners) ""; set decks {}
+            for {set i 0} {$i < [llength $args]} {incr i} {
+                set a [lindex $args $i]
+                if {[string match -* $a]} { set o($a) [lindex $args [incr i]] } elseif {[string match *.spice $a]} { lappend decks $a }
+            }
+            if {$o(-block) eq "" || $o(-corners) eq "" || ![llength $decks]} { error "an unparsed bench run: $l" }
+            foreach d $decks {
+                set d [string map [list $root/ ""] $d]
+                foreach c [split $o(-corners) ,] { lappend runs [list $o(-block) $o(-view) $c $d] }
+            }
+        }
+    }
+    return [list $runs [job_scripts $text]]
+}
+proc job_scripts {text} {
+    # the measuring scripts a text names (model/*.py, blocks/<b>/*.py, blocks/<b>/scripts/*.py)
+    return [lsort -unique [regexp -all -inline {(?:model|blocks/[A-Za-z0-9_]+(?:/scripts)?)/[A-Za-z0-9_]+\.py} $text]]
+}
+proc deck_rows {deck block} {
+    # the spec rows of BLOCK whose parameter the deck prints (FIG <name>)
+    if {![file exists $deck]} { error "no deck $deck" }
+    set fh [open $deck]; set t [read $fh]; close $fh
+    set r {}
+    foreach {-> p} [regexp -all -inline {FIG\s+([A-Za-z0-9_]+)} $t] { if {"$block/$p" in $::SPEC_ROWS} { lappend r $p } }
+    return [lsort -unique $r]
+}
+proc job_subset {main ci} {
+    # what the main job measures and CI does not: a list of sentences (empty: none)
+    lassign $main mruns mscripts; lassign $ci cruns cscripts
+    set bad {}
+    foreach r $mruns {
+        lassign $r b v c d
+        if {$r in $cruns} continue
+        set have {}
+        foreach x $cruns { lassign $x xb xv xc xd; if {$xb eq $b && $xv eq $v && $xc eq $c} { lappend have {*}[deck_rows $xd $b] } }
+        foreach p [deck_rows $d $b] { if {$p ni $have} { lappend bad "$b/$p ($v, $c) from $d" } }
+    }
+    foreach sc $mscripts { if {$sc ni $cscripts} { lappend bad "script $sc" } }
+    return $bad
+}
+set SPEC_ROWS [spec_rows]
+test main_job_inside_ci {
+    lassign [run make -n datasheet CORNERS=tt] rc mtext
+    expect {$rc == 0} "make -n datasheet: exit $rc: [string range $mtext end-2000 end]"
+    lassign [run make -n devices CORNERS=tt,ss_hot,ff_cold] rc dtext
+    expect {$rc == 0} "make -n devices: exit $rc: $dtext"
+    file delete -force build/test/ci-main
+    lassign [run make -n ci-blocks CI_OUT=build/test/ci-main] rc ctext
+    expect {$rc == 0} "make -n ci-blocks: exit $rc: [string range $ctext end-2000 end]"
+    foreach f [glob build/test/ci-main/*.log] { set fh [open $f]; append ctext \n [read $fh]; close $fh }
+    set fh [open tests/run.tcl]; set ttext [read $fh]; close $fh
+    set main [job_runs $mtext]
+    set ci [job_runs "$ctext\n$dtext"]
+    # the scripts the tests run as the product does (no arguments: the model's figures); one the tests run on planted
+    # inputs measures nothing of the product
+    set tscripts {}
+    foreach {-> sc} [regexp -all -inline {\[run \$PY ((?:model|blocks/[A-Za-z0-9_]+(?:/scripts)?)/[A-Za-z0-9_]+\.py)\]} $ttext] {
+        lappend tscripts $sc
+    }
+    expect {[llength $tscripts] >= 3} "the tests run [llength $tscripts] model scripts as the product does: $tscripts"
+    lset ci 1 [lsort -unique [concat [lindex $ci 1] $tscripts]]
+    expect {[llength [lindex $main 0]] >= 10 && [llength [lindex $ci 0]] >= 30} \
+        "the dry runs list [llength [lindex $main 0]] main-job and [llength [lindex $ci 0]] CI bench runs"
+    set bad [job_subset $main $ci]
+    expect {![llength $bad]} "the main job measures what CI does not: [join $bad {; }]"
+    # planted: CI without the model's second opinion (predict_a.py) while the main job runs it; a main-job deck at a
+    # corner CI does not run it at (tb_coeffs at ss_hot: a_err_lsb is measured there by tb_coeffs_ext, so the same
+    # deck moved to sf, a corner CI's fir_zero never runs)
+    set ci_nomodel [list [lindex $ci 0] [lsearch -all -inline -not [lindex $ci 1] model/predict_a.py]]
+    set bad [job_subset $main $ci_nomodel]
+    expect {[llength $bad] == 1 && [string match "script model/predict_a.py" [lindex $bad 0]]} "predict_a.py left out of CI: $bad"
+    set extra [list [concat [lindex $main 0] [list {fir_zero schematic sf blocks/fir_zero/tb/tb_coeffs.spice}]] [lindex $main 1]]
+    set bad [job_subset $extra $ci]
+    expect {[llength $bad] >= 1 && [string match "fir_zero/a_err_lsb (schematic, sf)*" [lindex $bad 0]]} "a deck at sf: $bad"
+    # an unparsed bench run fails the check
+    expect {[catch {job_runs "tclsh tools/run_bench.tcl -view pex x.spice"}]} "a bench run without -block read"
 }
 
 # ---------------------------------------------------------------- comp_latch: the S-curve noise is seeded
@@ -1039,6 +1165,31 @@ test spec_every_row {
 }
 
 puts ""
+# CI time: the cores, each block's wall time in the pool and the ngspice CPU time of its runs (tools/run_bench.tcl
+# writes each run's ngspice_cpu: the CPU seconds of its ngspice processes), and the whole run's
+proc cpu_between {t0 t1} {
+    # {block seconds ...} of the run folders written from t0 to t1 (a run folder: <out>/<block>/<view>/<bench>/<corner>)
+    set sum [dict create]
+    foreach f [split [exec find build -name ngspice_cpu -newermt @$t0 ! -newermt @$t1] \n] {
+        if {$f eq ""} continue
+        set fh [open $f]; set v [string trim [read $fh]]; close $fh
+        if {![string is double -strict $v] || $v < 0} { set v 0 }
+        set blk [lindex [file split $f] end-4]
+        dict set sum $blk [expr {([dict exists $sum $blk] ? [dict get $sum $blk] : 0) + $v}]
+    }
+    return $sum
+}
+puts "CI time: $JOBS cores, [expr {([clock seconds] - $T0) / 60.0}] min in all"
+foreach b $BUILT {
+    if {![file exists build/ci/$b.status]} { puts [format "  %-11s no status" $b]; continue }
+    set fh [open build/ci/$b.status]; lassign [split [string trim [read $fh]] \t] rc t0 t1; close $fh
+    set c [cpu_between [expr {$t0 - 1}] [expr {$t1 + 1}]]
+    puts [format "  %-11s %6d s wall in the pool, ngspice %7.1f CPU min" $b [expr {$t1 - $t0}] \
+              [expr {([dict exists $c $b] ? [dict get $c $b] : 0) / 60.0}]]
+}
+set tot 0
+dict for {k v} [cpu_between [expr {$T0 - 1}] [expr {[clock seconds] + 1}]] { set tot [expr {$tot + $v}] }
+puts [format "  ngspice CPU in all (every run through run_bench since the start): %.1f min" [expr {$tot / 60.0}]]
 # the list of figures not met yet, with this run's figures beside the listed ones
 puts [lindex [run $PY tools/check_spec.py --list-unmet] 1]
 if {[llength $failures]} { puts "failed: [join $failures {, }]" }

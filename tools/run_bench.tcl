@@ -10,9 +10,11 @@
 #   @NMC@   Monte Carlo runs (env MC_RUNS, 20 by default)           @SEED@    fixed seed (env MC_SEED, 12345)
 #   @RUNDIR@ the run folder
 # The bench prints one line per figure:  FIG <parameter> <value>
-# Output: <out>/<block>/<view>/<bench>/<corner>/{run.spice,log}, and <out>/<block>/<view>/<bench>/figures.tsv
-# with columns block bench corner view parameter value (one file per bench: rerunning one bench keeps the others). A run that dies prints nothing: the checker then fails
-# its rows as missing; this driver only reports it.
+# Output: one folder per run, <out>/<block>/<view>/<bench>/<corner>/{run.spice,log,figures.tsv,ngspice_cpu}:
+# figures.tsv with columns block bench corner view parameter value (one file per run: runs of one bench at other
+# corners, in other processes at the same time, never overwrite each other; rerunning one keeps the others);
+# ngspice_cpu the CPU seconds (user + system) of the run's ngspice processes. A run that dies prints nothing: the
+# checker then fails its rows as missing; this driver only reports it.
 #   @NODESET@ (a line of its own) the operating point of a first pass as .nodeset lines: before the bench, the
 #           deck's netlist runs an `op` at reltol 3e-3 (op.spice, op.log); its node voltages guide the bench's own
 #           operating point (op_nodeset.spice). For decks at a tight reltol whose operating point does not converge
@@ -77,6 +79,8 @@ foreach b $benches {
         set cd [dict get $CORNERS $c]
         set rundir [file join $viewdir $bname $c]
         file delete -force $rundir; file mkdir $rundir
+        # the older single file per bench would stand beside the runs' own: remove it
+        file delete [file join $viewdir $bname figures.tsv]
         set map [list @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @TEMP@ [dict get $cd temp] \
                      @VDD@ [dict get $cd vdd] @CORNER@ $c @DUT@ $dut @TBDIR@ [file dirname [file normalize $b]] \
                      @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
@@ -111,7 +115,8 @@ proc launch {} {
     while {$running < $opt(-jobs) && [llength $queue]} {
         set job [lindex $queue 0]; set queue [lrange $queue 1 end]
         lassign $job bname c rundir pre
-        set ch [open "|sh -c {cd '$rundir' && ${pre}ngspice -b run.spice > log 2>&1; echo rc=\$?}" r]
+        # the shell's `times` after the run: its children's CPU time (second line, user and system)
+        set ch [open "|sh -c {cd '$rundir' && ${pre}ngspice -b run.spice > log 2>&1; echo rc=\$?; times}" r]
         fconfigure $ch -blocking 0
         fileevent $ch readable [list finished $ch $job]
         incr running
@@ -123,14 +128,27 @@ proc finished {ch job} {
     if {![eof $ch]} { append ::partial($ch) $out; return }
     catch {close $ch}
     lassign $job bname c rundir
-    set rc [expr {[regexp {rc=(\d+)} [append ::partial($ch) $out] -> r] ? $r : -1}]
-    set n 0
-    set fh [open [file join $rundir log]]
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^FIG\s+(\S+)\s+(\S+)} $line -> p v]} { lappend results [list $bname $c $p $v]; incr n }
+    set text [append ::partial($ch) $out]
+    set rc [expr {[regexp {rc=(\d+)} $text -> r] ? $r : -1}]
+    # CPU seconds of the run's children: user + system, from `times` (e.g. 0m12.340000s 0m0.560000s)
+    set cpu -1
+    if {[regexp {\n(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$} $text -> um us sm ss]} {
+        set cpu [format %.2f [expr {60 * $um + $us + 60 * $sm + $ss}]]
     }
-    close $fh
-    puts [format "  %-22s %-9s rc=%-3s %3d figures" $bname $c $rc $n]
+    set fo [open [file join $rundir ngspice_cpu] w]; puts $fo $cpu; close $fo
+    set n 0
+    set fo [open [file join $rundir figures.tsv] w]
+    puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
+    # no log (the run never started): no figure, as for a run that printed none
+    set fh [open [expr {[file exists [file join $rundir log]] ? [file join $rundir log] : "/dev/null"}]]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^FIG\s+(\S+)\s+(\S+)} $line -> p v]} {
+            lappend results [list $bname $c $p $v]; incr n
+            puts $fo "$::opt(-block)\t$bname\t$c\t$::opt(-view)\t$p\t$v"
+        }
+    }
+    close $fh; close $fo
+    puts [format "  %-22s %-9s rc=%-3s %3d figures  %8.1f s CPU" $bname $c $rc $n $cpu]
     if {$rc != 0 || $n == 0} { puts "  ** $bname at $c: see [file join $rundir log]" }
     incr running -1
     launch
@@ -140,16 +158,6 @@ puts "run_bench: $opt(-block) ($opt(-view)), [llength $queue] runs, $opt(-jobs) 
 launch
 if {$running} { vwait done }
 
-foreach b $benches {
-    set bname [file rootname [file tail $b]]
-    set fo [open [file join $viewdir $bname figures.tsv] w]
-    puts $fo "block\tbench\tcorner\tview\tparameter\tvalue"
-    foreach r [lsort $results] {
-        lassign $r rb c p v
-        if {$rb eq $bname} { puts $fo "$opt(-block)\t$bname\t$c\t$opt(-view)\t$p\t$v" }
-    }
-    close $fo
-}
 # the older single file per view would hide reruns: remove it
 file delete [file join $viewdir figures.tsv]
-puts "run_bench: [llength $results] figures -> [file join $viewdir <bench> figures.tsv]"
+puts "run_bench: [llength $results] figures -> [file join $viewdir <bench> <corner> figures.tsv]"

@@ -12,34 +12,34 @@ SIG    := $(abspath $(ROOT)/tools/signoff)
 NET    := $(B)/$(CELL)/netlist
 LAY    := $(B)/$(CELL)/layout
 FIGS   := $(B)/figures
-JOBS   ?= 2
 MC_RUNS ?= 20
 export MC_RUNS
-# one OpenMP thread per ngspice: benches run as parallel processes (JOBS); several threads per process on a
+# one OpenMP thread per ngspice: benches run as parallel processes (make -j); several threads per process on a
 # 2-core CI machine (or under taskset) spin against each other and run 10x slower (measured)
 export OMP_NUM_THREADS := 1
 TB     := $(abspath tb)
-RUN    := tclsh $(abspath $(ROOT)/tools/run_bench.tcl) -block $(CELL) -jobs $(JOBS) -out $(FIGS)
 # the spec rows' corners; the top-level main job (make) passes CORNERS=tt
 CORNERS ?= tt,ss_hot,ff_cold
-SCH_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(TB)/tb_noise_est.spice \
-             $(TB)/tb_scurve.spice $(TB)/tb_hysteresis.spice
-PEX_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_power.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice
+comma  := ,
+# One bench at one corner is one make target (run_bench -jobs 1): the runs share make's job server with every other
+# block's (`make -j$$(nproc) ci-blocks` at the top: N cores run N jobs). The offset MC (one long ngspice process at
+# mc_tt) first, then the benches; each run writes its own folder build/figures/comp_latch/<view>/<bench>/<corner>/.
+SCH_BENCH := tb_scurve tb_tdec tb_power tb_kickback tb_noise_est tb_hysteresis
+PEX_BENCH := tb_scurve tb_tdec tb_power tb_kickback
+# the runs of one view: $(call runs,VIEW,BENCHES) -> VIEW-tb_offset@mc_tt VIEW-<bench>@<corner> ...
+runs   = $(1)-tb_offset@mc_tt $(foreach b,$(2),$(foreach c,$(subst $(comma), ,$(CORNERS)),$(1)-$(b)@$(c)))
+SCH_RUNS := $(call runs,sch,$(SCH_BENCH))
+PEX_RUNS := $(call runs,pex,$(PEX_BENCH))
+RC_RUNS  := $(call runs,rc,tb_tdec tb_kickback tb_scurve tb_power)
+# one run: $(call run1,VIEW,NETLIST,<bench>@<corner>)
+run1   = tclsh $(abspath $(ROOT)/tools/run_bench.tcl) -block $(CELL) -jobs 1 -out $(FIGS) -view $(1) -dut $(2) \
+	 -corners $(word 2,$(subst @, ,$(3))) $(TB)/$(word 1,$(subst @, ,$(3))).spice
 PY     := $(B)/venv/bin/python
 PEXD   := $(B)/$(CELL)/pex
 PEXN   := $(PEXD)/$(CELL)_pex_c_named.spice
 PEXRC  := $(PEXD)/$(CELL)_pex_rc_named.spice
-# the benches the specification names for the R+C view (offset, noise, kickback, delay) and the energy (no row in that view)
-RC_BENCH := $(TB)/tb_tdec.spice $(TB)/tb_kickback.spice $(TB)/tb_scurve.spice $(TB)/tb_power.spice
 MAGIC  := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 
-# benches of one view: the offset MC (one long ngspice process) beside the corner benches, no idle core at the end
-#   $(call run_view,VIEW,NETLIST,OFFSET_LOG,BENCHES)
-define run_view
-	$(RUN) -view $(1) -dut $(2) -corners mc_tt $(TB)/tb_offset.spice > $(3) & p=$$!; \
-	$(RUN) -view $(1) -dut $(2) -corners $(CORNERS) $(4); s=$$?; \
-	wait $$p; cat $(3); exit $$s
-endef
 # an extracted netlist without blk_pex.sh's wrapper: its subcircuit SUB (ports already in schematic order, checked)
 # renamed $(CELL); the internal nets keep their layout labels at x1.<net> (sx, dn, dp, go, ...), which tb_scurve
 # probes as in the schematic view
@@ -50,7 +50,8 @@ define unwrap
 	sed -e 's/^\.subckt $(2) /.subckt $(CELL) /' -e '/^\* wrapper/,$$d' $(1) > $(3)
 endef
 
-.PHONY: help schematic netlist sim layout drc lvs report pex pex_rc faults check verify plots png ci full clean
+.PHONY: help schematic netlist sim layout drc drc-run lvs lvs-run report pex pex-extract pex-runs pex_rc faults faults-run \
+        signoff-report check verify plots png ci ci-runs full clean
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
@@ -66,7 +67,9 @@ netlist: schematic ## xschem netlists: $(NET)/comp_latch.spice (X-lines, sim + n
 	@grep -c '^X' $(NET)/$(CELL).spice
 
 sim: netlist ## schematic benches at $(CORNERS) + offset MC at mc_tt ($(MC_RUNS) runs)
-	$(call run_view,schematic,$(NET)/$(CELL).spice,$(B)/$(CELL)/offset_schematic.log,$(SCH_BENCH))
+	$(MAKE) $(SCH_RUNS)
+sch-%: ## (internal, after netlist) one schematic run: sch-<bench>@<corner>
+	$(call run1,schematic,$(NET)/$(CELL).spice,$*)
 
 layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
 	rm -rf $(LAY) && mkdir -p $(LAY) && cd $(LAY) && $(MAGIC) $(abspath layout/$(CELL).tcl) > magic.log 2>&1
@@ -74,16 +77,20 @@ layout: ## Magic: layout/comp_latch.tcl -> $(LAY)/comp_latch.{mag,gds}
 
 REP := $(B)/report/signoff/$(CELL)
 drc: layout ## KLayout full deck (no density: checked only on a finished tile) -> build/report/signoff/comp_latch.tsv
-	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
-	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
+	$(MAKE) drc-run
 	@$(MAKE) --no-print-directory report
 	@grep -q "drc	0	PASS" $(REP).drc.tsv
+drc-run: ## (internal, after layout) the DRC row, whatever its verdict
+	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
+	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
 
 lvs: layout netlist ## netgen (fails on property errors) and KLayout deep LVS
-	mkdir -p $(dir $(REP)); rm -f $(REP).lvs.tsv
-	-sh $(SIG)/blk_lvs.sh $(CELL) $(LAY) $(LAY)/$(CELL).gds $(NET)/$(CELL).spice $(NET)/$(CELL)_lvs.spice $(B)/$(CELL)/lvs $(REP).lvs.tsv
+	$(MAKE) lvs-run
 	@$(MAKE) --no-print-directory report
 	@! grep -q FAIL $(REP).lvs.tsv
+lvs-run: ## (internal, after layout netlist) the LVS rows, whatever their verdict
+	mkdir -p $(dir $(REP)); rm -f $(REP).lvs.tsv
+	-sh $(SIG)/blk_lvs.sh $(CELL) $(LAY) $(LAY)/$(CELL).gds $(NET)/$(CELL).spice $(NET)/$(CELL)_lvs.spice $(B)/$(CELL)/lvs $(REP).lvs.tsv
 
 report: ## the sign-off table build/report/signoff/comp_latch.tsv and its figures build/figures/comp_latch/layout/signoff.tsv
 	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REP).drc.tsv $(REP).lvs.tsv 2>/dev/null || true; } > $(REP).tsv
@@ -91,20 +98,29 @@ report: ## the sign-off table build/report/signoff/comp_latch.tsv and its figure
 	@tclsh $(SIG)/blk_figures.tcl signoff $(REP).tsv $(FIGS)/$(CELL)/layout/signoff.tsv
 
 pex: layout netlist ## Magic C and R+C extraction (schematic pin order), benches on the C netlist (view pex), area
+	$(MAKE) pex-runs
+pex-extract: ## (internal, after layout netlist) the extraction and the area figure
 	sh $(SIG)/blk_pex.sh $(CELL) $(LAY) $(B)/$(CELL)/pex "$$(grep -i '^.subckt $(CELL) ' $(NET)/$(CELL).spice | cut -d' ' -f3-)"
 	$(call unwrap,$(PEXD)/$(CELL)_pex_c.spice,$(CELL)_x,$(PEXN))
-	$(call run_view,pex,$(PEXN),$(PEXD)/offset_pex.log,$(PEX_BENCH))
 	mkdir -p $(FIGS)/$(CELL)/pex/layout
 	printf '$(CELL)\tlayout\ttt\tpex\tarea_um2\t%s\n' $$(sed -n 's/^LAYOUT .*area_um2 //p' $(LAY)/magic.log) | \
 	  cat <(printf 'block\tbench\tcorner\tview\tparameter\tvalue\n') - > $(FIGS)/$(CELL)/pex/layout/figures.tsv
+pex-runs: $(PEX_RUNS)
+$(PEX_RUNS): pex-extract
+pex-%: ## (internal, after the extraction) one extracted run: pex-<bench>@<corner>
+	$(call run1,pex,$(PEXN),$*)
 
 pex_rc: ## after pex, not in ci: offset MC, S-curve, kickback, delay, energy on the R+C netlist (view pex_rc, no spec rows yet: README)
 	test -f $(PEXD)/$(CELL)_pex_rc.spice
 	@# extresist keeps every net's name on one of its nodes (x1.dn, x1.sx, ...)
 	$(call unwrap,$(PEXD)/$(CELL)_pex_rc.spice,$(CELL)_flat_x,$(PEXRC))
-	$(call run_view,pex_rc,$(PEXRC),$(PEXD)/offset_pex_rc.log,$(RC_BENCH))
+	$(MAKE) $(RC_RUNS)
+rc-%: ## (internal, after pex_rc's netlist) one R+C run: rc-<bench>@<corner>
+	$(call run1,pex_rc,$(PEXRC),$*)
 
 faults: netlist ## planted faults -> build/report/faults/comp_latch.tsv
+	$(MAKE) faults-run
+faults-run: ## (internal, after netlist and the fault-free DRC and LVS) the planted faults, one job
 	bash scripts/faults.sh
 
 check: ## the project checker over every figure
@@ -127,13 +143,18 @@ png: ## small layout picture (KLayout, after make layout) -> docs/layout.png (RE
 # CI_MC_RUNS (10) in `ci`, 200 in `full`. At 20, the S-curves and the two offset MCs took about half of this block's
 # CI core time; CI trims them by count (README, "CI and full": the figures at 10 against 20 and 200).
 CI_MC_RUNS ?= 10
-# two parallel rounds: the schematic benches beside DRC and LVS (KLayout and netgen on one core while the benches
-# share both), then the extracted view's benches beside the planted faults (after DRC and LVS: a layout fault counts
-# against the fault-free sign-off). LVS and pex both run Magic in the layout folder: never in the same round.
+# netlist and layout first; then one pool (the caller's -j): the schematic runs, DRC and LVS; the extraction after
+# LVS (both run Magic in the layout folder) and its runs; the planted faults after the fault-free DRC and LVS (a
+# layout fault counts against the fault-free sign-off)
 ci: ## what CI runs: short MC (CI_MC_RUNS), schematic + layout sign-off + pex + faults; fails unless every row passes or is listed
-	-$(MAKE) -k -j$(JOBS) sim drc lvs MC_RUNS=$(CI_MC_RUNS)
-	-$(MAKE) -k -j$(JOBS) pex faults MC_RUNS=$(CI_MC_RUNS)
+	-$(MAKE) -k netlist layout
+	-$(MAKE) -k ci-runs MC_RUNS=$(CI_MC_RUNS)
 	$(MAKE) verify
+ci-runs: faults-run $(SCH_RUNS) pex-runs
+signoff-report: drc-run lvs-run
+	@$(MAKE) --no-print-directory report
+faults-run: signoff-report
+pex-extract: lvs-run
 
 full: ## the CI set with a 200-run offset MC and 200 S-curve decisions per input
 	$(MAKE) ci CI_MC_RUNS=200

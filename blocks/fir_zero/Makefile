@@ -10,7 +10,6 @@ K       := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 NET     := $(B)/$(CELL)/netlist
 FIGS    := $(B)/figures
 PY      := $(B)/venv/bin/python
-JOBS    ?= 2
 # one OpenMP thread per ngspice: benches run as parallel processes
 export OMP_NUM_THREADS := 1
 TB      := $(abspath tb)
@@ -49,7 +48,8 @@ netlist: ## xschem: build/fir_zero/netlist/fir_zero.spice (X-lines) and fir_zero
 	@grep -qi '^.subckt ota_fd ' $(DUT) && grep -qi '^.subckt qpdac ' $(DUT) && grep -qi '^.subckt $(CELL) ' $(DUT) || \
 	  { echo "netlist: $(DUT) lacks fir_zero, ota_fd or qpdac" >&2; exit 1; }
 
-# one bench run per make target (-jobs 1), so that `make -j$(JOBS)` keeps the cores busy across benches.
+# one bench run per make target (-jobs 1): the runs share make's job server with every other block's (`make
+# -j$$(nproc) ci-blocks` at the top: N cores run N jobs; `make -jN -C blocks/fir_zero ci` alone).
 # COEFFS: tb_coeffs (the four paper words: sim, full, the main job) or tb_coeffs_ext (code 249: ci);
 # the coefficient folder holds one of them only (the checker would see two differing figures)
 COEFFS  ?= tb_coeffs
@@ -92,13 +92,13 @@ fullscale: ## (after the full-scale runs) fit them per corner -> build/figures/f
 
 sim: netlist seq ## coefficient (four words) and step benches at tt, supply current at $(CORNERS), their agreement
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step
-	$(MAKE) -j$(JOBS) coeffs model-charge step model-ac $(IDD_RUNS)
+	$(MAKE) coeffs model-charge step model-ac $(IDD_RUNS)
 	$(MAKE) agree
 	$(MAKE) model-agree
 
 # the fixed-seed Monte Carlo (corner mc_tt: the kit's MOS and cap_cmim mismatch sections): run K draws its
 # mismatch from seed MC_SEED + K (tb_coeffs_mc: codes 249 and 108 from impulse pairs, 19 samples), one ngspice per
-# run, JOBS at a time; scripts/coeffs_mc.py gathers MC_RUNS runs (a run with no figures is counted as failed) into
+# run, as many at a time as the caller's -j; scripts/coeffs_mc.py gathers MC_RUNS runs (a run with no figures is counted as failed) into
 # palin_err_mc, a_err_sigma_lsb and mc_failed_runs
 MC_RUNS ?= 20
 FULL_MC_RUNS := 200
@@ -111,9 +111,9 @@ mc-%: ## (internal, after netlist seq) Monte Carlo run % (seed MC_SEED + %)
 mc-fit: ## gather the Monte Carlo runs 0 .. MC_RUNS-1 -> build/figures/fir_zero_runs/mc/figures.tsv
 	cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/coeffs_mc.py --runs $(MC_RUNS) --seed $(MC_SEED) --logs $(MC_OUT) \
 	  --report $(MC_OUT)/runs.tsv build/figures/fir_zero_runs/mc/figures.tsv
-sim_mc: netlist seq ## the Monte Carlo: MC_RUNS runs (20; full 200), JOBS at a time, gathered by mc-fit
+sim_mc: netlist seq ## the Monte Carlo: MC_RUNS runs (20; full 200), -j at a time, gathered by mc-fit
 	rm -rf $(MC_OUT) $(FIGS)/fir_zero_runs/mc
-	$(MAKE) -j$(JOBS) $(addprefix mc-,$(MC_IDS))
+	$(MAKE) $(addprefix mc-,$(MC_IDS))
 	$(MAKE) mc-fit
 
 # the second opinion: the step bench fitted by least squares, against the impulse bench and tb_idd at tt (the
@@ -124,7 +124,7 @@ agree: ## compare the impulse bench $(COEFFS) with the step bench $(STEP) (scrip
 	  build/figures/fir_zero_runs/agree/figures.tsv
 
 study: netlist seq ## design studies (not in ci): C0 top-plate switch charge (tgate vs tgate_lowq); one impulse's tail
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs $(JOBS) -dut $(DUT) -corners tt \
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs 2 -dut $(DUT) -corners tt \
 	  -out $(B)/$(CELL)/study $(TB)/study_c0_switch.spice $(TB)/study_tail.spice
 	@grep -h '^INFO\|^SAMPLE' $(B)/$(CELL)/study/$(CELL)/schematic/study_*/tt/log
 
@@ -179,20 +179,23 @@ converge: ## (after the full-scale runs) tb_notch_conv and tb_stop at RT_FS agai
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-# the runs in the order that packs them on 2 cores (their times in a clean-clone CI of 2026-12-17, two at a time,
-# before the impulse pairs: tb_step 8.4 min, tb_coeffs_ext (8 samples) at tt 7.4, at ff_cold 6.4, at ss_hot 5.7,
-# tb_idd 1.1 each; the fault at reltol 3e-3 5.3): about 18 min; tb_coeffs_ext is 11 samples since the pairs
-ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
-	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
+# the runs longest first (their times in README, "CI time"), in make's job pool (the caller's -j): tb_step, the
+# coefficient bench (code 249) at tt, ff_cold and ss_hot, the planted fault, the model's charge and AC benches for its
+# second opinion on code 249 (tb_model_charge_ci), the supply current at three corners
+CI_RUNS := step coeffs coeffs-ext-ff_cold coeffs-ext-ss_hot faults model-charge model-ac $(IDD_RUNS)
+CI_VARS := COEFFS=tb_coeffs_ext MCHARGE=tb_model_charge_ci MWORDS=249
+ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current, the model on 249; agree, verify
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT) $(MODEL)
 	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) step coeffs faults coeffs-ext-ff_cold coeffs-ext-ss_hot $(IDD_RUNS) COEFFS=tb_coeffs_ext
-	$(MAKE) agree COEFFS=tb_coeffs_ext
+	$(MAKE) $(CI_RUNS) $(CI_VARS)
+	$(MAKE) agree $(CI_VARS)
+	$(MAKE) model-agree $(CI_VARS)
 	$(MAKE) verify
 
 full: ## ci with the four words, 249 at two positions, the model, and the full-scale benches at three corners; both faults
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) -j$(JOBS) $(addprefix fs-,$(FS_RUNS)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
+	$(MAKE) $(addprefix fs-,$(FS_RUNS)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
 	  $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full
 	$(MAKE) agree COEFFS=tb_coeffs STEP=tb_step_full
 	$(MAKE) model-agree COEFFS=tb_coeffs

@@ -9,20 +9,26 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # pm_deg, vocm_err_mv, idd_ua), the swing, settling and noise benches at the three extremes their rows name
 CORNERS := tt,ss_hot,ff_cold,sf,fs
 CORNERS3 := tt,ss_hot,ff_cold
-JOBS    ?= 2
 NETLIST := $(BUILD)/ota_fd.spice
-# longest first (tb_swing: 33 operating points, 2.5 min at ff_cold on the extracted view; then tb_settle):
-# run_bench starts the runs in this order, two at a time, so no core idles at the end behind one long run
-BENCHES3 := tb/tb_swing.spice tb/tb_settle.spice tb/tb_noise.spice
-BENCHES5 := tb/tb_ol_ac.spice tb/tb_cmfb.spice tb/tb_idd.spice
-BENCHES := $(BENCHES3) $(BENCHES5)
-# run_bench over both sets for one view: $(call benches,VIEW,DUT)
-benches = cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2) -corners $(CORNERS3) -jobs $(JOBS) \
-	  -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES3)) && \
-	  tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2) -corners $(CORNERS) -jobs $(JOBS) \
-	  -out build/figures $(addprefix blocks/ota_fd/,$(BENCHES5))
+comma   := ,
+# One bench at one corner is one make target (run_bench -jobs 1): the runs share make's job server with every other
+# block's (`make -j$$(nproc) ci-blocks` at the top: N cores run N jobs). Longest first (tb_swing: 33 operating points,
+# 2.5 min at ff_cold on the extracted view; then tb_settle), so no core idles at the end behind one long run.
+BENCHES3 := tb_swing tb_settle tb_noise
+BENCHES5 := tb_ol_ac tb_cmfb tb_idd
+# the runs of one view: $(call runs,VIEW) -> VIEW-<bench>@<corner>
+runs = $(foreach b,$(BENCHES3),$(foreach c,$(subst $(comma), ,$(CORNERS3)),$(1)-$(b)@$(c))) \
+       $(foreach b,$(BENCHES5),$(foreach c,$(subst $(comma), ,$(CORNERS)),$(1)-$(b)@$(c)))
+SCH_RUNS := $(call runs,sch)
+PEX_RUNS := $(call runs,pex)
+run_bench = $(word 1,$(subst @, ,$(1)))
+run_corner = $(word 2,$(subst @, ,$(1)))
+# one run: $(call run1,VIEW,DUT,<bench>@<corner>)
+run1 = cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2) -corners $(call run_corner,$(3)) \
+	  -jobs 1 -out build/figures blocks/ota_fd/tb/$(call run_bench,$(3)).spice
 
-.PHONY: help schematic netlist sim sim_mc check ci full layout drc lvs pex faults report plots png clean
+.PHONY: help schematic netlist sim sim-runs sim_mc mc-run check ci full layout drc lvs pex pex-extract pex-runs faults faults-run report \
+        plots png clean
 
 help: ## list the targets
 	@grep -E '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -36,10 +42,15 @@ netlist: schematic ## netlist the xschem schematic into build/ota_fd/ota_fd.spic
 	cd $(BUILD) && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o . -N ota_fd_lvs.spice --tcl 'set top_is_subckt 1; set lvs_netlist 1' $(CURDIR)/ota_fd.sch
 	@test -s $(NETLIST)
 
-sim: netlist ## all corner benches, schematic view -> build/figures/ota_fd/schematic/<bench>/figures.tsv
-	$(call benches,schematic,build/ota_fd/ota_fd.spice)
+sim: netlist ## all corner benches, schematic view -> build/figures/ota_fd/schematic/<bench>/<corner>/figures.tsv
+	$(MAKE) sim-runs
+sim-runs: $(SCH_RUNS)
+sch-%: ## (internal, after netlist) one schematic run: sch-<bench>@<corner>
+	$(call run1,schematic,build/ota_fd/ota_fd.spice,$*)
 
 sim_mc: netlist ## offset Monte Carlo at mc_tt (MC_RUNS=20 by default, 200 for full) -> build/figures/mc/...
+	$(MAKE) mc-run
+mc-run: ## (internal, after netlist) the offset Monte Carlo
 	cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut build/ota_fd/ota_fd.spice \
 	  -corners mc_tt -jobs 1 -out build/figures/mc blocks/ota_fd/tb/tb_offset.spice
 
@@ -47,16 +58,22 @@ check: ## hold the figures against spec/spec.tsv (ota_fd rows) -> build/report/s
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/figures \
 	  --out build/report/spec.tsv --block ota_fd
 
-# LVS first (it and pex both run Magic in the layout folder), then everything else on JOBS cores at once: the
-# schematic and extracted benches, the MC, the planted faults (their own folders) and DRC (KLayout on the GDS)
-ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, DRC, spec check
-	$(MAKE) -k netlist layout lvs; a=$$?; $(MAKE) -k -j$(JOBS) sim sim_mc pex faults drc; s=$$?; \
+# netlist and layout, then LVS (it and the extraction both run Magic in the layout folder; each `$(MAKE)` line below
+# runs its goals in parallel under the caller's -j, so what must come in order has a line of its own), then every
+# run at once in make's job pool
+# (the caller's -j): the planted faults (one job, longest), the extracted and schematic benches longest first, the
+# MC, DRC (KLayout on the GDS)
+ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, DRC, spec check (parallel under the caller's -j)
+	$(MAKE) -k netlist layout && $(MAKE) -k lvs; a=$$?; $(MAKE) -k faults-run pex-runs $(SCH_RUNS) mc-run drc; s=$$?; \
 	  $(MAKE) check; c=$$?; exit $$((a | s | c))
 
 full: ## ci with the 200-run Monte Carlo
 	$(MAKE) sim
 	MC_RUNS=200 $(MAKE) sim_mc
-	$(MAKE) layout lvs pex faults check drc
+	$(MAKE) layout
+	$(MAKE) lvs
+	$(MAKE) pex faults drc
+	$(MAKE) check
 
 SIGNOFF := $(ROOT)/tools/signoff
 REPDIR  := $(ROOT)/build/report/signoff
@@ -87,13 +104,20 @@ report: ## the sign-off table build/report/signoff/ota_fd.tsv and its figures bu
 	@tclsh $(SIGNOFF)/blk_figures.tcl signoff $(REPDIR)/ota_fd.tsv $(FIGS)/ota_fd/layout/signoff.tsv
 
 pex: ## Magic C and R+C extraction (wrapped to the schematic pin order), benches rerun as view pex (C netlist; R+C netlist written too), area figure
+	$(MAKE) pex-runs
+pex-extract: ## (internal, after layout) the extraction and the area figure
 	sh $(SIGNOFF)/blk_pex.sh ota_fd $(LAYDIR) $(BUILD)/pex "$(PINS)"
-	$(call benches,pex,build/ota_fd/pex/ota_fd_pex_c.spice)
 	mkdir -p $(FIGS)/ota_fd_area
 	printf "block\tbench\tcorner\tview\tparameter\tvalue\nota_fd\tlayout_bbox\ttt\tpex\tarea_um2\t%s\n" \
 	  "$$(cat $(LAYDIR)/area.txt)" > $(FIGS)/ota_fd_area/figures.tsv
+pex-runs: $(PEX_RUNS)
+$(PEX_RUNS): pex-extract
+pex-%: ## (internal, after the extraction) one extracted run: pex-<bench>@<corner>
+	$(call run1,pex,build/ota_fd/pex/ota_fd_pex_c.spice,$*)
 
 faults: netlist ## planted faults (pair mis-sized, mirrors at L = 0.5 um, short, open, metal3 spacing) -> build/report/faults/ota_fd.tsv
+	$(MAKE) faults-run
+faults-run: ## (internal, after netlist and the fault-free LVS) the planted faults, one job
 	sh ./faults.sh
 
 plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots/ota_fd_figures.png

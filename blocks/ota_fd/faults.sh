@@ -27,7 +27,7 @@ grep -q "M1   n fa    inp   tail vss  0.8  10" "$d/ota_fd_devices.tcl" || { row 
 tclsh "$ROOT/tools/gen_sch.tcl" ota_fd "$d/ota_fd_devices.tcl" "$d"
 ( cd "$d" && xschem -n -s -q -x --rcfile $K/libs.tech/xschem/xschemrc -o . --tcl 'set top_is_subckt 1' ota_fd.sch > /dev/null 2>&1 )
 cd "$ROOT"
-tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners tt -jobs 2 -out "$d/figures" \
+tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners tt -jobs 1 -out "$d/figures" \
     $(ls blocks/ota_fd/tb/tb_*.spice | grep -v tb_offset) > "$d/bench.log" 2>&1
 tclsh tools/run_bench.tcl -block ota_fd -view schematic -dut "$d/ota_fd.spice" -corners mc_tt -jobs 1 -out "$d/figures/mc" \
     blocks/ota_fd/tb/tb_offset.spice >> "$d/bench.log" 2>&1

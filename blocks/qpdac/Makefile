@@ -18,7 +18,6 @@ CORNERS ?= tt,ss_hot,ff_cold
 JOBS    ?= 2
 CI_MC_RUNS ?= 2
 PINS    := vdd vss vinp vinn vcm voutp voutn soc conv eoc sb sbn t c0 c1
-RUN_BENCH := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs $(JOBS)
 NETLIST := $(BUILD)/qpdac.spice
 PEXC    := $(BUILD)/pex/qpdac_pex_c.spice
 # what the benches include as @DUT@: the cell netlist plus qpdac_cu, the unit the charge reference is made of
@@ -27,7 +26,8 @@ DUTSCH  := $(BUILD)/qpdac_dut.spice
 DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
 
 .PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs report pex sim_pex faults check ci full \
-        signoff plots clean sweep full_check cbpar mc-run fault-sch fault-lay fault-other
+        signoff plots clean sweep full_check cbpar mc-run fault-sch fault-lay fault-other \
+        drc-run lvs-run ci-runs signoff-report pex-ci
 
 help: ## list the targets
 	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -47,9 +47,9 @@ netlist: ## netlist qpdac.sch: build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spic
 	printf '.include $(NETLIST)\n.subckt qpdac_cu t b vcm\nxc t b cap_cmim w=8u l=8u\n.ends\n' > $(DUTSCH)
 	@test -s $(NETLIST)
 
-# Bench runs are make targets (one corner each, run_bench -jobs 1) so that `make -j$(JOBS)` keeps both cores busy
-# across views, Monte Carlo and the fault benches; each writes under build/figures/qpdac/runs/<run>/ (the checker
-# reads every figures.tsv below build/figures).
+# Bench runs are make targets (one corner each, run_bench -jobs 1): they share make's job server with every other
+# block's (`make -j$$(nproc) ci-blocks` at the top: N cores run N jobs) across views, Monte Carlo and the fault
+# benches; each writes under build/figures/qpdac/runs/<run>/ (the checker reads every figures.tsv below build/figures).
 RUNS    := $(FIGS)/qpdac/runs
 comma   := ,
 MCOUT   ?= $(FIGS)/mc
@@ -69,7 +69,7 @@ fault-sch fault-lay fault-other: ## (internal) one group of planted faults (faul
 	sh faults.sh $(ABSROOT) $(subst fault-,,$@)
 
 sim: netlist seq ## CI code subset at $(CORNERS), schematic
-	$(MAKE) -j$(JOBS) $(SCH_RUNS)
+	$(MAKE) $(SCH_RUNS)
 
 NCHUNK  ?= 8
 FULLTB  := $(ABSROOT)/build/full/tb
@@ -106,14 +106,21 @@ layout: ## Magic layout from layout/qpdac.tcl -> build/qpdac/layout/qpdac.{mag,g
 	@test -s $(BUILD)/layout/qpdac.gds
 
 drc: ## KLayout full deck (--no_density: density is checked only on a finished tile) on build/qpdac/layout/qpdac.gds -> build/report/signoff/qpdac.tsv
+	$(MAKE) drc-run
+	$(MAKE) --no-print-directory report
+	@grep -q "drc	0	PASS" $(REPORT)/signoff/qpdac.drc.tsv
+drc-run: ## (internal, after layout) the DRC row, whatever its verdict
 	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.drc.tsv
-	sh $(SIGNOFF)/blk_drc.sh qpdac $(BUILD)/layout/qpdac.gds $(BUILD)/drc $(REPORT)/signoff/qpdac.drc.tsv; r=$$?; \
-	  $(MAKE) --no-print-directory report; exit $$((r | $$?))
+	-sh $(SIGNOFF)/blk_drc.sh qpdac $(BUILD)/layout/qpdac.gds $(BUILD)/drc $(REPORT)/signoff/qpdac.drc.tsv
 
 lvs: netlist ## netgen (fails on Property errors) + KLayout deep LVS against the schematic
+	$(MAKE) lvs-run
+	$(MAKE) --no-print-directory report
+	@test "$$(grep -c '	PASS$$' $(REPORT)/signoff/qpdac.lvs.tsv)" = 2
+lvs-run: ## (internal, after layout and netlist) the LVS rows, whatever their verdict
 	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.lvs.tsv
-	sh $(SIGNOFF)/blk_lvs.sh qpdac $(BUILD)/layout $(BUILD)/layout/qpdac.gds $(NETLIST) $(BUILD)/qpdac_lvs.spice \
-	  $(BUILD)/lvs $(REPORT)/signoff/qpdac.lvs.tsv; r=$$?; $(MAKE) --no-print-directory report; exit $$((r | $$?))
+	-sh $(SIGNOFF)/blk_lvs.sh qpdac $(BUILD)/layout $(BUILD)/layout/qpdac.gds $(NETLIST) $(BUILD)/qpdac_lvs.spice \
+	  $(BUILD)/lvs $(REPORT)/signoff/qpdac.lvs.tsv
 
 report: ## the sign-off table build/report/signoff/qpdac.tsv (the drc and lvs rows) and its figures build/figures/qpdac/layout/signoff.tsv
 	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REPORT)/signoff/qpdac.drc.tsv $(REPORT)/signoff/qpdac.lvs.tsv 2>/dev/null || true; } > $(REPORT)/signoff/qpdac.tsv
@@ -129,7 +136,7 @@ pex: ## Magic C and R+C extraction -> build/qpdac/pex/qpdac_pex_{c,rc}.spice (wr
 	{ echo ".include $(PEXC)"; sed -e 's/ sub / 0 /g' -e 's/ sub$$/ 0/' $(BUILD)/cu/pex/qpdac_cu_pex_c.spice; } > $(DUTPEX)
 
 sim_pex: netlist seq ## CI code subset on the extracted (C) netlist at $(CORNERS) + cb_parasitic_err (tt)
-	$(MAKE) -j$(JOBS) $(PEX_RUNS)
+	$(MAKE) $(PEX_RUNS)
 	$(MAKE) cbpar
 
 cbpar: ## cb_parasitic_err = max |INL_pex - INL_sch| (tt, CI codes) from the two tt logs -> runs/cbpar
@@ -137,7 +144,7 @@ cbpar: ## cb_parasitic_err = max |INL_pex - INL_sch| (tt, CI codes) from the two
 	  $(RUNS)/pex-tt/qpdac/pex/tb_codes/tt/log $(RUNS)/cbpar/qpdac/pex/tb_cbpar/figures.tsv
 
 faults: netlist seq ## planted faults (cap mis-size in schematic and layout, short, open, spacing) -> build/report/faults/qpdac.tsv
-	$(MAKE) -j$(JOBS) fault-lay fault-sch fault-other
+	$(MAKE) fault-lay fault-sch fault-other
 	sh faults.sh $(ABSROOT) report
 
 check: ## hold the figures against spec/spec.tsv (qpdac rows) -> build/report/spec.tsv
@@ -147,14 +154,23 @@ check: ## hold the figures against spec/spec.tsv (qpdac rows) -> build/report/sp
 plots: ## charge/INL/DNL plots from the bench logs -> blocks/qpdac/plots/*.png (README)
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/plots.py
 
-ci: ## what CI runs: layout, DRC, LVS, PEX; then (2 at a time) code subset sch+pex at 3 corners, short MC, faults; check
+# netlist and sequencer first; then one pool (the caller's -j): layout, DRC and LVS, the extraction after LVS (both
+# run Magic in the layout folder), the schematic runs, the MC, the schematic and other faults at once; the extracted
+# runs and the layout fault (extracted against the drawn unit of `pex`) after the extraction
+ci: ## what CI runs: layout, DRC, LVS, PEX, code subset sch+pex at 3 corners, short MC, faults; check (parallel under the caller's -j)
 	rm -rf $(RUNS) $(MCOUT)/qpdac
 	$(MAKE) netlist seq
-	$(MAKE) layout drc lvs pex
-	MC_RUNS=$(CI_MC_RUNS) $(MAKE) -j$(JOBS) $(PEX_RUNS) $(SCH_RUNS) fault-lay mc-run fault-sch fault-other
+	-MC_RUNS=$(CI_MC_RUNS) $(MAKE) -k ci-runs
 	$(MAKE) cbpar
 	sh faults.sh $(ABSROOT) report
 	$(MAKE) check
+ci-runs: signoff-report $(PEX_RUNS) fault-lay $(SCH_RUNS) mc-run fault-sch fault-other
+signoff-report: drc-run lvs-run
+	$(MAKE) --no-print-directory report
+drc-run lvs-run: layout
+pex-ci: lvs-run
+	$(MAKE) pex
+$(PEX_RUNS) fault-lay: pex-ci
 
 full: ## the CI set, then every DAC step (sweep), all 256 codes sch+pex at every corner and 200 MC runs (build/full)
 	$(MAKE) ci
@@ -162,7 +178,12 @@ full: ## the CI set, then every DAC step (sweep), all 256 codes sch+pex at every
 	$(MAKE) sim_full
 	MC_RUNS=200 $(MAKE) mc-run MCOUT=$(ABSROOT)/build/full/figures/mc
 
-signoff: layout drc lvs pex sim_pex ## layout + DRC + LVS + PEX + pex benches
+signoff: ## layout + DRC + LVS + PEX + pex benches, in that order
+	$(MAKE) layout
+	$(MAKE) drc
+	$(MAKE) lvs
+	$(MAKE) pex
+	$(MAKE) sim_pex
 
 clean: ## remove this block's build outputs
 	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv $(REPORT)/signoff/qpdac*.tsv $(ABSROOT)/build/full/figures/qpdac

@@ -18,10 +18,6 @@ base() { awk -F'\t' -v c="$1" '$2==c {print $4}' $B/report/signoff/$CELL.tsv 2>/
 # 1. skewed input device: M1A W 10u -> 20u (one of the two fingers of the inp side doubled) in a copy of the netlist; offset MC (10 runs) vs offset_mean_mv
 sed 's/^\(XM1A .*\) w=10u /\1 w=20u /' $B/$CELL/netlist/$CELL.spice > $F/skew.spice
 grep -q "^XM1A .* w=20u" $F/skew.spice || { echo "skew: pattern not found"; exit 1; }
-# (in the background, beside the layout faults below)
-MC_RUNS=10 tclsh $ROOT/tools/run_bench.tcl -block $CELL -view fault_skew -dut $F/skew.spice -corners mc_tt \
-    -jobs 2 -out $F tb/tb_offset.spice > $F/skew.log &
-skewpid=$!
 # 2.-4. layout faults drawn by the layout script (env FAULT)
 for fl in short open spacing; do
     d=$F/layout_$fl; mkdir -p $d
@@ -38,8 +34,10 @@ for fl in short open spacing; do
     echo "$fl: $chk rc=$rc baseline=$b -> $v"
     printf 'layout_%s\t%s\t%s\t%s\n' $fl $CELL "$chk(baseline=${b:-none})" $v >> "$OUT"
 done
-wait $skewpid
-m=$(awk -F'\t' '$5=="offset_mean_mv" {print $6}' $F/$CELL/fault_skew/tb_offset/figures.tsv)
+# one process at a time: this script is one job of make's pool
+MC_RUNS=10 tclsh $ROOT/tools/run_bench.tcl -block $CELL -view fault_skew -dut $F/skew.spice -corners mc_tt \
+    -jobs 1 -out $F tb/tb_offset.spice > $F/skew.log
+m=$(awk -F'\t' '$5=="offset_mean_mv" {print $6}' $F/$CELL/fault_skew/tb_offset/mc_tt/figures.tsv)
 lo=$(lim offset_mean_mv 4); hi=$(lim offset_mean_mv 5)
 v=missed; [ -n "$m" ] && awk -v m="$m" -v a="$lo" -v b="$hi" 'BEGIN{exit !(m<a || m>b)}' && v=caught
 echo "skew: offset_mean_mv=$m (limit $lo..$hi) -> $v"

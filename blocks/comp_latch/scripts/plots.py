@@ -44,7 +44,7 @@ for r in csv.reader((l for l in open(os.path.join(os.path.dirname(os.path.abspat
         spec[r[1]] = r
 vals = {}
 for v in ("schematic", "pex"):
-    for p in sorted(glob.glob(os.path.join(fig_dir, v, "*", "figures.tsv"))):
+    for p in sorted(glob.glob(os.path.join(fig_dir, v, "*", "*", "figures.tsv"))):
         for r in csv.DictReader(open(p), delimiter="\t"):
             vals[(r["parameter"], r["corner"], v)] = r["value"]
 print("| parameter | unit | min | max | corner | schematic | pex |")

@@ -288,8 +288,10 @@ schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in bo
 
 ## CI and full
 `make ci` runs the offset MCs with 10 runs and the S-curves with 10 decisions per input (CI_MC_RUNS; `sim` and `pex`
-alone use 20, `full` 200), in two parallel rounds: the schematic benches beside DRC and LVS, then the extracted
-benches beside the planted faults. At 20, the S-curves and the two offset MCs took about half of this block's CI
+alone use 20, `full` 200). Each bench at each corner is a make target of its own (`sch-<bench>@<corner>`,
+`pex-<bench>@<corner>`, the offset MC `sch-tb_offset@mc_tt`), and after netlist and layout every run is in one make
+job pool (the caller's -j; in CI every block's runs share it): the schematic runs, DRC and LVS at once, the
+extraction after LVS and its runs, the planted faults (one job) after the fault-free DRC and LVS. At 20, the S-curves and the two offset MCs took about half of this block's CI
 core time: the project's clean-clone CI of 2026-12-17 (20 runs, serial sign-off) spent 16 min 34 s on this block.
 `make ci JOBS=2` at 10 (`taskset -c 6,7`, 2026-12-17, the other six cores busy with simulations): 11 min 27 s, every
 row passes or is listed, 3 sign-off checks and 4 planted faults as before; in the project's clean-clone CI of 2013717:

@@ -284,7 +284,7 @@ scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 `seq` (rtl/seq_zero.v through vlnggen), `benches` (tb/gen_tb.tcl), `netlist` (xschem: X-line and M/C-line
 netlists), `coeffs`, `coeffs-ext-<corner>`, `step`, `idd-<corner>`, `fs-<bench>@<corner>` (one full-scale run),
 `fullscale` (scripts/notch_fit.py over FS_RUNS' runs), `converge`, `model-ac`, `model-charge`, `model-agree`, `sim`
-(four words, main job), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, JOBS at a time; `mc-<k>` one run,
+(four words, main job), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, as many at a time as `make -j` allows; `mc-<k>` one run,
 `mc-fit` gathers them), `readout` (both read-outs on the copy with a hold capacitor 0.5 % large), `agree`
 (scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report), `check`, `verify`, `ci` (CI's
 share), `full` (everything: four words in both benches, 249 at two positions, the full-scale benches at three

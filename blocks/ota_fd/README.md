@@ -143,10 +143,13 @@ cores 0-1 (`taskset -c 0,1`, JOBS=2) the threads spin against each other (measur
 16 s with one thread).
 
 ## Makefile targets (`make help`)
-netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, png, ci, full, clean. `ci` runs
-netlist, layout and LVS first, then sim, sim_mc, pex, faults and DRC together on JOBS cores (LVS and pex both run
-Magic in the layout folder, so never at once; the benches run longest first, tb_swing then tb_settle), then check
-(make -k: every job runs; the exit status fails on any row, DRC or LVS). In a run of 17 Dec 2026 with the machine's
+netlist, sim, sim_mc, check, layout, drc, lvs, pex, faults, plots, png, ci, full, clean. Each bench at each
+corner is a target of its own (`sch-<bench>@<corner>`, `pex-<bench>@<corner>`), so the runs share one make job pool:
+`make -j8 ci` alone, or with every other block's runs in CI (`make -j$(nproc) ci-blocks` at the top; nothing the
+block runs depends on the core count). `ci` runs netlist, layout and LVS first, then the planted faults (one job),
+the extraction and its runs, the schematic runs (longest first: tb_swing, then tb_settle), the MC and DRC in the
+pool (LVS and the extraction both run Magic in the layout folder, so never at once), then check (make -k: every job
+runs; the exit status fails on any row, DRC or LVS). In a run of 17 Dec 2026 with the machine's
 other six cores busy: 6 min 51 s; in the project's clean-clone CI of 2013717: 325 s (the serial order before: 431 s
 in the same CI the same day).
 

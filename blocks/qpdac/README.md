@@ -279,7 +279,7 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 | `sim_mc` | Monte Carlo at mc_tt (MC_RUNS; CI uses CI_MC_RUNS = 2) |
 | `faults` | planted faults (faults.sh sch / lay / other / report) -> build/report/faults/qpdac.tsv |
 | `check` | tools/check_spec.py --block qpdac -> build/report/spec.tsv |
-| `ci` | layout, DRC, LVS, PEX; then one `make -j$(JOBS)` queue: pex and schematic subset at 3 corners, MC, fault groups; cbpar, fault report, check |
+| `ci` | netlist and sequencer; then one make job pool (the caller's -j; CI: every block's runs in one pool): layout, DRC and LVS, the extraction after LVS, the schematic subset at 3 corners, MC and two fault groups at once, the pex subset and the layout fault after the extraction; cbpar, fault report, check |
 | `sweep` | every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures |
 | `sim_full`, `full_check` | all 256 codes in NCHUNK decks, schematic + pex at $(CORNERS); full.py merges them; checked into build/report/qpdac_full_spec.tsv |
 | `full` | `ci`, `sweep`, `sim_full` and 200 MC runs |
