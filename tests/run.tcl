@@ -1010,6 +1010,126 @@ foreach {case pattern} {
     }} $case $pattern]
 }
 
+# ---------------------------------------------------------------- sign-off tools: thread count and exit status
+# blk_drc.sh and blk_lvs.sh on tiny layouts made here by Magic (a metal1 rectangle for DRC, one kit nmos for LVS),
+# with the tools' exit status planted by a wrapper first on PATH: a tool that exits non-zero fails its check
+proc signoff_tiny {} {
+    global env signoff_tiny_made
+    set dir build/test/signoff_tools
+    # made once per run of this file, by the tests that need them
+    if {[info exists signoff_tiny_made]} { return [file normalize $dir] }
+    file delete -force $dir
+    file mkdir $dir/rect $dir/mos
+    set rc "$env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    set fh [open $dir/rect/tiny.tcl w]
+    puts $fh "load tiny\nbox 0 0 1um 1um\npaint metal1\nwriteall force tiny\ngds write tiny.gds\nquit -noprompt"
+    close $fh
+    # the nmos flattened into the top cell, its terminal labels made ports (m1.D m1.G m1.S m1.B)
+    set fh [open $dir/mos/tinym.tcl w]
+    puts $fh "load tmp\nbox 0 0 0 0\nmagic::gencell sg13g2::sg13_hv_nmos m1 w 1 l 0.45 nf 1 guard 1\nload tmp"
+    puts $fh "select top cell\nflatten tinym\nload tinym\nselect top cell\nport makeall"
+    puts $fh "writeall force tinym\ngds write tinym.gds\nquit -noprompt"
+    close $fh
+    foreach {sub script} {rect tiny.tcl mos tinym.tcl} {
+        lassign [run sh -c "cd $dir/$sub && magic -dnull -noconsole -rcfile $rc $script"] r out
+        if {$r != 0 || ![file exists $dir/$sub/[file rootname $script].gds]} { error "magic $sub: exit $r: $out" }
+    }
+    set pins {m1.D m1.G m1.S m1.B}
+    set fh [open $dir/mos/ref_x.spice w]
+    puts $fh ".subckt tinym $pins\nXM1 $pins sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
+    set fh [open $dir/mos/ref_m.spice w]
+    puts $fh ".subckt tinym $pins\nM1 $pins sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
+    set signoff_tiny_made 1
+    return [file normalize $dir]
+}
+# a wrapper TOOL in DIR that runs the real TOOL with its arguments, then exits STATUS
+proc signoff_wrapper {dir tool status} {
+    set real [lindex [auto_execok $tool] 0]
+    if {$real eq "" || [string match [file normalize $dir]/* [file normalize $real]]} { error "no $tool on PATH" }
+    file mkdir $dir
+    set fh [open $dir/$tool w]; puts $fh "#!/bin/sh\n$real \"\$@\"\nexit $status"; close $fh
+    file attributes $dir/$tool -permissions 0755
+    return [file normalize $dir]
+}
+proc signoff_rows {file} {
+    set rows {}
+    if {[file exists $file]} {
+        set fh [open $file]
+        foreach line [split [string trim [read $fh]] \n] { lassign [split $line \t] b c n v; dict set rows $c [list $n $v] }
+        close $fh
+    }
+    return $rows
+}
+# KLayout runs with a fixed thread count: the decks' `threads` is run_drc.py's --density_thr, os.cpu_count() unless
+# given. (KLayout's LVS deck sets none and run_lvs.py takes none: its engine's default of 1; README.)
+test signoff_drc_fixed_threads {
+    set fh [open tools/signoff/blk_drc.sh]; set text [string map [list "\\\n" " "] [read $fh]]; close $fh
+    set runline [lsearch -inline -regexp [split $text \n] {^[^#]*run_drc\.py}]
+    expect {$runline ne ""} "no run_drc.py line in blk_drc.sh"
+    expect {[regexp {\s--density_thr=1(\s|$)} $runline]} "run_drc.py runs without --density_thr=1: $runline"
+}
+# a layout KLayout cannot read: FAIL, exit non-zero, run_drc.py's exit status in the output line
+test signoff_drc_garbled_gds {
+    set dir build/test/signoff_garbled
+    file delete -force $dir; file mkdir $dir
+    set fh [open $dir/tiny.gds w]; fconfigure $fh -translation binary
+    for {set i 0} {$i < 4096} {incr i} { puts -nonewline $fh [binary format c [expr {($i * 97 + 13) % 256 - 128}]] }
+    close $fh
+    lassign [run sh tools/signoff/blk_drc.sh tiny $dir/tiny.gds $dir/run $dir/report.tsv] rc out
+    set rows [signoff_rows $dir/report.tsv]
+    expect {$rc != 0} "exit 0 on a garbled layout: $out"
+    expect {[dict exists $rows drc] && [lindex [dict get $rows drc] 1] eq "FAIL"} "row: $rows ($out)"
+    expect {[regexp {run_drc\.py exit [1-9]} $out]} "the output line gives no non-zero exit status: $out"
+}
+# klayout that writes its report and then exits 11: FAIL; the same wrapper exiting 0 on the clean rectangle: PASS
+test signoff_drc_klayout_exit {
+    set dir [signoff_tiny]
+    foreach {status verdict} {11 FAIL 0 PASS} {
+        set bin [signoff_wrapper $dir/bin$status klayout $status]
+        set rep $dir/drc$status.tsv; file delete $rep
+        lassign [run env PATH=$bin:$::env(PATH) sh tools/signoff/blk_drc.sh tiny $dir/rect/tiny.gds $dir/drc$status $rep] rc out
+        set rows [signoff_rows $rep]
+        expect {[dict exists $rows drc] && [lindex [dict get $rows drc] 1] eq $verdict} \
+            "klayout exit $status: row [expr {[dict exists $rows drc] ? [dict get $rows drc] : {none}}], want $verdict: $out"
+        expect {($rc == 0) == ($verdict eq "PASS")} "klayout exit $status: blk_drc.sh exit $rc: $out"
+        if {$status} {
+            expect {[string first "klayout exit $status" $out] >= 0 && [regexp {run_drc\.py exit [1-9]} $out]} \
+                "the output line does not give the exit status: $out"
+        } else {
+            expect {[lindex [dict get $rows drc] 0] eq "0"} "clean rectangle: [dict get $rows drc]"
+        }
+    }
+}
+# netgen and klayout that write their reports ("Circuits match uniquely", "Congratulations! Netlists match") and then
+# exit 11: both rows FAIL; the same wrappers exiting 0: both PASS
+test signoff_lvs_tool_exit {
+    set dir [signoff_tiny]
+    foreach {status verdict} {0 PASS 11 FAIL} {
+        set bin [signoff_wrapper $dir/lbin$status klayout $status]
+        signoff_wrapper $dir/lbin$status netgen $status
+        set rep $dir/lvs$status.tsv; file delete $rep
+        lassign [run env PATH=$bin:$::env(PATH) sh tools/signoff/blk_lvs.sh tinym $dir/mos $dir/mos/tinym.gds \
+                     $dir/mos/ref_x.spice $dir/mos/ref_m.spice $dir/lvs$status $rep] rc out
+        set rows [signoff_rows $rep]
+        foreach check {lvs_netgen lvs_klayout} {
+            expect {[dict exists $rows $check] && [lindex [dict get $rows $check] 1] eq $verdict} \
+                "tools exit $status: $check [expr {[dict exists $rows $check] ? [dict get $rows $check] : {no row}}], want $verdict: $out"
+        }
+        expect {($rc == 0) == ($verdict eq "PASS")} "tools exit $status: blk_lvs.sh exit $rc: $out"
+        if {$status} {
+            expect {[string first "netgen exit $status" $out] >= 0 && [string first "run_lvs.py exit $status" $out] >= 0} \
+                "the output line does not give the exit statuses: $out"
+        }
+    }
+}
+# the netgen verdict on saved reports (tests/fixtures/signoff/README.md): property errors in any case fail
+test signoff_lvs_netgen_verdict {
+    foreach {report want} {netgen_qpdac_clean.out PASS netgen_qpdac_property.out FAIL netgen_qpdac_property_lower.out FAIL} {
+        lassign [run sh tools/signoff/blk_lvs.sh --verdict tests/fixtures/signoff/$report] rc out
+        expect {[lindex $out 0] eq $want && ($rc == 0) == ($want eq "PASS")} "$report: '$out' exit $rc, want $want"
+    }
+}
+
 # ---------------------------------------------------------------- the whole table at once
 # every block folder with a Makefile is in the Makefile's BLOCKS: nothing is left out of CI
 test blocks_all_in_ci {
