@@ -2,11 +2,12 @@
 
 | script | job | row(s) written to the report given |
 |---|---|---|
-| `blk_drc.sh CELL GDS RUNDIR REPORT` | KLayout full deck (`run_drc.py --no_density`), errors = markers in the lyrdb | `CELL drc N PASS/FAIL` |
-| `blk_lvs.sh CELL MAGDIR GDS REF_X REF_M RUNDIR REPORT` | Magic extraction + netgen (fails on a mismatch AND on "Property errors"), KLayout `run_lvs.py --run_mode=deep` | `lvs_netgen`, `lvs_klayout` |
+| `blk_drc.sh CELL GDS RUNDIR REPORT` | KLayout full deck (`run_drc.py --no_density --density_thr=1`: 1 KLayout thread), errors = markers in the lyrdb; PASS only when run_drc.py exits 0 and the merged lyrdb holds no marker (a non-zero exit is a FAIL: errors = the markers, or -1 when there is no report or it holds none; the output line gives run_drc.py's exit status and klayout's when run_drc.py names it) | `CELL drc N PASS/FAIL` |
+| `blk_lvs.sh CELL MAGDIR GDS REF_X REF_M RUNDIR REPORT` | Magic extraction + netgen (fails on a mismatch AND on "property errors" in any case), KLayout `run_lvs.py --run_mode=deep`; a non-zero exit of netgen or run_lvs.py fails its row (errors = the count the report gives, or -1), the output line gives both exit statuses. `blk_lvs.sh --verdict NETGEN_REPORT` prints the verdict of a saved netgen report (`PASS 0` / `FAIL N`) | `lvs_netgen`, `lvs_klayout` |
 | `blk_pex.sh CELL MAGDIR OUTDIR "PINS"` | Magic C and R+C extraction, each wrapped in a subckt CELL with the schematic pin order | netlists `CELL_pex_c.spice`, `CELL_pex_rc.spice` |
 | `blk_ext.tcl` | the Magic extraction script the two above call (BLK_CELL, BLK_MODE lvs/c/rc, BLK_OUT) | |
 | `blk_figures.tcl signoff\|faults REPORT FIGURES` | a block's sign-off report (`block check errors verdict`) or planted-fault report (`fault block caught_by verdict`) as figures for `tools/check_spec.py` (corner tt, view layout): `drc_markers`, `lvs_netgen`, `lvs_klayout` (the errors counted), `fault_<name>` (1 caught, 0 missed). A missing or malformed report is an error naming the file and line, and FIGURES is removed | figure file `block bench corner view parameter value` |
+| `drc_repeat.sh CELL GDS OUTDIR RUNS PARALLEL THREADS...` | the kit's DRC as `blk_drc.sh` runs it, RUNS times per KLayout thread count, PARALLEL at a time, each in a run folder of its own; counts exit statuses (section KLayout DRC repeated) | `OUTDIR/status.tsv` (threads run rc klayout_status seconds markers) |
 
 Used by `blocks/{ota_fd,comp_latch,qpdac}/Makefile` (targets drc, lvs, pex) and their `faults` scripts. Rows have
 the columns `block check errors verdict`; each block concatenates them into `build/report/signoff/<cell>.tsv`.
@@ -14,3 +15,42 @@ Where a block writes that table (its `report` target) and its fault table (the e
 `blk_figures.tcl`, so the sign-off rows of `spec/spec.tsv` (Hand analysis, section 9) are judged with the others:
 `build/figures/<cell>/layout/signoff.tsv` and `faults.tsv` (fir_zero: `build/figures/fir_zero_runs/faults/`).
 The test `signoff_figures_*` (tests/run.tcl) feeds it planted reports (tests/cases/signoff/).
+
+## KLayout thread count
+
+- DRC: `run_drc.py` hands `--density_thr` to every deck as `threads` (default `os.cpu_count()`, which ignores
+  `taskset`: the log said "KLayout will use 8 thread(s)" on an 8-core machine whatever the job's share).
+  `blk_drc.sh` passes `--density_thr=1`, a constant: the CI job pool decides how many cores are busy. Measured on
+  qpdac (`/proc/<pid>/status`, `Threads:` of `klayout.bin` every 0.2 s): up to 17 threads with 8, up to 3 with 1;
+  the log then says "KLayout will use 1 thread(s) in tiling mode." (main deck) and "Klayout will use 1 thread(s)"
+  (`sg13g2_maximal.drc`). The test `signoff_drc_fixed_threads` (tests/run.tcl) holds the option on the run line.
+- LVS: cannot be set from the command line, and needs no setting. The kit's `sg13g2.lvs` has no `threads`
+  statement and reads no `$threads`; `run_lvs.py` has no thread option and passes no `-rd` given by its caller.
+  KLayout's engine then runs deep mode with one thread: `klayout.bin` on `sg13g2.lvs` (qpdac, `--run_mode=deep`,
+  as `blk_lvs.sh` runs it) showed `Threads: 1` in all 32 samples of its run, and its log names no thread count.
+
+## KLayout DRC repeated (2026-12-18)
+
+A CI run on 8 cores saw qpdac's DRC log "completed in 6.45 seconds" and then an exit with status 11 (SIGSEGV)
+without a report; three reruns passed. Repeated on this machine (8 cores, KLayout 0.30.8), qpdac's layout from
+`make venv kit` and `make -C blocks/qpdac netlist seq layout`, then:
+
+    sh tools/signoff/drc_repeat.sh qpdac build/qpdac/layout/qpdac.gds build/drcstat/repeat 60 4 8 1
+    sh tools/signoff/drc_repeat.sh qpdac build/qpdac/layout/qpdac.gds build/drcstat/repeat8 40 4 8
+
+The first: 60 runs with 8 threads and 60 with 1, interleaved, 4 at a time (load average 8 and above: tests ran
+beside part of them); the second: 40 more with 8 threads, 4 at a time (load average 11-13, other sign-off runs
+beside them). Each run in its own folder:
+
+| KLayout threads | runs | non-zero exits (run_drc.py or klayout) | no report | markers | seconds per run (mean, min-max) |
+|---|---|---|---|---|---|
+| 8 (first) | 60 | 0 | 0 | 0 | 60.6 (43.5-83.0) |
+| 1 (first) | 60 | 0 | 0 | 0 | 55.6 (39.9-73.1) |
+| 8 (second) | 40 | 0 | 0 | 0 | 51.7 (38.9-65.7) |
+
+Every 8-thread log said "will use 8 thread(s)" twice (main deck and `sg13g2_maximal.drc`), every 1-thread log
+"will use 1 thread(s)". The crash was not reproduced: 0 in 100 runs with 8 threads puts the crash rate per
+8-thread run on this machine below 3 % (95 % confidence), against 1 in 4 in the CI run and its reruns; these runs do
+not show whether the crash follows the thread count. With `run_drc.py --mp=1`, a klayout that exits non-zero stops
+run_drc.py (exit 1, a traceback naming klayout's status) before the merged report `*_full.lyrdb` is written:
+`blk_drc.sh` reads that as errors -1, FAIL, and gives both exit statuses in its output line.
