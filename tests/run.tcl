@@ -1010,6 +1010,114 @@ foreach {case pattern} {
     }} $case $pattern]
 }
 
+# ---------------------------------------------------------------- benches with a sequencer: no figure unmeasured
+# (tools/bench_guard.tcl) A bench whose sequencer gave no phase, or one of whose meas failed, prints an ERROR line and
+# no FIG line: ngspice 45 goes on after a failed meas, with the vector undefined or at its previous value.
+# Every committed deck with a d_cosim sequencer: each meas is followed by its check (the vector set to 1e300 before,
+# ERROR and quit when still there), each phase maximum starts from 0, a phase check is present, and every FIG line
+# comes after the last meas.
+test bench_guard_decks {
+    set bad {}; set n 0
+    foreach deck [lsort [glob blocks/*/tb/*.spice]] {
+        set fh [open $deck]; set text [read $fh]; close $fh
+        if {[string first d_cosim $text] < 0} continue
+        incr n
+        set lines [split $text \n]
+        set lastmeas -1; set firstfig -1
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set l [lindex $lines $i]
+            if {[regexp {^\s*meas\s+tran\s+(\S+)} $l -> v]} {
+                set lastmeas $i
+                if {![regexp "^\\s*let $v = 1e300\$" [lindex $lines [expr {$i - 1}]]] ||
+                    ![regexp "^\\s*if $v = 1e300\$" [lindex $lines [expr {$i + 1}]]] ||
+                    ![regexp {^\s*echo "ERROR .*: no figures"$} [lindex $lines [expr {$i + 2}]]] ||
+                    ![regexp {^\s*quit$} [lindex $lines [expr {$i + 3}]]]} {
+                    lappend bad "$deck:[expr {$i + 1}]: meas $v without its check"
+                }
+            }
+            if {[regexp {^\s*let (\S+) = vecmax\(v\(} $l -> v] &&
+                ![regexp "^\\s*let $v = 0\$" [lindex $lines [expr {$i - 1}]]]} {
+                lappend bad "$deck:[expr {$i + 1}]: $v = vecmax(...) not set to 0 before"
+            }
+            if {$firstfig < 0 && [regexp {^\s*echo "FIG } $l]} { set firstfig $i }
+        }
+        if {![regexp -line {^\s*echo "ERROR [^"]*no phase} $text]} { lappend bad "$deck: no phase check" }
+        if {$firstfig >= 0 && $firstfig < $lastmeas} {
+            lappend bad "$deck:[expr {$firstfig + 1}]: a FIG line before the meas of line [expr {$lastmeas + 1}]"
+        }
+    }
+    expect {$n >= 20} "only $n decks with a sequencer found in blocks/*/tb"
+    expect {![llength $bad]} [join $bad \n]
+}
+# qpdac's tb_codes run through tools/run_bench.tcl: {rc log} of DECK at tt, out of build/test/qpdac_guard/NAME
+proc qpdac_guard_run {name deck} {
+    lassign [run make -s -C blocks/qpdac netlist seq] rc out
+    if {$rc != 0} { error "qpdac netlist seq: $out" }
+    set d build/test/qpdac_guard/$name
+    file delete -force $d/figures
+    lassign [run tclsh tools/run_bench.tcl -block qpdac -dut build/qpdac/qpdac_dut.spice -corners tt -jobs 1 \
+                 -out $d/figures $deck] rc out
+    set log $d/figures/qpdac/schematic/[file rootname [file tail $deck]]/tt/log
+    if {![file exists $log]} { error "no log $log: $out" }
+    set fh [open $log]; set text [read $fh]; close $fh
+    return [list $rc $text]
+}
+# a copy of a deck in build/test/qpdac_guard/NAME/tb with the planted edit tests/cases/qpdac_guard/MAP applied (its
+# comment lines dropped, the rest pairs {text} {replacement}, each text found once); the sequencer named by its path
+proc qpdac_guard_plant {name src map} {
+    set fh [open $src]; set deck [read $fh]; close $fh
+    set deck [string map [list @TBDIR@/../../../build/rtl/seq.so [file normalize build/rtl/seq.so]] $deck]
+    set fh [open tests/cases/qpdac_guard/$map]; set t [read $fh]; close $fh
+    set pairs [join [lsearch -all -inline -not -regexp [split $t \n] {^#}] \n]
+    foreach {from to} $pairs {
+        set k [llength [regexp -all -inline -indices -- "***=$from" $deck]]
+        if {$k != 1} { error "$map: the text to replace is found $k times in $src (once expected): $from" }
+    }
+    set d build/test/qpdac_guard/$name/tb
+    file delete -force $d; file mkdir $d
+    set fh [open $d/tb_codes.spice w]; puts -nonewline $fh [string map $pairs $deck]; close $fh
+    return $d/tb_codes.spice
+}
+proc qpdac_guard_refused {text pattern} {
+    expect {[regexp -line $pattern $text]} "no ERROR line {$pattern}: [string range $text end-1500 end]"
+    expect {![regexp -line {^FIG } $text]} "figures printed: [regexp -all -inline -line {^FIG .*$} $text]"
+}
+# the clock held at 0 V (the sequencer gets no clock edge): no phase, ERROR, no figure
+test qpdac_guard_no_phase {
+    set deck [qpdac_guard_plant no_phase blocks/qpdac/tb/tb_codes.spice clock_held.map]
+    lassign [qpdac_guard_run no_phase $deck] rc text
+    qpdac_guard_refused $text {^ERROR no phase from the sequencer .*: no figures$}
+}
+# the phases fine, one meas past the end of the transient (the last code's read after EOC): ERROR, no figure.
+# On a deck of codes 0 and 255 that gen_tb.tcl writes (the transient is the cost: tb_codes' 8 codes take 2.6 min)
+test qpdac_guard_meas_failed {
+    file mkdir build/test/qpdac_guard/meas_failed
+    set src build/test/qpdac_guard/meas_failed/tb_codes_2.spice
+    lassign [run tclsh blocks/qpdac/tb/gen_tb.tcl -codes "0 255" $src] rc out
+    expect {$rc == 0} "gen_tb.tcl -codes: $out"
+    set deck [qpdac_guard_plant meas_failed $src meas_late.map]
+    lassign [qpdac_guard_run meas_failed $deck] rc text
+    expect {[regexp -line {^ERROR meas pb \(voutp integrator after EOC 2\) failed: no figures$} $text]} \
+        "not the planted meas: [string range $text end-1500 end]"
+    qpdac_guard_refused $text {^ERROR meas .*: no figures$}
+}
+# the deck as gen_tb.tcl writes it, at tt, codes 0 1 255 (the CI subset's tb_codes took 2.6-3.2 min of one core,
+# and make ci runs it unmodified): its four figures, numbers in range, no ERROR line (the checks refuse no good run)
+test qpdac_guard_figures {
+    file mkdir build/test/qpdac_guard/figures
+    set deck build/test/qpdac_guard/figures/tb_codes_3.spice
+    lassign [run tclsh blocks/qpdac/tb/gen_tb.tcl -codes "0 1 255" $deck] rc out
+    expect {$rc == 0} "gen_tb.tcl -codes: $out"
+    lassign [qpdac_guard_run figures $deck] rc text
+    expect {![regexp -line {^ERROR } $text]} "ERROR: [regexp -all -inline -line {^ERROR .*$} $text]"
+    foreach {p lim} {inl_lsb 0.5 dnl_lsb 0.5 gain_err_pct 1 offset_lsb 0.5} {
+        expect {[regexp -line "^FIG $p (\\S+)\$" $text -> v] && [string is double -strict $v] && abs($v) < $lim} \
+            "figure $p: [regexp -inline -line "^FIG $p.*\$" $text] (|value| < $lim expected)"
+    }
+    expect {[count $text {^FIG }] == 4} "[count $text {^FIG }] FIG lines, 4 expected"
+    expect {[count $text {^INFO code }] == 3} "[count $text {^INFO code }] codes read, 3 expected"
+}
+
 # ---------------------------------------------------------------- the whole table at once
 # every block folder with a Makefile is in the Makefile's BLOCKS: nothing is left out of CI
 test blocks_all_in_ci {

@@ -25,6 +25,8 @@
 #                    (codes 249 199 140 108, as tb_coeffs); reltol 3e-3 as the coefficient benches (tt, codes 249
 #                    108: reltol 1e-3 moved C0 by 4e-5 of itself and a by 0.004 LSB at most)
 set here [file dirname [file normalize [info script]]]
+# meas_checked: a meas that fails ends the run with an ERROR line and no figure (tools/bench_guard.tcl)
+source [file join $here .. .. .. tools bench_guard.tcl]
 
 # ---------------------------------------------------------------- -net: the module's network without its OTA
 proc read_subckts {path} {
@@ -286,15 +288,17 @@ set num_threads=1
 echo \"INFO corner @CORNER@\"
 tran 100n ${tend}u
 * a run that stopped early, no phase from the sequencer (d_cosim, build/rtl/seq_zero.so), or phases off the
-* schedule the charge reads assume (phi2 of sample $NS, its fall number [expr {$NS + 1}]: sample 0 has a phi2): ERROR, no figures
+* schedule the charge reads assume (phi2 of sample $NS, its fall number [expr {$NS + 1}]: sample 0 has a phi2): ERROR, no figures.
+* Both set to 0 first: a failed let keeps the old value, and an undefined vector would make the test false
+let tend = 0
 let tend = time\[length(time)-1\]
+let p1max = 0
 let p1max = vecmax(v(p1))
 if tend < [expr {$tend - 0.1}]e-6 | p1max < 1
   echo \"ERROR transient stopped early at \$&tend s (of ${tend}u), or no phase (p1 at most \$&p1max V): no figures\"
   quit
 end
-meas tran tf when v(p2)=1.65 fall=[expr {$NS + 1}]
-let dtf = abs(tf - [expr {$TS * $NS + $T_P2F}]e-6)
+[meas_checked tf "when v(p2)=1.65 fall=[expr {$NS + 1}]" "phi2 fall [expr {$NS + 1}]"]let dtf = abs(tf - [expr {$TS * $NS + $T_P2F}]e-6)
 if dtf > 0.05e-6
   echo \"ERROR phi2 of sample $NS falls at \$&tf s, not at [expr {$TS * $NS + $T_P2F}] us: the charge reads miss their phases\"
   quit
@@ -304,11 +308,7 @@ let k = 1
 while k <= $NS
   let ta = [expr {$TS}]e-6 * k + [expr {$T_Q0}]e-6
   let tb = [expr {$TS}]e-6 * k + [expr {$T_Q1}]e-6
-  meas tran pa find v(qp) at=\$&ta
-  meas tran pb find v(qp) at=\$&tb
-  meas tran na find v(qn) at=\$&ta
-  meas tran nb find v(qn) at=\$&tb
-  let q\[k\] = 1e-12 * ((pb - pa) - (nb - na))
+[meas_checked pa {find v(qp) at=$&ta} {p integrator at the start of the read of sample $&k} {  }][meas_checked pb {find v(qp) at=$&tb} {p integrator at the end of the read of sample $&k} {  }][meas_checked na {find v(qn) at=$&ta} {n integrator at the start of the read of sample $&k} {  }][meas_checked nb {find v(qn) at=$&tb} {n integrator at the end of the read of sample $&k} {  }]  let q\[k\] = 1e-12 * ((pb - pa) - (nb - na))
   let k = k + 1
 end"
     # C_eff = (q(sample) - q(base)) / D in fF

@@ -25,6 +25,9 @@
 #   tb_notch_<code>, tb_notch_conv(_tight), tb_notch_fault, tb_stop(_tight): the full-scale benches (make full)
 #                    (below, "full-scale benches")
 set here [file dirname [file normalize [info script]]]
+# meas_checked: a meas that fails ends the run with an ERROR line and no figure (tools/bench_guard.tcl). Every FIG
+# line of a deck comes after all its meas.
+source [file join $here .. .. .. tools bench_guard.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : $here}]
 file mkdir $out
 
@@ -149,7 +152,9 @@ if tend < $tmin
   echo \"ERROR transient stopped early at \$&tend s (of ${tstop}u): no figures\"
   quit
 end
-* the sequencer (a missing or broken seq_zero.so leaves every phase low and the output at 0)
+* the sequencer (a missing or broken seq_zero.so leaves every phase low and the output at 0; without v(p1) the
+* maximum keeps 0: an undefined vector would make the test below false)
+let p1max = 0
 let p1max = vecmax(v(p1))
 if p1max < 1
   echo \"ERROR no phase from the sequencer (d_cosim, build/rtl/seq_zero.so): no figures\"
@@ -167,7 +172,7 @@ proc sample_lines {xs ws} {
 }
 # the output of sample n read and printed as "TAG n FIELDS y"
 proc sample_line {tag n fields} {
-    return "meas tran ys find y at=[ty $n]\necho \"$tag $n $fields \$&ys\"\n"
+    return "[meas_checked ys "find y at=[ty $n]" "y of sample $n"]echo \"$tag $n $fields \$&ys\"\n"
 }
 
 # impulse bench: per word k a +impulse of D_IMP at sample p_k = N_IMP0 + 8 k and a -impulse three samples later,
@@ -212,7 +217,7 @@ proc pair_readout {k code {tag ""}} {
     set s "let d = $D_IMP\n"
     for {set j -1} {$j <= 6} {incr j} {
         set n [expr {$p + $j}]
-        append s "meas tran yr[expr {$j + 1}] find y at=[ty $n]\n"
+        append s [meas_checked yr[expr {$j + 1}] "find y at=[ty $n]" "y of sample $n"]
     }
     # yr0 = y(p-1), yr1 = y(p), ..., yr7 = y(p+6)
     append s "let pa = (yr1 - yr4) / d
@@ -337,8 +342,7 @@ proc step_deck {title words} {
     append s [sample_lines $xs $ws]
     append s "* supply current over the samples after the warm-up (second method for idd_ua) and the energy of the sample
 * after the step (second method for energy_sw_pj)
-meas tran iavg avg i(vdd) from=[expr {62.5 * 2}]u to=[expr {62.5 * ($last + 1)}]u
-let idd = -iavg * 1e6
+[meas_checked iavg "avg i(vdd) from=[expr {62.5 * 2}]u to=[expr {62.5 * ($last + 1)}]u" {supply current}]let idd = -iavg * 1e6
 echo \"INFO idd_ua \$&idd\"
 [energy_lines 3 INFO]
 .endc
@@ -355,10 +359,7 @@ proc fault_deck {title code} {
     append s [stimulus [list 0.0 0.0 $D_IMP 0.0] [list $code $code $code $code]]
     append s [run 4]
     append s "let d = $D_IMP
-meas tran yb find y at=[ty 1]
-meas tran y0 find y at=[ty 2]
-meas tran y1 find y at=[ty 3]
-let c0 = (y0 - yb) / d
+[meas_checked yb "find y at=[ty 1]" {y of sample 1}][meas_checked y0 "find y at=[ty 2]" {y of sample 2}][meas_checked y1 "find y at=[ty 3]" {y of sample 3}]let c0 = (y0 - yb) / d
 let c1 = (y1 - yb) / d
 let ap = $code / 64 - 2
 let am = c1 / c0
@@ -376,10 +377,9 @@ proc idd_deck {} {
     set s [header "supply current at fs (sample 1, input +D_IMP after 0, word 249): idd_ua" 1e-2]
     append s [stimulus [list 0.0 $D_IMP] {249 249}]
     append s [run 2 1e-2]
-    append s "meas tran iavg avg i(vdd) from=62.5u to=125u
-let idd = -iavg * 1e6
-echo \"FIG idd_ua \$&idd\"
+    append s "[meas_checked iavg {avg i(vdd) from=62.5u to=125u} {supply current over sample 1}]let idd = -iavg * 1e6
 [energy_lines 1 FIG]
+echo \"FIG idd_ua \$&idd\"
 .endc
 .end
 "
@@ -391,9 +391,7 @@ echo \"FIG idd_ua \$&idd\"
 proc energy_lines {n tag} {
     global TS
     set t0 [expr {$TS * $n}]
-    return "meas tran itot avg i(vdd) from=${t0}u to=[expr {$t0 + $TS}]u
-meas tran iq avg i(vdd) from=[expr {$t0 + 10}]u to=[expr {$t0 + 22}]u
-let vsup = @VDD@
+    return "[meas_checked itot "avg i(vdd) from=${t0}u to=[expr {$t0 + $TS}]u" "supply current over sample $n"][meas_checked iq "avg i(vdd) from=[expr {$t0 + 10}]u to=[expr {$t0 + 22}]u" "supply current in the quiet phi1 of sample $n"]let vsup = @VDD@
 let e_tot = -itot * vsup * [expr {$TS}]e-6 * 1e12
 let e_sw = -(itot - iq) * vsup * [expr {$TS}]e-6 * 1e12
 let iqu = -iq * 1e6
@@ -470,11 +468,7 @@ proc notch_deck {title code amps reltol} {
     for {set n 0} {$n < [llength $x1]} {incr n} {
         append s [sample_line SAMPLE1 $n [lindex $x1 $n]]
     }
-    append s "meas tran yb find y at=[ty 4]
-meas tran ya find y at=[ty 5]
-meas tran yc find y at=[ty 6]
-meas tran yd find y at=[ty 7]
-let c0 = (ya - yb) / $A_FS
+    append s "[meas_checked yb "find y at=[ty 4]" {y of sample 4}][meas_checked ya "find y at=[ty 5]" {y of sample 5}][meas_checked yc "find y at=[ty 6]" {y of sample 6}][meas_checked yd "find y at=[ty 7]" {y of sample 7}]let c0 = (ya - yb) / $A_FS
 let c1 = (yc - ya) / $A_FS
 let c2 = (yd - yc) / $A_FS
 if c0 * c2 <= 0
@@ -517,7 +511,7 @@ proc stop_deck {title code reltol units} {
         append s [sample_line SAMPLE $n "[lindex $xs $n] $code"]
         set ph "PHASE $n"
         for {set k 1} {$k <= 3} {incr k} {
-            append s "meas tran yp$k find y at=[ty_phase $n $k]\n"
+            append s [meas_checked yp$k "find y at=[ty_phase $n $k]" "y at the end of phase $k of sample $n"]
             append ph " \$&yp$k"
         }
         append s "echo \"$ph\"\n"

@@ -21,6 +21,8 @@
 # by ve into a third integrator (qref = 4 C_u ve).
 #   tclsh gen_tb.tcl            (writes into this folder)
 set here [file dirname [file normalize [info script]]]
+# meas_checked, phases_checked: no figure from a run whose sequencer gave no phase or whose meas failed
+source [file join $here .. .. .. tools bench_guard.tcl]
 # (set num_threads=1: with the default 2 OpenMP threads the second thread spins on a core for no gain; the benches
 # run as parallel processes instead)
 # CI subset: every carry of the 6-bit DAC that flips 5 or 6 bits (31/32, 63/64 = DAC full scale to bank bit 0,
@@ -103,18 +105,23 @@ proc words {codes} {
     return $s
 }
 set DUT "xdut vdd 0 vinp vinn vcm voutp voutn soc p2 eoc sb sbn t c0 c1 qpdac\n"
-# .control body: transient, reference, per-code differential charge q (C)
+# .control body: transient, reference, per-code differential charge q (C). The run ends with an ERROR line and no
+# figure (tools/bench_guard.tcl) when a phase of the sequencer never rose above half the supply (a clock that never
+# reaches the sequencer, a missing seq.so) or when any meas below fails (a transient that stopped early, an EOC
+# missing): a failed meas would otherwise leave its vector unset or at the previous code's value.
 proc measure {codes} {
     global TS
     set n [llength $codes]
     set tstop [expr {$TS*$n + 5}]
-    return "set num_threads=1
+    set s "set num_threads=1
 compose codes values [join $codes { }]
 let n = $n
 tran 100n ${tstop}u
-meas tran ra find v(ior) at=0.5u
-meas tran rb find v(ior) at=4u
-let qref = 400f*(ra - rb)
+"
+    append s [phases_checked {p1 p2 p3 soc eoc} @VDD@/2 {d_cosim, build/rtl/seq.so}]
+    append s [meas_checked ra {find v(ior) at=0.5u} {reference integrator before its step}]
+    append s [meas_checked rb {find v(ior) at=4u} {reference integrator after its step}]
+    append s "let qref = 400f*(ra - rb)
 let lsb = 2*qref/256
 let q = vector(n)
 let qp = vector(n)
@@ -122,19 +129,20 @@ let qn = vector(n)
 let k = 0
 while k < n
   let kk = k + 1
-  meas tran te when v(eoc)=1.65 rise=\$&kk
-  let t1 = te - 0.5u
-  let t2 = te + 20.3u
-  meas tran pa find v(iop) at=\$&t1
-  meas tran pb find v(iop) at=\$&t2
-  meas tran na find v(ion) at=\$&t1
-  meas tran nb find v(ion) at=\$&t2
-  let qp\[k\] = 100f*(pb - pa)
+"
+    append s [meas_checked te {when v(eoc)=1.65 rise=$&kk} {EOC rise $&kk} {  }]
+    append s "  let t1 = te - 0.5u\n  let t2 = te + 20.3u\n"
+    append s [meas_checked pa {find v(iop) at=$&t1} {voutp integrator before EOC $&kk} {  }]
+    append s [meas_checked pb {find v(iop) at=$&t2} {voutp integrator after EOC $&kk} {  }]
+    append s [meas_checked na {find v(ion) at=$&t1} {voutn integrator before EOC $&kk} {  }]
+    append s [meas_checked nb {find v(ion) at=$&t2} {voutn integrator after EOC $&kk} {  }]
+    append s "  let qp\[k\] = 100f*(pb - pa)
   let qn\[k\] = 100f*(nb - na)
   let q\[k\] = qp\[k\] - qn\[k\]
   let k = k + 1
 end
 "
+    return $s
 }
 # figures from vector q (codes must start with 0 and end with 255)
 proc figures {} {

@@ -78,7 +78,9 @@ the machine's memory ran out with eight of them) and take their operating point 
 3e-3 (`@NODESET@`, tools/run_bench.tcl: at ff_cold the operating point at 1e-3 did not converge from scratch,
 gmin and source stepping failed; guided, it converged). A transient that stops early, or that never starts, is
 rerun with a 20 ns step limit, then at a third of the reltol; if it still stops, the deck prints `ERROR` and no
-figure.
+figure. Every `meas` of every deck is checked too (tools/bench_guard.tcl: ngspice goes on after a failed `meas`,
+with the vector undefined or at its previous value): a failed one prints `ERROR meas ...: no figures` and ends the
+run, and every FIG line comes after the deck's last `meas`.
 
 ## Numerics (the full-scale benches)
 

@@ -266,6 +266,16 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 - `cb_parasitic_err` (pex, tt; `cbpar.py`): the schematic and pex tt runs of `tb_codes` use one stimulus and the same
   codes; max over the CI codes of |INL_pex - INL_sch| (LSB). (The old bench ran both netlists in one deck: twice
   the cost for the same number.)
+- No figure without a measurement (tools/bench_guard.tcl): after the transient each deck checks that the
+  sequencer's phases p1, p2, p3, SOC and EOC rose above half the supply, and every `meas` (reference, EOC of each
+  code, the four integrator reads) is checked; either failure prints `ERROR ...: no figures` and ends the run
+  before any FIG (or INFO code) line. ngspice goes on after a failed `meas` with the vector undefined or at the
+  previous code's value. A clock that never reaches the sequencer (the XSPICE `d_source` clock of the Tool-flow
+  notes, section "Simulation cost of a switched-capacitor sample", or the clock source held at 0 V) leaves every
+  phase at 0 V and every EOC read failed; tb_codes without these checks then printed `FIG inl_lsb 7`,
+  `FIG dnl_lsb 0`, `FIG gain_err_pct -100`, `FIG offset_lsb 0` (clock held at 0 V, tt), the DNL and offset values
+  that pass. Tests: bench_guard_decks and qpdac_guard_* in tests/run.tcl (planted copies in build/test, the edits
+  in tests/cases/qpdac_guard).
 
 ## Makefile targets (`make help`)
 
