@@ -1034,6 +1034,10 @@ test bench_guard_decks {
                     ![regexp {^\s*quit$} [lindex $lines [expr {$i + 3}]]]} {
                     lappend bad "$deck:[expr {$i + 1}]: meas $v without its check"
                 }
+                if {[regexp {\sto=(\S+)} $l -> to] && ![regexp "^\\s*if guard_tend < [string map {. \\.} $to]\$" \
+                        [lindex $lines [expr {$i + 7}]]]} {
+                    lappend bad "$deck:[expr {$i + 1}]: meas $v without the check of its window's end"
+                }
             }
             if {[regexp {^\s*let (\S+) = vecmax\(v\(} $l -> v] &&
                 ![regexp "^\\s*let $v = 0\$" [lindex $lines [expr {$i - 1}]]]} {
@@ -1048,6 +1052,36 @@ test bench_guard_decks {
     }
     expect {$n >= 20} "only $n decks with a sequencer found in blocks/*/tb"
     expect {![llength $bad]} [join $bad \n]
+}
+# the guard lines themselves (tools/bench_guard.tcl) on a small deck of ngspice's own (a pulse into a resistor, 5 us):
+# a good read and a rising node pass; a read past the end, a crossing never reached, the second pass of a loop that
+# fails (its vector would keep the first pass's value), an avg window past the end (ngspice cuts it and reads 0) and
+# a node that never rises each give their ERROR line and no FIG line
+test bench_guard_ngspice {
+    source tools/bench_guard.tcl
+    set d build/test/bench_guard
+    file delete -force $d; file mkdir $d
+    set loop "let k = 0\nwhile k < 2\n  let kk = k + 1\n"
+    append loop [meas_checked tr {when v(a)=0.5 rise=$&kk} {rise $&kk} {  }] "  let k = k + 1\nend\n"
+    foreach {case body pattern} [list \
+        good    "[meas_checked va {find v(a) at=2u} {a at 2 us}][meas_checked vm {avg v(a) from=0 to=4u} {mean of a}][phases_checked a 0.5 {pulse}]" {} \
+        late    [meas_checked va {find v(a) at=6u} {a at 6 us}] {^ERROR meas va \(a at 6 us\) failed: no figures$} \
+        never   [meas_checked tr {when v(a)=2 rise=1} {a crossing 2 V}] {^ERROR meas tr \(a crossing 2 V\) failed: no figures$} \
+        loop    $loop {^ERROR meas tr \(rise 2\) failed: no figures$} \
+        window  [meas_checked vm {avg v(a) from=6u to=8u} {mean of a}] {^ERROR meas vm \(mean of a\): its window ends at 8u, the transient at 5e-06 s: no figures$} \
+        nophase [phases_checked {a b} 0.5 {pulse}] {^ERROR no phase from the sequencer \(pulse\): b at most 0 V: no figures$}] {
+        set fh [open $d/$case.spice w]
+        puts $fh "* bench_guard_ngspice: $case\nv1 a 0 pulse(0 1 1u 1n 1n 2u 10u)\nr1 a 0 1k\nv2 b 0 0\nr2 b 0 1k
+.control\ntran 10n 5u\n${body}echo \"FIG x 1\"\n.endc\n.end"
+        close $fh
+        lassign [run sh -c "cd $d && ngspice -b $case.spice"] rc out
+        if {$pattern eq ""} {
+            expect {[regexp -line {^FIG x 1$} $out] && ![regexp -line {^ERROR} $out]} "$case: [string range $out end-800 end]"
+        } else {
+            expect {[regexp -line -nocase $pattern $out]} "$case: no ERROR line {$pattern}: [string range $out end-800 end]"
+            expect {![regexp -line {^FIG } $out]} "$case: a FIG line after the ERROR line"
+        }
+    }
 }
 # qpdac's tb_codes run through tools/run_bench.tcl: {rc log} of DECK at tt, out of build/test/qpdac_guard/NAME
 proc qpdac_guard_run {name deck} {

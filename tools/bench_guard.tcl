@@ -9,20 +9,34 @@
 # So a check of the form "if v < limit: error" passes when v was never measured. The lines below set each vector
 # to a value no measurement gives before they measure it, and end the run (ERROR line, `quit`) when it is still
 # there. Every measurement a figure depends on goes through them, and every FIG line comes after them.
+# A vector named like an operator of ngspice's expressions (gt, lt, ge, le, eq, ne, and, or, not) makes an `if` on it
+# a syntax error ("PPerror"), also taken as false: the names below avoid them.
 
 # the value no measurement gives (volts, seconds, amperes)
 set GUARD_UNSET 1e300
 
-# a guarded `meas tran NAME SPEC`; WHAT names it in the ERROR line (may hold $&vector references); IND indents
+# a guarded `meas tran NAME SPEC`; WHAT names it in the ERROR line (may hold $&vector references); IND indents.
+# A window (avg, integ: `to=`) that ends past the transient does not fail: ngspice cuts it at the last time point
+# (a window wholly past the end gave 0). The window's end is therefore held to the transient's last time point.
 proc meas_checked {name spec what {ind ""}} {
     global GUARD_UNSET
-    return "${ind}let $name = $GUARD_UNSET
+    set s "${ind}let $name = $GUARD_UNSET
 ${ind}meas tran $name $spec
 ${ind}if $name = $GUARD_UNSET
 ${ind}  echo \"ERROR meas $name ($what) failed: no figures\"
 ${ind}  quit
 ${ind}end
 "
+    if {[regexp {(?:^|\s)to=(\S+)} $spec -> to]} {
+        append s "${ind}let guard_tend = 0
+${ind}let guard_tend = time\[length(time)-1\]
+${ind}if guard_tend < $to
+${ind}  echo \"ERROR meas $name ($what): its window ends at $to, the transient at \$&guard_tend s: no figures\"
+${ind}  quit
+${ind}end
+"
+    }
+    return $s
 }
 
 # the sequencer's outputs rose: each node of PHASES above VHALF (a number or an expression of the deck's tokens)

@@ -80,7 +80,8 @@ gmin and source stepping failed; guided, it converged). A transient that stops e
 rerun with a 20 ns step limit, then at a third of the reltol; if it still stops, the deck prints `ERROR` and no
 figure. Every `meas` of every deck is checked too (tools/bench_guard.tcl: ngspice goes on after a failed `meas`,
 with the vector undefined or at its previous value): a failed one prints `ERROR meas ...: no figures` and ends the
-run, and every FIG line comes after the deck's last `meas`.
+run, as does an `avg` window that ends past the transient (ngspice cuts such a window at the last time point without
+an error); every FIG line comes after the deck's last `meas`.
 
 ## Numerics (the full-scale benches)
 

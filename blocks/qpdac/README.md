@@ -274,8 +274,8 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
   notes, section "Simulation cost of a switched-capacitor sample", or the clock source held at 0 V) leaves every
   phase at 0 V and every EOC read failed; tb_codes without these checks then printed `FIG inl_lsb 7`,
   `FIG dnl_lsb 0`, `FIG gain_err_pct -100`, `FIG offset_lsb 0` (clock held at 0 V, tt), the DNL and offset values
-  that pass. Tests: bench_guard_decks and qpdac_guard_* in tests/run.tcl (planted copies in build/test, the edits
-  in tests/cases/qpdac_guard).
+  that pass. Tests: bench_guard_decks, bench_guard_ngspice and qpdac_guard_* in tests/run.tcl (planted copies in
+  build/test, the edits in tests/cases/qpdac_guard).
 
 ## Makefile targets (`make help`)
 
