@@ -80,6 +80,9 @@ sim-%: ## (internal) one block's `sim` at $(CORNERS)
 CI_OUT     := build/ci
 ci-blocks: kit venv seq-so ## (CI) every block's `ci` at once in one job pool: build/ci/<block>.{log,status}
 	+@rm -rf $(CI_OUT); mkdir -p $(CI_OUT)
+	@# fir_zero's netlist and sequencer first: its runs are the longest, and its ci then reaches them at once, before
+	@# the other blocks' runs take the pool's places (its ci builds them again if this fails, and fails there)
+	+@$(MAKE) --no-print-directory -C blocks/fir_zero netlist seq > $(CI_OUT)/prep.log 2>&1; true
 	+@$(MAKE) --no-print-directory -k $(addprefix ci-,$(BLOCKS)); true
 ci-%: ## (internal) one block's `ci` in the pool
 	+@s=$$(date +%s); $(MAKE) -C blocks/$* ci > $(CI_OUT)/$*.log 2>&1; rc=$$?; \

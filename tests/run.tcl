@@ -417,10 +417,10 @@ test ci_runs_same_on_any_core_count {
     foreach b [list {*}$BUILT] {
         foreach j {2 8} {
             expect {[file exists build/test/ci-n$j/$b.log]} "no dry run of $b at -j$j"
-            set fh [open build/test/ci-n$j/$b.log]; set l($j) [lsort [split [read $fh] \n]]; close $fh
+            set fh [open build/test/ci-n$j/$b.log]; set dry($j) [lsort [split [read $fh] \n]]; close $fh
         }
-        expect {$l(2) eq $l(8)} "$b: the dry runs at -j2 and -j8 differ"
-        set n [llength [lsearch -all $l(2) *run_bench.tcl*]]
+        expect {$dry(2) eq $dry(8)} "$b: the dry runs at -j2 and -j8 differ"
+        set n [llength [lsearch -all $dry(2) *run_bench.tcl*]]
         expect {$n >= 3} "$b: the dry run lists $n bench runs"
     }
 }
@@ -1267,9 +1267,9 @@ test signoff_lvs_tool_exit {
 }
 # the netgen verdict on saved reports (tests/fixtures/signoff/README.md): property errors in any case fail
 test signoff_lvs_netgen_verdict {
-    foreach {report want} {netgen_qpdac_clean.out PASS netgen_qpdac_property.out FAIL netgen_qpdac_property_lower.out FAIL} {
+    foreach {report nv_want} {netgen_qpdac_clean.out PASS netgen_qpdac_property.out FAIL netgen_qpdac_property_lower.out FAIL} {
         lassign [run sh tools/signoff/blk_lvs.sh --verdict tests/fixtures/signoff/$report] rc out
-        expect {[lindex $out 0] eq $want && ($rc == 0) == ($want eq "PASS")} "$report: '$out' exit $rc, want $want"
+        expect {[lindex $out 0] eq $nv_want && ($rc == 0) == ($nv_want eq "PASS")} "$report: '$out' exit $rc, want $nv_want"
     }
 }
 

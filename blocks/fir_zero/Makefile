@@ -179,10 +179,11 @@ converge: ## (after the full-scale runs) tb_notch_conv and tb_stop at RT_FS agai
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-# the runs longest first (their times in README, "CI time"), in make's job pool (the caller's -j): tb_step, the
-# coefficient bench (code 249) at tt, ff_cold and ss_hot, the planted fault, the model's charge and AC benches for its
-# second opinion on code 249 (tb_model_charge_ci), the supply current at three corners
-CI_RUNS := step coeffs coeffs-ext-ff_cold coeffs-ext-ss_hot faults model-charge model-ac $(IDD_RUNS)
+# the runs longest first, in make's job pool (the caller's -j): the coefficient bench (code 249) at ff_cold, tt and
+# ss_hot, tb_step, the model's charge bench for its second opinion on code 249 (tb_model_charge_ci), the planted
+# fault, the supply current at three corners, the model's AC bench (CPU seconds of each in the clean-clone CI of
+# 2026-12-18 on 8 cores: 1522, 1376, 1341, 1038, 587, 566, 170-187, 72)
+CI_RUNS := coeffs-ext-ff_cold coeffs coeffs-ext-ss_hot step model-charge faults $(IDD_RUNS) model-ac
 CI_VARS := COEFFS=tb_coeffs_ext MCHARGE=tb_model_charge_ci MWORDS=249
 ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current, the model on 249; agree, verify
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT) $(MODEL)

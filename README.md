@@ -290,7 +290,7 @@ Figures not met yet (spec/unmet.tsv): 146, each listed with the reason and what 
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
 | `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes; the three rows are listed in spec/unmet.tsv) (blocks/comp_latch/README.md) | yes |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
-| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (`make full`, listed `not run` for CI); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
+| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (the main job and `make full` over four words, CI on code 249); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
 (build/report/faults.tsv, every row must read `caught`). DRC runs the kit's full deck without its density rules
@@ -371,10 +371,14 @@ without an operating point, is fixed in b9374fb); b9374fb, 01:22 UTC, **104 pass
     make          # main job: characterise at the default corner (tt), print the datasheet and the unmet list
     make test     # the tests CI runs (.ci/run): ends with 'N passed, M failed'
 
+Both run JOBS simulations at a time (JOBS = the machine's cores, `nproc`; `make JOBS=4` for fewer): every block's
+runs share one make job pool.
+
 `make` exits 0 when every row it measured passes or is listed in `spec/unmet.tsv`; a row that fails and is not
 listed is printed and the exit is 1.
 
-Both install what they need (a Python venv under `build/venv` with numpy, scipy, sympy, matplotlib) and set
+Both install what they need (a Python venv under `build/venv` with numpy, scipy, sympy, matplotlib at the versions
+`PIP_PINS` in the Makefile names; `.ci/run` also installs Debian's tcl8.6, make and python3-venv when missing) and set
 `PDK_ROOT=/opt/pdk`, `PDK=ihp-sg13g2` (override `PDK_ROOT`; a missing kit stops with a clear error). They expect
 the reference folder `../shared` beside the checkout (override with `SHARED=`). `make help` lists every target.
 
@@ -393,15 +397,19 @@ Other targets: `make coefficients` (programmed words, `build/report/coefficients
 | `model/` | system and behavioural models (Python): coefficient mapping, proof, finite-gain model. Never signed off. |
 | `blocks/<cell>/` | one folder per block: schematic, layout script, `tb/` benches, Makefile (`sim drc lvs pex check`) |
 | `blocks/devices/tb/` | device characterisation bench (gm/ID, intrinsic gain, Vth, Cgg) for the hand analysis |
-| `tools/` | `run_bench.tcl` (Tcl bench driver: corners in parallel ngspice processes), `corners.tcl`, `check_spec.py` (checker), `datasheet.py` |
+| `tools/` | `run_bench.tcl` (Tcl bench driver: one folder per run, its figures and ngspice CPU time), `bench_guard.tcl` (the decks' no-phase and failed-meas lines), `corners.tcl`, `check_spec.py` (checker), `datasheet.py`, `signoff/` (DRC, LVS, extraction) |
 | `rtl/` | sequencer Verilog and XSPICE models |
 | `tests/` | `run.tcl` (the test list), `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
 
 ## How a figure is checked
 
 A bench is an ngspice deck under `blocks/<cell>/tb/`; `tools/run_bench.tcl` fills in the corner (`@MOS@`, `@TEMP@`,
-`@VDD@`...), the netlist under test (`@DUT@`: schematic or extracted) and the Monte Carlo seed and count, runs the
-corners in parallel and collects the `FIG <parameter> <value>` lines into `build/figures/<block>/<view>/`.
+`@VDD@`...), the netlist under test (`@DUT@`: schematic or extracted) and the Monte Carlo seed and count, runs each
+bench at each corner in a folder of its own (one thread per ngspice) and collects its `FIG <parameter> <value>` lines
+into that folder's `figures.tsv` (`build/figures/<block>/<view>/<bench>/<corner>/`, or a block's own run folders),
+beside `ngspice_cpu`, the run's ngspice CPU seconds. The blocks' Makefiles make each run a target of its own, so
+that one `make -jN` runs N at a time across every block. A bench with a sequencer gives no figure when no phase rose
+or a `meas` failed (tools/bench_guard.tcl writes those lines into the decks).
 `tools/check_spec.py` holds them against `spec/spec.tsv` and the list `spec/unmet.tsv`, and writes
 `build/report/spec.tsv` (`block parameter corner view measured unit limit required verdict`). A missing, NaN or
 unparsable figure is a FAIL unless the row is listed (then `UNMET (listed)`; NaN and unparsable fail even then);
