@@ -226,7 +226,9 @@ if {[lindex $argv 0] eq "-chunks"} {
 write_codes $here/tb_codes.spice $CI_CODES "differential charge vs code, CI subset at tt ([llength $CI_CODES] codes); INL endpoint, DNL on adjacent pairs"
 write_codes $here/tb_codes_ext.spice $EXT_CODES "differential charge vs code, CI subset at the extreme corners ([llength $EXT_CODES] codes); INL endpoint, DNL on adjacent pairs"
 write_codes $here/tb_codes_dac.spice $DAC_CODES "differential charge vs code, every DAC step + bank carries ([llength $DAC_CODES] codes)"
-write_codes $here/tb_fault.spice $FAULT_CODES "differential charge vs code, planted-fault subset ([llength $FAULT_CODES] codes)"
+# (no dnl_lsb: codes 0 128 255 hold no adjacent pair, so a DNL figure there would be a 0 never measured)
+write_codes $here/tb_fault.spice $FAULT_CODES "differential charge vs code, planted-fault subset ([llength $FAULT_CODES] codes)" \
+    {inl_lsb gain_err_pct offset_lsb}
 
 # Monte Carlo: setseed once, reset before every run (the first included); worst figures over the runs
 set fo [open $here/tb_mc.spice w]
