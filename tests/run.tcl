@@ -512,11 +512,12 @@ test main_job_inside_ci {
         "the dry runs list [llength [lindex $main 0]] main-job and [llength [lindex $ci 0]] CI bench runs"
     set bad [job_subset $main $ci]
     expect {![llength $bad]} "the main job measures what CI does not: [join $bad {; }]"
-    # planted: CI without the model's second opinion (predict_a.py) while the main job runs it; a main-job deck at a
-    # corner CI does not run it at (tb_coeffs at ss_hot: a_err_lsb is measured there by tb_coeffs_ext, so the same
-    # deck moved to sf, a corner CI's fir_zero never runs)
+    # planted: a main job that runs the model's second opinion (predict_a.py, make full's) while CI does not; a
+    # main-job deck at a corner CI does not run it at (tb_coeffs at ss_hot: a_err_lsb is measured there by
+    # tb_coeffs_ext, so the same deck moved to sf, a corner CI's fir_zero never runs)
     set ci_nomodel [list [lindex $ci 0] [lsearch -all -inline -not [lindex $ci 1] model/predict_a.py]]
-    set bad [job_subset $main $ci_nomodel]
+    set main_model [list [lindex $main 0] [lsort -unique [concat [lindex $main 1] model/predict_a.py]]]
+    set bad [job_subset $main_model $ci_nomodel]
     expect {[llength $bad] == 1 && [string match "script model/predict_a.py" [lindex $bad 0]]} "predict_a.py left out of CI: $bad"
     set extra [list [concat [lindex $main 0] [list {fir_zero schematic sf blocks/fir_zero/tb/tb_coeffs.spice}]] [lindex $main 1]]
     set bad [job_subset $extra $ci]
@@ -745,19 +746,30 @@ test cap_mismatch_reaches_cmim {
 # operating point unguided (as seeds 12346 and 12347 did at 100 Newton iterations, blocks/fir_zero/README.md,
 # Mismatch): such a run is no draw of the seed and reads as its own token, never equal to another run; the product
 # deck's seeded draws must always reach their point
-proc mc_draw {deck seed tag {noop_ok 0}} {
+# the operating point of one fir_zero Monte Carlo draw (tb_coeffs_mc's netlist and draw, then op): mc_draw_deck
+# writes it, mc_draws runs every deck written (JOBS at a time, each in its own folder), mc_draw_vo reads one
+proc mc_draw_deck {deck seed tag} {
     global env
     source tools/corners.tcl
     set c [dict get $CORNERS mc_tt]
     set d build/test/fz_mc_draw/$tag-$seed
     file delete -force $d; file mkdir $d
     file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/.spiceinit
+    set fo [open $d/.spiceinit a]; puts $fo "set num_threads=1"; close $fo
     set t [string range $deck 0 [expr {[string first "let tend = 0" $deck] - 1}]]
     set t [string map [list @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
         @DUT@ [file normalize build/fir_zero/netlist/fir_zero.spice] @TBDIR@ [file normalize blocks/fir_zero/tb] @SEED@ $seed \
         @NODESET@ "* (no guide: seeds 12345 and 12346 reach their operating points without it)"] $t]
     set fo [open $d/run.spice w]; puts $fo "${t}op\nlet vo = v(outp) - v(outn)\necho \"OPMC \$&vo\"\n.endc\n.end"; close $fo
-    lassign [run sh -c "cd $d && ngspice -b run.spice"] rc out
+}
+proc mc_draws {} {
+    global JOBS
+    run sh -c "ls -d build/test/fz_mc_draw/*/ | xargs -P $JOBS -I@ sh -c 'cd @ && ngspice -b run.spice > log 2>&1'"
+}
+proc mc_draw_vo {seed tag {noop_ok 0}} {
+    set f build/test/fz_mc_draw/$tag-$seed/log
+    set out ""
+    if {[file exists $f]} { set fh [open $f]; set out [read $fh]; close $fh }
     if {![regexp -line {^OPMC (\S+)$} $out -> vo]} {
         expect {$noop_ok} "$tag seed $seed: no operating point: [string range $out end-1500 end]"
         set vo "no-operating-point:$tag-$seed"
@@ -769,10 +781,14 @@ test fir_zero_mc_draws_seeded {
     expect {$rc == 0} "fir_zero netlist: $out"
     set fh [open blocks/fir_zero/tb/tb_coeffs_mc.spice]; set deck [read $fh]; close $fh
     expect {[regexp -line {^setseed @SEED@\nreset$} $deck]} "tb_coeffs_mc does not draw by setseed @SEED@ and reset"
-    set a [mc_draw $deck 12345 good]; set b [mc_draw $deck 12345 again]; set c [mc_draw $deck 12346 good]
-    expect {$a == $b && $a != $c} "seed 12345 twice: $a / $b; seed 12346: $c"
     set pl [regsub -line {^reset$} $deck {}]
-    set a [mc_draw $pl 12345 planted 1]; set b [mc_draw $pl 12345 planted2 1]; set c [mc_draw $pl 12346 planted 1]
+    file delete -force build/test/fz_mc_draw
+    foreach {seed tag} {12345 good 12345 again 12346 good} { mc_draw_deck $deck $seed $tag }
+    foreach {seed tag} {12345 planted 12345 planted2 12346 planted} { mc_draw_deck $pl $seed $tag }
+    mc_draws
+    set a [mc_draw_vo 12345 good]; set b [mc_draw_vo 12345 again]; set c [mc_draw_vo 12346 good]
+    expect {$a == $b && $a != $c} "seed 12345 twice: $a / $b; seed 12346: $c"
+    set a [mc_draw_vo 12345 planted 1]; set b [mc_draw_vo 12345 planted2 1]; set c [mc_draw_vo 12346 planted 1]
     expect {!($a == $b && $a != $c)} "the planted deck without reset passes: $a / $b / $c"
 }
 
@@ -1398,21 +1414,21 @@ test qpdac_guard_meas_failed {
         "not the planted meas: [string range $text end-1500 end]"
     qpdac_guard_refused $text {^ERROR meas .*: no figures$}
 }
-# the deck as gen_tb.tcl writes it, at tt, codes 0 1 255 (the CI subset's tb_codes took 2.6-3.2 min of one core,
-# and make ci runs it unmodified): its four figures, numbers in range, no ERROR line (the checks refuse no good run)
+# the deck as gen_tb.tcl writes it, run unmodified by qpdac's ci (tb_codes at tt, schematic): its four figures,
+# numbers in range, its eight codes read, no ERROR line (the checks refuse no good run). With the qpdac block.
+if {"qpdac" in $BUILT} {
 test qpdac_guard_figures {
-    file mkdir build/test/qpdac_guard/figures
-    set deck build/test/qpdac_guard/figures/tb_codes_3.spice
-    lassign [run tclsh blocks/qpdac/tb/gen_tb.tcl -codes "0 1 255" $deck] rc out
-    expect {$rc == 0} "gen_tb.tcl -codes: $out"
-    lassign [qpdac_guard_run figures $deck] rc text
+    set log build/figures/qpdac/runs/sch-tt/qpdac/schematic/tb_codes/tt/log
+    expect {[file exists $log]} "no log of qpdac's ci at tt ($log)"
+    set fh [open $log]; set text [read $fh]; close $fh
     expect {![regexp -line {^ERROR } $text]} "ERROR: [regexp -all -inline -line {^ERROR .*$} $text]"
     foreach {p lim} {inl_lsb 0.5 dnl_lsb 0.5 gain_err_pct 1 offset_lsb 0.5} {
         expect {[regexp -line "^FIG $p (\\S+)\$" $text -> v] && [string is double -strict $v] && abs($v) < $lim} \
             "figure $p: [regexp -inline -line "^FIG $p.*\$" $text] (|value| < $lim expected)"
     }
     expect {[count $text {^FIG }] == 4} "[count $text {^FIG }] FIG lines, 4 expected"
-    expect {[count $text {^INFO code }] == 3} "[count $text {^INFO code }] codes read, 3 expected"
+    expect {[count $text {^INFO code }] == 8} "[count $text {^INFO code }] codes read, 8 expected"
+}
 }
 
 # ---------------------------------------------------------------- the whole table at once
@@ -1425,6 +1441,64 @@ test blocks_all_in_ci {
         if {[file exists $d/Makefile]} { lappend have [file tail $d] }
     }
     expect {[lsort $listed] eq [lsort $have]} "blocks with a Makefile: [lsort $have]; BLOCKS in the Makefile: $listed"
+}
+# CI time is a figure: the last run on 2 cores that the README's section "CI time" records (its table: commit, date,
+# cores, command, result, wall min, ngspice CPU min, the blocks' wall in the pool), written as ci/time_2core_min
+# (spec/spec.tsv, view record) for spec_every_row. A README without the section, a row of the table that does not
+# parse, or no run on 2 cores: an error, no figure.
+proc ci_record {readme} {
+    set fh [open $readme]; set t [read $fh]; close $fh
+    if {![regexp {\n## CI time\n(.*?)(?:\n## |$)} $t -> sec]} { error "$readme: no section 'CI time'" }
+    set two {}; set n 0
+    foreach l [split $sec \n] {
+        if {![string match |* $l] || [regexp {^\|[-| ]+\|$} $l] || [string match "| commit |*" $l]} continue
+        set f {}
+        foreach x [split [string trim $l |] |] { lappend f [string trim $x] }
+        if {[llength $f] != 8} { error "$readme: CI time: a row of [llength $f] columns, not 8: $l" }
+        lassign $f commit date cores cmd result wall cpu pool
+        if {![regexp {^[0-9a-f]{7,40}$} $commit] || ![string is integer -strict $cores] ||
+            ![string is double -strict $wall] || ![string is double -strict $cpu]} {
+            error "$readme: CI time: a row that does not parse (commit, cores, wall min, CPU min): $l"
+        }
+        incr n
+        if {$cores == 2} { set two $wall }
+    }
+    if {!$n} { error "$readme: CI time: no run in the table" }
+    if {$two eq ""} { error "$readme: CI time: no run on 2 cores" }
+    return $two
+}
+proc ci_record_fig {dir v} {
+    file mkdir $dir
+    set fo [open $dir/figures.tsv w]
+    puts $fo "block\tbench\tcorner\tview\tparameter\tvalue\nci\treadme\ttt\trecord\ttime_2core_min\t$v"
+    close $fo
+}
+test ci_time_recorded {
+    file delete -force build/figures/ci
+    ci_record_fig build/figures/ci/record [ci_record README.md]
+    # planted READMEs: each an error and no figure
+    set fh [open README.md]; set t [read $fh]; close $fh
+    file mkdir build/test/ci_record
+    expect {[regexp {\n(\| [0-9a-f]{7,40} \|[^\n]*\| 2 \|[^\n]*)\n} $t -> row2]} "no 2-core row in README.md"
+    foreach {name text pattern} [list \
+        nosection [string map [list "\n## CI time\n" "\n## CI times\n"] $t] {no section 'CI time'} \
+        garbled   [string map [list $row2 [regsub {\| 2 \|} $row2 {| 2 | - |}]] $t] {not 8} \
+        nominutes [string map [list $row2 [regsub {\| 2 \|([^|]*\|[^|]*\|) [0-9.]+ \|} $row2 {| 2 |\1 72 min |}]] $t] {does not parse} \
+        no2core   [string map [list $row2 [regsub {\| 2 \|} $row2 {| 3 |}]] $t] {no run on 2 cores}] {
+        set fo [open build/test/ci_record/$name.md w]; puts -nonewline $fo $text; close $fo
+        expect {[catch {ci_record build/test/ci_record/$name.md} err] && [regexp $pattern $err]} "$name: [expr {[info exists err] ? $err : {read}}]"
+        unset -nocomplain err
+    }
+    # the limit: 60.1 min fails, 59.9 passes (an empty list of figures not met)
+    set fo [open build/test/ci_record/unmet_empty.tsv w]
+    puts $fo [join {block parameter corner view measured limit why closes analysis attempts} \t]; close $fo
+    foreach {v want} {60.1 FAIL 59.9 PASS} {
+        file delete -force build/test/ci_record/fig
+        ci_record_fig build/test/ci_record/fig $v
+        lassign [run $PY tools/check_spec.py --figures build/test/ci_record/fig --unmet build/test/ci_record/unmet_empty.tsv \
+                     --block ci --out build/test/ci_record/spec.tsv] rc out
+        expect {[regexp -line "^ci\\s+time_2core_min\\s+tt\\s+record\\s+\\S+.*\\s$want\$" $out]} "$v min: want $want: $out"
+    }
 }
 # after the blocks' own CI: every row of spec/spec.tsv has its figure and passes, or is listed in spec/unmet.tsv.
 # Judged: the rows of every table block without a folder of its own (model, devices, detector) and of the blocks

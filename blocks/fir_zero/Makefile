@@ -90,11 +90,12 @@ fullscale: ## (after the full-scale runs) fit them per corner -> build/figures/f
 	  --stop $(foreach r,$(filter-out %_tight@$(c),$(filter tb_stop%@$(c),$(FS_RUNS))),$(call fs_log,$(r))) \
 	  --report $(FS_OUT)/report-$(c).tsv --out $(FIGS)/fir_zero_runs/fullscale-$(c)/figures.tsv) || exit 1;)
 
+# (the model's second opinion, a_model_agree_lsb, is make full's only: its benches cost about 11 core-minutes, and CI on
+# 2 cores has no room for them; the main job runs nothing CI does not, test main_job_inside_ci)
 sim: netlist seq ## coefficient (four words) and step benches at tt, supply current at $(CORNERS), their agreement
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step
-	$(MAKE) coeffs model-charge step model-ac $(IDD_RUNS)
+	$(MAKE) coeffs step $(IDD_RUNS)
 	$(MAKE) agree
-	$(MAKE) model-agree
 
 # the fixed-seed Monte Carlo (corner mc_tt: the kit's MOS and cap_cmim mismatch sections): run K draws its
 # mismatch from seed MC_SEED + K (tb_coeffs_mc: codes 249 and 108 from impulse pairs, 19 samples), one ngspice per
@@ -180,17 +181,14 @@ faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault mo
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
 # the runs longest first, in make's job pool (the caller's -j): the coefficient bench (code 249) at ff_cold, tt and
-# ss_hot, tb_step, the model's charge bench for its second opinion on code 249 (tb_model_charge_ci), the planted
-# fault, the supply current at three corners, the model's AC bench (CPU seconds of each in the clean-clone CI of
-# 2026-12-18 on 8 cores: 1522, 1376, 1341, 1038, 587, 566, 170-187, 72)
-CI_RUNS := coeffs-ext-ff_cold coeffs coeffs-ext-ss_hot step model-charge faults $(IDD_RUNS) model-ac
-CI_VARS := COEFFS=tb_coeffs_ext MCHARGE=tb_model_charge_ci MWORDS=249
-ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current, the model on 249; agree, verify
-	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT) $(MODEL)
+# ss_hot, tb_step, the planted fault, the supply current at three corners (CPU seconds of each in the clean-clone CI
+# of 2026-12-18 on 8 cores: 1522, 1376, 1341, 1038, 566, 170-187)
+CI_RUNS := coeffs-ext-ff_cold coeffs coeffs-ext-ss_hot step faults $(IDD_RUNS)
+ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
+	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) $(CI_RUNS) $(CI_VARS)
-	$(MAKE) agree $(CI_VARS)
-	$(MAKE) model-agree $(CI_VARS)
+	$(MAKE) $(CI_RUNS) COEFFS=tb_coeffs_ext
+	$(MAKE) agree COEFFS=tb_coeffs_ext
 	$(MAKE) verify
 
 full: ## ci with the four words, 249 at two positions, the model, and the full-scale benches at three corners; both faults

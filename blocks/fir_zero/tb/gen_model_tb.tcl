@@ -3,8 +3,7 @@
 # (model/finite_gain.py zero_section: OTA gain A, summing-node parasitic Cp, hold capacitors, C0, C1, C4, C5), for
 # model/predict_a.py, which holds the model's a = c1/c0 against the coefficient bench (tb_coeffs).
 #
-#   tclsh tb/gen_model_tb.tcl [OUTDIR]              the decks tb_model_ac, tb_model_charge (sim, full) and
-#                                                   tb_model_charge_ci (ci: code 249, the word of CI's tb_coeffs_ext)
+#   tclsh tb/gen_model_tb.tcl [OUTDIR]              the decks tb_model_ac, tb_model_charge (make full)
 #                                                   (default: the folder of this script; edit this, not the decks)
 #   tclsh tb/gen_model_tb.tcl -net NETLIST OUT      from the module's netlist (xschem, X-lines): OUT holds
 #                                                   fir_zero_net (fir_zero without its OTA, the OTA's two input
@@ -328,4 +327,3 @@ echo \"FIG ${name}_fF \$&cc\""
     close $f
 }
 charge_deck tb_model_charge {249 199 140 108} 3e-3
-charge_deck tb_model_charge_ci {249} 3e-3

@@ -290,7 +290,7 @@ Figures not met yet (spec/unmet.tsv): 146, each listed with the reason and what 
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
 | `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes; the three rows are listed in spec/unmet.tsv) (blocks/comp_latch/README.md) | yes |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
-| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (the main job and `make full` over four words, CI on code 249); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
+| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (`make full`, listed `not run` for CI); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
 (build/report/faults.tsv, every row must read `caught`). DRC runs the kit's full deck without its density rules
@@ -316,55 +316,26 @@ it (`tools/check_spec.py`):
 
 ## CI time
 
-A clean clone of 2013717 with `../shared` beside it, empty HOME, CI=true, no stdin, on 2 cores
-(`HOME=$EMPTY CI=true taskset -c 0,1 bash .ci/run < /dev/null`, 2026-12-17 15:25 UTC, nothing else running on the
-machine): **80 passed, 0 failed in 56 min 29 s** (3389 s), 60 minutes allowed. Per test (the `ok` lines of the log),
-beside a clean run of 06d798a's set on the same machine the same day (13:02 UTC; stopped inside fir_zero):
+`.ci/run` installs what it needs and runs `make test` with JOBS = `nproc`: the model, device, checker and sequencer
+tests; then every block's `ci` at once in one make job pool (`make -j$JOBS ci-blocks`: each bench at each corner is
+a make target of its own, the blocks' sub-makes share make's job server, so N cores run N jobs and never more;
+fir_zero, the longest, first); then the tests that read the blocks' results. What it runs never depends on the
+core count (the test `ci_runs_same_on_any_core_count` compares the dry runs at -j2 and -j8). Before its last line it
+prints the cores, each block's wall time in the pool and the ngspice CPU minutes of its runs (every run through
+tools/run_bench.tcl writes its own `ngspice_cpu`), and the whole run's. Budget: 60 minutes with every core of the
+machine that runs it, 100 minutes on 2 cores (`taskset -c 0,1`); the 2-core run is repeated when the CPU minutes grow
+by a tenth. The last 2-core run in this table is a figure, `ci/time_2core_min` (limit 60 minutes: the requirements'
+CI time), which the test `ci_time_recorded` reads from here.
 
-| part | 2013717 | 06d798a's set |
-|---|---|---|
-| venv install, model, devices, checker cases, sequencers, fir_zero and ota_fd gate cases (74 fast tests) | about 3 min (171 s in tests) | about 2 min |
-| `block_ota_fd` (LVS first, then benches, MC, pex, faults and DRC at once) | 325 s | 431 s |
-| `block_qpdac` (8 codes at tt, 6 at ss_hot and ff_cold, both views, 2-run MC) | 738 s | 738 s |
-| `block_comp_latch` (MC and S-curves at 10, two parallel rounds) | 620 s | 994 s (at 20, serial sign-off) |
-| `block_fir_zero` (code 249 at three corners, step, fault, supply current) | 1504 s | (codes 249 108 at tt, the model: not measured) |
-| `comp_latch_scurve_seeded` (S-curve twice at tt, 6 decisions per input) | 63 s | |
+Each run: a clean clone with `../shared` beside it, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$EMPTY CI=true
+bash .ci/run < /dev/null` (2 cores: under `taskset -c 0,1`), on this 8-core machine. Wall and CPU in minutes; the
+blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd).
 
-The machine's speed moves by a fifth within a day: an earlier clean run of 4343484 (the same set but the fault at
-reltol 1e-2) measured block_qpdac 613 s and block_comp_latch 517 s, 3244 s in all while two simulations ran beside
-it; in the run above fir_zero's tb_coeffs_ext at ff_cold took 11 min against 6.4 there. The landing of 06d798a took
-4672 s (78 min) on the landing's machine: this CI sits close to its limit, and what keeps it inside is trimming by
-count, with `make -C blocks/<cell> full` running each block's complete set:
-- comp_latch: 10 offset-MC runs and 10 S-curve decisions per input (full: 200; the figures at 10 against 20 in
-  blocks/comp_latch/README.md, "CI and full");
-- fir_zero: code 249 at every corner (full: the four paper words at tt, 249 140 249 at the extremes, the model's
-  second opinion, the full-scale benches; every row CI does not run is listed `not run`, "make full only", in
-  spec/unmet.tsv); its share is 25 min here, over the 15 planned (blocks/fir_zero/README.md, "CI time": a sample of
-  the module costs about a minute of one core, most of it at the sequencer's clock edges).
+| commit | date (UTC) | cores | command | result | wall | ngspice CPU | blocks in the pool |
+|---|---|---|---|---|---|---|---|
+@ROWS@
 
-Later the same day: the landing of 40d3ab8 (the set above with README changes) passed in 2452 s (41 min) on the
-landing's machine. A clean clone of 05950c6 (coefficients from impulse pairs: tb_coeffs_ext 11 samples instead of 8;
-ota_fd's swing, settling and noise benches at three corners), run while the fir_zero Monte Carlo occupied the
-machine's other six cores: **86 passed, 0 failed in 96 min 30 s** (block_ota_fd 372 s, block_qpdac 1145 s,
-block_comp_latch 937 s, block_fir_zero 2996 s). A second clean clone of 062fcbc on the quiet machine (21:44 UTC)
-measured block_ota_fd 396 s and block_qpdac 1158 s, against 325 s and 738 s in the morning for the same qpdac set:
-the machine ran about 1.5 times slower in the evening, and that run did not end inside this record.
-
-Two clean clones the next hour (`env -i PATH=... HOME=$EMPTY CI=true taskset -c <two cores> bash .ci/run < /dev/null`):
-ceb5563 (062fcbc's set with README changes) on cores 0-1 (22:35 UTC, with model searches and the sign-off flows on
-other cores) **86 passed, 0 failed in 59 min** (block_ota_fd 217 s, block_qpdac 687 s, block_comp_latch 633 s, block_fir_zero 1793 s); 741eea0
-(the specification's rows, the detector's words, the sign-off figures) on cores 2-3 (23:11 UTC, beside the first
-for its first 24 minutes) **104 passed, 0 failed in 59 min 30 s** (block_ota_fd 257 s, block_qpdac 730 s,
-block_comp_latch 577 s, block_fir_zero 1754 s; the other tests about 4 min). fir_zero's share, alone on its two
-cores, is 29 min: its eight runs (code 249's impulse pairs at tt 11.7 min, ss_hot 12.7, ff_cold 15.0; the step 8.5;
-the fault 4.5; the supply current 1.5-2 at each corner) are 58 core-minutes, packed as tightly as two cores allow.
-This CI sits at its limit on this machine; the landings ran about 1.4 times faster (2013717's set: 3389 s here,
-2452 s at the landing of 40d3ab8).
-The same set twice more, each alone on cores 0-1 (`HOME=$EMPTY CI=true taskset -c 0,1 bash .ci/run < /dev/null`):
-9859170, 00:17 UTC, 103 passed, 1 failed in 61 min (block_fir_zero 1772 s; the failure, a planted Monte Carlo draw
-without an operating point, is fixed in b9374fb); b9374fb, 01:22 UTC, **104 passed, 0 failed in 70 min** (block_ota_fd
-232 s, block_qpdac 744 s, block_comp_latch 680 s, block_fir_zero 2164 s). On this machine the CI now ends between
-59.5 and 70 minutes: over the 60 allowed in two runs of three, fir_zero's 58 core-minutes the largest part.
+@NOTES@
 
 ## Set-up: two commands on a fresh machine
 

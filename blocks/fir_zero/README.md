@@ -28,7 +28,7 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | energy_sw_pj | pJ | <= 62 | microwatt range | 32.7 | 22.0 | 50.7 | PASS |
 | a_agree_lsb / palin_agree / gain_agree_pct / memory_agree | | <= 0.25 / 3e-4 / 0.1 / 3e-4 | - | 0.019 / 1.9e-4 / 0.015 / 1.6e-4 | | | PASS |
 | idd_agree_pct / energy_sw_agree_pct | % | <= 5 / 10 | - | 0.11 / 0.06 | | | PASS |
-| a_model_agree_lsb | LSB | <= 0.25 | - | 0.081 | | | PASS (sim and full, four words; CI: code 249, tb_model_charge_ci) |
+| a_model_agree_lsb | LSB | <= 0.25 | - | 0.081 | | | PASS (make full; listed not run for CI) |
 | notch_depth_db | dB | >= 60 | - | 67.3 | 66.1 | 75.6 | PASS (listed: not run in CI) |
 | notch_pos_err | % | <= 0.42 | - | 0.058 | 0.194 | 0.117 | PASS (listed: not run in CI) |
 | notch_depth_agree_db | dB | <= 1 | - | 6.68 | 14.7 | 0.999 | FAIL (listed) |
@@ -56,7 +56,7 @@ model benches of the same day on the coefficient deck before its impulses moved 
 | tb_coeffs_mc (`make sim_mc`: 20 runs; full: 200) + scripts/coeffs_mc.py | palin_err_mc a_err_sigma_lsb mc_failed_runs (mc_tt) | the pairs of codes 249 (sample 4) and 108 (sample 12), one mismatch draw per run (the kit's MOS and cap_cmim mismatch sections; run k: setseed 12345 + k, then reset), one ngspice per run; a run without figures is counted (section "Mismatch") |
 | tb_coeffs_ext on a copy with hold capacitor H0 0.5 % large (`make readout`, scripts/readout_check.sh; full) | (the read-outs on unequal paths) | both read-outs of the same run must agree within 2e-4 in palin_err |
 | tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct energy_sw_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
-| tb_model_ac, tb_model_charge (tb/gen_model_tb.tcl; sim, full; tb_model_charge_ci in ci) + model/predict_a.py | a_model_agree_lsb | second method: the behavioural model (model/finite_gain.py, the exact charge equations) fed with the OTA gain, Cp and the capacitances measured in the circuit (section "The model's second opinion") |
+| tb_model_ac, tb_model_charge (tb/gen_model_tb.tcl; full) + model/predict_a.py | a_model_agree_lsb | second method: the behavioural model (model/finite_gain.py, the exact charge equations) fed with the OTA gain, Cp and the capacitances measured in the circuit (section "The model's second opinion") |
 | tb_idd | idd_ua energy_pj energy_sw_pj | the supply current over one sample (input stepping) and its part above the quiet phi1 current, tt / ss_hot / ff_cold |
 | tb_notch_249 / _199 / _140 / _108 (full), tb_notch_conv (one amplitude) + scripts/notch_fit.py | notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct | transient 1: a full-scale step 0 -> 1.0 V at sample 5 gives c0..c3 and the DC output of the run, and the angle theta_r of the realised polynomial's zeros; transient 2 (alterparam, reset): the tone x(n) = A cos(theta_r (n - 2)) at A = 1.0 V and 0.5 V, 3 settling + 8 fitted samples each; depth = the DC output against the tone's response; position: the tone's response continued along the polynomial's slope; second opinion: both from c0..c3 through the FIR formula |
 | tb_stop (full), tb_stop_ci (ci) + scripts/notch_fit.py | fullscale_err_lsb read_step_v | tb_stop: the Nyquist tone (eight samples of +-1.0 V from sample 3) and a -1.0 V to +1.0 V step; tb_stop_ci, its short form: x = +1 +1 -1 +1 -1 V from sample 4 (a 2 V input step, whose ideal output a A sets the gain, then two Nyquist samples); both: y(n) against g (x(n) + a x(n-1) + x(n-2)) (g the run's least-squares gain) in units of g A / 64; the OTA output at the end of every phase (PHASE lines): the largest step into a read |
@@ -287,7 +287,7 @@ scale, where 0.02 in a moves theta by 0.02 / (2 sin theta) = 0.031 rad, 1.09 %.)
 `seq` (rtl/seq_zero.v through vlnggen), `benches` (tb/gen_tb.tcl), `netlist` (xschem: X-line and M/C-line
 netlists), `coeffs`, `coeffs-ext-<corner>`, `step`, `idd-<corner>`, `fs-<bench>@<corner>` (one full-scale run),
 `fullscale` (scripts/notch_fit.py over FS_RUNS' runs), `converge`, `model-ac`, `model-charge`, `model-agree`, `sim`
-(four words, main job), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, as many at a time as `make -j` allows; `mc-<k>` one run,
+(four words, main job; the model's benches are full's only), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, as many at a time as `make -j` allows; `mc-<k>` one run,
 `mc-fit` gathers them), `readout` (both read-outs on the copy with a hold capacitor 0.5 % large), `agree`
 (scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report), `check`, `verify`, `ci` (CI's
 share), `full` (everything: four words in both benches, 249 at two positions, the full-scale benches at three
@@ -298,15 +298,18 @@ layout.
 ## CI time
 
 `make ci` runs: netlist and sequencer; then, in one make job pool (the caller's `-j`; in CI every block's runs share
-it, `make -j$(nproc) ci-blocks` at the top), longest first: tb_step, tb_coeffs_ext (code 249, 11 samples; reltol
-3e-3) at tt, ff_cold and ss_hot, the planted fault, the model's charge bench on code 249 (tb_model_charge_ci, 5
-samples with ideal OTA parts) and its AC bench (tb_model_ac), tb_idd at three corners; then the step fit, the
-model's second opinion on code 249 (model/predict_a.py: a_model_agree_lsb) and the check. Each run's ngspice CPU time
+it, `make -j$(nproc) ci-blocks` at the top), longest first: tb_coeffs_ext (code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
+fault, tb_idd at three corners; then the step fit and the check. Each run's ngspice CPU time
 is in its folder (`ngspice_cpu`); the CI prints them per block, and the top README ("CI time") records them. On
-2 cores (the clean-clone CIs of 2026-12-17, before the model's benches came back): code 249's impulse pairs at tt
+2 cores (the clean-clone CIs of 2026-12-17): code 249's impulse pairs at tt
 11.7 min, ss_hot 12.7, ff_cold 15.0; the step 8.5; the fault 4.5; the supply current 1.5-2 at each corner: 58
 core-minutes. The Monte Carlo (20 runs of 19 samples, about 10 core-hours) is not in CI (section "Mismatch"). What
 CI does not run, and why:
+- the model's second opinion (tb_model_charge, 12 samples, and tb_model_ac): a one-word form (tb_model_charge_ci,
+  code 249, 5 samples) ran in the clean-clone CI of 2026-12-18 on 8 cores (ce11369: 587 s of one core, tb_model_ac
+  72 s; a_model_agree_lsb passed), but CI on 2 cores then reached its 100-minute budget (top README, "CI time"): it
+  was dropped, the main job's `sim` leaves the model out too (the main job runs nothing CI does not), and
+  a_model_agree_lsb is listed `not run`, "make full only", in spec/unmet.tsv;
 - code 108 at tt (the CI deck's second word, 5 samples): `make full` and `sim` hold every row over the four words;
 - a short form of the full-scale bench: tb_stop_ci, x = 0 0 0 0, +1 +1 -1 +1 -1 V (9 samples at the converged
   reltol 1e-3; sample 6 a 2 V input step that sets the gain, samples 7 and 8 the Nyquist tone), measured
