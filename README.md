@@ -333,9 +333,24 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 
 | commit | date (UTC) | cores | command | result | wall | ngspice CPU | blocks in the pool |
 |---|---|---|---|---|---|---|---|
-@ROWS@
+| ce11369 | 2026-12-18 07:44 | 8 | `bash .ci/run` | 115 passed, 2 failed | 42.5 | 195.7 | 1789 / 1261 / 1304 / 669 |
+| 1b3231e | 2026-12-18 08:28 | 2 | `taskset -c 0,1 bash .ci/run` | 117 passed, 0 failed | 105.1 | 179.7 | 5702 / 2092 / 1747 / 637 |
 
-@NOTES@
+- ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
+  1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
+  eight simulations at once each ran about 1.6 times the CPU seconds it takes with two (tb_coeffs_ext at ff_cold 1522
+  s against 1379 s in the 2-core run, 900 s in the 2-core runs of 2026-12-17: the machine ran slower this day).
+  fir_zero's longest run (tb_coeffs_ext at ff_cold, 25 min) bounds the pool: its coefficient runs started 3-4
+  minutes late behind the other blocks' first runs (1b3231e builds fir_zero's netlist and sequencer before the
+  pool and starts its runs longest first).
+- 1b3231e on 2 cores: 105 minutes, over the 60 of the requirements and the 100 of the budget. The pool took 95
+  minutes (fir_zero 105.2 ngspice CPU minutes, qpdac 32.1, comp_latch 27.6, ota_fd 8.6); the tests before it 2.5,
+  those after it 8. The commits after it cut what CI runs by the model's second opinion (tb_model_charge_ci 587 s
+  and tb_model_ac 72 s of one core in ce11369: `make full` only again, with the main job), run the six operating
+  points of fir_zero_mc_draws_seeded JOBS at a time (220 s serial) and read qpdac's own CI run in
+  qpdac_guard_figures (78 s): about 12 CPU minutes less, and on 2 cores the model charge bench no longer runs alone
+  at the end of the pool (its last 8 minutes, one core idle); the next 2-core run measures what that gives.
+  ci/time_2core_min is listed in spec/unmet.tsv with this run's 105.1 minutes.
 
 ## Set-up: two commands on a fresh machine
 
