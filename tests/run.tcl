@@ -1418,9 +1418,9 @@ test qpdac_guard_meas_failed {
 # numbers in range, its eight codes read, no ERROR line (the checks refuse no good run). With the qpdac block.
 if {"qpdac" in $BUILT} {
 test qpdac_guard_figures {
-    set log build/figures/qpdac/runs/sch-tt/qpdac/schematic/tb_codes/tt/log
-    expect {[file exists $log]} "no log of qpdac's ci at tt ($log)"
-    set fh [open $log]; set text [read $fh]; close $fh
+    set gfig_log build/figures/qpdac/runs/sch-tt/qpdac/schematic/tb_codes/tt/log
+    expect {[file exists $gfig_log]} "no log of qpdac's ci at tt ($gfig_log)"
+    set fh [open $gfig_log]; set text [read $fh]; close $fh
     expect {![regexp -line {^ERROR } $text]} "ERROR: [regexp -all -inline -line {^ERROR .*$} $text]"
     foreach {p lim} {inl_lsb 0.5 dnl_lsb 0.5 gain_err_pct 1 offset_lsb 0.5} {
         expect {[regexp -line "^FIG $p (\\S+)\$" $text -> v] && [string is double -strict $v] && abs($v) < $lim} \
@@ -1492,12 +1492,12 @@ test ci_time_recorded {
     # the limit: 60.1 min fails, 59.9 passes (an empty list of figures not met)
     set fo [open build/test/ci_record/unmet_empty.tsv w]
     puts $fo [join {block parameter corner view measured limit why closes analysis attempts} \t]; close $fo
-    foreach {v want} {60.1 FAIL 59.9 PASS} {
+    foreach {v lim_want} {60.1 FAIL 59.9 PASS} {
         file delete -force build/test/ci_record/fig
         ci_record_fig build/test/ci_record/fig $v
         lassign [run $PY tools/check_spec.py --figures build/test/ci_record/fig --unmet build/test/ci_record/unmet_empty.tsv \
                      --block ci --out build/test/ci_record/spec.tsv] rc out
-        expect {[regexp -line "^ci\\s+time_2core_min\\s+tt\\s+record\\s+\\S+.*\\s$want\$" $out]} "$v min: want $want: $out"
+        expect {[regexp -line "^ci\\s+time_2core_min\\s+tt\\s+record\\s+\\S+.*\\s$lim_want\$" $out]} "$v min: want $lim_want: $out"
     }
 }
 # after the blocks' own CI: every row of spec/spec.tsv has its figure and passes, or is listed in spec/unmet.tsv.
