@@ -339,6 +339,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | ce11369 | 2026-12-18 07:44 | 8 | `bash .ci/run` | 115 passed, 2 failed | 42.5 | 195.7 | 1789 / 1261 / 1304 / 669 |
 | 1b3231e | 2026-12-18 08:28 | 2 | `taskset -c 0,1 bash .ci/run` | 117 passed, 0 failed | 105.1 | 179.7 | 5702 / 2092 / 1747 / 637 |
 | 78e1c72 | 2026-12-18 10:15 | 8 | `bash .ci/run` | 116 passed, 2 failed | 37.4 | 191.5 | 1568 / 1437 / 1548 / 746 |
+| 8e5a66d | 2026-12-18 10:57 | 8 | `bash .ci/run` | 118 passed, 0 failed | 36.2 | 186.0 | 1554 / 1410 / 1482 / 689 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
@@ -359,6 +360,9 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
   the commit after it. fir_zero's netlist and sequencer before the pool put its four longest runs at the pool's
   first second: the pool took 26 min (30 in ce11369), fir_zero 108.7 ngspice CPU minutes, qpdac 37.8, comp_latch
   29.7, ota_fd 9.8.
+- 8e5a66d (every test as in 78e1c72, two renamed): green in 36.2 minutes on 8 cores; ngspice CPU fir_zero 106.3 min,
+  qpdac 36.9, comp_latch 28.7, ota_fd 8.9. Its CPU minutes are below those of 1b3231e's 2-core run (186.0 on 8
+  cores, where each run costs more CPU, against 179.7), so the 2-core record stands until they grow by a tenth.
 
 ## Set-up: two commands on a fresh machine
 
