@@ -126,7 +126,7 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
 | bench | figures | method |
 |---|---|---|
 | tb_offset | offset_mean_mv, offset_sigma_mv | mc_tt, `setseed` once, `reset` before every run, 10-step binary search (+-10 mV, 20 uV), one 0.3 us decision per step; no figure if a run sits at the search edge |
-| tb_tdec | tdec_1mv_ns | clock 50 % to q 50 %, output latch pre-set to the opposite decision (by a 100 mV decision of the other sign, 1 us period); INFO lines down to 10 uV and at +-1 V. No figure if a decision at \|vid\| >= 1 mV is wrong or the preset failed (changed this session, below) |
+| tb_tdec | tdec_1mv_ns | clock 50 % to q 50 %, output latch pre-set to the opposite decision (by a 100 mV decision of the other sign, 1 us period); INFO lines down to 10 uV and at +-1 V. No figure if a decision at \|vid\| >= 1 mV is wrong or the preset failed (changed, below) |
 | tb_power | energy_pj, idd_ua | VDD charge over one decision (0.5-5 us) + reset leakage for the rest of 62.5 us |
 | tb_kickback | kickback_mv | inputs behind 1 MOhm // 0.5 pF with cap_cmim 0.5 pF per side; vid = +-1 mV; differential disturbance (INFO: common mode, per side) |
 | tb_noise_est | noise_est_mv | .noise of a static copy of the input pair at the stage-1 operating point (T_int/2), sinc^2 window of T_int; T_int = clock to go at VDD/2 |
@@ -137,8 +137,8 @@ charge per source integrated over the decision (0.5-3.9 us) and the reset edge (
 (1e-3) the same nominal, symmetric circuit gave thresholds of +0.71 and -3.32 mV after +-50 mV in the hysteresis
 set-up, +1.5 mV with no previous input, and wrong decisions at 100 uV in tb_tdec; with reltol 1e-5 the same runs
 read 0.008 / 0.227 mV, with 1e-6 -0.227 / +0.227 mV (the real NAND-latch memory, since removed). A 1e-3 relative
-error on the ~2 V swing of dn/dp is ~2 mV there, ~0.2 mV at the input: the 'memory' the previous session
-diagnosed at 3 mV was mostly this. tb_scurve builds its static .noise copy in a second circuit from .control
+error on the ~2 V swing of dn/dp is ~2 mV there, ~0.2 mV at the input: the 'memory' an earlier
+version of this README diagnosed at 3 mV was mostly this. tb_scurve builds its static .noise copy in a second circuit from .control
 (`source static_copy.cir`): inside the deck it made the transient fail (timestep too small at the clock edge).
 
 

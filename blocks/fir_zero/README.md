@@ -8,7 +8,7 @@ block's rows are schematic rows until the layout is drawn.**
 
 ## Datasheet
 
-Measured in this session by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the
+Measured by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the
 coefficient rows at tt from tb_coeffs, the four paper words; at ss_hot and ff_cold from tb_coeffs_ext_full, codes 249
 and 140; CI runs code 249 at every corner). Verdicts as the checker gives them; `listed` = in
 spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").

@@ -66,7 +66,7 @@ per side. Lesson from the first session: ordinary weak-inversion pairs (linear o
 differential swing, the CM loop loses its gain, the output CM walks away and both swing_vpp (1.2 V) and read settling
 at ss_hot (1.3 %) failed.
 
-Why it stays continuous: the two open items that pointed at it were layout problems, measured this session.
+Why it stays continuous: the two open items that pointed at it were layout problems, measured on 2026-12-17.
 - DRC: the 83 markers were the generator's gate-contact metal1/via1 running the whole 10 um gate length 0.1 um from
   the 0.15 um source/drain pads (M1.b), plus the short column pads (M1.d, M2.d). The layout now generates cells with
   fingers below 0.5 um with the gate contact over the middle third only (`polycov 34 viagate 34 full_metal 0`) and
@@ -83,7 +83,7 @@ Why it stays continuous: the two open items that pointed at it were layout probl
 - So a faster CM loop, the fix first proposed for these failures, was not needed for the rows. An SC CMFB (cap_cmim + transistor switches clocked
   from phi1..phi3) is still the better circuit for the 0.6 uA goal (it removes the 0.225 uA of the pairs and
   mirrors); it was not built here because every DC/AC bench (op, ac, noise, swing, Monte Carlo) then needs a
-  settled clocked transient instead of an operating point. Tried and dropped this session (measured on the extracted
+  settled clocked transient instead of an operating point. Tried and dropped (measured on the extracted
   netlist): CMFB acting on the fold sources M3/M4 (CM gain x2.25, one pole less, -75 nA): cmfb PM 31 deg, vocm_err
   +32..+43 mV; fold sources x10 (symmetric slewing): vocm_err spread to -34..+49 mV and ff_cold settling 0.11-0.27 %;
   cmy mirror at W = 0.25 um (half current): vocm_err -139 mV at ff_cold; 7-device stacks with x1.25 tails: the pairs
@@ -123,7 +123,7 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
   OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `make png` (tools/layout_png.py): KLayout picture only.
 - `tb/*.spice` — benches (below); `tb/settle_worst.ctl` — the worst case per settling row, sourced by tb_settle.
   `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
-- Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged this session).
+- Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged by the ota_fd work).
 
 ## Benches (tb/, ngspice; each prints FIG lines; INFO lines are extra information)
 | bench | figures | configuration |
@@ -224,7 +224,7 @@ Findings:
    2 V read slews for one T_ck at ss_hot (settle_err_dac), and the extracted OTA has a static, sign-dependent error
    of 1.3-2.4e-4 of the read value at +-1 V (settle_err_phase, settle_err_read_end) that the schematic does not.
    Before that change: PEX ss_hot settle_err_1ck 0.083 % against 0.1 % (+1 V step, own later value), and it moved between 0.044 and 0.22 % with layout
-   details during this session (couplings of a few fF on the input and fold nodes). Any layout change must be
+   details in those runs (couplings of a few fF on the input and fold nodes). Any layout change must be
    rechecked on the extraction; deleting the coupling caps per net from the extracted netlist and rerunning tb_settle
    at ss_hot is how the causes were found.
 3. The R+C extraction is written (build/ota_fd/pex/ota_fd_pex_rc.spice) but the benches on it are too slow for CI

@@ -72,7 +72,7 @@ CPU-hours here.
 ## Code subset (CI) and why it is enough
 
 CI codes: 0 31 32 63 64 127 128 255 at tt, 0 63 64 127 128 255 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`,
-`EXT_CODES`; until this session 0 1 31 32 63 64 127 128 191 192 255 everywhere, 3.4 x the CPU time). Dropped: 1 (the
+`EXT_CODES`; before 2026-12-16 0 1 31 32 63 64 127 128 191 192 255 everywhere, 3.4 x the CPU time). Dropped: 1 (the
 DAC LSB step: DNL below 0.03 LSB in every run of it), 191/192 (63/64 with bank bit 1 set: the same step by the
 superposition below), and 31/32 at the extremes (below the bank carries at every corner in the 11-code runs: pex
 ss_hot DNL 31->32 0.06 against 0.34 at 127->128). The 256-code sweep (next section but one) checks the choice at tt.
@@ -115,7 +115,7 @@ every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 
 into one 256-code transfer per view and corner (`build/full/figures/qpdac/<view>/tb_codes_full/`) and computes INL
 (endpoint), DNL (every step), gain and offset over all 256 codes, `cbpar.py` the cb_parasitic_err of the two merged
 tt logs; `full_check` holds them against
-the table (`build/report/qpdac_full_spec.tsv`). Run this session at tt only (the decks by hand, as `sim_full` runs
+the table (`build/report/qpdac_full_spec.tsv`). Run on 2026-12-16 at tt only (the decks by hand, as `sim_full` runs
 them, on 4-6 cores; pex codes 0-127 at reltol 1e-3, the rest at 1e-2), then
 `build/venv/bin/python blocks/qpdac/full.py build/full/figures`:
 
@@ -178,7 +178,7 @@ term (bit 1 against bit 0 + DAC), which the hand model of the C_b path does not 
 
 `time taskset -c 0,1 make ci JOBS=2` (08:30-09:15 UTC): **user 27.0 min**, real 44.6 min (8-12 other ngspice
 processes on the machine, so the wall time is not the CI figure; two free cores would take about user/2 = 14 min of
-benches, plus ~3 min of layout, DRC, LVS and PEX that run one after the other). Before this session's two changes
+benches, plus ~3 min of layout, DRC, LVS and PEX that run one after the other). Before those two changes
 the same target took user 91.8 min (real 54.5 min): reltol 1e-3 -> 1e-2 (time points per code 8400 -> 4100 in the pex
 view, charges within 0.007 LSB, see the datasheet) and 11 codes at every corner -> 8 at tt, 6 at the extremes.
 Per code on one core (measured under load): schematic ~25-45 s, pex ~60-130 s (the extracted netlist has 2500
@@ -228,7 +228,7 @@ The paper (Monteiro, Petraglia and Leme), section 3, Fig. 5 and Eq. 1-4: the DAC
   (VCVS gain 1e6, C_f = 100 fF, reset in phi1), the charge of one EOC is C_f times the change of its output. The
   integral of a 0 V source's current (the old bench) moved with reltol by more than a code (gain error +0.05 / -0.10
   / +0.30 % at reltol 1e-4 / 3e-4 / 1e-3, tt); the C x V reading moved < 0.01 LSB between reltol 1e-4 and 1e-3 and
-  < 0.015 LSB at 3e-3; the benches ran at reltol 1e-3 until this session and now run at 1e-2 (gear, chgtol 1e-16,
+  < 0.015 LSB at 3e-3; the benches ran at reltol 1e-3 until 2026-12-16 and now run at 1e-2 (gear, chgtol 1e-16,
   rshunt 1e15; per code within 0.007 LSB of 1e-3 over the CI codes, half the time points). ngspice runs with `set num_threads=1`: with the default 2 OpenMP threads the second thread
   spins on a core (user time = 2 x wall) for no gain.
 
@@ -311,12 +311,12 @@ ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS
   tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
 - The 200-run MC of `make full` was not run: 4 codes x 200 runs are 6-10 CPU-hours here (Datasheet); CI runs 2
   fixed-seed runs. The 256-code sweep at ss_hot / ff_cold ran
-  (above). At reltol 1e-2 a 35-code schematic ff_cold deck of the previous session stopped with "timestep too small"
+  (above). At reltol 1e-2 a 35-code schematic ff_cold deck of an earlier run stopped with "timestep too small"
   at the bench integrator node iop; the sim_full decks run at 3e-3 and all 64 extreme-corner decks finished.
 - The `sweep` (70 codes) figures are from the cell before C_a bottom-plate sampling; the 256-code tt sweep replaces
   it for the present cell.
 
-## History (the single-ended half, previous session, for reference)
+## History (the single-ended half, an earlier design, for reference)
 
 Single-ended half with TG n 0.5/0.5, p 0.7/0.5 um, current-integral bench at reltol 1e-4, tt, codes 0 63 64 255:
 INL 0.55, DNL 0.79 (63/64), gain +0.03 %, offset -0.67 LSB. With the new C x V bench the same cell read offset -0.62
