@@ -1099,16 +1099,16 @@ test ota_fd_settle_early_stop {
 
 # ---------------------------------------------------------------- sign-off results as figures (blk_figures.tcl)
 # planted ota_fd reports (tests/cases/signoff/<case>/: signoff.tsv as make drc lvs writes it, faults.tsv as
-# faults.sh writes it) written as figures and held against the project's table: every row of view layout with a
+# faults.sh writes it, damage.tsv as the damage report of tools/signoff/damage.mk writes it) written as figures and held against the project's table: every row of view layout with a
 # figure passes, except the one planted to fail; the rows listed 'not built' stay listed
 proc signoff_layout_rows {case} {
     global PY
     set dir build/test/signoff/$case
     file delete -force $dir
-    foreach kind {signoff faults} {
-        lassign [run tclsh tools/signoff/blk_figures.tcl $kind tests/cases/signoff/$case/$kind.tsv \
-                     $dir/figures/ota_fd/layout/$kind.tsv] rc out
-        if {$rc != 0} { error "blk_figures $kind of case $case: exit $rc: $out" }
+    foreach {kind rep} {signoff signoff faults faults faults damage} {
+        lassign [run tclsh tools/signoff/blk_figures.tcl $kind tests/cases/signoff/$case/$rep.tsv \
+                     $dir/figures/ota_fd/layout/$rep.tsv] rc out
+        if {$rc != 0} { error "blk_figures $kind of case $case ($rep.tsv): exit $rc: $out" }
     }
     run $PY tools/check_spec.py --figures $dir/figures --block ota_fd --out $dir/spec.tsv
     set fh [open $dir/spec.tsv]; set table [split [string trim [read $fh]] \n]; close $fh
@@ -1123,7 +1123,9 @@ foreach {case planted planted_value} {
     clean        -              -
     drc_one      drc_markers    1
     lvs_one      lvs_netgen     1
+    ports_one    lvs_ports      2
     fault_missed fault_net_open 0
+    swap_missed  fault_port_swap 0
 } {
     test signoff_figures_$case [list apply {{case planted planted_value} {
         set rows [signoff_layout_rows $case]
@@ -1138,8 +1140,8 @@ foreach {case planted planted_value} {
                 expect {$verdict eq "UNMET (listed)" && $m eq ""} "$p: measured '$m' $verdict"
             }
         }
-        # 3 sign-off figures and 5 faults in each planted case, one of them failing where planted
-        expect {$npass == ($planted eq "-" ? 8 : 7)} "$npass rows PASS: $rows"
+        # 4 sign-off figures, 5 faults and the port swap in each planted case, one of them failing where planted
+        expect {$npass == ($planted eq "-" ? 10 : 9)} "$npass rows PASS: $rows"
         expect {$planted eq "-" || [dict exists $rows $planted]} "no row $planted: $rows"
     }} $case $planted $planted_value]
 }
@@ -1193,11 +1195,17 @@ proc signoff_tiny {} {
         lassign [run sh -c "cd $dir/$sub && magic -dnull -noconsole -rcfile $rc $script"] r out
         if {$r != 0 || ![file exists $dir/$sub/[file rootname $script].gds]} { error "magic $sub: exit $r: $out" }
     }
-    set pins {m1.D m1.G m1.S m1.B}
+    # the ports in the order Magic's extraction gives them (port makeall: B D S G), the device's terminals D G S B
+    set pins {m1.B m1.D m1.S m1.G}
+    set terms {m1.D m1.G m1.S m1.B}
     set fh [open $dir/mos/ref_x.spice w]
-    puts $fh ".subckt tinym $pins\nXM1 $pins sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
+    puts $fh ".subckt tinym $pins\nXM1 $terms sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
     set fh [open $dir/mos/ref_m.spice w]
-    puts $fh ".subckt tinym $pins\nM1 $pins sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
+    puts $fh ".subckt tinym $pins\nM1 $terms sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n.ends"; close $fh
+    set fh [open $dir/mos/tinym.sym w]
+    set y 0
+    foreach p $pins { puts $fh "B 5 -2.5 [expr {$y - 2.5}] 2.5 [expr {$y + 2.5}] \{name=$p dir=inout\}"; incr y 20 }
+    close $fh
     set signoff_tiny_made 1
     return [file normalize $dir]
 }
@@ -1268,8 +1276,11 @@ test signoff_lvs_tool_exit {
         signoff_wrapper $dir/lbin$status netgen $status
         set rep $dir/lvs$status.tsv; file delete $rep
         lassign [run env PATH=$bin:$::env(PATH) sh tools/signoff/blk_lvs.sh tinym $dir/mos $dir/mos/tinym.gds \
-                     $dir/mos/ref_x.spice $dir/mos/ref_m.spice $dir/lvs$status $rep] rc out
+                     $dir/mos/ref_x.spice $dir/mos/ref_m.spice $dir/mos/tinym.sym $dir/lvs$status $rep] rc out
         set rows [signoff_rows $rep]
+        # the port order is read from files, not from a tool: it passes on both
+        expect {[dict exists $rows lvs_ports] && [dict get $rows lvs_ports] eq {0 PASS}} \
+            "tools exit $status: lvs_ports [expr {[dict exists $rows lvs_ports] ? [dict get $rows lvs_ports] : {no row}}]: $out"
         foreach check {lvs_netgen lvs_klayout} {
             expect {[dict exists $rows $check] && [lindex [dict get $rows $check] 1] eq $verdict} \
                 "tools exit $status: $check [expr {[dict exists $rows $check] ? [dict get $rows $check] : {no row}}], want $verdict: $out"
@@ -1281,12 +1292,117 @@ test signoff_lvs_tool_exit {
         }
     }
 }
-# the netgen verdict on saved reports (tests/fixtures/signoff/README.md): property errors in any case fail
+# the netgen verdict and error count on saved reports (tests/fixtures/signoff/README.md): property errors in any case
+# fail; the count is the items the report names (unmatched nets, instances and pins, property deltas), never 0 on a
+# FAIL; planted reports (tests/cases/signoff/netgen/): a mismatch named by no item counts 1, an empty report -1
 test signoff_lvs_netgen_verdict {
-    foreach {report nv_want} {netgen_qpdac_clean.out PASS netgen_qpdac_property.out FAIL netgen_qpdac_property_lower.out FAIL} {
-        lassign [run sh tools/signoff/blk_lvs.sh --verdict tests/fixtures/signoff/$report] rc out
-        expect {[lindex $out 0] eq $nv_want && ($rc == 0) == ($nv_want eq "PASS")} "$report: '$out' exit $rc, want $nv_want"
+    foreach {report nv_want} {
+        fixtures/signoff/netgen_qpdac_clean.out          {PASS 0}
+        fixtures/signoff/netgen_qpdac_property.out       {FAIL 1}
+        fixtures/signoff/netgen_qpdac_property_lower.out {FAIL 1}
+        fixtures/signoff/netgen_ota_fd_open.out          {FAIL 2}
+        fixtures/signoff/netgen_ota_fd_short.out         {FAIL 33}
+        fixtures/signoff/netgen_ota_fd_w_over.out        {FAIL 1}
+        fixtures/signoff/netgen_ota_fd_l_over.out        {FAIL 1}
+        fixtures/signoff/netgen_ota_fd_w_inside.out      {PASS 0}
+        fixtures/signoff/netgen_ota_fd_swap_pair.out     {PASS 0}
+        cases/signoff/netgen/open_no_items.out           {FAIL 1}
+        cases/signoff/netgen/empty.out                   {FAIL -1}
+        cases/signoff/netgen/absent.out                  {FAIL -1}
+    } {
+        lassign [run sh tools/signoff/blk_lvs.sh --verdict tests/$report] rc out
+        set first [lindex [split $out \n] 0]
+        expect {$first eq $nv_want && ($rc == 0) == ([lindex $nv_want 0] eq "PASS")} "$report: '$out' exit $rc, want $nv_want"
     }
+}
+# the port order (blk_lvs.sh --ports) on planted files (tests/cases/signoff/ports/: a cell pc with ports a b c d; the
+# extraction's .subckt line continued on a '+' line): equal lists pass; one list with two ports exchanged, one port
+# short, a file without the .subckt line, a symbol without pins, or a missing file fail
+test signoff_lvs_ports {
+    set pd tests/cases/signoff/ports
+    foreach {what ext x m sym pv_want} {
+        clean     ext.spice      x.spice      m.spice       pc.sym       {PASS 0}
+        x_swap    ext.spice      x_swap.spice m.spice       pc.sym       {FAIL 2}
+        m_swap    ext.spice      x.spice      m_swap.spice  pc.sym       {FAIL 2}
+        ext_swap  ext_swap.spice x.spice      m.spice       pc.sym       {FAIL 2}
+        m_short   ext.spice      x.spice      m_short.spice pc.sym       {FAIL 1}
+        no_subckt ext.spice      x.spice      no_subckt.spice pc.sym     {FAIL -1}
+        sym_nopin ext.spice      x.spice      m.spice       nopin.sym    {FAIL -1}
+        absent    absent.spice   x.spice      m.spice       pc.sym       {FAIL -1}
+    } {
+        lassign [run sh tools/signoff/blk_lvs.sh --ports pc $pd/$ext $pd/$x $pd/$m $pd/$sym] rc out
+        set first [lindex [split $out \n] 0]
+        expect {$first eq $pv_want && ($rc == 0) == ([lindex $pv_want 0] eq "PASS")} "$what: '$out' exit $rc, want $pv_want"
+    }
+}
+
+# CI's LVS damages (tools/signoff/blk_damage.sh, damage.mk): what each case's three terms must give. W and L 1.1 %
+# over: netgen (1 % tolerance) and KLayout (exact) fail; W 0.9 % over: KLayout alone; W 1.1 % over in netgen's
+# netlist only: netgen alone; two ports exchanged: the port order alone. LVS (any term) fails on every case.
+set DAMAGE_WANT {
+    w_over    {FAIL FAIL PASS}
+    l_over    {FAIL FAIL PASS}
+    w_inside  {PASS FAIL PASS}
+    w_over_x  {FAIL PASS PASS}
+    swap_pair {PASS PASS FAIL}
+    swap_far  {PASS PASS FAIL}
+}
+# a damage table (block case lvs_netgen lvs_klayout lvs_ports lvs) -> the list of its departures from DAMAGE_WANT
+# (empty: every case as it must be); a missing table, another header, a row that does not parse, a case missing or
+# twice, or a column that is not PASS/FAIL is a departure
+proc damage_judge {file block} {
+    global DAMAGE_WANT
+    if {![file isfile $file]} { return [list "no damage table $file"] }
+    set fh [open $file]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    set bad {}
+    if {[lindex $lines 0] ne [join {block case lvs_netgen lvs_klayout lvs_ports lvs} \t]} { lappend bad "header: [lindex $lines 0]" }
+    set seen {}
+    foreach line [lrange $lines 1 end] {
+        set f [split $line \t]
+        if {[llength $f] != 6} { lappend bad "not 6 columns: '$line'"; continue }
+        lassign $f b c n k p lvs
+        if {$b ne $block} { lappend bad "$c: block $b" }
+        if {![dict exists $DAMAGE_WANT $c]} { lappend bad "unknown case '$c'"; continue }
+        if {[dict exists $seen $c]} { lappend bad "$c twice" }
+        dict set seen $c 1
+        set want [dict get $DAMAGE_WANT $c]
+        foreach term {lvs_netgen lvs_klayout lvs_ports} got [list $n $k $p] w $want {
+            if {$got ne $w} { lappend bad "$c: $term $got, must $w" }
+        }
+        if {$lvs ne "FAIL"} { lappend bad "$c: LVS $lvs, must FAIL" }
+    }
+    foreach c [dict keys $DAMAGE_WANT] { if {![dict exists $seen $c]} { lappend bad "$c: no row" } }
+    return $bad
+}
+# the judge on planted tables (tests/cases/signoff/damage/good.tsv, ota_fd's table of a run, and copies of it made
+# here): the good one passes; every single term or verdict of every case turned to the other value, one at a time
+# (each side: a term that must fail passing, one that must pass failing), fails; so do a missing table, a case
+# removed, a case twice, a '-' column (a case that did not run), a short row and another header
+test lvs_damage_judge {
+    set good tests/cases/signoff/damage/good.tsv
+    expect {[damage_judge $good ota_fd] eq {}} "the good table: [damage_judge $good ota_fd]"
+    set dd build/test/damage_judge; file delete -force $dd; file mkdir $dd
+    set fh [open $good]; set glines [split [string trimright [read $fh] \n] \n]; close $fh
+    set variants {}
+    for {set i 1} {$i < [llength $glines]} {incr i} {
+        set f [split [lindex $glines $i] \t]
+        for {set col 2} {$col <= 5} {incr col} {
+            set g $f; lset g $col [expr {[lindex $f $col] eq "PASS" ? "FAIL" : "PASS"}]
+            lappend variants "[lindex $f 1]_col$col" [lreplace $glines $i $i [join $g \t]]
+        }
+    }
+    set f1 [split [lindex $glines 1] \t]
+    lappend variants removed [lreplace $glines 1 1] twice [linsert $glines 1 [lindex $glines 2]] \
+        not_run [lreplace $glines 1 1 [join [lreplace $f1 2 5 - - - -] \t]] short [lreplace $glines 1 1 [join [lrange $f1 0 4] \t]] \
+        header [lreplace $glines 0 0 "block case netgen klayout ports lvs"]
+    set passed_bad {}
+    foreach {name lines} $variants {
+        set fh [open $dd/$name.tsv w]; puts $fh [join $lines \n]; close $fh
+        if {[damage_judge $dd/$name.tsv ota_fd] eq {}} { lappend passed_bad $name }
+    }
+    expect {[llength $variants] == 2 * (6 * 4 + 5)} "[expr {[llength $variants] / 2}] planted tables"
+    expect {$passed_bad eq {}} "planted tables judged as good: $passed_bad"
+    expect {[damage_judge $dd/absent.tsv ota_fd] ne {}} "a missing table judged as good"
 }
 
 # ---------------------------------------------------------------- benches with a sequencer: no figure unmeasured
@@ -1499,6 +1615,20 @@ test ci_time_recorded {
                      --block ci --out build/test/ci_record/spec.tsv] rc out
         expect {[regexp -line "^ci\\s+time_2core_min\\s+tt\\s+record\\s+\\S+.*\\s$lim_want\$" $out]} "$v min: want $lim_want: $out"
     }
+}
+# every laid-out block this run built: LVS passes on the undamaged copy (its three rows PASS with 0 errors) and fails
+# on each damage as DAMAGE_WANT says (the block's ci writes build/report/damage/<block>.tsv)
+foreach b $BUILT {
+    if {![llength [glob -nocomplain blocks/$b/layout/*.tcl]]} continue
+    test lvs_damage_$b [list apply {{b} {
+        set rows [signoff_rows build/report/signoff/$b.tsv]
+        foreach check {lvs_netgen lvs_klayout lvs_ports} {
+            expect {[dict exists $rows $check] && [dict get $rows $check] eq {0 PASS}} \
+                "undamaged $b: $check [expr {[dict exists $rows $check] ? [dict get $rows $check] : {no row}}]"
+        }
+        set bad [damage_judge build/report/damage/$b.tsv $b]
+        expect {$bad eq {}} [join $bad "; "]
+    }} $b]
 }
 # after the blocks' own CI: every row of spec/spec.tsv has its figure and passes, or is listed in spec/unmet.tsv.
 # Judged: the rows of every table block without a folder of its own (model, devices, detector) and of the blocks

@@ -84,13 +84,14 @@ drc-run: ## (internal, after layout) the DRC row, whatever its verdict
 	mkdir -p $(dir $(REP)); rm -f $(REP).drc.tsv
 	-sh $(SIG)/blk_drc.sh $(CELL) $(LAY)/$(CELL).gds $(B)/$(CELL)/drc $(REP).drc.tsv
 
-lvs: layout netlist ## netgen (fails on property errors) and KLayout deep LVS
+lvs: layout netlist ## netgen (fails on property errors), KLayout deep LVS and the port order
 	$(MAKE) lvs-run
 	@$(MAKE) --no-print-directory report
 	@! grep -q FAIL $(REP).lvs.tsv
 lvs-run: ## (internal, after layout netlist) the LVS rows, whatever their verdict
 	mkdir -p $(dir $(REP)); rm -f $(REP).lvs.tsv
-	-sh $(SIG)/blk_lvs.sh $(CELL) $(LAY) $(LAY)/$(CELL).gds $(NET)/$(CELL).spice $(NET)/$(CELL)_lvs.spice $(B)/$(CELL)/lvs $(REP).lvs.tsv
+	-sh $(SIG)/blk_lvs.sh $(CELL) $(LAY) $(LAY)/$(CELL).gds $(NET)/$(CELL).spice $(NET)/$(CELL)_lvs.spice $(CURDIR)/$(CELL).sym \
+	  $(B)/$(CELL)/lvs $(REP).lvs.tsv
 
 report: ## the sign-off table build/report/signoff/comp_latch.tsv and its figures build/figures/comp_latch/layout/signoff.tsv
 	@{ printf "block\tcheck\terrors\tverdict\n"; cat $(REP).drc.tsv $(REP).lvs.tsv 2>/dev/null || true; } > $(REP).tsv
@@ -130,7 +131,7 @@ verify: ## exit 0 only if every comp_latch row passes or is listed in spec/unmet
 	@cd $(ROOT) && $(PY) tools/check_spec.py --spec spec/spec.tsv --figures build/figures --block $(CELL) \
 	    --out build/report/spec_$(CELL).tsv > $(B)/report/check_$(CELL).log; rc=$$?; \
 	  grep -E '  (FAIL|UNMET)' $(B)/report/check_$(CELL).log; tail -n 1 $(B)/report/check_$(CELL).log; exit $$rc
-	@awk -F'\t' 'NR>1 {n++; if ($$4!="PASS") {bad++; print "SIGNOFF: " $$0}} END {print n " sign-off checks, " bad+0 " failing"; exit (bad>0 || n!=3)}' $(REP).tsv
+	@awk -F'\t' 'NR>1 {n++; if ($$4!="PASS") {bad++; print "SIGNOFF: " $$0}} END {print n " sign-off checks, " bad+0 " failing"; exit (bad>0 || n!=4)}' $(REP).tsv
 	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n " planted faults, " bad+0 " missed"; exit (bad>0 || n!=4)}' $(B)/report/faults/$(CELL).tsv
 
 plots: ## offset histogram and S-curve PNGs for the README (docs/)
@@ -149,8 +150,10 @@ CI_MC_RUNS ?= 10
 ci: ## what CI runs: short MC (CI_MC_RUNS), schematic + layout sign-off + pex + faults; fails unless every row passes or is listed
 	-$(MAKE) -k netlist layout
 	-$(MAKE) -k ci-runs MC_RUNS=$(CI_MC_RUNS)
+	-$(MAKE) damage-report
 	$(MAKE) verify
-ci-runs: faults-run $(SCH_RUNS) pex-runs
+ci-runs: faults-run $(SCH_RUNS) pex-runs damage-runs
+$(DAMAGE_RUNS): lvs-run
 signoff-report: drc-run lvs-run
 	@$(MAKE) --no-print-directory report
 faults-run: signoff-report
@@ -158,6 +161,19 @@ pex-extract: lvs-run
 
 full: ## the CI set with a 200-run offset MC and 200 S-curve decisions per input
 	$(MAKE) ci CI_MC_RUNS=200
+
+# CI's LVS damages against the fault-free extraction of `lvs` (tools/signoff/damage.mk): M5 (the second stage's
+# input device on the dp side; M1A/M1B are parallel twins, which netgen merges before its tolerance)
+DMG_CELL := $(CELL)
+DMG_GDS  := $(LAY)/$(CELL).gds
+DMG_EXT  := $(B)/$(CELL)/lvs/$(CELL)_ext.spice
+DMG_REFX := $(NET)/$(CELL).spice
+DMG_REFM := $(NET)/$(CELL)_lvs.spice
+DMG_SYM  := $(CURDIR)/$(CELL).sym
+DMG_DEV  := M5
+DMG_PAIR := inp inn
+DMG_FAR  := vdd clk
+include ../../tools/signoff/damage.mk
 
 clean: ## remove this block's build outputs
 	rm -rf $(B)/$(CELL) $(FIGS)/$(CELL) $(REP).tsv $(REP).drc.tsv $(REP).lvs.tsv $(B)/report/faults/$(CELL).tsv

@@ -64,8 +64,8 @@ check: ## hold the figures against spec/spec.tsv (ota_fd rows) -> build/report/s
 # (the caller's -j): the planted faults (one job, longest), the extracted and schematic benches longest first, the
 # MC, DRC (KLayout on the GDS)
 ci: ## what CI runs: schematic + MC, layout, LVS, PEX view, faults, DRC, spec check (parallel under the caller's -j)
-	$(MAKE) -k netlist layout && $(MAKE) -k lvs; a=$$?; $(MAKE) -k faults-run pex-runs $(SCH_RUNS) mc-run drc; s=$$?; \
-	  $(MAKE) check; c=$$?; exit $$((a | s | c))
+	$(MAKE) -k netlist layout && $(MAKE) -k lvs; a=$$?; $(MAKE) -k faults-run pex-runs $(SCH_RUNS) mc-run drc damage-runs; s=$$?; \
+	  $(MAKE) damage-report; d=$$?; $(MAKE) check; c=$$?; exit $$((a | s | d | c))
 
 full: ## ci with the 200-run Monte Carlo
 	$(MAKE) sim
@@ -92,9 +92,10 @@ drc: ## KLayout full-deck DRC (--no_density: density is checked only on a finish
 	@$(MAKE) --no-print-directory report
 	@grep -q "drc	0	PASS" $(REPDIR)/ota_fd.drc.tsv
 
-lvs: ## netgen (fails on Property errors too) + KLayout deep LVS -> build/report/signoff/ota_fd.tsv
+lvs: ## netgen (fails on property errors too) + KLayout deep LVS + port order -> build/report/signoff/ota_fd.tsv
 	mkdir -p $(REPDIR); rm -f $(REPDIR)/ota_fd.lvs.tsv
-	-sh $(SIGNOFF)/blk_lvs.sh ota_fd $(LAYDIR) $(LAYDIR)/ota_fd.gds $(NETLIST) $(BUILD)/ota_fd_lvs.spice $(BUILD)/lvs $(REPDIR)/ota_fd.lvs.tsv
+	-sh $(SIGNOFF)/blk_lvs.sh ota_fd $(LAYDIR) $(LAYDIR)/ota_fd.gds $(NETLIST) $(BUILD)/ota_fd_lvs.spice $(CURDIR)/ota_fd.sym \
+	  $(BUILD)/lvs $(REPDIR)/ota_fd.lvs.tsv
 	@$(MAKE) --no-print-directory report
 	@! grep -q "FAIL" $(REPDIR)/ota_fd.lvs.tsv
 
@@ -126,6 +127,18 @@ plots: ## figures vs corners and limits, schematic and pex -> build/ota_fd/plots
 png: ## small layout picture (KLayout, after make layout) -> docs/ota_fd_layout.png (README)
 	mkdir -p docs
 	klayout -zz -rd gds=$(LAYDIR)/ota_fd.gds -rd png=$(CURDIR)/docs/ota_fd_layout.png -r $(abspath ../../tools/layout_png.py)
+
+# CI's LVS damages against the fault-free extraction of `lvs` (tools/signoff/damage.mk): the input device M1
+DMG_CELL := ota_fd
+DMG_GDS  := $(LAYDIR)/ota_fd.gds
+DMG_EXT  := $(BUILD)/lvs/ota_fd_ext.spice
+DMG_REFX := $(NETLIST)
+DMG_REFM := $(BUILD)/ota_fd_lvs.spice
+DMG_SYM  := $(CURDIR)/ota_fd.sym
+DMG_DEV  := M1
+DMG_PAIR := inp inn
+DMG_FAR  := vdd ibias
+include ../../tools/signoff/damage.mk
 
 clean: ## remove this block's build outputs
 	rm -rf $(BUILD) $(FIGS)/ota_fd $(FIGS)/mc/ota_fd $(FIGS)/ota_fd_area

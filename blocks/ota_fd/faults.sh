@@ -66,7 +66,7 @@ for f in short open spacing; do
         if [ "${n:-0}" -gt 0 ]; then row metal3_spacing "drc:M3.b($n)" caught; else row metal3_spacing none missed; fi
     else
         if sh "$ROOT/tools/signoff/blk_lvs.sh" ota_fd "$d" "$d/ota_fd.gds" "$ROOT/build/ota_fd/ota_fd.spice" \
-              "$ROOT/build/ota_fd/ota_fd_lvs.spice" "$d/lvs" "$d/signoff.tsv" > /dev/null 2>&1; then
+              "$ROOT/build/ota_fd/ota_fd_lvs.spice" "$BLK/ota_fd.sym" "$d/lvs" "$d/signoff.tsv" > /dev/null 2>&1; then
             row net_$f none missed
         else
             by=$(awk -F'\t' '$4=="FAIL"{print $2}' "$d/signoff.tsv" | tr '\n' ',' | sed 's/,$//')

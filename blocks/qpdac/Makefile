@@ -113,13 +113,13 @@ drc-run: ## (internal, after layout) the DRC row, whatever its verdict
 	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.drc.tsv
 	-sh $(SIGNOFF)/blk_drc.sh qpdac $(BUILD)/layout/qpdac.gds $(BUILD)/drc $(REPORT)/signoff/qpdac.drc.tsv
 
-lvs: netlist ## netgen (fails on Property errors) + KLayout deep LVS against the schematic
+lvs: netlist ## netgen (fails on property errors) + KLayout deep LVS against the schematic + port order
 	$(MAKE) lvs-run
 	$(MAKE) --no-print-directory report
-	@test "$$(grep -c '	PASS$$' $(REPORT)/signoff/qpdac.lvs.tsv)" = 2
+	@test "$$(grep -c '	PASS$$' $(REPORT)/signoff/qpdac.lvs.tsv)" = 3
 lvs-run: ## (internal, after layout and netlist) the LVS rows, whatever their verdict
 	mkdir -p $(REPORT)/signoff; rm -f $(REPORT)/signoff/qpdac.lvs.tsv
-	-sh $(SIGNOFF)/blk_lvs.sh qpdac $(BUILD)/layout $(BUILD)/layout/qpdac.gds $(NETLIST) $(BUILD)/qpdac_lvs.spice \
+	-sh $(SIGNOFF)/blk_lvs.sh qpdac $(BUILD)/layout $(BUILD)/layout/qpdac.gds $(NETLIST) $(BUILD)/qpdac_lvs.spice $(CURDIR)/qpdac.sym \
 	  $(BUILD)/lvs $(REPORT)/signoff/qpdac.lvs.tsv
 
 report: ## the sign-off table build/report/signoff/qpdac.tsv (the drc and lvs rows) and its figures build/figures/qpdac/layout/signoff.tsv
@@ -163,8 +163,10 @@ ci: ## what CI runs: layout, DRC, LVS, PEX, code subset sch+pex at 3 corners, sh
 	-MC_RUNS=$(CI_MC_RUNS) $(MAKE) -k ci-runs
 	$(MAKE) cbpar
 	sh faults.sh $(ABSROOT) report
+	-$(MAKE) damage-report
 	$(MAKE) check
-ci-runs: signoff-report $(PEX_RUNS) fault-lay $(SCH_RUNS) mc-run fault-sch fault-other
+ci-runs: signoff-report $(PEX_RUNS) fault-lay $(SCH_RUNS) mc-run fault-sch fault-other damage-runs
+$(DAMAGE_RUNS): lvs-run
 signoff-report: drc-run lvs-run
 	$(MAKE) --no-print-directory report
 drc-run lvs-run: layout
@@ -184,6 +186,19 @@ signoff: ## layout + DRC + LVS + PEX + pex benches, in that order
 	$(MAKE) lvs
 	$(MAKE) pex
 	$(MAKE) sim_pex
+
+# CI's LVS damages against the fault-free extraction of `lvs` (tools/signoff/damage.mk): Dsb1N (the nmos of the
+# first delay inverter on the sb path)
+DMG_CELL := qpdac
+DMG_GDS  := $(BUILD)/layout/qpdac.gds
+DMG_EXT  := $(BUILD)/lvs/qpdac_ext.spice
+DMG_REFX := $(NETLIST)
+DMG_REFM := $(BUILD)/qpdac_lvs.spice
+DMG_SYM  := $(CURDIR)/qpdac.sym
+DMG_DEV  := Dsb1N
+DMG_PAIR := vinp vinn
+DMG_FAR  := vdd soc
+include ../../tools/signoff/damage.mk
 
 clean: ## remove this block's build outputs
 	rm -rf $(BUILD) $(FIGS)/qpdac $(FIGS)/mc/qpdac $(REPORT)/faults/qpdac.tsv $(REPORT)/signoff/qpdac*.tsv $(ABSROOT)/build/full/figures/qpdac

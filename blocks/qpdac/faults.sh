@@ -40,7 +40,7 @@ lay() {  # name script fault
 lvs() {  # name -> prints the failing LVS checks (empty if LVS passed)
     d=$B/$1
     sh "$ROOT/tools/signoff/blk_lvs.sh" qpdac "$d/layout" "$d/layout/qpdac.gds" "$ROOT/build/qpdac/qpdac.spice" \
-        "$ROOT/build/qpdac/qpdac_lvs.spice" "$d/lvs" "$d/lvs.tsv" > "$d/lvs.log" 2>&1
+        "$ROOT/build/qpdac/qpdac_lvs.spice" "$HERE/qpdac.sym" "$d/lvs" "$d/lvs.tsv" > "$d/lvs.log" 2>&1
     awk -F'\t' '$4=="FAIL"{printf "%s%s", s, $2; s=","}' "$d/lvs.tsv"
 }
 case $STEP in

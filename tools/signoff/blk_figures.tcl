@@ -4,7 +4,8 @@
 # corner tt and view layout (spec/spec.tsv: the sign-off rows; Hand analysis, section 9).
 #   tclsh tools/signoff/blk_figures.tcl signoff REPORT FIGURES
 #       REPORT: build/report/signoff/<b>.tsv, columns block check errors verdict (blk_drc.sh, blk_lvs.sh)
-#       drc -> drc_markers, lvs_netgen -> lvs_netgen, lvs_klayout -> lvs_klayout: the errors the check counted
+#       drc -> drc_markers, lvs_netgen -> lvs_netgen, lvs_klayout -> lvs_klayout, lvs_ports -> lvs_ports: the errors
+#       the check counted
 #   tclsh tools/signoff/blk_figures.tcl faults REPORT FIGURES
 #       REPORT: build/report/faults/<b>.tsv, columns fault block caught_by verdict (the block's faults script)
 #       <fault> -> fault_<fault>: 1 caught, 0 missed
@@ -39,8 +40,8 @@ foreach line [lrange $lines 1 end] {
     if {[llength $f] != 4} { fail "$report:$n: [llength $f] columns, need 4 ([join $header { }]): '$line'" }
     if {$kind eq "signoff"} {
         lassign $f b check errors verdict
-        set names {drc drc_markers lvs_netgen lvs_netgen lvs_klayout lvs_klayout}
-        if {![dict exists $names $check]} { fail "$report:$n: unknown check '$check' (drc, lvs_netgen, lvs_klayout)" }
+        set names {drc drc_markers lvs_netgen lvs_netgen lvs_klayout lvs_klayout lvs_ports lvs_ports}
+        if {![dict exists $names $check]} { fail "$report:$n: unknown check '$check' (drc, lvs_netgen, lvs_klayout, lvs_ports)" }
         set param [dict get $names $check]
         if {![string is digit -strict $errors]} {
             fail "$report:$n: $check: errors '$errors' is not a count (the check did not run to its end)"

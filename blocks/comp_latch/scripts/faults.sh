@@ -27,7 +27,7 @@ for fl in short open spacing; do
         sh $SIG/blk_drc.sh $CELL $d/$CELL.gds $d/drc $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=drc
     else
         sh $SIG/blk_lvs.sh $CELL $d $d/$CELL.gds $B/$CELL/netlist/$CELL.spice $B/$CELL/netlist/${CELL}_lvs.spice \
-            $d/lvs $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=lvs_netgen
+            $ROOT/blocks/$CELL/$CELL.sym $d/lvs $d/signoff.tsv > $d/check.log 2>&1; rc=$?; chk=lvs_netgen
     fi
     b=$(base $chk)
     if [ $rc -ne 0 ] && [ "$b" = PASS ]; then v=caught; else v=missed; fi

@@ -1,0 +1,4 @@
+* planted: x_swap.spice, the .subckt line of pc changed
+.subckt pc b a c d
+XM1 a b c d sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends

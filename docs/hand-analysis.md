@@ -480,10 +480,16 @@ figures after extraction: zero DRC errors, an LVS match, and planted faults that
 - LVS, one row per tool, `lvs_netgen` <= 0 and `lvs_klayout` <= 0: the two compare different things and fail for
   different reasons, and a failure must name its tool. netgen compares Magic's extraction with the X-line
   netlist under the kit's setup (pins, nets, device sizes: W and L within the kit's 1 % tolerance,
-  `tolerance {w 0.01} {l 0.01}` in `ihp-sg13g2_setup.tcl`; a property error fails); the figure counts netgen's
-  mismatch lines. KLayout (deep mode) compares the GDS with the M/C-line netlist; `blk_lvs.sh` keeps only its
-  verdict, so the figure is 0 (match) or 1 (no match). A FAIL with no mismatch counted is no figure: the writer
-  refuses it, and the row reads missing.
+  `tolerance {w 0.01} {l 0.01}` in `ihp-sg13g2_setup.tcl`; a property error fails); the figure counts the items
+  netgen's report names (unmatched nets, instances and pins, property deltas). KLayout (deep mode) compares the
+  GDS with the M/C-line netlist, W and L exactly; `blk_lvs.sh` keeps only its verdict, so the figure is 0 (match)
+  or 1 (no match). A FAIL with no mismatch counted is no figure: the writer refuses it, and the row reads missing.
+- `lvs_ports` <= 0: "matches its schematic in LVS with pins" (the requirements). Both tools match top-level pins by
+  name, yet a parent (fir_zero instantiates ota_fd and qpdac) connects a cell by position: the `.subckt` line of
+  both schematic netlists and of Magic's extraction must give the symbol's pin order; the figure counts the
+  positions that differ. CI shows each term carrying its own damage (tools/signoff/README.md, section LVS
+  damages): W or L 1.1 % off fails netgen and KLayout, W 0.9 % off KLayout alone, two ports exchanged the port
+  order alone.
 - `fault_<name>` >= 1 (1 = caught, 0 = missed): "planted faults must fail the checks" and CI "fails unless the
   specification, LVS and DRC checks catch them" (the requirements). A fault is caught when the check named in its
   row fails on the faulty copy (for comp_latch's layout faults: and passes on the fault-free layout). `<name>` is

@@ -286,6 +286,25 @@ also the block's key device mis-sized). fault_lvs_size_tol (one W just past the 
 Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29 nA (pex tt / ss_hot / ff_cold;
 schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
 
+## LVS damages (CI; `make damage`, 2026-12-18)
+
+LVS has three terms (tools/signoff/blk_lvs.sh): netgen, KLayout and the port order of the `.subckt` lines against
+the symbol. CI damages copies of both schematic netlists and compares them with the one fault-free extraction
+(tools/signoff/README.md, section LVS damages); device M5 (second-stage input, dp side, w=2u l=0.5u; M1A/M1B are parallel twins, which netgen merges before its tolerance), ports inp/inn and vdd/clk.
+Which tool caught which damage in `make -C blocks/comp_latch -j4 damage`:
+
+| damage | netgen | KLayout | port order | LVS |
+|---|---|---|---|---|
+| W x 1.011 (2 -> 2.022 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| L x 1.011 (0.5 -> 0.5055 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| W x 1.009, inside netgen's 1 % | PASS | FAIL | PASS | FAIL: KLayout alone |
+| W x 1.011 in netgen's netlist only | FAIL | PASS | PASS | FAIL: netgen alone |
+| inp/inn exchanged in the `.subckt` line | PASS | PASS | FAIL | FAIL: port order alone |
+| vdd/clk exchanged | PASS | PASS | FAIL | FAIL: port order alone |
+
+The undamaged layout passes all three terms (`make lvs`). The planted fault `port_swap` (figure fault_port_swap)
+is caught when both swaps fail on the port order.
+
 ## CI and full
 `make ci` runs the offset MCs with 10 runs and the S-curves with 10 decisions per input (CI_MC_RUNS; `sim` and `pex`
 alone use 20, `full` 200). Each bench at each corner is a make target of its own (`sch-<bench>@<corner>`,

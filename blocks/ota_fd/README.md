@@ -217,6 +217,25 @@ Findings:
   inn-fb couplings of the extraction (1.5 / 1.9 fF): deleting them raised ff_cold's read_end to 3.6e-4.
 - The half-scale -1 V step is the slower at pex ss_hot (0.123 % at 1 T_ck, +1 V 0.099 %): settle_err_1ck fails there.
 
+## LVS damages (CI; `make damage`, 2026-12-18)
+
+LVS has three terms (tools/signoff/blk_lvs.sh): netgen, KLayout and the port order of the `.subckt` lines against
+the symbol. CI damages copies of both schematic netlists and compares them with the one fault-free extraction
+(tools/signoff/README.md, section LVS damages); device M1 (an input device, w=8u l=1u ng=4), ports inp/inn and vdd/ibias.
+Which tool caught which damage in `make -C blocks/ota_fd -j4 damage`:
+
+| damage | netgen | KLayout | port order | LVS |
+|---|---|---|---|---|
+| W x 1.011 (8 -> 8.088 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| L x 1.011 (1 -> 1.011 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| W x 1.009, inside netgen's 1 % | PASS | FAIL | PASS | FAIL: KLayout alone |
+| W x 1.011 in netgen's netlist only | FAIL | PASS | PASS | FAIL: netgen alone |
+| inp/inn exchanged in the `.subckt` line | PASS | PASS | FAIL | FAIL: port order alone |
+| vdd/ibias exchanged | PASS | PASS | FAIL | FAIL: port order alone |
+
+The undamaged layout passes all three terms (`make lvs`). The planted fault `port_swap` (figure fault_port_swap)
+is caught when both swaps fail on the port order.
+
 ## Open issues
 1. idd 1.35-1.39 uA: inside 1.5 uA, far from the 0.6 uA goal. The CMFB (0.225 uA) is the first thing to remove: SC
    CMFB, with the benches rebuilt around settled clocked transients.

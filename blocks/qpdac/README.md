@@ -304,6 +304,25 @@ while T opens. Measured (pex, codes 0 63 64 127 128 255, build/qpdac/quick): wit
 the edge where sb falls: no real gap) ss_hot DNL 0.245 but ff_cold 0.524 (63/64) -- not kept; with d2_t: ss_hot 0.337,
 ff_cold 0.448. CI run (11 codes) in the table above. DRC 0, netgen + KLayout LVS match after the change.
 
+## LVS damages (CI; `make damage`, 2026-12-18)
+
+LVS has three terms (tools/signoff/blk_lvs.sh): netgen, KLayout and the port order of the `.subckt` lines against
+the symbol. CI damages copies of both schematic netlists and compares them with the one fault-free extraction
+(tools/signoff/README.md, section LVS damages); device Dsb1N (the nmos of the first delay inverter on the sb path, w=0.5u l=10u), ports vinp/vinn and vdd/soc.
+Which tool caught which damage in `make -C blocks/qpdac -j4 damage`:
+
+| damage | netgen | KLayout | port order | LVS |
+|---|---|---|---|---|
+| W x 1.011 (0.5 -> 0.5055 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| L x 1.011 (10 -> 10.11 um) | FAIL (delta 1.09 %) | FAIL | PASS | FAIL |
+| W x 1.009, inside netgen's 1 % | PASS | FAIL | PASS | FAIL: KLayout alone |
+| W x 1.011 in netgen's netlist only | FAIL | PASS | PASS | FAIL: netgen alone |
+| vinp/vinn exchanged in the `.subckt` line | PASS | PASS | FAIL | FAIL: port order alone |
+| vdd/soc exchanged | PASS | PASS | FAIL | FAIL: port order alone |
+
+The undamaged layout passes all three terms (`make lvs`). The planted fault `port_swap` (figure fault_port_swap)
+is caught when both swaps fail on the port order.
+
 ## Open
 
 - DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.

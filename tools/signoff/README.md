@@ -3,7 +3,9 @@
 | script | job | row(s) written to the report given |
 |---|---|---|
 | `blk_drc.sh CELL GDS RUNDIR REPORT` | KLayout full deck (`run_drc.py --no_density --density_thr=1`: 1 KLayout thread), errors = markers in the lyrdb; PASS only when run_drc.py exits 0 and the merged lyrdb holds no marker (a non-zero exit is a FAIL: errors = the markers, or -1 when there is no report or it holds none; the output line gives run_drc.py's exit status and klayout's when run_drc.py names it) | `CELL drc N PASS/FAIL` |
-| `blk_lvs.sh CELL MAGDIR GDS REF_X REF_M RUNDIR REPORT` | Magic extraction + netgen (fails on a mismatch AND on "property errors" in any case), KLayout `run_lvs.py --run_mode=deep`; a non-zero exit of netgen or run_lvs.py fails its row (errors = the count the report gives, or -1), the output line gives both exit statuses. `blk_lvs.sh --verdict NETGEN_REPORT` prints the verdict of a saved netgen report (`PASS 0` / `FAIL N`) | `lvs_netgen`, `lvs_klayout` |
+| `blk_lvs.sh [--ext EXT] CELL MAGDIR GDS REF_X REF_M SYM RUNDIR REPORT` | three terms. netgen: Magic's extraction against the X-line netlist with the kit's setup (W and L within 1 %, after parallel merging); fails on a mismatch, on "property errors" in any case and on a pin failure; errors = the items the report names (each unmatched net, instance or pin, each property delta line), 1 when it names a failure but no item, -1 when there is no report. KLayout: `run_lvs.py --run_mode=deep` of the GDS against the M/C-line netlist (W and L compared exactly); errors 0 or 1. Port order: the `.subckt CELL` line of both netlists and of the extraction against the symbol's pin order (xschem `B 5` boxes in file order); errors = positions that differ, summed over the three lists, -1 when a list cannot be read. A non-zero exit of netgen or run_lvs.py fails its row (errors = the count the report gives, or -1), the output line gives both exit statuses. `--ext`: compare against an extraction made before instead of running Magic. `blk_lvs.sh --verdict NETGEN_REPORT` prints the verdict of a saved netgen report (`PASS 0` / `FAIL N`); `blk_lvs.sh --ports CELL EXT REF_X REF_M SYM` the port-order verdict | `lvs_netgen`, `lvs_klayout`, `lvs_ports` |
+| `blk_damage.sh CASE CELL GDS REF_X REF_M SYM EXT DEV "PAIR" "FAR" OUTDIR` | one LVS damage: copies of the two schematic netlists damaged one way (first line naming the damage), `blk_lvs.sh --ext` against the fault-free extraction and GDS (section LVS damages) | `OUTDIR/CASE.tsv`: `block case lvs_netgen lvs_klayout lvs_ports lvs` |
+| `damage.mk` | included by each laid-out block's Makefile (DMG_* variables): `damage-<case>` targets in the caller's job pool, `damage-report` (the table `build/report/damage/<cell>.tsv`, and the planted fault `port_swap`: caught when both swaps fail LVS on the port term, figure `fault_port_swap`) | |
 | `blk_pex.sh CELL MAGDIR OUTDIR "PINS"` | Magic C and R+C extraction, each wrapped in a subckt CELL with the schematic pin order | netlists `CELL_pex_c.spice`, `CELL_pex_rc.spice` |
 | `blk_ext.tcl` | the Magic extraction script the two above call (BLK_CELL, BLK_MODE lvs/c/rc, BLK_OUT) | |
 | `blk_figures.tcl signoff\|faults REPORT FIGURES` | a block's sign-off report (`block check errors verdict`) or planted-fault report (`fault block caught_by verdict`) as figures for `tools/check_spec.py` (corner tt, view layout): `drc_markers`, `lvs_netgen`, `lvs_klayout` (the errors counted), `fault_<name>` (1 caught, 0 missed). A missing or malformed report is an error naming the file and line, and FIGURES is removed | figure file `block bench corner view parameter value` |
@@ -54,3 +56,25 @@ Every 8-thread log said "will use 8 thread(s)" twice (main deck and `sg13g2_maxi
 not show whether the crash follows the thread count. With `run_drc.py --mp=1`, a klayout that exits non-zero stops
 run_drc.py (exit 1, a traceback naming klayout's status) before the merged report `*_full.lyrdb` is written:
 `blk_drc.sh` reads that as errors -1, FAIL, and gives both exit statuses in its output line.
+
+## LVS damages (2026-12-18)
+
+CI damages copies of every laid-out block's schematic netlists in six ways (`tools/signoff/blk_damage.sh`, one make
+target each, `damage.mk`) and compares each with the block's one fault-free extraction (`make lvs`) and its GDS.
+The test `lvs_damage_<block>` (tests/run.tcl) holds every term of every case to the table below and the undamaged
+copy to three passing rows; `lvs_damage_judge` shows that judge failing on each term of each case turned the other
+way. Run with `make -C blocks/<block> -j4 damage` on ota_fd (device M1, ports inp/inn and vdd/ibias), comp_latch
+(M5, inp/inn and vdd/clk) and qpdac (Dsb1N, vinp/vinn and vdd/soc); all three blocks gave the same terms:
+
+| case | damage (both netlists unless named) | netgen | KLayout | port order | LVS | the term that carries it |
+|---|---|---|---|---|---|---|
+| w_over | one device's W x 1.011 | FAIL (property, delta 1.09 %) | FAIL | PASS | FAIL | netgen and KLayout |
+| l_over | one device's L x 1.011 | FAIL (property, delta 1.09 %) | FAIL | PASS | FAIL | netgen and KLayout |
+| w_inside | one device's W x 1.009 | PASS (within 1 %) | FAIL | PASS | FAIL | KLayout alone |
+| w_over_x | W x 1.011 in the X-line netlist only | FAIL | PASS (its netlist undamaged) | PASS | FAIL | netgen alone |
+| swap_pair | a symmetric port pair exchanged in the `.subckt` line | PASS | PASS | FAIL (4 positions) | FAIL | port order alone |
+| swap_far | two unrelated ports exchanged | PASS | PASS | FAIL (4 positions) | FAIL | port order alone |
+
+So W and L just past the tolerance fail both tools; just inside it (0.9 %) only KLayout, which compares W and L
+exactly, fails; a port swap passes both tools (they match top-level pins by name) and fails the port order only.
+The 18 runs took 2.7 CPU minutes in all (`time`, 4 at a time on 8 cores: 50 s wall).
