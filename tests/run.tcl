@@ -1374,6 +1374,29 @@ proc damage_judge {file block} {
     foreach c [dict keys $DAMAGE_WANT] { if {![dict exists $seen $c]} { lappend bad "$c: no row" } }
     return $bad
 }
+# a damage that changes nothing, or more than it names, is no case: blk_damage.sh exits 1 and writes 'edit' in every
+# column (the judge then fails the block), before any tool runs. Planted on the cell pc (tests/cases/signoff/ports/):
+# a device that is not there, a port that is not there, and (the good edit) M1's W
+test lvs_damage_edit_applies {
+    set pd tests/cases/signoff/ports
+    set dd build/test/damage_edit; file delete -force $dd
+    foreach {what cs dev pair rc_want} {
+        no_device w_over  M9 {a b} 1
+        no_port   swap_pair M1 {a z} 1
+    } {
+        lassign [run sh tools/signoff/blk_damage.sh $cs pc $pd/none.gds $pd/x.spice $pd/m.spice $pd/pc.sym $pd/ext.spice \
+                     $dev $pair {a b} $dd/$what] rc out
+        set fh [open $dd/$what/$cs.tsv]; set row [string trim [read $fh]]; close $fh
+        set row_want [join [list pc $cs edit edit edit edit] \t]
+        expect {$rc == $rc_want && $row eq $row_want} "$what: exit $rc, row '$row': $out"
+    }
+    # the edit that applies: both copies changed on M1's line only, each headed by the line naming the damage
+    run sh tools/signoff/blk_damage.sh w_over pc $pd/none.gds $pd/x.spice $pd/m.spice $pd/pc.sym $pd/ext.spice M1 {a b} {a c} $dd/good
+    foreach {f line} {x.spice "XM1 a b c d sg13_hv_nmos w=1.011u l=1u ng=1 m=1" m.spice "MM1 a b c d sg13_hv_nmos w=1.011u l=1u ng=1 m=1"} {
+        set fh [open $dd/good/w_over/$f]; set t [read $fh]; close $fh
+        expect {[string match "\* deliberate test damage*" $t] && [string first $line $t] >= 0} "the damaged $f:\n$t"
+    }
+}
 # the judge on planted tables (tests/cases/signoff/damage/good.tsv, ota_fd's table of a run, and copies of it made
 # here): the good one passes; every single term or verdict of every case turned to the other value, one at a time
 # (each side: a term that must fail passing, one that must pass failing), fails; so do a missing table, a case

@@ -1,4 +1,4 @@
 * planted: m_swap.spice, the .subckt line of pc changed
 .subckt pc a b d c
-M1 a b c d sg13_hv_nmos w=1u l=1u ng=1 m=1
+MM1 a b c d sg13_hv_nmos w=1u l=1u ng=1 m=1
 .ends
