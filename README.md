@@ -340,6 +340,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | 1b3231e | 2026-12-18 08:28 | 2 | `taskset -c 0,1 bash .ci/run` | 117 passed, 0 failed | 105.1 | 179.7 | 5702 / 2092 / 1747 / 637 |
 | 78e1c72 | 2026-12-18 10:15 | 8 | `bash .ci/run` | 116 passed, 2 failed | 37.4 | 191.5 | 1568 / 1437 / 1548 / 746 |
 | 8e5a66d | 2026-12-18 10:57 | 8 | `bash .ci/run` | 118 passed, 0 failed | 36.2 | 186.0 | 1554 / 1410 / 1482 / 689 |
+| 25a38bb | 2026-12-18 11:38 | 8 | `bash .ci/run` (HOME empty, CI=true, no `env -i`) | 118 passed, 0 failed | 36.9 | 203.8 | 1705 / 1542 / 1673 / 744 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
