@@ -7,6 +7,9 @@
 | `blk_pex.sh CELL MAGDIR OUTDIR "PINS"` | Magic C and R+C extraction, each wrapped in a subckt CELL with the schematic pin order | netlists `CELL_pex_c.spice`, `CELL_pex_rc.spice` |
 | `blk_ext.tcl` | the Magic extraction script the two above call (BLK_CELL, BLK_MODE lvs/c/rc, BLK_OUT) | |
 | `blk_figures.tcl signoff\|faults REPORT FIGURES` | a block's sign-off report (`block check errors verdict`) or planted-fault report (`fault block caught_by verdict`) as figures for `tools/check_spec.py` (corner tt, view layout): `drc_markers`, `lvs_netgen`, `lvs_klayout` (the errors counted), `fault_<name>` (1 caught, 0 missed). A missing or malformed report is an error naming the file and line, and FIGURES is removed | figure file `block bench corner view parameter value` |
+| `fault_apply.sh EDIT ORIGINAL COPY` | builds one planted fault: its edit (tests/cases/faults/<block>/NAME.patch, a unified diff applied with `patch --fuzz=0`, or NAME.sed, a `sed -E` script whose header says `# lines changed: N`) applied to COPY of a design file; refuses (exit 1, no COPY) an edit whose first line does not say it is a deliberate test fault, that does not apply, that changes another number of lines than it says, or that changes nothing: the block's fault script then reports the fault missed | the copy |
+| `faults_verdict.sh REPORT FAULT...` | the verdict of a block's fault report, one script for every block's `faults` target: exit 0 only when REPORT is well formed (header, rows of four non-empty fields, verdict caught or missed, one block), holds each FAULT once and no other, and all are caught; a missing report, a garbled line, a fault missing, a row twice, a fault not expected or a missed one exit 1 naming it | `faults_verdict: REPORT: N of M caught` |
+| `drc_one_marker.sh ROW_TSV RUNDIR CATEGORY` | the verdict of a planted spacing fault's DRC: the `blk_drc.sh` row must be `drc 1 FAIL` and the run's `*_full.lyrdb` hold exactly one item, in CATEGORY (e.g. M3.b); a missing or cut report, another count or category exit 1 | `drc_one_marker: ... OK` |
 | `drc_repeat.sh CELL GDS OUTDIR RUNS PARALLEL THREADS...` | the kit's DRC as `blk_drc.sh` runs it, RUNS times per KLayout thread count, PARALLEL at a time, each in a run folder of its own; counts exit statuses (section KLayout DRC repeated) | `OUTDIR/status.tsv` (threads run rc klayout_status seconds markers) |
 
 Used by `blocks/{ota_fd,comp_latch,qpdac}/Makefile` (targets drc, lvs, pex) and their `faults` scripts. Rows have
@@ -14,7 +17,9 @@ the columns `block check errors verdict`; each block concatenates them into `bui
 Where a block writes that table (its `report` target) and its fault table (the end of its faults script), it calls
 `blk_figures.tcl`, so the sign-off rows of `spec/spec.tsv` (Hand analysis, section 9) are judged with the others:
 `build/figures/<cell>/layout/signoff.tsv` and `faults.tsv` (fir_zero: `build/figures/fir_zero_runs/faults/`).
-The test `signoff_figures_*` (tests/run.tcl) feeds it planted reports (tests/cases/signoff/).
+The test `signoff_figures_*` (tests/run.tcl) feeds it planted reports (tests/cases/signoff/). The planted faults'
+scripts: tests `faults_verdict_*`, `fault_apply_refuses`, `drc_single_marker_cases` and `drc_single_marker_<block>`
+(planted reports and edits under tests/cases/faults/).
 
 ## KLayout thread count
 
