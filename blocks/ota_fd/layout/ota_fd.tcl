@@ -1,5 +1,5 @@
 # ota_fd layout, Magic batch script (kit device generators + a row/channel router written here).
-#   cd build/ota_fd/layout && OTA_FD_DIR=<blocks/ota_fd> [OTA_FD_FAULT=short|open|spacing] \
+#   cd build/ota_fd/layout && OTA_FD_DIR=<blocks/ota_fd> \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc <this file>
 # Writes ota_fd.mag (+ generated device cells) and ota_fd.gds in the current folder.
 # Structure: rows of kit gencells (guard ring each, rings abutted so that a row shares one tap ring, tied by a
@@ -8,7 +8,6 @@
 # nets used in more than one row, and the pins, have a metal5 spine at the left edge. Pins are labelled on the
 # spines. Matched devices share one multi-finger cell: input pair AABBBBAA (tail columns outside, drains fa fb fb fa: both sides see the same surroundings), fold sources M3/M4 ABBA.., M9/M10 ABBA.
 set bdir $env(OTA_FD_DIR)
-set fault [expr {[info exists env(OTA_FD_FAULT)] ? $env(OTA_FD_FAULT) : "none"}]
 source $bdir/ota_fd_devices.tcl
 foreach d $DEVICES { lassign $d name t dr g s b w l ng; set DEV($name) [list $t $dr $g $s $w $l $ng] }
 
@@ -243,24 +242,6 @@ foreach n $PINS {
     port make [incr k]
     port use [expr {$n in {vdd} ? "power" : $n in {vss} ? "ground" : "signal"}]
     port class inout
-}
-
-# ---- planted faults (build variants only) -----------------------------------------------------------------
-if {$fault eq "short"} {
-    # metal4 bridge from the vbpc track to the outn track in the channel above the pmos bias row (row 5)
-    set r 5
-    set ya $TRK($r,vbpc); set yb $TRK($r,outn)
-    set xx [lindex [lsort -real $STUB($r,outn)] 0]
-    P metal4 [expr {$xx+0.5}] [expr {min($ya,$yb)}] [expr {$xx+0.7}] [expr {max($ya,$yb)}]
-} elseif {$fault eq "open"} {
-    # erase the via3 that ties the first ibias stub (gate of MB1) to its track
-    set xx [lindex [lsort -real $STUB(0,ibias)] 0]
-    B [expr {$xx-0.1}] [expr {$TRK(0,ibias)-0.1}] [expr {$xx+0.1}] [expr {$TRK(0,ibias)+0.1}]
-    erase via3
-} elseif {$fault eq "spacing"} {
-    # a metal3 sliver 0.1 um beside the first outp stub (metal3 space >= 0.21 um)
-    set xx [lindex [lsort -real $STUB(5,outp)] 0]
-    P metal3 [expr {$xx+0.2}] [expr {$TRK(5,outp)-1.0}] [expr {$xx+0.4}] [expr {$TRK(5,outp)-0.2}]
 }
 
 select top cell

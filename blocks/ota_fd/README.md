@@ -22,14 +22,27 @@ the corners column; pex = benches rerun on the Magic C extraction of the layout)
 
 Sign-off (build/report/signoff/ota_fd.tsv): drc 0 PASS (KLayout full deck without density: density and fill are
 checked only on a finished tile, as the requirements say), lvs_netgen 0 PASS, lvs_klayout 0 PASS.
-Planted faults (build/report/faults/ota_fd.tsv): pair_missized caught by gbw_mhz, noise_uvrms and the four settling
-rows at tt; mirror_short_l (the 16 current-mirror devices at L = 0.5 um) caught by settle_err_dac 2.88 LSB and
-settle_err_read_end 0.0457 at tt (also settle_err_1ck 4.59 %, settle_err_phase 4.57 %); net_short and net_open by
-lvs_netgen and lvs_klayout; metal3_spacing by drc M3.b. 5/5 caught.
+Planted faults (build/report/faults/ota_fd.tsv; `make -C blocks/ota_fd faults` after `make netlist layout lvs drc`,
+run of 2026-12-18, 219 s): each fault is a patch under tests/cases/faults/ota_fd/ (its first lines say what it does)
+that faults.sh applies to a copy of the design file in build/ota_fd/faults/<fault>/ (tools/signoff/fault_apply.sh;
+a patch that does not apply makes its row missed), then runs the flow on the copy:
+
+| fault | patch on a copy of | caught by | verdict |
+|---|---|---|---|
+| pair_missized: M1/M2 W/L 8/1 -> 0.8/10 um | ota_fd_devices.tcl | gbw_mhz, noise_uvrms and the four settling rows at tt | caught |
+| mirror_short_l: the 16 devices at L = 8 um (mirrors, current sources) at L = 0.5 um | ota_fd_devices.tcl | settle_err_dac 2.88 LSB, settle_err_read_end 0.0457 at tt (also settle_err_1ck 4.59 %, settle_err_phase 4.57 %) | caught |
+| net_short: metal4 bridge vbpc-outn | layout/ota_fd.tcl | lvs_netgen, lvs_klayout | caught |
+| net_open: the via3 of MB1's ibias stub erased | layout/ota_fd.tcl | lvs_netgen, lvs_klayout | caught |
+| metal3_spacing: metal3 sliver 0.205 um from an outp stub (M3.b 0.21 um) | layout/ota_fd.tcl | drc: exactly one marker, M3.b (tools/signoff/drc_one_marker.sh) | caught |
+| lvs_size_tol: M5 W 4 -> 4.06 um (2 fingers of 2.03 um) | layout/ota_fd.tcl | lvs_netgen FAIL, "Netlists match uniquely with property errors": M5 w 4.06e-06 against 4e-06 (delta 1.49 %, cutoff 1 %); fault-free netgen PASS | caught |
+
+6/6 caught (tools/signoff/faults_verdict.sh: each fault of the list once, each caught). The fault-free layout is the
+same as before the faults became patches: every `.mag` of `make layout` without its timestamp lines, and Magic's
+extracted LVS netlist, byte for byte; drc 0, lvs_netgen 0, lvs_klayout 0 PASS on it.
 Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `make report` and faults.sh write
 them as figures (tools/signoff/blk_figures.tcl -> build/figures/ota_fd/layout/signoff.tsv, faults.tsv) for
-drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the five faults; fault_lvs_size_tol (one W just past the
-LVS tolerance) and fault_port_swap (two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
+drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the six faults; fault_port_swap (two ports swapped in the
+subcircuit line) is listed `not built` in spec/unmet.tsv.
 `make ci` (17 Dec 2026, `make clean` first, `taskset -c 6,7 make -C blocks/ota_fd ci JOBS=2`): 82 rows PASS, 9 FAIL
 (the bold figures above: settling of the module's read, see "Settling of the module's read"), exit 2. Wall time
 7 min 16 s (435.6 s); the same command before the settling bench changed: 5 min 59 s (358.6 s; that run already held the
@@ -120,9 +133,10 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
   Matched devices share one multi-finger cell: input pair AABBBBAA (tail columns outside, drain columns fa fb fb fa, so
   both halves see the same neighbours; common centroid), fold sources M3/M4 ABBA.., M9/M10 ABBA. Dummies: NOT drawn.
   Fingers under 0.5 um (the CMFB stacks): gate contact over the middle third, column pads lengthened inwards (DRC).
-  OTA_FD_FAULT=short|open|spacing builds the planted-fault variants. `make png` (tools/layout_png.py): KLayout picture only.
+  The planted layout faults are patches on copies of this script (tests/cases/faults/ota_fd/, faults.sh). `make png`
+  (tools/layout_png.py): KLayout picture only.
 - `tb/*.spice` — benches (below); `tb/settle_worst.ctl` — the worst case per settling row, sourced by tb_settle.
-  `faults.sh` — planted faults. `plot_figs.py` — figures vs corners plot.
+  `faults.sh` — planted faults (patches tests/cases/faults/ota_fd/*.patch on copies). `plot_figs.py` — figures vs corners plot.
 - Flow scripts (tools/signoff/, shared): `blk_drc.sh`, `blk_lvs.sh`, `blk_ext.tcl`, `blk_pex.sh` (unchanged by the ota_fd work).
 
 ## Benches (tb/, ngspice; each prints FIG lines; INFO lines are extra information)
@@ -190,8 +204,9 @@ What changed:
   settle_err_phase keep their limits and are now measured on the half-scale steps, both signs, against the ideal
   output; new settle_err_dac <= 0.125 LSB (a quarter of fir_zero/a_err_lsb) and settle_err_read_end <= 1e-4 (a
   tenth of fir_zero/palin_err), both on the 2 V read steps.
-- `faults.sh`: mirror_short_l (the device table copied with every L = 8 um device, the mirrors and current sources,
-  at L = 0.5 um, W kept; tb_settle at tt; caught when both settle_err_dac and settle_err_read_end fail).
+- `faults.sh`: mirror_short_l (tests/cases/faults/ota_fd/mirror_short_l.patch on a copy of the device table: every
+  L = 8 um device, the mirrors and current sources, at L = 0.5 um, W kept; tb_settle at tt; caught when both
+  settle_err_dac and settle_err_read_end fail).
 
 Per case (`make ci`, logs build/figures/ota_fd/<view>/tb_settle/<corner>/log): half-scale 0 -> +1 / 0 -> -1 V,
 errors in % of the step; read -1 -> +1 / +1 -> -1 V, errors relative to the 1 V read value:
