@@ -131,7 +131,7 @@ verify: ## exit 0 only if every comp_latch row passes or is listed in spec/unmet
 	    --out build/report/spec_$(CELL).tsv > $(B)/report/check_$(CELL).log; rc=$$?; \
 	  grep -E '  (FAIL|UNMET)' $(B)/report/check_$(CELL).log; tail -n 1 $(B)/report/check_$(CELL).log; exit $$rc
 	@awk -F'\t' 'NR>1 {n++; if ($$4!="PASS") {bad++; print "SIGNOFF: " $$0}} END {print n " sign-off checks, " bad+0 " failing"; exit (bad>0 || n!=3)}' $(REP).tsv
-	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n " planted faults, " bad+0 " missed"; exit (bad>0 || n!=4)}' $(B)/report/faults/$(CELL).tsv
+	@bash scripts/faults.sh verdict
 
 plots: ## offset histogram and S-curve PNGs for the README (docs/)
 	$(PY) scripts/plots.py $(FIGS)/$(CELL) docs

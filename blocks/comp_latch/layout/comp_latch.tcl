@@ -3,7 +3,6 @@
 # without per-device guard rings (guard 0), one substrate-tap / n-tap strip per row, local wiring.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc comp_latch.tcl
 # Run it in the output folder (build/comp_latch/layout): writes comp_latch.mag, the generated cells, comp_latch.gds.
-# Env FAULT = none | short | open | spacing draws a planted layout fault (scripts/faults.sh).
 #
 # Floor plan (y grows upwards), three device rows; rows 1 and 2 face each other across one shared channel MID:
 #   CT      tail capacitor (MIM) above the n-tap strip
@@ -36,7 +35,6 @@
 # to the cell edge: vdd vss (tap strips, left), inp inn (bottom), clk pd (MID tracks to the left edge), q qb (right).
 set here [file dirname [file normalize [info script]]]
 set cell comp_latch
-set fault [expr {[info exists env(FAULT)] ? $env(FAULT) : "none"}]
 source $here/../comp_latch_devices.tcl
 # procedures fmt R V route_begin route_cap from tools/layout/route.tcl (the first folder upwards that has it)
 foreach root [list $here [pwd]] {
@@ -815,27 +813,6 @@ R metal1 [expr {$xbar - 0.3}] [expr {$ystrip1 - 0.22}] [expr {$xbar + 0.3}] [exp
 # ---------------------------------------------------------------- pin pads (labels after the flattening)
 via12 $xvl $ystrip0
 via12 $xvl $ystrip2
-set VDDPIN [list $xvl $ystrip2]
-
-# ---------------------------------------------------------------- planted faults (make faults)
-# short: a metal3 bridge between the inp and inn tracks across the axis (LVS: inp shorted to inn); open: the
-# q track cut between its pin and its first terminal (LVS: q open); spacing: a metal2 stub 0.1 um from the vdd pin
-# pad (M2 space 0.21 um; DRC)
-switch $fault {
-    short {
-        set ya [ytrack G0 inp]; set yb [ytrack G0 inn]
-        R metal3 $XPINB(inn) [expr {min($ya,$yb) - 0.1}] $XPINB(inp) [expr {max($ya,$yb) + 0.1}]
-    }
-    open {
-        set yq [ytrack MID q]
-        box values [fmt [expr {$XR - 1.0}]] [fmt [expr {$yq - 0.3}]] [fmt [expr {$XR - 0.6}]] [fmt [expr {$yq + 0.3}]]
-        erase metal3
-    }
-    spacing {
-        lassign $VDDPIN xp yp
-        R metal2 [expr {$xp + 0.2}] [expr {$yp + 0.25}] [expr {$xp + 0.4}] [expr {$yp + 0.75}]
-    }
-}
 
 select top cell
 flatten -nolabels $cell
@@ -876,6 +853,6 @@ writeall force
 gds write $cell.gds
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-puts "comp_latch layout: $cell written ([llength $placed] transistors, fault $fault)"
+puts "comp_latch layout: $cell written ([llength $placed] transistors)"
 puts "LAYOUT $cell bbox $bx1 $by1 $bx2 $by2 area_um2 [format %.1f [expr {($bx2-$bx1)*($by2-$by1)}]]"
 quit -noprompt

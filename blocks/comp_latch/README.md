@@ -231,9 +231,10 @@ full plan):
 - The top cell is drawn as comp_latch_h and written **flattened** (`flatten -nolabels`, then the pin and net labels):
   correct junction areas in the extraction (see Energy). Internal nets sx dn dp tl t2 go xp xn opb onb sp sn clki
   clkb carry labels on their tracks, so the pex benches probe x1.<net> as before.
-- Planted layout faults (env FAULT): short = metal3 bridge across the axis joining the inp and inn halves of their
-  track; open = the q track cut between its pin and its first terminal; spacing = a metal2 stub 0.1 um from the vdd
-  pin pad.
+- Planted layout faults: patches on copies of the layout script (tests/cases/faults/comp_latch/*.patch, applied by
+  scripts/faults.sh): layout_short = metal3 bridge across the axis joining the inp and inn halves of their track;
+  layout_open = the q track cut between its pin and its first terminal; layout_spacing = a metal2 stub 0.205 um
+  above the vdd pin pad (M2.b 0.21 um); lvs_size_tol = M5 drawn W 2.03 um for 2 um.
 
 ## R+C view (`make pex_rc` after `make pex`; not in `ci`, no spec rows yet)
 The specification asks for the offset, noise, kickback and delay benches on the R+C extraction too. `make pex_rc` runs them
@@ -261,7 +262,7 @@ ground capacitance is counted again on the resistor network's nodes (tools/signo
 R+C netlist is written but not simulated, so only this block has used it). Open: fix the rc mode of blk_ext.tcl
 (ground C once per net), rerun, then give these rows a pex_rc view in spec/spec.tsv.
 
-## Sign-off and planted faults (`make drc lvs faults`, run of the table)
+## Sign-off and planted faults (`make drc lvs faults`)
 | block | check | errors | verdict |
 |---|---|---|---|
 | comp_latch | drc (KLayout full deck, no density) | 0 | PASS |
@@ -270,18 +271,31 @@ R+C netlist is written but not simulated, so only this block has used it). Open:
 
 DRC without density: density and fill are checked only on a finished tile, as the requirements say.
 
-| fault | block | caught_by | verdict |
+Planted faults: `make -C blocks/comp_latch faults` after `make netlist layout drc lvs` (run of 2026-12-18, 238 s,
+which reran the fault-free DRC and LVS first: the same rows as above). Each fault is an edit under
+tests/cases/faults/comp_latch/ (its first lines say what it does) that scripts/faults.sh applies to a copy in
+build/comp_latch/faults/<fault>/ (tools/signoff/fault_apply.sh; an edit that does not apply makes its row missed);
+a layout fault counts only when the same check passes on the fault-free layout (baseline):
+
+| fault | edit on a copy of | caught_by | verdict |
 |---|---|---|---|
-| skewed_input_M1A_W20u | comp_latch | offset_mean_mv=-1.707 (10 runs) | caught |
-| layout_short (metal3 bridge inp-inn across the axis) | comp_latch | lvs_netgen (baseline PASS) | caught |
-| layout_open (q track cut next to its pin) | comp_latch | lvs_netgen (baseline PASS) | caught |
-| layout_spacing (metal2 stub 0.1 um from the vdd pin pad) | comp_latch | drc (baseline PASS) | caught |
+| skewed_input_M1A_W20u: M1A W 10 -> 20 um (`.sed`) | the schematic netlist | offset_mean_mv=-1.707 (10 runs; limit -1..1) | caught |
+| layout_short: metal3 bridge inp-inn across the axis | layout/comp_latch.tcl | lvs_netgen (baseline PASS) | caught |
+| layout_open: q track cut next to its pin | layout/comp_latch.tcl | lvs_netgen (baseline PASS) | caught |
+| layout_spacing: metal2 stub 0.205 um from the vdd pin pad (M2.b 0.21 um) | layout/comp_latch.tcl | drc: exactly one marker, M2.b (baseline PASS) | caught |
+| lvs_size_tol: M5 (xp/dp/t2) W 2 -> 2.03 um | layout/comp_latch.tcl | lvs_netgen (baseline PASS): "Netlists match uniquely with property errors", w 2.03e-06 against 2e-06 (delta 1.49 %, cutoff 1 %) | caught |
+
+5/5 caught (tools/signoff/faults_verdict.sh; `make verify` runs it on the last report: `bash scripts/faults.sh
+verdict`). In lvs_size_tol netgen also reports the pin lists permuted (inp/inn, q/qb): it resolves the latch's mirror
+symmetry by property value, and with one side's M5 wider it pairs the layout's M5 with the schematic's M6; the
+fault-free layout matches uniquely with no such line. The fault-free layout is the same as before the faults became
+patches: every `.mag` of `make layout` without its timestamp lines, and Magic's extracted LVS netlist, byte for byte.
 
 Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `make report` and
 scripts/faults.sh write them as figures (tools/signoff/blk_figures.tcl -> build/figures/comp_latch/layout/signoff.tsv,
-faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the four faults (the skewed input device is
-also the block's key device mis-sized). fault_lvs_size_tol (one W just past the LVS tolerance) and fault_port_swap
-(two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
+faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the five faults (the skewed input device is
+also the block's key device mis-sized). fault_port_swap (two ports swapped in the subcircuit line) is listed `not
+built` in spec/unmet.tsv.
 
 Other measured INFO lines of the same run: power-down current 0.82 / 0.83 / 0.29 nA (pex tt / ss_hot / ff_cold;
 schematic 0.13 / 0.21 / 0.003 nA), reset leakage 0.0009 / 0.063 / 0.004 nA in both views.
