@@ -145,28 +145,6 @@ proc route_pins {} {
         incr pi
     }
 }
-# planted layout faults (make faults): short = metal2 bridge between the trunks of nets a and b (LVS), open = the
-# trunk of net o cut between its pin and its first track (LVS), spacing = a metal2 stub 0.1 um from the vdd trunk
-# (M2 space 0.21 um; DRC); none (or anything else) draws nothing
-proc route_fault {fault a b o} {
-    global xtrunk
-    switch $fault {
-        short {
-            set xa $xtrunk($a); set xb $xtrunk($b)
-            R metal2 [expr {min($xa,$xb)}] -0.8 [expr {max($xa,$xb)}] -0.6
-        }
-        open {
-            set xt $xtrunk($o)
-            box values [fmt [expr {$xt - 0.2}]] -0.5 [fmt [expr {$xt + 0.2}]] 0.2
-            erase metal2
-        }
-        spacing {
-            set xt $xtrunk(vdd)
-            R metal2 [expr {$xt + 0.2}] -0.8 [expr {$xt + 0.4}] -0.6
-        }
-    }
-}
-
 # open the top cell (Magic: no interactive DRC, micron units, internal snap) with the box at the origin
 proc route_begin {cell} {
     drc off

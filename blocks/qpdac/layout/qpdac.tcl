@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc qpdac.tcl
 # Run it in the output folder (build/qpdac/layout): it writes qpdac.mag, the generated device cells and qpdac.gds.
 # Environment: QPDAC_TABLE (device table, default ../qpdac_devices.tcl next to this script), QPDAC_CELL (top cell
-# name, default qpdac), QPDAC_FAULT (none | short | open | spacing: planted layout faults for `make faults`).
+# name, default qpdac).
 #
 # Floor plan (y grows upwards):
 #   cap region   3 x 6 array of unit cap_cmim (per half: C_a, C_b, bank 1 + 2 units, 4 dummies), metal3 tracks below
@@ -18,7 +18,6 @@
 set here [file dirname [file normalize [info script]]]
 set table [expr {[info exists env(QPDAC_TABLE)] ? $env(QPDAC_TABLE) : "$here/../qpdac_devices.tcl"}]
 set cell  [expr {[info exists env(QPDAC_CELL)] ? $env(QPDAC_CELL) : "qpdac"}]
-set fault [expr {[info exists env(QPDAC_FAULT)] ? $env(QPDAC_FAULT) : "none"}]
 source $table
 # shared row placer / channel router tools/layout/route.tcl: in the first folder upwards from this script (or, for a
 # copy of the script elsewhere, from the run folder under build/) that has it, i.e. the repository root
@@ -249,11 +248,6 @@ if {[llength $shx]} {
 # trunks (from the lowest to the highest track of each net), pins on the trunks
 route_trunks
 route_pins
-
-# ---------------------------------------------------------------- planted faults (make faults)
-# short: metal2 strap across the vinp and vcm trunks (adjacent in the trunk list or not); open: the voutp trunk cut
-# between its pin and its first track; spacing: a metal2 stub 0.1 um from the vdd trunk (M2 space 0.21 um)
-route_fault $fault vinp vcm voutp
 
 select top cell
 writeall force

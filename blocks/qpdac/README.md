@@ -43,20 +43,34 @@ caught) and sign-off:
 | KLayout LVS deep | match |
 | Magic PEX C / R+C (`tools/signoff/blk_pex.sh`) | build/qpdac/pex/qpdac_pex_{c,rc}.spice; the C netlist is the pex view |
 
-| planted fault | caught by |
-|---|---|
-| cap_unit_sch: bank unit CK1A (both halves) 3 % large in a copy of the netlist, `tb_fault` (codes 0 128 255, tt) | spec: inl_lsb 0.98 at 128, gain_err_pct +0.75 % |
-| cap_unit_lay: the same unit 3 % large in a copy of the layout script | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.97 at 128, gain_err_pct +0.70 % (pex) |
-| short_lay: metal2 strap vinp-vcm | netgen + KLayout LVS |
-| open_lay: voutp trunk cut | netgen + KLayout LVS |
-| spacing_lay: metal2 stub 0.1 um from the vdd trunk | KLayout DRC |
+Each planted fault is an edit under tests/cases/faults/qpdac/ (its first lines say what it does) that faults.sh
+applies to a copy in build/qpdac/faults/<fault>/ (tools/signoff/fault_apply.sh; an edit that does not apply makes
+its row missed); the layout copies run with QPDAC_TABLE = the fault-free device table. The run of 2026-12-18:
+`make -C blocks/qpdac faults` after `make netlist seq layout lvs drc pex` (474 s, which includes the layout, LVS
+and extraction `faults` remakes before cap_unit_lay):
+
+| planted fault | edit on a copy of | caught by |
+|---|---|---|
+| cap_unit_sch: bank unit CK1A (both halves) 3 % large, `tb_fault` (codes 0 128 255, tt) | the schematic netlist (`.sed`) | spec: inl_lsb 0.981 (<= 0.5), gain_err_pct +0.754 % (-0.39..0.39) |
+| cap_unit_lay: the same unit 3 % large | layout/qpdac.tcl | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.972, gain_err_pct +0.702 % (pex) |
+| short_lay: metal2 strap vinp-vcm | layout/qpdac.tcl | netgen + KLayout LVS |
+| open_lay: voutp trunk cut | layout/qpdac.tcl | netgen + KLayout LVS |
+| spacing_lay: metal2 stub 0.205 um under the vdd trunk's end (M2.b 0.21 um) | layout/qpdac.tcl | KLayout DRC: exactly one marker, M2.b |
+| lvs_size_tol: C_a of half p (CAp) W 8 -> 8.12 um, L kept | layout/qpdac.tcl | netgen: "Netlists match uniquely with property errors", CAp area 6.496e-11 against 6.4e-11 (delta 1.49 %, cutoff 1 %); fault-free netgen PASS |
+
+6/6 caught (`faults.sh ROOT report`: tools/signoff/faults_verdict.sh, each fault of the list once, each caught;
+`faults.sh ROOT verdict` judges the last report alone). The size fault is a capacitor: no transistor of qpdac has
+W >= 2 um (1 um at most), and CAp is in parallel with no identical unit (CK1A/CK1B are, netgen would add their
+areas). The fault-free layout is the same as before the faults became patches (route_fault left
+tools/layout/route.tcl): every `.mag` of `make layout` without its timestamp lines, and Magic's extracted LVS
+netlist, byte for byte; drc 0, lvs_netgen 0, lvs_klayout 0 PASS on it.
 
 Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `drc` and `lvs` write their rows
 into build/report/signoff/qpdac.drc.tsv and qpdac.lvs.tsv, `make report` gathers them with a header into
 qpdac.tsv, and it and `faults.sh ROOT report` write them as figures (tools/signoff/blk_figures.tcl ->
 build/figures/qpdac/layout/signoff.tsv, faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the
-five faults; `full_check` copies them beside the 256-code figures. fault_lvs_size_tol (one W just past the LVS
-tolerance) and fault_port_swap (two ports swapped in the subcircuit line) are listed `not built` in spec/unmet.tsv.
+six faults; `full_check` copies them beside the 256-code figures. fault_port_swap (two ports swapped in the
+subcircuit line) is listed `not built` in spec/unmet.tsv.
 
 (One unit of one half alone moves the differential charge by half as much: a 3 % unit in the p half only gave INL
 0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
@@ -287,7 +301,7 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 | `layout`, `drc`, `lvs`, `pex` | Magic layout, KLayout DRC, netgen + KLayout LVS, Magic C and R+C; `pex` also draws and extracts the reference unit `qpdac_cu` (qpdac_unit.tcl) -> build/qpdac/pex/qpdac_pex_dut.spice |
 | `sim`, `sim_pex` | CI code subset at tt/ss_hot/ff_cold, schematic / pex (+ `cbpar`) |
 | `sim_mc` | Monte Carlo at mc_tt (MC_RUNS; CI uses CI_MC_RUNS = 2) |
-| `faults` | planted faults (faults.sh sch / lay / other / report) -> build/report/faults/qpdac.tsv |
+| `faults` | planted faults (faults.sh sch / lay / other / report; edits tests/cases/faults/qpdac/) -> build/report/faults/qpdac.tsv |
 | `check` | tools/check_spec.py --block qpdac -> build/report/spec.tsv |
 | `ci` | netlist and sequencer; then one make job pool (the caller's -j; CI: every block's runs in one pool): layout, DRC and LVS, the extraction after LVS, the schematic subset at 3 corners, MC and two fault groups at once, the pex subset and the layout fault after the extraction; cbpar, fault report, check |
 | `sweep` | every DAC step + bank carries (tb_codes_dac, 70 codes) at tt, schematic and pex -> build/full/figures |
