@@ -162,10 +162,10 @@ check: ## hold the fir_zero figures against spec/spec.tsv and the unmet list UNM
 	  grep -E '  (FAIL|UNMET)' $(B)/report/check_$(CELL).log; tail -n 1 $(B)/report/check_$(CELL).log; exit $$rc
 
 FAULTS  ?= $(B)/report/faults/$(CELL).tsv
-N_FAULTS ?= 1
-faults-verdict: ## every planted fault of FAULTS (the fault report, N_FAULTS rows) caught
-	@test -f $(FAULTS) || { echo "faults-verdict: no fault report $(FAULTS)" >&2; exit 1; }
-	@awk -F'\t' 'NR>1 {n++; if ($$4!="caught") {bad++; print "FAULT: " $$0}} END {print n+0 " planted faults, " bad+0 " missed"; exit (bad>0 || n!=$(N_FAULTS))}' $(FAULTS)
+# the faults the report must hold: c4_unit_2pct (CI), and c4_unit_2pct_fs after faults-fs (full)
+FAULT_NAMES ?= c4_unit_2pct
+faults-verdict: ## every planted fault of FAULT_NAMES in the report FAULTS once, caught (tools/signoff/faults_verdict.sh)
+	@sh $(ROOT)/tools/signoff/faults_verdict.sh $(FAULTS) $(FAULT_NAMES)
 
 verify: check faults-verdict ## the fir_zero rows pass or are listed, and every planted fault is caught
 
@@ -202,7 +202,7 @@ full: ## ci with the four words, 249 at two positions, the model, and the full-s
 	$(MAKE) readout
 	$(MAKE) sim_mc MC_RUNS=$(FULL_MC_RUNS)
 	grep -vP '\tnot run\t[^\t]*\tmake full only' $(ROOT)/$(UNMET) > $(UNMET_FULL)
-	$(MAKE) verify UNMET=$(UNMET_FULL) N_FAULTS=2
+	$(MAKE) verify UNMET=$(UNMET_FULL) FAULT_NAMES="c4_unit_2pct c4_unit_2pct_fs"
 
 # xschem's own PNG export in a virtual display (Debian xvfb: `apt-get install xvfb`); the area is the drawing
 png: ## the schematic picture docs/fir_zero_sch.png (xschem under Xvfb, 1200 x 1265 px)

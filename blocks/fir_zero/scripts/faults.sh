@@ -1,6 +1,8 @@
 #!/bin/bash
-# Planted fault of fir_zero (the requirements'): a mis-sized C4 unit moves a notch. In a COPY of the bench netlist the
-# bank bit-0 unit of the qpdac (XCK0p and XCK0n, one C_u per half) is drawn 2 % large (w = l = 8.08 um for 8 um).
+# Planted fault of fir_zero (the requirements'): a mis-sized C4 unit moves a notch. The edit
+# tests/cases/faults/fir_zero/c4_unit.sed, applied to a COPY of the bench netlist (tools/signoff/fault_apply.sh), draws
+# the bank bit-0 unit of the qpdac (XCK0p and XCK0n, one C_u per half) 2 % large (w = l = 8.08 um for 8 um); an edit
+# that does not apply (or changes another number of lines) makes the row missed.
 #   bash scripts/faults.sh              (from blocks/fir_zero, after `make netlist seq`; CI): tb_coeffs_fault, the
 #       impulse bench with code 249 (the paper's z1: bank 3, so it uses that unit). Caught when a_err_lsb fails its
 #       limit for 249; the row names the notch that moves (from the measured c1/c0: f = fs acos(-a/2) / 2 pi,
@@ -9,7 +11,8 @@
 #       gives the realised notch at full scale (the zero of c0 + c1 z^-1 + c2 z^-2). Caught when its position
 #       against the programmed notch fails notch_pos_err; the row names the move in Hz from the fault-free realised
 #       notch of GOOD_LOG (tb_notch_249 at tt). Appends its row to the report.
-# Rows "fault block caught_by verdict" in build/report/faults/fir_zero.tsv.
+# Rows "fault block caught_by verdict" in build/report/faults/fir_zero.tsv; the verdict, tools/signoff/faults_verdict.sh:
+# the report holds c4_unit_2pct (and, after fs, c4_unit_2pct_fs) once each, caught.
 set -u
 cd "$(dirname "$0")/.."
 ROOT=$(cd ../.. && pwd); B=$ROOT/build; CELL=fir_zero
@@ -29,10 +32,8 @@ rm -rf "$F"; mkdir -p "$F"
 # the checker, under build/figures/fir_zero_runs (which `make ci` clears first)
 trap 'tclsh "$ROOT/tools/signoff/blk_figures.tcl" faults "$OUT" "$B/figures/fir_zero_runs/faults/faults.tsv"' EXIT
 DUT=$B/$CELL/netlist/$CELL.spice
-sed -E 's/^(XCK0[pn] .*cap_cmim) w=8\.0e-6 l=8\.0e-6/\1 w=8.08e-6 l=8.08e-6/' "$DUT" > "$F/c4_unit.spice"
-n=$(grep -cE '^XCK0[pn] .*w=8\.08e-6 l=8\.08e-6' "$F/c4_unit.spice")
-if [ "$n" != 2 ]; then
-    echo "faults: the C4 unit edit applied $n times (expected 2: XCK0p, XCK0n)"
+if ! sh "$ROOT/tools/signoff/fault_apply.sh" "$ROOT/tests/cases/faults/$CELL/c4_unit.sed" "$DUT" "$F/c4_unit.spice" > "$F/apply.log" 2>&1; then
+    cat "$F/apply.log"
     printf '%s\t%s\tedit\tmissed\n' $NAME $CELL >> "$OUT"; exit 1
 fi
 ( cd "$ROOT" && tclsh tools/run_bench.tcl -block $CELL -view fault_c4_unit -dut "$F/c4_unit.spice" -corners tt \
@@ -71,3 +72,5 @@ EOF
 )
 printf '%s\t%s\t%s\n' $NAME $CELL "$row" >> "$OUT"
 cat "$OUT"
+if [ "$MODE" = fs ]; then WANT="c4_unit_2pct c4_unit_2pct_fs"; else WANT=c4_unit_2pct; fi
+sh "$ROOT/tools/signoff/faults_verdict.sh" "$OUT" $WANT

@@ -262,8 +262,9 @@ differential), the limits.
 
 ## Planted faults
 
-`make faults` (scripts/faults.sh, CI): in a copy of the bench netlist the qpdac's bank bit-0 unit (XCK0p and XCK0n)
-is drawn 2 % large (w = l = 8.08 um); tb_coeffs_fault measures a for code 249 (the paper's z1, bank 3: it uses that
+`make faults` (scripts/faults.sh, CI): the edit tests/cases/faults/fir_zero/c4_unit.sed, applied to a copy of the
+bench netlist (tools/signoff/fault_apply.sh: it must change exactly the two lines it names, else the fault is
+missed), draws the qpdac's bank bit-0 unit (XCK0p and XCK0n) 2 % large (w = l = 8.08 um); tb_coeffs_fault measures a for code 249 (the paper's z1, bank 3: it uses that
 unit). `make full` adds the same copy in the full-scale bench: tb_notch_fault (the full-scale step of tb_notch)
 gives the realised notch, against the fault-free tb_notch_249 at tt.
 
@@ -289,7 +290,7 @@ netlists), `coeffs`, `coeffs-ext-<corner>`, `step`, `idd-<corner>`, `fs-<bench>@
 `fullscale` (scripts/notch_fit.py over FS_RUNS' runs), `converge`, `model-ac`, `model-charge`, `model-agree`, `sim`
 (four words, main job; the model's benches are full's only), `sim_mc` (the Monte Carlo: MC_RUNS runs, 20 by default, as many at a time as `make -j` allows; `mc-<k>` one run,
 `mc-fit` gathers them), `readout` (both read-outs on the copy with a hold capacitor 0.5 % large), `agree`
-(scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report), `check`, `verify`, `ci` (CI's
+(scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report, FAULT_NAMES: tools/signoff/faults_verdict.sh), `check`, `verify`, `ci` (CI's
 share), `full` (everything: four words in both benches, 249 at two positions, the full-scale benches at three
 corners, the convergence gate, both faults, the read-out check, the Monte Carlo at 200 runs; its check reads
 spec/unmet.tsv without the rows listed `not run` as "make full only"), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the
