@@ -1,10 +1,11 @@
 """Behavioural finite-gain model of the whole filter (never signed off), from the zero module's exact charge
 equations (model/zero_module.py), and the numerical proof that capacitor errors move the notches only through a.
 
-  python model/finite_gain.py [--spec spec/spec.tsv] [--fault-c4 FRACTION --figures DIR]
+  python model/finite_gain.py [--spec spec/spec.tsv] [--figures DIR]
 
---fault-c4 plants a mis-sized C4 unit capacitor (relative error FRACTION) in every zero module: its notches move,
-and the notch position figure must fail the check (tests/run.tcl). Its figures go to --figures, not build/figures.
+--figures: where the figures go (default build/figures). The planted fault, a C4 unit capacitor 2 % large in every
+zero module, is tests/cases/faults/model/finite_gain_c4_unit.patch: tests/run.tcl applies it to a copy, whose
+notches move, and the notch position figure must fail the check; its figures go to a folder of the test's.
 
 1. Capacitor errors: every capacitor and Cp drawn with sigma 3 % (several per cent at 3 sigma), ideal OTA: the
    zeros stay on |z| = 1, the notch sits where a = (C4 - C5)/C0 puts it and its depth is unbounded.
@@ -30,7 +31,7 @@ from figures import (PAPER, REPORT, DETECTOR_WORDS, SIGMA_A, SIGMA_BETA_REL, MC_
 CU = 100e-15          # unit capacitor (section 7)
 CP = 80e-15           # OTA input parasitic: input pair 20 um^2 x 3.3 fF/um^2 (tb_device_gmid cgg) + switches
 C1_ZERO = 4 * CU      # zero-module feedback capacitor: section gain (2 + a) C0 / C1 <= 1
-C4_UNIT = CU          # unit of the charge-programmed C4 (changed only by --fault-c4)
+C4_UNIT = CU          # unit of the charge-programmed C4
 
 # budget for the finite-gain error (section 5): against the ideal programmed filter
 BUDGET = {"ripple_db": 0.05, "stopband_db": 0.1, "notch_depth_db": 60.0, "notch_pos_pct": 0.1}
@@ -126,11 +127,8 @@ def spec_limit(spec, block, param):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--spec", default=str(REPORT.parent.parent / "spec" / "spec.tsv"))
-    ap.add_argument("--fault-c4", type=float, default=0.0)
     ap.add_argument("--figures")
     args = ap.parse_args()
-    global C4_UNIT
-    C4_UNIT = CU * (1 + args.fault_c4)
     rng = np.random.default_rng(20261216)
     ok = True
 

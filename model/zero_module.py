@@ -9,16 +9,18 @@ C0 (sum), C4 (charge-programmed), C5 (fixed), C1 (feedback); Cp is the parasitic
   phi3: C1 is the feedback; C0, C4 (straight) and C5 (crossed) dump their charge: the output y(n) is valid.
 The OTA is a gain A: vo = -A vg. The vg node keeps its charge on Cp from one phase to the next (memory).
 
-  python model/zero_module.py [--fault]     (--fault: the z^-2 term through its own capacitor C0b, the check fails)
+  python model/zero_module.py
+(the planted fault, x(n-2) through a capacitor of its own, is tests/cases/faults/model/zero_module_two_caps.patch:
+tests/run.tcl applies it to a copy and the check must fail)
 """
 import sys
 import sympy as sp
 
-A, Cp, CHa, CHb, C0, C0b, C1, C4, C5 = sp.symbols("A C_p C_Ha C_Hb C_0 C_0b C_1 C_4 C_5", positive=True)
+A, Cp, CHa, CHb, C0, C1, C4, C5 = sp.symbols("A C_p C_Ha C_Hb C_0 C_1 C_4 C_5", positive=True)
 x0, x1, x2, yprev = sp.symbols("x_n x_n1 x_n2 y_n1")
 
 
-def solve_module(fault=False):
+def solve_module():
     """y(n) as a linear function of x(n), x(n-1), x(n-2) and y(n-1) (through the charge left on Cp)."""
     vprev = -yprev / A                     # vg at the end of phi3 of sample n-1
     v1, v2, v3, y = sp.symbols("v1 v2 v3 y")
@@ -28,13 +30,8 @@ def solve_module(fault=False):
     s1 = sp.solve(e1, v1)[0]
     vo1 = (-A * s1)
     # C0 holds x(n) against the crossed output (-vo1): V_C0 = x(n) + vo1
-    if fault:
-        # planted fault: x(n) and x(n-2) on two capacitors, C0 and C0b, dumped together
-        q_c0 = C0 * x0 + C0b * vo1
-        c_sum = C0 + C0b
-    else:
-        q_c0 = C0 * (x0 + vo1)
-        c_sum = C0
+    q_c0 = C0 * (x0 + vo1)
+    c_sum = C0
     # phi2: read CHb
     e2 = sp.Eq(CHb * (v2 + A * v2) + Cp * v2, -CHb * x1 + Cp * s1)
     s2 = sp.solve(e2, v2)[0]
@@ -51,8 +48,7 @@ def coefficients(expr):
 
 
 def main():
-    fault = "--fault" in sys.argv
-    y = solve_module(fault)
+    y = solve_module()
     c = coefficients(y)
     ok = True
     print("Zero module, finite gain A, input parasitic Cp (exact charge equations):")

@@ -126,8 +126,10 @@ check cannot see it. Plots: `docs/plots/magnitude.png` (both word sets), `docs/p
 charged once to x(n) + x(n-2) and emptied once. `model/zero_module.py` checks that their difference simplifies to
 0 for symbolic `C0, C1, C4, C5, CHa, CHb, Cp`, that `a` depends on `C4, C5, C0` only, and that for |a| < 2
 (`a = -2 cos th`, th real) `z = exp(+-i th)` are the two roots of `z^2 + a z + 1` with `|z| = 1`. It prints
-`RESULT: palindromic for any capacitor values`. Its planted fault (`--fault`: x(n-2) through its own capacitor C0b,
-the natural "two-capacitor" design) prints `z^0 - z^-2 = (C0 - C0b)/C1` and fails: the check can fail.
+`RESULT: palindromic for any capacitor values`. Its planted fault (x(n-2) through its own capacitor C0b, the
+natural "two-capacitor" design: the patch `tests/cases/faults/model/zero_module_two_caps.patch`, which tests/run.tcl
+`zero_module_fault_caught` applies to a copy of the script) prints `z^0 - z^-2 = (C0 - C0b)/C1` and fails: the check
+can fail.
 
 *Numerical.* `model/finite_gain.py` part 1 draws every capacitor and Cp with a 3 % sigma (2000 draws, ideal OTA):
 max ||z| - 1| = 6.7e-16, the notch angle differs from the one `a = (C4 - C5)/C0` predicts by at most 6.6e-15 rad,
@@ -167,7 +169,8 @@ error 0.013 % (spec rows `coeff_model/*_finite_a`). `build/report/gain_need.tsv`
 The OTA limit (`ota_fd/dc_gain_db` >= 80 dB) is the need plus 6 dB for the gain lost at the edges of the output
 swing (the swing row allows 6 dB) and 10 dB for PEX, Cp up to 200 fF, and corners. The 74 dB the requirements
 name is printed beside it as the customer's figure (column `required`). The planted fault for this chain: a C4 unit
-capacitor 2 % large (`--fault-c4 0.02`) moves the notches by 3 % and fails `notch_pos_finite_a` (tests/run.tcl `fault_c4_unit_moves_notch`).
+capacitor 2 % large (the patch `tests/cases/faults/model/finite_gain_c4_unit.patch` on a copy of the model) moves the
+notches by 3 % and fails `notch_pos_finite_a` (tests/run.tcl `fault_c4_unit_moves_notch`).
 
 ## 6. Device data (ngspice, `blocks/devices/tb/tb_device_gmid.spice`)
 
@@ -486,8 +489,12 @@ figures after extraction: zero DRC errors, an LVS match, and planted faults that
   refuses it, and the row reads missing.
 - `fault_<name>` >= 1 (1 = caught, 0 = missed): "planted faults must fail the checks" and CI "fails unless the
   specification, LVS and DRC checks catch them" (the requirements). A fault is caught when the check named in its
-  row fails on the faulty copy (for comp_latch's layout faults: and passes on the fault-free layout). `<name>` is
-  the fault's name in the block's report `build/report/faults/<b>.tsv`:
+  row fails on the faulty copy (for comp_latch's layout faults and every block's `lvs_size_tol`: and passes on the
+  fault-free layout). Each fault is an edit under `tests/cases/faults/<b>/` (a unified diff, or a sed script for a
+  generated netlist) that the block's fault script applies to a copy in `build/` (`tools/signoff/fault_apply.sh`;
+  an edit that does not apply makes the fault missed); the layout scripts, `tools/layout/` and `model/` hold the
+  design only. The verdict of each block's report is `tools/signoff/faults_verdict.sh`: each fault of the block's
+  list once, each caught. `<name>` is the fault's name in the block's report `build/report/faults/<b>.tsv`:
 
 | planted fault | ota_fd | qpdac | comp_latch | fir_zero |
 |---|---|---|---|---|
@@ -495,14 +502,21 @@ figures after extraction: zero DRC errors, an LVS match, and planted faults that
 | a net shorted in layout (LVS) | `net_short` | `short_lay` | `layout_short` | `net_short`: not built |
 | a net opened in layout (LVS) | `net_open` | `open_lay` | `layout_open` | `net_open`: not built |
 | a spacing cut (DRC) | `metal3_spacing` | `spacing_lay` | `layout_spacing` | `spacing`: not built |
-| one device's W or L just past the LVS tolerance | `lvs_size_tol`: not built | not built | not built | not built |
+| one device's W or L just past the LVS tolerance | `lvs_size_tol` (M5) | `lvs_size_tol` (CAp) | `lvs_size_tol` (M5) | not built |
 | two ports swapped in the subcircuit line | `port_swap`: not built | not built | not built | not built |
 
   The requirements' two named faults are the key-device faults of their blocks: the mis-sized C4 unit that moves a
   notch (fir_zero: the qpdac's bank unit 2 % large moves a of code 249 by 1.27 LSB, the notch of z1 by 81 Hz) and
   the skewed comparator input device (comp_latch: M1A, one finger of the inp device, at twice its W).
+  *A spacing cut*: one shape one 5 nm grid step under its layer's space rule (0.205 um against M3.b or M2.b,
+  0.21 um in the kit's deck), placed so that the full deck reports exactly one marker, in that rule's category, and
+  nothing on any other layer (`tools/signoff/drc_one_marker.sh`): a deck that checks the rule at anything under
+  0.205 um misses it, where a cut 0.1 um away (the earlier faults) is caught by any rule above 0.1 um.
   *W or L past the tolerance*: netgen passes W and L within 1 %; the fault draws one device's W 1.5 % large, on a
-  device with W >= 2 um so that the change is at least six 5 nm grid steps, and LVS must fail on the property.
+  device with W >= 2 um so that the change is at least six 5 nm grid steps, and LVS must fail on the property. The
+  device is in parallel with no identical one (netgen's tolerance applies after parallel merging, which would halve
+  the change). qpdac has no transistor that wide (1 um at most): its fault is the MIM unit C_a of half p, W 8 ->
+  8.12 um, L kept, whose area (netgen's `area` tolerance, 1 %) is then 1.5 % large.
   *Two ports swapped*: a parent that connects the cell by position gets the wrong nets. netgen matches pins by
   name, not by order, so the check that catches it is part of building the fault: a comparison of the subcircuit
   line's port order with the schematic's (as comp_latch's `pex` target makes for its extracted netlist), in LVS

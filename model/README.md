@@ -14,9 +14,13 @@ signed-off blocks are the transistor-level netlists under `blocks/`.
 - `response_check.py`: the second method for ripple and stopband (expanded polynomials by FFT on another grid),
   run by `make coefficients`: figures `coeff_model/ripple_agree_db`, `stopband_agree_db`.
 - `zero_module.py`: the zero module's charge equations solved with sympy; proves the z^0 and z^-2 terms equal for
-  any capacitor values (`--fault` plants a two-capacitor design that must fail).
+  any capacitor values. Its planted fault, a two-capacitor design that must fail, is the patch
+  `tests/cases/faults/model/zero_module_two_caps.patch`: tests/run.tcl (`zero_module_fault_caught`) applies it to a
+  copy in build/test/ and runs the copy.
 - `finite_gain.py`: behavioural finite-gain model built from those equations: capacitor-error proof, gain need,
-  mismatch spread, figures at the OTA gain limit (`--fault-c4` plants a mis-sized C4 unit).
+  mismatch spread, figures at the OTA gain limit. Its planted fault, a C4 unit 2 % large, is the patch
+  `tests/cases/faults/model/finite_gain_c4_unit.patch`: a test of tests/run.tcl applies it to a
+  copy in build/test/, runs the copy beside the other modules and holds its figures against the table.
 - `predict_a.py`: the zero module's a = c1/c0 from `finite_gain.zero_section` fed with the OTA gain, Cp and the
   capacitances measured in the circuit (`blocks/fir_zero/tb/tb_model_ac`, `tb_model_charge`), against the coefficient
   bench's log: figure `fir_zero/a_model_agree_lsb`.
