@@ -182,8 +182,17 @@ test zero_module_palindromic {
     lassign [run $PY model/zero_module.py] rc out
     expect {$rc == 0 && [string match "*RESULT: palindromic for any capacitor values*" $out]} $out
 }
+# the planted model faults are patches (tests/cases/faults/model/) applied to a copy of the model script in build/test/,
+# run beside the model's other modules (PYTHONPATH=model)
+proc model_fault_copy {patch script dir} {
+    file delete -force $dir
+    lassign [run sh tools/signoff/fault_apply.sh tests/cases/faults/model/$patch model/$script $dir/$script] rc out
+    if {$rc != 0} { error "the planted fault $patch did not apply: $out" }
+    return $dir/$script
+}
 test zero_module_fault_caught {
-    lassign [run $PY model/zero_module.py --fault] rc out
+    set zm_copy [model_fault_copy zero_module_two_caps.patch zero_module.py build/test/model_fault_zm]
+    lassign [run env PYTHONPATH=model $PY $zm_copy] rc out
     expect {$rc == 1 && [string match "*NOT palindromic*" $out]} "the two-capacitor fault was not caught: $out"
 }
 test finite_gain_model {
@@ -195,8 +204,9 @@ test finite_gain_model {
     expect {$rc == 0 && [regexp {check_spec: 13 PASS, 0 FAIL, 1 UNMET} $out]} "coeff_model rows: $out"
 }
 test fault_c4_unit_moves_notch {
+    set fg_copy [model_fault_copy finite_gain_c4_unit.patch finite_gain.py build/test/model_fault_c4]
     file delete -force build/faults/c4
-    lassign [run $PY model/finite_gain.py --fault-c4 0.02 --figures build/faults/c4] rc out
+    lassign [run env PYTHONPATH=model $PY $fg_copy --spec spec/spec.tsv --figures build/faults/c4] rc out
     lassign [run $PY tools/check_spec.py --block coeff_model --figures build/faults/c4 --out build/faults/c4/spec.tsv] rc out
     expect {$rc == 1} "check passed with a mis-sized C4 unit"
     expect {[regexp -line {notch_pos_finite_a\s.*FAIL$} $out]} "notch position not failed: $out"
@@ -933,9 +943,9 @@ test fir_zero_notch_fit_converge {
 # the fault verdict gate: a report with the C4-unit fault missed fails, one with it caught passes
 test fir_zero_fault_verdict {
     lassign [run make -s -C blocks/fir_zero faults-verdict FAULTS=[file normalize tests/cases/fir_zero_faults/missed.tsv]] rc out
-    expect {$rc != 0 && [string match "*1 planted faults, 1 missed*" $out]} "a missed fault passed: exit $rc: $out"
+    expect {$rc != 0 && [string match "*c4_unit_2pct: missed*0 of 1 caught FAIL*" $out]} "a missed fault passed: exit $rc: $out"
     lassign [run make -s -C blocks/fir_zero faults-verdict FAULTS=[file normalize tests/cases/fir_zero_faults/caught.tsv]] rc out
-    expect {$rc == 0 && [string match "*1 planted faults, 0 missed*" $out]} "a caught fault failed: exit $rc: $out"
+    expect {$rc == 0 && [string match "*: 1 of 1 caught" $out]} "a caught fault failed: exit $rc: $out"
 }
 # the zero-module sequencer in ngspice (d_cosim + Verilator): the hold-capacitor rotation of docs/hand-analysis.md
 # section 1 over four samples; a planted copy with the two read selections swapped must be caught
@@ -1287,6 +1297,132 @@ test signoff_lvs_netgen_verdict {
         lassign [run sh tools/signoff/blk_lvs.sh --verdict tests/fixtures/signoff/$report] rc out
         expect {[lindex $out 0] eq $nv_want && ($rc == 0) == ($nv_want eq "PASS")} "$report: '$out' exit $rc, want $nv_want"
     }
+}
+
+# ---------------------------------------------------------------- planted faults: edits on copies, one verdict
+# Every planted fault is an edit under tests/cases/faults/<block>/ that the block's fault script applies to a copy
+# (tools/signoff/fault_apply.sh); every block's fault report is judged by tools/signoff/faults_verdict.sh.
+# the fault list a block's fault script plants (its FAULTS="..." line; fir_zero: the list of its full-scale mode)
+proc fault_list {b} {
+    set f [expr {$b in {comp_latch fir_zero} ? "blocks/$b/scripts/faults.sh" : "blocks/$b/faults.sh"}]
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set re [expr {$b eq "fir_zero" ? {WANT="([^"]+)"} : {(?n)^FAULTS="([^"]+)"}}]
+    if {![regexp $re $txt -> names]} { error "no fault list in $f" }
+    return $names
+}
+# planted reports (tests/cases/faults/verdict/): each block's shape all caught passes, the same with exactly one
+# missed fails
+foreach b {ota_fd comp_latch qpdac fir_zero} {
+    test faults_verdict_shape_$b [list apply {{b} {
+        set names [fault_list $b]
+        expect {[llength $names] >= 2} "$b plants [llength $names] faults: $names"
+        lassign [run sh tools/signoff/faults_verdict.sh tests/cases/faults/verdict/${b}_caught.tsv {*}$names] rc out
+        set n [llength $names]
+        expect {$rc == 0 && [string match "*: $n of $n caught" $out]} "$b, all caught: exit $rc: $out"
+        lassign [run sh tools/signoff/faults_verdict.sh tests/cases/faults/verdict/${b}_one_missed.tsv {*}$names] rc out
+        expect {$rc == 1 && [count $out {: missed \(}] == 1 && [string match "*: [expr {$n - 1}] of $n caught FAIL*" $out]} \
+            "$b, one missed: exit $rc: $out"
+    }} $b]
+}
+# malformed or incomplete reports (ota_fd's faults): each fails, naming what is wrong
+foreach {case pattern} {
+    fault_missing {metal3_spacing: no row}
+    row_twice     {:6: net_open twice (line 5)}
+    garbled       {:4: 3 field(s), need 4}
+    unexpected    {:8: port_swap: not a fault of this block}
+    bad_header    {:1: header must be}
+    nothere       {nothere.tsv: no report (missing or empty) FAIL}
+} {
+    test faults_verdict_$case [list apply {{case pattern} {
+        lassign [run sh tools/signoff/faults_verdict.sh tests/cases/faults/verdict/ota_fd_$case.tsv {*}[fault_list ota_fd]] rc out
+        expect {$rc == 1 && [string first $pattern $out] >= 0} "exit $rc, want 1 and '$pattern': $out"
+    }} $case $pattern]
+}
+# every fault a block plants has its edit, whose first line says it is a deliberate test fault
+test faults_edits_present {
+    foreach {b edits} {ota_fd {} comp_latch {} qpdac {} fir_zero {c4_unit.sed}} {
+        if {![llength $edits]} { foreach f [fault_list $b] { lappend edits [lindex [glob -nocomplain -tails -directory tests/cases/faults/$b $f.*] 0] } }
+        foreach e $edits {
+            expect {$e ne "" && [file exists tests/cases/faults/$b/$e]} "$b: a fault of [fault_list $b] has no edit in tests/cases/faults/$b"
+            set fh [open tests/cases/faults/$b/$e]; gets $fh first; close $fh
+            expect {[string match "# deliberate test fault*" $first]} "$b/$e: first line '$first'"
+        }
+    }
+}
+# fault_apply.sh refuses an edit that does not apply, applies to nothing, changes another number of lines than it
+# says, or does not say it is a test fault; and leaves no copy behind. One that applies gives a copy that differs.
+test fault_apply_refuses {
+    set dst build/test/fault_apply/copy.tcl
+    foreach {edit orig pattern} {
+        stale.patch    blocks/ota_fd/layout/ota_fd.tcl  {does not apply}
+        empty.patch    blocks/ota_fd/layout/ota_fd.tcl  {does not apply}
+        noheader.patch blocks/ota_fd/layout/ota_fd.tcl  {does not say it is a deliberate test fault}
+        count.sed      blocks/ota_fd/ota_fd_devices.tcl {changed 2 line(s) of blocks/ota_fd/ota_fd_devices.tcl, expected 1}
+        nothing.sed    blocks/ota_fd/ota_fd_devices.tcl {applies to nothing}
+    } {
+        file delete -force [file dirname $dst]
+        lassign [run sh tools/signoff/fault_apply.sh tests/cases/faults/apply/$edit $orig $dst] rc out
+        expect {$rc == 1 && [string first $pattern $out] >= 0} "$edit: exit $rc, want 1 and '$pattern': $out"
+        expect {![file exists $dst]} "$edit: a copy was left: $out"
+    }
+    lassign [run sh tools/signoff/fault_apply.sh tests/cases/faults/ota_fd/net_short.patch blocks/ota_fd/layout/ota_fd.tcl $dst] rc out
+    expect {$rc == 0 && [file exists $dst]} "net_short.patch: exit $rc: $out"
+    lassign [run cmp -s blocks/ota_fd/layout/ota_fd.tcl $dst] rc out
+    expect {$rc == 1} "the copy with net_short.patch is the layout script itself"
+}
+# the product files hold the design only: no fault switch (the ones the faults were planted with before they became
+# patches) in the layout scripts, tools/ or model/; a planted layout script that holds one is named
+proc fault_switch_hits {files} {
+    set hits {}
+    foreach f $files {
+        set fh [open $f]; fconfigure $fh -translation binary; set txt [read $fh]; close $fh
+        foreach s {OTA_FD_FAULT QPDAC_FAULT env(FAULT) route_fault --fault fault-c4 fault_c4} {
+            if {[string first $s $txt] >= 0} { lappend hits "$f: $s" }
+        }
+    }
+    return $hits
+}
+proc files_below {dir} {
+    set out {}
+    foreach f [glob -nocomplain -directory $dir *] {
+        if {[file isdirectory $f]} { if {[file tail $f] ne "__pycache__"} { lappend out {*}[files_below $f] } } else { lappend out $f }
+    }
+    return $out
+}
+test faults_no_switch_in_product {
+    set prod [concat [glob -nocomplain blocks/*/layout/*.tcl] [files_below tools] [files_below model]]
+    expect {[llength [glob -nocomplain blocks/*/layout/*.tcl]] >= 3 && [llength $prod] >= 20} "the scan reads [llength $prod] files: $prod"
+    set hits [fault_switch_hits $prod]
+    expect {![llength $hits]} "fault switches in product files: [join $hits {; }]"
+    set hits [fault_switch_hits [list tests/cases/faults/switch/ota_fd_switch.tcl]]
+    expect {$hits eq {{tests/cases/faults/switch/ota_fd_switch.tcl: OTA_FD_FAULT}}} "the planted layout script: $hits"
+}
+# the DRC spacing faults sit one grid step under their rule: exactly one marker, in the rule's category
+# (tools/signoff/drc_one_marker.sh); planted reports (tests/cases/faults/drc_single/): one M3.b marker passes; two
+# markers, none, one in another category, a report cut short and no report fail
+test drc_single_marker_cases {
+    foreach {case rc_want pattern} {
+        one     0 {1 marker(s) [M3.b]}
+        two     1 {2 marker(s) [M3.b M3.b]}
+        zero    1 {0 marker(s) [none]}
+        other   1 {want category M3.b}
+        cut     1 {no end tag}
+        missing 1 {no merged report}
+    } {
+        set d tests/cases/faults/drc_single/$case
+        lassign [run sh tools/signoff/drc_one_marker.sh $d/drc.tsv $d/drc M3.b] rc out
+        expect {$rc == $rc_want && [string first $pattern $out] >= 0} "$case: exit $rc, want $rc_want and '$pattern': $out"
+    }
+    lassign [run sh tools/signoff/drc_one_marker.sh build/test/no_such_run/drc.tsv build/test/no_such_run/drc M3.b] rc out
+    expect {$rc == 1 && [string first "no DRC row" $out] >= 0} "no row at all: exit $rc: $out"
+}
+# each laid-out block's spacing fault, from the report its fault run (make faults) leaves in build/
+foreach {b f cat} {ota_fd metal3_spacing M3.b comp_latch layout_spacing M2.b qpdac spacing_lay M2.b} {
+    test drc_single_marker_$b [list apply {{b f cat} {
+        set d build/$b/faults/$f
+        lassign [run sh tools/signoff/drc_one_marker.sh $d/drc.tsv $d/drc $cat] rc out
+        expect {$rc == 0} "$b $f: $out"
+    }} $b $f $cat]
 }
 
 # ---------------------------------------------------------------- benches with a sequencer: no figure unmeasured
