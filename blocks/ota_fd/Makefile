@@ -115,7 +115,7 @@ $(PEX_RUNS): pex-extract
 pex-%: ## (internal, after the extraction) one extracted run: pex-<bench>@<corner>
 	$(call run1,pex,build/ota_fd/pex/ota_fd_pex_c.spice,$*)
 
-faults: netlist ## planted faults (pair mis-sized, mirrors at L = 0.5 um, short, open, metal3 spacing) -> build/report/faults/ota_fd.tsv
+faults: netlist ## planted faults (pair mis-sized, mirrors at L = 0.5 um, short, open, metal3 spacing, W past the LVS tolerance: patches tests/cases/faults/ota_fd/ on copies) -> build/report/faults/ota_fd.tsv
 	$(MAKE) faults-run
 faults-run: ## (internal, after netlist and the fault-free LVS) the planted faults, one job
 	sh ./faults.sh

@@ -143,7 +143,7 @@ cbpar: ## cb_parasitic_err = max |INL_pex - INL_sch| (tt, CI codes) from the two
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/cbpar.py $(RUNS)/sch-tt/qpdac/schematic/tb_codes/tt/log \
 	  $(RUNS)/pex-tt/qpdac/pex/tb_codes/tt/log $(RUNS)/cbpar/qpdac/pex/tb_cbpar/figures.tsv
 
-faults: netlist seq ## planted faults (cap mis-size in schematic and layout, short, open, spacing) -> build/report/faults/qpdac.tsv
+faults: netlist seq ## planted faults (cap mis-size in schematic and layout, short, open, spacing, W past the LVS tolerance: edits tests/cases/faults/qpdac/ on copies) -> build/report/faults/qpdac.tsv
 	$(MAKE) fault-lay fault-sch fault-other
 	sh faults.sh $(ABSROOT) report
 
