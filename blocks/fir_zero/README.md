@@ -266,7 +266,9 @@ differential), the limits.
 bench netlist (tools/signoff/fault_apply.sh: it must change exactly the two lines it names, else the fault is
 missed), draws the qpdac's bank bit-0 unit (XCK0p and XCK0n) 2 % large (w = l = 8.08 um); tb_coeffs_fault measures a for code 249 (the paper's z1, bank 3: it uses that
 unit). `make full` adds the same copy in the full-scale bench: tb_notch_fault (the full-scale step of tb_notch)
-gives the realised notch, against the fault-free tb_notch_249 at tt.
+gives the realised notch, against the fault-free tb_notch_249 at tt. `make -C blocks/fir_zero faults` with the
+edit of tests/cases/faults/fir_zero/c4_unit.sed (2026-12-18, after `make netlist seq`; 521 s, 520 s of them the
+ngspice run): the same a_err_lsb(249) = +1.265 as the table below, 1 of 1 caught (tools/signoff/faults_verdict.sh).
 
 The report's rows are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): scripts/faults.sh writes
 them as figures on every exit (tools/signoff/blk_figures.tcl -> build/figures/fir_zero_runs/faults/faults.tsv):
