@@ -53,7 +53,7 @@ endef
 .PHONY: help schematic netlist sim layout drc drc-run lvs lvs-run report pex pex-extract pex-runs pex_rc faults faults-run \
         signoff-report check verify plots png ci ci-runs full clean
 help: ## this list
-	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
+	@grep -hE '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
 schematic: ## regenerate comp_latch.sch / comp_latch.sym from the device table comp_latch_devices.tcl (tools/gen_sch.tcl)
 	tclsh $(ROOT)/tools/gen_sch.tcl $(CELL) $(CELL)_devices.tcl .

@@ -31,7 +31,7 @@ run1 = cd $(ROOT) && tclsh tools/run_bench.tcl -block ota_fd -view $(1) -dut $(2
         plots png clean
 
 help: ## list the targets
-	@grep -E '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+	@grep -hE '^[a-z_ ]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
 schematic: ## regenerate ota_fd.sch / ota_fd.sym from the device table ota_fd_devices.tcl
 	tclsh $(ROOT)/tools/gen_sch.tcl ota_fd ota_fd_devices.tcl .

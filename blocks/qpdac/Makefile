@@ -30,7 +30,7 @@ DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
         drc-run lvs-run ci-runs signoff-report pex-ci
 
 help: ## list the targets
-	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
+	@grep -hE '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
 
 seq: ## the sequencer rtl/seq.v as build/rtl/seq.so (the top Makefile's seq-so rule)
 	$(MAKE) -C $(ROOT) seq-so
