@@ -153,7 +153,6 @@ ci: ## what CI runs: short MC (CI_MC_RUNS), schematic + layout sign-off + pex + 
 	-$(MAKE) damage-report
 	$(MAKE) verify
 ci-runs: faults-run $(SCH_RUNS) pex-runs damage-runs
-$(DAMAGE_RUNS): lvs-run
 signoff-report: drc-run lvs-run
 	@$(MAKE) --no-print-directory report
 faults-run: signoff-report
@@ -173,6 +172,7 @@ DMG_SYM  := $(CURDIR)/$(CELL).sym
 DMG_DEV  := M5
 DMG_PAIR := inp inn
 DMG_FAR  := vdd clk
+DMG_AFTER := lvs-run
 include ../../tools/signoff/damage.mk
 
 clean: ## remove this block's build outputs

@@ -162,11 +162,12 @@ ci: ## what CI runs: layout, DRC, LVS, PEX, code subset sch+pex at 3 corners, sh
 	$(MAKE) netlist seq
 	-MC_RUNS=$(CI_MC_RUNS) $(MAKE) -k ci-runs
 	$(MAKE) cbpar
-	sh faults.sh $(ABSROOT) report
 	-$(MAKE) damage-report
+	sh faults.sh $(ABSROOT) report
 	$(MAKE) check
 ci-runs: signoff-report $(PEX_RUNS) fault-lay $(SCH_RUNS) mc-run fault-sch fault-other damage-runs
-$(DAMAGE_RUNS): lvs-run
+# the layout faults' lvs_size_tol reads the fault-free LVS row (its baseline)
+fault-other: lvs-run
 signoff-report: drc-run lvs-run
 	$(MAKE) --no-print-directory report
 drc-run lvs-run: layout
@@ -198,6 +199,7 @@ DMG_SYM  := $(CURDIR)/qpdac.sym
 DMG_DEV  := Dsb1N
 DMG_PAIR := vinp vinn
 DMG_FAR  := vdd soc
+DMG_AFTER := lvs-run
 include ../../tools/signoff/damage.mk
 
 clean: ## remove this block's build outputs

@@ -5,6 +5,7 @@
 #   DMG_REFX  X-line netlist         DMG_REFM  M/C-line netlist     DMG_SYM   the xschem symbol
 #   DMG_DEV   a MOS instance not in parallel with a twin (netgen's tolerance applies after parallel merging)
 #   DMG_PAIR  a symmetric port pair  DMG_FAR   two unrelated ports
+#   DMG_AFTER the target that makes DMG_EXT, when the block's ci runs the damages in the same pool (else empty)
 # Targets: damage-runs (every case, in parallel under the caller's -j), damage-<case> (one), damage-report (after
 # the runs: the table build/report/damage/<cell>.tsv, and the planted fault port_swap as the figure
 # fault_port_swap in build/figures/<cell>/layout/damage.tsv), damage (both in order).
@@ -20,7 +21,7 @@ damage: ## CI's LVS damages (W, L just past and just inside netgen's tolerance, 
 	$(MAKE) damage-runs
 	$(MAKE) damage-report
 damage-runs: $(DAMAGE_RUNS)
-$(DAMAGE_RUNS): damage-%:
+$(DAMAGE_RUNS): damage-%: $(DMG_AFTER)
 	-sh $(DMG_TOOLS)/blk_damage.sh $* $(DMG_CELL) $(DMG_GDS) $(DMG_REFX) $(DMG_REFM) $(DMG_SYM) $(DMG_EXT) \
 	  $(DMG_DEV) "$(DMG_PAIR)" "$(DMG_FAR)" $(DMG_OUT)
 # every case's row (a case without one: '-' in each column); port_swap is caught when both swaps fail LVS on the
