@@ -1751,7 +1751,7 @@ proc ci_record_fig {dir v} {
 test ci_time_recorded {
     file delete -force build/figures/ci
     ci_record_fig build/figures/ci/record [ci_record README.md]
-    # planted READMEs: each an error and no figure
+    # planted READMEs: each an error and no figure (no2core: every 2-core row made a 3-core one)
     set fh [open README.md]; set t [read $fh]; close $fh
     file mkdir build/test/ci_record
     expect {[regexp {\n(\| [0-9a-f]{7,40} \|[^\n]*\| 2 \|[^\n]*)\n} $t -> row2]} "no 2-core row in README.md"
@@ -1759,7 +1759,7 @@ test ci_time_recorded {
         nosection [string map [list "\n## CI time\n" "\n## CI times\n"] $t] {no section 'CI time'} \
         garbled   [string map [list $row2 [regsub {\| 2 \|} $row2 {| 2 | - |}]] $t] {not 8} \
         nominutes [string map [list $row2 [regsub {\| 2 \|([^|]*\|[^|]*\|) [0-9.]+ \|} $row2 {| 2 |\1 72 min |}]] $t] {does not parse} \
-        no2core   [string map [list $row2 [regsub {\| 2 \|} $row2 {| 3 |}]] $t] {no run on 2 cores}] {
+        no2core   [regsub -all -line {^(\| [0-9a-f]{7,40} \|[^|\n]*\|) 2 \|} $t {\1 3 |}] {no run on 2 cores}] {
         set fo [open build/test/ci_record/$name.md w]; puts -nonewline $fo $text; close $fo
         expect {[catch {ci_record build/test/ci_record/$name.md} err] && [regexp $pattern $err]} "$name: [expr {[info exists err] ? $err : {read}}]"
         unset -nocomplain err
