@@ -1537,18 +1537,34 @@ test faults_no_switch_in_product {
     expect {$hits eq {{tests/cases/faults/switch/ota_fd_switch.tcl: OTA_FD_FAULT}}} "the planted layout script: $hits"
 }
 # the DRC spacing faults sit one grid step under their rule: exactly one marker, in the rule's category
-# (tools/signoff/drc_one_marker.sh); planted reports (tests/cases/faults/drc_single/): one M3.b marker passes; two
-# markers, none, one in another category, a report cut short and no report fail
+# (tools/signoff/drc_one_marker.sh). Planted cases: the blk_drc.sh row of each under tests/cases/faults/drc_single/,
+# its merged report written here (drc_planted_lyrdb: KLayout's report-database layout, one <item> per category
+# given, cut = no end tag); one M3.b marker passes; two markers, none, one in another category, a report cut short
+# and no report fail
+proc drc_planted_lyrdb {dir cats cut} {
+    file mkdir $dir
+    set fh [open $dir/ota_fd_ota_fd_full.lyrdb w]
+    puts $fh "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <top-cell>ota_fd</top-cell>\n <items>"
+    foreach c $cats {
+        puts $fh "  <item>\n   <tags />\n   <category>'$c'</category>\n   <cell>ota_fd</cell>\n   <multiplicity>1</multiplicity>"
+        if {!$cut} { puts $fh "  </item>" }
+    }
+    if {!$cut} { puts $fh " </items>\n</report-database>" }
+    close $fh
+}
 test drc_single_marker_cases {
-    foreach {case rc_want pattern} {
-        one     0 {1 marker(s) [M3.b]}
-        two     1 {2 marker(s) [M3.b M3.b]}
-        zero    1 {0 marker(s) [none]}
-        other   1 {want category M3.b}
-        cut     1 {no end tag}
-        missing 1 {no merged report}
+    foreach {case cats cut rc_want pattern} {
+        one     {M3.b}      0 0 {1 marker(s) [M3.b]}
+        two     {M3.b M3.b} 0 1 {2 marker(s) [M3.b M3.b]}
+        zero    {}          0 1 {0 marker(s) [none]}
+        other   {M2.b}      0 1 {want category M3.b}
+        cut     {M3.b}      1 1 {no end tag}
+        missing -           0 1 {no merged report}
     } {
-        set d tests/cases/faults/drc_single/$case
+        set d build/test/drc_single/$case
+        file delete -force $d; file mkdir $d
+        file copy tests/cases/faults/drc_single/$case/drc.tsv $d/drc.tsv
+        if {$cats ne "-"} { drc_planted_lyrdb $d/drc $cats $cut }
         lassign [run sh tools/signoff/drc_one_marker.sh $d/drc.tsv $d/drc M3.b] rc out
         expect {$rc == $rc_want && [string first $pattern $out] >= 0} "$case: exit $rc, want $rc_want and '$pattern': $out"
     }
