@@ -2,7 +2,7 @@
 
 **Status: in CI (`BLOCKS`). Schematic view passes every row at every corner; DRC 0, netgen and KLayout LVS clean,
 4/4 planted faults caught; area 2806 um2 (limit 3000); common-centroid input pair. pex view: every row passes except
-the three energy rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before the last layout session, 7-11 pJ before the
+the three energy rows (1.11-1.52 pJ against 1.0 pJ; 1.62-2.25 before the last layout revision, 7-11 pJ before the
 one before), which are listed in spec/unmet.tsv: `make ci` exits 0 with them `UNMET (listed)` and fails on any
 other row.** See "Energy" for where the energy goes and why layout alone will not close it.
 Table = the run of 2026-12-16 22:19 UTC (`make ci JOBS=4`, MC_RUNS=20, seed 12345; tb_scurve with its seeded noise
@@ -163,7 +163,7 @@ a false pass). The schematic rows are unchanged by both.
    0.5 ns steps, then once at reltol 1e-4 (~0.02 mV at the input); if it still stops, no figure. INFO
    `scurve_rerun N reltol_1e-4 M aborted 0|1`.
 **tb_scurve: a seeded noise source.** The trnoise sequence differed from run to run, so a 20-decision
-curve scattered (schematic tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32-0.35 mV in the runs of the session before).
+curve scattered (schematic tt 0.22, 0.23, 0.30, 0.20 mV and ss_hot 0.32-0.35 mV in earlier runs).
 Why, measured on a 3-line deck (`v1 a 0 dc 0 trnoise(1m 5n 0 0)`, two runs): ngspice draws trnoise's Gaussian values
 from a pool that is filled at start-up from the process id, which neither `setseed` nor `.option seed` nor
 `set rndseed` in .spiceinit reaches (every pair of runs differed). trrandom draws from the stream `setseed` sets:

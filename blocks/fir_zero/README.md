@@ -43,7 +43,7 @@ steady state).
 
 Commands: `make -C blocks/fir_zero full JOBS=8` in parts (the list of its runs, `make -j11 fs-tb_notch_249@tt ...
 faults-fs`, then `fullscale`, `converge`: section "Full scale"); the coefficient and supply benches of the same
-session at tt / ss_hot / ff_cold with `make coeffs-ext-ss_hot coeffs-ext-ff_cold coeffs step idd-tt idd-ss_hot
+day at tt / ss_hot / ff_cold with `make coeffs-ext-ss_hot coeffs-ext-ff_cold coeffs step idd-tt idd-ss_hot
 idd-ff_cold COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full` and `make agree`; a_model_agree_lsb from the
 model benches of the same day on the coefficient deck before its impulses moved to sample 4.
 

@@ -75,7 +75,7 @@ Two nmos differential pairs compare outp and outn with vcm. The outp/outn device
 (x) and mirrored 1:1 into the nmos diode cmy that drives the bottom current sources M9/M10 (the whole output-branch
 current is CMFB-controlled); the vcm devices drain into a matching pmos diode (xr) so both sides see the same VDS.
 Each pair device is a series stack of 6 nmos W=0.15u L=10u (W/L = 1/400): the pairs stay linear over about +-0.7 V
-per side. Lesson from the first session: ordinary weak-inversion pairs (linear only +-0.1 V) saturate at a large
+per side. Lesson from the first design: ordinary weak-inversion pairs (linear only +-0.1 V) saturate at a large
 differential swing, the CM loop loses its gain, the output CM walks away and both swing_vpp (1.2 V) and read settling
 at ss_hot (1.3 %) failed.
 
@@ -101,7 +101,7 @@ Why it stays continuous: the two open items that pointed at it were layout probl
   +32..+43 mV; fold sources x10 (symmetric slewing): vocm_err spread to -34..+49 mV and ff_cold settling 0.11-0.27 %;
   cmy mirror at W = 0.25 um (half current): vocm_err -139 mV at ff_cold; 7-device stacks with x1.25 tails: the pairs
   saturate at ff_cold (CM falls 110 mV under a 1 V differential output).
-Loop (schematic): cmfb_pm_deg 79-83 deg. The first session measured CM DC loop gain ~36 dB and CM UGF 0.09-0.18 MHz
+Loop (schematic): cmfb_pm_deg 79-83 deg. The first design's runs measured CM DC loop gain ~36 dB and CM UGF 0.09-0.18 MHz
 (circuit unchanged since). The bottom-source mirror ratio (M9/M10 W=1.38u vs MC6 0.5u) is trimmed for vocm_err
 -9..+18 mV over the 5 corners.
 
@@ -150,7 +150,7 @@ MP2 pulls x up; tb_idd reports the pd-high current (0.2 pA-30 pA besides the ref
 | tb_idd | idd_ua | .op, reference current included |
 | tb_offset | offset_sigma_mv | mc_tt: setseed once, reset before every run, @NMC@ runs |
 
-Settling steps: see "Settling of the module's read" below. First session, 16 um pair (schematic, ss_hot): a 1.25 V
+Settling steps: see "Settling of the module's read" below. First design, 16 um pair (schematic, ss_hot): a 1.25 V
 step gave settle_err_1ck = 0.12 %, i.e. the 1 T_ck row fails for steps above ~1.1 V (slewing at 0.2 uA per side).
 Every bench sets `set num_threads=1` first: ngspice starts 2 OpenMP threads by default, and with two runs pinned to
 cores 0-1 (`taskset -c 0,1`, JOBS=2) the threads spin against each other (measured: tb_swing at tt took > 3 min,
@@ -262,7 +262,7 @@ is caught when both swaps fail on the port order.
    rechecked on the extraction; deleting the coupling caps per net from the extracted netlist and rerunning tb_settle
    at ss_hot is how the causes were found.
 3. The R+C extraction is written (build/ota_fd/pex/ota_fd_pex_rc.spice) but the benches on it are too slow for CI
-   (first session: tb_swing 2.5-7 min per corner); the pex view uses the C extraction. Resistances carry < 1.5 uA.
+   (the first runs on it: tb_swing 2.5-7 min per corner); the pex view uses the C extraction. Resistances carry < 1.5 uA.
 4. No dummy fingers; guard ring per cell only (rings of a row tied by the rail).
 5. The output CM still dips 20-40 mV during a 1 V transfer (CM loop 0.1-0.2 MHz); harmless in the rows now, but it is
    what an asymmetric layout converts into differential error.
