@@ -345,6 +345,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | 6617e09 | 2026-12-18 13:15 | 2 | `taskset -c 0,1 bash .ci/run` (HOME empty, CI=true, no `env -i`; a 6-core CI on cores 2-7 beside its last 50 minutes) | 125 passed, 1 failed (lvs_damage_qpdac: the damage runs started before the fault-free extraction) | 117.5 | 201.0 | 6294 / 2479 / 2109 / 872 |
 | 6c81647 | 2026-12-18 14:27 | 6 | `taskset -c 2-7 bash .ci/run` (beside the 2-core run above) | 140 passed, 3 failed (qpdac: damage and lvs_size_tol before the fault-free LVS) | 48.2 | 211.6 | 2412 / 2151 / 2076 / 820 |
 | 22d2f8f | 2026-12-18 15:17 | 8 | `bash .ci/run` | 143 passed, 0 failed | 35.4 | 199.2 | 1629 / 1582 / 1664 / 857 |
+| 0da203c | 2026-12-18 18:28 | 8 | `bash .ci/run` (HOME empty, CI=true, no `env -i`) | 143 passed, 0 failed | 37.2 | 190.7 | 1580 / 1306 / 1558 / 765 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
