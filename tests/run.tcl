@@ -1580,6 +1580,99 @@ foreach {b f cat} {ota_fd metal3_spacing M3.b comp_latch layout_spacing M2.b qpd
     }} $b $f $cat]
 }
 
+# ---------------------------------------------------------------- layout regenerated: the same GDS from its script
+# make -C blocks/qpdac repeat runs layout/qpdac.tcl twice and compares the two GDS byte for byte (cmp) and in every
+# layer (KLayout XOR, tools/signoff/gds_same.py), both in tools/signoff/layout_same.sh: its row PASS with count 0
+test layout_repeat_qpdac {
+    file delete build/report/signoff/qpdac.repeat.tsv
+    lassign [run make -C blocks/qpdac repeat] rc out
+    set rep_line [lindex [regexp -all -inline -line {^layout_same: .*$} $out] end]
+    if {$rep_line eq ""} { set rep_line [string range $out end-300 end] }
+    expect {$rc == 0} "make -C blocks/qpdac repeat exit $rc: $rep_line"
+    expect {[file exists build/report/signoff/qpdac.repeat.tsv]} "no row build/report/signoff/qpdac.repeat.tsv: $out"
+    set fh [open build/report/signoff/qpdac.repeat.tsv]; set rep_row [read $fh]; close $fh
+    expect {$rep_row eq "layout_repeat\t0\tPASS\n"} "row: $rep_row"
+}
+# the planted layouts, made in DIR from qpdac's GDS (the first run of `make repeat`, made here when missing): a.gds
+# and same.gds its copies, moved.gds one shape of its top cell moved by 5 nm (tests/cases/layout_repeat/move_shape.py,
+# written by KLayout), date.gds the library's modification date one second later (bytes 32-33: the seconds of the
+# BGNLIB record's second date), cut.gds its first half
+proc layout_repeat_planted {dir} {
+    set src build/qpdac/repeat/a/qpdac.gds
+    if {![file exists $src]} { run make -C blocks/qpdac repeat }
+    if {![file exists $src]} { error "no GDS of qpdac ($src): make -C blocks/qpdac repeat wrote none" }
+    file delete -force $dir; file mkdir $dir
+    file copy $src $dir/a.gds; file copy $src $dir/same.gds
+    lassign [run klayout -b -rd src=$src -rd dst=$dir/moved.gds -r tests/cases/layout_repeat/move_shape.py] rc out
+    if {$rc != 0 || ![file exists $dir/moved.gds]} { error "move_shape.py exit $rc: $out" }
+    set fh [open $src rb]; set data [read $fh]; close $fh
+    binary scan $data @8cc rtype dtype
+    if {$rtype != 1 || $dtype != 2} { error "$src: no BGNLIB record at byte 6" }
+    binary scan $data @32S sec
+    set fh [open $dir/date.gds wb]
+    puts -nonewline $fh [string replace $data 32 33 [binary format S [expr {($sec + 1) % 60}]]]; close $fh
+    set fh [open $dir/cut.gds wb]
+    puts -nonewline $fh [string range $data 0 [expr {[string length $data] / 2}]]; close $fh
+    return $dir
+}
+# gds_same.py: {exit count output}; count -1 when its summary line is missing
+proc gds_same_run {a b} {
+    lassign [run klayout -b -rd a=$a -rd b=$b -r tools/signoff/gds_same.py] rc out
+    if {![regexp -line {^gds_same: (\d+) shape\(s\) differ } $out -> n]} { set n -1 }
+    return [list $rc $n $out]
+}
+# the KLayout XOR alone: the copy 0 shapes and exit 0; the moved shape 1 or more and exit 1; the date and only the
+# date changed 0 (geometry only); a missing file and a cut one exit 2 without a count; each pair either way round
+test gds_same_planted {
+    set gs_dir [layout_repeat_planted build/test/gds_same]
+    foreach {gs_case gs_want} {same 0 moved 1 date 0 none 2 cut 2} {
+        lassign [gds_same_run $gs_dir/a.gds $gs_dir/$gs_case.gds] rc gs_n out
+        lassign [gds_same_run $gs_dir/$gs_case.gds $gs_dir/a.gds] gs_rc2 gs_n2 gs_out2
+        expect {$rc == $gs_want} "$gs_case: exit $rc, want $gs_want: $out"
+        expect {$gs_rc2 == $rc && $gs_n2 == $gs_n} \
+            "$gs_case the other way round: exit $gs_rc2 count $gs_n2, against exit $rc count $gs_n: $gs_out2"
+        switch $gs_want {
+            0 { expect {$gs_n == 0} "$gs_case: count $gs_n, want 0: $out" }
+            1 { expect {$gs_n >= 1} "$gs_case: count $gs_n, want 1 or more: $out" }
+            2 { expect {$gs_n == -1 && [string first "gds_same: cannot compare" $out] >= 0} "$gs_case: $out" }
+        }
+    }
+}
+# the comparison of `make repeat` (tools/signoff/layout_same.sh): PASS only for the byte-identical copy; a GDS that
+# differs in a date stamp only fails on the bytes (shapes 0), the moved shape fails, a missing or cut file fails
+# with count -1; every failure exits 1
+test layout_same_planted {
+    set ls_dir [layout_repeat_planted build/test/layout_same]
+    foreach {ls_case ls_verdict} {same PASS date FAIL moved FAIL none FAIL cut FAIL} {
+        lassign [run sh tools/signoff/layout_same.sh $ls_dir/a.gds $ls_dir/$ls_case.gds $ls_dir/$ls_case.tsv] rc out
+        expect {[file exists $ls_dir/$ls_case.tsv]} "$ls_case: no row: $out"
+        set fh [open $ls_dir/$ls_case.tsv]; lassign [split [string trim [read $fh] \n] \t] ls_check ls_n ls_v; close $fh
+        expect {$ls_check eq "layout_repeat" && $ls_v eq $ls_verdict && ($rc == 0) == ($ls_verdict eq "PASS")} \
+            "$ls_case: row $ls_check $ls_n $ls_v, exit $rc; want $ls_verdict: $out"
+        switch $ls_case {
+            same  { expect {$ls_n == 0} "same: count $ls_n" }
+            date  { expect {$ls_n >= 1 && [regexp {bytes [1-9]\d* \(cmp\), shapes 0 } $out]} "date: count $ls_n: $out" }
+            moved { expect {$ls_n >= 1 && [regexp {shapes [1-9]} $out]} "moved: count $ls_n: $out" }
+            default { expect {$ls_n == -1} "$ls_case: count $ls_n, want -1" }
+        }
+    }
+}
+# gds_dates_fixed (tools/layout/gds_dates.tcl, traced on Magic's `gds write`) on the planted date: the copy back to
+# qpdac's bytes; on the cut file an error, the file left as it was
+test gds_dates_fixed_planted {
+    set gd_dir [layout_repeat_planted build/test/gds_dates]
+    set gd_interp [interp create]
+    $gd_interp eval [list source tools/layout/gds_dates.tcl]
+    $gd_interp eval [list gds_dates_fixed [list gds write $gd_dir/date.gds] 0 {} leave]
+    set gd_fail [catch {$gd_interp eval [list gds_dates_fixed [list gds write $gd_dir/cut] 0 {} leave]} gd_err]
+    interp delete $gd_interp
+    lassign [run cmp $gd_dir/a.gds $gd_dir/date.gds] rc out
+    expect {$rc == 0} "the planted date not copied back: $out"
+    expect {$gd_fail && [string match "gds_dates_fixed: *no GDS stream*" $gd_err]} "cut file: $gd_err"
+    expect {[file size $gd_dir/cut.gds] == [file size $gd_dir/a.gds] / 2 + 1} \
+        "cut file rewritten: [file size $gd_dir/cut.gds] bytes"
+}
+
 # ---------------------------------------------------------------- benches with a sequencer: no figure unmeasured
 # (tools/bench_guard.tcl) A bench whose sequencer gave no phase, or one of whose meas failed, prints an ERROR line and
 # no FIG line: ngspice 45 goes on after a failed meas, with the vector undefined or at its previous value.

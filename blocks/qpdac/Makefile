@@ -27,7 +27,7 @@ DUTPEX  := $(BUILD)/pex/qpdac_pex_dut.spice
 
 .PHONY: help seq schematic benches netlist sim sim_full sim_mc layout drc lvs report pex sim_pex faults check ci full \
         signoff plots clean sweep full_check cbpar mc-run fault-sch fault-lay fault-other \
-        drc-run lvs-run ci-runs signoff-report pex-ci
+        drc-run lvs-run ci-runs signoff-report pex-ci repeat png
 
 help: ## list the targets
 	@grep -hE '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -104,6 +104,24 @@ layout: ## Magic layout from layout/qpdac.tcl -> build/qpdac/layout/qpdac.{mag,g
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/qpdac.tcl > magic.log 2>&1
 	@grep "qpdac layout:" $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/qpdac.gds
+	@# the bounding box area (row area_um2, view pex as the other blocks' area rows): no line, no figure
+	rm -rf $(FIGS)/qpdac/area && mkdir -p $(FIGS)/qpdac/area
+	a=$$(sed -n 's/^LAYOUT qpdac .*area_um2 //p' $(BUILD)/layout/magic.log) && test -n "$$a" && \
+	  printf 'block\tbench\tcorner\tview\tparameter\tvalue\nqpdac\tlayout_bbox\ttt\tpex\tarea_um2\t%s\n' "$$a" \
+	  > $(FIGS)/qpdac/area/figures.tsv
+
+# the layout script run twice, each in a folder of its own, the second started a second after the first ended (their
+# GDS written at different seconds: a date from the clock would show); a run that fails or does not finish leaves
+# no GDS (the comparison then fails)
+REPEAT  := $(BUILD)/repeat
+REPEAT_RUN = cd $(REPEAT)/$(1) && $(MAGIC) $(CURDIR)/layout/qpdac.tcl > magic.log 2>&1 \
+	  && grep -q "qpdac layout:" magic.log || rm -f $(REPEAT)/$(1)/qpdac.gds
+repeat: ## layout/qpdac.tcl run twice (build/qpdac/repeat/a, b): the same GDS byte for byte (cmp) and in every layer (KLayout XOR) -> build/report/signoff/qpdac.repeat.tsv
+	rm -rf $(REPEAT) $(REPORT)/signoff/qpdac.repeat.tsv && mkdir -p $(REPEAT)/a $(REPEAT)/b
+	$(call REPEAT_RUN,a)
+	sleep 1
+	$(call REPEAT_RUN,b)
+	sh $(SIGNOFF)/layout_same.sh $(REPEAT)/a/qpdac.gds $(REPEAT)/b/qpdac.gds $(REPORT)/signoff/qpdac.repeat.tsv
 
 drc: ## KLayout full deck (--no_density: density is checked only on a finished tile) on build/qpdac/layout/qpdac.gds -> build/report/signoff/qpdac.tsv
 	$(MAKE) drc-run
@@ -150,6 +168,9 @@ faults: netlist seq ## planted faults (cap mis-size in schematic and layout, sho
 check: ## hold the figures against spec/spec.tsv (qpdac rows) -> build/report/spec.tsv
 	cd $(ROOT) && build/venv/bin/python tools/check_spec.py --spec spec/spec.tsv --figures build/figures \
 	  --out build/report/spec.tsv --block qpdac
+
+png: ## small layout picture (KLayout, after make layout) -> plots/qpdac_layout.png (README, floor plan)
+	klayout -zz -rd gds=$(BUILD)/layout/qpdac.gds -rd png=$(CURDIR)/plots/qpdac_layout.png -rd w=900 -rd h=700 -r $(ABSROOT)/tools/layout_png.py
 
 plots: ## charge/INL/DNL plots from the bench logs -> blocks/qpdac/plots/*.png (README)
 	cd $(ROOT) && build/venv/bin/python blocks/qpdac/plots.py

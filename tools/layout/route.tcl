@@ -133,12 +133,14 @@ proc route_trunks {} {
         R metal2 [expr {$xt - $TW/2}] [expr {$ya - 0.15}] [expr {$xt + $TW/2}] [expr {$yb + 0.15}]
     }
 }
-# pins: label on the trunk's own metal2 at its bottom end, ports numbered in PINS order
-proc route_pins {} {
-    global PINS xtrunk
+# pins: label on the trunk's own metal2 at its bottom end (y = -1), ports numbered in PINS order; XARR: the global
+# array of the trunks' x (xtrunk here, SPX of tools/layout/tile.tcl)
+proc route_pins {{xarr xtrunk}} {
+    global PINS
+    upvar #0 $xarr X
     set pi 1
     foreach p $PINS {
-        set xt $xtrunk($p)
+        set xt $X($p)
         box values [fmt [expr {$xt - 0.1}]] -1.1 [fmt [expr {$xt + 0.1}]] -0.9
         label $p FreeSans 0.2 0 0 0 c metal2
         port make $pi
@@ -184,9 +186,9 @@ proc route_trunk_x {nets} {
     foreach n $nets o $toff { set xtrunk($n) [expr {0.5 + $o}] }
     return [expr {0.5 + $tlen + 1.5}]
 }
-# a kit cap_cmim nm (w x l) centred on (x, yy); bottom plate (metal5) tab to the left to xb, via4 + via3 down to a
-# metal4 pad; top plate (metal6) strap to the right to xt, via5 on a metal5 island, via4 + via3 down to a metal4 pad
-# (the block drops both from metal3 to its tracks)
+# a kit cap_cmim nm (w x l) centred on (x, yy); bottom plate (metal5) tab to xb, via4 + via3 down to a metal4 pad;
+# top plate (metal6) strap to xt, via5 on a metal5 island, via4 + via3 down to a metal4 pad (the block drops both
+# from metal3 to its tracks). Either side: xb < x < xt (tab left, strap right) or, mirrored, xt < x < xb.
 proc route_cap {nm w l x yy xb xt} {
     box values [fmt [expr {$x - $w/2.0 - 0.6}]] [fmt [expr {$yy - $l/2.0 - 0.6}]] [fmt [expr {$x - $w/2.0 - 0.6}]] [fmt [expr {$yy - $l/2.0 - 0.6}]]
     magic::gencell sg13g2::cap_cmim $nm w $w l $l
@@ -194,11 +196,14 @@ proc route_cap {nm w l x yy xb xt} {
     lassign [box values] x1 y1 x2 y2
     move [fmt [expr {$x - ($x1+$x2)/2.0}]] [fmt [expr {$yy - ($y1+$y2)/2.0}]]
     select clear
-    R metal5 [expr {$xb - 0.25}] [expr {$yy - 0.25}] [expr {$x - $w/2.0}] [expr {$yy + 0.25}]
+    set sb [expr {$xb < $x ? -1 : 1}]
+    set st [expr {-$sb}]
+    set xe [expr {$x + $sb*$w/2.0}]
+    R metal5 [expr {min($xb + $sb*0.25, $xe)}] [expr {$yy - 0.25}] [expr {max($xb + $sb*0.25, $xe)}] [expr {$yy + 0.25}]
     V via4 $xb $yy 0.2
     R metal4 [expr {$xb - 0.25}] [expr {$yy - 0.25}] [expr {$xb + 0.25}] [expr {$yy + 0.25}]
     V via3 $xb $yy 0.2
-    R metal6 [expr {$x}] [expr {$yy - 0.9}] [expr {$xt + 0.9}] [expr {$yy + 0.9}]
+    R metal6 [expr {min($x, $xt + $st*0.9)}] [expr {$yy - 0.9}] [expr {max($x, $xt + $st*0.9)}] [expr {$yy + 0.9}]
     V via5 $xt $yy 0.62
     R metal5 [expr {$xt - 0.45}] [expr {$yy - 0.45}] [expr {$xt + 0.45}] [expr {$yy + 0.45}]
     V via4 $xt $yy 0.2

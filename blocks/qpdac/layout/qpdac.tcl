@@ -4,253 +4,184 @@
 # Environment: QPDAC_TABLE (device table, default ../qpdac_devices.tcl next to this script), QPDAC_CELL (top cell
 # name, default qpdac).
 #
-# Floor plan (y grows upwards):
-#   cap region   3 x 6 array of unit cap_cmim (per half: C_a, C_b, bank 1 + 2 units, 4 dummies), metal3 tracks below
-#   channel GP   metal3 tracks for the pmos gates
-#   row P        pmos, each in its own guard ring, one continuous nwell
-#   channel SDP  metal3 tracks for pmos source/drain/bulk
-#   channel SDN  metal3 tracks for nmos source/drain/bulk
-#   row N        nmos, each in its own guard ring
-#   channel GN   metal3 tracks for the nmos gates
-# Every device terminal leaves on a metal2 vertical (sources/drains/bulk towards the middle, gates outwards) that
-# drops a via2 on its net's metal3 track; every net has one metal2 trunk left of the rows joining its tracks in
-# all channels (and the cap region) with via2. Pins are labelled on the trunks (the cell's own metal2).
+# Floor plan (y grows upwards; the router is tools/layout/tile.tcl):
+#   capacitor array  3 x 6 unit cap_cmim: the p half's 3 x 3 block left, the n half's mirrored right
+#   channel 6        capacitor plate lanes (top) | vcm shield | nmos gate lanes of tile S (g_*) and vss
+#   tile S           the switches: nmos row over pmos row, each transmission gate one column (its two source/drain
+#                    verticals join the nmos and the pmos directly); the p half's 16 switches left of the axis, the
+#                    n half's mirrored right of it, under their capacitors
+#   channel 5        the switched-capacitor nodes (na nb ma mb nk mk vin vout vcm) of both halves on shared lanes
+#   channel 4        pmos gate lanes of tile S (gb_*), vdd
+#   tile D2, D1      the drivers (delay chains, non-overlap gates, buffers), an inverter / a NAND input / a NOR input
+#                    per column
+#   trunk column     left of the tiles: the pins and the nets that cross tiles (vinn, voutn on the right)
 set here [file dirname [file normalize [info script]]]
 set table [expr {[info exists env(QPDAC_TABLE)] ? $env(QPDAC_TABLE) : "$here/../qpdac_devices.tcl"}]
 set cell  [expr {[info exists env(QPDAC_CELL)] ? $env(QPDAC_CELL) : "qpdac"}]
 source $table
-# shared row placer / channel router tools/layout/route.tcl: in the first folder upwards from this script (or, for a
-# copy of the script elsewhere, from the run folder under build/) that has it, i.e. the repository root
+# tools/layout/route.tcl (fmt R V route_begin route_cap) and tile.tcl: in the first folder upwards from this script
+# (or, for a copy of the script elsewhere, from the run folder under build/) that has them, i.e. the repository root
 foreach root [list $here [pwd]] {
-    while {![file exists $root/tools/layout/route.tcl] && [file dirname $root] ne $root} { set root [file dirname $root] }
-    if {[file exists $root/tools/layout/route.tcl]} break
+    while {![file exists $root/tools/layout/tile.tcl] && [file dirname $root] ne $root} { set root [file dirname $root] }
+    if {[file exists $root/tools/layout/tile.tcl]} break
 }
 source $root/tools/layout/route.tcl
+source $root/tools/layout/tile.tcl
 
 route_begin $cell
 
 set TW 0.2      ;# metal2/metal3 wire width
-# the switched-capacitor nodes get 2 um from their neighbours on tracks and trunks (coupling, esp. C_a to C_b)
+set TP 0.5      ;# lane pitch
+set SP 2.0      ;# lane pitch next to a switched-capacitor node (a vcm shield in the middle)
 set SENSITIVE {}
-foreach h {p n} { foreach x {na ma nb mb nk0 nk1 mk0 mk1 vout} { lappend SENSITIVE $x$h } }
+foreach h {p n} { foreach x {na ma nb mb nk0 nk1 mk0 mk1 vout vin} { lappend SENSITIVE $x$h } }
 if {[info exists EXTRA_SENSITIVE]} { lappend SENSITIVE {*}$EXTRA_SENSITIVE }
-set SP 2.0
-set TP 0.5      ;# track pitch
-set GAP 1.0     ;# space between guard rings
+set RIGHTPINS {vinn voutn}
 
-# ---------------------------------------------------------------- devices
+# ---------------------------------------------------------------- columns
+# the n and p device of a column: same name but for N/P (inverter, switch: xN/xP; NAND/NOR input: xNA/xPA)
 set nmos {}; set pmos {}; set caps {}
-# switches (SW*) and their dummies (DM*) first in each row, next to the trunks: short signal tracks (C_a, C_b)
-set sw {}; set rest {}
-foreach d $DEVICES { if {[regexp {^(SW|DM)} [lindex $d 0]]} { lappend sw $d } else { lappend rest $d } }
-foreach d [concat $sw $rest] {
+foreach d $DEVICES {
     switch [lindex $d 1] { n { lappend nmos $d } p { lappend pmos $d } c { lappend caps $d } }
 }
-# terminal list: {net x y dir}: dir +1 = the vertical goes up, -1 down
-set terms {}          ;# {channel net x y}
-# row heights
-set hN [hmax $nmos]; set hP [hmax $pmos]
-
-# nets per channel
-set CH(GN)  [chnets $nmos g];  set CH(SDN) [chnets $nmos sd]
-set CH(SDP) [chnets $pmos sd]; set CH(GP)  [chnets $pmos g]
-# Track order. The nodes on the top-plate side of the capacitors (na, nb, nk: they swing with the input) and those
-# on the output side (mb, mk, vout: held at vcm, they carry the transferred charge) are kept apart: any capacitance
-# between the two groups adds to (or steals from) a bit's charge, and on a 1-unit bit 0.25 fF is already 0.25 %
-# (measured with mixed order: nk0 to mk0 0.55 fF of wiring, nk1 to mk1 0.31 fF per unit: DNL 0.55 LSB at 127/128,
-# pex, ss_hot). SDN tracks count upwards from the nmos row and SDP tracks upwards towards the pmos row: the top-plate
-# group sits next to the rows (short source/drain verticals: the two verticals of the T switch, na and nb, side by
-# side, gave 3.2 fF between na and nb when they ran across the channel), the output group at the far side of the
-# channel, every other net between them.
-set TOPSIDE {}; set OUTSIDE {}
-# (nk0 first: na and nb then have a shielded neighbour track on both sides, as the others do; with na first it had a
-# shield on one side only and nb 4 fF more than na)
-foreach h {p n} { foreach x {nk0 na nb nk1} { lappend TOPSIDE $x$h }; foreach x {mb mk0 mk1 vout} { lappend OUTSIDE $x$h } }
-if {[info exists EXTRA_SENSITIVE]} { lappend TOPSIDE [lindex $EXTRA_SENSITIVE 0]; lappend OUTSIDE [lindex $EXTRA_SENSITIVE 1] }
-proc grouped {nets} {
-    # {top-side group} {others} {output-side group}, each in the order of TOPSIDE / the list / OUTSIDE
-    global TOPSIDE OUTSIDE
-    set t {}; set o {}; set r {}
-    foreach n $TOPSIDE { if {[lsearch $nets $n] >= 0} { lappend t $n } }
-    foreach n $OUTSIDE { if {[lsearch $nets $n] >= 0} { lappend o $n } }
-    foreach n $nets { if {[lsearch $TOPSIDE $n] < 0 && [lsearch $OUTSIDE $n] < 0} { lappend r $n } }
-    return [list $t $r $o]
+proc colkey {name} {
+    if {[regexp {^(.*)[NP]([A-C])$} $name -> a b]} { return $a$b }
+    return [string range $name 0 end-1]
 }
-lassign [grouped $CH(SDN)] t r o; set CH(SDN) [concat $t $r $o]
-lassign [grouped $CH(SDP)] t r o; set CH(SDP) [concat $o $r [lreverse $t]]
-
-# y plan
-set y [route_yplan]
-set yCap $y
-
-# x plan: trunks from x = 0, rows start right of them
-set allnets [route_allnets]
-# trunks left to right: output-side group, the others, top-plate group
-lassign [grouped $allnets] t r o; set allnets [concat $o $r $t]
-set x0 [route_trunk_x $allnets]
-
-# place rows (translated later by x0: generate at x0 directly)
-set terms {}
-set xr [place_row $nmos n $yN +1]
-# shift: place_row starts at x=0; move everything right by x0 afterwards is awkward, so rows were placed at 0 and the
-# trunks sit at negative x instead
-foreach n $allnets { set xtrunk($n) [expr {$xtrunk($n) - $x0}] }
-set xrp [place_row $pmos p $yP -1]
-
-# continuous nwell over the pmos row
-if {[llength $pmos]} { R nwell -0.6 [expr {$yP - $hP - 0.75}] [expr {$xrp - $GAP + 0.6}] [expr {$yP + $hP + 0.75}] }
-
-# track y of a net in a channel: GN/GP tracks counted away from the row; SDN/SDP from the row towards the middle
-route_track_y
-# terminal verticals
-route_terminals
-# ---------------------------------------------------------------- channel tracks and trunks
-# C_a and C_b top plates (na, nb) of a half: their tracks run to the same length in every channel (and in the cap
-# region below), so the wiring capacitance of the two nodes matches (the sharing ratio C_a : C_b, cb_parasitic_err)
-set PAIRS {{nap nbp} {nan nbn}}
-proc equalise {arr pairs chans} {
-    upvar $arr X
-    foreach pr $pairs {
-        lassign $pr a b
-        foreach ch $chans {
-            if {$ch eq "-"} { set ka $a; set kb $b } else { set ka "$ch,$a"; set kb "$ch,$b" }
-            if {[info exists X($ka)] && [info exists X($kb)]} {
-                set m $X($ka)
-                if {$X($kb) > $m} { set m $X($kb) }
-                set X($ka) $m; set X($kb) $m
-            }
-        }
-    }
+foreach d $pmos { set PDEV([colkey [lindex $d 0]]) $d }
+set cols {}
+foreach d $nmos {
+    set k [colkey [lindex $d 0]]
+    if {![info exists PDEV($k)]} { puts "LAYOUT ERROR: no pmos for [lindex $d 0]"; continue }
+    lappend cols [list $k $d $PDEV($k)]
 }
-equalise XMAX $PAIRS {GN SDN SDP GP}
-route_channels
+# switches by half (table order), the drivers
+set swp {}; set swn {}; set drv {}
+foreach c $cols {
+    set k [lindex $c 0]
+    if {[regexp {^(SW|DM).*p$} $k]} { lappend swp $c } elseif {[regexp {^(SW|DM).*n$} $k]} { lappend swn $c } else { lappend drv $c }
+}
+# the n half mirrored: reverse order, drain and source exchanged (the same device seen in a mirror)
+proc mirror {d} { lassign $d nm t dr g s b w l ng; return [list $nm $t $s $g $dr $b $w $l $ng] }
+set colS {}
+foreach c $swp { lappend colS [list [lindex $c 1] [lindex $c 2]] }
+set SGAP 3.0
+if {[llength $swp]} { lappend colS +$SGAP }
+foreach c [lreverse $swn] { lappend colS [list [mirror [lindex $c 1]] [mirror [lindex $c 2]] m] }
+# the axis of the halves (tile S from x = 0): every tile, the capacitor array and the trunk columns are centred on it
+set pcols {}
+foreach c $swp { lappend pcols [list [lindex $c 1] [lindex $c 2]] }
+set AXIS [expr {[llength $swp] ? [tl_width $pcols] + (1.0 + $SGAP)/2.0 : 0.0}]
+# a net of the p half and its mirror image in the n half: the same lane, mirrored spines
+foreach x {na ma nb mb nk0 nk1 mk0 mk1 vout vin} { set MIRRORNET(${x}p) ${x}n; set MIRRORNET(${x}n) ${x}p }
+# the T switch joins C_a's and C_b's top plates: a vcm shield between its two verticals (na to nb 1.16 fF without it:
+# while S charges C_a, the floating C_b takes 1 % of na's step, the sharing ratio becomes 0.505, DNL 0.53 LSB at
+# 31/32, pex, tt)
+set SHIELDCOL {nap nbp nan nbn}
+# the trunk columns from the inside out: the analogue pins next to the tiles (vinp voutp left, vinn voutn right at
+# the same distance), then vcm, the supplies and the digital nets
+set TRUNKFIRST {vinp voutp vinn voutn vcm vss vdd}
+# drivers in two tiles of about equal length, table order (each chain next to its gates)
+set wsum 0.0
+foreach c $drv { set wsum [expr {$wsum + [lindex $c 1 7] + 2.4}] }
+set colD1 {}; set colD2 {}; set acc 0.0
+foreach c $drv {
+    set w [expr {[lindex $c 1 7] + 2.4}]
+    if {$acc + $w/2 < $wsum/2} { lappend colD1 [list [lindex $c 1] [lindex $c 2]] } else { lappend colD2 [list [lindex $c 1] [lindex $c 2]] }
+    set acc [expr {$acc + $w}]
+}
 
-# ---------------------------------------------------------------- capacitor array
+# ---------------------------------------------------------------- tiles, bottom up
+set ntile 0
+if {[llength $colD1]} {
+    tl_tile D1 [expr {$AXIS - [tl_width $colD1]/2.0}] n $colD1
+    tl_tile D2 [expr {$AXIS - [tl_width $colD2]/2.0}] p $colD2
+    set ntile 2
+}
+if {[llength $colS]} { tl_tile S 0.0 n $colS; incr ntile }
+tl_terms
+
+# ---------------------------------------------------------------- capacitor array (x only here; y after the plan)
 # 3 rows x 6 columns: the p half's 3 x 3 block on the left, the n half's block mirrored on the right (symmetric about
-# the centre line): middle row C_a C_b C_k0 | C_k0 C_b C_a, the 2-unit bank bit above and below C_k0, dummies above
-# and below C_a and C_b. The plate drops of an upper unit run down beside the unit below, so C_a and C_b get the same
-# neighbours (dummies on vcm): with the bank bit 1 above C_b, nb had 7 fF more than na (pex, C_pb - C_pa)
-set CP 16.0                   ;# array pitch
-set xc0 4.0                   ;# lower-left unit centre offset (x, from the row start)
+# the tile S axis): middle row C_a C_b C_k0 | C_k0 C_b C_a, the 2-unit bank bit above and below C_k0 (common centroid
+# with bit 0), dummies above and below C_a and C_b. Each unit's bottom-plate tab leaves left, its top-plate strap
+# right, staggered by row; both drop on metal2 to their lanes in the top channel.
+set CPX 16.0                  ;# column pitch
+set CPY 11.0                  ;# row pitch
+set CG  8.0                   ;# extra space at the axis (the two halves' bank bit 1 columns: nk1p to mk1n 0.47 fF at 2 um)
 set order {CD1p CD2p CK1Ap CK1An CD2n CD1n CAp CBp CK0p CK0n CBn CAn CD3p CD4p CK1Bp CK1Bn CD4n CD3n}
-# another table (the unit reference cell qpdac_cu): its caps in table order
 if {[llength $caps] != 18} { set order {}; foreach d $caps { lappend order [lindex $d 0] } }
-set capnets {}
-foreach d $caps { lappend capnets [lindex $d 2] [lindex $d 3] }
-set capTrackLen [expr {[lindex [spread [lsort -unique $capnets]] 1] + 2*$SP}]
+set ncol [expr {min(6, [llength $order])}]
+set ax $AXIS
+
 set k 0
 foreach nm $order {
     set col [expr {$k % 6}]; set row [expr {$k / 6}]
-    # the two halves' blocks are 8 um further apart than the columns inside a block: the plate drops of the units
-    # next to the centre line (bank bit 1 of both halves) run down side by side; at the plain pitch nk1p coupled
-    # 1.4 fF into mk1n (pex: bank bit 1 0.3 % small, DNL 0.56 LSB at 127/128, tt)
-    set cx($nm) [expr {$xc0 + 5.5 + $col*$CP + ($col >= 3 ? 8.0 : 0.0)}]
-    set cy($nm) [expr {$yCap + $capTrackLen + 6.0 + $row*$CP}]
+    set cx($nm) [expr {$ax + ($col - ($ncol - 1)/2.0)*$CPX + ($col >= 3 ? $CG/2 : ($ncol > 1 ? -$CG/2 : 0.0))}]
     set crow($nm) $row
     incr k
 }
-set ctrk 0; set cprev 0; set cylast 0
-proc captrack {n} {
-    # a metal3 track at the bottom of the cap region for net n (shared by every plate on that net)
-    global CTY ctrk yCap TP SP SENSITIVE cprev
-    if {![info exists CTY($n)]} {
-        set sens [expr {[lsearch $SENSITIVE $n] >= 0}]
-        if {$ctrk > 0} { set cy0 [expr {$::cylast + (($sens || $cprev) ? $SP : $TP)}] } else { set cy0 [expr {$yCap + 0.5}] }
-        set CTY($n) $cy0; set ::cylast $cy0; set cprev $sens; incr ctrk
-    }
-    return $CTY($n)
-}
-# cap-region tracks bottom-up: top-plate group, vcm, output-side group
-set cn [lsort -unique $capnets]
-lassign [grouped $cn] t r o
-foreach n [concat $t $r $o] { captrack $n }
+set ctop [expr {2*$ntile}]
 foreach d $caps {
     lassign $d nm t plus minus w l
-    set x $cx($nm); set yy $cy($nm); set row $crow($nm)
-    # cap, bottom-plate tab to the left 1.2 um beyond the plate (xb), top-plate strap to the right, 2 um beyond the
-    # plate edge (xt), both staggered by row; each then drops from a metal3 pad to the cap track of its net
-    set xb [expr {$x - $w/2.0 - 1.3 - $row*0.7}]
-    set xt [expr {$x + $w/2.0 + 2.2 + $row*0.7}]
-    route_cap $nm $w $l $x $yy $xb $xt
-    foreach {n xv} [list $minus $xb $plus $xt] {
-        set yt [captrack $n]
+    set x $cx($nm); set row $crow($nm)
+    # (the n half mirrored: tab right, strap left)
+    set sg [expr {[string match *n $nm] ? -1 : 1}]
+    set xb($nm) [expr {$x - $sg*($w/2.0 + 1.3 + $row*0.7)}]
+    set xt($nm) [expr {$x + $sg*($w/2.0 + 2.2 + $row*0.7)}]
+    # cap pad y above the top channel: 5 um to the first row's centre
+    set dyc [expr {5.0 + $w/2.0 + $row*$CPY}]
+    set cdy($nm) $dyc
+    lappend VT [list $minus $xb($nm) cap $ctop t - $dyc] [list $plus $xt($nm) cap $ctop t - $dyc]
+}
+
+# ---------------------------------------------------------------- lanes, spines, y plan
+tl_needs
+set XL 1e9; set XR -1e9
+foreach v $VT { set XL [expr {min($XL, [lindex $v 1])}]; set XR [expr {max($XR, [lindex $v 1])}] }
+for {set k 0} {$k < $TL(ntiles)} {incr k} { set XL [expr {min($XL, $TL($k,x0))}]; set XR [expr {max($XR, $TL($k,x1))}] }
+lassign [tl_spines [expr {$XL - 1.5}] [expr {$XR + 1.5}]] xl xr
+# C_a and C_b top plates (na, nb) of each half: the same lane length in all (the sharing ratio C_a : C_b): the
+# shorter lengthened in the top channel
+if {$ntile} { tl_equalise {nap nbp nan nbn} $ctop t }
+foreach key [array names NEED] { foreach e $NEED($key) { set HALVES($e) 1 } }
+foreach e [array names HALVES] { lassign [split $e ,] c s; tl_pack $c $s }
+set ytop [tl_yplan]
+
+tl_draw_devices
+tl_draw_wires
+foreach d $caps {
+    lassign $d nm t plus minus w l
+    set yy [expr {$CYHI($ctop) + $cdy($nm)}]
+    route_cap $nm $w $l $cx($nm) $yy $xb($nm) $xt($nm)
+    foreach xv [list $xb($nm) $xt($nm)] {
         R metal3 [expr {$xv - 0.25}] [expr {$yy - 0.25}] [expr {$xv + 0.25}] [expr {$yy + 0.25}]
-        # metal3 drop from the pad down to the track would cross other tracks: use metal2 for the drop
         V via2 $xv $yy
-        R metal2 [expr {$xv - 0.1}] [expr {$yt - 0.15}] [expr {$xv + 0.1}] [expr {$yy + 0.15}]
-        V via2 $xv $yt
-        R metal3 [expr {$xv - 0.2}] [expr {$yt - 0.1}] [expr {$xv + 0.2}] [expr {$yt + 0.1}]
-        if {![info exists CXMAX($n)] || $xv > $CXMAX($n)} { set CXMAX($n) $xv }
     }
 }
-equalise CXMAX $PAIRS {-}
-foreach n [array names CTY] {
-    set yt $CTY($n); set xt $xtrunk($n)
-    R metal3 [expr {$xt - 0.2}] [expr {$yt - $TW/2}] [expr {$CXMAX($n) + 0.2}] [expr {$yt + $TW/2}]
-    V via2 $xt $yt
-    lappend TRK($n) $yt
-}
-# ---------------------------------------------------------------- vcm shields
-# Between two neighbouring tracks (metal3) or trunks (metal2) of which one is a switched-capacitor node (SENSITIVE,
-# 2 um apart), a vcm wire runs in the middle: the coupling between the nodes of the two halves and between C_a and
-# C_b (measured in the pex view before the shields: 3-6 fF per pair) goes to vcm, a static node, instead.
-proc shield_tracks {lst xr} {
-    # lst: {net y} pairs of one channel; xr: net -> right end of its track
-    global SENSITIVE xtrunk TRK TW
-    upvar $xr XR
-    set lst [lsort -real -index 1 $lst]
-    for {set i 1} {$i < [llength $lst]} {incr i} {
-        lassign [lindex $lst [expr {$i-1}]] a ya; lassign [lindex $lst $i] b yb
-        if {$a eq "vcm" || $b eq "vcm"} continue
-        if {[lsearch $SENSITIVE $a] < 0 && [lsearch $SENSITIVE $b] < 0} continue
-        if {$yb - $ya < 1.5} continue
-        set ys [expr {($ya + $yb)/2.0}]
-        set xe [expr {max($XR($a), $XR($b)) + 0.2}]
-        set xs [expr {$xtrunk(vcm) - 0.2}]
-        R metal3 $xs [expr {$ys - $TW/2}] $xe [expr {$ys + $TW/2}]
-        V via2 $xtrunk(vcm) $ys
-        lappend TRK(vcm) $ys
-    }
-}
-if {[info exists xtrunk(vcm)]} {
-foreach ch {GN SDN SDP GP} {
-    set lst {}
-    foreach n $CH($ch) { lappend lst [list $n $TY($ch,$n)]; set XR($n) $XMAX($ch,$n) }
-    shield_tracks $lst XR
-}
-set lst {}
-foreach n [array names CTY] { lappend lst [list $n $CTY($n)] }
-shield_tracks $lst CXMAX
-# trunk shields: metal2 verticals between sensitive neighbours, tied together and to the vcm trunk by a metal3 strap
-# at y = -0.5 (below every track)
-set tl {}
-foreach n $allnets { if {[info exists TRK($n)]} { lappend tl [list $n $xtrunk($n)] } }
-set tl [lsort -real -index 1 $tl]
-set shx {}
-for {set i 1} {$i < [llength $tl]} {incr i} {
-    lassign [lindex $tl [expr {$i-1}]] a xa; lassign [lindex $tl $i] b xb
-    if {$a eq "vcm" || $b eq "vcm"} continue
-    if {[lsearch $SENSITIVE $a] < 0 && [lsearch $SENSITIVE $b] < 0} continue
-    if {$xb - $xa < 1.5} continue
-    set xs [expr {($xa + $xb)/2.0}]
-    set ytop [lindex [lsort -real [concat $TRK($a) $TRK($b)]] end]
-    R metal2 [expr {$xs - $TW/2}] -0.65 [expr {$xs + $TW/2}] [expr {$ytop + 0.15}]
-    V via2 $xs -0.5
-    lappend shx $xs
-}
-if {[llength $shx]} {
-    set xl [lindex [lsort -real [concat $shx $xtrunk(vcm)]] 0]
-    set xh [lindex [lsort -real [concat $shx $xtrunk(vcm)]] end]
-    R metal3 [expr {$xl - 0.2}] -0.6 [expr {$xh + 0.2}] -0.4
-    V via2 $xtrunk(vcm) -0.5
-}
-}
-# trunks (from the lowest to the highest track of each net), pins on the trunks
-route_trunks
-route_pins
+# the transistors flattened in place (the capacitor units stay instances): Magic's extraction then gives every
+# transistor its own junction area and perimeter (with the kit cells as instances it handed a node's whole diffusion,
+# guard rings included, to one device: vss 135 um2 / 1.65 mm on one nmos drain, which left the extracted netlist's
+# operating point to chance). A flat capacitor unit with both plates on vcm (a dummy) would be dropped by KLayout's
+# extraction, the schematic's not. The labels the kit cells bring (D, G, S, B of each device) are erased with them.
+foreach d [concat $nmos $pmos] { flatten -doinplace [lindex $d 0] }
+select top cell
+erase labels
+select clear
+route_pins SPX
 
 select top cell
 writeall force
+# the same GDS bytes on every run (make repeat): every date in it 1970-01-01 00:00:00 UTC. Magic writes the creation
+# dates from `gds datestamp` (without it, each cell's .mag timestamp) and the modification dates as the current
+# time, whatever the option: gds_dates_fixed (tools/layout/gds_dates.tcl) copies the first over the second
+source $root/tools/layout/gds_dates.tcl
+set env(TZ) UTC
+gds datestamp 0
+trace add execution gds leave gds_dates_fixed
 gds write $cell.gds
+select top cell
+lassign [box values] bx1 by1 bx2 by2
 puts "qpdac layout: $cell written ([llength $nmos] nmos, [llength $pmos] pmos, [llength $caps] caps)"
+puts "LAYOUT $cell bbox $bx1 $by1 $bx2 $by2 area_um2 [format %.1f [expr {($bx2-$bx1)*($by2-$by1)}]]"
 quit -noprompt

@@ -52,7 +52,9 @@ proc header {title {seq "@TBDIR@/../../../build/rtl/seq.so"}} {
 .temp @TEMP@
 .include @DUT@
 .param tck=2.97619u ve=0.5
-.option rshunt=1e15 reltol=$RELTOL chgtol=1e-16 method=gear
+* KLU: the extracted netlist's operating point at ff_cold (every switch open, the plates held by rshunt alone)
+* fails with the default sparse solver (transient op failed); KLU solves it, same equations
+.option klu rshunt=1e15 reltol=$RELTOL chgtol=1e-16 method=gear
 vdd vdd 0 @VDD@
 vcm vcm 0 1.65
 vinp vinp 0 \{1.65+ve\}
@@ -73,6 +75,10 @@ srp voutp iop p1 0 swr
 ein ion vcm vcm voutn 1e6
 cfn voutn ion 100f
 srn voutn ion p1 0 swr
+* ... and reset with the reference integrator (rr) from t = 0: at the operating point every switch of the cell is
+* open, the outputs would hang on rshunt alone and the 1e6 gain put iop at an arbitrary volt
+srp0 voutp iop rr 0 swr
+srn0 voutn ion rr 0 swr
 * reference: 4 units qpdac_cu (defined in @DUT@: schematic = cap_cmim 8 x 8 um, pex = the drawn unit extracted) stepped by ve: qref = 4 C_u ve
 xcr1 nr vref vcm qpdac_cu
 xcr2 nr vref vcm qpdac_cu

@@ -220,8 +220,23 @@ Consequences for the OTA (the topology is chosen, and why, in blocks/ota_fd/READ
 - **Power budget** (`detector/idd_total` 9.1 uA = 30 uW, the requirements' "microwatt range"): 5 OTAs x 1.5 uA = 7.5 uA,
   comparator 0.1 uA, sequencer and switch drivers 1.5 uA (about 1.2 pF of gates and flops switched at 336 kHz:
   C V^2 f = 4.4 uW = 1.3 uA). Goal: 10 uW (3 uA) with 0.4 uA OTAs.
-- **Area** (`detector/area_mm2` 0.5 mm^2): per zero module about 28 unit capacitors (differential) = 2800 um^2 with
-  spacing, 5 modules 0.014 mm^2, 5 OTAs at most 0.1 mm^2, switches, DAC, comparator and sequencer the rest.
+- **Area** (`detector/area_mm2` 0.5 mm^2 = 500000 um^2): per zero module about 28 unit capacitors (differential) =
+  2800 um^2 with spacing, 5 modules 0.014 mm^2, 5 OTAs at most 0.1 mm^2, switches, DAC, comparator and sequencer
+  the rest. The budget by part, each a row of spec/spec.tsv:
+
+  | part | count | each (um^2) | total (um^2) | row |
+  |---|---|---|---|---|
+  | coefficient DAC (qpdac): C4 of each zero module, C0 and C4 of the pole module | 6 | 25000 | 150000 | `qpdac/area_um2` |
+  | OTA (ota_fd): one per module | 5 | 20000 | 100000 | `ota_fd/area_um2` |
+  | module capacitor arrays (C0A/C0B, C1, C5, holds: about 28 units of 8 x 8 um at a 16 um pitch) and their switches and drivers | 5 | 15000 | 75000 | inside `fir_zero/area_um2` |
+  | comparator | 1 | 3000 | 3000 | `comp_latch/area_um2` |
+  | sequencer, clock drivers, the tile's wiring (5 %) | 1 | 25000 | 25000 | inside `detector/area_mm2` |
+  | **sum** | | | **353000** | 147000 um^2 (29 %) left for the modules' own wiring and the tile's fill |
+
+  A zero module is then ota_fd + qpdac + its arrays, 60000 um^2 of its 94000 (`fir_zero/area_um2`, section 9). The
+  qpdac limit is 30 % of the first qpdac layout (360 x 230 um = 82800 um^2, which alone was 88 % of a module's
+  share): its 166 transistors with guard rings take about 1700 um^2 and its 18 units 1150 um^2, so 25000 um^2
+  leaves the routing eight times the device area.
 
 ## 8. The zero module at transistor level (`blocks/fir_zero`)
 
@@ -468,10 +483,10 @@ them; the extraction adds the wiring to C0's top plates and to the summing nodes
 - `fir_zero/area_um2` <= 94000 um^2 (pex, tt): `detector/area_mm2` (0.5 mm^2) less the comparator
   (`comp_latch/area_um2`, 3000 um^2) and 25000 um^2 (5 %) for the sequencer, switch drivers and the tile's wiring,
   over five modules (four zero modules and the pole module, at the same share): (500000 - 3000 - 25000)/5 = 94400.
-  Today's parts alone exceed it: ota_fd 19401 um^2 (its `area_um2` figure) and the qpdac 360 x 230 um = 82800 um^2
-  (blocks/qpdac/README.md, Layout) make 102200 um^2 before the module's capacitors, switches and drivers. The
-  qpdac's 18 capacitor units take 18 x 64 = 1150 um^2 of its 82800; its two device rows with guard rings and its
-  four routing channels are the rest, and the place to gain.
+  A module's parts: ota_fd 19401 um^2 (its `area_um2` figure) and the qpdac 16280 um^2 (147.4 x 110.5 um, its
+  `area_um2` figure; the first qpdac layout, 360 x 230 um = 82800 um^2, alone took 88 % of the share) make 35700
+  um^2, which leaves 58000 um^2 for the module's capacitor arrays, switches, drivers and wiring (section 7's budget
+  gives them 15000).
 
 **The sign-off rows** (view `layout`, corner tt; figures written from the block's sign-off and fault reports by
 `tools/signoff/blk_figures.tcl`). The view `layout` holds what the requirements ask of each layout besides its

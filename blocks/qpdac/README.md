@@ -1,59 +1,65 @@
 # qpdac -- charge-programmed C4 (6-bit quasi-passive algorithmic DAC + 2-bit bank), fully differential
 
 IHP SG13G2, 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). **Status: in CI (`BLOCKS` in the top
-Makefile). `taskset -c 0,1 make ci JOBS=2` (2026-12-16 08:30-09:15 UTC) exit 0: all 25 rows PASS in both views,
-DRC 0, netgen + KLayout LVS match, 5/5 planted faults caught; user time 27.0 min (wall 44.6 min on a machine with
-8-12 other ngspice processes; on two free cores about 14 min of simulation plus ~3 min of layout, DRC, LVS and
-PEX). `.ci/run` on a clean clone of d30c94d with ../shared beside it, `taskset -c 0,1`, CI=true (other jobs on the
-other cores): 25 passed, 0 failed, real 29.1 min, of which block_qpdac 1028 s and block_ota_fd 621 s.** The 256-code sweep (`make sim_full`) ran at tt, ss_hot and ff_cold in both views: every INL/DNL row passes (section "All 256 codes").
+Makefile).** The floor plan of 2026-12-18 (section "Floor plan"): 147.4 x 110.5 um = 16280 um^2, 20 % of the
+previous 360 x 230 um; DRC 0 on the kit's full deck, netgen + KLayout LVS and the port order match, 6/6 planted
+faults and the six LVS damages caught, every row of the table below passes in both views at tt, ss_hot and ff_cold
+(`make -C blocks/qpdac check` on those runs: 37 PASS, 0 FAIL). The 256-code sweep of the extracted view is in
+section "All 256 codes".
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
-`make ci`: 8 codes at tt, 6 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`), reltol 1e-2.
+`make ci`: 8 codes at tt, 6 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`), reltol 1e-2. Figures of
+the run of 2026-12-18 21:00 UTC on the present layout and benches: `make -C blocks/qpdac -j6 sch-tt sch-ss_hot
+sch-ff_cold pex-tt pex-ss_hot pex-ff_cold` then `make -C blocks/qpdac cbpar`, the targets `make ci` runs.
 
 | parameter | unit | limit | corner | schematic | pex (Magic C) |
 |---|---|---|---|---|---|
-| inl_lsb | LSB | <= 0.5 | tt | 0.0817837 | 0.170532 |
-| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0216924 | 0.189973 |
-| inl_lsb | LSB | <= 0.5 | ff_cold | 0.135007 | 0.28989 |
-| dnl_lsb | LSB | <= 0.5 | tt | 0.124431 | 0.208172 |
-| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0425765 | 0.337396 |
-| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.177031 | 0.446767 |
-| gain_err_pct | % | -0.39..0.39 | tt | 0.00100445 | -0.0484333 |
-| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.0317057 | 0.0301543 |
-| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0497727 | -0.136782 |
-| offset_lsb | LSB | -0.5..0.5 | tt | 0 | 0.128575 |
-| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | 0.163764 |
-| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | 0.110688 |
-| cb_parasitic_err | LSB | <= 1 | tt | - | 0.172247 |
+| inl_lsb | LSB | <= 0.5 | tt | 0.0783071 | 0.172033 |
+| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0215055 | 0.054637 |
+| inl_lsb | LSB | <= 0.5 | ff_cold | 0.135697 | 0.134954 |
+| dnl_lsb | LSB | <= 0.5 | tt | 0.116725 | 0.214724 |
+| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0423971 | 0.0718516 |
+| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.177093 | 0.225045 |
+| gain_err_pct | % | -0.39..0.39 | tt | 0.0077126 | 0.234769 |
+| gain_err_pct | % | -0.39..0.39 | ss_hot | 0.031694 | 0.268952 |
+| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0487921 | 0.197852 |
+| offset_lsb | LSB | -0.5..0.5 | tt | 0 | -0.0420392 |
+| offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | -0.0178389 |
+| offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | -0.0843227 |
+| cb_parasitic_err | LSB | <= 1 | tt | - | 0.123956 |
+| area_um2 | um^2 | <= 25000 | tt | - | 16280.3 (147.4 x 110.5 um, Magic bounding box) |
 
-The same cell with the previous bench settings (11 codes at every corner, reltol 1e-3, `make ci` of 07:35-08:29
-UTC, user time 91.8 min) gave the same verdicts; worst pex DNL 0.451826 (ff_cold), 0.337004 (ss_hot). Per code, the
-charges of the two runs differ by at most 0.005 LSB (schematic tt), 0.007 (pex tt), 0.0054 (pex ss_hot).
+The previous floor plan (360 x 230 um) gave, pex: INL 0.171 / 0.190 / 0.290, DNL 0.208 / 0.337 / 0.447, gain -0.048 /
++0.030 / -0.137 %, offset +0.129 / +0.164 / +0.111 LSB (tt / ss_hot / ff_cold), cb_parasitic_err 0.172: INL, DNL and
+offset are smaller now, the gain error larger (see "Floor plan": the array's units against the drawn reference
+unit). The schematic column moved by at most 0.008 LSB and 0.007 % with the bench change of this run (`klu`, the
+integrators reset from t = 0; "Layout findings").
 
-`dnl_lsb` pex ff_cold 0.447 is the step 63 -> 64 (DAC full scale to bank bit 0: INL -0.157 -> +0.290), ss_hot 0.337
-the step 127 -> 128 (INL +0.190 -> -0.147): the 6-bit DAC's gain against the bottom-plate-sampled bank moves with
-the corner (see "Open"). Planted faults (all
+`dnl_lsb` pex tt 0.215 is the step 31 -> 32 (the DAC's 5-bit carry: INL -0.172 -> +0.043), ff_cold 0.225 the step
+127 -> 128 (INL -0.121 -> +0.104): the sharing ratio and the 6-bit DAC's gain against the bottom-plate-sampled bank
+move with the corner (see "Open"). Planted faults (all
 caught) and sign-off:
 
 | check | result |
 |---|---|
 | KLayout full deck, --no_density (`tools/signoff/blk_drc.sh`; density and fill are checked only on a finished tile, as the requirements say) | 0 errors |
-| netgen LVS with properties (fails on "Property errors") | match (146 MOS + 18 cap_cmim) |
+| netgen LVS with properties (fails on "Property errors") | match (166 MOS + 18 cap_cmim; 175 devices after netgen merges the parallel units) |
 | KLayout LVS deep | match |
+| port order (`tools/signoff/blk_lvs.sh`, row lvs_ports) | match |
+| the layout script run twice (`make repeat`: cmp and a KLayout XOR of every layer) | byte-identical GDS |
 | Magic PEX C / R+C (`tools/signoff/blk_pex.sh`) | build/qpdac/pex/qpdac_pex_{c,rc}.spice; the C netlist is the pex view |
 
 Each planted fault is an edit under tests/cases/faults/qpdac/ (its first lines say what it does) that faults.sh
 applies to a copy in build/qpdac/faults/<fault>/ (tools/signoff/fault_apply.sh; an edit that does not apply makes
-its row missed); the layout copies run with QPDAC_TABLE = the fault-free device table. The run of 2026-12-18:
-`make -C blocks/qpdac faults` after `make netlist seq layout lvs drc pex` (474 s, which includes the layout, LVS
-and extraction `faults` remakes before cap_unit_lay):
+its row missed); the layout copies run with QPDAC_TABLE = the fault-free device table. The run of 2026-12-18
+21:04 UTC on the present layout: `make -C blocks/qpdac faults` after `make netlist seq layout lvs-run pex` (116 s):
 
 | planted fault | edit on a copy of | caught by |
 |---|---|---|
 | cap_unit_sch: bank unit CK1A (both halves) 3 % large, `tb_fault` (codes 0 128 255, tt) | the schematic netlist (`.sed`) | spec: inl_lsb 0.981 (<= 0.5), gain_err_pct +0.754 % (-0.39..0.39) |
-| cap_unit_lay: the same unit 3 % large | layout/qpdac.tcl | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 0.972, gain_err_pct +0.702 % (pex) |
-| short_lay: metal2 strap vinp-vcm | layout/qpdac.tcl | netgen + KLayout LVS |
+| cap_unit_lay: the same unit 3 % large | layout/qpdac.tcl | netgen + KLayout LVS, AND extracted + `tb_fault`: inl_lsb 1.021, gain_err_pct +0.986 % (pex) |
+| short_lay: metal2 strap across the neighbouring vinp and vcm trunks | layout/qpdac.tcl | netgen + KLayout LVS + port order (the two pins become one net) |
 | open_lay: voutp trunk cut | layout/qpdac.tcl | netgen + KLayout LVS |
 | spacing_lay: metal2 stub 0.205 um under the vdd trunk's end (M2.b 0.21 um) | layout/qpdac.tcl | KLayout DRC: exactly one marker, M2.b |
 | lvs_size_tol: C_a of half p (CAp) W 8 -> 8.12 um, L kept | layout/qpdac.tcl | netgen: "Netlists match uniquely with property errors", CAp area 6.496e-11 against 6.4e-11 (delta 1.49 %, cutoff 1 %); fault-free netgen PASS |
@@ -61,16 +67,14 @@ and extraction `faults` remakes before cap_unit_lay):
 6/6 caught (`faults.sh ROOT report`: tools/signoff/faults_verdict.sh, each fault of the list once, each caught;
 `faults.sh ROOT verdict` judges the last report alone). The size fault is a capacitor: no transistor of qpdac has
 W >= 2 um (1 um at most), and CAp is in parallel with no identical unit (CK1A/CK1B are, netgen would add their
-areas). The fault-free layout is the same as before the faults became patches (route_fault left
-tools/layout/route.tcl): every `.mag` of `make layout` without its timestamp lines, and Magic's extracted LVS
-netlist, byte for byte; drc 0, lvs_netgen 0, lvs_klayout 0 PASS on it.
+areas). The patches apply to the present layout script (their context lines are those of layout/qpdac.tcl).
 
 Both tables are rows of spec/spec.tsv (view layout, tt; Hand analysis, section 9): `drc` and `lvs` write their rows
 into build/report/signoff/qpdac.drc.tsv and qpdac.lvs.tsv, `make report` gathers them with a header into
 qpdac.tsv, and it and `faults.sh ROOT report` write them as figures (tools/signoff/blk_figures.tcl ->
-build/figures/qpdac/layout/signoff.tsv, faults.tsv): drc_markers, lvs_netgen, lvs_klayout and fault_<name> of the
-six faults; `full_check` copies them beside the 256-code figures. fault_port_swap (two ports swapped in the
-subcircuit line) is listed `not built` in spec/unmet.tsv.
+build/figures/qpdac/layout/signoff.tsv, faults.tsv): drc_markers, lvs_netgen, lvs_klayout, lvs_ports and
+fault_<name> of the six faults; `full_check` copies them beside the 256-code figures. fault_port_swap is built from
+CI's LVS damages (section "LVS damages").
 
 (One unit of one half alone moves the differential charge by half as much: a 3 % unit in the p half only gave INL
 0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
@@ -82,6 +86,60 @@ read DNL 0.1686 / 0.1037). A 200-run MC (`make full`) was not run: 4 codes x 200
 CPU-hours here.
 
 ![CI subset](plots/tb_codes.png)
+
+## Floor plan (layout/qpdac.tcl, router tools/layout/tile.tcl)
+
+![layout, 147 x 110 um](plots/qpdac_layout.png)
+
+Bounding box **147.4 x 110.5 um = 16280 um^2** (`qpdac/area_um2` <= 25000; the previous floor plan 360 x 230 um =
+82800 um^2): 166 transistors with their guard rings and 18 units of 8 x 8 um. From the top:
+
+- **Capacitor array**, 3 x 6 units at a 16 x 11 um pitch: the p half's 3 x 3 block left of the axis, the n half's
+  its mirror image right of it, 8 um apart. Middle row C_a C_b C_k0 | C_k0 C_b C_a; bank bit 1 (two units) above
+  and below C_k0, so bit 1 and bit 0 share a centroid; dummies (both plates on vcm) above and below C_a and C_b. The
+  two halves' units of each capacitor sit at mirrored places, so a gradient across x moves C_a : C_b of the two
+  halves in opposite senses and cancels in the differential charge. Each unit's bottom-plate tab leaves on one side,
+  its top-plate strap on the other (mirrored in the n half), staggered by row; both drop on metal2 to their lanes.
+- **Channel 6**: the plate lanes, each switched-capacitor lane 2 um from its neighbours with a vcm shield wire in the
+  middle; under them, behind a shield, the switches' pmos gate lanes (gb_*) and vdd. The digital lines run only
+  across the plate lanes' spines, never beside C_b's top-plate lane.
+- **Tile S, the switches**: nmos row over pmos row; each transmission gate one column, its two source/drain nets one
+  straight metal2 vertical each from the nmos to the pmos, across channel 5. The p half's 16 switches left of the
+  axis, grouped as they serve the units above them (C_a's S.b, S.b', T, bottom plate; C_b's; bank bit 0's; bank bit
+  1's), the n half's mirrored right of it. The T switch (na | nb) has a vcm shield vertical between its two nets.
+- **Channel 5**: the switched-capacitor nodes na nb ma mb nk mk vin vout and vcm of both halves, a net and its mirror
+  image on one lane; channel 4 below: the nmos gate lanes (g_*) and vss.
+- **Tiles D2 and D1, the drivers** (delay chains, non-overlap NANDs and NORs, the buffers), an inverter or one input
+  of a NAND/NOR per column, centred on the axis under tile S: each gate line leaves its driver on a spine through the
+  gaps between guard rings (g_* straight up into channel 4), the pmos gate lines (gb_*) through the trunk column.
+- **Trunk columns**: left of the tiles the pins and the nets that cross tiles (from the inside out vinp, voutp, vcm,
+  vss, vdd, then the digital nets), right of them vinn and voutn, mirrored; pins at the trunks' lower ends.
+
+Parasitic capacitance, every extracted C element on the node summed (fF; Magic C extraction of the previous and of
+this layout, `build/qpdac/pex/qpdac_pex_c.spice`):
+
+| node | previous floor plan | this floor plan | change |
+|---|---|---|---|
+| C_a top plate, half p (na) | 52.9 | 19.1 | -33.8 |
+| C_a top plate, half n | 77.6 | 19.0 | -58.7 |
+| C_b top plate, half p (nb) | 54.3 | 19.2 | -35.1 |
+| C_b top plate, half n | 79.3 | 19.1 | -60.2 |
+| C_b bottom plate, half p (mb) | 93.3 | 14.8 | -78.5 |
+| C_b bottom plate, half n | 109.3 | 14.7 | **-94.6** |
+| summing net voutp | 79.8 | 18.8 | -61.0 |
+| summing net voutn | 86.7 | 17.9 | -68.8 |
+
+The largest change is on C_b's bottom plate in the n half (-94.6 fF: its metal2 trunk and the long channel tracks of
+the old layout are gone); C_b's top plate lost 35 to 60 fF, and the two halves now carry the same parasitics (the old
+n half had 25 fF more on every node: its units further from the trunks). What matters to the coefficient is C_pb -
+C_pa: +0.10 / +0.18 fF (before +1.45 / +1.69).
+
+**A figure that moved for the worse: gain_err_pct**, pex, +0.20 to +0.27 % (before -0.14 to +0.03 %; limit 0.39 %).
+The gain is C4's full-scale charge against four drawn reference units (`qpdac_cu`, extracted the same way). In this
+floor plan an array unit carries more top-to-bottom wiring than the reference unit: C_b 1.17 fF and bank bit 1 1.23
+fF per unit against 1.07 fF (before 1.00 against 0.98), and C_b's top plate couples 0.24 fF into the summing net
+(before 0.04 fF), which moves by V_b when nb returns to vcm in EOC. Together about +0.2 %; the short plate drops that
+make the array compact put the top-plate strap and the bottom-plate tab of a unit closer than in the reference cell.
 
 ## Code subset (CI) and why it is enough
 
@@ -179,14 +237,16 @@ repeatability above).
 ## C_b parasitic error: hand estimate against the extracted layout
 
 `build/venv/bin/python blocks/qpdac/pexcap.py build/qpdac/pex/qpdac_pex_c.spice` sums every extracted C element on
-the top plates of C_a and C_b (to ground, static nodes and coupling): p half C_pa 48.8, C_pb 50.3 fF (+1.5 fF);
-n half C_pa 73.0, C_pb 74.5 fF (+1.6 fF). With r = (C_u + C_pa)/(2 C_u + C_pa + C_pb) and the LSB-first weights over
-all 256 codes (endpoint, mean of the two halves) the hand estimate is **INL 0.15 LSB, DNL 0.28 LSB** (worst at the
-5-bit carries). Measured (`cbpar.py`: max over the CI codes of |INL_pex - INL_sch|, tt): **cb_parasitic_err 0.19 LSB**
-(largest at 127: +0.19; at 31: +0.08, 63: +0.07). The measured difference is smaller than the hand DNL figure because
-the hand estimate ignores the na-nb coupling (0.7 / 1.5 fF), which acts the other way (it raises the weight of the
-newest bit, C_pb > C_pa lowers it), and the largest measured difference is not at a DAC carry but at 127, i.e. a bank
-term (bit 1 against bit 0 + DAC), which the hand model of the C_b path does not contain.
+the top plates of C_a and C_b (to ground, static nodes and coupling): p half C_pa 17.95, C_pb 18.05 fF (+0.10 fF);
+n half C_pa 17.80, C_pb 17.98 fF (+0.18 fF). With r = (C_u + C_pa)/(2 C_u + C_pa + C_pb) and the LSB-first weights
+over all 256 codes (endpoint, mean of the two halves) the hand estimate is **INL 0.019 LSB, DNL 0.035 LSB**.
+Measured (`cbpar.py`: max over the CI codes of |INL_pex - INL_sch|, tt): **cb_parasitic_err 0.124 LSB**, at 31
+(INL_pex - INL_sch per code: 31 -0.124, 32 +0.090, 63 -0.050, 64 -0.048, 127 -0.033, 128 +0.038). The hand model
+holds only C_pb - C_pa; what it
+leaves out is the na-nb coupling, 0.49 fF after the shield (it raises the weight of the newest bit: while S charges
+C_a the floating C_b takes C_ab/(C_B + C_ab) of na's step, a sharing ratio of 0.5 + 0.0024), which is the DAC's
+carry error at 31/32. The previous floor plan: C_pb - C_pa +1.5 / +1.6 fF, hand INL 0.15, DNL 0.28 LSB, measured
+0.19 LSB (largest at 127, a bank term).
 
 ## CI cost
 
@@ -246,21 +306,23 @@ The paper (Monteiro, Petraglia and Leme), section 3, Fig. 5 and Eq. 1-4: the DAC
   rshunt 1e15; per code within 0.007 LSB of 1e-3 over the CI codes, half the time points). ngspice runs with `set num_threads=1`: with the default 2 OpenMP threads the second thread
   spins on a core (user time = 2 x wall) for no gain.
 
-### Layout (layout/qpdac.tcl, generated from the device table qpdac_devices.tcl)
+### Layout findings (pex) and what changed for them
 
-nmos row + pmos row (kit generators with guard rings, DRC-clean from W = 0.5 um), metal3 tracks in four channels,
-one metal2 trunk per net, and a 3 x 6 cap_cmim array (p block | n block, mirrored): middle row C_a C_b C_k0 | C_k0
-C_b C_a, bank bit 1 above and below C_k0, dummies (both plates on vcm) above and below C_a and C_b. Size (Magic
-bounding box) 360 x 230 um = 0.083 mm^2. What the extraction showed and what was changed for it (all measured with
-`pexcap.py` / the Magic .ext of the cell):
+Measured on the extracted (Magic C) netlist with `pexcap.py` and a per-net breakdown of the coupling capacitors (a
+copy of the layout script that labels every lane, extracted the same way); each row is a change of layout/qpdac.tcl
+or tools/layout/tile.tcl in this floor plan:
 
 | finding (pex) | change |
 |---|---|
-| na-nb 3.2 fF, along the side-by-side source/drain verticals of the T switch | top-plate nodes take the tracks next to the device rows (short verticals): 0.7 fF (p), 1.5 fF (n) |
-| bank nk0-mk0 0.55 fF of wiring for 1 unit vs 0.31 fF/unit for bit 1 (DNL 0.55 at 127/128, ss_hot) | top-plate group (na nb nk) and output group (mb mk vout) at the two ends of every channel and of the trunk row, the rest between: 0.24 fF/unit both bits |
-| nb 4-7 fF more than na (one-sided shield of the first track; bank bit above C_b) | nk0 first in the top group; dummies above/below C_a and C_b; na and nb each the drain of two switches: C_pb - C_pa = +1.5 fF (p), +1.6 fF (n) |
-| nk1p 1.4 fF into mk1n (the two halves' bank columns side by side at the centre line) | 8 um more between the two blocks: 0.10 fF |
-| switched-capacitor tracks and trunks 2 um apart | a vcm shield wire in the middle of every such gap (metal3 in the channels and cap region, metal2 between trunks) |
+| offset 0.98 LSB, DNL 1.04 LSB (tt): the p half 1 to 2 fF off the n half on most nodes (trunks only on the left, the switches of both halves alike rather than mirrored, lanes packed in arrival order); soc 0.69 fF onto voutp along their neighbouring trunks | the n half's columns mirrored (drain and source exchanged, guard-ring contact on the right); every tile centred on the axis; a net and its mirror image share a lane, mirrored spines; the analogue pins' trunks innermost on both sides (vinp voutp left, vinn voutn right), then vcm and the supplies: the top plates and C_b's bottom plate of the two halves within 0.22 fF of their mirror images, every coupling between two switched-capacitor nodes equal to 0.001 fF; the bank's bottom plates and vout differ by up to 1.7 fF to vss and vcm (static nodes; the bank's units are not mirrored with their wiring) |
+| C_pb - C_pa +2.25 fF in both halves (C_b's top-plate strap 16 um from its switches, C_a's 4 um): hand INL 0.31, DNL 0.57 LSB | spines at the shortest total lane length; na's lane in the top channel lengthened by the difference of the two nets' lane lengths (tl_equalise): C_pb - C_pa +0.10 / +0.18 fF |
+| na to nb 1.16 fF (the T switch's two verticals side by side across the middle channel, 9 um): while S charges C_a the floating C_b takes 1 % of na's step, the sharing ratio 0.505, DNL 0.53 LSB at 31 -> 32 (tt) | a vcm shield vertical between them (SHIELDCOL): 0.49 fF, DNL 0.21 LSB |
+| nk1p to mk1n 0.47 fF across the axis (bank bit 1 columns 2 um apart) | 8 um between the two halves' blocks (CG) |
+| the operating point of the extracted netlist at random: with the kit cells as instances Magic gave vss's whole diffusion (guard rings included, 135 um2, 1.65 mm) to one nmos drain | the transistors flattened in place: every transistor its own junction |
+| the plate nodes floating at the operating point (every switch open): "Transient op failed" at ff_cold, then the bench integrator outputs at an arbitrary volt | benches: `.option klu`, and the output integrators reset with the reference integrator from t = 0 (tb/gen_tb.tcl); schematic figures within 0.008 LSB and 0.007 % of the runs before |
+
+The previous floor plan (two device rows 280 um long with four routing channels and one trunk per net, 360 x 230 um)
+had C_pb - C_pa +1.45 / +1.69 fF, na to nb 0.7 / 1.5 fF and an offset of 0.11 to 0.16 LSB.
 
 ## Measurement and INL definition
 
@@ -339,9 +401,11 @@ is caught when both swaps fail on the port order.
 
 ## Open
 
-- DNL at the extreme corners in the pex view: ff_cold 0.447 (63 -> 64), ss_hot 0.337 LSB (127 -> 128), against 0.5.
-  The DAC's gain against the bank moves with the corner (INL at 63, pex, 11-code runs at reltol 1e-3: ss_hot +0.18,
-  tt -0.04, ff_cold -0.16 LSB). The margin at ff_cold is thin; the later parasitic-insensitive C_b path is the place to take it.
+- DNL in the pex view is at most 0.225 LSB (ff_cold, 127 -> 128) against 0.5 in this floor plan (the previous one:
+  0.447 at ff_cold). What is left is the na-nb coupling at the DAC's carry and the DAC's gain against the bank; the
+  later parasitic-insensitive C_b path is the place to take the rest.
+- gain_err_pct in the pex view, +0.20 to +0.27 % against 0.39 (see "Floor plan"): a reference unit drawn with the
+  array's short plate drops, or the array's top-plate strap further from its tab, would take most of it.
 - The 200-run MC of `make full` was not run: 4 codes x 200 runs are 6-10 CPU-hours here (Datasheet); CI runs 2
   fixed-seed runs. The 256-code sweep at ss_hot / ff_cold ran
   (above). At reltol 1e-2 a 35-code schematic ff_cold deck of an earlier run stopped with "timestep too small"

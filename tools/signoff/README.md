@@ -13,6 +13,8 @@
 | `faults_verdict.sh REPORT FAULT...` | the verdict of a block's fault report, one script for every block's `faults` target: exit 0 only when REPORT is well formed (header, rows of four non-empty fields, verdict caught or missed, one block), holds each FAULT once and no other, and all are caught; a missing report, a garbled line, a fault missing, a row twice, a fault not expected or a missed one exit 1 naming it | `faults_verdict: REPORT: N of M caught` |
 | `drc_one_marker.sh ROW_TSV RUNDIR CATEGORY` | the verdict of a planted spacing fault's DRC: the `blk_drc.sh` row must be `drc 1 FAIL` and the run's `*_full.lyrdb` hold exactly one item, in CATEGORY (e.g. M3.b); a missing or cut report, another count or category exit 1 | `drc_one_marker: ... OK` |
 | `drc_repeat.sh CELL GDS OUTDIR RUNS PARALLEL THREADS...` | the kit's DRC as `blk_drc.sh` runs it, RUNS times per KLayout thread count, PARALLEL at a time, each in a run folder of its own; counts exit statuses (section KLayout DRC repeated) | `OUTDIR/status.tsv` (threads run rc klayout_status seconds markers) |
+| `gds_same.py` (`klayout -b -rd a=GDS_A -rd b=GDS_B -r gds_same.py`) | two layouts the same shapes: the XOR of every layer (the union of both files' layer/datatype pairs, flat from every top cell) and their texts compared as sets; prints the differing layers and `gds_same: N shape(s) differ`; exit 0 when N = 0, 1 when N > 0, 2 when a file is missing, cannot be read (a cut stream) or holds no cell | |
+| `layout_same.sh GDS_A GDS_B ROW_TSV [CHECK]` | two GDS of one layout the same byte for byte (`cmp`) and shape for shape (`gds_same.py`): a block's `repeat` target (its layout script run twice; qpdac) gives it both runs' GDS. count = the bytes that differ plus the shapes that differ, -1 when a file is missing or a comparison gives no count; PASS only when both are 0, exit 1 otherwise. The tests `layout_repeat_qpdac`, `gds_same_planted` and `layout_same_planted` (tests/run.tcl; a moved shape, a date stamp changed, a cut and a missing file made in build/test/ from qpdac's GDS) | `CHECK count verdict` (CHECK: `layout_repeat`), e.g. `build/report/signoff/qpdac.repeat.tsv` |
 
 Used by `blocks/{ota_fd,comp_latch,qpdac}/Makefile` (targets drc, lvs, pex) and their `faults` scripts. Rows have
 the columns `block check errors verdict`; each block concatenates them into `build/report/signoff/<cell>.tsv`.
