@@ -57,7 +57,7 @@ SCH_RUNS := $(addprefix sch-,$(subst $(comma), ,$(CORNERS)))
 PEX_RUNS := $(addprefix pex-,$(subst $(comma), ,$(CORNERS)))
 ONE     := cd $(ROOT) && tclsh tools/run_bench.tcl -block qpdac -jobs 1
 
-# the code subset of a corner: tb_codes (8 codes) at tt, tb_codes_ext (6 codes) elsewhere (tb/gen_tb.tcl)
+# the code subset of a corner: tb_codes at tt, tb_codes_ext elsewhere (tb/gen_tb.tcl: the same 8 codes, EXT_CODES)
 TBC      = $(if $(filter tt,$(1)),tb_codes,tb_codes_ext)
 sch-%: ## (internal) CI code subset, schematic, one corner
 	$(ONE) -view schematic -dut $(DUTSCH) -corners $* -out $(RUNS)/sch-$* blocks/qpdac/tb/$(call TBC,$*).spice

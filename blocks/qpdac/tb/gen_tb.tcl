@@ -27,12 +27,13 @@ source [file join $here .. .. .. tools bench_guard.tcl]
 # run as parallel processes instead)
 # CI subset: every carry of the 6-bit DAC that flips 5 or 6 bits (31/32, 63/64 = DAC full scale to bank bit 0,
 # 127/128 bank carry, 191/192), both ends and the first LSB step
-# CI cost (2 cores): 8 codes at tt, 6 at ss_hot and ff_cold, in both views. Dropped from the 11-code set of the
-# earlier code subsets: 1 (DAC LSB step, DNL 0.003-0.03 LSB in every run of it), 191/192 (the copy of 63/64 with bank bit
-# 1 set: the same DAC-vs-bank step by superposition); at the extremes also 31/32 (DAC MSB carry, below the bank
-# carries at every corner measured). The full 256 codes are in `make full` (sim_full).
+# CI cost (2 cores): 8 codes at every corner, in both views. Dropped from the 11-code set of the earlier code
+# subsets: 1 (DAC LSB step, DNL 0.003-0.03 LSB in every run of it), 191/192 (the copy of 63/64 with bank bit 1 set:
+# the same DAC-vs-bank step by superposition). 31/32 is in the set at the extremes too: in the compact floor plan the
+# DAC MSB carry is the worst step at every corner (256 codes, pex: 0.221 / 0.203 / 0.241 LSB at tt / ss_hot /
+# ff_cold; its copies 95/96, 159/160, 223/224 within 0.002). The full 256 codes are in `make full` (sim_full).
 set CI_CODES  {0 31 32 63 64 127 128 255}
-set EXT_CODES {0 63 64 127 128 255}
+set EXT_CODES {0 31 32 63 64 127 128 255}
 set MC_CODES  {0 63 64 255}
 set FAULT_CODES {0 128 255}
 # every step of the 6-bit DAC (0..64) and the bank carries: the DAC steps of the other three bank words are the same

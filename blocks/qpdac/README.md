@@ -9,21 +9,22 @@ section "All 256 codes".
 
 ## Datasheet (measured; CI code subset, see "Code subset")
 
-`make ci`: 8 codes at tt, 6 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`), reltol 1e-2. Figures of
-the run of 2026-12-18 21:00 UTC on the present layout and benches: `make -C blocks/qpdac -j6 sch-tt sch-ss_hot
-sch-ff_cold pex-tt pex-ss_hot pex-ff_cold` then `make -C blocks/qpdac cbpar`, the targets `make ci` runs.
+`make ci`: 8 codes at every corner (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`), reltol 1e-2. Figures of the runs of
+2026-12-18 on the present layout and benches, the targets `make ci` runs: `make -C blocks/qpdac -j6 sch-tt pex-tt`
+and `cbpar` (21:00 UTC), `make -C blocks/qpdac -j4 sch-ss_hot sch-ff_cold pex-ss_hot pex-ff_cold` (21:49 UTC, after
+31/32 joined the extreme corners' set).
 
 | parameter | unit | limit | corner | schematic | pex (Magic C) |
 |---|---|---|---|---|---|
 | inl_lsb | LSB | <= 0.5 | tt | 0.0783071 | 0.172033 |
-| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0215055 | 0.054637 |
-| inl_lsb | LSB | <= 0.5 | ff_cold | 0.135697 | 0.134954 |
+| inl_lsb | LSB | <= 0.5 | ss_hot | 0.0210866 | 0.116665 |
+| inl_lsb | LSB | <= 0.5 | ff_cold | 0.142022 | 0.18587 |
 | dnl_lsb | LSB | <= 0.5 | tt | 0.116725 | 0.214724 |
-| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0423971 | 0.0718516 |
-| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.177093 | 0.225045 |
+| dnl_lsb | LSB | <= 0.5 | ss_hot | 0.0419782 | 0.199624 |
+| dnl_lsb | LSB | <= 0.5 | ff_cold | 0.190979 | 0.239234 |
 | gain_err_pct | % | -0.39..0.39 | tt | 0.0077126 | 0.234769 |
 | gain_err_pct | % | -0.39..0.39 | ss_hot | 0.031694 | 0.268952 |
-| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.0487921 | 0.197852 |
+| gain_err_pct | % | -0.39..0.39 | ff_cold | -0.04942 | 0.197852 |
 | offset_lsb | LSB | -0.5..0.5 | tt | 0 | -0.0420392 |
 | offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | -0.0178389 |
 | offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | -0.0843227 |
@@ -33,12 +34,12 @@ sch-ff_cold pex-tt pex-ss_hot pex-ff_cold` then `make -C blocks/qpdac cbpar`, th
 The previous floor plan (360 x 230 um) gave, pex: INL 0.171 / 0.190 / 0.290, DNL 0.208 / 0.337 / 0.447, gain -0.048 /
 +0.030 / -0.137 %, offset +0.129 / +0.164 / +0.111 LSB (tt / ss_hot / ff_cold), cb_parasitic_err 0.172: INL, DNL and
 offset are smaller now, the gain error larger (see "Floor plan": the array's units against the drawn reference
-unit). The schematic column moved by at most 0.008 LSB and 0.007 % with the bench change of this run (`klu`, the
+unit). The schematic column moved by at most 0.008 LSB and 0.007 % with the bench change of these runs (codes as before) (`klu`, the
 integrators reset from t = 0; "Layout findings").
 
-`dnl_lsb` pex tt 0.215 is the step 31 -> 32 (the DAC's 5-bit carry: INL -0.172 -> +0.043), ff_cold 0.225 the step
-127 -> 128 (INL -0.121 -> +0.104): the sharing ratio and the 6-bit DAC's gain against the bottom-plate-sampled bank
-move with the corner (see "Open"). Planted faults (all
+`dnl_lsb` pex is the step 31 -> 32 (the DAC's 5-bit carry, the na-nb coupling) at every corner: tt 0.215,
+ss_hot 0.200, ff_cold 0.239 LSB; the bank carry 127 -> 128 comes next (ff_cold 0.225): the sharing ratio and the
+6-bit DAC's gain against the bottom-plate-sampled bank move with the corner (see "Open"). Planted faults (all
 caught) and sign-off:
 
 | check | result |
@@ -80,7 +81,8 @@ CI's LVS damages (section "LVS damages").
 0.47 LSB and gain +0.35 % in the pex view -- not caught, so the fault is the unit of the table, both halves.)
 
 Monte Carlo (CI: 2 runs, seed 12345, mc_tt = mos_tt_mismatch + cap_typ_mismatch, codes 0 63 64 255, schematic,
-`make ci` above): run 0 INL 0.0858, DNL 0.1649, gain -0.075 %, offset 0.0087 LSB; run 1 INL 0.0780, DNL 0.1186,
+`make ci` of 2026-12-16, before the bench change of 2026-12-18 (`klu`, integrator reset); the schematic view, so the
+floor plan does not enter): run 0 INL 0.0858, DNL 0.1649, gain -0.075 %, offset 0.0087 LSB; run 1 INL 0.0780, DNL 0.1186,
 gain +0.026 %, offset 0.0086 LSB (`build/figures/mc/qpdac/schematic/tb_mc/mc_tt/log`; at reltol 1e-3 the same runs
 read DNL 0.1686 / 0.1037). A 200-run MC (`make full`) was not run: 4 codes x 200 runs at ~25-45 s per code is 6-10
 CPU-hours here.
@@ -143,11 +145,12 @@ make the array compact put the top-plate strap and the bottom-plate tab of a uni
 
 ## Code subset (CI) and why it is enough
 
-CI codes: 0 31 32 63 64 127 128 255 at tt, 0 63 64 127 128 255 at ss_hot and ff_cold (tb/gen_tb.tcl `CI_CODES`,
-`EXT_CODES`; before 2026-12-16 0 1 31 32 63 64 127 128 191 192 255 everywhere, 3.4 x the CPU time). Dropped: 1 (the
-DAC LSB step: DNL below 0.03 LSB in every run of it), 191/192 (63/64 with bank bit 1 set: the same step by the
-superposition below), and 31/32 at the extremes (below the bank carries at every corner in the 11-code runs: pex
-ss_hot DNL 31->32 0.06 against 0.34 at 127->128). The 256-code sweep (next section but one) checks the choice at tt.
+CI codes: 0 31 32 63 64 127 128 255 at every corner (tb/gen_tb.tcl `CI_CODES`, `EXT_CODES`; before 2026-12-16 0 1
+31 32 63 64 127 128 191 192 255 everywhere, 3.4 x the CPU time). Dropped: 1 (the DAC LSB step: DNL below 0.03 LSB in
+every run of it) and 191/192 (63/64 with bank bit 1 set: the same step by the superposition below). With the
+previous floor plan 31/32 was left out at ss_hot and ff_cold (below the bank carries there: pex ss_hot DNL 31->32
+0.06 against 0.34 at 127->128); in the compact floor plan the 256-code sweep (next section but one) found the DAC
+carry 31/32 the worst step at all three corners (0.20 to 0.24 LSB, pex), so it is back in the set everywhere.
 In this architecture the charge of a code
 is the sum of two independent parts, `Q = Q_dac(dac6) + Q_bank(bank2)`: the DAC (C_b bottom plate) and each bank bit
 (its own bottom plate) reach the virtual ground through separate switches, and the algorithmic conversion restarts
@@ -187,52 +190,46 @@ every other DAC step within 0.053; the CI subset in the pex view at tt gave INL 
 into one 256-code transfer per view and corner (`build/full/figures/qpdac/<view>/tb_codes_full/`) and computes INL
 (endpoint), DNL (every step), gain and offset over all 256 codes, `cbpar.py` the cb_parasitic_err of the two merged
 tt logs; `full_check` holds them against
-the table (`build/report/qpdac_full_spec.tsv`). Run on 2026-12-16 at tt only (the decks by hand, as `sim_full` runs
-them, on 4-6 cores; pex codes 0-127 at reltol 1e-3, the rest at 1e-2), then
-`build/venv/bin/python blocks/qpdac/full.py build/full/figures`:
+the table (`build/report/qpdac_full_spec.tsv`).
 
-| view (tt) | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb | CI subset (8 codes): inl / dnl |
+**The compact floor plan** (2026-12-18 21:07-21:54 UTC): the decks of `tclsh blocks/qpdac/tb/gen_tb.tcl -chunks 8
+build/full/tb`, run as `sim_full` runs them (`tclsh tools/run_bench.tcl -block qpdac -view pex -dut
+build/qpdac/pex/qpdac_pex_dut.spice -corners tt,ss_hot,ff_cold -jobs 6 -out build/full/figures
+build/full/tb/tb_full_*.spice`, 209 CPU minutes; the schematic view at tt only, `-view schematic -dut
+build/qpdac/qpdac_dut.spice -corners tt -jobs 2`, 69 CPU minutes), reltol 1e-2, then `build/venv/bin/python
+blocks/qpdac/full.py build/full/figures` and `cbpar.py` on the two merged tt logs:
+
+| corner | view | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb | repeat spread | CI subset: inl / dnl |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | 0.0753 at 63 | 0.1123 at 63 -> 64 | +0.0043 | 0.0000 | 0.0002 | 0.0783 / 0.1167 |
+| tt | pex | 0.1729 at 31 | 0.2201 at 223 -> 224 | +0.2336 | -0.0416 | 0.0040 | 0.1720 / 0.2147 |
+| ss_hot | pex | 0.1654 at 207 | 0.2018 at 223 -> 224 | +0.2690 | -0.0179 | 0.0040 | 0.1167 / 0.1996 |
+| ff_cold | pex | 0.2002 at 95 | 0.2406 at 223 -> 224 | +0.1955 | -0.0845 | 0.0042 | 0.1859 / 0.2392 |
+
+(limits: INL, DNL 0.5 LSB; gain 0.39 %; offset 0.5 LSB: every figure passes.) The worst step at every corner is the
+DAC's 5-bit carry: 31 -> 32 and its copies 95 -> 96, 159 -> 160, 223 -> 224 are within 0.002 LSB of each other (tt
+0.221 / 0.222 / 0.222 / 0.223), so the CI subset, which holds 31 -> 32 at every corner since this sweep, reads the
+worst DNL within 0.006 LSB. The worst INL sits on the DAC's sawtooth at 31 or one of its copies; the subset reads
+it within 0.05 LSB (ss_hot: 0.117 against 0.165 at 207; the subset's codes are not all of the DAC's steps, and the
+margin to the limit is 0.33 LSB). cb_parasitic_err over 256 codes: **0.153 LSB at code 95** (CI subset: 0.124 at
+31). The schematic view at ss_hot and ff_cold was not rerun: the schematic is the same cell, and the bench changes
+of these runs moved its CI figures by at most 0.008 LSB on the same codes (the previous floor plan's table below).
+
+![all 256 codes, the compact floor plan: pex at tt / ss_hot / ff_cold, schematic at tt](plots/tb_codes_full.png)
+
+**The previous floor plan** (2026-12-16, decks at reltol 1e-2 at tt and 3e-3 at ss_hot and ff_cold, the same
+method):
+
+| corner | view | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb |
 |---|---|---|---|---|---|
-| schematic | 0.0823 at 63 | 0.1221 at 63 -> 64 | +0.0055 | 0.0000 | 0.0818 / 0.1244 |
-| pex | 0.1859 at 96 | 0.2144 at 63 -> 64 | -0.0516 | +0.1266 | 0.1705 / 0.2082 |
+| tt | schematic | 0.0823 at 63 | 0.1221 at 63 -> 64 | +0.0055 | 0.0000 |
+| ss_hot | schematic | 0.0248 at 94 | 0.0294 at 63 -> 64 | +0.0353 | 0.0000 |
+| ff_cold | schematic | 0.1224 at 63 | 0.1656 at 63 -> 64 | -0.0490 | 0.0000 |
+| tt | pex | 0.1859 at 96 | 0.2144 at 63 -> 64 | -0.0516 | +0.1266 |
+| ss_hot | pex | 0.1915 at 120 | 0.3312 at 127 -> 128 | +0.0293 | +0.1623 |
+| ff_cold | pex | 0.2897 at 64 | 0.4532 at 63 -> 64 | -0.1364 | +0.1087 |
 
-cb_parasitic_err over 256 codes (max |INL_pex - INL_sch|): **0.195 LSB at code 112** (CI subset: 0.172). A code
-held by two decks read within 0.015 LSB (schematic) and 0.013 LSB (pex): the bench's repeatability at reltol 1e-2.
-The worst DNL step over all 256 codes is in the CI subset in both views; the worst pex INL (code 96, the copy of 32
-with bank bit 0 set) is 0.015 LSB above the subset's worst.
-
-ss_hot and ff_cold (2026-12-16 11:28-14:53 UTC, `taskset -c 2-7 make -C blocks/qpdac sim_full NCHUNK=16 JOBS=6
-CORNERS=ss_hot,ff_cold`: 16 decks of 16 codes (+ 0, 255 and the code before the range) per corner and view, reltol
-3e-3; pex ~20 min per deck, schematic ~8 min; every deck ran to its end, no "timestep too small"). `full_check`
-(full.py over all three corners, cbpar.py, check_spec): **25 PASS, 0 FAIL** in build/report/qpdac_full_spec.tsv:
-
-| corner | view | inl_lsb | dnl_lsb | gain_err_pct | offset_lsb | repeat spread |
-|---|---|---|---|---|---|---|
-| tt | schematic | 0.0823 at 63 | 0.1221 at 63 -> 64 | +0.0055 | 0.0000 | 0.0150 |
-| ss_hot | schematic | 0.0248 at 94 | 0.0294 at 63 -> 64 | +0.0353 | 0.0000 | 0.0010 |
-| ff_cold | schematic | 0.1224 at 63 | 0.1656 at 63 -> 64 | -0.0490 | 0.0000 | 0.0020 |
-| tt | pex | 0.1859 at 96 | 0.2144 at 63 -> 64 | -0.0516 | +0.1266 | 0.0130 |
-| ss_hot | pex | 0.1915 at 120 | 0.3312 at 127 -> 128 | +0.0293 | +0.1623 | 0.0060 |
-| ff_cold | pex | 0.2897 at 64 | **0.4532 at 63 -> 64** | -0.1364 | +0.1087 | 0.0070 |
-
-(limits: INL, DNL 0.5 LSB; gain 0.39 %; offset 0.5 LSB). At every corner and in both views the worst DNL step is a
-step the CI code subset holds (63 -> 64 or 127 -> 128), and the 256-code DNL is within 0.006 LSB of the subset's
-(ss_hot pex 0.337, ff_cold pex 0.447 in CI). The margin at ff_cold in the pex view is 0.047 LSB.
-
-![all 256 codes, tt / ss_hot / ff_cold, schematic and pex](plots/tb_codes_full.png)
-
-At the extremes, in the pex view, every DAC carry of every bank word instead (codes 0 31 32 63 64 95 96 127 128 159
-160 191 192 223 224 255, two decks from `tclsh blocks/qpdac/tb/gen_tb.tcl -codes "..." FILE`, run with run_bench on
-build/qpdac/pex/qpdac_pex_dut.spice, reltol 1e-2; INL/DNL over the 16 codes, endpoint line through 0 and 255):
-
-| corner (pex) | inl_lsb | dnl_lsb | other DNL steps |
-|---|---|---|---|
-| ss_hot | 0.190 at 127 | 0.329 at 127 -> 128 | 191 -> 192 0.196, 63 -> 64 0.180, 31/32 copies 0.063 |
-| ff_cold | 0.291 at 64 | 0.451 at 63 -> 64 | 191 -> 192 0.254, 31/32 copies 0.080-0.082, 127 -> 128 0.001 |
-
-The worst steps are the ones the CI subset holds (ss_hot 0.337, ff_cold 0.447 there; the difference is the
-repeatability above).
-
+with cb_parasitic_err 0.195 LSB at code 112 over 256 codes.
 
 ## C_b parasitic error: hand estimate against the extracted layout
 
@@ -360,7 +357,9 @@ read from 0.5 us before EOC rises to 1 us after it falls (turn-off injection inc
 | `seq` | sequencer rtl/seq.v -> build/rtl/seq.so (top-level `make seq-so`) |
 | `schematic` | qpdac.sch/.sym from qpdac_devices.tcl, tb/*.spice from tb/gen_tb.tcl |
 | `netlist` | xschem -> build/qpdac/qpdac.spice (X-lines), qpdac_lvs.spice (M/C lines), qpdac_dut.spice (+ reference unit) |
-| `layout`, `drc`, `lvs`, `pex` | Magic layout, KLayout DRC, netgen + KLayout LVS, Magic C and R+C; `pex` also draws and extracts the reference unit `qpdac_cu` (qpdac_unit.tcl) -> build/qpdac/pex/qpdac_pex_dut.spice |
+| `layout`, `drc`, `lvs`, `pex` | Magic layout (and the area figure, build/figures/qpdac/area), KLayout DRC, netgen + KLayout LVS, Magic C and R+C; `pex` also draws and extracts the reference unit `qpdac_cu` (qpdac_unit.tcl) -> build/qpdac/pex/qpdac_pex_dut.spice |
+| `repeat` | the layout script run twice (build/qpdac/repeat/a, b): the two GDS the same byte for byte and in every layer (tools/signoff/layout_same.sh) -> build/report/signoff/qpdac.repeat.tsv; the test layout_repeat_qpdac runs it |
+| `png` | plots/qpdac_layout.png, the floor plan picture (after `layout`) |
 | `sim`, `sim_pex` | CI code subset at tt/ss_hot/ff_cold, schematic / pex (+ `cbpar`) |
 | `sim_mc` | Monte Carlo at mc_tt (MC_RUNS; CI uses CI_MC_RUNS = 2) |
 | `faults` | planted faults (faults.sh sch / lay / other / report; edits tests/cases/faults/qpdac/) -> build/report/faults/qpdac.tsv |
@@ -401,8 +400,8 @@ is caught when both swaps fail on the port order.
 
 ## Open
 
-- DNL in the pex view is at most 0.225 LSB (ff_cold, 127 -> 128) against 0.5 in this floor plan (the previous one:
-  0.447 at ff_cold). What is left is the na-nb coupling at the DAC's carry and the DAC's gain against the bank; the
+- DNL in the pex view is at most 0.239 LSB (ff_cold, 31 -> 32; 0.241 over all 256 codes) against 0.5 in this floor
+  plan (the previous one: 0.447 at ff_cold). What is left is the na-nb coupling at the DAC's carry and the DAC's gain against the bank; the
   later parasitic-insensitive C_b path is the place to take the rest.
 - gain_err_pct in the pex view, +0.20 to +0.27 % against 0.39 (see "Floor plan"): a reference unit drawn with the
   array's short plate drops, or the array's top-plate strap further from its tab, would take most of it.
