@@ -20,7 +20,12 @@
 #     the pins, in a trunk column left (or right) of the tiles; pins are labelled at the trunks' lower ends.
 #   - Lanes of SENSITIVE nets keep SP from their neighbours, with a vcm shield wire in the middle of the gap,
 #     joined to the vcm trunk.
-# Parameters (globals, set by the block): TW TP SP SENSITIVE PINS RIGHTPINS.
+#   - Mirrored halves (MIRRORNET: a net and its mirror image take the same lane, and the mirror image of the other's
+#     spine about AXIS), lane lengths made equal (tl_equalise), a vcm shield vertical between the two source/drain
+#     verticals of a column whose nets are a SHIELDCOL pair.
+# Parameters (globals, set by the block): TW TP SP SENSITIVE PINS RIGHTPINS; optional AXIS MIRRORNET TRUNKFIRST
+# (the trunk order from the inside out) SHIELDCOL. A column {ndev pdev m} is mirrored: its guard-ring contact on the
+# right.
 
 # the kit device geometry (sg13_hv_nmos / sg13_hv_pmos, nf 1, guard 1): gate pads at yc +- (w/2 + 0.22), source/drain
 # pads at yc, x = xc -+ (l/2 + 0.19); guard ring left side at xc - (l/2 + 0.7)
@@ -29,8 +34,9 @@ proc tl_hx {l} { return [expr {$l/2.0 + 0.7}] }
 proc tl_ext {w} { return [expr {$w/2.0 + 1.4}] }
 
 # ---------------------------------------------------------------- tiles
-# tl_tile NAME X0 BOTTOM COLUMNS: COLUMNS = list of {ndev pdev} ("-" for none), each dev a device-table row (or "+D":
-# D um of empty space, or "|": a mark); BOTTOM = n or p: the type of the lower row. Tiles are added bottom-up.
+# tl_tile NAME X0 BOTTOM COLUMNS: COLUMNS = list of {ndev pdev ?m?} ("-" for none), each dev a device-table row, or
+# "+D": D um of empty space (its middle is the tile's axis, TL(k,axis)); BOTTOM = n or p: the type of the lower row.
+# Tiles are added bottom-up.
 set TL(ntiles) 0
 proc tl_tile {name x0 bottom cols} {
     global TL
@@ -379,8 +385,8 @@ proc tl_offsets {lanes} {
 
 # ---------------------------------------------------------------- y plan
 # channel c from CYLO(c) to CYHI(c); row r centred on ROWY(r), half extent ROWE(r); lane y LY(c,sub,i).
-# MINCH: least channel height; M: row edge to the first lane. TOPCAP: the top channel ends where the capacitor
-# array begins (its y returned by the caller from CYHI).
+# MINCH: least channel height; M: row edge to the first lane. The top channel ends at CYHI of the last channel,
+# where a block's capacitor array may begin; returns that y.
 proc tl_yplan {} {
     global TL CYLO CYHI ROWY ROWE LANE LY TP SP
     set M 0.6; set MINCH 1.9
