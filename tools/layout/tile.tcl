@@ -34,6 +34,13 @@ proc tl_hx {l} { return [expr {$l/2.0 + 0.7}] }
 proc tl_ext {w} { return [expr {$w/2.0 + 1.4}] }
 
 # ---------------------------------------------------------------- tiles
+# a column {ndev pdev ?m?}: its L (the longer of its devices) and its width (guard ring and GAP 1.0)
+proc tl_coll {col} {
+    set l 0
+    foreach d [lrange $col 0 1] { if {$d ne "-"} { set l [expr {max($l, [lindex $d 7])}] } }
+    return $l
+}
+proc tl_colw {col} { return [expr {2*[tl_hx [tl_coll $col]] + 1.0}] }
 # tl_tile NAME X0 BOTTOM COLUMNS: COLUMNS = list of {ndev pdev ?m?} ("-" for none), each dev a device-table row, or
 # "+D": D um of empty space (its middle is the tile's axis, TL(k,axis)); BOTTOM = n or p: the type of the lower row.
 # Tiles are added bottom-up.
@@ -50,12 +57,9 @@ proc tl_tile {name x0 bottom cols} {
             set x [expr {$x + $D}]; lappend gaps [expr {$x - 0.5}]; continue
         }
         lassign $c dn dp m
-        set l 0
-        foreach d [list $dn $dp] { if {$d ne "-"} { set l [expr {max($l, [lindex $d 7])}] } }
-        set hx [tl_hx $l]
-        set xc [expr {$x + $hx}]
+        set xc [expr {$x + [tl_hx [tl_coll $c]]}]
         lappend placed [list $xc $dn $dp [expr {$m eq "m"}]]
-        set x [expr {$x + 2*$hx + 1.0}]
+        set x [expr {$x + [tl_colw $c]}]
         lappend gaps [expr {$x - 0.5}]
     }
     set TL($k,cols) $placed
@@ -68,9 +72,7 @@ proc tl_width {cols} {
     set x 0.0
     foreach c $cols {
         if {[string index $c 0] eq "+"} { set x [expr {$x + [string range $c 1 end]}]; continue }
-        set l 0
-        foreach d [lrange $c 0 1] { if {$d ne "-"} { set l [expr {max($l, [lindex $d 7])}] } }
-        set x [expr {$x + 2*[tl_hx $l] + 1.0}]
+        set x [expr {$x + [tl_colw $c]}]
     }
     return [expr {$x - 1.0}]
 }
@@ -84,11 +86,13 @@ proc tl_rowtype {r} {
 }
 
 # ---------------------------------------------------------------- terminals
-# VT: verticals {net x kind c sub r dy r2 dy2}: kind drop (from row r at y = ROWY(r) + dy into channel c, half sub),
-# shared (from row r + dy to row r2 + dy2, across channel c), cap (from the absolute y dy down into channel c, half t)
+# VT: verticals {net x kind c sub r dy r2 dy2}: kind drop (from row r at y = ROWY(r) + dy into channel c, half sub;
+# r2 "bulk" for a guard-ring contact), shared and shield (from row r + dy to row r2 + dy2, across channel c), cap
+# (added by the block: from y = CYHI(c) + dy down into the top channel c, half t). GPAD(device): the dy of its used
+# gate pad.
 proc tl_terms {} {
-    global TL VT BULKV
-    set VT {}
+    global TL VT GPAD
+    set VT {}; array unset GPAD
     for {set k 0} {$k < $TL(ntiles)} {incr k} {
         set rlo [expr {2*$k}]; set rhi [expr {2*$k + 1}]
         set cm [expr {2*$k + 1}]
@@ -97,8 +101,7 @@ proc tl_terms {} {
             set D(n) $dn; set D(p) $dp
             set lo [tl_rowtype $rlo]; set hi [tl_rowtype $rhi]
             set dlo $D($lo); set dhi $D($hi)
-            set l 0
-            foreach d [list $dn $dp] { if {$d ne "-"} { set l [expr {max($l, [lindex $d 7])}] } }
+            set l [tl_coll [list $dn $dp]]
             set off [expr {$l/2.0 + 0.19 + 0.05}]
             # x of drain, gate, source; index in the device row: d 2, g 3, s 4
             foreach kind {d g s} idx {2 3 4} x [list [expr {$xc - $off}] $xc [expr {$xc + $off}]] {
@@ -110,6 +113,7 @@ proc tl_terms {} {
                 } else { set ylo 0.0; set yhi 0.0 }
                 if {$nlo ne "" && $nlo eq $nhi} {
                     lappend VT [list $nlo $x shared $cm - $rlo $ylo $rhi $yhi]
+                    if {$kind eq "g"} { set GPAD([lindex $dlo 0]) $ylo; set GPAD([lindex $dhi 0]) $yhi }
                     continue
                 }
                 foreach n [list $nlo $nhi] r [list $rlo $rhi] t [list $lo $hi] dev [list $dlo $dhi] {
@@ -127,6 +131,7 @@ proc tl_terms {} {
                         set dy [expr {$kind eq "g" ? -$sgn*($w/2.0 + 0.22) : 0.0}]
                     }
                     lappend VT [list $n $x drop $c $sub $r $dy]
+                    if {$kind eq "g"} { set GPAD([lindex $dev 0]) $dy }
                 }
             }
             # a vcm shield between the source and drain verticals of a column whose two nets are a SHIELDCOL pair
@@ -195,12 +200,13 @@ proc tl_joined {n} {
     foreach v $VT { if {[lindex $v 0] eq $n && [lindex $v 2] eq "shared" && [lindex $v 3] == $c} { return 1 } }
     return 0
 }
-# spines: SPX(net) x, SPC(net) {clo chi}; trunk columns left (TRUNKL, growing leftwards from XL) and right
+# spines: SPX(net) x, SPC(net) {clo chi trunk}; trunk columns growing leftwards from XL and rightwards from XR
+# (RIGHTPINS); returns the outer x of both
 proc tl_spines {XL XR} {
     global NEED NETS TL SPX SPC PINS RIGHTPINS SENSITIVE TP SP VT
     array unset SPX; array unset SPC
     set xl $XL; set xr $XR; set prevl 0; set prevr 0
-    # pins and forced trunks first, in PINS order, then the other nets that cross tiles
+    # TRUNKFIRST, then the pins in PINS order, then the other nets
     set order {}
     global TRUNKFIRST MIRRORNET AXIS
     if {[info exists TRUNKFIRST]} { foreach n $TRUNKFIRST { if {[lsearch $NETS $n] >= 0} { lappend order $n } } }
@@ -213,8 +219,7 @@ proc tl_spines {XL XR} {
         set cs [lsort -integer $cs]
         set clo [lindex $cs 0]; set chi [lindex $cs end]
         if {[lsearch $PINS $n] >= 0} { set clo 0 }
-        # rows crossed: clo .. chi-1; one tile if all in tile k
-        # the spine stays in a tile when every row it crosses belongs to that tile
+        # rows crossed: clo .. chi-1; the spine stays in a tile when every row it crosses belongs to that tile
         set rows {}
         for {set r $clo} {$r < $chi} {incr r} { lappend rows $r }
         set tiles {}
@@ -241,16 +246,15 @@ proc tl_spines {XL XR} {
                 set g [expr {2*$AXIS - $SPX($MIRRORNET($n))}]
                 if {[tl_spine_free $g $clo $chi 0]} { set best $g; set bd -1 }
             }
-            if {$bd >= 0} {
+            # else the shortest lanes (their total length), then the nearest to the median vertical
+            if {$bd < 0} { set ks {} }
             foreach k $ks {
                 foreach g $TL($k,gaps) {
                     if {[tl_spine_free $g $clo $chi [expr {[lsearch $SENSITIVE $n] >= 0}]]} {
-                        # the shortest lanes (their total length), then the nearest to the median vertical
                         set d [expr {[tl_lanelen $n $g] + 1e-3*abs($g - $xm)}]
                         if {$d < $bd} { set bd $d; set best $g }
                     }
                 }
-            }
             }
             set x $best
         }
@@ -336,6 +340,12 @@ proc tl_pack {c sub} {
         # a net of one half and its mirror image in the other take the same lane
         set grp [list $it]
         if {[info exists MIRRORNET($n)] && [info exists IV($MIRRORNET($n))]} { lappend grp $IV($MIRRORNET($n)) }
+        # a pair whose two spans overlap takes no lane together: its first net opens a lane of its own
+        set clash 0
+        if {[llength $grp] == 2} {
+            lassign [lindex $grp 0] - a1 b1; lassign [lindex $grp 1] - a2 b2
+            set clash [expr {$a1 < $b2 + 0.7 && $a2 < $b1 + 0.7}]
+        }
         set placed 0
         for {set i 0} {$i < [llength $lanes] && !$placed} {incr i} {
             set ln [lindex $lanes $i]
@@ -344,10 +354,7 @@ proc tl_pack {c sub} {
                 lassign $g gn ga gb
                 foreach o $ln { lassign $o on oa ob; if {$ga < $ob + 0.7 && $oa < $gb + 0.7} { set ok 0 } }
             }
-            if {$ok && [llength $grp] == 2} {
-                lassign [lindex $grp 0] - a1 b1; lassign [lindex $grp 1] - a2 b2
-                if {$a1 < $b2 + 0.7 && $a2 < $b1 + 0.7} { set ok 0 }
-            }
+            if {$clash} { set ok 0 }
             if {$ok} {
                 lset lanes $i [concat $ln $grp]
                 foreach g $grp { set LANEOF($c,$sub,[lindex $g 0]) $i }
@@ -355,11 +362,7 @@ proc tl_pack {c sub} {
             }
         }
         if {!$placed} {
-            set ln {}
-            if {[llength $grp] == 2} {
-                lassign [lindex $grp 0] - a1 b1; lassign [lindex $grp 1] - a2 b2
-                if {$a1 < $b2 + 0.7 && $a2 < $b1 + 0.7} { set grp [lrange $grp 0 0] }
-            }
+            if {$clash} { set grp [lrange $grp 0 0] }
             foreach g $grp { set LANEOF($c,$sub,[lindex $g 0]) [llength $lanes] }
             lappend lanes $grp
         }
@@ -428,8 +431,7 @@ proc tl_lane_y {c sub n} { global LANEOF LY; return $LY($c,$sub,$LANEOF($c,$sub,
 proc tl_has_lane {c sub n} { global LANEOF; return [info exists LANEOF($c,$sub,$n)] }
 # devices (kit generators, guard ring) and the unused gate pad's metal2 (M2 min area)
 proc tl_draw_devices {} {
-    global TL ROWY ROWE VT GPAD
-    # the used gate pad of each device: from the verticals
+    global TL ROWY ROWE GPAD
     for {set k 0} {$k < $TL(ntiles)} {incr k} {
         foreach r [list [expr {2*$k}] [expr {2*$k+1}]] {
             set t [tl_rowtype $r]
@@ -447,15 +449,8 @@ proc tl_draw_devices {} {
                 lassign [box values] bx1 by1 bx2 by2
                 move [fmt [expr {$xc - ($bx1+$bx2)/2.0}]] [fmt [expr {$yc - ($by1+$by2)/2.0}]]
                 select clear
-                # the gate pad not used: the one on the other side of the used one
-                set up [expr {$r % 2 == 0}]
-                set gu ""
-                foreach v $VT {
-                    lassign $v n x kind c sub rr dy rr2 dy2
-                    if {abs($x - $xc) > 1e-6} continue
-                    if {$kind eq "drop" && $rr == $r} { set gu $dy }
-                    if {$kind eq "shared" && ($rr == $r || $rr2 == $r)} { set gu [expr {$rr == $r ? $dy : $dy2}] }
-                }
+                # the gate pad not used: the one on the other side of the used one (GPAD, from tl_terms)
+                set gu $GPAD($name)
                 set yu [expr {$yc - $gu}]
                 set sg [expr {$gu < 0 ? 1 : -1}]
                 R metal2 [expr {$xc-0.14}] [expr {$yu-0.145}] [expr {$xc+0.14}] [expr {$yu+0.145}]

@@ -33,7 +33,7 @@ source [file join $here .. .. .. tools bench_guard.tcl]
 # DAC MSB carry is the worst step at every corner (256 codes, pex: 0.221 / 0.203 / 0.241 LSB at tt / ss_hot /
 # ff_cold; its copies 95/96, 159/160, 223/224 within 0.002). The full 256 codes are in `make full` (sim_full).
 set CI_CODES  {0 31 32 63 64 127 128 255}
-set EXT_CODES {0 31 32 63 64 127 128 255}
+set EXT_CODES $CI_CODES
 set MC_CODES  {0 63 64 255}
 set FAULT_CODES {0 128 255}
 # every step of the 6-bit DAC (0..64) and the bank carries: the DAC steps of the other three bank words are the same
