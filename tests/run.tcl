@@ -1815,6 +1815,36 @@ test qpdac_guard_figures {
 }
 }
 
+# qpdac/area_um2 by a second bench: the figure (Magic's bounding box of the cell, `make layout`) against KLayout's
+# bounding box of the GDS that run wrote (tests/cases/layout_area/bbox.py), within 0.5 %. area_agree judges a pair;
+# planted pairs: equal and 0.4 % apart (pass); 0.6 % apart either way, a factor of 2 either way, a value that is no
+# number (fail)
+proc area_agree {fig ref} {
+    if {![string is double -strict $fig] || ![string is double -strict $ref] || $ref <= 0} { return FAIL }
+    return [expr {abs($fig - $ref) <= 0.005 * $ref ? "PASS" : "FAIL"}]
+}
+test area_agree_planted {
+    foreach {aa_fig aa_ref aa_want} {16280.3 16280.3 PASS 16345.4 16280.3 PASS 16378.0 16280.3 FAIL
+                                     16182.6 16280.3 FAIL 32560.6 16280.3 FAIL 8140.2 16280.3 FAIL
+                                     16280.3 16280.3 PASS x 16280.3 FAIL 16280.3 {} FAIL} {
+        expect {[area_agree $aa_fig $aa_ref] eq $aa_want} "area_agree $aa_fig $aa_ref: want $aa_want"
+    }
+}
+if {"qpdac" in $BUILT} {
+test qpdac_area_second_bench {
+    set qa_fig build/figures/qpdac/area/figures.tsv
+    expect {[file exists $qa_fig]} "no area figure of qpdac's ci ($qa_fig)"
+    set fh [open $qa_fig]; set qa_text [read $fh]; close $fh
+    expect {[regexp -line {^qpdac\tlayout_bbox\ttt\tpex\tarea_um2\t(\S+)$} $qa_text -> qa_v]} "no area_um2 row: $qa_text"
+    lassign [run klayout -b -rd gds=build/qpdac/layout/qpdac.gds -r tests/cases/layout_area/bbox.py] rc out
+    expect {$rc == 0 && [regexp -line {^bbox: (\S+) (\S+) (\S+)$} $out -> qa_w qa_h qa_a]} "KLayout bbox exit $rc: $out"
+    expect {[area_agree $qa_v $qa_a] eq "PASS"} "area_um2 $qa_v (Magic) against $qa_a (KLayout, $qa_w x $qa_h um)"
+    # a GDS that is not there: no measure
+    lassign [run klayout -b -rd gds=build/qpdac/layout/none.gds -r tests/cases/layout_area/bbox.py] rc out
+    expect {$rc == 2 && [string match "*bbox: cannot measure*" $out]} "missing GDS: exit $rc: $out"
+}
+}
+
 # ---------------------------------------------------------------- the whole table at once
 # every block folder with a Makefile is in the Makefile's BLOCKS: nothing is left out of CI
 test blocks_all_in_ci {

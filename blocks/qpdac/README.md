@@ -29,7 +29,7 @@ and `cbpar` (21:00 UTC), `make -C blocks/qpdac -j4 sch-ss_hot sch-ff_cold pex-ss
 | offset_lsb | LSB | -0.5..0.5 | ss_hot | 0 | -0.0178389 |
 | offset_lsb | LSB | -0.5..0.5 | ff_cold | 0 | -0.0843227 |
 | cb_parasitic_err | LSB | <= 1 | tt | - | 0.123956 |
-| area_um2 | um^2 | <= 25000 | tt | - | 16280.3 (147.4 x 110.5 um, Magic bounding box) |
+| area_um2 | um^2 | <= 25000 | tt | - | 16280.3 (147.4 x 110.5 um, Magic bounding box; KLayout's bounding box of the GDS, the test qpdac_area_second_bench, reads the same within its 0.5 %) |
 
 The previous floor plan (360 x 230 um) gave, pex: INL 0.171 / 0.190 / 0.290, DNL 0.208 / 0.337 / 0.447, gain -0.048 /
 +0.030 / -0.137 %, offset +0.129 / +0.164 / +0.111 LSB (tt / ss_hot / ff_cold), cb_parasitic_err 0.172: INL, DNL and
