@@ -350,6 +350,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | a8652d8 | 2026-12-18 22:14 | 2 | `taskset -c 0,1 bash .ci/run` (HOME empty, CI=true, no `env -i`; the other cores idle) | 147 passed, 0 failed | 39.6 | 66.3 | 1915 / 740 / 776 / 156 |
 | ecae48d | 2026-12-18 22:59 | 8 | `bash .ci/run` (HOME empty, CI=true, no `env -i`) | 147 passed, 0 failed | 15.5 | 77.0 | 650 / 547 / 645 / 345 |
 | 66d5f38 | 2026-12-18 23:20 | 2 | `taskset -c 0,1 bash .ci/run` (HOME empty, CI=true, no `env -i`; the other cores idle) | 147 passed, 0 failed | 40.1 | 67.6 | 2004 / 746 / 770 / 200 |
+| b964425 | 2026-12-19 00:08 | 8 | `bash .ci/run` (HOME empty, CI=true, no `env -i`) | 149 passed, 0 failed | 14.9 | 69.5 | 583 / 377 / 562 / 317 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
@@ -385,6 +386,8 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
   65.4 and 16 % more than its 2-core run's 66.3, every block alike (fir_zero 45.0 against 37.4, comp_latch 13.4
   against 12.1): the machine. The 2-core run is repeated on the commit after it: 66d5f38 (the datasheet of ecae48d's
   run, README only) on 2 cores took 40.1 minutes with 67.6 CPU minutes, within 0.5 minutes of a8652d8's.
+- b964425 (tile.tcl tidied with byte-identical output, the area figure's second bench): 69.5 CPU minutes on 8 cores,
+  3 % over the last 2-core run's 67.6: that run stands.
 
 ## Set-up: two commands on a fresh machine
 
