@@ -947,6 +947,155 @@ test fir_zero_fault_verdict {
     lassign [run make -s -C blocks/fir_zero faults-verdict FAULTS=[file normalize tests/cases/fir_zero_faults/caught.tsv]] rc out
     expect {$rc == 0 && [string match "*: 1 of 1 caught" $out]} "a caught fault failed: exit $rc: $out"
 }
+# ---------------------------------------------------------------- fir_zero's view leafpex (its leaves extracted)
+# scripts/leafpex.tcl binds the extracted ota_fd and qpdac (fir_zero's ci extracts them in build/fir_zero/leafpex) by
+# port name and checks the device counts: the fault-free extractions bind; planted copies (tests/cases/leafpex: the
+# wrapper's vinp and vinn exchanged, the extracted subcircuit's exchanged, one pmos of ota_fd missing, one capacitor of
+# qpdac missing, the unit cell's capacitor 1 % wide), a missing and a cut extraction are each refused with their BIND
+# ERROR, and no netlist is written
+proc leafpex_args {dir {subst {}}} {
+    set L build/fir_zero/leafpex
+    set f(ota_fd) $L/ota_fd/pex/ota_fd_pex_c.spice; set f(qpdac) $L/qpdac/pex/qpdac_pex_c.spice
+    set f(fz_cu) $L/fz_cu/pex/fz_cu_pex_c.spice; set f(fz_cuh) $L/fz_cuh/pex/fz_cuh_pex_c.spice
+    array set f $subst
+    return [list -sch build/fir_zero/netlist/fir_zero.spice -leaf ota_fd=$f(ota_fd) -leaf qpdac=$f(qpdac) \
+                -unit 8u,8u=fz_cu=$f(fz_cu) -unit 5.62u,5.62u=fz_cuh=$f(fz_cuh) -out $dir/leafpex.spice]
+}
+if {"fir_zero" in $BUILT} {
+test leafpex_bind_planted {
+    set d build/test/leafpex_bind
+    file delete -force $d; file mkdir $d
+    lassign [run tclsh blocks/fir_zero/scripts/leafpex.tcl {*}[leafpex_args $d]] rc out
+    expect {$rc == 0 && [file exists $d/leafpex.spice]} "the fault-free extractions: exit $rc: $out"
+    set fh [open $d/leafpex.spice]; set net [read $fh]; close $fh
+    expect {[count $net {^X\S+ \S+ \S+ vcm fz_cuh?$}] == 22 && [count $net {^\.subckt (ota_fd|qpdac)_x }] == 2 &&
+            [count $net {cap_cmim w=}] == 0} "the netlist does not hold 22 unit instances and the two extracted leaves"
+    set L build/fir_zero/leafpex
+    foreach {case leaf pattern} {
+        swap_wrapper   qpdac  {BIND ERROR qpdac: the wrapper's pins (vdd vss vinn vinp }
+        swap_extracted qpdac  {BIND ERROR qpdac: the wrapper's instance (vdd vss vinp vinn }
+        device_missing ota_fd {BIND ERROR ota_fd: 35 sg13_hv_pmos in the schematic, 34 in the extraction}
+        cap_missing    qpdac  {BIND ERROR qpdac: 18 cap_cmim in the schematic, 17 in the extraction}
+        unit_size      fz_cu   {BIND ERROR fz_cu: 1 cap_cmim (X0 t b cap_cmim l=8u w=8.08u), not one of w=8u l=8u}
+    } {
+        set copy $d/$case/${leaf}_pex_c.spice
+        lassign [run sh tools/signoff/fault_apply.sh tests/cases/leafpex/$case.sed $L/$leaf/pex/${leaf}_pex_c.spice $copy] rc out
+        expect {$rc == 0} "$case: the planted edit does not apply: $out"
+        lassign [run tclsh blocks/fir_zero/scripts/leafpex.tcl {*}[leafpex_args $d/$case [list $leaf $copy]]] rc out
+        expect {$rc == 1 && [string first $pattern $out] >= 0} "$case: exit $rc, want 1 and '$pattern': $out"
+        expect {![file exists $d/$case/leafpex.spice]} "$case: a netlist was written"
+    }
+    # a cut extraction (its first 40 lines: no wrapper), a missing one
+    file mkdir $d/cut
+    set fh [open $L/qpdac/pex/qpdac_pex_c.spice]; set lines [lrange [split [read $fh] \n] 0 39]; close $fh
+    set fh [open $d/cut/qpdac_pex_c.spice w]; puts $fh [join $lines \n]; close $fh
+    foreach {case subst pattern} [list \
+        cut     [list qpdac $d/cut/qpdac_pex_c.spice] {BIND ERROR build/test/leafpex_bind/cut/qpdac_pex_c.spice: no wrapper qpdac} \
+        missing [list ota_fd $d/missing/ota_fd_pex_c.spice] {BIND ERROR build/test/leafpex_bind/missing/ota_fd_pex_c.spice: missing or empty} \
+    ] {
+        file mkdir $d/$case
+        lassign [run tclsh blocks/fir_zero/scripts/leafpex.tcl {*}[leafpex_args $d/$case $subst]] rc out
+        expect {$rc == 1 && [string first $pattern $out] >= 0} "$case: exit $rc, want 1 and '$pattern': $out"
+        expect {![file exists $d/$case/leafpex.spice]} "$case: a netlist was written"
+    }
+}
+}
+# make leafpex-verify: every run of the view gave its four figures. Planted figure sets (FIGS=): all four at each
+# corner pass; one figure missing at one corner, one NaN, one corner's file missing fail, naming it
+proc leafpex_figs {dir vals} {
+    # vals: corner -> {a_err_lsb palin_err gain_err_pct memory} ("-" leaves the figure out; "none" leaves the file out)
+    foreach {c v} $vals {
+        if {$v eq "none"} continue
+        set f $dir/fir_zero_runs/leafpex-$c/fir_zero/leafpex/tb_coeffs_ext/$c
+        file mkdir $f
+        set fh [open $f/figures.tsv w]
+        puts $fh "block\tbench\tcorner\tview\tparameter\tvalue"
+        foreach p {a_err_lsb palin_err gain_err_pct memory} x $v {
+            if {$x ne "-"} { puts $fh "fir_zero\ttb_coeffs_ext\t$c\tleafpex\t$p\t$x" }
+        }
+        close $fh
+    }
+}
+test leafpex_verify_planted {
+    set good {0.3 5e-4 0.1 4e-4}
+    foreach {case vals pattern} [list \
+        good    [list tt $good ss_hot $good ff_cold $good] {} \
+        missing [list tt $good ss_hot {0.3 - 0.1 4e-4} ff_cold $good] {no figure palin_err at ss_hot} \
+        nan     [list tt $good ss_hot $good ff_cold {0.3 5e-4 0.1 nan}] {no figure memory at ff_cold} \
+        nofile  [list tt none ss_hot $good ff_cold $good] {no figure a_err_lsb at tt} \
+    ] {
+        set d [file normalize build/test/leafpex_verify/$case]
+        file delete -force $d
+        leafpex_figs $d $vals
+        lassign [run make -s -C blocks/fir_zero leafpex-verify FIGS=$d] rc out
+        if {$pattern eq ""} {
+            expect {$rc == 0} "$case: exit $rc: $out"
+        } else {
+            expect {$rc != 0 && [string first $pattern $out] >= 0} "$case: exit $rc, want a failure naming '$pattern': $out"
+        }
+    }
+}
+# scripts/leafpex_converge.py: the view's figures against its two reruns (extracted elements reversed; reltol 1e-3)
+# within a tenth of each limit. Planted sets: equal figures pass; ONE figure of one rerun at one corner a tenth of its
+# limit plus 1e-3 of it away (above, and below) fails naming it while the rest pass; the same just inside passes; a
+# rerun's file missing and a NaN give exit 2, never a pass
+proc leafpex_conv_case {d base alt} {
+    # base, alt: {corner {view values} ...}: values a_err_lsb palin_err gain_err_pct memory
+    file delete -force $d
+    leafpex_figs $d/figs [list tt $base ss_hot $base ff_cold $base]
+    foreach {c views} $alt {
+        foreach {v vals} $views {
+            set bench [expr {$v eq "leafpex_tight" ? "tb_coeffs_ext_tight" : "tb_coeffs_ext"}]
+            if {$vals eq "none"} continue
+            file mkdir $d/conv/fir_zero/$v/$bench/$c
+            set fh [open $d/conv/fir_zero/$v/$bench/$c/figures.tsv w]
+            puts $fh "block\tbench\tcorner\tview\tparameter\tvalue"
+            foreach p {a_err_lsb palin_err gain_err_pct memory} x $vals { puts $fh "fir_zero\t$bench\t$c\t$v\t$p\t$x" }
+            close $fh
+        }
+    }
+    return [run $::PY blocks/fir_zero/scripts/leafpex_converge.py --figures $d/figs/fir_zero_runs --converge $d/conv --out $d/converge.tsv]
+}
+test leafpex_converge_gate {
+    set b {0.30 5.0e-4 0.10 4.0e-4}
+    # a tenth of the limits: 0.05 LSB, 1e-4, 0.1 %, 1e-4
+    foreach {case palin_tight rc_want pattern} {
+        equal     5.0e-4     0 {24 of 24 within}
+        past_hi   6.001e-4   1 {^ff_cold\tleafpex_tight\tpalin_err\t0.0005\t0.0006001\t.*NOT CONVERGED$}
+        past_lo   3.999e-4   1 {^ff_cold\tleafpex_tight\tpalin_err\t0.0005\t0.0003999\t.*NOT CONVERGED$}
+        inside_hi 5.999e-4   0 {24 of 24 within}
+        inside_lo 4.001e-4   0 {24 of 24 within}
+        nan       nan        2 {FAIL .*palin_err is NaN}
+    } {
+        set alt {}
+        foreach c {tt ss_hot ff_cold} {
+            set t [expr {$c eq "ff_cold" ? [lreplace $b 1 1 $palin_tight] : $b}]
+            lappend alt $c [list leafpex_rev $b leafpex_tight $t]
+        }
+        lassign [leafpex_conv_case build/test/leafpex_conv/$case $b $alt] rc out
+        expect {$rc == $rc_want && [regexp -line -- $pattern $out]} "$case: exit $rc, want $rc_want and {$pattern}: $out"
+        if {$rc_want == 1} { expect {[count $out {NOT CONVERGED}] == 1} "$case: not exactly one item failed: $out" }
+    }
+    # a rerun missing at one corner: no comparison, exit 2
+    lassign [leafpex_conv_case build/test/leafpex_conv/missing $b [list tt [list leafpex_rev $b leafpex_tight $b] \
+        ss_hot [list leafpex_rev none leafpex_tight $b] ff_cold [list leafpex_rev $b leafpex_tight $b]]] rc out
+    expect {$rc == 2 && [regexp -line {^ss_hot\tleafpex_rev\ta_err_lsb\t.*FAIL \(no figure file } $out]} "a missing rerun: exit $rc: $out"
+}
+# a run of the view without an operating point gives no figure: tb_coeffs_ext's own transient check (from 'let tend = 0'
+# to the output vector) on a circuit whose operating point is NaN prints its ERROR line and no FIG line
+test leafpex_no_op_no_figure {
+    set fh [open blocks/fir_zero/tb/tb_coeffs_ext.spice]; set t [read $fh]; close $fh
+    expect {[regexp {\n(let tend = 0\n.*?\nlet y = v\(outp\) - v\(outn\)\n)} $t -> snip]} "no transient check in tb_coeffs_ext.spice"
+    set d build/test/leafpex_noop
+    file delete -force $d; file mkdir $d
+    set fh [open $d/deck.spice w]
+    puts $fh "* no operating point: a source whose value is NaN\nv1 a 0 1\nb1 b 0 v=sqrt(v(a) - 2)\nr1 b 0 1k\n.control\n${snip}echo \"FIG a_err_lsb 0.1\"\n.endc\n.end"
+    close $fh
+    lassign [run sh -c "cd $d && ngspice -b deck.spice"] rc out
+    expect {[regexp -line {^ERROR no operating point \(the transient did not start\): no figures$} $out]} "no ERROR line: [string range $out end-1500 end]"
+    expect {![regexp -line {^FIG } $out]} "a FIG line without an operating point"
+}
+
 # the zero-module sequencer in ngspice (d_cosim + Verilator): the hold-capacitor rotation of docs/hand-analysis.md
 # section 1 over four samples; a planted copy with the two read selections swapped must be caught
 proc seq_zero_rot {so} {

@@ -21,6 +21,12 @@
 #           from scratch (fir_zero at ff_cold, reltol 1e-3: gmin and source stepping failed; with the guide it
 #           converged). A first pass that fails leaves the file empty: the bench then runs unguided. At a
 #           mismatch corner (mc_tt) the first pass takes the kit's nominal sections: the bench draws its own mismatch.
+#   -guide NETLIST   the first pass runs on NETLIST in place of the netlist under test (the schematic of an extracted
+#           view), for every deck (without the token the guide's .include follows the deck's `.include @DUT@`): its
+#           node voltages guide the extracted view's operating point where both have the node (ngspice ignores, with
+#           a warning, a .nodeset of a node the netlist under test lacks). For fir_zero's view leafpex: at ff_cold
+#           its operating point does not converge from scratch (gmin and source stepping and the transient op fail,
+#           NaN from the OTA's bias node on); guided by the schematic's, it converges.
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 
@@ -49,7 +55,7 @@ if {[lindex $argv 0] eq "-nodeset"} {
 }
 
 set opt(-block) ""; set opt(-view) schematic; set opt(-dut) ""; set opt(-corners) tt
-set opt(-jobs) 2; set opt(-out) build/figures
+set opt(-jobs) 2; set opt(-out) build/figures; set opt(-guide) ""
 set benches {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -67,6 +73,8 @@ set nmc  [expr {[info exists env(MC_RUNS)] ? $env(MC_RUNS) : 20}]
 set seed [expr {[info exists env(MC_SEED)] ? $env(MC_SEED) : 12345}]
 set spiceinit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 set dut [expr {$opt(-dut) eq "" ? "" : [file normalize $opt(-dut)]}]
+set guide [expr {$opt(-guide) eq "" ? "" : [file normalize $opt(-guide)]}]
+if {$guide ne "" && (![file readable $guide] || $dut eq "")} { puts stderr "run_bench: -guide $guide: no such netlist, or no -dut"; exit 2 }
 set viewdir [file normalize [file join $opt(-out) $opt(-block) $opt(-view)]]
 
 # queue of jobs: {bench corner rundir}
@@ -86,8 +94,15 @@ foreach b $benches {
                      @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
         set deck [string map $map $text]
         set pre ""
+        if {$guide ne "" && ![regexp -line {^@NODESET@$} $deck]} {
+            set at [string first "\n.include $dut\n" $deck]
+            if {$at < 0} { puts stderr "run_bench: -guide: $b has no line .include @DUT@"; exit 2 }
+            set at [expr {$at + [string length "\n.include $dut\n"]}]
+            set deck "[string range $deck 0 [expr {$at - 1}]]@NODESET@\n[string range $deck $at end]"
+        }
         if {[regexp -line {^@NODESET@$} $deck]} {
             set net [string range $deck 0 [expr {[string first "\n.control" $deck] - 1}]]
+            if {$guide ne ""} { set net [string map [list "\n.include $dut\n" "\n.include $guide\n"] $net] }
             set fo [open [file join $rundir op.spice] w]
             # every node of the operating point: the deck's .save lines dropped. At a mismatch corner the guide is
             # the nominal module (the kit's sections without _mismatch): a Monte Carlo deck draws its mismatch by

@@ -14,15 +14,19 @@ PY      := $(B)/venv/bin/python
 export OMP_NUM_THREADS := 1
 TB      := $(abspath tb)
 RUN     := cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view schematic -jobs 1
+# a run of another view: $(call runv,VIEW)
+runv     = cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view $(1) -jobs 1
 # the rows' corners (spec/spec.tsv); the top-level main job passes CORNERS=tt
 CORNERS ?= tt,ss_hot,ff_cold
 comma   := ,
+space   := $(subst ,, )
 IDD_RUNS := $(addprefix idd-,$(subst $(comma), ,$(CORNERS)))
 DUT     := $(NET)/$(CELL).spice
 SEQSO   := $(B)/rtl/seq_zero.so
 XSCHEM  := xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc
 
 .PHONY: help seq benches netlist sim sim_mc mc-fit readout coeffs step agree study faults faults-verdict check verify ci full png clean \
+        leafpex leafpex-ext leafpex-net leafpex-verify leafpex-converge leafpex-conv-check \
         fullscale converge faults-fs model-net model-ac model-charge model-agree
 
 help: ## list the targets
@@ -151,6 +155,68 @@ model-agree: ## the model with the measured parameters against $(COEFFS) (model/
 	  --charge $(MODEL)/$(CELL)/schematic/$(MCHARGE)/tt/log --coeffs $(CO_LOG) --words $(MWORDS) \
 	  --report $(MODEL)/predict_a.tsv build/figures/fir_zero_runs/model/figures.tsv
 
+# the view leafpex: the module's schematic with its leaves bound to their extracted C-only views (README, "The view
+# leafpex"). ota_fd and qpdac are laid out from their own layout scripts and extracted (tools/signoff/blk_pex.sh)
+# in this block's folder, and the module's capacitors become instances of the extracted unit cells fz_cu (8 x 8 um)
+# and fz_cuh (5.62 x 5.62 um, C0A and C0B), drawn by qpdac's layout script from the tables units/*.tcl;
+# scripts/leafpex.tcl checks the binding (pins by name and order, device counts, one unit per capacitor size) and
+# writes the netlist. tb_coeffs_ext runs on it at tt, ss_hot and ff_cold (rows a_err_lsb palin_err gain_err_pct
+# memory, view leafpex); leafpex-converge reruns it with the extracted elements in reverse order and at a third of
+# the reltol (tb_coeffs_ext_tight) and holds every figure within a tenth of its limit (scripts/leafpex_converge.py)
+LP      := $(B)/$(CELL)/leafpex
+LPNET   := $(LP)/$(CELL)_leafpex.spice
+LPREV   := $(LP)/$(CELL)_leafpex_rev.spice
+MAGIC   := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
+SIGNOFF := $(abspath $(ROOT)/tools/signoff)
+LP_CORNERS := tt ss_hot ff_cold
+# the pins of a subcircuit of the schematic netlist, in its order (the wrappers' order: a parent binds by position)
+sch_pins = $$(sed -n 's/^\.subckt $(1) //p' $(DUT))
+LP_UNITS = -unit 8u,8u=fz_cu=$(LP)/fz_cu/pex/fz_cu_pex_c.spice -unit 5.62u,5.62u=fz_cuh=$(LP)/fz_cuh/pex/fz_cuh_pex_c.spice
+LP_LEAVES = -leaf ota_fd=$(LP)/ota_fd/pex/ota_fd_pex_c.spice -leaf qpdac=$(LP)/qpdac/pex/qpdac_pex_c.spice
+leafpex-ext: ## (after netlist) ota_fd, qpdac and the unit cells laid out and extracted (Magic C) in build/fir_zero/leafpex
+	rm -rf $(LP) && mkdir -p $(LP)/ota_fd/layout $(LP)/qpdac/layout $(LP)/fz_cu/layout $(LP)/fz_cuh/layout
+	cd $(LP)/ota_fd/layout && OTA_FD_DIR=$(abspath ../ota_fd) $(MAGIC) $(abspath ../ota_fd/layout/ota_fd.tcl) > magic.log 2>&1
+	cd $(LP)/qpdac/layout && $(MAGIC) $(abspath ../qpdac/layout/qpdac.tcl) > magic.log 2>&1
+	for u in fz_cu fz_cuh; do ( cd $(LP)/$$u/layout && QPDAC_TABLE=$(CURDIR)/units/$$u.tcl QPDAC_CELL=$$u \
+	  $(MAGIC) $(abspath ../qpdac/layout/qpdac.tcl) > magic.log 2>&1 ) || exit 1; done
+	sh $(SIGNOFF)/blk_pex.sh ota_fd $(LP)/ota_fd/layout $(LP)/ota_fd/pex "$(call sch_pins,ota_fd)"
+	sh $(SIGNOFF)/blk_pex.sh qpdac $(LP)/qpdac/layout $(LP)/qpdac/pex "$(call sch_pins,qpdac)"
+	for u in fz_cu fz_cuh; do sh $(SIGNOFF)/blk_pex.sh $$u $(LP)/$$u/layout $(LP)/$$u/pex "t b vcm" || exit 1; done
+leafpex-net: leafpex-ext ## (after netlist) the view's netlist build/fir_zero/leafpex/fir_zero_leafpex.spice (and _rev: elements reversed)
+	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) $(LP_UNITS) -out $(LPNET)
+	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) $(LP_UNITS) -reverse -out $(LPREV)
+LP_RUNS := $(addprefix leafpex-,$(LP_CORNERS))
+$(LP_RUNS) $(addprefix leafpex-rev-,$(LP_CORNERS)) $(addprefix leafpex-tight-,$(LP_CORNERS)): leafpex-net
+leafpex-rev-%: ## (internal, after leafpex-net) tb_coeffs_ext on the reversed netlist at one corner
+	$(call runv,leafpex_rev) -guide $(DUT) -dut $(LPREV) -corners $* -out $(LP)/converge $(TB)/tb_coeffs_ext.spice
+leafpex-tight-%: ## (internal, after leafpex-net) tb_coeffs_ext_tight (reltol 1e-3) at one corner
+	$(call runv,leafpex_tight) -guide $(DUT) -dut $(LPNET) -corners $* -out $(LP)/converge $(TB)/tb_coeffs_ext_tight.spice
+leafpex-%: ## (internal, after leafpex-net) tb_coeffs_ext on the view leafpex at one corner
+	$(call runv,leafpex) -guide $(DUT) -dut $(LPNET) -corners $* -out build/figures/fir_zero_runs/leafpex-$* $(TB)/tb_coeffs_ext.spice
+# every run of the view gave its four figures (a run without an operating point or a complete transient gives none:
+# a row listed in spec/unmet.tsv would read UNMET for a missing figure, so the view's runs are held here as well)
+leafpex-verify: ## the view's runs at LP_CORNERS each gave a_err_lsb palin_err gain_err_pct memory
+	@bad=0; for c in $(LP_CORNERS); do f=$(FIGS)/fir_zero_runs/leafpex-$$c/$(CELL)/leafpex/tb_coeffs_ext/$$c/figures.tsv; \
+	  for p in a_err_lsb palin_err gain_err_pct memory; do \
+	    [ "$$(awk -F'\t' -v p=$$p '$$5 == p && $$6 ~ /^[-+0-9.eE]+$$/' $$f 2>/dev/null | wc -l)" = 1 ] || \
+	    { echo "leafpex-verify: no figure $$p at $$c ($$f)"; bad=1; }; done; done; exit $$bad
+leafpex: netlist seq ## the view leafpex at three corners, then leafpex-verify
+	$(MAKE) $(LP_RUNS)
+	$(MAKE) leafpex-verify
+# (study, not in ci or full) the same view with the module's capacitors left bare cap_cmim (the leaves only): what
+# the unit cells change (README, "The view leafpex")
+leafpex-leaves-%: leafpex-net ## (study) tb_coeffs_ext at one corner on the view without the unit cells -> build/fir_zero/leafpex/leaves
+	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) -out $(LP)/$(CELL)_leafpex_leaves.spice
+	$(call runv,leafpex_leaves) -guide $(DUT) -dut $(LP)/$(CELL)_leafpex_leaves.spice -corners $* -out $(LP)/leaves \
+	  $(TB)/tb_coeffs_ext.spice
+LP_CONV_RUNS := $(addprefix leafpex-rev-,$(LP_CORNERS)) $(addprefix leafpex-tight-,$(LP_CORNERS))
+leafpex-converge: netlist seq ## the view at three corners, its reruns (extracted elements reversed; reltol 1e-3) and leafpex-conv-check
+	$(MAKE) $(LP_RUNS) $(LP_CONV_RUNS)
+	$(MAKE) leafpex-conv-check
+leafpex-conv-check: ## (after the view's runs and reruns) every figure within a tenth of its limit -> build/fir_zero/leafpex/converge.tsv
+	cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/leafpex_converge.py --figures build/figures/fir_zero_runs \
+	  --converge $(LP)/converge --corners $(subst $(space),$(comma),$(LP_CORNERS)) --out $(LP)/converge.tsv
+
 # the list of figures not met: `full` measures the rows listed 'not run' for CI with the reason "make full only" (their
 # benches do not fit CI's time): its check reads the list without those rows
 UNMET_FULL := $(B)/report/unmet_full.tsv
@@ -180,22 +246,25 @@ converge: ## (after the full-scale runs) tb_notch_conv and tb_stop at RT_FS agai
 faults-fs: fs-tb_notch_249@tt faults ## (after netlist seq) the C4-unit fault moves the realised notch of tb_notch at full scale
 	bash scripts/faults.sh fs $(call fs_log,tb_notch_249@tt)
 
-# the runs longest first, in make's job pool (the caller's -j): the coefficient bench (code 249) at ff_cold, tt and
-# ss_hot, tb_step, the planted fault, the supply current at three corners (CPU seconds of each in the clean-clone CI
-# of 2026-12-18 on 8 cores: 1522, 1376, 1341, 1038, 566, 170-187)
-CI_RUNS := coeffs-ext-ff_cold coeffs coeffs-ext-ss_hot step faults $(IDD_RUNS)
-ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold, step, fault, supply current; agree, verify
+# the runs longest first, in make's job pool (the caller's -j): the view leafpex at three corners (its extraction
+# first), the coefficient bench (code 249) at ff_cold, tt and ss_hot, tb_step, the planted fault, the supply current
+# at three corners (CPU seconds of each in the clean-clone CI of 2026-12-18 on 8 cores: 1522, 1376, 1341, 1038, 566,
+# 170-187; the view leafpex: README, "The view leafpex")
+CI_RUNS := $(LP_RUNS) coeffs-ext-ff_cold coeffs coeffs-ext-ss_hot step faults $(IDD_RUNS)
+ci: ## what CI runs (its times: README, "CI time"): code 249 at tt, ss_hot and ff_cold in the views schematic and leafpex, step, fault, supply current; agree, verify
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
 	$(MAKE) $(CI_RUNS) COEFFS=tb_coeffs_ext
 	$(MAKE) agree COEFFS=tb_coeffs_ext
 	$(MAKE) verify
+	$(MAKE) leafpex-verify
 
-full: ## ci with the four words, 249 at two positions, the model, and the full-scale benches at three corners; both faults
+full: ## ci with the four words, 249 at two positions, the model, the full-scale benches at three corners, both faults, the view leafpex's convergence
 	rm -rf $(FIGS)/fir_zero_runs $(B)/$(CELL)/step $(B)/$(CELL)/faults $(FS_OUT)
 	$(MAKE) netlist seq
-	$(MAKE) $(addprefix fs-,$(FS_RUNS)) faults-fs $(EXT_RUNS) coeffs model-charge step faults model-ac \
-	  $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full
+	$(MAKE) $(addprefix fs-,$(FS_RUNS)) faults-fs $(LP_RUNS) $(LP_CONV_RUNS) $(EXT_RUNS) coeffs model-charge step faults \
+	  model-ac $(IDD_RUNS) COEFFS=tb_coeffs STEP=tb_step_full EXT=tb_coeffs_ext_full
+	$(MAKE) leafpex-verify
 	$(MAKE) agree COEFFS=tb_coeffs STEP=tb_step_full
 	$(MAKE) model-agree COEFFS=tb_coeffs
 	$(MAKE) fullscale converge
@@ -203,6 +272,7 @@ full: ## ci with the four words, 249 at two positions, the model, and the full-s
 	$(MAKE) sim_mc MC_RUNS=$(FULL_MC_RUNS)
 	grep -vP '\tnot run\t[^\t]*\tmake full only' $(ROOT)/$(UNMET) > $(UNMET_FULL)
 	$(MAKE) verify UNMET=$(UNMET_FULL) FAULT_NAMES="c4_unit_2pct c4_unit_2pct_fs"
+	$(MAKE) leafpex-conv-check
 
 # xschem's own PNG export in a virtual display (Debian xvfb: `apt-get install xvfb`); the area is the drawing
 png: ## the schematic picture docs/fir_zero_sch.png (xschem under Xvfb, 1200 x 1265 px)

@@ -14,8 +14,9 @@
 #   tb_coeffs        impulses of D_IMP (differential) at samples 4, 9, 14, 19, the word changed one sample before
 #                    each: c0..c3 of y(n) = c0 x(n) + c1 x(n-1) + c2 x(n-2) + c3 x(n-3) (c3: memory) per word
 #                    (codes 249 199 140 108)
-#   tb_coeffs_ext    the same for code 249 (CI at tt, ss_hot and ff_cold); tb_coeffs_ext_full: codes 249 140 249
-#                    (make full at ss_hot and ff_cold: 249 at two positions)
+#   tb_coeffs_ext    the same for code 249 (CI at tt, ss_hot and ff_cold; also the view leafpex); tb_coeffs_ext_full:
+#                    codes 249 140 249 (make full at ss_hot and ff_cold: 249 at two positions); tb_coeffs_ext_tight:
+#                    tb_coeffs_ext at reltol 1e-3 (the view leafpex's convergence check)
 #   tb_coeffs_fault  c0, c1 of code 249 from one impulse (the planted C4-unit fault: 249 uses the bank bit-0 unit)
 #   tb_step          second method: a step of D_STEP held three samples and back, word 249; every sample's x, word
 #                    and y printed (SAMPLE lines) for a least-squares fit (scripts/step_fit.py)
@@ -254,12 +255,12 @@ proc readout_vectors {nw} {
     foreach v {aerr palin gerr mem asgl psgl} { append s "let $v = vector([expr {$nw + 1}]) * 0\n" }
     return $s
 }
-proc coeffs_deck {title words} {
+proc coeffs_deck {title words {reltol 3e-3}} {
     set nw [llength $words]
     lassign [pair_stimulus $words] xs ws
-    set s [header $title]
+    set s [header $title $reltol]
     append s [stimulus $xs $ws]
-    append s [run [llength $xs]]
+    append s [run [llength $xs] $reltol]
     append s [readout_vectors $nw]
     for {set k 0} {$k < $nw} {incr k} { append s [pair_readout $k [lindex $words $k]] }
     # a word measured at two positions (the first and the last impulse pair of that word)
@@ -536,6 +537,7 @@ proc tail_deck {code} {
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from an impulse, code 249 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249}] \
+    tb_coeffs_ext_tight [coeffs_deck "tb_coeffs_ext at a third of its reltol (the convergence check of the view leafpex, make leafpex-converge): a_err_lsb palin_err gain_err_pct memory" {249} 1e-3] \
     tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
     tb_coeffs_mc    [mc_deck "Monte Carlo run (mc_tt: MOS and cap_cmim mismatch, one draw from seed @SEED@): c0..c3 of codes 249 and 108 from impulse pairs (MC lines for scripts/coeffs_mc.py)" {249 108}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \

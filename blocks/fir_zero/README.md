@@ -1,14 +1,17 @@
 # fir_zero — the zero module 1 + a z^-1 + z^-2 on one multiplexed fully differential OTA (SG13G2, 3.3 V devices)
 
 **Status: schematic view, in CI (`BLOCKS`). Every coefficient, supply and step-response row passes at tt, ss_hot
-and ff_cold in CI (code 249). The full-scale rows (tb_notch, tb_stop) and the model's second opinion are measured by
+and ff_cold in CI (code 249). The view leafpex (the schematic with the extracted ota_fd and qpdac and extracted unit
+capacitors, section "The view leafpex") runs the coefficient bench in CI at the same corners: every one of its rows
+fails (a_err 3.6-4.1 LSB, palin 1.5-1.9e-3, gain +2.9 to +3.6 %, memory 1.8-2.2e-2) and is listed in spec/unmet.tsv. The full-scale rows (tb_notch, tb_stop) and the model's second opinion are measured by
 `make full` and listed in spec/unmet.tsv as `not run` for CI (they do not fit its time: section "CI time"), as are
 the Monte Carlo rows at mc_tt, measured by `make sim_mc` (section "Mismatch"). No layout yet, so no DRC, LVS or extracted (pex) figures: the
 block's rows are schematic rows until the layout is drawn.**
 
 ## Datasheet
 
-Measured by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the
+Measured by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the view leafpex's
+rows by its runs of 2026-12-20, section "The view leafpex"; the
 coefficient rows at tt from tb_coeffs, the four paper words; at ss_hot and ff_cold from tb_coeffs_ext_full, codes 249
 and 140; CI runs code 249 at every corner). Verdicts as the checker gives them; `listed` = in
 spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
@@ -19,6 +22,10 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | palin_err | - | <= 1e-3 | - | 4.5e-4 | 3.3e-4 | 8.7e-4 | PASS |
 | gain_err_pct | % | -1..1 | - | +0.095 | +0.042 | +0.065 | PASS |
 | memory | - | <= 1e-3 | - | 3.2e-4 | 2.0e-4 | 2.3e-4 | PASS |
+| a_err_lsb (leafpex) | LSB | <= 0.5 | 1/256 steps | 3.897 | 3.562 | 4.137 | FAIL (listed) |
+| palin_err (leafpex) | - | <= 1e-3 | - | 1.50e-3 | 1.63e-3 | 1.87e-3 | FAIL (listed) |
+| gain_err_pct (leafpex) | % | -1..1 | - | +3.254 | +2.902 | +3.588 | FAIL (listed) |
+| memory (leafpex) | - | <= 1e-3 | - | 2.01e-2 | 1.83e-2 | 2.21e-2 | FAIL (listed) |
 | impulse_pos_agree | - | <= 1e-4 | - | | 2.3e-6 | 3.5e-6 | PASS (make full; listed not run for CI) |
 | palin_err_mc (mc_tt) | - | <= 1e-3 | - | 5.4e-4 | | | PASS (make sim_mc, 20 runs; listed not run for CI) |
 | a_err_sigma_lsb (mc_tt) | LSB | <= 0.256 | - | 0.145 | | | PASS (make sim_mc; listed not run for CI) |
@@ -52,7 +59,8 @@ model benches of the same day on the coefficient deck before its impulses moved 
 | bench | figures | method |
 |---|---|---|
 | tb_coeffs (four words: sim, full, main job) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulse pairs: per word a +impulse at sample p = 4 + 8k and a -impulse at p + 3, the same position mod 3 (the same hold-capacitor path: with mismatch or in an extracted netlist the three paths keep unequal output offsets, repeating every third sample); the word set at p - 1; c1, c2 from y(p+j) - y(p+3+j), c0 and c3 from the two overlapping differences (section "Mismatch"). The second read-out of the same run (INFO lines): the single +impulse against the base line y(p - 1) |
-| tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same pairs; 249 at samples 4 and 20 in the full form |
+| tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold, views schematic and leafpex), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same pairs; 249 at samples 4 and 20 in the full form |
+| tb_coeffs_ext_tight (make leafpex-converge, full) + scripts/leafpex_converge.py | (the view leafpex's convergence check) | tb_coeffs_ext at reltol 1e-3, its operating point guided as the 3e-3 deck's (section "The view leafpex") |
 | tb_coeffs_mc (`make sim_mc`: 20 runs; full: 200) + scripts/coeffs_mc.py | palin_err_mc a_err_sigma_lsb mc_failed_runs (mc_tt) | the pairs of codes 249 (sample 4) and 108 (sample 12), one mismatch draw per run (the kit's MOS and cap_cmim mismatch sections; run k: setseed 12345 + k, then reset), one ngspice per run; a run without figures is counted (section "Mismatch") |
 | tb_coeffs_ext on a copy with hold capacitor H0 0.5 % large (`make readout`, scripts/readout_check.sh; full) | (the read-outs on unequal paths) | both read-outs of the same run must agree within 2e-4 in palin_err |
 | tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct energy_sw_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
@@ -129,6 +137,101 @@ tb_coeffs_ext_full (code 249 at samples 4 and 14), and a study deck with 249 at 
 At ss_hot the base line at sample 1 was still moving (-2.5e-5 V; -1.6e-7 V at sample 11): the module reaches its
 periodic state over the first samples after the reset. From sample 4 on, the same word's coefficients agree within
 3.5e-6 of c0 (impulse_pos_agree, limit 1e-4) at both extremes; the benches start their impulses there.
+
+## The view leafpex (the leaves extracted)
+
+The module's schematic with its leaves bound to their extracted views: what the extracted ota_fd and qpdac, and unit
+capacitors drawn as a layout draws them, do to the coefficients before the module has a layout of its own.
+`make -C blocks/fir_zero leafpex-net` builds it in build/fir_zero/leafpex:
+- ota_fd and qpdac laid out by their own layout scripts and extracted (Magic, C only, tools/signoff/blk_pex.sh) in
+  this block's folder, so that the view never reads files the leaves' own CI rewrites in the same job pool;
+- the module's 22 capacitors (per half: H0..H2, C1's four units and C5's two, 8 x 8 um; C0A and C0B, 5.62 x 5.62
+  um) become instances of two extracted unit cells, `fz_cu` and `fz_cuh`, drawn by qpdac's layout script from the
+  tables units/fz_cu.tcl and units/fz_cuh.tcl exactly as the qpdac draws its array units and its reference unit
+  (plate tab, strap, drops, tracks, the vcm shield between the two tracks); the unit's vcm pin on the module's vcm,
+  its substrate node on ground (the cell has no tie), the schematic's first cap_cmim pin on the unit's top plate;
+- scripts/leafpex.tcl binds them and refuses (BIND ERROR, no netlist) a binding that is not by name: the wrappers'
+  pins must be the schematic subcircuits' pins in their order, each wrapper's instance must name its extracted
+  subcircuit's ports in that subcircuit's own order, the extracted ports must be the schematic's pins, and per
+  device model the schematic's devices (m x ng each) must equal the extracted ones (ota_fd 64 nmos and 35 pmos, qpdac
+  83 and 83 and 18 cap_cmim); each unit must hold one cap_cmim of its size. The test `leafpex_bind_planted` shows
+  each refusal on a planted copy (tests/cases/leafpex: vinp and vinn exchanged in the wrapper, the same in the
+  extracted subcircuit only, one pmos of ota_fd missing, one capacitor of the qpdac missing, the unit's capacitor
+  1 % wide; a cut and a missing extraction).
+
+The extracted units (fF; t = top plate, the cap_cmim's first pin; sub = substrate):
+
+| unit | t-b | t-vcm | b-vcm | t-sub | b-sub |
+|---|---|---|---|---|---|
+| fz_cu (8 x 8 um) | 1.069 | 0.793 | 0.146 | 2.826 | 1.590 |
+| fz_cuh (5.62 x 5.62 um) | 0.813 | 0.674 | 0.143 | 2.315 | 2.417 |
+
+tb_coeffs_ext (code 249, reltol 3e-3) runs on it at tt, ss_hot and ff_cold in CI (`make ci`; rows a_err_lsb,
+palin_err, gain_err_pct and memory in the view leafpex; `leafpex-verify` fails the block when a run gave no figure,
+since a listed row would read UNMET for a missing one). Its operating point is guided by the schematic's at the same
+corner (tools/run_bench.tcl `-guide`: the first pass runs on the schematic netlist, whose node voltages guide the
+view's where both have the node): unguided, the view with the unit cells reached no operating point at ff_cold (gmin
+and source stepping and the transient op failed, NaN from the OTA's bias node on; also with 1000 Newton iterations,
+`.option klu` and four transient-op settings). Guided and unguided runs of tt and ss_hot agree within 2e-3 LSB and
+1.5e-5 in palin.
+
+Figures, 2026-12-20 (`make -C blocks/fir_zero leafpex-tt leafpex-ss_hot leafpex-ff_cold`, on this machine with
+other simulations beside them; a_err signed, the row holds its magnitude):
+
+| view | corner | a_err (LSB) | palin_err | gain_err_pct | memory | c0 | c1 |
+|---|---|---|---|---|---|---|---|
+| schematic (CI) | tt / ss_hot / ff_cold | +0.013 / +0.240 / +0.107 | 1.2e-4 / 3.3e-4 / 8.7e-4 | +0.095 / +0.042 / +0.064 | 3.2e-4 / 2.0e-4 / 2.3e-4 | 0.25024 | 0.47304 |
+| leaves only: the units bare cap_cmim (study) | tt / ss_hot / ff_cold | +3.242 / +2.839 / +3.754 | 3.53e-3 / 3.52e-3 / 4.34e-3 | -0.363 / -0.379 / -0.424 | 2.03e-2 / 1.85e-2 / 2.24e-2 | 0.24909 | 0.48356 |
+| **leafpex** | tt / ss_hot / ff_cold | **-3.897 / -3.562 / -4.137** | **1.50e-3 / 1.63e-3 / 1.87e-3** | **+3.254 / +2.902 / +3.588** | **2.01e-2 / 1.83e-2 / 2.21e-2** | 0.25813 | 0.47232 |
+
+(c0, c1 at tt. The leaves-only rows: `make leafpex-leaves-<corner>` builds and runs that netlist; the figures above
+are of the same netlist run unguided by tools/run_bench.tcl on 2026-12-20, which at tt reproduces the figures
+measured on copies of 85e5e77 before this view existed: a_err 3.24, palin 3.53e-3, gain -0.363 %, memory 2.03e-2.)
+
+Every row of the view fails at every corner, and all are listed in spec/unmet.tsv with these figures:
+- **The unit cells do not remove today's a_err; they move a by -7.1 LSB (tt), -6.4 (ss_hot), -7.9 (ff_cold) and
+  past zero.** c0 rises by 3.6 % and c1 falls by 2.3 %. By the charge equations (docs/hand-analysis.md, section 1)
+  with the extracted units: C0's halves have their top plates switched between the OTA's output (C0A) or input (C0B)
+  in phi1 and the summing node in phi3, so the top plate's parasitic to ac ground (t-sub and t-vcm, 2.99 fF per half)
+  delivers its charge as part of C0, against the 0.82 fF of top-plate parasitic and switch charge the schematic's C0
+  carries (section "The model's second opinion"); with the plates' own wiring (2 x 0.81 fF) C0 grows by 4.6 fF, C1 by
+  4 x 1.07 fF: c0 +4.1 % estimated, +3.6 % measured. C5 (subtracted from C4 in phi3) grows by 2 x 1.07 fF: c1 -1.2 %,
+  and C1's growth another -1.1 %. The plate-to-plate wiring alone (without the top plates' parasitic to ac ground)
+  would move a by about -3.6 LSB at tt, by the same equations: about as much as the qpdac's units and coupling
+  add (+3.24 LSB, the leaves-only row); the top plates' parasitic to ac ground on C0 is what carries a past zero and
+  gain_err_pct past its 1 %. So the unit drawn as the qpdac draws it is not a unit the module can use for C0 as
+  sized: C0's halves must be sized for the extracted unit's top-plate parasitic (about 3 fF, not 0.8), or drawn with
+  the bottom plate on the switched side, in fir_zero's layout and in the unit cell of a qpdac re-laid for the
+  module.
+- **palin_err falls from 3.5e-3 to 1.5e-3** with the units (C0A's and C0B's top plates carry the same parasitic,
+  one into each of the z^0 and z^-2 terms: the design's exchange of the plates' roles holds); what is left is the
+  qpdac's vinp-voutp coupling and its switched top plates (the leaves-only row).
+- **memory does not move** (2.0e-2 at tt either way): it comes with the qpdac's extraction, which holds 1.534 fF
+  from vinp to voutp and from vinn to voutn and none crossed (build/fir_zero/leafpex/qpdac/pex/qpdac_pex_c.spice): in
+  the module a feedback capacitor from the OTA's output to its summing node, never reset; the units add none.
+
+Convergence (`make -C blocks/fir_zero leafpex-converge`: the same bench on the netlist with every extracted
+subcircuit's elements in reverse order, `leafpex-rev-<corner>`, and at reltol 1e-3, tb_coeffs_ext_tight,
+`leafpex-tight-<corner>`; scripts/leafpex_converge.py holds each figure within a tenth of its limit of the CI run's:
+0.05 LSB, 1e-4, 0.1 %, 1e-4), 2026-12-20:
+
+| corner | rerun | a_err_lsb | palin_err | gain_err_pct | memory | verdict |
+|---|---|---|---|---|---|---|
+| tt | reversed | 3.89658 (8e-5) | 1.4981e-3 (1.8e-6) | 3.25356 (4e-5) | 2.00759e-2 (2e-7) | converged |
+| tt | reltol 1e-3 | 3.89792 (1.3e-3) | 1.48675e-3 (9.6e-6) | 3.25405 (4.5e-4) | 2.00744e-2 (1.3e-6) | converged |
+| ss_hot | reversed | 3.56226 (4.7e-4) | 1.62623e-3 (5.1e-6) | 2.90273 (4.5e-4) | 1.83247e-2 (9e-7) | converged |
+| ss_hot | reltol 1e-3 | 3.54245 (0.019) | **1.8254e-3 (1.9e-4)** | 2.8815 (0.021) | **1.82226e-2 (1.01e-4)** | **not converged**: palin_err, memory |
+| ff_cold | reversed | 4.13697 (1.1e-4) | 1.87205e-3 (1.0e-6) | 3.58798 (2.1e-4) | 2.21225e-2 (1.1e-6) | converged |
+| ff_cold | reltol 1e-3 | - | - | - | - | **not measured**: no operating point |
+
+(the figure of the rerun, and in brackets its distance from the CI run's). The order of the extracted elements moves
+no figure by more than 1e-5 of palin here (earlier runs on copies of 85e5e77, unguided and with the leaves only, had
+seen 3.7e-4 at ss_hot; that form was not rerun). At ss_hot palin_err and memory move by 1.9 and 1.0 tenths of their limits between reltol 3e-3 and
+1e-3; both rows fail by factors of 1.6-1.8 and 18 at either setting, so their verdicts hold, their last digits do
+not. At ff_cold the view reaches no operating point at reltol 1e-3, guided by the schematic's or by its own at
+3e-3, with 500 Newton iterations, or at reltol 2e-3 or 1.5e-3 (each an `op` or a 1 us transient of the deck): the
+reltol check there is not measured, and `make leafpex-converge` exits 2 ("not measured", never a pass).
+`make leafpex-converge` therefore fails today; it is `make full`'s, not CI's (its six runs cost about 3 core-hours).
 
 ## Full scale (`make full`)
 
@@ -295,14 +398,20 @@ netlists), `coeffs`, `coeffs-ext-<corner>`, `step`, `idd-<corner>`, `fs-<bench>@
 (scripts/step_fit.py), `faults`, `faults-fs`, `faults-verdict` (FAULTS=report, FAULT_NAMES: tools/signoff/faults_verdict.sh), `check`, `verify`, `ci` (CI's
 share), `full` (everything: four words in both benches, 249 at two positions, the full-scale benches at three
 corners, the convergence gate, both faults, the read-out check, the Monte Carlo at 200 runs; its check reads
-spec/unmet.tsv without the rows listed `not run` as "make full only"), `study`, `png`, `clean`. `layout`, `drc`, `lvs`, `pex` come with the
-layout.
+spec/unmet.tsv without the rows listed `not run` as "make full only"; the view leafpex's reruns and their check at its
+end), `study`, `png`, `clean`; the view leafpex: `leafpex-ext` (the leaves and the unit cells laid out and extracted),
+`leafpex-net` (scripts/leafpex.tcl: the bound netlist and its reversed form), `leafpex-<corner>` (one run),
+`leafpex-verify`, `leafpex` (three corners and the verify), `leafpex-rev-<corner>`, `leafpex-tight-<corner>`,
+`leafpex-conv-check`, `leafpex-converge` (the reruns and their check), `leafpex-leaves-<corner>` (study: without the
+unit cells). `layout`, `drc`, `lvs`, `pex` come with the layout.
 
 ## CI time
 
 `make ci` runs: netlist and sequencer; then, in one make job pool (the caller's `-j`; in CI every block's runs share
-it, `make -j$(nproc) ci-blocks` at the top), longest first: tb_coeffs_ext (code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
-fault, tb_idd at three corners; then the step fit and the check. Each run's ngspice CPU time
+it, `make -j$(nproc) ci-blocks` at the top), longest first: the view leafpex at tt, ss_hot and ff_cold (after its
+extraction, about 20 s of Magic; each run 26-29 min of one core on 2026-12-20 with up to fourteen simulations on the
+eight cores), tb_coeffs_ext (code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
+fault, tb_idd at three corners; then the step fit, the check and leafpex-verify. Each run's ngspice CPU time
 is in its folder (`ngspice_cpu`); the CI prints them per block, and the top README ("CI time") records them. On
 2 cores (the clean-clone CIs of 2026-12-17): code 249's impulse pairs at tt
 11.7 min, ss_hot 12.7, ff_cold 15.0; the step 8.5; the fault 4.5; the supply current 1.5-2 at each corner: 58
