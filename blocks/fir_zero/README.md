@@ -224,11 +224,18 @@ subcircuit's elements in reverse order, `leafpex-rev-<corner>`, and at reltol 1e
 | ff_cold | reversed | 4.13697 (1.1e-4) | 1.87205e-3 (1.0e-6) | 3.58798 (2.1e-4) | 2.21225e-2 (1.1e-6) | converged |
 | ff_cold | reltol 1e-3 | - | - | - | - | **not measured**: no operating point |
 
-(the figure of the rerun, and in brackets its distance from the CI run's). The order of the extracted elements moves
+| ss_hot | reltol 3e-4 (study) | 3.54209 (0.020) | 1.82974e-3 (2.0e-4) | 2.88118 (0.021) | 1.82191e-2 (1.03e-4) | against reltol 1e-3: 4e-4, 4.3e-6, 3e-4, 3.5e-7: converged |
+
+(the figure of the rerun, and in brackets its distance from the CI run's; the study row: tb_coeffs_ext_tight with
+its reltol set to 3e-4 by sed in a copy, run by `tclsh tools/run_bench.tcl -block fir_zero -view leafpex_rt3e-4
+-jobs 1 -guide build/fir_zero/netlist/fir_zero.spice -dut build/fir_zero/leafpex/fir_zero_leafpex.spice -corners
+ss_hot ...` on 2026-12-20). The order of the extracted elements moves
 no figure by more than 1e-5 of palin here (earlier runs on copies of 85e5e77, unguided and with the leaves only, had
 seen 3.7e-4 at ss_hot; that form was not rerun). At ss_hot palin_err and memory move by 1.9 and 1.0 tenths of their limits between reltol 3e-3 and
-1e-3; both rows fail by factors of 1.6-1.8 and 18 at either setting, so their verdicts hold, their last digits do
-not. At ff_cold the view reaches no operating point at reltol 1e-3, guided by the schematic's or by its own at
+1e-3, and by 0.04 and 0.004 tenths between 1e-3 and 3e-4: the converged figures there are those at 1e-3, palin_err
+1.83e-3 and memory 1.822e-2, and CI's run at 3e-3 reads palin 1.9e-4 low. Both rows fail by factors of 1.6-1.8 and
+18 at every setting, so their verdicts hold; the CI deck stays at 3e-3 because at ff_cold the view reaches no
+operating point at a tighter one (below), and 1e-3 costs 1.5 times the iterations. At ff_cold the view reaches no operating point at reltol 1e-3, guided by the schematic's or by its own at
 3e-3, with 500 Newton iterations, or at reltol 2e-3 or 1.5e-3 (each an `op` or a 1 us transient of the deck): the
 reltol check there is not measured, and `make leafpex-converge` exits 2 ("not measured", never a pass).
 `make leafpex-converge` therefore fails today; it is `make full`'s, not CI's (its six runs cost about 3 core-hours).
