@@ -71,18 +71,16 @@ proc subckts {lines} {
     return $out
 }
 set PRIM {sg13_hv_nmos sg13_hv_pmos cap_cmim}
-# the model of an X line (the first word after the nodes that is not a parameter) and its multiplicity m x ng
+# {model nodes m x ng} of an X line: its words after the name that are not parameters (k=v) are the nodes, then the
+# model (the last of them)
 proc xline {l} {
-    set f [regexp -all -inline {\S+} $l]
-    set model ""; set m 1; set ng 1; set nodes {}
-    foreach w [lrange $f 1 end] {
+    set m 1; set ng 1; set words {}
+    foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] {
         if {[regexp {^([A-Za-z]+)=(\S+)$} $w -> k v]} {
             switch -- [string tolower $k] { m { set m $v } ng { set ng $v } }
-        } elseif {$model eq ""} { lappend nodes $w }
+        } else { lappend words $w }
     }
-    # the last node-like word is the model
-    set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
-    return [list $model $nodes [expr {$m * $ng}]]
+    return [list [lindex $words end] [lrange $words 0 end-1] [expr {$m * $ng}]]
 }
 # devices per primitive model of subcircuit NAME of the dict SUBS, the subcircuits it instantiates expanded
 proc count_devices {subs name {depth 0}} {

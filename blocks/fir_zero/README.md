@@ -240,6 +240,9 @@ operating point at a tighter one (below), and 1e-3 costs 1.5 times the iteration
 reltol check there is not measured, and `make leafpex-converge` exits 2 ("not measured", never a pass).
 `make leafpex-converge` therefore fails today; it is `make full`'s, not CI's (its six runs cost about 3 core-hours).
 
+The view stays in CI until fir_zero's own extracted view runs the same bench at the same corners; it then moves to
+`make full`. It has no second method of its own yet (the step bench runs on the schematic only).
+
 ## Full scale (`make full`)
 
 Full scale = 1.0 V peak differential (docs/hand-analysis.md section 8). scripts/notch_fit.py's report lines, reltol
