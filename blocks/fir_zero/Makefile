@@ -209,6 +209,15 @@ leafpex-leaves-%: leafpex-net ## (study) tb_coeffs_ext at one corner on the view
 	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) -out $(LP)/$(CELL)_leafpex_leaves.spice
 	$(call runv,leafpex_leaves) -guide $(DUT) -dut $(LP)/$(CELL)_leafpex_leaves.spice -corners $* -out $(LP)/leaves \
 	  $(TB)/tb_coeffs_ext.spice
+# (study, not in ci or full) the second method on the view at tt: tb_step and tb_idd on it, fitted against its
+# impulse run (scripts/step_fit.py; its figure file, build/fir_zero/leafpex/agree/figures.tsv, names the view
+# schematic: the agreement rows are the schematic's, so it stays out of build/figures)
+leafpex-agree: ## (study, after leafpex-tt) the step fit of the view at tt against its impulse run -> build/fir_zero/leafpex/agree
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view leafpex -jobs 2 -guide $(DUT) -dut $(LPNET) -corners tt \
+	  -out $(LP)/agree $(TB)/tb_step.spice $(TB)/tb_idd.spice
+	cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/step_fit.py $(LP)/agree/$(CELL)/leafpex/tb_step/tt/log \
+	  $(FIGS)/fir_zero_runs/leafpex-tt/$(CELL)/leafpex/tb_coeffs_ext/tt/log $(LP)/agree/$(CELL)/leafpex/tb_idd/tt/log \
+	  $(LP)/agree/figures.tsv
 LP_CONV_RUNS := $(addprefix leafpex-rev-,$(LP_CORNERS)) $(addprefix leafpex-tight-,$(LP_CORNERS))
 leafpex-converge: netlist seq ## the view at three corners, its reruns (extracted elements reversed; reltol 1e-3) and leafpex-conv-check
 	$(MAKE) $(LP_RUNS) $(LP_CONV_RUNS)

@@ -241,7 +241,18 @@ reltol check there is not measured, and `make leafpex-converge` exits 2 ("not me
 `make leafpex-converge` therefore fails today; it is `make full`'s, not CI's (its six runs cost about 3 core-hours).
 
 The view stays in CI until fir_zero's own extracted view runs the same bench at the same corners; it then moves to
-`make full`. It has no second method of its own yet (the step bench runs on the schematic only).
+`make full`.
+
+A second method on the view, as a study (`make leafpex-agree`: tb_step and tb_idd on the view at tt, fitted by
+scripts/step_fit.py against the impulse run of the view at tt of the clean-clone CI of f030529, an extraction of the
+same layout scripts; 2026-12-20): the step fit reads a_err -3.61 LSB against the impulse bench's -3.90, c0 0.25729
+(gain +2.92 % against +3.25 %), c2 0.25842, memory 1.5e-2 against 2.0e-2, rms residual 7.6e-5 V. The same sign and
+size, but not within the agreement limits the schematic's rows hold: a_agree 0.28 LSB (0.25), palin_agree 2.9e-3
+(3e-4), gain_agree 0.34 % (0.1), memory_agree 5.2e-3 (3e-4); the supply current agrees (idd 0.08 %, switched energy
+0.13 %). The two readouts assume different responses (impulse pairs: four samples and offsets that repeat every third
+sample; the step fit: c0..c3 and one offset); which of them this view's response breaks, and whether the other
+confirms the impulse figures, is not established. The view's rows therefore have no second method that agrees; the
+study does not run in CI.
 
 ## Full scale (`make full`)
 
