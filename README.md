@@ -368,6 +368,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | 66d5f38 | 2026-12-18 23:20 | 2 | `taskset -c 0,1 bash .ci/run` (HOME empty, CI=true, no `env -i`; the other cores idle) | 147 passed, 0 failed | 40.1 | 67.6 | 2004 / 746 / 770 / 200 |
 | b964425 | 2026-12-19 00:08 | 8 | `bash .ci/run` (HOME empty, CI=true, no `env -i`) | 149 passed, 0 failed | 14.9 | 69.5 | 583 / 377 / 562 / 317 |
 | f030529 | 2026-12-20 11:22 | 8 | `env -i ... bash .ci/run` (beside it: one study simulation until its 19th minute, three from its 37th to its 42nd, and the 2-core CI below on cores 0-1 from its 30th minute on) | 153 passed, 0 failed | 60.8 | 244.7 | 3072 / 1548 / 1630 / 827 |
+| 5c12560 | 2026-12-20 11:51 | 2 | `env -i ... taskset -c 0,1 bash .ci/run` (the 8-core CI above on the other cores for its first 31 minutes, a study simulation on cores 2-7 from its 33rd to its 62nd) | 153 passed, 0 failed | 142.4 | 243.1 | 8032 / 1812 / 1867 / 735 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
@@ -413,6 +414,15 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
   1769 s of one core (1.24-1.32 times the schematic tb_coeffs_ext's of the same corner in the same run), 85 of fir_zero's
   176.6 CPU minutes; fir_zero's wall time in the pool (3072 s) is its ff_cold run of the view after the extraction.
   At b964425's speed the view would add about 36 CPU minutes (3 x 1.3 x 544 s) to its 69.5.
+- 5c12560 (f030529 with README and list text) on 2 cores: 142.4 minutes with 243.1 ngspice CPU minutes
+  (fir_zero 174.9, qpdac 26.4, comp_latch 28.5, ota_fd 9.3),
+  over the 60 of the requirements and the 100 of the budget: ci/time_2core_min is listed in spec/unmet.tsv with this
+  run's figure. The machine's slowness of this day (the unchanged benches at 2.0-2.8 times their CPU of b964425) and
+  the view's three runs (about 85 CPU minutes) make it; and on 2 cores the view's runs came last in the pool: its
+  netlist (leafpex-net, a prerequisite of the three runs) was built after the pool's two places were taken, so the
+  schematic runs went first and the last of the view's runs ran alone for its last half hour, one core idle. Building
+  the view's netlist before the pool (as fir_zero's netlist and sequencer are) would start the three runs first; not
+  done here (no 2-core run left to measure it).
 
 ## Set-up: two commands on a fresh machine
 
