@@ -98,6 +98,16 @@ proc count_devices {subs name {depth 0}} {
     return $n
 }
 
+# the subcircuits of an extraction as blk_pex.sh writes it (a wrapper CELL and the extracted CELL_x); {} and a BIND
+# ERROR when it cannot be read or lacks either
+proc extraction {cell path} {
+    set el [read_lines $path]
+    if {![llength $el]} { return {} }
+    set E [subckts $el]
+    if {![dict exists $E $cell] || ![dict exists $E ${cell}_x]} { bind_error "$path: no wrapper $cell or no extracted ${cell}_x"; return {} }
+    return [list $el $E]
+}
+
 set sch [read_lines $opt(-sch)]
 finish
 set S [subckts $sch]
@@ -106,10 +116,8 @@ set extracted {}
 foreach lv $leaves {
     lassign $lv cell path
     if {![dict exists $S $cell]} { bind_error "$opt(-sch): no subcircuit $cell"; continue }
-    set el [read_lines $path]
-    if {![llength $el]} continue
-    set E [subckts $el]
-    if {![dict exists $E $cell] || ![dict exists $E ${cell}_x]} { bind_error "$path: no wrapper $cell or no extracted ${cell}_x"; continue }
+    if {![llength [set x [extraction $cell $path]]]} continue
+    lassign $x el E
     set sp [lindex [dict get $S $cell] 0]
     set wp [lindex [dict get $E $cell] 0]
     set xp [lindex [dict get $E ${cell}_x] 0]
@@ -139,10 +147,8 @@ set unitmap [dict create]
 foreach u $units {
     lassign $u size cell path
     lassign [split $size ,] w l
-    set el [read_lines $path]
-    if {![llength $el]} continue
-    set E [subckts $el]
-    if {![dict exists $E $cell] || ![dict exists $E ${cell}_x]} { bind_error "$path: no wrapper $cell or no extracted ${cell}_x"; continue }
+    if {![llength [set x [extraction $cell $path]]]} continue
+    lassign $x el E
     if {[lindex [dict get $E $cell] 0] ne {t b vcm}} { bind_error "$cell: pins [lindex [dict get $E $cell] 0], not t b vcm" }
     set caps [lsearch -all -inline -regexp [lindex [dict get $E ${cell}_x] 1] {cap_cmim}]
     set wu ""; set lu ""
