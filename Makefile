@@ -69,7 +69,7 @@ build/rtl/seq.so: rtl/seq.v
 	test -f $@
 
 blocks: kit venv seq-so ## each block's schematic benches at $(CORNERS), every block in one job pool of JOBS
-	+$(MAKE) -j$(JOBS) $(addprefix sim-,$(BLOCKS))
+	$(if $(BLOCKS),+$(MAKE) -j$(JOBS) $(addprefix sim-,$(BLOCKS)),@echo "blocks: BLOCKS is empty: no block runs")
 sim-%: ## (internal) one block's `sim` at $(CORNERS)
 	+$(MAKE) -C blocks/$* sim CORNERS=$(CORNERS)
 
@@ -80,10 +80,15 @@ sim-%: ## (internal) one block's `sim` at $(CORNERS)
 CI_OUT     := build/ci
 ci-blocks: kit venv seq-so ## (CI) every block's `ci` at once in one job pool: build/ci/<block>.{log,status}
 	+@rm -rf $(CI_OUT); mkdir -p $(CI_OUT)
-	@# fir_zero's netlist and sequencer first: its runs are the longest, and its ci then reaches them at once, before
-	@# the other blocks' runs take the pool's places (its ci builds them again if this fails, and fails there)
-	+@$(MAKE) --no-print-directory -C blocks/fir_zero netlist seq > $(CI_OUT)/prep.log 2>&1; true
-	+@$(MAKE) --no-print-directory -k $(addprefix ci-,$(BLOCKS)); true
+	@# fir_zero's netlist, sequencer and view leafpex's netlist first: its runs are the longest, and its ci then
+	@# reaches them at once, before the other blocks' runs take the pool's places. Its ci builds netlist and sequencer
+	@# again if this fails, and fails there; the view's netlist it takes from here only when it was built here
+	@# (LP_BUILT, passed on to the blocks' makes), and builds it itself otherwise
+	@# With BLOCKS empty there is no pool (a make without a goal would make `all`)
+	$(if $(filter fir_zero,$(BLOCKS)),+@$(MAKE) --no-print-directory -C blocks/fir_zero netlist seq leafpex-net \
+	   > $(CI_OUT)/prep.log 2>&1; true)
+	$(if $(BLOCKS),+@$(MAKE) --no-print-directory -k $(addprefix ci-,$(BLOCKS)) \
+	   $$(test -s build/fir_zero/leafpex/fir_zero_leafpex.spice && echo LP_BUILT=1); true)
 ci-%: ## (internal) one block's `ci` in the pool
 	+@s=$$(date +%s); $(MAKE) -C blocks/$* ci > $(CI_OUT)/$*.log 2>&1; rc=$$?; \
 	  printf '%s\t%s\t%s\n' $$rc $$s $$(date +%s) > $(CI_OUT)/$*.status; echo "ci-blocks: $* exit $$rc"; exit $$rc

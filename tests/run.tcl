@@ -498,13 +498,14 @@ proc job_subset {main ci} {
     return $bad
 }
 set SPEC_ROWS [spec_rows]
+# (the dry runs take the Makefile's own BLOCKS, all blocks, whatever BLOCKS this test run was given)
 test main_job_inside_ci {
-    lassign [run make -n datasheet CORNERS=tt] rc mtext
+    lassign [run env -u BLOCKS make -n datasheet CORNERS=tt] rc mtext
     expect {$rc == 0} "make -n datasheet: exit $rc: [string range $mtext end-2000 end]"
-    lassign [run make -n devices CORNERS=tt,ss_hot,ff_cold] rc dtext
+    lassign [run env -u BLOCKS make -n devices CORNERS=tt,ss_hot,ff_cold] rc dtext
     expect {$rc == 0} "make -n devices: exit $rc: $dtext"
     file delete -force build/test/ci-main
-    lassign [run make -n ci-blocks CI_OUT=build/test/ci-main] rc ctext
+    lassign [run env -u BLOCKS make -n ci-blocks CI_OUT=build/test/ci-main] rc ctext
     expect {$rc == 0} "make -n ci-blocks: exit $rc: [string range $ctext end-2000 end]"
     foreach f [glob build/test/ci-main/*.log] { set fh [open $f]; append ctext \n [read $fh]; close $fh }
     set fh [open tests/run.tcl]; set ttext [read $fh]; close $fh
@@ -897,7 +898,7 @@ foreach {case logs rc_want pattern} {
         expect {$rc == $rc_want} "notch_fit exit $rc, expected $rc_want: $out"
         if {$rc == 0} {
             lassign [run $PY tools/check_spec.py --figures $d --block fir_zero --unmet $C/unmet/empty.tsv --out $d/spec.tsv] rc out
-            if {$case eq "good"} {
+            if {$case in {good tran}} {
                 foreach p {notch_depth_db notch_pos_err notch_depth_agree_db notch_pos_agree_pct fullscale_err_lsb read_step_v} {
                     expect {[regexp -line "^fir_zero\\s+$p\\s+tt\\s+schematic\\s+\\S+\\s.*PASS\$" $out]} "good: $p does not pass: $out"
                 }
@@ -1002,16 +1003,23 @@ test leafpex_bind_planted {
 }
 # make leafpex-verify: every run of the view gave its four figures. Planted figure sets (FIGS=): all four at each
 # corner pass; one figure missing at one corner, one NaN, one corner's file missing fail, naming it
-proc leafpex_figs {dir vals} {
-    # vals: corner -> {a_err_lsb palin_err gain_err_pct memory} ("-" leaves the figure out; "none" leaves the file out)
+# the view's bench at a corner, as fir_zero's Makefile sets it (LP_TB.<corner>); ERROR when it sets none
+proc lp_bench {c} {
+    set fh [open blocks/fir_zero/Makefile]; set t [read $fh]; close $fh
+    return [expr {[regexp -line "^LP_TB\\.$c\\s*:=\\s*(\\S+)\\s*\$" $t -> b] ? $b : "ERROR"}]
+}
+proc leafpex_figs {dir vals {bench ""}} {
+    # vals: corner -> {a_err_lsb palin_err gain_err_pct memory} ("-" leaves the figure out; "none" leaves the file
+    # out); the bench: the corner's own (lp_bench) unless given
     foreach {c v} $vals {
         if {$v eq "none"} continue
-        set f $dir/fir_zero_runs/leafpex-$c/fir_zero/leafpex/tb_coeffs_ext/$c
+        set b [expr {$bench eq "" ? [lp_bench $c] : $bench}]
+        set f $dir/fir_zero_runs/leafpex-$c/fir_zero/leafpex/$b/$c
         file mkdir $f
         set fh [open $f/figures.tsv w]
         puts $fh "block\tbench\tcorner\tview\tparameter\tvalue"
         foreach p {a_err_lsb palin_err gain_err_pct memory} x $v {
-            if {$x ne "-"} { puts $fh "fir_zero\ttb_coeffs_ext\t$c\tleafpex\t$p\t$x" }
+            if {$x ne "-"} { puts $fh "fir_zero\t$b\t$c\tleafpex\t$p\t$x" }
         }
         close $fh
     }
@@ -1023,10 +1031,19 @@ test leafpex_verify_planted {
         missing [list tt $good ss_hot {0.3 - 0.1 4e-4} ff_cold $good] {no figure palin_err at ss_hot} \
         nan     [list tt $good ss_hot $good ff_cold {0.3 5e-4 0.1 nan}] {no figure memory at ff_cold} \
         nofile  [list tt none ss_hot $good ff_cold $good] {no figure a_err_lsb at tt} \
+        ss_hot_other_bench [list ss_hot $good] {no figure a_err_lsb at ss_hot} \
     ] {
         set d [file normalize build/test/leafpex_verify/$case]
         file delete -force $d
         leafpex_figs $d $vals
+        # a run of another bench than the corner's (tb_coeffs_ext at ss_hot, where the view's bench is its
+        # tb_coeffs_ext_tight) stands in for no run
+        if {$case eq "ss_hot_other_bench"} {
+            expect {[lp_bench ss_hot] eq "tb_coeffs_ext_tight" && [lp_bench tt] eq "tb_coeffs_ext"} "LP_TB: [lp_bench ss_hot]"
+            leafpex_figs $d [list tt $good ff_cold $good]
+            leafpex_figs $d [list ss_hot $good] tb_coeffs_ext
+            file delete -force $d/fir_zero_runs/leafpex-ss_hot/fir_zero/leafpex/tb_coeffs_ext_tight
+        }
         lassign [run make -s -C blocks/fir_zero leafpex-verify FIGS=$d] rc out
         if {$pattern eq ""} {
             expect {$rc == 0} "$case: exit $rc: $out"
@@ -1035,8 +1052,8 @@ test leafpex_verify_planted {
         }
     }
 }
-# scripts/leafpex_converge.py: the view's figures against its two reruns (extracted elements reversed; reltol 1e-3)
-# within a tenth of each limit. Planted sets: equal figures pass; ONE figure of one rerun at one corner a tenth of its
+# scripts/leafpex_converge.py: the view's figures against its two reruns (extracted elements reversed; a third of the
+# reltol or less) within a tenth of each limit. Planted sets: equal figures pass; ONE figure of one rerun at one corner a tenth of its
 # limit plus 1e-3 of it away (above, and below) fails naming it while the rest pass; the same just inside passes; a
 # rerun's file missing and a NaN give exit 2, never a pass
 proc leafpex_conv_case {d base alt} {
@@ -1080,9 +1097,55 @@ test leafpex_converge_gate {
     lassign [leafpex_conv_case build/test/leafpex_conv/missing $b [list tt [list leafpex_rev $b leafpex_tight $b] \
         ss_hot [list leafpex_rev none leafpex_tight $b] ff_cold [list leafpex_rev $b leafpex_tight $b]]] rc out
     expect {$rc == 2 && [regexp -line {^ss_hot\tleafpex_rev\ta_err_lsb\t.*FAIL \(no figure file } $out]} "a missing rerun: exit $rc: $out"
+    # a second bench's run beside the rerun at one corner (a stale run of another reltol): which to compare is not
+    # decided, exit 2
+    set d build/test/leafpex_conv/two_benches
+    set alt {}
+    foreach c {tt ss_hot ff_cold} { lappend alt $c [list leafpex_rev $b leafpex_tight $b] }
+    leafpex_conv_case $d $b $alt
+    file copy $d/conv/fir_zero/leafpex_tight/tb_coeffs_ext_tight $d/conv/fir_zero/leafpex_tight/tb_coeffs_ext_fine
+    file delete -force $d/conv/fir_zero/leafpex_tight/tb_coeffs_ext_fine/tt $d/conv/fir_zero/leafpex_tight/tb_coeffs_ext_fine/ff_cold
+    lassign [run $::PY blocks/fir_zero/scripts/leafpex_converge.py --figures $d/figs/fir_zero_runs --converge $d/conv --out $d/converge.tsv] rc out
+    expect {$rc == 2 && [regexp -line {^ss_hot\tleafpex_tight\tpalin_err\t.*FAIL \(2 benches run at ss_hot in } $out]
+            && [count $out FAIL] == 4} "two benches at ss_hot: exit $rc: $out"
+}
+# tools/run_bench.tcl -ic: a run starts from the node voltages of a given operating point (an RC whose capacitor node
+# starts at 0.3 V from the file, where its own operating point would be 1 V: every tran line with uic), or from a
+# transient's first point (0.3 V at t = 0, 0.5 V after); a file missing, cut, or with a NaN: the run does not start
+# (ERROR in its log, no figure); -ic with -guide: usage error
+test run_bench_ic_start {
+    set d [file normalize build/test/run_bench_ic]
+    file delete -force $d; file mkdir $d/tt
+    set fh [open $d/dut.spice w]; puts $fh "r1 a b 1k\nc1 b 0 1n"; close $fh
+    set fh [open $d/deck.spice w]
+    puts $fh "* run_bench -ic test deck\n.include @DUT@\nvin a 0 1\n.control\ntran 1u 10u\nlet v0 = v(b)\[0\]\necho \"FIG v0 \$&v0\"\n.endc\n.end"
+    close $fh
+    set raw "Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n\t2\ti(vin)\tcurrent\nValues:\n 0\t1.0e+00\n\t3.0e-01\n\t-7.0e-04\n"
+    # a transient's raw file (two points): its first point, t = 0
+    set traw "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nValues:\n 0\t0.0e+00\n\t1.0e+00\n\t3.0e-01\n 1\t1.0e-09\n\t1.0e+00\n\t5.0e-01\n"
+    foreach {case text} [list good $raw tran $traw nan [string map {3.0e-01 nan} $raw] cut [string range $raw 0 [expr {[string first Values $raw] + 12}]] \
+                             tran_cut [string range $traw 0 end-12] missing {}] {
+        file delete -force $d/$case
+        if {$case ne "missing"} { file mkdir $d/$case/tt; set fh [open $d/$case/tt/op.raw w]; puts -nonewline $fh $text; close $fh }
+        lassign [run tclsh tools/run_bench.tcl -block t -view v -jobs 1 -dut $d/dut.spice -ic $d/$case/@CORNER@/op.raw \
+            -corners tt -out $d/$case/out $d/deck.spice] rc out
+        set rd $d/$case/out/t/v/deck/tt
+        set log ""; if {[file exists $rd/log]} { set fh [open $rd/log]; set log [read $fh]; close $fh }
+        if {$case in {good tran}} {
+            set fh [open $rd/run.spice]; set deck [read $fh]; close $fh
+            expect {[regexp -line {^tran 1u 10u uic$} $deck] && [regexp -line "^\\.include $rd/op_ic.spice\$" $deck]} "good: no uic or no .ic include: $deck"
+            expect {[regexp -line {^FIG v0 (\S+)$} $log -> v0] && abs($v0 - 0.3) < 0.01} "good: the run did not start from the file's 0.3 V: $log"
+        } else {
+            expect {$rc == 0 && [regexp -line {^ERROR no operating point to start from} $log] && ![regexp -line {^FIG } $log]} "$case: exit $rc: $out / $log"
+        }
+    }
+    lassign [run tclsh tools/run_bench.tcl -block t -jobs 1 -dut $d/dut.spice -guide $d/dut.spice -ic $d/good/@CORNER@/op.raw \
+        -corners tt -out $d/both $d/deck.spice] rc out
+    expect {$rc == 2 && [string match "*-ic takes -dut and no -guide*" $out]} "-ic with -guide: exit $rc: $out"
 }
 # a run of the view without an operating point gives no figure: tb_coeffs_ext's own transient check (from 'let tend = 0'
-# to the output vector) on a circuit whose operating point is NaN prints its ERROR line and no FIG line
+# to the output vector) on a circuit whose operating point is NaN reruns with the 10 ns transient op, then prints its
+# ERROR line and no FIG line
 test leafpex_no_op_no_figure {
     set fh [open blocks/fir_zero/tb/tb_coeffs_ext.spice]; set t [read $fh]; close $fh
     expect {[regexp {\n(let tend = 0\n.*?\nlet y = v\(outp\) - v\(outn\)\n)} $t -> snip]} "no transient check in tb_coeffs_ext.spice"
@@ -1092,6 +1155,7 @@ test leafpex_no_op_no_figure {
     puts $fh "* no operating point: a source whose value is NaN\nv1 a 0 1\nb1 b 0 v=sqrt(v(a) - 2)\nr1 b 0 1k\n.control\n${snip}echo \"FIG a_err_lsb 0.1\"\n.endc\n.end"
     close $fh
     lassign [run sh -c "cd $d && ngspice -b deck.spice"] rc out
+    expect {[regexp -line {^INFO no operating point: rerun with the transient op in steps of 10 ns$} $out]} "no rerun with the 10 ns transient op: [string range $out end-1500 end]"
     expect {[regexp -line {^ERROR no operating point \(the transient did not start\): no figures$} $out]} "no ERROR line: [string range $out end-1500 end]"
     expect {![regexp -line {^FIG } $out]} "a FIG line without an operating point"
 }
@@ -1829,7 +1893,7 @@ test gds_dates_fixed_planted {
 # ERROR and quit when still there), each phase maximum starts from 0, a phase check is present, and every FIG line
 # comes after the last meas.
 test bench_guard_decks {
-    set bad {}; set n 0
+    set bad {}; set n 0; set early {}
     foreach deck [lsort [glob blocks/*/tb/*.spice]] {
         set fh [open $deck]; set text [read $fh]; close $fh
         if {[string first d_cosim $text] < 0} continue
@@ -1857,12 +1921,21 @@ test bench_guard_decks {
             }
             if {$firstfig < 0 && [regexp {^\s*echo "FIG } $l]} { set firstfig $i }
         }
+        # a deck whose transients all end before the reset does (5 us: no phase can rise yet) has no phase to check:
+        # tb_op_ext, the one-step transient of an operating point (a sequencer that does not load stops it there)
+        set tmax 0
+        foreach {-> ts} [regexp -all -inline -line {^\s*tran\s+\S+\s+(\S+)} $text] {
+            set v [string map {u e-6 n e-9 p e-12 m e-3} $ts]
+            set tmax [expr {[string is double -strict $v] ? max($tmax, $v) : 1}]
+        }
+        if {$tmax < 5e-6} { lappend early [file tail $deck]; continue }
         if {![regexp -line {^\s*echo "ERROR [^"]*no phase} $text]} { lappend bad "$deck: no phase check" }
         if {$firstfig >= 0 && $firstfig < $lastmeas} {
             lappend bad "$deck:[expr {$firstfig + 1}]: a FIG line before the meas of line [expr {$lastmeas + 1}]"
         }
     }
     expect {$n >= 20} "only $n decks with a sequencer found in blocks/*/tb"
+    expect {$early eq "tb_op_ext.spice"} "decks without a transient past the reset: $early (tb_op_ext.spice alone)"
     expect {![llength $bad]} [join $bad \n]
 }
 # the guard lines themselves (tools/bench_guard.tcl) on a small deck of ngspice's own (a pulse into a resistor, 5 us):

@@ -21,6 +21,13 @@
 #           from scratch (fir_zero at ff_cold, reltol 1e-3: gmin and source stepping failed; with the guide it
 #           converged). A first pass that fails leaves the file empty: the bench then runs unguided. At a
 #           mismatch corner (mc_tt) the first pass takes the kit's nominal sections: the bench draws its own mismatch.
+#   -ic RAW  every run starts from the operating point in the ascii raw file RAW (@CORNER@ in the path: the run's
+#           corner): its node voltages as .ic lines (op_ic.spice, in place of @NODESET@ or after `.include @DUT@`),
+#           every `tran` line of the deck with `uic`, so that runs on netlists that differ only in their elements'
+#           order or at another reltol start from the same state (fir_zero's view leafpex: where Newton does not
+#           converge, the operating point depends on the way the solver reaches it, and the floating switched-
+#           capacitor nodes keep their start through the run). A RAW missing, cut or holding a NaN: the run does not
+#           start and gives no figure (ERROR in its log). Not with -guide.
 #   -guide NETLIST   the first pass runs on NETLIST in place of the netlist under test (the schematic of an extracted
 #           view), for every deck (without the token the guide's .include follows the deck's `.include @DUT@`): its
 #           node voltages guide the extracted view's operating point where both have the node (ngspice ignores, with
@@ -30,39 +37,48 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 
-# tclsh run_bench.tcl -nodeset OP_RAW OUT: the .nodeset lines of an ascii raw file of an operating point (node
-# voltages only: no branch currents, no device-internal nodes)
-if {[lindex $argv 0] eq "-nodeset"} {
-    lassign [lrange $argv 1 end] raw out
+# the node voltages of an ascii raw file of an operating point as lines "KIND v(node)=value" (KIND .nodeset or .ic;
+# no branch currents, no device-internal nodes); of a transient's raw file, its first point (t = 0: the transient's
+# operating point). None when the file is missing, cut, or holds a value that is not a number (NaN)
+proc op_lines {raw kind} {
     set lines {}
     if {[file exists $raw]} { set fh [open $raw]; set lines [split [read $fh] \n]; close $fh }
-    set names {}; set vals {}; set mode 0
+    set names {}; set vals {}; set mode 0; set npts 1
     foreach l $lines {
+        if {[regexp {^No\. Points:\s*(\d+)} $l -> npts]} continue
         if {[string match "Variables:*" $l]} { set mode 1; continue }
         if {[string match "Values:*" $l]} { set mode 2; continue }
         if {$mode == 1} { lappend names [list [lindex $l 1] [lindex $l 2]] }
         if {$mode == 2 && [string trim $l] ne ""} { lappend vals [lindex $l end] }
     }
-    set fo [open $out w]
-    if {[llength $vals] == [llength $names]} {
-        foreach nt $names v $vals {
-            lassign $nt nm ty
-            if {$ty eq "voltage" && [string match v(*) $nm] && [string first # $nm] < 0} { puts $fo ".nodeset $nm=$v" }
-        }
+    set out {}
+    if {![llength $names] || $npts < 1 || [llength $vals] != $npts * [llength $names]} { return {} }
+    set vals [lrange $vals 0 [expr {[llength $names] - 1}]]
+    foreach nt $names v $vals {
+        lassign $nt nm ty
+        if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $v]} { return {} }
+        if {$ty eq "voltage" && [string match v(*) $nm] && [string first # $nm] < 0} { lappend out "$kind $nm=$v" }
     }
+    return $out
+}
+# tclsh run_bench.tcl -nodeset OP_RAW OUT: the .nodeset lines of an operating point's raw file
+if {[lindex $argv 0] eq "-nodeset"} {
+    lassign [lrange $argv 1 end] raw out
+    set fo [open $out w]
+    foreach l [op_lines $raw .nodeset] { puts $fo $l }
     close $fo
     exit 0
 }
 
 set opt(-block) ""; set opt(-view) schematic; set opt(-dut) ""; set opt(-corners) tt
-set opt(-jobs) 2; set opt(-out) build/figures; set opt(-guide) ""
+set opt(-jobs) 2; set opt(-out) build/figures; set opt(-guide) ""; set opt(-ic) ""
 set benches {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[info exists opt($a)]} { set opt($a) [lindex $argv [incr i]] } else { lappend benches $a }
 }
 if {$opt(-block) eq "" || ![llength $benches]} {
-    puts stderr "usage: run_bench.tcl -block B \[-view V\] \[-dut NETLIST\] \[-corners c1,c2\] \[-jobs N\] \[-out DIR\] BENCH..."
+    puts stderr "usage: run_bench.tcl -block B \[-view V\] \[-dut NETLIST\] \[-guide NETLIST | -ic RAW\] \[-corners c1,c2\] \[-jobs N\] \[-out DIR\] BENCH..."
     exit 2
 }
 if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
@@ -75,6 +91,7 @@ set spiceinit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 set dut [expr {$opt(-dut) eq "" ? "" : [file normalize $opt(-dut)]}]
 set guide [expr {$opt(-guide) eq "" ? "" : [file normalize $opt(-guide)]}]
 if {$guide ne "" && (![file readable $guide] || $dut eq "")} { puts stderr "run_bench: -guide $guide: no such netlist, or no -dut"; exit 2 }
+if {$opt(-ic) ne "" && ($guide ne "" || $dut eq "")} { puts stderr "run_bench: -ic takes -dut and no -guide"; exit 2 }
 set viewdir [file normalize [file join $opt(-out) $opt(-block) $opt(-view)]]
 
 # queue of jobs: {bench corner rundir}
@@ -94,6 +111,26 @@ foreach b $benches {
                      @NMC@ $nmc @SEED@ $seed @RUNDIR@ $rundir]
         set deck [string map $map $text]
         set pre ""
+        if {$opt(-ic) ne ""} {
+            # the start from a given operating point: its node voltages as .ic lines, every transient with uic (no
+            # operating point of its own); without them the run does not start (no figures, an ERROR in its log)
+            set raw [string map [list @CORNER@ $c] $opt(-ic)]
+            set ic [op_lines $raw .ic]
+            set fo [open [file join $rundir op_ic.spice] w]; puts $fo [join $ic \n]; close $fo
+            set inc ".include [file join $rundir op_ic.spice]"
+            if {[regexp -line {^@NODESET@$} $deck]} {
+                set deck [regsub -all -line {^@NODESET@$} $deck $inc]
+            } else {
+                set at [string first "\n.include $dut\n" $deck]
+                if {$at < 0} { puts stderr "run_bench: -ic: $b has no line .include @DUT@"; exit 2 }
+                set at [expr {$at + [string length "\n.include $dut\n"]}]
+                set deck "[string range $deck 0 [expr {$at - 1}]]$inc\n[string range $deck $at end]"
+            }
+            set deck [regsub -all -line {^(\s*tran\s.*\S)\s*$} $deck {\1 uic}]
+            if {![llength $ic]} {
+                set pre "echo 'ERROR no operating point to start from ($raw: missing, cut or not a number): no figures' > log && false && "
+            }
+        }
         if {$guide ne "" && ![regexp -line {^@NODESET@$} $deck]} {
             set at [string first "\n.include $dut\n" $deck]
             if {$at < 0} { puts stderr "run_bench: -guide: $b has no line .include @DUT@"; exit 2 }

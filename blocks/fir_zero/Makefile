@@ -160,15 +160,24 @@ model-agree: ## the model with the measured parameters against $(COEFFS) (model/
 # in this block's folder, and the module's capacitors become instances of the extracted unit cells fz_cu (8 x 8 um)
 # and fz_cuh (5.62 x 5.62 um, C0A and C0B), drawn by qpdac's layout script from the tables units/*.tcl;
 # scripts/leafpex.tcl checks the binding (pins by name and order, device counts, one unit per capacitor size) and
-# writes the netlist. tb_coeffs_ext runs on it at tt, ss_hot and ff_cold (rows a_err_lsb palin_err gain_err_pct
-# memory, view leafpex); leafpex-converge reruns it with the extracted elements in reverse order and at a third of
-# the reltol (tb_coeffs_ext_tight) and holds every figure within a tenth of its limit (scripts/leafpex_converge.py)
+# writes the netlist. The coefficient bench runs on it at tt, ss_hot and ff_cold (rows a_err_lsb palin_err
+# gain_err_pct memory, view leafpex; tb_coeffs_ext, at ss_hot tb_coeffs_ext_tight: LP_TB); leafpex-converge reruns
+# each with the extracted elements in reverse order and at a third of its reltol or less (LP_TBT) and holds every
+# figure within a tenth of its limit (scripts/leafpex_converge.py)
 LP      := $(B)/$(CELL)/leafpex
 LPNET   := $(LP)/$(CELL)_leafpex.spice
 LPREV   := $(LP)/$(CELL)_leafpex_rev.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(K)/magic/ihp-sg13g2.magicrc
 SIGNOFF := $(abspath $(ROOT)/tools/signoff)
 LP_CORNERS := tt ss_hot ff_cold
+# the view's bench at each corner: the reltol its figures are converged at (README, "The view leafpex": at ss_hot
+# palin_err and memory move by 1.9 and 1.0 tenths of their limits between 3e-3 and 1e-3), and for each of those
+# benches the one at a third of its reltol or less that leafpex-converge reruns it with
+LP_TB.tt      := tb_coeffs_ext
+LP_TB.ss_hot  := tb_coeffs_ext_tight
+LP_TB.ff_cold := tb_coeffs_ext
+LP_TBT.tb_coeffs_ext       := tb_coeffs_ext_tight
+LP_TBT.tb_coeffs_ext_tight := tb_coeffs_ext_fine
 # the pins of a subcircuit of the schematic netlist, in its order (the wrappers' order: a parent binds by position)
 sch_pins = $$(sed -n 's/^\.subckt $(1) //p' $(DUT))
 LP_UNITS = -unit 8u,8u=fz_cu=$(LP)/fz_cu/pex/fz_cu_pex_c.spice -unit 5.62u,5.62u=fz_cuh=$(LP)/fz_cuh/pex/fz_cuh_pex_c.spice
@@ -186,17 +195,31 @@ leafpex-net: leafpex-ext ## (after netlist) the view's netlist build/fir_zero/le
 	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) $(LP_UNITS) -out $(LPNET)
 	tclsh scripts/leafpex.tcl -sch $(DUT) $(LP_LEAVES) $(LP_UNITS) -reverse -out $(LPREV)
 LP_RUNS := $(addprefix leafpex-,$(LP_CORNERS))
-$(LP_RUNS) $(addprefix leafpex-rev-,$(LP_CORNERS)) $(addprefix leafpex-tight-,$(LP_CORNERS)): leafpex-net
-leafpex-rev-%: ## (internal, after leafpex-net) tb_coeffs_ext on the reversed netlist at one corner
-	$(call runv,leafpex_rev) -guide $(DUT) -dut $(LPREV) -corners $* -out $(LP)/converge $(TB)/tb_coeffs_ext.spice
-leafpex-tight-%: ## (internal, after leafpex-net) tb_coeffs_ext_tight (reltol 1e-3) at one corner
-	$(call runv,leafpex_tight) -guide $(DUT) -dut $(LPNET) -corners $* -out $(LP)/converge $(TB)/tb_coeffs_ext_tight.spice
-leafpex-%: ## (internal, after leafpex-net) tb_coeffs_ext on the view leafpex at one corner
-	$(call runv,leafpex) -guide $(DUT) -dut $(LPNET) -corners $* -out build/figures/fir_zero_runs/leafpex-$* $(TB)/tb_coeffs_ext.spice
+# Every run of the view at a corner starts from one operating point, the view's own (tb_op_ext, guided by the
+# schematic's: leafpex-op-<corner>), by run_bench -ic: where Newton does not converge (ss_hot, ff_cold) the state
+# the solver reaches depends on its way there (the elements' order, the transient op's steps), and the floating
+# switched-capacitor nodes keep it through the run (README, "The view leafpex").
+# LP_BUILT=1 (set by the top Makefile's ci-blocks, which builds the view's netlist before its job pool): the view's
+# runs take that netlist as it is, and start at once
+LP_OPRAW = $(LP)/op/$(CELL)/leafpex_op/tb_op_ext/@CORNER@/view_op.raw
+$(addprefix leafpex-op-,$(LP_CORNERS)): $(if $(LP_BUILT),,leafpex-net)
+$(foreach c,$(LP_CORNERS),$(eval leafpex-$(c) leafpex-rev-$(c) leafpex-tight-$(c): leafpex-op-$(c)))
+leafpex-op-%: ## (internal, after leafpex-net) the view's operating point at one corner, the start of its runs there
+	$(call runv,leafpex_op) -guide $(DUT) -dut $(LPNET) -corners $* -out $(LP)/op $(TB)/tb_op_ext.spice
+leafpex-rev-%: ## (internal, after leafpex-op-<corner>) the corner's bench (LP_TB) on the reversed netlist
+	rm -rf $(LP)/converge/$(CELL)/leafpex_rev/*/$*
+	$(call runv,leafpex_rev) -ic $(LP_OPRAW) -dut $(LPREV) -corners $* -out $(LP)/converge $(TB)/$(LP_TB.$*).spice
+leafpex-tight-%: ## (internal, after leafpex-op-<corner>) the corner's bench at a third of its reltol or less (LP_TBT)
+	rm -rf $(LP)/converge/$(CELL)/leafpex_tight/*/$*
+	$(call runv,leafpex_tight) -ic $(LP_OPRAW) -dut $(LPNET) -corners $* -out $(LP)/converge $(TB)/$(LP_TBT.$(LP_TB.$*)).spice
+leafpex-%: ## (internal, after leafpex-op-<corner>) the view leafpex at one corner: its bench there (LP_TB)
+	rm -rf $(FIGS)/fir_zero_runs/leafpex-$*
+	$(call runv,leafpex) -ic $(LP_OPRAW) -dut $(LPNET) -corners $* -out build/figures/fir_zero_runs/leafpex-$* $(TB)/$(LP_TB.$*).spice
 # every run of the view gave its four figures (a run without an operating point or a complete transient gives none:
 # a row listed in spec/unmet.tsv would read UNMET for a missing figure, so the view's runs are held here as well)
 leafpex-verify: ## the view's runs at LP_CORNERS each gave a_err_lsb palin_err gain_err_pct memory
-	@bad=0; for c in $(LP_CORNERS); do f=$(FIGS)/fir_zero_runs/leafpex-$$c/$(CELL)/leafpex/tb_coeffs_ext/$$c/figures.tsv; \
+	@bad=0; for cb in $(foreach c,$(LP_CORNERS),$(c):$(LP_TB.$(c))); do c=$${cb%%:*}; \
+	  f=$(FIGS)/fir_zero_runs/leafpex-$$c/$(CELL)/leafpex/$${cb#*:}/$$c/figures.tsv; \
 	  for p in a_err_lsb palin_err gain_err_pct memory; do \
 	    [ "$$(awk -F'\t' -v p=$$p '$$5 == p && $$6 ~ /^[-+0-9.eE]+$$/' $$f 2>/dev/null | wc -l)" = 1 ] || \
 	    { echo "leafpex-verify: no figure $$p at $$c ($$f)"; bad=1; }; done; done; exit $$bad
@@ -212,14 +235,14 @@ leafpex-leaves-%: leafpex-net ## (study) tb_coeffs_ext at one corner on the view
 # (study, not in ci or full) the second method on the view at tt: tb_step and tb_idd on it, fitted against its
 # impulse run (scripts/step_fit.py; its figure file, build/fir_zero/leafpex/agree/figures.tsv, names the view
 # schematic: the agreement rows are the schematic's, so it stays out of build/figures)
-leafpex-agree: ## (study, after leafpex-tt) the step fit of the view at tt against its impulse run -> build/fir_zero/leafpex/agree
-	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view leafpex -jobs 2 -guide $(DUT) -dut $(LPNET) -corners tt \
+leafpex-agree: ## (study, after leafpex-tt, which writes the operating point it starts from) the step fit of the view at tt against its impulse run -> build/fir_zero/leafpex/agree
+	cd $(ROOT) && tclsh tools/run_bench.tcl -block $(CELL) -view leafpex -jobs 2 -ic $(LP_OPRAW) -dut $(LPNET) -corners tt \
 	  -out $(LP)/agree $(TB)/tb_step.spice $(TB)/tb_idd.spice
 	cd $(ROOT) && $(PY) blocks/$(CELL)/scripts/step_fit.py $(LP)/agree/$(CELL)/leafpex/tb_step/tt/log \
 	  $(FIGS)/fir_zero_runs/leafpex-tt/$(CELL)/leafpex/tb_coeffs_ext/tt/log $(LP)/agree/$(CELL)/leafpex/tb_idd/tt/log \
 	  $(LP)/agree/figures.tsv
 LP_CONV_RUNS := $(addprefix leafpex-rev-,$(LP_CORNERS)) $(addprefix leafpex-tight-,$(LP_CORNERS))
-leafpex-converge: netlist seq ## the view at three corners, its reruns (extracted elements reversed; reltol 1e-3) and leafpex-conv-check
+leafpex-converge: netlist seq ## the view at three corners, its reruns (extracted elements reversed; a third of the reltol or less) and leafpex-conv-check
 	$(MAKE) $(LP_RUNS) $(LP_CONV_RUNS)
 	$(MAKE) leafpex-conv-check
 leafpex-conv-check: ## (after the view's runs and reruns) every figure within a tenth of its limit -> build/fir_zero/leafpex/converge.tsv

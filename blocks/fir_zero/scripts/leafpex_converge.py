@@ -3,15 +3,17 @@
   python leafpex_converge.py --figures DIR --converge DIR [--corners tt,ss_hot,ff_cold] [--spec spec/spec.tsv]
                              [--out TSV]
 
---figures holds the view's runs as `make leafpex` writes them (DIR/leafpex-<corner>/fir_zero/leafpex/tb_coeffs_ext/
-<corner>/figures.tsv); --converge the reruns of `make leafpex-converge`: view leafpex_rev (the extracted netlists'
-elements in reverse order, tb_coeffs_ext) and view leafpex_tight (tb_coeffs_ext_tight: reltol 1e-3 against 3e-3),
-DIR/fir_zero/<view>/<bench>/<corner>/figures.tsv. For each corner, rerun and row (a_err_lsb palin_err gain_err_pct
-memory) the figure must lie within a tenth of the row's limit of the view's (the limit: the larger magnitude of the
-row's min and max in spec/spec.tsv). Prints one line per comparison and writes them to --out (columns corner
-rerun parameter leafpex rerun diff tenth verdict); exit 0 when all are within, 1 when one is not, 2 when a figure
-file, a figure or a limit is missing or a value is not a number (no comparison is then made for it: it is a failure,
-never a pass).
+--figures holds the view's runs as `make leafpex` writes them (DIR/leafpex-<corner>/fir_zero/leafpex/<bench>/
+<corner>/figures.tsv, the bench of that corner: tb_coeffs_ext or tb_coeffs_ext_tight, whichever reltol the corner's
+figures are converged at); --converge the reruns of `make leafpex-converge`: view leafpex_rev (the extracted
+netlists' elements in reverse order, the same bench) and view leafpex_tight (the same bench at a third of its
+reltol or less), DIR/fir_zero/<view>/<bench>/<corner>/figures.tsv. Each run's folder must hold one bench: none or
+two is an error. For each corner, rerun and row (a_err_lsb palin_err gain_err_pct memory) the figure must lie
+within a tenth of the row's limit of the view's (the limit: the larger magnitude of the row's min and max in
+spec/spec.tsv). Prints one line per comparison and writes them to --out (columns corner rerun parameter leafpex
+rerun diff tenth verdict), and one line per corner naming the benches compared; exit 0 when all are within, 1 when
+one is not, 2 when a figure file, a figure or a limit is missing or a value is not a number (no comparison is then
+made for it: it is a failure, never a pass).
 """
 import argparse
 import math
@@ -19,7 +21,7 @@ import sys
 from pathlib import Path
 
 ROWS = ["a_err_lsb", "palin_err", "gain_err_pct", "memory"]
-RERUNS = [("leafpex_rev", "tb_coeffs_ext"), ("leafpex_tight", "tb_coeffs_ext_tight")]
+RERUNS = ["leafpex_rev", "leafpex_tight"]
 
 
 def limits(spec):
@@ -31,8 +33,19 @@ def limits(spec):
     return lim
 
 
+def run_file(view_dir, corner):
+    """(bench, the figures.tsv of the one bench run at corner under view_dir), or (None, an error text)."""
+    found = sorted(Path(view_dir).glob(f"*/{corner}/figures.tsv"))
+    if len(found) != 1:
+        return None, (f"no figure file {view_dir}/<bench>/{corner}/figures.tsv" if not found else
+                      f"{len(found)} benches run at {corner} in {view_dir}: " + ", ".join(f.parts[-3] for f in found))
+    return found[0].parts[-3], found[0]
+
+
 def figures(path):
     """{parameter: value} of one run's figures.tsv; a missing file or an unparsed value: an error text."""
+    if path is None or isinstance(path, str):
+        return path
     p = Path(path)
     if not p.is_file():
         return f"no figure file {path}"
@@ -64,9 +77,12 @@ def main():
     lim = limits(o.spec)
     lines, bad, broken = [], 0, 0
     for c in o.corners.split(","):
-        base = figures(f"{o.figures}/leafpex-{c}/fir_zero/leafpex/tb_coeffs_ext/{c}/figures.tsv")
-        for view, bench in RERUNS:
-            alt = figures(f"{o.converge}/fir_zero/{view}/{bench}/{c}/figures.tsv")
+        bbench, bfile = run_file(f"{o.figures}/leafpex-{c}/fir_zero/leafpex", c)
+        base = figures(bfile)
+        for view in RERUNS:
+            bench, afile = run_file(f"{o.converge}/fir_zero/{view}", c)
+            alt = figures(afile)
+            print(f"# {c}: the view's {bbench or '-'} against {view}'s {bench or '-'}")
             for p in ROWS:
                 why = next((x for x in (base, alt) if isinstance(x, str)), None)
                 if why is None and (p not in base or p not in alt):

@@ -16,7 +16,10 @@
 #                    (codes 249 199 140 108)
 #   tb_coeffs_ext    the same for code 249 (CI at tt, ss_hot and ff_cold; also the view leafpex); tb_coeffs_ext_full:
 #                    codes 249 140 249 (make full at ss_hot and ff_cold: 249 at two positions); tb_coeffs_ext_tight:
-#                    tb_coeffs_ext at reltol 1e-3 (the view leafpex's convergence check)
+#                    tb_coeffs_ext at reltol 1e-3 (the view leafpex at ss_hot, and its convergence check at tt and
+#                    ff_cold); tb_coeffs_ext_fine: at 3e-4 (the view leafpex's convergence check at ss_hot)
+#   tb_op_ext        tb_coeffs_ext's circuit at its operating point, written to view_op.raw (the start of the view
+#                    leafpex's runs: tools/run_bench.tcl -ic)
 #   tb_coeffs_fault  c0, c1 of code 249 from one impulse (the planted C4-unit fault: 249 uses the bank bit-0 unit)
 #   tb_step          second method: a step of D_STEP held three samples and back, word 249; every sample's x, word
 #                    and y printed (SAMPLE lines) for a least-squares fit (scripts/step_fit.py)
@@ -118,10 +121,14 @@ proc stimulus {xs words} {
     return $s
 }
 
-# the control section's start: the transient, and a check that it reached its end. A transient that stops early
-# ("timestep too small", seen at the OTA's ibias node) or never starts (no operating point: tend stays 0) is rerun
-# with a 20 ns step limit, then also at a third of the deck's reltol; if it still stops, the deck prints an ERROR
-# line and no figure.
+# the control section's start: the transient, and a check that it reached its end. A transient that never starts
+# (no operating point: tend stays 0) is rerun with ngspice's transient op, its last way to an operating point, in
+# steps of 10 ns instead of its default 100 ns (the view leafpex at ff_cold: at reltol 1e-3, and after one extraction
+# at 3e-3, the default's step fell below the minimum; with 10 ns steps it converged; a 20 us op transient and one
+# without gmin and source stepping did not, nor did one that ramps the supplies, which also ramps them in the
+# transient that follows). A transient that stops early ("timestep too small", seen at the OTA's ibias node), or
+# still has no operating point, is rerun with a 20 ns step limit, then also at a third of the deck's reltol; if it
+# still stops, the deck prints an ERROR line and no figure. The log's INFO lines say which reruns ran.
 proc run {nsamples {reltol 3e-3}} {
     return ".control\nset num_threads=1\n[tran_checked $nsamples $reltol]"
 }
@@ -134,6 +141,12 @@ proc tran_checked {nsamples reltol {rerun_reset 1}} {
     return "let tend = 0
 tran 100n ${tstop}u
 let tend = time\[length(time)-1\]
+if tend = 0
+  echo \"INFO no operating point: rerun with the transient op in steps of 10 ns\"
+${rs}  optran 1 1 1 10n 10u 0
+  tran 100n ${tstop}u
+  let tend = time\[length(time)-1\]
+end
 if tend < $tmin
   echo \"INFO transient stopped early at \$&tend s: rerun with a 20 ns step limit\"
 ${rs}  tran 100n ${tstop}u 0 20n
@@ -253,6 +266,57 @@ let c3_$k = c3
 proc readout_vectors {nw} {
     set s "* one element more than words (0): ngspice cannot index a vector of length 1\n"
     foreach v {aerr palin gerr mem asgl psgl} { append s "let $v = vector([expr {$nw + 1}]) * 0\n" }
+    return $s
+}
+# the operating point of tb_coeffs_ext's circuit, written for the view leafpex's runs to start from (run_bench -ic),
+# found the first of three ways that converges: the transient's own (a one-step transient: its point at t = 0, the
+# state the coefficient runs started from before; it failed on the reversed view at ff_cold), `op` (its own
+# transient op ends elsewhere; on the view at ss_hot it failed), and `op` with the transient op in 10 ns steps as
+# tran_checked's rerun. view_op.raw only from a state with vdd at its value (a failed analysis leaves no vector:
+# vddop stays 0; NaN is not > 1)
+proc op_deck {title words} {
+    lassign [pair_stimulus $words] xs ws
+    # every node written: the header's .save line dropped
+    set s [regsub -line {^\.save .*$} [header $title 3e-3] "* every node saved (the start of runs)"]
+    append s [stimulus $xs $ws]
+    append s ".control
+set num_threads=1
+let opok = 0
+let vddop = 0
+tran 1n 1n
+let vddop = v(vdd)\[0\]
+if vddop > 1
+  let opok = 1
+end
+if opok = 0
+  echo \"INFO no operating point from the transient: op\"
+  reset
+  op
+  let vddop = v(vdd)
+  if vddop > 1
+    let opok = 1
+  end
+end
+if opok = 0
+  echo \"INFO no operating point: op with the transient op in steps of 10 ns\"
+  reset
+  optran 1 1 1 10n 10u 0
+  op
+  let vddop = v(vdd)
+  if vddop > 1
+    let opok = 1
+  end
+end
+if opok = 1
+  set filetype=ascii
+  write view_op.raw all
+  echo \"FIG op_found 1\"
+else
+  echo \"ERROR no operating point: no view_op.raw\"
+end
+.endc
+.end
+"
     return $s
 }
 proc coeffs_deck {title words {reltol 3e-3}} {
@@ -537,7 +601,9 @@ proc tail_deck {code} {
 set decks [list \
     tb_coeffs       [coeffs_deck "coefficients c0..c3 from impulses, codes 249 199 140 108: a_err_lsb palin_err gain_err_pct memory" {249 199 140 108}] \
     tb_coeffs_ext   [coeffs_deck "coefficients c0..c3 from an impulse, code 249 (the extreme corners, CI): a_err_lsb palin_err gain_err_pct memory" {249}] \
-    tb_coeffs_ext_tight [coeffs_deck "tb_coeffs_ext at a third of its reltol (the convergence check of the view leafpex, make leafpex-converge): a_err_lsb palin_err gain_err_pct memory" {249} 1e-3] \
+    tb_coeffs_ext_tight [coeffs_deck "tb_coeffs_ext at a third of its reltol (the view leafpex: its bench at ss_hot, and the convergence check of its tb_coeffs_ext runs, make leafpex-converge): a_err_lsb palin_err gain_err_pct memory" {249} 1e-3] \
+    tb_op_ext [op_deck "the operating point of tb_coeffs_ext's circuit (code 249): the start of the view leafpex's runs (run_bench -ic)" {249}] \
+    tb_coeffs_ext_fine [coeffs_deck "tb_coeffs_ext_tight at a third of its reltol (the convergence check of the view leafpex at ss_hot, make leafpex-converge): a_err_lsb palin_err gain_err_pct memory" {249} 3e-4] \
     tb_coeffs_ext_full [coeffs_deck "coefficients c0..c3 from impulses, codes 249 140 249 (the extreme corners; 249 at two positions): a_err_lsb palin_err gain_err_pct memory impulse_pos_agree" {249 140 249}] \
     tb_coeffs_mc    [mc_deck "Monte Carlo run (mc_tt: MOS and cap_cmim mismatch, one draw from seed @SEED@): c0..c3 of codes 249 and 108 from impulse pairs (MC lines for scripts/coeffs_mc.py)" {249 108}] \
     tb_coeffs_fault [fault_deck "a of code 249 from one impulse (planted C4-unit fault): a_err_lsb" 249] \

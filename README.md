@@ -310,7 +310,7 @@ Figures not met yet (spec/unmet.tsv): 154, each listed with the reason and what 
 | `ota_fd` | done: every row passes at its corners in schematic and pex; DRC 0, LVS clean (netgen, KLayout); 4 planted faults caught (blocks/ota_fd/README.md) | yes |
 | `comp_latch` | pre-amplifier + StrongARM latch, common-centroid input pair, rows 1/2 on one shared channel: every schematic row passes at every corner; DRC 0, LVS clean, 4 faults caught; every pex row passes except the energy (1.11-1.52 pJ against 1.0: the schematic's 0.77 pJ at ff_cold leaves ~17 fF of wiring; needs a second stage with fewer switching nodes; the three rows are listed in spec/unmet.tsv) (blocks/comp_latch/README.md) | yes |
 | `qpdac` | fully differential, bottom-plate sampling of C_a: its `ci` (8 codes at tt, 6 at ss_hot/ff_cold, both views, 2-run MC) passes all 25 rows; DRC 0, LVS clean (netgen, KLayout); 5 planted faults caught; 256-code sweep at tt in both views in `make full` (blocks/qpdac/README.md) | yes |
-| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (`make full`, listed `not run` for CI); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); the view leafpex (the schematic with the extracted ota_fd and qpdac and extracted unit capacitors, bound by name: CI at three corners) fails all four coefficient rows at every corner, listed (the qpdac's vin-vout coupling and the unit's top-plate parasitic on C0: blocks/fir_zero/README.md, The view leafpex); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
+| `fir_zero` | the zero module, schematic view (hierarchical xschem: ota_fd, qpdac as C4, hold capacitors, C0 in two halves, switches and drivers), driven by rtl/seq_zero.v through d_cosim: every coefficient row passes at tt, ss_hot and ff_cold (`make full`: four words at tt, codes 249 and 140 at the extremes; CI: code 249 at every corner; impulses from sample 4), with second opinions by step response (CI) and by the behavioural model fed with measured parameters (`make full`, listed `not run` for CI); energy per sample at three corners; the full-scale benches (realised notch depth and position at full and half scale, the Nyquist tone and a -1 V to +1 V step) run in `make full` at three corners and are listed `not run` for CI (time); the C4-unit fault caught (impulse bench in CI, full-scale bench in `make full`); the view leafpex (the schematic with the extracted ota_fd and qpdac and extracted unit capacitors, bound by name: CI at three corners, ss_hot at reltol 1e-3, every run of a corner from the view's own operating point; shown converged by reversed element order and a third of the reltol at every corner) fails all four coefficient rows at every corner, listed (the qpdac's vin-vout coupling and the unit's top-plate parasitic on C0: blocks/fir_zero/README.md, The view leafpex); no layout yet. The datasheet table above predates these rows: the current fir_zero table is in blocks/fir_zero/README.md | yes |
 
 Sign-off and planted faults of every laid-out block: `make signoff` (build/report/signoff.tsv) and `make faults`
 (build/report/faults.tsv, every row must read `caught`). DRC runs the kit's full deck without its density rules
@@ -339,7 +339,8 @@ it (`tools/check_spec.py`):
 `.ci/run` installs what it needs and runs `make test` with JOBS = `nproc`: the model, device, checker and sequencer
 tests; then every block's `ci` at once in one make job pool (`make -j$JOBS ci-blocks`: each bench at each corner is
 a make target of its own, the blocks' sub-makes share make's job server, so N cores run N jobs and never more;
-fir_zero, the longest, first); then the tests that read the blocks' results. What it runs never depends on the
+fir_zero, the longest, first: its netlist, sequencer and the view leafpex's netlist are built before the pool, so
+that its longest runs take the pool's first places); then the tests that read the blocks' results. What it runs never depends on the
 core count (the test `ci_runs_same_on_any_core_count` compares the dry runs at -j2 and -j8). Before its last line it
 prints the cores, each block's wall time in the pool and the ngspice CPU minutes of its runs (every run through
 tools/run_bench.tcl writes its own `ngspice_cpu`), and the whole run's. Budget: 60 minutes with every core of the

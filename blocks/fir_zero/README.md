@@ -60,7 +60,7 @@ model benches of the same day on the coefficient deck before its impulses moved 
 |---|---|---|
 | tb_coeffs (four words: sim, full, main job) | a_err_lsb palin_err gain_err_pct memory at tt | 0.25 V impulse pairs: per word a +impulse at sample p = 4 + 8k and a -impulse at p + 3, the same position mod 3 (the same hold-capacitor path: with mismatch or in an extracted netlist the three paths keep unequal output offsets, repeating every third sample); the word set at p - 1; c1, c2 from y(p+j) - y(p+3+j), c0 and c3 from the two overlapping differences (section "Mismatch"). The second read-out of the same run (INFO lines): the single +impulse against the base line y(p - 1) |
 | tb_coeffs_ext (code 249: ci at tt, ss_hot and ff_cold, views schematic and leafpex), tb_coeffs_ext_full (249 140 249: full, ss_hot and ff_cold) | the same rows at every corner; impulse_pos_agree (full) | the same pairs; 249 at samples 4 and 20 in the full form |
-| tb_coeffs_ext_tight (make leafpex-converge, full) + scripts/leafpex_converge.py | (the view leafpex's convergence check) | tb_coeffs_ext at reltol 1e-3, its operating point guided as the 3e-3 deck's (section "The view leafpex") |
+| tb_coeffs_ext_tight (ci: the view leafpex at ss_hot; make leafpex-converge, full), tb_coeffs_ext_fine (make leafpex-converge, full) + scripts/leafpex_converge.py | the view leafpex's rows at ss_hot; its convergence check | tb_coeffs_ext at reltol 1e-3 and 3e-4, their operating point guided by a first pass at 3e-3 (section "The view leafpex") |
 | tb_coeffs_mc (`make sim_mc`: 20 runs; full: 200) + scripts/coeffs_mc.py | palin_err_mc a_err_sigma_lsb mc_failed_runs (mc_tt) | the pairs of codes 249 (sample 4) and 108 (sample 12), one mismatch draw per run (the kit's MOS and cap_cmim mismatch sections; run k: setseed 12345 + k, then reset), one ngspice per run; a run without figures is counted (section "Mismatch") |
 | tb_coeffs_ext on a copy with hold capacitor H0 0.5 % large (`make readout`, scripts/readout_check.sh; full) | (the read-outs on unequal paths) | both read-outs of the same run must agree within 2e-4 in palin_err |
 | tb_step (code 249), tb_step_full (four words) + scripts/step_fit.py | a_agree_lsb palin_agree gain_agree_pct memory_agree idd_agree_pct energy_sw_agree_pct | second method: 0.4 V steps held three samples, y(n) fitted by least squares to c0 x(n) + c1[word] x(n-1) + c2 x(n-2) + c3 x(n-3) + offset[word]; held against the impulse bench per word and against tb_idd |
@@ -166,31 +166,68 @@ The extracted units (fF; t = top plate, the cap_cmim's first pin; sub = substrat
 | fz_cu (8 x 8 um) | 1.069 | 0.793 | 0.146 | 2.826 | 1.590 |
 | fz_cuh (5.62 x 5.62 um) | 0.813 | 0.674 | 0.143 | 2.315 | 2.417 |
 
-tb_coeffs_ext (code 249, reltol 3e-3) runs on it at tt, ss_hot and ff_cold in CI (`make ci`; rows a_err_lsb,
-palin_err, gain_err_pct and memory in the view leafpex; `leafpex-verify` fails the block when a run gave no figure,
-since a listed row would read UNMET for a missing one). Its operating point is guided by the schematic's at the same
-corner (tools/run_bench.tcl `-guide`: the first pass runs on the schematic netlist, whose node voltages guide the
-view's where both have the node): unguided, the view with the unit cells reached no operating point at ff_cold (gmin
-and source stepping and the transient op failed, NaN from the OTA's bias node on; also with 1000 Newton iterations,
-`.option klu` and four transient-op settings). Guided and unguided runs of tt and ss_hot agree within 2e-3 LSB and
-1.5e-5 in palin.
+The coefficient bench runs on it at tt, ss_hot and ff_cold in CI (`make ci`; rows a_err_lsb, palin_err,
+gain_err_pct and memory in the view leafpex; `leafpex-verify` fails the block when a run gave no figure, since a
+listed row would read UNMET for a missing one): tb_coeffs_ext (code 249, reltol 3e-3) at tt and ff_cold,
+tb_coeffs_ext_tight (the same at 1e-3) at ss_hot, where palin_err and memory move by 1.9 and 1.0 tenths of their
+limits between 3e-3 and 1e-3 (below). The Makefile's LP_TB names the bench of each corner.
 
-Figures, 2026-12-20 (`make -C blocks/fir_zero leafpex-tt leafpex-ss_hot leafpex-ff_cold`, on this machine with
-other simulations beside them; a_err signed, the row holds its magnitude):
+**Where each run starts.** Every run of the view at a corner starts from one operating point, the view's own,
+written by `make leafpex-op-<corner>` (tb_op_ext: tb_coeffs_ext's circuit at reltol 3e-3, the first of three ways
+that converges: a one-step transient's point at t = 0, whose node voltages are those the runs started from before;
+`op`; `op` with the transient op in 10 ns steps. Its first pass runs on the schematic netlist, whose node voltages
+guide the view's, tools/run_bench.tcl `-guide`), and read by the runs as `.ic` lines with `tran ... uic`
+(tools/run_bench.tcl `-ic`: a missing, cut or NaN operating point gives no run and no figure). The reason: at ss_hot
+and ff_cold Newton, gmin and source stepping do not converge, even on the schematic, and the operating point comes
+from ngspice's transient op, whose end state depends on the way there; the floating switched-capacitor nodes (rshunt
+1e13 ohm: a time constant near 0.1 s) keep it through the 690 us of the run, and the figures with it.
+Measured at ff_cold on the view (2026-12-20, each run tb_coeffs_ext at 3e-3):
+- the view from its own transient op (ngspice's default): a_err 4.137 LSB, palin 1.867e-3, gain +3.589 %, memory
+  2.212e-2;
+- the reversed netlist, whose default transient op failed and whose rerun with 10 ns steps found another state:
+  a_err 4.112, palin 2.100e-3, gain +3.564 %, memory 2.201e-2;
+- the view (another extraction of the same layout scripts) started (uic) from its own `op` at 3e-3: a_err 4.192,
+  palin 1.775e-3, gain +3.636 %, memory 2.212e-2;
+- the view started (uic) from the t = 0 point of its own transient (tb_op_ext): a_err 4.191, palin 1.777e-3, gain
+  +3.636 %, memory 2.212e-2; its reversed netlist from the same point: 4.191, 1.777e-3, +3.636 %, 2.212e-2.
+A start by uic is not the transient's own start from the same node voltages: at tt the two differ by 3e-4 LSB in a
+and 3e-6 in palin; at ff_cold by 0.054 LSB and 9e-5; at ss_hot (reltol 1e-3) a 3.618 against 3.542 LSB, palin
+1.435e-3 against 1.825e-3, gain +2.940 against +2.882 %, memory 1.832e-2 against 1.822e-2. The .ic lines hold the
+netlist's nodes only: ngspice refuses an .ic on the devices' internal nodes (PSP's, named with `#`: "IC on
+non-existent node", tried on one sg13_hv_nmos), so these start at 0 V and settle in the first steps, the likely
+cause (not shown).
+So the start moves palin_err over 3.3 tenths of its limit at ff_cold (1.775e-3 to 2.100e-3) and 3.9 at ss_hot, a
+over 1.6 (4.112 to 4.192 LSB), memory over 1.1 and gain_err_pct over 0.7 at ff_cold: more than the numerics. Before
+this, each run found its own operating point (guided by the schematic's), and a netlist whose order made the default
+transient op fail started elsewhere. Starting every run of a corner from one written state makes the reruns of the
+convergence check differ from the CI run in their numerics only. The start itself remains a choice of the bench:
+nothing in the run sets those nodes (the figures move with the start), so the figures at ss_hot and ff_cold carry
+this spread until the bench, or the module's reset, sets them.
+
+Where an operating point does not converge, every coefficient deck (tb/gen_tb.tcl, tran_checked) now reruns the
+transient op in 10 ns steps (ngspice's default 100 ns failed on the reversed netlist at ff_cold, at 3e-3, and on the
+view at 1e-3; 10 ns converged on both; ramping the supplies in the transient op fails on the schematic at ss_hot,
+since ngspice ramps them in the transient that follows as well). On the view at ss_hot, `op` found no operating
+point either way (its transient op, default and in 10 ns steps), where the transient's own converged: hence
+tb_op_ext's order.
+
+Figures, 2026-12-20 (the view's row: its runs at the CI settings in the convergence table below; the other rows as
+noted; a_err signed, the row holds its magnitude):
 
 | view | corner | a_err (LSB) | palin_err | gain_err_pct | memory | c0 | c1 |
 |---|---|---|---|---|---|---|---|
 | schematic (CI) | tt / ss_hot / ff_cold | +0.013 / +0.240 / +0.107 | 1.2e-4 / 3.3e-4 / 8.7e-4 | +0.095 / +0.042 / +0.064 | 3.2e-4 / 2.0e-4 / 2.3e-4 | 0.25024 | 0.47304 |
 | leaves only: the units bare cap_cmim (study) | tt / ss_hot / ff_cold | +3.242 / +2.839 / +3.754 | 3.53e-3 / 3.52e-3 / 4.34e-3 | -0.363 / -0.379 / -0.424 | 2.03e-2 / 1.85e-2 / 2.24e-2 | 0.24909 | 0.48356 |
-| **leafpex** | tt / ss_hot / ff_cold | **-3.897 / -3.562 / -4.137** | **1.50e-3 / 1.63e-3 / 1.87e-3** | **+3.254 / +2.902 / +3.588** | **2.01e-2 / 1.83e-2 / 2.21e-2** | 0.25813 | 0.47232 |
+| **leafpex** | tt / ss_hot / ff_cold | **-3.896 / -3.618 / -4.191** | **1.50e-3 / 1.43e-3 / 1.78e-3** | **+3.253 / +2.940 / +3.636** | **2.01e-2 / 1.83e-2 / 2.21e-2** | 0.25813 | 0.47232 |
 
 (c0, c1 at tt. The leaves-only rows: `make leafpex-leaves-<corner>` builds and runs that netlist; the figures above
 are of the same netlist run unguided by tools/run_bench.tcl on 2026-12-20, which at tt reproduces the figures
 measured on copies of 85e5e77 before this view existed: a_err 3.24, palin 3.53e-3, gain -0.363 %, memory 2.03e-2.)
 
 Every row of the view fails at every corner, and all are listed in spec/unmet.tsv with these figures:
-- **The unit cells do not remove today's a_err; they move a by -7.1 LSB (tt), -6.4 (ss_hot), -7.9 (ff_cold) and
-  past zero.** c0 rises by 3.6 % and c1 falls by 2.3 %. By the charge equations (docs/hand-analysis.md, section 1)
+- **The unit cells do not remove today's a_err; they move a by -7.1 LSB (tt), -6.5 (ss_hot), -7.9 (ff_cold) and
+  past zero** (the view's runs and the leaves-only runs start differently at ss_hot and ff_cold: above, a spread of
+  up to 0.08 LSB). c0 rises by 3.6 % and c1 falls by 2.3 %. By the charge equations (docs/hand-analysis.md, section 1)
   with the extracted units: C0's halves have their top plates switched between the OTA's output (C0A) or input (C0B)
   in phi1 and the summing node in phi3, so the top plate's parasitic to ac ground (t-sub and t-vcm, 2.99 fF per half)
   delivers its charge as part of C0, against the 0.82 fF of top-plate parasitic and switch charge the schematic's C0
@@ -210,35 +247,34 @@ Every row of the view fails at every corner, and all are listed in spec/unmet.ts
   from vinp to voutp and from vinn to voutn and none crossed (build/fir_zero/leafpex/qpdac/pex/qpdac_pex_c.spice): in
   the module a feedback capacitor from the OTA's output to its summing node, never reset; the units add none.
 
-Convergence (`make -C blocks/fir_zero leafpex-converge`: the same bench on the netlist with every extracted
-subcircuit's elements in reverse order, `leafpex-rev-<corner>`, and at reltol 1e-3, tb_coeffs_ext_tight,
-`leafpex-tight-<corner>`; scripts/leafpex_converge.py holds each figure within a tenth of its limit of the CI run's:
-0.05 LSB, 1e-4, 0.1 %, 1e-4), 2026-12-20:
+Convergence (`make -C blocks/fir_zero leafpex-converge`: each corner's bench rerun on the netlist with every extracted
+subcircuit's elements in reverse order, `leafpex-rev-<corner>`, and at a third of its reltol or less,
+`leafpex-tight-<corner>`: tb_coeffs_ext_tight (1e-3) at tt and ff_cold, tb_coeffs_ext_fine (3e-4) at ss_hot; every
+run of a corner from the same operating point, above; scripts/leafpex_converge.py holds each figure within a tenth of
+its limit of the CI setting's run: 0.05 LSB, 1e-4, 0.1 %, 1e-4), 2026-12-20, the runs of `make -C blocks/fir_zero
+-j8 LP_BUILT=1 leafpex-<corner> leafpex-rev-<corner> leafpex-tight-<corner>` for the three corners, then
+`make leafpex-conv-check` (build/fir_zero/leafpex/converge.tsv: 24 of 24 within a tenth of their limits):
 
-| corner | rerun | a_err_lsb | palin_err | gain_err_pct | memory | verdict |
+| corner | run | a_err_lsb | palin_err | gain_err_pct | memory | verdict |
 |---|---|---|---|---|---|---|
-| tt | reversed | 3.89658 (8e-5) | 1.4981e-3 (1.8e-6) | 3.25356 (4e-5) | 2.00759e-2 (2e-7) | converged |
-| tt | reltol 1e-3 | 3.89792 (1.3e-3) | 1.48675e-3 (9.6e-6) | 3.25405 (4.5e-4) | 2.00744e-2 (1.3e-6) | converged |
-| ss_hot | reversed | 3.56226 (4.7e-4) | 1.62623e-3 (5.1e-6) | 2.90273 (4.5e-4) | 1.83247e-2 (9e-7) | converged |
-| ss_hot | reltol 1e-3 | 3.54245 (0.019) | **1.8254e-3 (1.9e-4)** | 2.8815 (0.021) | **1.82226e-2 (1.01e-4)** | **not converged**: palin_err, memory |
-| ff_cold | reversed | 4.13697 (1.1e-4) | 1.87205e-3 (1.0e-6) | 3.58798 (2.1e-4) | 2.21225e-2 (1.1e-6) | converged |
-| ff_cold | reltol 1e-3 | - | - | - | - | **not measured**: no operating point |
+| tt | CI setting (3e-3) | 3.89639 | 1.50004e-3 | 3.25327 | 2.00754e-2 | |
+| tt | reversed | 3.89632 (7e-5) | 1.50054e-3 (5.0e-7) | 3.25325 (2e-5) | 2.00749e-2 (5e-7) | converged |
+| tt | reltol 1e-3 | 3.89764 (1.3e-3) | 1.48901e-3 (1.1e-5) | 3.25376 (4.9e-4) | 2.00725e-2 (2.9e-6) | converged |
+| ss_hot | CI setting (1e-3) | 3.61782 | 1.43471e-3 | 2.94032 | 1.83146e-2 | |
+| ss_hot | reversed | 3.61776 (6e-5) | 1.43465e-3 (6e-8) | 2.94035 (3e-5) | 1.83144e-2 (2e-7) | converged |
+| ss_hot | reltol 3e-4 | 3.61799 (1.7e-4) | 1.43359e-3 (1.1e-6) | 2.94034 (2e-5) | 1.83140e-2 (6e-7) | converged |
+| ff_cold | CI setting (3e-3) | 4.19131 | 1.77694e-3 | 3.63600 | 2.21183e-2 | |
+| ff_cold | reversed | 4.19135 (4e-5) | 1.77678e-3 (1.6e-7) | 3.63599 (1e-5) | 2.21177e-2 (6e-7) | converged |
+| ff_cold | reltol 1e-3 | 4.19226 (9.5e-4) | 1.76184e-3 (1.5e-5) | 3.63780 (1.8e-3) | 2.21209e-2 (2.6e-6) | converged |
 
-| ss_hot | reltol 3e-4 (study) | 3.54209 (0.020) | 1.82974e-3 (2.0e-4) | 2.88118 (0.021) | 1.82191e-2 (1.03e-4) | against reltol 1e-3: 4e-4, 4.3e-6, 3e-4, 3.5e-7: converged |
-
-(the figure of the rerun, and in brackets its distance from the CI run's; the study row: tb_coeffs_ext_tight with
-its reltol set to 3e-4 by sed in a copy, run by `tclsh tools/run_bench.tcl -block fir_zero -view leafpex_rt3e-4
--jobs 1 -guide build/fir_zero/netlist/fir_zero.spice -dut build/fir_zero/leafpex/fir_zero_leafpex.spice -corners
-ss_hot ...` on 2026-12-20). The order of the extracted elements moves
-no figure by more than 1e-5 of palin here (earlier runs on copies of 85e5e77, unguided and with the leaves only, had
-seen 3.7e-4 at ss_hot; that form was not rerun). At ss_hot palin_err and memory move by 1.9 and 1.0 tenths of their limits between reltol 3e-3 and
-1e-3, and by 0.04 and 0.004 tenths between 1e-3 and 3e-4: the converged figures there are those at 1e-3, palin_err
-1.83e-3 and memory 1.822e-2, and CI's run at 3e-3 reads palin 1.9e-4 low. Both rows fail by factors of 1.6-1.8 and
-18 at every setting, so their verdicts hold; the CI deck stays at 3e-3 because at ff_cold the view reaches no
-operating point at a tighter one (below), and 1e-3 costs 1.5 times the iterations. At ff_cold the view reaches no operating point at reltol 1e-3, guided by the schematic's or by its own at
-3e-3, with 500 Newton iterations, or at reltol 2e-3 or 1.5e-3 (each an `op` or a 1 us transient of the deck): the
-reltol check there is not measured, and `make leafpex-converge` exits 2 ("not measured", never a pass).
-`make leafpex-converge` therefore fails today; it is `make full`'s, not CI's (its six runs cost about 3 core-hours).
+(in brackets the distance from the CI setting's run). The ss_hot setting: runs that each started from their own
+transient op (the schematic's guide), on 2026-12-20 before the common start, moved palin_err and memory by 1.9 and
+1.0 tenths of their limits between 3e-3 and 1e-3 (1.631e-3 to 1.825e-3, 1.832e-2 to 1.822e-2), and by 0.04 and 0.004
+tenths between 1e-3 and 3e-4 (a copy of tb_coeffs_ext_tight at 3e-4): ss_hot runs at 1e-3, which costs about a third
+more than 3e-3 (2080 against 1580 s of one core then). At tt and ff_cold 3e-3 holds every figure within 0.15 of a
+tenth of its limit of 1e-3 (palin_err at ff_cold, 1.5e-5). The view's run at ff_cold at reltol 1e-3 reached no
+operating point of its own (guided, with 500 Newton iterations, at 2e-3 and 1.5e-3): it now starts from the written
+one, as every run does.
 
 The view stays in CI until fir_zero's own extracted view runs the same bench at the same corners; it then moves to
 `make full`.
@@ -421,17 +457,20 @@ share), `full` (everything: four words in both benches, 249 at two positions, th
 corners, the convergence gate, both faults, the read-out check, the Monte Carlo at 200 runs; its check reads
 spec/unmet.tsv without the rows listed `not run` as "make full only"; the view leafpex's reruns and their check at its
 end), `study`, `png`, `clean`; the view leafpex: `leafpex-ext` (the leaves and the unit cells laid out and extracted),
-`leafpex-net` (scripts/leafpex.tcl: the bound netlist and its reversed form), `leafpex-<corner>` (one run),
+`leafpex-net` (scripts/leafpex.tcl: the bound netlist and its reversed form), `leafpex-op-<corner>` (the view's
+operating point, the start of its runs at that corner), `leafpex-<corner>` (one run),
 `leafpex-verify`, `leafpex` (three corners and the verify), `leafpex-rev-<corner>`, `leafpex-tight-<corner>`,
 `leafpex-conv-check`, `leafpex-converge` (the reruns and their check), `leafpex-leaves-<corner>` (study: without the
-unit cells). `layout`, `drc`, `lvs`, `pex` come with the layout.
+unit cells), `leafpex-agree` (study: the step fit on the view). `layout`, `drc`, `lvs`, `pex` come with the layout.
 
 ## CI time
 
 `make ci` runs: netlist and sequencer; then, in one make job pool (the caller's `-j`; in CI every block's runs share
-it, `make -j$(nproc) ci-blocks` at the top), longest first: the view leafpex at tt, ss_hot and ff_cold (after its
-extraction, about 20 s of Magic; each run 26-29 min of one core on 2026-12-20 with up to fourteen simulations on the
-eight cores), tb_coeffs_ext (code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
+it, `make -j$(nproc) ci-blocks` at the top, which builds the view leafpex's netlist before the pool: LP_BUILT), longest
+first: the view leafpex at tt, ss_hot and ff_cold (after its extraction, about 20 s of Magic, and its operating
+point at each corner, tb_op_ext: 10 s at tt, 2-3 min at ss_hot and ff_cold; each run 26-29 min of one core on
+2026-12-20 with up to fourteen simulations on the eight cores, ss_hot at reltol 1e-3 about a third more), tb_coeffs_ext
+(code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
 fault, tb_idd at three corners; then the step fit, the check and leafpex-verify. Each run's ngspice CPU time
 is in its folder (`ngspice_cpu`); the CI prints them per block, and the top README ("CI time") records them. On
 2 cores (the clean-clone CIs of 2026-12-17): code 249's impulse pairs at tt
