@@ -80,13 +80,16 @@ sim-%: ## (internal) one block's `sim` at $(CORNERS)
 CI_OUT     := build/ci
 ci-blocks: kit venv seq-so ## (CI) every block's `ci` at once in one job pool: build/ci/<block>.{log,status}
 	+@rm -rf $(CI_OUT); mkdir -p $(CI_OUT)
-	@# fir_zero's netlist, sequencer and view leafpex's netlist first: its runs are the longest, and its ci then
-	@# reaches them at once, before the other blocks' runs take the pool's places. Its ci builds netlist and sequencer
-	@# again if this fails, and fails there; the view's netlist it takes from here only when it was built here
-	@# (LP_BUILT, passed on to the blocks' makes), and builds it itself otherwise
+	@# fir_zero's netlist, sequencer, the view leafpex's netlist and its operating points (one per corner, the start
+	@# of its runs) first: its runs are the longest, and its ci then reaches them at once, before the other blocks'
+	@# runs take the pool's places (with the operating points as prerequisites in the pool, the view's runs waited
+	@# for places behind the schematic's). Its ci builds netlist and sequencer again if this fails, and fails there;
+	@# the view's netlist and operating points it takes from here only when the netlist was built here (LP_BUILT,
+	@# passed on to the blocks' makes), and builds them itself otherwise
 	@# With BLOCKS empty there is no pool (a make without a goal would make `all`)
 	$(if $(filter fir_zero,$(BLOCKS)),+@$(MAKE) --no-print-directory -C blocks/fir_zero netlist seq leafpex-net \
-	   > $(CI_OUT)/prep.log 2>&1; true)
+	   > $(CI_OUT)/prep.log 2>&1 && $(MAKE) --no-print-directory -C blocks/fir_zero LP_BUILT=1 leafpex-ops \
+	   >> $(CI_OUT)/prep.log 2>&1; true)
 	$(if $(BLOCKS),+@$(MAKE) --no-print-directory -k $(addprefix ci-,$(BLOCKS)) \
 	   $$(test -s build/fir_zero/leafpex/fir_zero_leafpex.spice && echo LP_BUILT=1); true)
 ci-%: ## (internal) one block's `ci` in the pool

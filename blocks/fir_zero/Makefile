@@ -26,7 +26,7 @@ SEQSO   := $(B)/rtl/seq_zero.so
 XSCHEM  := xschem -n -s -q -x --rcfile $(K)/xschem/xschemrc
 
 .PHONY: help seq benches netlist sim sim_mc mc-fit readout coeffs step agree study faults faults-verdict check verify ci full png clean \
-        leafpex leafpex-ext leafpex-net leafpex-verify leafpex-converge leafpex-conv-check \
+        leafpex leafpex-ext leafpex-net leafpex-ops leafpex-verify leafpex-converge leafpex-conv-check \
         fullscale converge faults-fs model-net model-ac model-charge model-agree
 
 help: ## list the targets
@@ -199,11 +199,13 @@ LP_RUNS := $(addprefix leafpex-,$(LP_CORNERS))
 # schematic's: leafpex-op-<corner>), by run_bench -ic: where Newton does not converge (ss_hot, ff_cold) the state
 # the solver reaches depends on its way there (the elements' order, the transient op's steps), and the floating
 # switched-capacitor nodes keep it through the run (README, "The view leafpex").
-# LP_BUILT=1 (set by the top Makefile's ci-blocks, which builds the view's netlist before its job pool): the view's
-# runs take that netlist as it is, and start at once
+# LP_BUILT=1 (set by the top Makefile's ci-blocks, which builds the view's netlist and its operating points before
+# its job pool): the view's runs take them as they are, and start at once
 LP_OPRAW = $(LP)/op/$(CELL)/leafpex_op/tb_op_ext/@CORNER@/view_op.raw
 $(addprefix leafpex-op-,$(LP_CORNERS)): $(if $(LP_BUILT),,leafpex-net)
-$(foreach c,$(LP_CORNERS),$(eval leafpex-$(c) leafpex-rev-$(c) leafpex-tight-$(c): leafpex-op-$(c)))
+$(foreach c,$(LP_CORNERS),$(eval leafpex-$(c): $(if $(LP_BUILT),,leafpex-op-$(c))))
+$(foreach c,$(LP_CORNERS),$(eval leafpex-rev-$(c) leafpex-tight-$(c): leafpex-op-$(c)))
+leafpex-ops: $(addprefix leafpex-op-,$(LP_CORNERS)) ## the view's operating points at LP_CORNERS (ci-blocks: before the pool)
 leafpex-op-%: ## (internal, after leafpex-net) the view's operating point at one corner, the start of its runs there
 	$(call runv,leafpex_op) -guide $(DUT) -dut $(LPNET) -corners $* -out $(LP)/op $(TB)/tb_op_ext.spice
 leafpex-rev-%: ## (internal, after leafpex-op-<corner>) the corner's bench (LP_TB) on the reversed netlist

@@ -339,8 +339,8 @@ it (`tools/check_spec.py`):
 `.ci/run` installs what it needs and runs `make test` with JOBS = `nproc`: the model, device, checker and sequencer
 tests; then every block's `ci` at once in one make job pool (`make -j$JOBS ci-blocks`: each bench at each corner is
 a make target of its own, the blocks' sub-makes share make's job server, so N cores run N jobs and never more;
-fir_zero, the longest, first: its netlist, sequencer and the view leafpex's netlist are built before the pool, so
-that its longest runs take the pool's first places); then the tests that read the blocks' results. What it runs never depends on the
+fir_zero, the longest, first: its netlist, sequencer and the view leafpex's netlist and operating points are built
+before the pool, so that its longest runs take the pool's first places); then the tests that read the blocks' results. What it runs never depends on the
 core count (the test `ci_runs_same_on_any_core_count` compares the dry runs at -j2 and -j8). Before its last line it
 prints the cores, each block's wall time in the pool and the ngspice CPU minutes of its runs (every run through
 tools/run_bench.tcl writes its own `ngspice_cpu`), and the whole run's. Budget: 60 minutes with every core of the

@@ -466,9 +466,9 @@ unit cells), `leafpex-agree` (study: the step fit on the view). `layout`, `drc`,
 ## CI time
 
 `make ci` runs: netlist and sequencer; then, in one make job pool (the caller's `-j`; in CI every block's runs share
-it, `make -j$(nproc) ci-blocks` at the top, which builds the view leafpex's netlist before the pool: LP_BUILT), longest
-first: the view leafpex at tt, ss_hot and ff_cold (after its extraction, about 20 s of Magic, and its operating
-point at each corner, tb_op_ext: 10 s at tt, 2-3 min at ss_hot and ff_cold; each run 26-29 min of one core on
+it, `make -j$(nproc) ci-blocks` at the top, which builds the view leafpex's netlist and operating points before the
+pool: LP_BUILT), longest first: the view leafpex at tt, ss_hot and ff_cold (after its extraction, about 20 s of
+Magic, and its operating point at each corner, tb_op_ext: 10 s at tt, 2-3 min at ss_hot and ff_cold; each run 26-29 min of one core on
 2026-12-20 with up to fourteen simulations on the eight cores, ss_hot at reltol 1e-3 about a third more), tb_coeffs_ext
 (code 249, 11 samples; reltol 3e-3) at ff_cold, tt and ss_hot, tb_step, the planted
 fault, tb_idd at three corners; then the step fit, the check and leafpex-verify. Each run's ngspice CPU time
