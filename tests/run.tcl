@@ -1120,23 +1120,23 @@ test run_bench_ic_start {
     set fh [open $d/deck.spice w]
     puts $fh "* run_bench -ic test deck\n.include @DUT@\nvin a 0 1\n.control\ntran 1u 10u\nlet v0 = v(b)\[0\]\necho \"FIG v0 \$&v0\"\n.endc\n.end"
     close $fh
-    set raw "Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n\t2\ti(vin)\tcurrent\nValues:\n 0\t1.0e+00\n\t3.0e-01\n\t-7.0e-04\n"
+    set icraw "Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n\t2\ti(vin)\tcurrent\nValues:\n 0\t1.0e+00\n\t3.0e-01\n\t-7.0e-04\n"
     # a transient's raw file (two points): its first point, t = 0
-    set traw "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nValues:\n 0\t0.0e+00\n\t1.0e+00\n\t3.0e-01\n 1\t1.0e-09\n\t1.0e+00\n\t5.0e-01\n"
-    foreach {case text} [list good $raw tran $traw nan [string map {3.0e-01 nan} $raw] cut [string range $raw 0 [expr {[string first Values $raw] + 12}]] \
-                             tran_cut [string range $traw 0 end-12] missing {}] {
+    set ictraw "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nValues:\n 0\t0.0e+00\n\t1.0e+00\n\t3.0e-01\n 1\t1.0e-09\n\t1.0e+00\n\t5.0e-01\n"
+    foreach {case ictext} [list good $icraw tran $ictraw nan [string map {3.0e-01 nan} $icraw] cut [string range $icraw 0 [expr {[string first Values $icraw] + 12}]] \
+                             tran_cut [string range $ictraw 0 end-12] missing {}] {
         file delete -force $d/$case
-        if {$case ne "missing"} { file mkdir $d/$case/tt; set fh [open $d/$case/tt/op.raw w]; puts -nonewline $fh $text; close $fh }
+        if {$case ne "missing"} { file mkdir $d/$case/tt; set fh [open $d/$case/tt/op.raw w]; puts -nonewline $fh $ictext; close $fh }
         lassign [run tclsh tools/run_bench.tcl -block t -view v -jobs 1 -dut $d/dut.spice -ic $d/$case/@CORNER@/op.raw \
             -corners tt -out $d/$case/out $d/deck.spice] rc out
-        set rd $d/$case/out/t/v/deck/tt
-        set log ""; if {[file exists $rd/log]} { set fh [open $rd/log]; set log [read $fh]; close $fh }
+        set icrd $d/$case/out/t/v/deck/tt
+        set iclog ""; if {[file exists $icrd/log]} { set fh [open $icrd/log]; set iclog [read $fh]; close $fh }
         if {$case in {good tran}} {
-            set fh [open $rd/run.spice]; set deck [read $fh]; close $fh
-            expect {[regexp -line {^tran 1u 10u uic$} $deck] && [regexp -line "^\\.include $rd/op_ic.spice\$" $deck]} "good: no uic or no .ic include: $deck"
-            expect {[regexp -line {^FIG v0 (\S+)$} $log -> v0] && abs($v0 - 0.3) < 0.01} "good: the run did not start from the file's 0.3 V: $log"
+            set fh [open $icrd/run.spice]; set icdeck [read $fh]; close $fh
+            expect {[regexp -line {^tran 1u 10u uic$} $icdeck] && [regexp -line "^\\.include $icrd/op_ic.spice\$" $icdeck]} "good: no uic or no .ic include: $icdeck"
+            expect {[regexp -line {^FIG v0 (\S+)$} $iclog -> icv0] && abs($icv0 - 0.3) < 0.01} "good: the run did not start from the file's 0.3 V: $iclog"
         } else {
-            expect {$rc == 0 && [regexp -line {^ERROR no operating point to start from} $log] && ![regexp -line {^FIG } $log]} "$case: exit $rc: $out / $log"
+            expect {$rc == 0 && [regexp -line {^ERROR no operating point to start from} $iclog] && ![regexp -line {^FIG } $iclog]} "$case: exit $rc: $out / $iclog"
         }
     }
     lassign [run tclsh tools/run_bench.tcl -block t -jobs 1 -dut $d/dut.spice -guide $d/dut.spice -ic $d/good/@CORNER@/op.raw \
