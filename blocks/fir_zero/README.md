@@ -11,7 +11,8 @@ block's rows are schematic rows until the layout is drawn.**
 ## Datasheet
 
 Measured by the runs of `make full` (2026-12-17, reltol and benches as in section "Benches"; the view leafpex's
-rows by its runs of 2026-12-20, section "The view leafpex"; the
+rows by its runs of 2026-12-20 from the view's own operating point, ss_hot at reltol 1e-3, section "The view
+leafpex"; the
 coefficient rows at tt from tb_coeffs, the four paper words; at ss_hot and ff_cold from tb_coeffs_ext_full, codes 249
 and 140; CI runs code 249 at every corner). Verdicts as the checker gives them; `listed` = in
 spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
@@ -22,9 +23,9 @@ spec/unmet.tsv (for the full-scale rows: `not run` in CI, "make full only").
 | palin_err | - | <= 1e-3 | - | 4.5e-4 | 3.3e-4 | 8.7e-4 | PASS |
 | gain_err_pct | % | -1..1 | - | +0.095 | +0.042 | +0.065 | PASS |
 | memory | - | <= 1e-3 | - | 3.2e-4 | 2.0e-4 | 2.3e-4 | PASS |
-| a_err_lsb (leafpex) | LSB | <= 0.5 | 1/256 steps | 3.897 | 3.562 | 4.137 | FAIL (listed) |
-| palin_err (leafpex) | - | <= 1e-3 | - | 1.50e-3 | 1.63e-3 | 1.87e-3 | FAIL (listed) |
-| gain_err_pct (leafpex) | % | -1..1 | - | +3.254 | +2.902 | +3.588 | FAIL (listed) |
+| a_err_lsb (leafpex) | LSB | <= 0.5 | 1/256 steps | 3.896 | 3.618 | 4.191 | FAIL (listed) |
+| palin_err (leafpex) | - | <= 1e-3 | - | 1.50e-3 | 1.43e-3 | 1.78e-3 | FAIL (listed) |
+| gain_err_pct (leafpex) | % | -1..1 | - | +3.253 | +2.940 | +3.636 | FAIL (listed) |
 | memory (leafpex) | - | <= 1e-3 | - | 2.01e-2 | 1.83e-2 | 2.21e-2 | FAIL (listed) |
 | impulse_pos_agree | - | <= 1e-4 | - | | 2.3e-6 | 3.5e-6 | PASS (make full; listed not run for CI) |
 | palin_err_mc (mc_tt) | - | <= 1e-3 | - | 5.4e-4 | | | PASS (make sim_mc, 20 runs; listed not run for CI) |
