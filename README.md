@@ -371,6 +371,7 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
 | f030529 | 2026-12-20 11:22 | 8 | `env -i ... bash .ci/run` (beside it: one study simulation until its 19th minute, three from its 37th to its 42nd, and the 2-core CI below on cores 0-1 from its 30th minute on) | 153 passed, 0 failed | 60.8 | 244.7 | 3072 / 1548 / 1630 / 827 |
 | 5c12560 | 2026-12-20 11:51 | 2 | `env -i ... taskset -c 0,1 bash .ci/run` (the 8-core CI above on the other cores for its first 31 minutes, a study simulation on cores 2-7 from its 33rd to its 62nd) | 153 passed, 0 failed | 142.4 | 243.1 | 8032 / 1812 / 1867 / 735 |
 | 5d68aa6 | 2026-12-20 18:05 | 8 | `env -i ... bash .ci/run` (beside it: the fast tests twice, and the clean-clone CI of c4a5bfc from its 46th to its 70th minute) | 153 passed, 1 failed (run_bench_ic_start: a variable name another test had made an array) | 72.5 | 273.6 | 3490 / 1481 / 1571 / 798 |
+| a870059 | 2026-12-20 19:15 | 8 | `env -i ... bash .ci/run` (the machine otherwise idle) | 154 passed, 0 failed | 49.2 | 256.6 | 2178 / 1317 / 1743 / 701 |
 
 - ce11369: the two failures were tests that set a global variable another test had made an array (`want`, `l`);
   1b3231e renames them. Its ngspice CPU by block: fir_zero 117.4 min, qpdac 34.2, comp_latch 29.1, ota_fd 9.3. With
@@ -416,14 +417,18 @@ blocks' wall time in the pool in seconds (fir_zero / qpdac / comp_latch / ota_fd
   1769 s of one core (1.24-1.32 times the schematic tb_coeffs_ext's of the same corner in the same run), 85 of fir_zero's
   176.6 CPU minutes; fir_zero's wall time in the pool (3072 s) is its ff_cold run of the view after the extraction.
   At b964425's speed the view would add about 36 CPU minutes (3 x 1.3 x 544 s) to its 69.5.
+- a870059 (c4a5bfc's operating points before the pool, and the test renamed): green in 49.2 minutes, 256.6 ngspice CPU
+  minutes (fir_zero 186.8); the view's tt and ss_hot runs started as the pool opened, ff_cold 3 minutes later
+  (fir_zero's sub-make still races the other blocks for places after its own netlist step). The CPU minutes stand
+  5.6 % above those of 5c12560's 2-core run.
 - 5d68aa6 (the view leafpex's runs each from the view's own operating point, ss_hot at reltol 1e-3): 72.5 minutes,
   273.6 ngspice CPU minutes (fir_zero 199.3: the view's ss_hot run at 1e-3 2009 s of one core, tt 1479, ff_cold
   1555, its three operating points 14, 164 and 207 s). The view's operating points were prerequisites inside the
   pool: the schematic's runs took the pool's places while they ran, and the view's three runs started 22 minutes
   into the pool, so fir_zero's 3490 s in the pool end with them. c4a5bfc builds the operating points before the
   pool with the view's netlist (leafpex-ops). The one failure: run_bench_ic_start set `log`, an array of another
-  test at the top level of the full run (a870059 renames its variables). The CPU minutes grew by more than a tenth
-  over those of 5c12560's 2-core run (243.1): the 2-core run is due again; not run in this session.
+  test at the top level of the full run (a870059 renames its variables). Its CPU minutes, with the view's runs late
+  and other simulations beside it, stood 12.5 % above those of 5c12560's 2-core run (243.1); a870059's, 5.6 %.
 - 5c12560 (f030529 with README and list text) on 2 cores: 142.4 minutes with 243.1 ngspice CPU minutes
   (fir_zero 174.9, qpdac 26.4, comp_latch 28.5, ota_fd 9.3),
   over the 60 of the requirements and the 100 of the budget: ci/time_2core_min is listed in spec/unmet.tsv with this
