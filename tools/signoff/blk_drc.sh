@@ -10,10 +10,14 @@
 set -u
 cell=$1; gds=$2; run=$3; rep=$4; name=${5:-drc}
 K=${PDK_ROOT:?}/ihp-sg13g2
+# the Python that runs the kit's run_drc.py / run_lvs.py: $PYTHON_EXE (the tools' own, with the klayout module),
+# else python3 from PATH; one without the klayout module stops here with a clear error
+PY=${PYTHON_EXE:-python3}
+"$PY" -c 'import klayout.db' 2>/dev/null || { echo "error: $PY has no klayout module (set PYTHON_EXE)" >&2; exit 2; }
 abs() { mkdir -p "$(dirname "$1")"; echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
 gds=$(abs "$gds"); run=$(abs "$run"); rep=$(abs "$rep")
 rm -rf "$run"; mkdir -p "$run" "$(dirname "$rep")"
-/opt/eda/bin/python $K/libs.tech/klayout/tech/drc/run_drc.py --path="$gds" --topcell="$cell" --run_dir="$run" \
+"$PY" $K/libs.tech/klayout/tech/drc/run_drc.py --path="$gds" --topcell="$cell" --run_dir="$run" \
     --mp=1 --no_density --density_thr=1 > "$run/drc.log" 2>&1
 rc=$?
 db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)

@@ -81,6 +81,10 @@ if [ "${1:-}" = --ext ]; then ext_in=$2; shift 2; fi
 
 cell=$1; magdir=$2; gds=$3; refx=$4; refm=$5; sym=$6; run=$7; rep=$8
 K=${PDK_ROOT:?}/ihp-sg13g2
+# the Python that runs the kit's run_drc.py / run_lvs.py: $PYTHON_EXE (the tools' own, with the klayout module),
+# else python3 from PATH; one without the klayout module stops here with a clear error
+PY=${PYTHON_EXE:-python3}
+"$PY" -c 'import klayout.db' 2>/dev/null || { echo "error: $PY has no klayout module (set PYTHON_EXE)" >&2; exit 2; }
 abs() { mkdir -p "$(dirname "$1")"; echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
 here=$(cd "$(dirname "$0")" && pwd)
 gds=$(abs "$gds"); refx=$(abs "$refx"); refm=$(abs "$refm"); sym=$(abs "$sym"); run=$(abs "$run"); rep=$(abs "$rep")
@@ -101,7 +105,7 @@ rc1=$?
 set -- $(netgen_verdict "$run/netgen.out"); v1=$1; n=$2
 if [ $rc1 != 0 ]; then v1=FAIL; [ "$n" = 0 ] && n=-1; fi
 printf "%s\t%s\t%s\t%s\n" "$cell" lvs_netgen "$n" "$v1" >> "$rep"
-/opt/eda/bin/python $K/libs.tech/klayout/tech/lvs/run_lvs.py --layout="$gds" --netlist="$refm" --topcell="$cell" \
+"$PY" $K/libs.tech/klayout/tech/lvs/run_lvs.py --layout="$gds" --netlist="$refm" --topcell="$cell" \
     --run_mode=deep --combine_devices --run_dir="$run/klayout" > "$run/klayout.log" 2>&1
 rc2=$?
 v2=FAIL; n2=1

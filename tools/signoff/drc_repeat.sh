@@ -9,13 +9,17 @@ set -u
 [ $# -ge 6 ] || { echo "usage: drc_repeat.sh CELL GDS OUTDIR RUNS PARALLEL THREADS..." >&2; exit 2; }
 cell=$1; gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2"); out=$3; runs=$4; par=$5; shift 5
 K=${PDK_ROOT:?}/ihp-sg13g2
+# the Python that runs the kit's run_drc.py / run_lvs.py: $PYTHON_EXE (the tools' own, with the klayout module),
+# else python3 from PATH; one without the klayout module stops here with a clear error
+PY=${PYTHON_EXE:-python3}
+"$PY" -c 'import klayout.db' 2>/dev/null || { echo "error: $PY has no klayout module (set PYTHON_EXE)" >&2; exit 2; }
 [ -s "$gds" ] || { echo "drc_repeat: no layout $gds" >&2; exit 1; }
 mkdir -p "$out"; out=$(cd "$out" && pwd)
 if [ "${DRC_REPEAT_ONE:-}" = 1 ]; then
     # one run: THREADS is one count, RUNS is the run number
     t=$1; d=$out/t${t}_$runs; rm -rf "$d"; mkdir -p "$d"
     t0=$(date +%s.%N)
-    /opt/eda/bin/python $K/libs.tech/klayout/tech/drc/run_drc.py --path="$gds" --topcell="$cell" --run_dir="$d" \
+    "$PY" $K/libs.tech/klayout/tech/drc/run_drc.py --path="$gds" --topcell="$cell" --run_dir="$d" \
         --mp=1 --no_density --density_thr="$t" > "$d/drc.log" 2>&1
     rc=$?
     t1=$(date +%s.%N)

@@ -1,9 +1,9 @@
 #!/bin/bash
 # energy_split.sh DUT [MOS TEMP VDD] (env CAPC = cap section): VDD charge per pmos source (fC), tb_power stimulus,
 # over 0.5-3.9 us (decision) and 3.9-5 us (reset edge); the pmos are the only path from VDD. For analysis only.
-export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+export PDK_ROOT=${PDK_ROOT:?set PDK_ROOT to the folder holding ihp-sg13g2} PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 dut=$1; mos=${2:-mos_tt}; temp=${3:-27}; vdd=${4:-3.3}
-d=$(mktemp -d split_XXXX); cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/
+d=$(mktemp -d split_XXXX); cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/
 awk '/^X.*sg13_hv_pmos/ && $2=="vdd" {nm=$1; $2="vdd_" nm; print; print "Vs_" nm " vdd vdd_" nm " 0"; next} /^X.*sg13_hv_pmos/ && $4=="vdd" {nm=$1; $4="vdd_" nm; print; print "Vs_" nm " vdd vdd_" nm " 0"; next} {print}' $dut > $d/dut.spice
 meas=""; for v in $(awk '/^Vs_/{print $1}' $d/dut.spice); do l=$(echo $v | tr A-Z a-z); meas="$meas
 meas tran e_${v#Vs_} integ i(v.x1.$l) from=0.5u to=3.9u
